@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.slate-installed
+
+.PHONY: setup lib test sample unseen signoff clean
+
+setup: $(STAMP)
+	$(PY) -m slate.tools
+
+$(PY):
+	python3 -m venv $(VENV)
+
+# reinstall only when pyproject.toml changes
+$(STAMP): pyproject.toml | $(PY)
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+lib: setup
+	$(PY) -m slate characterize --config configs/lib.toml
+	$(PY) -m slate write --config configs/lib.toml
+	$(PY) -m slate install --config configs/lib.toml
+
+# pytest exits with 5 when it collects nothing, which counts as a failure here
+test: setup
+	@$(PY) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+sample: setup
+	$(PY) -m slate characterize --config configs/sample.toml
+	$(PY) -m slate write --config configs/sample.toml
+
+unseen: $(STAMP)
+	$(PY) -m slate unseen --config configs/sample.toml
+
+signoff:
+	signoff run signoff/slate.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,257 @@
+"""Characterise one cell at one corner: grid session, refinement sessions, results file."""
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from slate import __version__, cells, kit
+from slate.errors import SlateError
+from slate.measure import capacitance, mpw
+from slate.session import Session, template
+from slate.table import Table1
+
+ROOT = Path(__file__).resolve().parent.parent
+MAX_ADDITIONS = 8
+
+
+def bound(value):
+    """The unseen-slew bound of a pulse width: 5% or 2 ps, whichever is larger."""
+    return max(0.05 * abs(value), 2e-12)
+
+
+def results_path(config_name, corner_name, cell_name, root=ROOT):
+    return root / "build" / "results" / config_name / corner_name / f"{cell_name}.json"
+
+
+def run_folder(config_name, corner_name, cell_name, root=ROOT):
+    return root / "build" / "runs" / config_name / corner_name / cell_name
+
+
+def committed_grids(library, cell):
+    """Index of every pulse-width table of a committed library file (s)."""
+    library = Path(library)
+    if not library.is_file():
+        raise SlateError(f"committed library missing: {library}")
+    try:
+        parsed = parse_liberty(library.read_text())
+    except Exception as error:
+        raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
+    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
+    grids = {}
+    for group in parsed.get_groups("cell"):
+        if group.args[0] != cell.name:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if str(timing["timing_type"]) != "min_pulse_width":
+                    continue
+                for table in timing.groups:
+                    pulse = {"rise_constraint": "high", "fall_constraint": "low"}.get(table.group_name)
+                    if pulse:
+                        index = [float(v) * scale for v in table.get_array("index_1")[0]]
+                        grids[f"{pin.args[0]}_{pulse}"] = index
+    for bench in cell.mpw:
+        if bench.key not in grids:
+            raise SlateError(f"{library} has no {bench.pin} {bench.pulse} pulse-width table for {cell.name}")
+    return grids
+
+
+class Worker:
+    """One cell at one corner, in its own run folder."""
+
+    def __init__(self, config, corner_name, cell_name, root=ROOT, netlist_text=None, quiet=False, folder=None):
+        self.config = config
+        self.corner = kit.corner(corner_name)
+        self.cell = cells.get(cell_name)
+        self.root = Path(root)
+        self.netlist_text = netlist_text
+        self.quiet = quiet
+        folder = folder or run_folder(config.name, corner_name, cell_name, self.root)
+        self.session = Session(self.cell, self.corner, folder, options=config.options)
+        self.core_seconds = []
+        self.label = f"{cell_name} {corner_name}"
+
+    def grids(self):
+        if self.config.grid_from:
+            library = self.root / self.config.grid_from / self.corner.name / f"{self.cell.name}.lib"
+            return committed_grids(library, self.cell)
+        return {bench.key: list(self.config.mpw_grid) for bench in self.cell.mpw}
+
+    def progress(self, round_name):
+        def report(done, total, text):
+            if not self.quiet:
+                print(f"{self.label} {round_name}: {done}/{total} {text[6:]}", file=sys.stderr, flush=True)
+
+        return report
+
+    def run_round(self, round_name, points, with_capacitance=False):
+        """Simulate the given (bench, slew) points; return searches and capacitances."""
+        blocks, expected = [template("init.ctl")], 0
+        if with_capacitance:
+            for pin in self.cell.inputs:
+                blocks.append(capacitance.block(self.cell, self.corner, pin))
+                expected += 1
+        for bench, slew in points:
+            tstep, tmax = mpw.time_steps(slew)
+            for variant in bench.variants:
+                blocks.append(mpw.search_block(self.cell, self.corner, bench, variant, slew, tstep, tmax))
+                expected += 1
+        self.session.blocks = blocks
+        self.session.expected = expected
+        self.session.round = round_name
+        log = self.session.run(progress=self.progress(round_name))
+        self.core_seconds.append(self.session.core_seconds)
+        lines = self.session.check(log)
+        searches = mpw.collect(lines, self.corner.vdd, self.label)
+        caps = capacitance.collect(lines, self.label) if with_capacitance else {}
+        return searches, caps, len(caps) + sum(search.transients for search in searches)
+
+    def run(self):
+        started = time.time()
+        self.session.prepare(self.netlist_text)
+        grids = self.grids()
+        header = kit.read_header(kit.shipped_library(self.corner.name) or kit.shipped_library("tt"))
+        max_transition = float(header["default_max_transition"]) * kit.time_scale(header)
+        for key, grid in grids.items():
+            if abs(grid[-1] - max_transition) > 1e-15:
+                raise SlateError(f"{self.label}: {key} grid ends at {grid[-1]:.4e} s, not at max_transition {max_transition:.4e} s")
+
+        benches = {bench.key: bench for bench in self.cell.mpw}
+        points = [(benches[key], slew) for key, grid in grids.items() for slew in grid]
+        searches, caps, transients = self.run_round("grid", points, with_capacitance=True)
+        measured = {key: {} for key in grids}
+        self.store(measured, searches)
+        for key, grid in grids.items():
+            missing = [s for s in grid if not any(abs(s - m) < 1e-16 for m in measured[key])]
+            if missing:
+                raise SlateError(f"{self.label}: {key} has no result at slew(s) {missing}")
+
+        tried = {key: [] for key in grids}
+        misses = {}
+        if self.config.refine:
+            transients += self.refine(grids, measured, tried, misses, benches)
+
+        tables = []
+        for bench in self.cell.mpw:
+            grid = sorted(grids[bench.key])
+            rows = [measured[bench.key][self.find(measured[bench.key], slew)] for slew in grid]
+            tables.append(
+                {
+                    "pin": bench.pin,
+                    "pulse": bench.pulse,
+                    "index": grid,
+                    "values": [max(row[v.name].width for v in bench.variants) for row in rows],
+                    "edge_limited": [all(row[v.name].edge_limited for v in bench.variants) for row in rows],
+                    "variants": {v.name: [row[v.name].width for row in rows] for v in bench.variants},
+                    "tried_midpoints": sorted(tried[bench.key]),
+                    "refinement_misses": misses.get(bench.key, []),
+                    "transients": sum(row[v.name].transients for row in rows for v in bench.variants),
+                }
+            )
+        return {
+            "format": 1,
+            "generator": f"slate characterize {__version__}",
+            "run": f"{self.config.name}/{self.corner.name} {time.strftime('%Y-%m-%dT%H:%M:%SZ', time.gmtime(started))}",
+            "config": self.config.name,
+            "cell": self.cell.name,
+            "corner": {
+                "name": self.corner.name,
+                "section": self.corner.section,
+                "vdd": self.corner.vdd,
+                "temperature": self.corner.temperature,
+            },
+            "area_um2": kit.cell_area(self.cell.name),
+            "options": self.config.options,
+            "max_transition": max_transition,
+            "capacitance": caps,
+            "mpw": tables,
+            "sessions": [
+                {
+                    "folder": str(self.session.folder.relative_to(self.root)) if self.session.folder.is_relative_to(self.root) else str(self.session.folder),
+                    "core_seconds": round(sum(self.core_seconds), 2),
+                    "rounds": len(self.core_seconds),
+                    "transients": transients,
+                }
+            ],
+        }
+
+    @staticmethod
+    def find(table, slew):
+        for key in table:
+            if abs(key - slew) < 1e-16:
+                return key
+        raise KeyError(slew)
+
+    @staticmethod
+    def store(measured, searches):
+        for search in searches:
+            table = measured[f"{search.pin}_{search.pulse}"]
+            slot = next((key for key in table if abs(key - search.slew) < 1e-16), search.slew)
+            table.setdefault(slot, {})[search.variant] = search
+
+    def value(self, row):
+        return max(search.width for search in row.values())
+
+    def refine(self, grids, measured, tried, misses, benches):
+        """Add interval midpoints where interpolation misses them by more than half the bound."""
+        transients = 0
+        done = {key: set() for key in grids}
+        additions = {key: 0 for key in grids}
+        round_number = 0
+        while True:
+            candidates = []
+            for key, grid in grids.items():
+                for low, high in zip(grid, grid[1:]):
+                    if (low, high) not in done[key]:
+                        candidates.append((key, low, high, 0.5 * (low + high)))
+            if not candidates:
+                return transients
+            round_number += 1
+            points = [(benches[key], middle) for key, _, _, middle in candidates]
+            searches, _, count = self.run_round(f"refine{round_number}", points)
+            transients += count
+            fresh = {key: {} for key in grids}
+            self.store(fresh, searches)
+            for key, low, high, middle in candidates:
+                row = fresh[key][self.find(fresh[key], middle)]
+                simulated = self.value(row)
+                grid = grids[key]
+                values = [self.value(measured[key][self.find(measured[key], s)]) for s in grid]
+                predicted = Table1(grid, values)(middle)
+                error = abs(predicted - simulated)
+                if error > 0.5 * bound(simulated):
+                    if additions[key] < MAX_ADDITIONS:
+                        additions[key] += 1
+                        grid.append(middle)
+                        grid.sort()
+                        measured[key][middle] = row
+                        continue
+                    misses.setdefault(key, []).append(
+                        {"slew": middle, "error": error, "bound": bound(simulated), "simulated": simulated}
+                    )
+                tried[key].append(middle)
+                done[key].add((low, high))
+
+
+def write_results(results, root=ROOT):
+    path = results_path(results["config"], results["corner"]["name"], results["cell"], root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    failed = path.with_suffix(".failed.json")
+    if failed.exists():
+        failed.unlink()
+    path.write_text(json.dumps(results, indent=1) + "\n")
+    return path
+
+
+def write_failure(config_name, corner_name, cell_name, message, root=ROOT):
+    """Record a failed session and drop the cell's old results, so that no stale value is written."""
+    path = results_path(config_name, corner_name, cell_name, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.exists():
+        path.unlink()
+    failed = path.with_suffix(".failed.json")
+    failed.write_text(json.dumps({"cell": cell_name, "corner": corner_name, "config": config_name, "message": message}, indent=1) + "\n")
+    return failed

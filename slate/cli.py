@@ -1,0 +1,137 @@
+"""python -m slate characterize | write | install | unseen | jobs | pending"""
+
+import argparse
+import json
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from slate import config as configs
+from slate import pending
+from slate.characterize import ROOT, Worker, results_path, write_failure, write_results
+from slate.errors import SlateError
+
+
+def present_key(cell, corner):
+    return f"slate:liberty:{cell}/{corner}/present"
+
+
+def characterize(args):
+    config = configs.load(args.config)
+    work = [(corner, cell) for corner in config.corners for cell in (args.cells or config.cells)]
+    jobs = args.jobs or os.cpu_count() or 1
+    print(f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s)", file=sys.stderr, flush=True)
+
+    def one(item):
+        corner, cell = item
+        try:
+            results = Worker(config, corner, cell).run()
+            refinement = [
+                f"{table['pin']} {table['pulse']} misses {miss['error'] * 1e12:.2f} ps at {miss['slew'] * 1e9:.4g} ns"
+                for table in results["mpw"]
+                for miss in table["refinement_misses"]
+            ]
+            if refinement:
+                raise SlateError(f"{cell} at {corner}: refinement ran out of additions: {'; '.join(refinement)}")
+        except SlateError as error:
+            write_failure(config.name, corner, cell, str(error))
+            if config.name == "lib":
+                pending.set_row(present_key(cell, corner), f"session failed: {error}")
+            return f"FAILED {error}"
+        path = write_results(results)
+        session = results["sessions"][0]
+        return f"{cell} {corner}: {session['transients']} transients, {session['core_seconds']:.1f} core-s -> {path.relative_to(ROOT)}"
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(one, work))
+    for line in outcomes:
+        print(line, file=sys.stderr)
+    return 1 if any(line.startswith("FAILED") for line in outcomes) else 0
+
+
+def write(args):
+    from slate import liberty
+
+    config = configs.load(args.config)
+    for corner in config.corners:
+        folder = ROOT / "build" / "results" / config.name / corner
+        present = sorted(path.stem for path in folder.glob("*.json") if not path.name.endswith(".failed.json"))
+        if not present:
+            raise SlateError(f"no results in {folder}; run characterize first")
+        liberty.write(config.name, corner, results_dir=ROOT / "build" / "results", out_dir=ROOT / "build" / "lib", only=present)
+        print(f"write {config.name} {corner}: {', '.join(present)} -> build/lib/{corner}", file=sys.stderr)
+    return 0
+
+
+def install(args):
+    """Copy a corner's libraries to lib/ when every session of it succeeded."""
+    config = configs.load(args.config)
+    status = 0
+    for corner in config.corners:
+        failed = []
+        for cell in config.cells:
+            if not results_path(config.name, corner, cell).is_file():
+                failed.append(cell)
+        if failed:
+            print(f"install {corner}: lib/ left untouched, no results for {', '.join(failed)}", file=sys.stderr)
+            status = 1
+            continue
+        built = ROOT / "build" / "lib"
+        target = ROOT / "lib"
+        (target / corner).mkdir(parents=True, exist_ok=True)
+        for old in (target / corner).glob("*.lib"):
+            if old.stem not in config.cells:
+                old.unlink()
+        for cell in config.cells:
+            shutil.copy(built / corner / f"{cell}.lib", target / corner / f"{cell}.lib")
+            pending.remove_row(present_key(cell, corner))
+        shutil.copy(built / f"slate_sg13g2_{corner}.lib", target / f"slate_sg13g2_{corner}.lib")
+        print(f"install {corner}: {len(config.cells)} cell(s) -> lib/", file=sys.stderr)
+    return status
+
+
+def unseen(args):
+    from slate import unseen as check
+
+    config = configs.load(args.config)
+    return check.main(config, jobs=args.jobs or os.cpu_count() or 1)
+
+
+def jobs(args):
+    config = configs.load(args.config)
+    for corner in config.corners:
+        for cell in config.cells:
+            print(f"{sys.executable} -m slate characterize --config {args.config} --cells {cell} --jobs 1")
+    return 0
+
+
+def show_pending(args):
+    rows = pending.read()
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    gates = pending.gate_rows(rows)
+    if gates:
+        print(f"accuracy gate(s) on the pending list: {', '.join(key for key, _ in gates)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m slate")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("jobs", jobs)):
+        command = commands.add_parser(name)
+        command.add_argument("--config", required=True)
+        command.add_argument("--cells", nargs="*")
+        command.add_argument("--jobs", type=int, default=0)
+        command.set_defaults(function=function)
+    command = commands.add_parser("pending")
+    command.set_defaults(function=show_pending)
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args)
+    except SlateError as error:
+        print(f"slate: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,370 @@
+"""Liberty writer: results files in, one library per corner and one fragment per cell out."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from slate import __version__, cells, kit
+from slate.errors import SlateError
+from slate.table import TableError, check_index, check_values
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+GENERATOR = f"slate write {__version__}"
+TEMPLATE = "mpw_constraint"
+CONSTRAINT = {"high": "rise_constraint", "low": "fall_constraint"}
+
+# Results are in SI units. A time of a microsecond or more, or a pin capacitance
+# of a picofarad or more, means a value was stored in ns, ps or fF by mistake.
+TIME_LIMIT = 1e-6
+CAPACITANCE_LIMIT = 1e-12
+FORMAT = 1
+
+
+class LibertyError(SlateError):
+    pass
+
+
+@dataclass
+class Arc:
+    pin: str
+    pulse: str
+    index: list
+    values: list
+
+
+@dataclass
+class Result:
+    path: Path
+    cell: cells.Cell
+    run: str
+    corner: dict
+    area: float
+    max_transition: float
+    capacitance: dict
+    arcs: list
+
+
+# reading results
+
+def _fail(path, key, message):
+    raise LibertyError(f"{path}: key '{key}': {message}")
+
+
+def _get(data, key, path, kind, label=None):
+    label = label or key
+    if isinstance(data, dict) and key in data:
+        value = data[key]
+    elif isinstance(data, list) and isinstance(key, int) and key < len(data):
+        value = data[key]
+    else:
+        _fail(path, label, "missing")
+    if kind in (int, float) and isinstance(value, bool):
+        _fail(path, label, f"expected a number, found {value!r}")
+    if kind is float:
+        if not isinstance(value, (int, float)):
+            _fail(path, label, f"expected a number, found {value!r}")
+        if not math.isfinite(value):
+            _fail(path, label, f"not a finite number: {value!r}")
+        return float(value)
+    if not isinstance(value, kind):
+        _fail(path, label, f"expected {kind.__name__}, found {type(value).__name__}")
+    return value
+
+
+def _time(data, key, path, label=None):
+    value = _get(data, key, path, float, label)
+    if not 0 < value < TIME_LIMIT:
+        _fail(path, label or key, f"{value!r} s is not a time in seconds (expected 0 < t < {TIME_LIMIT:g} s)")
+    return value
+
+
+def _times(values, path, label):
+    if not values:
+        _fail(path, label, "empty")
+    return [_time(values, n, path, f"{label}[{n}]") for n in range(len(values))]
+
+
+def read_result(path, config_name, corner_name):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: results file missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LibertyError(f"{path}: not a readable results file: {error}") from None
+    if not isinstance(data, dict):
+        raise LibertyError(f"{path}: not a results file (top level is {type(data).__name__})")
+
+    # identity
+    if _get(data, "format", path, int) != FORMAT:
+        _fail(path, "format", f"format {data['format']!r} is not {FORMAT}")
+    _get(data, "generator", path, str)
+    run = _get(data, "run", path, str)
+    if not run.strip() or "*/" in run:
+        _fail(path, "run", f"{run!r} cannot name the run in a Liberty comment")
+    if _get(data, "config", path, str) != config_name:
+        _fail(path, "config", f"'{data['config']}' is not the configuration written ({config_name})")
+    name = _get(data, "cell", path, str)
+    if name != path.stem:
+        _fail(path, "cell", f"'{name}' does not match the file name")
+    try:
+        cell = cells.get(name)
+    except SlateError as error:
+        _fail(path, "cell", str(error))
+
+    # corner
+    corner = _get(data, "corner", path, dict)
+    if _get(corner, "name", path, str, "corner.name") != corner_name:
+        _fail(path, "corner.name", f"'{corner['name']}' is not the corner written ({corner_name})")
+    vdd = _get(corner, "vdd", path, float, "corner.vdd")
+    if not 0.5 < vdd < 5:
+        _fail(path, "corner.vdd", f"{vdd!r} V is not a supply voltage")
+    temperature = _get(corner, "temperature", path, float, "corner.temperature")
+    if not -273.15 < temperature < 400:
+        _fail(path, "corner.temperature", f"{temperature!r} C is not a temperature")
+
+    area = _get(data, "area_um2", path, float)
+    if area <= 0:
+        _fail(path, "area_um2", f"{area!r} is not an area")
+    max_transition = _time(data, "max_transition", path)
+
+    # pin capacitance
+    capacitance = _get(data, "capacitance", path, dict)
+    loads = {}
+    for pin in cell.inputs:
+        both = _get(capacitance, pin, path, dict, f"capacitance.{pin}")
+        loads[pin] = {}
+        for edge in ("rise", "fall"):
+            value = _get(both, edge, path, float, f"capacitance.{pin}.{edge}")
+            if not 0 < value < CAPACITANCE_LIMIT:
+                _fail(
+                    path,
+                    f"capacitance.{pin}.{edge}",
+                    f"{value!r} F is not a pin capacitance in farads (expected 0 < C < {CAPACITANCE_LIMIT:g} F)",
+                )
+            loads[pin][edge] = value
+    for pin in capacitance:
+        if pin not in loads:
+            _fail(path, f"capacitance.{pin}", f"{cell.name} has no input pin {pin}")
+
+    # pulse-width tables
+    entries = _get(data, "mpw", path, list)
+    arcs = {}
+    for n, entry in enumerate(entries):
+        label = f"mpw[{n}]"
+        pin = _get(entry, "pin", path, str, f"{label}.pin")
+        if pin not in cell.inputs:
+            _fail(path, f"{label}.pin", f"{cell.name} has no input pin {pin}")
+        pulse = _get(entry, "pulse", path, str, f"{label}.pulse")
+        if pulse not in CONSTRAINT:
+            _fail(path, f"{label}.pulse", f"'{pulse}' is neither high nor low")
+        if (pin, pulse) in arcs:
+            _fail(path, label, f"second table for {pin} {pulse}")
+        index = _times(_get(entry, "index", path, list, f"{label}.index"), path, f"{label}.index")
+        values = _times(_get(entry, "values", path, list, f"{label}.values"), path, f"{label}.values")
+        try:
+            check_index(index, "index")
+        except TableError as error:
+            _fail(path, f"{label}.index", str(error))
+        try:
+            check_values(values, (len(index),), "values")
+        except TableError as error:
+            _fail(path, f"{label}.values", str(error))
+        if not math.isclose(index[-1], max_transition, rel_tol=1e-9):
+            _fail(
+                path,
+                f"{label}.index",
+                f"last point {index[-1]!r} s is not the pin's max_transition {max_transition!r} s",
+            )
+        arcs[(pin, pulse)] = Arc(pin, pulse, index, values)
+
+    expected = {(bench.pin, bench.pulse) for bench in cell.mpw}
+    for pin, pulse in sorted(expected - set(arcs)):
+        _fail(path, "mpw", f"no table for {pin} {pulse}, which {cell.name} must have")
+    for pin, pulse in sorted(set(arcs) - expected):
+        _fail(path, "mpw", f"table for {pin} {pulse}, which {cell.name} does not describe")
+
+    return Result(path, cell, run, corner, area, max_transition, loads, list(arcs.values()))
+
+
+# formatting
+
+def number(value, digits=6):
+    return f"{value:.{digits}g}"
+
+
+def _list(values, scale):
+    return ", ".join(number(value / scale) for value in values)
+
+
+def header_text(library, corner_name, corner, header):
+    vdd = number(corner["vdd"])
+    temperature = number(corner["temperature"])
+    capacitive_value, capacitive_unit = header["capacitive_load_unit"]
+    lines = [
+        f"library ({library}) {{",
+        f"  delay_model : {header['delay_model']};",
+    ]
+    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        lines.append(f'  {key} : "{header[key]}";')
+    lines.append(f"  capacitive_load_unit ({capacitive_value}, {capacitive_unit});")
+    for key in (
+        "input_threshold_pct_rise",
+        "input_threshold_pct_fall",
+        "output_threshold_pct_rise",
+        "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise",
+        "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_rise",
+        "slew_upper_threshold_pct_fall",
+        "slew_derate_from_library",
+    ):
+        lines.append(f"  {key} : {header[key]};")
+    lines += [
+        "  nom_process : 1;",
+        f"  nom_voltage : {vdd};",
+        f"  nom_temperature : {temperature};",
+        f"  operating_conditions ({corner_name}) {{",
+        "    process : 1;",
+        f"    voltage : {vdd};",
+        f"    temperature : {temperature};",
+        "  }",
+        f"  default_operating_conditions : {corner_name};",
+        f"  voltage_map (VDD, {vdd});",
+        "  voltage_map (VSS, 0);",
+        f"  lu_table_template ({TEMPLATE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "  }",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(result, time_unit, capacitance_unit):
+    cell = result.cell
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {number(result.area, 10)};",
+        "    pg_pin (VDD) {",
+        "      pg_type : primary_power;",
+        "      voltage_name : VDD;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      pg_type : primary_ground;",
+        "      voltage_name : VSS;",
+        "    }",
+    ]
+    lines += ["    " + line for line in cell.group.splitlines()]
+
+    for pin in cell.pins:
+        lines += [
+            f"    pin ({pin.name}) {{",
+            f"      direction : {pin.direction};",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+        ]
+        if pin.clock:
+            lines.append("      clock : true;")
+        if pin.function:
+            lines.append(f'      function : "{pin.function}";')
+        if pin.direction == "input":
+            load = result.capacitance[pin.name]
+            lines += [
+                f"      capacitance : {number(max(load['rise'], load['fall']) / capacitance_unit)};",
+                f"      rise_capacitance : {number(load['rise'] / capacitance_unit)};",
+                f"      fall_capacitance : {number(load['fall'] / capacitance_unit)};",
+                f"      max_transition : {number(result.max_transition / time_unit)};",
+            ]
+        arcs = {arc.pulse: arc for arc in result.arcs if arc.pin == pin.name}
+        if arcs:
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{pin.name}";',
+                "        timing_type : min_pulse_width;",
+            ]
+            for pulse in ("high", "low"):
+                if pulse in arcs:
+                    lines += [
+                        f"        {CONSTRAINT[pulse]} ({TEMPLATE}) {{",
+                        f'          index_1 ("{_list(arcs[pulse].index, time_unit)}");',
+                        f'          values ("{_list(arcs[pulse].values, time_unit)}");',
+                        "        }",
+                    ]
+            lines.append("      }")
+        lines.append("    }")
+
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def banner(runs, config_name, corner_name):
+    named = "; ".join(sorted(set(runs)))
+    return f"/* Written by {GENERATOR} from results of config {config_name}, corner {corner_name}, run {named} */\n"
+
+
+# writing
+
+def _check_target(out_dir, allow_outside):
+    target = Path(out_dir).resolve()
+    if allow_outside or target.is_relative_to(BUILD.resolve()):
+        return target
+    raise LibertyError(f"refusing to write Liberty to {target}: the writer writes only under {BUILD}")
+
+
+def write(config_name, corner_name, results_dir="build/results", out_dir="build/lib", only=None, allow_outside=False):
+    """Write one fragment per cell and the corner's library; returns the paths written."""
+    target = _check_target(out_dir, allow_outside)
+    if corner_name not in kit.CORNERS:
+        raise LibertyError(f"unknown corner '{corner_name}'; known: {', '.join(kit.CORNERS)}")
+
+    # results
+    folder = Path(results_dir) / config_name / corner_name
+    if only is not None:
+        names = [only] if isinstance(only, str) else list(only)
+        if not names:
+            raise LibertyError("no cell asked for")
+        paths = [folder / f"{name}.json" for name in names]
+        for path in paths:
+            if not path.is_file():
+                raise LibertyError(f"{path}: results file missing for cell {path.stem}")
+    else:
+        paths = sorted(folder.glob("*.json"))
+        if not paths:
+            raise LibertyError(f"no results files in {folder}")
+    results = [read_result(path, config_name, corner_name) for path in paths]
+
+    # every cell of one library must come from the same supply and temperature
+    corner = results[0].corner
+    for result in results[1:]:
+        for key in ("vdd", "temperature"):
+            if result.corner[key] != corner[key]:
+                raise LibertyError(
+                    f"{result.path}: key 'corner.{key}': {result.corner[key]!r} differs from "
+                    f"{corner[key]!r} in {results[0].path}"
+                )
+
+    # header from the shipped library of the corner, or of tt where the kit has none
+    shipped = kit.shipped_library(corner_name) or kit.shipped_library("tt")
+    header = kit.read_header(shipped)
+    time_unit = kit.time_scale(header)
+    capacitance_unit = kit.capacitance_scale(header)
+    library = f"slate_sg13g2_{corner_name}"
+    head = header_text(library, corner_name, corner, header)
+    bodies = {result.cell.name: cell_text(result, time_unit, capacitance_unit) for result in results}
+
+    # files
+    fragments = target / corner_name
+    fragments.mkdir(parents=True, exist_ok=True)
+    written = []
+    for result in results:
+        path = fragments / f"{result.cell.name}.lib"
+        text = banner([result.run], config_name, corner_name) + head + bodies[result.cell.name] + "}\n"
+        path.write_text(text)
+        written.append(path)
+    whole = target / f"{library}.lib"
+    text = banner([r.run for r in results], config_name, corner_name) + head + "".join(bodies.values()) + "}\n"
+    whole.write_text(text)
+    written.append(whole)
+    return written

@@ -1,0 +1,86 @@
+"""Lookup tables, interpolated the way OpenSTA does it."""
+
+import numpy as np
+
+from slate.errors import SlateError
+
+
+class TableError(SlateError):
+    pass
+
+
+def check_index(index, name="index"):
+    """The index as a float array, refused unless finite and strictly increasing."""
+    index = np.asarray(index, dtype=float)
+    if index.ndim != 1 or index.size == 0:
+        raise TableError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(index)):
+        raise TableError(f"{name} holds a value that is not finite: {index.tolist()}")
+    if np.any(np.diff(index) <= 0):
+        raise TableError(f"{name} is not strictly increasing: {index.tolist()}")
+    return index
+
+
+def check_values(values, shape, name="values"):
+    values = np.asarray(values, dtype=float)
+    if values.shape != shape:
+        raise TableError(f"{name} has shape {values.shape}, the index gives {shape}")
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{name} holds a value that is not finite: {values.tolist()}")
+    return values
+
+
+def _interval(index, x):
+    """Lower end of the interval used for x, clamped to the first and last interval."""
+    if index.size == 1:
+        return 0, 0.0
+    lower = int(np.searchsorted(index, x, side="right")) - 1
+    lower = min(max(lower, 0), index.size - 2)
+    return lower, (x - index[lower]) / (index[lower + 1] - index[lower])
+
+
+class Table1:
+    def __init__(self, index, values):
+        self.index = check_index(index, "index_1")
+        self.values = check_values(values, self.index.shape)
+
+    def __call__(self, x):
+        # outside the grid the end interval's line is continued, as OpenSTA does
+        lower, fraction = _interval(self.index, float(x))
+        if self.index.size == 1:
+            return float(self.values[0])
+        return float((1 - fraction) * self.values[lower] + fraction * self.values[lower + 1])
+
+
+class Table2:
+    def __init__(self, index_1, index_2, values):
+        self.index_1 = check_index(index_1, "index_1")
+        self.index_2 = check_index(index_2, "index_2")
+        self.values = check_values(values, (self.index_1.size, self.index_2.size))
+
+    def __call__(self, x1, x2):
+        row, fraction_1 = _interval(self.index_1, float(x1))
+        column, fraction_2 = _interval(self.index_2, float(x2))
+        next_row = min(row + 1, self.index_1.size - 1)
+        next_column = min(column + 1, self.index_2.size - 1)
+        corners = self.values
+        return float(
+            (1 - fraction_1) * (1 - fraction_2) * corners[row, column]
+            + (1 - fraction_1) * fraction_2 * corners[row, next_column]
+            + fraction_1 * (1 - fraction_2) * corners[next_row, column]
+            + fraction_1 * fraction_2 * corners[next_row, next_column]
+        )
+
+
+def refine_candidates(index):
+    """Midpoint of every interval."""
+    index = check_index(index)
+    return (index[:-1] + index[1:]) / 2
+
+
+def unseen_points(index):
+    """Points at 0.3 and 0.7 of every interval, in increasing order."""
+    index = check_index(index)
+    width = np.diff(index)
+    points = np.column_stack((index[:-1] + 0.3 * width, index[:-1] + 0.7 * width))
+    return points.ravel()

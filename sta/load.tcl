@@ -1,0 +1,2 @@
+# Read the Liberty file named by SLATE_LIBERTY
+read_liberty $::env(SLATE_LIBERTY)

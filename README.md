@@ -1,0 +1,63 @@
+# SLATE
+
+SLATE is a regression bench for the sequential cells of the IHP SG13G2 standard-cell library. It characterises the flip-flops, the latches and the clock gate with ngspice 45 and writes Liberty files that OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs. We also track the minimum pulse width, latch and clock-gate numbers across device models, ngspice options and corners, and tie them to a ring oscillator measured on silicon.
+
+## Running it
+
+Two commands cover normal work, and each one does all of its own set-up:
+
+    make lib     # characterise every cell and write the library
+    make test    # set up and run the tests
+
+Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the project into it with the `test` extra, and then runs `python -m slate.tools`, which stops with one message for each missing tool or kit file. The install is repeated only when `pyproject.toml` is newer than the stamp in `.venv`. `PDK_ROOT` defaults to `/opt/pdk` when it is not set.
+
+`make lib` runs three steps with `configs/lib.toml`, the full refined library. `characterize` runs the ngspice sessions and writes one result per cell to `build/results/NAME/CORNER/CELL.json`, `write` turns them into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded.
+
+The other targets are mostly for CI:
+
+| target | runs |
+|---|---|
+| `make sample` | characterise and write `configs/sample.toml`, a small sample of the library |
+| `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md` |
+| `make signoff` | `signoff run signoff/slate.toml` |
+| `make clean` | removes `build/` |
+
+## Tools
+
+| tool | needed for |
+|---|---|
+| ngspice 45 (`ngspice -v` must say ngspice-45) | every characterisation session |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Yosys | reading the written Liberty |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, `.spiceinit`, cell netlists, LEF and the typical Liberty header |
+| Python 3.11 or newer | the bench itself |
+| `signoff` | sign-off |
+
+The Python dependencies are numpy, scipy, matplotlib and liberty-parser, all installed from PyPI by set-up. The package named liberty-parser is used as it is, without changes.
+
+The sign-off command `signoff` is needed by the project but is not part of it. Only a last line of `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row per open item.
+
+## Layout
+
+| path | contains |
+|---|---|
+| `slate/` | the Python package, run as `python -m slate SUBCOMMAND` |
+| `decks/` | ngspice testbench templates |
+| `configs/` | run configurations (`lib.toml`, `sample.toml`) |
+| `tests/` | pytest tests with their cases, faults and fixtures |
+| `lib/` | the installed library, one folder per corner |
+| `reports/` | accuracy reports |
+| `signoff/` | the sign-off configuration and the pending list |
+| `build/` | session results and written libraries, never committed |
+| `.ci/run` | the CI script |
+
+## CI budget
+
+CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the sample, checks unseen slews on it and runs sign-off. It prints each step's wall time and a summary table, and it fails when any step fails or when the whole run takes more than 60 minutes. The budget below is for a machine with two cores.
+
+| step | budget (min) | last CI run |
+|---|---:|---|
+| tests | 3 | (not run yet) |
+| sample characterisation | 15 | (not run yet) |
+| unseen slews on the sample | 8 | (not run yet) |
+| signoff run | 25 | (not run yet) |
