@@ -23,6 +23,7 @@ lib: setup
 	$(PY) -m slate characterize --config configs/lib.toml
 	$(PY) -m slate write --config configs/lib.toml
 	$(PY) -m slate install --config configs/lib.toml
+	$(PY) -m slate summary --config configs/lib.toml
 
 # pytest exits with 5 when it collects nothing, which counts as a failure here
 test: setup

@@ -1,4 +1,4 @@
-* capacitance {{pin}}
+* capacitance {{pin}}, side state {{mask}}
 {{statics}}
 alter @{{source}}[pwl] = [ 0 0 {{t1}} 0 {{t2}} {{vdd}} {{t3}} {{vdd}} {{t4}} 0 {{tstop}} 0 ]
 tran {{tstep}} {{tstop}} 0 {{tstep}}
@@ -8,5 +8,5 @@ meas tran charge_rise integ i({{source}}) from={{t1}} to={{t3}}
 meas tran charge_fall integ i({{source}}) from={{t3}} to={{tstop}}
 let rise = -charge_rise / {{vdd}}
 let fall = charge_fall / {{vdd}}
-echo "slate step cap {{pin}} tend=$&tend tstop={{tstop}}"
-echo "slate cap {{pin}} rise=$&rise fall=$&fall"
+echo "slate step cap {{pin}} side={{mask}} tend=$&tend tstop={{tstop}}"
+echo "slate cap {{pin}} side={{mask}} rise=$&rise fall=$&fall"

@@ -48,7 +48,6 @@ class Cell:
     kind: str  # ff or latch
     pins: tuple
     group: str  # Liberty ff or latch group, as text
-    idle: dict  # input levels while another input is measured
     mpw: tuple = field(default_factory=tuple)
 
     def pin(self, name):
@@ -140,7 +139,6 @@ CELLS = {
             Pin("Q_N", "output", function="IQN"),
         ),
         group='ff (IQ,IQN) {\n  clocked_on : "CLK";\n  next_state : "D";\n  clear : "!RESET_B";\n}',
-        idle={"CLK": 0, "D": 0, "RESET_B": 1},
         mpw=(
             PulseBench("CLK", "high", (_ff_clock_high(1), _ff_clock_high(0))),
             PulseBench("CLK", "low", (_ff_clock_low(1), _ff_clock_low(0))),
@@ -156,7 +154,6 @@ CELLS = {
             Pin("Q", "output", function="IQ"),
         ),
         group='latch (IQ,IQN) {\n  enable : "GATE";\n  data_in : "D";\n}',
-        idle={"GATE": 0, "D": 0},
         mpw=(PulseBench("GATE", "high", (_latch_gate_high(1), _latch_gate_high(0))),),
     ),
 }

@@ -8,13 +8,18 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from slate import __version__, cells, kit
-from slate.errors import SlateError
+from slate.errors import MeasureError, SlateError
 from slate.measure import capacitance, mpw
 from slate.session import Session, template
 from slate.table import Table1
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_ADDITIONS = 8
+
+
+def same_slew(a, b):
+    # ngspice echoes six significant digits
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b))
 
 
 def bound(value):
@@ -92,8 +97,9 @@ class Worker:
         blocks, expected = [template("init.ctl")], 0
         if with_capacitance:
             for pin in self.cell.inputs:
-                blocks.append(capacitance.block(self.cell, self.corner, pin))
-                expected += 1
+                for mask, levels in capacitance.side_states(self.cell, pin):
+                    blocks.append(capacitance.block(self.cell, self.corner, pin, mask, levels))
+                    expected += 1
         for bench, slew in points:
             tstep, tmax = mpw.time_steps(slew)
             for variant in bench.variants:
@@ -105,9 +111,12 @@ class Worker:
         log = self.session.run(progress=self.progress(round_name))
         self.core_seconds.append(self.session.core_seconds)
         lines = self.session.check(log)
-        searches = mpw.collect(lines, self.corner.vdd, self.label)
-        caps = capacitance.collect(lines, self.label) if with_capacitance else {}
-        return searches, caps, len(caps) + sum(search.transients for search in searches)
+        try:
+            searches = mpw.collect(lines, self.corner.vdd, self.label)
+            caps = capacitance.collect(lines, self.label) if with_capacitance else {}
+        except MeasureError as error:
+            raise self.session.error(str(error)) from None
+        return searches, caps, sum(1 for line in lines if line.kind == "cap") + sum(search.transients for search in searches)
 
     def run(self):
         started = time.time()
@@ -125,7 +134,7 @@ class Worker:
         measured = {key: {} for key in grids}
         self.store(measured, searches)
         for key, grid in grids.items():
-            missing = [s for s in grid if not any(abs(s - m) < 1e-16 for m in measured[key])]
+            missing = [s for s in grid if not any(same_slew(s, m) for m in measured[key])]
             if missing:
                 raise SlateError(f"{self.label}: {key} has no result at slew(s) {missing}")
 
@@ -181,15 +190,15 @@ class Worker:
     @staticmethod
     def find(table, slew):
         for key in table:
-            if abs(key - slew) < 1e-16:
+            if same_slew(key, slew):
                 return key
-        raise KeyError(slew)
+        raise SlateError(f"no result at slew {slew:.6e} s")
 
     @staticmethod
     def store(measured, searches):
         for search in searches:
             table = measured[f"{search.pin}_{search.pulse}"]
-            slot = next((key for key in table if abs(key - search.slew) < 1e-16), search.slew)
+            slot = next((key for key in table if same_slew(key, search.slew)), search.slew)
             table.setdefault(slot, {})[search.variant] = search
 
     def value(self, row):

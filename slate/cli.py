@@ -1,4 +1,4 @@
-"""python -m slate characterize | write | install | unseen | jobs | pending"""
+"""python -m slate characterize | write | install | unseen | summary | jobs | pending"""
 
 import argparse
 import json
@@ -35,7 +35,9 @@ def characterize(args):
             ]
             if refinement:
                 raise SlateError(f"{cell} at {corner}: refinement ran out of additions: {'; '.join(refinement)}")
-        except SlateError as error:
+        except Exception as error:  # any crash must drop the old results too
+            if not isinstance(error, SlateError):
+                error = SlateError(f"{cell} at {corner}: {type(error).__name__}: {error}")
             write_failure(config.name, corner, cell, str(error))
             if config.name == "lib":
                 pending.set_row(present_key(cell, corner), f"session failed: {error}")
@@ -99,6 +101,12 @@ def unseen(args):
     return check.main(config, jobs=args.jobs or os.cpu_count() or 1)
 
 
+def summary(args):
+    from slate import summary as report
+
+    return report.main(configs.load(args.config))
+
+
 def jobs(args):
     config = configs.load(args.config)
     for corner in config.corners:
@@ -121,7 +129,7 @@ def show_pending(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slate")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("jobs", jobs)):
+    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("summary", summary), ("jobs", jobs)):
         command = commands.add_parser(name)
         command.add_argument("--config", required=True)
         command.add_argument("--cells", nargs="*")

@@ -7,7 +7,7 @@ from pathlib import Path
 from slate import cells, kit
 from slate.errors import SlateError
 
-KEYS = {"name", "corners", "cells", "options", "refine", "grid", "grid_from", "about"}
+KEYS = {"name", "corners", "cells", "options", "refine", "grid", "grid_from", "budget"}
 
 
 @dataclass
@@ -19,6 +19,7 @@ class Config:
     refine: bool = False
     mpw_grid: list = field(default_factory=list)  # seconds
     grid_from: str = ""  # a folder of committed libraries whose grids are re-measured
+    budget: dict = field(default_factory=dict)
     path: Path = None
 
 
@@ -42,7 +43,10 @@ def load(path):
         if name not in kit.CORNERS:
             raise SlateError(f"{path}: unknown corner {name}; known: {', '.join(kit.CORNERS)}")
     grid = data.get("grid", {})
-    mpw_grid = [float(value) * 1e-9 for value in grid.get("mpw_ns", [])]
+    values = grid.get("mpw_ns", [])
+    if not isinstance(values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in values):
+        raise SlateError(f"{path}: grid.mpw_ns must be a list of positive numbers (ns), got {values!r}")
+    mpw_grid = [float(value) * 1e-9 for value in values]
     if any(b <= a for a, b in zip(mpw_grid, mpw_grid[1:])):
         raise SlateError(f"{path}: grid.mpw_ns must increase")
     if not mpw_grid and not data.get("grid_from"):
@@ -55,5 +59,6 @@ def load(path):
         refine=bool(data.get("refine", False)),
         mpw_grid=mpw_grid,
         grid_from=data.get("grid_from", ""),
+        budget=data.get("budget", {}),
         path=path,
     )

@@ -56,9 +56,12 @@ HEADER_KEYS = (
 
 
 def kit_root(pdk_root=None):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    if not str(root) or not (root / KIT).is_dir():
-        raise KitError(f"PDK_ROOT={root or '(unset)'} holds no {KIT}; set PDK_ROOT to the folder that contains {KIT}")
+    raw = str(pdk_root or os.environ.get("PDK_ROOT", "")).strip()
+    if not raw:
+        raise KitError(f"PDK_ROOT is unset; set it to the folder that contains {KIT}")
+    root = Path(raw)
+    if not (root / KIT).is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {KIT}; set PDK_ROOT to the folder that contains {KIT}")
     return root / KIT
 
 

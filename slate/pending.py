@@ -9,10 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+){1,2}$")
 
-# accuracy gates never stand on the list
-GATES = ("unseen", "timed_paths", "kit_median", "reference", "goals:kit_median")
-
-
 def read(path=PENDING):
     path = Path(path)
     if not path.is_file():
@@ -28,13 +24,19 @@ def read(path=PENDING):
     return rows
 
 
+# accuracy gates never stand on the list
+GATES = ("unseen", "timed_paths", "kit_median", "reference")
+
+
 def gate_rows(rows):
     """Rows that name an accuracy gate; CI fails when there is one."""
     found = []
     for key, reason in rows:
-        parts = key.split(":")
-        check = ":".join(parts[1:])
-        if any(check == gate or check.startswith(gate + ":") for gate in GATES):
+        parts = key.split(":")[1:]
+        if parts[:1] == ["goals"]:
+            parts = parts[1:]
+        check = ":".join(parts)
+        if any(re.match(rf"{gate}($|[:_])", check) for gate in GATES):
             found.append((key, reason))
     return found
 

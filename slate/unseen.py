@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from slate.characterize import ROOT, Worker, bound, results_path
+from slate.characterize import ROOT, Worker, bound, results_path, same_slew
 from slate.errors import SlateError
 from slate.table import Table1, unseen_points
 
@@ -54,7 +54,7 @@ def judge(table, simulated):
     lookup = Table1(table["index"], table["values"])
     points = []
     for slew in plan(table):
-        match = [value for key, value in simulated.items() if abs(key - slew) <= 1e-6 * slew]
+        match = [value for key, value in simulated.items() if same_slew(key, slew)]
         if len(match) != 1:
             raise SlateError(f"{table['pin']} {table['pulse']}: no simulated width at unseen slew {slew:.6e} s")
         points.append(Point(slew, lookup(slew), match[0]))

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T21:41:38Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T21:51:16Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -52,7 +52,7 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00374637;
       rise_capacitance : 0.00374637;
-      fall_capacitance : 0.00372703;
+      fall_capacitance : 0.00372735;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -80,9 +80,9 @@ library (slate_sg13g2_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003932;
-      rise_capacitance : 0.003932;
-      fall_capacitance : 0.00374621;
+      capacitance : 0.00448152;
+      rise_capacitance : 0.00448152;
+      fall_capacitance : 0.00430159;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";

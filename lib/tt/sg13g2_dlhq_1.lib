@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T21:41:38Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T21:51:16Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -48,9 +48,9 @@ library (slate_sg13g2_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279637;
-      rise_capacitance : 0.00279637;
-      fall_capacitance : 0.00278093;
+      capacitance : 0.00279804;
+      rise_capacitance : 0.00279804;
+      fall_capacitance : 0.0027815;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -58,9 +58,9 @@ library (slate_sg13g2_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00322277;
-      rise_capacitance : 0.00322277;
-      fall_capacitance : 0.00320597;
+      capacitance : 0.00322391;
+      rise_capacitance : 0.00322391;
+      fall_capacitance : 0.00320649;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";

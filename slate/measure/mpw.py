@@ -127,6 +127,8 @@ def collect(lines, vdd, label):
             if abs(number(line, "qstart") - number(line, "expect")) <= BAND * vdd:
                 raise MeasureError(f"{label}: {line.text[6:]}: the output already sits at its expected level before the pulse")
         elif line.kind == "mpw":
+            if len(line.words) < 3:
+                raise MeasureError(f"{label}: result line {line.number} lacks pin, pulse or state: {line.text}")
             pin, pulse, variant = line.words[:3]
             own = [s for s in pending_steps if s.words[1:4] == [pin, pulse, variant]]
             check_search(own, f"{label} {pin} {pulse} {variant} slew={line.fields.get('slew')}")

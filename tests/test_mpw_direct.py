@@ -1,0 +1,126 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from slate import cells, kit
+from slate.characterize import Worker
+from slate.config import Config
+from slate.session import scan_fatal
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIBRARY = ROOT / "lib" / "tt" / "sg13g2_dfrbp_1.lib"
+SLEW_NS = 0.0186
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        pytest.fail("ngspice is not on PATH, so this check cannot run")
+    return path
+
+
+# edge-limited point against T/0.6
+
+def test_edge_limited_latch_point(tmp_path):
+    ngspice()
+    slew = 0.3294e-9
+    config = Config(name="direct", corners=["tt"], cells=["sg13g2_dlhq_1"], mpw_grid=[slew])
+    worker = Worker(config, "tt", "sg13g2_dlhq_1", quiet=True, folder=tmp_path / "run")
+    worker.session.prepare()
+    bench = cells.get("sg13g2_dlhq_1").mpw[0]
+    searches, _, transients = worker.run_round("direct", [(bench, slew)])
+
+    assert sorted(search.variant for search in searches) == ["fall", "rise"]
+    for search in searches:
+        assert (search.pin, search.pulse) == ("GATE", "high")
+        assert search.edge_limited
+        assert search.width == pytest.approx(slew / 0.6, rel=1e-4)
+        assert search.steps == 0
+    assert transients == sum(search.transients for search in searches)
+
+
+# second simulation against the committed library
+
+def written_widths():
+    """CLK high and low widths of the committed library at 0.0186 ns (s)."""
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY.relative_to(ROOT)} is missing; install the lib configuration first")
+    library = parse_liberty(LIBRARY.read_text())
+    scale = kit.time_scale({"time_unit": str(library["time_unit"]).strip('"')})
+    widths = {}
+    for cell in library.get_groups("cell"):
+        if cell.args[0] != "sg13g2_dfrbp_1":
+            continue
+        for pin in cell.get_groups("pin"):
+            if pin.args[0] != "CLK":
+                continue
+            for timing in pin.get_groups("timing"):
+                if str(timing["timing_type"]).strip('"') != "min_pulse_width":
+                    continue
+                for group, pulse in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                    for table in timing.get_groups(group):
+                        index = [float(value) for value in table.get_array("index_1")[0]]
+                        values = [float(value) for value in table.get_array("values")[0]]
+                        match = [n for n, value in enumerate(index) if abs(value - SLEW_NS) < 1e-9]
+                        if len(match) != 1:
+                            pytest.fail(f"CLK {pulse} table of {LIBRARY.name} has no {SLEW_NS} ns point: {index}")
+                        widths[pulse] = values[match[0]] * scale
+    if set(widths) != {"high", "low"}:
+        pytest.fail(f"{LIBRARY.name}: CLK pulse-width tables found: {sorted(widths)}")
+    return widths
+
+
+def run_direct(folder, high, low):
+    deck = (CASES / "dfrbp_direct.cir").read_text()
+    deck = deck.replace("{{high}}", f"{high:.6e}").replace("{{low}}", f"{low:.6e}")
+    assert "{{" not in deck
+    (folder / "direct.cir").write_text(deck)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(
+        [ngspice(), "-b", "direct.cir"],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+        stdin=subprocess.DEVNULL,
+        timeout=120,
+    )
+    log = done.stdout + done.stderr
+    (folder / "direct.log").write_text(log)
+    assert done.returncode == 0, log
+    fatal = scan_fatal(log)
+    assert fatal is None, fatal
+    assert "direct end" in log
+
+    loaded = {}
+    for match in re.finditer(r"^direct (high|low) scale=(\S+) d=(\d) width=\S+ qend=(\S+)$", log, re.MULTILINE):
+        pulse, scale, d, qend = match.group(1), float(match.group(2)), int(match.group(3)), float(match.group(4))
+        level = qend / kit.CORNERS["tt"].vdd
+        if 0.1 <= level <= 0.9:
+            pytest.fail(f"{pulse} pulse at {scale} x, D={d}: Q ends at {qend} V, neither level")
+        loaded[(pulse, scale, d)] = (level > 0.5) == bool(d)
+    assert len(loaded) == 8, log
+    return loaded
+
+
+# The committed widths are the larger of the two D values, so at 0.97 x one D
+# value must fail to load and at 1.03 x both must load. A width written twice
+# too large passes at 0.97 x, and one written half as large fails at 1.03 x.
+# At 0.0186 ns the low width is about 17% above the high one, so a swap puts the
+# high check above its real width (it passes at 0.97 x) and the low check below
+# its real width (it fails at 1.03 x).
+def test_committed_clock_widths_in_second_simulation(tmp_path):
+    widths = written_widths()
+    loaded = run_direct(tmp_path, widths["high"], widths["low"])
+    for pulse in ("high", "low"):
+        short = [loaded[(pulse, 0.97, d)] for d in (0, 1)]
+        long = [loaded[(pulse, 1.03, d)] for d in (0, 1)]
+        assert not all(short), f"CLK {pulse} at 0.97 x {widths[pulse]:.4e} s still loads D both ways"
+        assert all(long), f"CLK {pulse} at 1.03 x {widths[pulse]:.4e} s fails to load D: {long}"
