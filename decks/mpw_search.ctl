@@ -71,7 +71,7 @@ while state lt 3
       let doublings = doublings + 1
       let excess = excess * 2
       let hi = lower + excess
-      if doublings gt 4
+      if doublings gt {{doublings}}
         let state = 4
       end
     end
@@ -92,7 +92,7 @@ while state lt 3
     else
       let lo = width
     end
-    if steps gt 11.5
+    if steps ge {{steps}}
       let result = hi
       let state = 3
     end

@@ -62,6 +62,8 @@ def search_block(cell, corner, bench, variant, slew, tstep, tmax):
         {
             "pin": bench.pin,
             "pulse": bench.pulse,
+            "steps": STEPS,
+            "doublings": DOUBLINGS,
             "variant": variant.name,
             "slew": spice_number(slew),
             "statics": "\n".join(statics),
