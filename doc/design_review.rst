@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan, and a second set of cases came later from reading
-the plan again. Each row below gives the failing case, its severity, what we
-changed (or why nothing), and the test or run that covers it. Where the part is
-not built yet, the row names the step that will bring its test, and the part
-stands in ``signoff/pending``.
+The first findings below came from a review of the plan held before any design
+work, with only the specification and the plan as input. A second set of cases
+came later from reading the plan again. Each row gives the failing case, its
+severity, what we changed (or why nothing), and the test or run that covers it.
+Where the part is not built yet, the row names the step that will bring its
+test, and the part stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------

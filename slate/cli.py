@@ -20,7 +20,10 @@ def present_key(cell, corner):
 
 def characterize(args):
     config = configs.load(args.config)
-    work = [(corner, cell) for corner in config.corners for cell in (args.cells or config.cells)]
+    for name in (args.cells or []) + (args.corners or []):
+        if name not in config.cells + config.corners:
+            raise SlateError(f"{name} is not a cell or corner of {config.path}")
+    work = [(corner, cell) for corner in (args.corners or config.corners) for cell in (args.cells or config.cells)]
     jobs = args.jobs or os.cpu_count() or 1
     print(f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s)", file=sys.stderr, flush=True)
 
@@ -111,7 +114,7 @@ def jobs(args):
     config = configs.load(args.config)
     for corner in config.corners:
         for cell in config.cells:
-            print(f"{sys.executable} -m slate characterize --config {args.config} --cells {cell} --jobs 1")
+            print(f"{sys.executable} -m slate characterize --config {args.config} --corners {corner} --cells {cell} --jobs 1")
     return 0
 
 
@@ -133,6 +136,7 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--config", required=True)
         command.add_argument("--cells", nargs="*")
+        command.add_argument("--corners", nargs="*")
         command.add_argument("--jobs", type=int, default=0)
         command.set_defaults(function=function)
     command = commands.add_parser("pending")

@@ -34,14 +34,8 @@ CORNERS = {
 }
 
 # header attributes taken from the shipped Liberty
-HEADER_KEYS = (
-    "delay_model",
-    "time_unit",
-    "voltage_unit",
-    "current_unit",
-    "pulling_resistance_unit",
-    "leakage_power_unit",
-    "capacitive_load_unit",
+UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+THRESHOLD_KEYS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -51,8 +45,8 @@ HEADER_KEYS = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
-    "default_max_transition",
 )
+HEADER_KEYS = ("delay_model", *UNIT_KEYS, "capacitive_load_unit", *THRESHOLD_KEYS, "default_max_transition")
 
 
 def kit_root(pdk_root=None):

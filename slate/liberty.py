@@ -208,20 +208,10 @@ def header_text(library, corner_name, corner, header):
         f"library ({library}) {{",
         f"  delay_model : {header['delay_model']};",
     ]
-    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+    for key in kit.UNIT_KEYS:
         lines.append(f'  {key} : "{header[key]}";')
     lines.append(f"  capacitive_load_unit ({capacitive_value}, {capacitive_unit});")
-    for key in (
-        "input_threshold_pct_rise",
-        "input_threshold_pct_fall",
-        "output_threshold_pct_rise",
-        "output_threshold_pct_fall",
-        "slew_lower_threshold_pct_rise",
-        "slew_lower_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise",
-        "slew_upper_threshold_pct_fall",
-        "slew_derate_from_library",
-    ):
+    for key in kit.THRESHOLD_KEYS:
         lines.append(f"  {key} : {header[key]};")
     lines += [
         "  nom_process : 1;",

@@ -31,9 +31,11 @@ def budget():
 
 def test_search_count_matches_the_control_script():
     assert SEARCH_TRANSIENTS == 19
-    script = template("mpw_search.ctl")
+    cell = cells.get("sg13g2_dlhq_1")
+    bench = cell.mpw[0]
+    script = mpw.search_block(cell, kit.CORNERS["tt"], bench, bench.variants[0], 0.0966e-9, 10e-12, 10e-12)
     assert f"if doublings gt {mpw.DOUBLINGS}\n" in script
-    assert f"if steps gt {mpw.STEPS - 0.5}\n" in script
+    assert f"if steps ge {mpw.STEPS}\n" in script
 
 
 def test_sample_within_budget():

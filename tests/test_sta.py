@@ -3,15 +3,11 @@ import os
 import re
 import string
 import subprocess
-from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-ROOT = Path(__file__).resolve().parent.parent
-LIB = ROOT / "lib"
-CORNER = LIB / "slate_sg13g2_tt.lib"
-REQUIRED = [CORNER, LIB / "tt" / "sg13g2_dfrbp_1.lib", LIB / "tt" / "sg13g2_dlhq_1.lib"]
+from written import CORNER, ROOT, libraries, name, require
 CASES = ROOT / "tests" / "cases"
 LOAD = ROOT / "sta" / "load.tcl"
 PULSE_WIDTH = ROOT / "sta" / "pulse_width.tcl"
@@ -22,20 +18,6 @@ TRANSITION = 0.0186
 STEP = 0.001
 # length of the phase that is not under test (ns)
 OTHER_PHASE = 5.0
-
-
-def libraries():
-    written = set(LIB.glob("*.lib")) | set(LIB.glob("*/*.lib"))
-    return sorted(written | set(REQUIRED))
-
-
-def name(path):
-    return str(path.relative_to(ROOT))
-
-
-def require(path):
-    if not path.is_file():
-        pytest.fail(f"{name(path)} is missing; the Liberty writer has not produced it yet")
 
 
 def run_sta(sta, script, **settings):

@@ -13,6 +13,10 @@ Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the p
 
 `make lib` runs three steps with `configs/lib.toml`, the full refined library. `characterize` runs the ngspice sessions and writes one result per cell to `build/results/NAME/CORNER/CELL.json`, `write` turns them into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded.
 
+The cells written so far are sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the tt corner, with their minimum pulse width tables and pin capacitances; everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
+
+`python -m slate summary --config configs/lib.toml` (run by `make lib`) writes `reports/characterize_lib_CORNER.md`, with the cost of every session and each table beside the shipped one. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them.
+
 The other targets are mostly for CI:
 
 | target | runs |
@@ -44,7 +48,10 @@ The sign-off command `signoff` is needed by the project but is not part of it. O
 | `slate/` | the Python package, run as `python -m slate SUBCOMMAND` |
 | `decks/` | ngspice testbench templates |
 | `configs/` | run configurations (`lib.toml`, `sample.toml`) |
+| `sta/` | OpenSTA Tcl used by the tests |
 | `tests/` | pytest tests with their cases, faults and fixtures |
+| `tools/` | the command that copied the reference document's table into `tests/fixtures/` |
+| `doc/` | the method and the design review |
 | `lib/` | the installed library, one folder per corner |
 | `reports/` | accuracy reports |
 | `signoff/` | the sign-off configuration and the pending list |
@@ -55,9 +62,13 @@ The sign-off command `signoff` is needed by the project but is not part of it. O
 
 CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the sample, checks unseen slews on it and runs sign-off. It prints each step's wall time and a summary table, and it fails when any step fails or when the whole run takes more than 60 minutes. The budget below is for a machine with two cores.
 
-| step | budget (min) | last CI run |
-|---|---:|---|
-| tests | 3 | (not run yet) |
-| sample characterisation | 15 | (not run yet) |
-| unseen slews on the sample | 8 | (not run yet) |
-| signoff run | 25 | (not run yet) |
+| step | budget (min) | last CI run (s) |
+|---|---:|---:|
+| set-up (venv, install, tool check) | | 34 |
+| tests | 3 | 38 |
+| sample characterisation | 15 | 125 |
+| unseen slews on the sample | 8 | 268 |
+| signoff run | 25 | 20 |
+| total | 60 | 485 |
+
+The last CI run is the `.ci/run` of a fresh clone on 2026-12-19, on an eight-core machine. The sample's two sessions run one per core, so the sample and unseen steps take about as long on two cores, and `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
