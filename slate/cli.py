@@ -1,12 +1,10 @@
 """python -m slate characterize | write | install | unseen | summary | jobs | pending"""
 
 import argparse
-import json
 import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from slate import config as configs
 from slate import pending

@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -211,9 +210,3 @@ class Session:
             raise self.error(f"{len(points)} point lines came back, {self.expected} were asked for")
         return lines
 
-
-def print_progress(label):
-    def progress(done, total, text):
-        print(f"{label}: {done}/{total} {text}", file=sys.stderr, flush=True)
-
-    return progress

@@ -5,7 +5,6 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 from slate.characterize import ROOT, Worker, bound, results_path, same_slew
 from slate.errors import SlateError
