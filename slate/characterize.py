@@ -11,7 +11,7 @@ from slate import __version__, cells, kit
 from slate.errors import MeasureError, SlateError
 from slate.measure import capacitance, mpw
 from slate.session import Session, template
-from slate.table import Table1
+from slate.table import Table1, refine_candidates
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_ADDITIONS = 8
@@ -213,9 +213,9 @@ class Worker:
         while True:
             candidates = []
             for key, grid in grids.items():
-                for low, high in zip(grid, grid[1:]):
+                for low, high, middle in zip(grid, grid[1:], refine_candidates(grid)):
                     if (low, high) not in done[key]:
-                        candidates.append((key, low, high, 0.5 * (low + high)))
+                        candidates.append((key, low, high, float(middle)))
             if not candidates:
                 return transients
             round_number += 1

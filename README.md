@@ -22,7 +22,7 @@ The other targets are mostly for CI:
 | target | runs |
 |---|---|
 | `make sample` | characterise and write `configs/sample.toml`, a small sample of the library |
-| `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md` |
+| `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md`, with a plot of every table and its unseen points in `build/reports/` |
 | `make signoff` | `signoff run signoff/slate.toml` |
 | `make clean` | removes `build/` |
 
@@ -64,11 +64,11 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 34 |
+| set-up (venv, install, tool check) | | 32 |
 | tests | 3 | 38 |
-| sample characterisation | 15 | 125 |
-| unseen slews on the sample | 8 | 268 |
+| sample characterisation | 15 | 126 |
+| unseen slews on the sample | 8 | 232 |
 | signoff run | 25 | 20 |
-| total | 60 | 485 |
+| total | 60 | 449 |
 
-The last CI run is the `.ci/run` of a fresh clone on 2026-12-19, on an eight-core machine. The sample's two sessions run one per core, so the sample and unseen steps take about as long on two cores, and `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
+The last CI run is `.ci/run` on a fresh clone of main on 2026-12-19, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
