@@ -64,11 +64,11 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 32 |
-| tests | 3 | 38 |
-| sample characterisation | 15 | 126 |
-| unseen slews on the sample | 8 | 232 |
+| set-up (venv, install, tool check) | | 33 |
+| tests | 3 | 37 |
+| sample characterisation | 15 | 122 |
+| unseen slews on the sample | 8 | 240 |
 | signoff run | 25 | 20 |
-| total | 60 | 449 |
+| total | 60 | 453 |
 
-The last CI run is `.ci/run` on a fresh clone of main on 2026-12-19, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
+The last CI run is `.ci/run` on a fresh clone of main at commit 1456229 on 2026-12-19, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
