@@ -101,9 +101,8 @@ class Worker:
                     blocks.append(capacitance.block(self.cell, self.corner, pin, mask, levels))
                     expected += 1
         for bench, slew in points:
-            tstep, tmax = mpw.time_steps(slew)
             for variant in bench.variants:
-                blocks.append(mpw.search_block(self.cell, self.corner, bench, variant, slew, tstep, tmax))
+                blocks.append(mpw.search_block(self.cell, self.corner, bench, variant, slew, mpw.MAX_STEP, mpw.MAX_STEP))
                 expected += 1
         self.session.blocks = blocks
         self.session.expected = expected

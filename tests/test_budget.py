@@ -1,10 +1,10 @@
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from slate import cells, kit
+from slate import config as configs
 from slate.characterize import committed_grids
 from slate.measure import capacitance, mpw
 from slate.session import Session, number, template
@@ -19,14 +19,13 @@ SEARCH_TRANSIENTS = 1 + 1 + mpw.DOUBLINGS + 1 + mpw.STEPS
 
 
 def budget():
-    data = tomllib.loads(SAMPLE.read_text())
-    if "budget" not in data:
+    sample = configs.load(SAMPLE)
+    if not sample.budget:
         pytest.fail(f"{SAMPLE.relative_to(ROOT)} has no [budget] table")
-    table = data["budget"]
     for key in ("minutes_two_cores", "core_seconds_per_transient"):
-        if key not in table:
+        if key not in sample.budget:
             pytest.fail(f"[budget] of {SAMPLE.relative_to(ROOT)} has no {key}")
-    return data, table
+    return sample, sample.budget
 
 
 def test_search_count_matches_the_control_script():
@@ -39,15 +38,15 @@ def test_search_count_matches_the_control_script():
 
 
 def test_sample_within_budget():
-    data, table = budget()
+    sample, table = budget()
     costs = table["core_seconds_per_transient"]
     seconds = {}
-    for corner in data["corners"]:
-        for name in data["cells"]:
+    for corner in sample.corners:
+        for name in sample.cells:
             if name not in costs:
                 pytest.fail(f"[budget] core_seconds_per_transient has no {name}")
             cell = cells.get(name)
-            grids = committed_grids(ROOT / data["grid_from"] / corner / f"{name}.lib", cell)
+            grids = committed_grids(ROOT / sample.grid_from / corner / f"{name}.lib", cell)
             transients = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs)
             for bench in cell.mpw:
                 transients += len(grids[bench.key]) * len(bench.variants) * SEARCH_TRANSIENTS
@@ -67,9 +66,8 @@ def test_settling_window_of_each_transient(tmp_path):
     bench = cell.mpw[0]
     variant = bench.variants[0]
     slew = 0.0966e-9
-    tstep, tmax = mpw.time_steps(slew)
     session = Session(cell, kit.CORNERS["tt"], tmp_path / "run", round="window")
-    session.blocks = [template("init.ctl"), mpw.search_block(cell, session.corner, bench, variant, slew, tstep, tmax)]
+    session.blocks = [template("init.ctl"), mpw.search_block(cell, session.corner, bench, variant, slew, mpw.MAX_STEP, mpw.MAX_STEP)]
     session.expected = 1
     session.prepare()
     lines = session.check(session.run())

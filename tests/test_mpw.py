@@ -168,8 +168,7 @@ def test_shipped_variants_are_not_do_nothing():
 def test_search_block_renders(cell, slew):
     for bench in cell.mpw:
         for variant in bench.variants:
-            tstep, tmax = mpw.time_steps(slew)
-            block = mpw.search_block(cell, TT, bench, variant, slew, tstep, tmax)
+            block = mpw.search_block(cell, TT, bench, variant, slew, mpw.MAX_STEP, mpw.MAX_STEP)
             assert "{{" not in block and "}}" not in block
             assert f"* search mpw {bench.pin} {bench.pulse} {variant.name} slew=" in block
             assert f"let vq = v({variant.judged})" in block

@@ -85,13 +85,10 @@ def search_block(cell, corner, bench, variant, slew, tstep, tmax):
     )
 
 
-def time_steps(slew):
-    """Print step and largest internal step of a transient (s).
-
-    A 10 ps limit moves a width by about 0.25 ps against 2 ps at the first slews,
-    at a quarter of the cost, and the error is the same in every run we compare.
-    """
-    return 10e-12, 10e-12
+# Print step and largest internal step of every transient (s). A 10 ps limit
+# moves a width by about 0.25 ps against 2 ps at the first slews, at a quarter
+# of the cost, and the error is the same in every run we compare.
+MAX_STEP = 10e-12
 
 
 @dataclass
