@@ -137,9 +137,9 @@ Cases of the second reading
    * - R2-1
      - A flip-flop's four 7 x 7 constraint tables do not fit the CI sample, so
        those cells and the clock gate would never be written afresh in CI.
-       Our measured cost of 0.41 core-seconds per transient for sg13g2_dfrbp_1
-       gives about 960 s for 4 x 49 searches of 12 transients, which confirms
-       it.
+       Our measured cost of 0.39 core-seconds per transient for sg13g2_dfrbp_1
+       (run lib/tt 2026-12-19T21:51:16Z) gives about 920 s for 4 x 49 searches
+       of 12 transients, which confirms it.
      - serious
      - Not built yet. The rule that each sequential cell gets a short fixed CI
        grid, with sessions split by arc, is written into the pending rows of

@@ -68,9 +68,10 @@ transient that ended early, verdicts that are not monotonic in width, a
 ``fail`` line, or a missing result line. A failed cell is left out of the
 library, and ``make lib`` leaves ``lib/`` untouched.
 
-Transients run with ``method=trap`` and a largest step of 10 ps. Against a
-2 ps step this moved the CLK high width of sg13g2_dfrbp_1 at 0.0186 ns from
-108.39 ps to 108.64 ps and cut the cost per transient by four.
+Transients run with ``method=trap`` and a largest step of 10 ps. In a trial
+session on 2026-12-19 (sg13g2_dfrbp_1 CLK high at 0.0186 ns, run in a scratch
+folder that was not kept), a 2 ps step gave 108.39 ps and the 10 ps step
+108.64 ps, at a quarter of the cost per transient.
 
 Grid and refinement
 -------------------
