@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.slate-installed
 
-.PHONY: setup lib test sample unseen signoff clean
+.PHONY: setup lib test sample unseen searches budget signoff clean
 
 setup: $(STAMP)
 	$(PY) -m slate.tools
@@ -37,6 +37,13 @@ sample: setup
 
 unseen: $(STAMP)
 	$(PY) -m slate unseen --config configs/sample.toml
+
+# the wide and the seeded search on the committed tables, not run in CI
+searches: setup
+	$(PY) -m slate searches --config configs/lib.toml
+
+budget: $(STAMP)
+	$(PY) -m slate budget --config configs/sample.toml
 
 signoff:
 	signoff run signoff/slate.toml

@@ -29,10 +29,13 @@ Findings of the first review
        level it must reach. A bench whose two levels are equal is refused
        before it is rendered, and a search is refused when the output already
        sits within the band of its expected level at the pulse start. The
-       sg13g2_slgcp_1 benches that judge GCLK itself are not built yet.
-     - ``tests/test_mpw.py`` (static and run-time refusal). The slgcp_1 test
-       of differing high and low widths and the swap fault come with that
-       cell.
+       sg13g2_slgcp_1 benches judge GCLK itself: the high pulse must give one
+       whole GCLK pulse (through 90% of VDD and back under 10%), and the low
+       pulse must let the latch take an enable that changed during the high
+       phase, in both directions.
+     - ``tests/test_mpw.py`` (static and run-time refusal, and the pulse
+       verdict judged by ngspice itself); the slgcp_mpw_swap fault in
+       ``signoff/slate.toml``.
    * - DR-2
      - The latch setup arc judged clock-to-Q push-out on a transparent latch,
        and hold and disabling arcs used ``meas ... when`` on an output that
@@ -56,9 +59,10 @@ Findings of the first review
        every width.
      - medium
      - The flip-flop reset bench holds D at the other value so that the clock
-       path cannot restore Q. The dllrq_1 bench (latch held opaque) is not
-       built yet.
-     - The dllrq_1 cell step.
+       path cannot restore Q, and the dllrq_1 reset bench holds the latch
+       opaque (GATE_N high) with Q at 1.
+     - The RESET_B table of ``lib/tt/sg13g2_dllrq_1.lib`` and the summary
+       report ``reports/characterize_lib_tt.md``.
    * - DR-5
      - The planned CI sample needed several times its 15 minute budget.
      - serious
@@ -71,7 +75,11 @@ Findings of the first review
      - One fixed stop time per deck made every search cost 51 to 84 s.
      - serious
      - Every transient stops at the pulse, both ramps and a settling window of
-       20 times the relaxed delay measured in the first run of its search.
+       20 times the relaxed delay measured in the first run of a wide search.
+       A seeded search has no relaxed run, so it uses 20 times a guessed delay
+       (350 ps plus a quarter of the transition) that lies above every relaxed
+       delay measured on the committed tables, and 20 times the delay of its
+       first pass when that is longer.
      - ``tests/test_budget.py`` (stop time of every step covers pulse, ramps
        and window).
    * - DR-7
@@ -141,10 +149,11 @@ Cases of the second reading
        (run lib/tt 2026-12-19T21:51:16Z) gives about 920 s for 4 x 49 searches
        of 12 transients, which confirms it.
      - serious
-     - Not built yet. The rule that each sequential cell gets a short fixed CI
-       grid, with sessions split by arc, is written into the pending rows of
-       the constraint arcs and of sg13g2_slgcp_1. The two pulse-width cells of
-       this slice fit the sample whole.
+     - Not built yet for the constraint arcs. Sessions stay one per cell and
+       corner. The sample will name the arcs that it re-measures, and
+       ``make lib`` will write the same subset as a committed sample library
+       (rows DR-15 and DR-16 below). The six pulse-width cells fit the sample
+       whole with the seeded search.
      - ``tests/test_budget.py`` for the present sample.
    * - R2-2
      - Reset measured only with CLK low misses the master latch. With CLK high
@@ -155,8 +164,10 @@ Cases of the second reading
        and with CLK high (master holding 1), and the larger width is written.
        At 0.0186 ns the CLK-high state needs 97.8 ps against 88.7 ps with CLK
        low (run lib/tt 2026-12-19T21:51:16Z), so the plan's bench would have
-       written a width too short by 9 ps. sg13g2_sdfbbp_1 gets the same pair
-       when it is built.
+       written a width too short by 9 ps. sg13g2_dfrbp_2 and both asynchronous
+       pins of sg13g2_sdfbbp_1 get the same pair. For the sdfbbp_1 SET_B pulse
+       the CLK-low state sets the width (87.9 ps against 63.3 ps at 0.005 ns,
+       run lib/tt 2026-12-19T23:41:45Z).
      - The RESET_B table of ``lib/tt/sg13g2_dfrbp_1.lib`` and its kit
        comparison in the signoff report.
    * - R2-3
@@ -169,3 +180,152 @@ Cases of the second reading
        off the grid in both) is written into the pending row of the
        constraint arcs.
      - ``tests/test_unseen.py``; the 2-D check comes with the constraint step.
+
+Review of the seeded search and the CI sample
+---------------------------------------------
+
+The plan was changed before the slice that built the other four cells (a
+seeded pulse-width search, the CI sample by arcs, the slgcp swap caught by
+signoff alone, one cost per transient for every cell) and was reviewed once
+more, with only the specification and the changed plan as input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-14
+     - dfrbp_1 CLK high at 0.174 ns, seeded from the edge-limited 161.0 ps at
+       0.0966 ns: a bracket of seed plus and minus q, clipped below at T/0.6
+       (290 ps), has its lower end above its upper end, so 163 ps would pass
+       and be written.
+     - serious
+     - The lower end is the larger of seed - q and T/0.6, the upper end the
+       larger of seed and T/0.6, plus q. When the lower end is T/0.6 it runs
+       first, and a pass there writes T/0.6 as edge-limited after one
+       transient per state.
+     - ``tests/test_seeded.py`` (the DR-14 bracket by hand, and the same point
+       in ngspice: 290 ps after one transient per state);
+       ``tests/test_mpw_direct.py`` (a seeded edge-limited latch point).
+   * - DR-15
+     - A flip-flop's four 7 x 7 constraint tables cost about 2352 transients
+       in its one session, so no sequential cell would fit the sample whole.
+     - serious
+     - Not built yet, because the constraint arcs are not. The sample will
+       name arcs per cell and be written as a committed sample library with
+       its own sign-off configuration. The pulse-width tables alone fit whole:
+       the sample holds all six cells.
+     - ``tests/test_budget.py``; the pending row of the constraint arcs.
+   * - DR-16
+     - The seeded search had no fixed transient count: a wrong seed walked
+       down by doubling, up to 30 transients, so the counting test was either
+       unsound or useless.
+     - serious
+     - A state that passes at the lower end lies below the bracket and stops.
+       A wrong seed sends the whole point to the wide search. Each round
+       carries a cap: its points at their seeded count plus a quarter of its
+       points run again wide, at least one. A round at its cap fails and names
+       the points that fell back.
+     - ``tests/test_seeded.py`` (seeds 10 ps high and 10 ps low give the wide
+       width; a round one transient short of its need fails and one at its
+       need passes); ``tests/test_session.py`` (the cap message).
+   * - DR-17
+     - Only sg13g2_dfrbp_1 was priced at the slowest machine, so a cheap cell
+       would be under-priced by up to 2.56 times once it joined the sample.
+     - serious
+     - Every cell's cost is measured in one run, and all of them are scaled by
+       the ratio of the slowest cost seen for sg13g2_dfrbp_1 on any machine to
+       its cost in that run.
+     - ``tests/test_budget.py``; the CI step times in the README.
+   * - DR-18
+     - Rejected premise: if signoff's pulse point were edge-limited, swapped
+       slgcp tables would be equal there.
+     - none
+     - None needed. signoff judges the 0.005 ns point, where our widths are
+       set by the cell: 62.5 ps high and 103.4 ps low (run lib/tt
+       2026-12-19T23:41:45Z), which differ by 40% of the larger. signoff 1.6c
+       simulates only the low pulse of this pin; the high pulse has a stand-in
+       of our own (row ``signoff:slgcp_clk_high_pulse`` in
+       ``signoff/pending``).
+     - The slgcp_mpw_swap fault in CI; ``tests/test_slgcp_direct.py``.
+
+Review of the built seeded search and CI sample
+-----------------------------------------------
+
+The slice that built the four cells changed the plan in a few places: the
+seeded search's settling window, the transient cap, an unseen check that
+brackets each point in CI instead of searching it, a sample of all six cells,
+and the clock gate's high-pulse verdict. These changes were reviewed once, with
+the specification, the plan and the code as input, and the logs of the runs
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - RV-1
+     - The machine factor 1.27 was taken from the cost of sg13g2_dfrbp_1 in
+       two runs of different transients (1.0 core-s on the slowest machine in
+       a wide ``make lib``, 0.79 here in a wide sample).
+     - serious
+     - Checked on identical transients. The 332 transients of the wide
+       sample of sg13g2_dfrbp_1 took 261.7 core-s on this machine and
+       120.5 core-s on the machine of the first slice, a ratio of 2.17,
+       against 2.56 from that machine to the slowest seen. The factor from
+       identical transients is therefore 1.18, and we keep the larger 1.27.
+       The review had taken the 0.39 core-s of the first slice for this
+       machine.
+     - ``configs/sample.toml``; the CI step times in the README.
+   * - RV-2
+     - The costs per transient came from a run whose settling window used the
+       old delay guess, and the new guess makes a transient at a small slew
+       about 20% longer.
+     - serious
+     - Fixed. The costs are those of the sample run and of the unseen check
+       on it, both with the present decks (run sample/tt
+       2026-12-20T00:00:45Z).
+     - ``tests/test_budget.py``
+   * - RV-3
+     - A refinement midpoint is added only when interpolation misses it by
+       more than half the bound, twice the seeded bracket, so every addition
+       falls back. dllrq_1 refine2 had 4 of 4 points fall back against a share
+       of 1 point, and the cap would have stopped the session had they been
+       cell-limited.
+     - medium
+     - Fixed. A refinement round allows every point to fall back.
+     - ``tests/test_refine.py``
+   * - RV-4
+     - The delay guess has no corner term. The kit's slow to typical ratio of
+       CLK to Q is about 1.5, so at ss the relaxed delay would be about 1.36
+       times the guess and the first transients of a seeded search would
+       settle for less than 20 relaxed delays.
+     - medium
+     - Not needed at tt, where the largest relaxed delay is 0.93 of the guess
+       (sg13g2_dfrbp_2 RESET_B low at 0.6408 ns, ``reports/search_lib_tt.md``).
+       The corner rows of ``signoff/pending`` carry the rule that the guess
+       must be checked the same way before a corner's library is written.
+     - ``python -m slate searches`` at each corner.
+   * - RV-5
+     - The clock gate's high-pulse verdict also asked the latch node int_GATE
+       to stay within 10% of VDD, but GATE stays high through the bench, so
+       the latch input never changes and the clause could never fail.
+     - medium
+     - Fixed by dropping the clause. The bench measures the NAND and output
+       inverter that make GCLK, which ``doc/method.rst`` says beside the
+       shipped 230 ps.
+     - ``tests/test_mpw.py`` (pulse verdict); ``tests/test_slgcp_direct.py``.
+
+The review found sound: the budget counts, which it recomputed by hand for
+sg13g2_sdfbbp_1 and sg13g2_dlhq_1 from the committed libraries; the check
+bracket, whose ends are the exact inverse of the bound; the seeded sample,
+within 0.1 ps of the committed widths with no point falling back; and the joint
+clear and preset run.

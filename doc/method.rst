@@ -23,43 +23,112 @@ pulse starts at 2 ns.
    * - cell and pin
      - pulse
      - prepared states (each is searched, the larger width is written)
-     - Q must
-   * - sg13g2_dfrbp_1 CLK
+     - the judged output must
+   * - sg13g2_dfrbp_1 and sg13g2_dfrbp_2 CLK
      - high
      - CLK low, Q at 0 (or 1), D at 1 (or 0) long before
      - take D at the rising edge and keep it
-   * - sg13g2_dfrbp_1 CLK
+   * - sg13g2_dfrbp_1 and sg13g2_dfrbp_2 CLK
      - low
      - CLK high, Q at 0 (or 1), D changed during the high phase
      - take D at the rising edge that ends the pulse
-   * - sg13g2_dfrbp_1 RESET_B
+   * - sg13g2_dfrbp_1 and sg13g2_dfrbp_2 RESET_B
      - low
      - Q at 1 and D at 1, once with CLK low and once with CLK high (master
        holding 1)
      - reach 0 and keep it after release
+   * - sg13g2_sdfbbp_1 CLK
+     - high and low
+     - as the dfrbp cells, with SCE low so that D decides and SCD at the other
+       value, and SET_B and RESET_B high
+     - as the dfrbp cells
+   * - sg13g2_sdfbbp_1 SET_B and RESET_B
+     - low
+     - Q at the other value and D at the other value, once with CLK low and once
+       with CLK high (master holding the other value)
+     - reach 1 (SET_B) or 0 (RESET_B) and keep it after release
    * - sg13g2_dlhq_1 GATE
      - high
      - latch closed, Q at 0 (or 1), D at 1 (or 0)
      - take D and keep it after the latch closes
+   * - sg13g2_dllrq_1 GATE_N
+     - low
+     - latch closed (GATE_N high), Q at 0 (or 1), D at 1 (or 0)
+     - take D and keep it after the latch closes
+   * - sg13g2_dllrq_1 RESET_B
+     - low
+     - latch closed, Q at 1
+     - reach 0 and keep it after release
+   * - sg13g2_slgcp_1 CLK
+     - high
+     - GATE high and SCE low, so the latch holds 1 when CLK rises
+     - GCLK rises through 90% of VDD and falls back under 10% for good
+   * - sg13g2_slgcp_1 CLK
+     - low
+     - CLK high, the enable changed during the high phase (0 to 1, or 1 to 0)
+     - the next high phase gives GCLK high (enable 1) or keeps it under 10%
+       (enable 0)
 
-Q passes when it enters the band within 10% of VDD around its expected level
-and never leaves it again until the end of the window. The judge counts band
-exits on the simulated vector, so a failing pulse never needs a ``meas ...
-when`` that cannot find its crossing. A bench whose prepared level equals its
-expected level is refused, and so is a search in which Q already sits in the
-band when the pulse starts.
+Every output is judged by the same band rule. It passes when it enters the band
+within 10% of VDD around its expected level and never leaves it again until the
+end of the window. The judge counts band exits on the simulated vector, so a
+failing pulse never needs a ``meas ... when`` that cannot find its crossing. A
+bench whose prepared level equals its expected level is refused, and so is a
+search in which the output already sits in the band when the pulse starts. The
+CLK high pulse of the clock gate is the one exception, because GCLK must end
+where it started. There the verdict asks for exactly one excursion out of the
+band around 0, reaching 90% of VDD, and a search is refused when GCLK does not
+start in that band. GATE stays high through this bench, so the latch input
+never changes, and the width is that of the NAND and output inverter that
+make GCLK (62.5 ps at 0.005 ns, against 230 ps for the shipped table at
+0.0186 ns, whose definition we do not know).
+
+With SET_B and RESET_B low together, sg13g2_sdfbbp_1 holds Q high and Q_N low,
+because the SET_B pull-up of the slave node wins. The grid session measures
+this with each pin asserted first in turn, refuses a result that depends on the
+order, and writes it as ``clear_preset_var1 : H`` and ``clear_preset_var2 : L``.
 
 Search
 ------
 
-The lower bracket is T/0.6, the narrowest pulse whose edges reach the rail. The
-upper bracket is 0.5 ns above it and is doubled up to four times while it
-fails. The upper bracket runs first, and the delay from the active edge to the
-Q crossing in that run sets the settling window of the search to 20 times that
-delay (at least 1 ns). Every later transient stops at the end of its second
-ramp plus that window. When the lower bracket passes, the entry is T/0.6 and it
-is marked edge-limited. Otherwise 12 bisection steps bring the bracket under
-0.13 ps, and the passing end is written.
+The wide search needs no prior knowledge. Its lower bracket is T/0.6, the
+narrowest pulse whose edges reach the rail, and its upper bracket is 0.5 ns
+above that, doubled up to four times while it fails. The upper bracket runs
+first, and the delay from the active edge to the output crossing in that run
+sets the settling window to 20 times that delay (at least 20 times a guessed
+250 ps plus 0.6 T). Every later transient stops at the end of its second ramp
+plus that window. When the lower bracket passes, the entry is T/0.6 and it is
+marked edge-limited. Otherwise 12 bisection steps bring the bracket under
+0.13 ps, and the passing end is written. That takes 14 transients per stored
+state at a cell-limited point and 2 at an edge-limited one.
+
+Most of that is spent far from the answer. The seeded search starts from a
+width we already expect: the committed width when the CI sample re-measures a
+committed grid, the width just found at the previous point of the table in
+``make lib``, or the interpolated width at a refinement midpoint or an unseen
+point. With q a quarter of the bound at the seed (5% or 2 ps, whichever is
+larger), but at least 0.5 ps, the bracket runs from the larger of seed - q and
+T/0.6 to the larger of seed and T/0.6, plus q. Each stored state first runs the
+lower end. A state that passes there lies below the bracket and stops, and when
+the lower end is T/0.6 and every state passes, the point is edge-limited after
+one transient per state. A state that fails runs the upper end, and a pass
+there is bisected until the bracket is within 0.25 ps. The window is 20 times
+the guessed delay, and grows to 20 times the delay of the first passing run
+when that is longer.
+
+When a state also fails at the upper end, or every state passes at a lower end
+above T/0.6, the seed was wrong, and the whole point is searched again with the
+wide search. A bad seed therefore costs transients but never changes the
+written width, and a seed is never written. Each round carries a cap on its
+pulse-width transients: the count of its seeded points (one per state at an
+edge-limited seed, otherwise the two ends and the bisection steps) and 19 per
+state for a wide point, plus a quarter of its points run again wide, at least
+one. A round that reaches the cap fails, and its message names every point
+that fell back.
+
+``python -m slate searches`` runs the wide and the seeded search on the same
+committed tables in one session per cell, and writes the transients per search
+and the largest difference between the two widths to ``reports/``.
 
 Every transient prints a step line with its width, verdict, end time and stop
 time, and every search prints one result line. The session fails as a whole on
@@ -95,6 +164,19 @@ Each input is ramped up and down with the kit's first slew while the other
 inputs sit at every combination of levels. The charge from its source over each
 edge, divided by VDD, is its capacitance, and the largest over edges and states
 is written as ``capacitance``.
+
+For sg13g2_dfrbp_1 CLK at tt, the written rise (3.746 fF) comes from the state
+with D low and RESET_B high and the fall (3.727 fF) from D and RESET_B both
+high, but the four states are within 0.02% of each other because CLK drives a
+single inverter. A second method, which steps CLK through a 1 kOhm resistor and
+integrates the resistor current until the pin settles, agrees with the written
+rise and fall within 0.5%
+(``tests/test_capacitance_direct.py::test_clock_capacitance_in_second_simulation``).
+The shipped library gives 2.80 fF. In a scratch run that was not kept, the
+charge that had flowed by the end of the 31 ps ramp was 2.82 fF (rise), and the
+rest flowed in the next 70 ps while the internal clock inverter switched. We
+count that charge because the pin's driver must supply it, so our value is the
+larger one.
 
 Worked example
 --------------

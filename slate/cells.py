@@ -8,9 +8,10 @@ from slate.errors import SlateError
 @dataclass(frozen=True)
 class Pin:
     name: str
-    direction: str  # input or output
+    direction: str  # input, output or internal
     clock: bool = False
     function: str = ""
+    attributes: tuple = ()  # further Liberty lines of the pin, such as clock_gate_enable_pin
 
 
 @dataclass(frozen=True)
@@ -29,6 +30,7 @@ class Variant:
     expect: int  # level the judged output must reach and keep
     active_edge: str  # which pulse edge makes the output move: first or second
     pulse_start: float = 2.0
+    judge: str = "level"  # level: reach expect and stay; pulse: swing to the other rail and back to expect
 
 
 @dataclass(frozen=True)
@@ -47,8 +49,10 @@ class Cell:
     name: str
     kind: str  # ff or latch
     pins: tuple
-    group: str  # Liberty ff or latch group, as text
+    group: str  # Liberty ff, latch or statetable group, as text
     mpw: tuple = field(default_factory=tuple)
+    attributes: tuple = ()  # further cell-level Liberty lines
+    both_low: tuple = ()  # clear and preset pins whose joint state is simulated for clear_preset_var1/2
 
     def pin(self, name):
         for pin in self.pins:
@@ -65,10 +69,10 @@ class Cell:
         return [pin.name for pin in self.pins if pin.direction == "output"]
 
 
-def _ff_clock_high(value):
+def _ff_clock_high(value, quiet):
     return Variant(
         name="rise" if value else "fall",
-        start={"CLK": 0, "D": 1 - value, "RESET_B": 1},
+        start={"CLK": 0, "D": 1 - value, **quiet(value)},
         prepare=((0.1, "CLK", 1), (0.6, "CLK", 0), (1.0, "D", value)),
         judged="Q",
         before=1 - value,
@@ -77,11 +81,11 @@ def _ff_clock_high(value):
     )
 
 
-def _ff_clock_low(value):
+def _ff_clock_low(value, quiet):
     # the master is open during the low pulse and the slave takes it on the closing edge
     return Variant(
         name="rise" if value else "fall",
-        start={"CLK": 0, "D": 1 - value, "RESET_B": 1},
+        start={"CLK": 0, "D": 1 - value, **quiet(value)},
         prepare=((0.1, "CLK", 1), (1.0, "D", value)),
         judged="Q",
         before=1 - value,
@@ -90,29 +94,33 @@ def _ff_clock_low(value):
     )
 
 
-# Reset is tried with CLK low (slave alone holds 1) and with CLK high (master
-# holding 1 and driving the slave), because a pulse long enough for the slave
-# can still be too short to flip the master.
-_FF_RESET = (
-    Variant(
-        name="clk_low",
-        start={"CLK": 0, "D": 1, "RESET_B": 1},
-        prepare=((0.1, "CLK", 1), (0.6, "CLK", 0)),
-        judged="Q",
-        before=1,
-        expect=0,
-        active_edge="first",
-    ),
-    Variant(
-        name="clk_high",
-        start={"CLK": 0, "D": 1, "RESET_B": 1},
-        prepare=((0.1, "CLK", 1),),
-        judged="Q",
-        before=1,
-        expect=0,
-        active_edge="first",
-    ),
-)
+# An asynchronous pulse is tried with CLK low (slave alone holds the old value)
+# and with CLK high (master holding the old value and driving the slave),
+# because a pulse long enough for the slave can still be too short to flip the
+# master. D stays at the old value, so the clock path cannot help.
+def _ff_async(value, quiet):
+    old = 1 - value
+    start = {"CLK": 0, "D": old, **quiet(old)}
+    return (
+        Variant(
+            name="clk_low",
+            start=start,
+            prepare=((0.1, "CLK", 1), (0.6, "CLK", 0)),
+            judged="Q",
+            before=old,
+            expect=value,
+            active_edge="first",
+        ),
+        Variant(
+            name="clk_high",
+            start=start,
+            prepare=((0.1, "CLK", 1),),
+            judged="Q",
+            before=old,
+            expect=value,
+            active_edge="first",
+        ),
+    )
 
 
 def _latch_gate_high(value):
@@ -127,9 +135,91 @@ def _latch_gate_high(value):
     )
 
 
-CELLS = {
-    "sg13g2_dfrbp_1": Cell(
-        name="sg13g2_dfrbp_1",
+# GATE_N idles high (latch opaque); the low pulse opens it
+def _latch_gate_n_low(value):
+    return Variant(
+        name="rise" if value else "fall",
+        start={"GATE_N": 0, "D": 1 - value, "RESET_B": 1},
+        prepare=((0.6, "GATE_N", 1), (1.0, "D", value)),
+        judged="Q",
+        before=1 - value,
+        expect=value,
+        active_edge="first",
+    )
+
+
+# the latch is held opaque during the reset pulse, so D cannot restore Q after release
+_LATCH_RESET = Variant(
+    name="opaque",
+    start={"GATE_N": 0, "D": 1, "RESET_B": 1},
+    prepare=((0.6, "GATE_N", 1),),
+    judged="Q",
+    before=1,
+    expect=0,
+    active_edge="first",
+)
+
+
+# The clock gate is judged on GCLK. A high pulse with the enable latched high
+# must give one whole GCLK pulse, through 90% of VDD and back under 10%. GATE
+# stays high, so the latch input never changes and this width is that of the
+# NAND and output inverter.
+_GATE_HIGH = Variant(
+    name="enable",
+    start={"CLK": 0, "GATE": 1, "SCE": 0},
+    prepare=(),
+    judged="GCLK",
+    before=0,
+    expect=0,
+    active_edge="first",
+    judge="pulse",
+)
+
+
+# A low pulse must let the latch take the enable that changed during the high
+# phase before it. Enabling, GCLK rises with the closing edge and stays high;
+# disabling, GCLK falls with the opening edge and must not come back.
+_GATE_LOW = (
+    Variant(
+        name="enable",
+        start={"CLK": 0, "GATE": 0, "SCE": 0},
+        prepare=((0.1, "CLK", 1), (1.0, "GATE", 1)),
+        judged="GCLK",
+        before=0,
+        expect=1,
+        active_edge="second",
+    ),
+    Variant(
+        name="disable",
+        start={"CLK": 0, "GATE": 1, "SCE": 0},
+        prepare=((0.1, "CLK", 1), (1.0, "GATE", 0)),
+        judged="GCLK",
+        before=1,
+        expect=0,
+        active_edge="first",
+    ),
+)
+
+
+def _reset_only(value):
+    return {"RESET_B": 1}
+
+
+# SCE low lets D decide; SCD sits at the other value so that a scan path would show
+def _scan_idle(value):
+    return {"RESET_B": 1, "SET_B": 1, "SCE": 0, "SCD": 1 - value}
+
+
+def _flop_benches(quiet):
+    return (
+        PulseBench("CLK", "high", (_ff_clock_high(1, quiet), _ff_clock_high(0, quiet))),
+        PulseBench("CLK", "low", (_ff_clock_low(1, quiet), _ff_clock_low(0, quiet))),
+    )
+
+
+def _dfrbp(name):
+    return Cell(
+        name=name,
         kind="ff",
         pins=(
             Pin("CLK", "input", clock=True),
@@ -140,11 +230,15 @@ CELLS = {
         ),
         group='ff (IQ,IQN) {\n  clocked_on : "CLK";\n  next_state : "D";\n  clear : "!RESET_B";\n}',
         mpw=(
-            PulseBench("CLK", "high", (_ff_clock_high(1), _ff_clock_high(0))),
-            PulseBench("CLK", "low", (_ff_clock_low(1), _ff_clock_low(0))),
-            PulseBench("RESET_B", "low", _FF_RESET),
+            *_flop_benches(_reset_only),
+            PulseBench("RESET_B", "low", _ff_async(0, _reset_only)),
         ),
-    ),
+    )
+
+
+CELLS = {
+    "sg13g2_dfrbp_1": _dfrbp("sg13g2_dfrbp_1"),
+    "sg13g2_dfrbp_2": _dfrbp("sg13g2_dfrbp_2"),
     "sg13g2_dlhq_1": Cell(
         name="sg13g2_dlhq_1",
         kind="latch",
@@ -156,14 +250,75 @@ CELLS = {
         group='latch (IQ,IQN) {\n  enable : "GATE";\n  data_in : "D";\n}',
         mpw=(PulseBench("GATE", "high", (_latch_gate_high(1), _latch_gate_high(0))),),
     ),
+    "sg13g2_dllrq_1": Cell(
+        name="sg13g2_dllrq_1",
+        kind="latch",
+        pins=(
+            Pin("D", "input"),
+            Pin("GATE_N", "input", clock=True),
+            Pin("RESET_B", "input"),
+            Pin("Q", "output", function="IQ"),
+        ),
+        group='latch (IQ,IQN) {\n  enable : "!GATE_N";\n  data_in : "D";\n  clear : "!RESET_B";\n}',
+        mpw=(
+            PulseBench("GATE_N", "low", (_latch_gate_n_low(1), _latch_gate_n_low(0))),
+            PulseBench("RESET_B", "low", (_LATCH_RESET,)),
+        ),
+    ),
+    "sg13g2_sdfbbp_1": Cell(
+        name="sg13g2_sdfbbp_1",
+        kind="ff",
+        pins=(
+            Pin("CLK", "input", clock=True),
+            Pin("D", "input", attributes=("nextstate_type : data;",)),
+            Pin("RESET_B", "input"),
+            Pin("SCD", "input", attributes=("nextstate_type : scan_in;",)),
+            Pin("SCE", "input", attributes=("nextstate_type : scan_enable;",)),
+            Pin("SET_B", "input"),
+            Pin("Q", "output", function="IQ"),
+            Pin("Q_N", "output", function="IQN"),
+        ),
+        # {var1} and {var2} come from a simulation with SET_B and RESET_B low together
+        group=(
+            'ff (IQ,IQN) {\n  clocked_on : "CLK";\n  next_state : "(SCE*SCD)+(!SCE*D)";\n'
+            '  clear : "!RESET_B";\n  preset : "!SET_B";\n'
+            "  clear_preset_var1 : {var1};\n  clear_preset_var2 : {var2};\n}"
+        ),
+        mpw=(
+            *_flop_benches(_scan_idle),
+            PulseBench("SET_B", "low", _ff_async(1, _scan_idle)),
+            PulseBench("RESET_B", "low", _ff_async(0, _scan_idle)),
+        ),
+        both_low=("SET_B", "RESET_B"),
+    ),
+    "sg13g2_slgcp_1": Cell(
+        name="sg13g2_slgcp_1",
+        kind="clock_gate",
+        pins=(
+            Pin("CLK", "input", clock=True, attributes=("clock_gate_clock_pin : true;",)),
+            Pin("GATE", "input", attributes=("clock_gate_enable_pin : true;",)),
+            Pin("SCE", "input", attributes=("clock_gate_test_pin : true;",)),
+            Pin("int_GATE", "internal", attributes=('internal_node : "int_GATE";',)),
+            Pin("GCLK", "output", attributes=("clock_gate_out_pin : true;", 'state_function : "CLK * int_GATE";')),
+        ),
+        # the latch is open while CLK is low and takes GATE or SCE
+        group=(
+            'statetable ("CLK GATE SCE", "int_GATE") {\n'
+            '  table : "L L L : - : L, \\\n'
+            "           L L H : - : H, \\\n"
+            "           L H - : - : H, \\\n"
+            '           H - - : - : N";\n}'
+        ),
+        mpw=(
+            PulseBench("CLK", "high", (_GATE_HIGH,)),
+            PulseBench("CLK", "low", _GATE_LOW),
+        ),
+        attributes=('clock_gating_integrated_cell : "latch_posedge_precontrol";',),
+    ),
 }
-
-# cells of the specification that have no description here yet
-PLANNED = ("sg13g2_dfrbp_2", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_slgcp_1")
 
 
 def get(name):
     if name not in CELLS:
-        planned = " (planned, not built yet)" if name in PLANNED else ""
-        raise SlateError(f"unknown cell {name}{planned}; known: {', '.join(CELLS)}")
+        raise SlateError(f"unknown cell {name}; known: {', '.join(CELLS)}")
     return CELLS[name]

@@ -1,6 +1,7 @@
 """Characterise one cell at one corner: grid session, refinement sessions, results file."""
 
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -8,13 +9,17 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from slate import __version__, cells, kit
-from slate.errors import MeasureError, SlateError
-from slate.measure import capacitance, mpw
-from slate.session import Session, template
+from slate.errors import SlateError
+from slate.measure import capacitance, mpw, state
+from slate.session import Session
 from slate.table import Table1, refine_candidates
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_ADDITIONS = 8
+
+# A session may run this share of its points again with the wide search
+# before its transient cap stops it.
+FALLBACK_SHARE = 0.25
 
 
 def same_slew(a, b):
@@ -22,9 +27,7 @@ def same_slew(a, b):
     return abs(a - b) <= 1e-5 * max(abs(a), abs(b))
 
 
-def bound(value):
-    """The unseen-slew bound of a pulse width: 5% or 2 ps, whichever is larger."""
-    return max(0.05 * abs(value), 2e-12)
+bound = mpw.bound
 
 
 def results_path(config_name, corner_name, cell_name, root=ROOT):
@@ -35,8 +38,8 @@ def run_folder(config_name, corner_name, cell_name, root=ROOT):
     return root / "build" / "runs" / config_name / corner_name / cell_name
 
 
-def committed_grids(library, cell):
-    """Index of every pulse-width table of a committed library file (s)."""
+def committed_tables(library, cell):
+    """Index and values of every pulse-width table of a committed library file (s)."""
     library = Path(library)
     if not library.is_file():
         raise SlateError(f"committed library missing: {library}")
@@ -45,7 +48,7 @@ def committed_grids(library, cell):
     except Exception as error:
         raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
     scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
-    grids = {}
+    tables = {}
     for group in parsed.get_groups("cell"):
         if group.args[0] != cell.name:
             continue
@@ -57,11 +60,27 @@ def committed_grids(library, cell):
                     pulse = {"rise_constraint": "high", "fall_constraint": "low"}.get(table.group_name)
                     if pulse:
                         index = [float(v) * scale for v in table.get_array("index_1")[0]]
-                        grids[f"{pin.args[0]}_{pulse}"] = index
+                        values = [float(v) * scale for v in table.get_array("values")[0]]
+                        if len(values) != len(index):
+                            raise SlateError(f"{library}: {cell.name} {pin.args[0]} {pulse} has {len(values)} values for {len(index)} index points")
+                        tables[f"{pin.args[0]}_{pulse}"] = (index, values)
     for bench in cell.mpw:
-        if bench.key not in grids:
+        if bench.key not in tables:
             raise SlateError(f"{library} has no {bench.pin} {bench.pulse} pulse-width table for {cell.name}")
-    return grids
+    return tables
+
+
+def session_cap(points, check=False, share=FALLBACK_SHARE):
+    """Transient cap of a round: every point at its priced count, plus a share of points run again wide.
+
+    A point that falls back runs every one of its states wide, so the share is
+    counted in whole points of the most states, and is at least one point.
+    """
+    if not points:
+        return 0
+    counted = sum(mpw.point_transients(seed, slew, len(bench.variants), check) for bench, slew, seed in points)
+    widest = max(len(bench.variants) for bench, _, _ in points) * mpw.WIDE_TRANSIENTS
+    return counted + max(1, math.ceil(share * len(points))) * widest
 
 
 class Worker:
@@ -77,13 +96,20 @@ class Worker:
         folder = folder or run_folder(config.name, corner_name, cell_name, self.root)
         self.session = Session(self.cell, self.corner, folder, options=config.options)
         self.core_seconds = []
+        self.rounds = []
         self.label = f"{cell_name} {corner_name}"
 
     def grids(self):
+        """Index of every table, with the seed of each point (None for a wide search)."""
         if self.config.grid_from:
             library = self.root / self.config.grid_from / self.corner.name / f"{self.cell.name}.lib"
-            return committed_grids(library, self.cell)
-        return {bench.key: list(self.config.mpw_grid) for bench in self.cell.mpw}
+            committed = committed_tables(library, self.cell)
+            if self.config.search == "wide":
+                return {key: (index, [None] * len(index)) for key, (index, _) in committed.items()}
+            return {key: (index, list(values)) for key, (index, values) in committed.items()}
+        grid = list(self.config.mpw_grid)
+        later = "chain" if self.config.search == "seeded" else None
+        return {bench.key: (list(grid), [None] + [later] * (len(grid) - 1)) for bench in self.cell.mpw}
 
     def progress(self, round_name):
         def report(done, total, text):
@@ -92,18 +118,25 @@ class Worker:
 
         return report
 
-    def run_round(self, round_name, points, with_capacitance=False):
-        """Simulate the given (bench, slew) points; return searches and capacitances."""
-        blocks, expected = [template("init.ctl")], 0
+    def run_round(self, round_name, points, with_capacitance=False, check=False, share=FALLBACK_SHARE):
+        """Simulate the given (bench, slew, seed) points; return searches, capacitances and states.
+
+        With check, each point is only bracketed around its seed (see mpw.point_block).
+        """
+        points = [point if len(point) == 3 else (*point, None) for point in points]
+        self.session.cap = session_cap(points, check, share)
+        blocks, expected = [mpw.init_block(self.cell, self.session.cap)], 0
         if with_capacitance:
             for pin in self.cell.inputs:
                 for mask, levels in capacitance.side_states(self.cell, pin):
                     blocks.append(capacitance.block(self.cell, self.corner, pin, mask, levels))
                     expected += 1
-        for bench, slew in points:
-            for variant in bench.variants:
-                blocks.append(mpw.search_block(self.cell, self.corner, bench, variant, slew, mpw.MAX_STEP, mpw.MAX_STEP))
+            for first in self.cell.both_low:
+                blocks.append(state.block(self.cell, self.corner, first))
                 expected += 1
+        for bench, slew, seed in points:
+            blocks.append(mpw.point_block(self.cell, self.corner, bench, slew, seed, check))
+            expected += len(bench.variants)
         self.session.blocks = blocks
         self.session.expected = expected
         self.session.round = round_name
@@ -113,9 +146,20 @@ class Worker:
         try:
             searches = mpw.collect(lines, self.corner.vdd, self.label)
             caps = capacitance.collect(lines, self.label) if with_capacitance else {}
-        except MeasureError as error:
+            joint = state.collect(self.cell, lines, self.corner.vdd, self.label) if with_capacitance and self.cell.both_low else {}
+        except SlateError as error:
             raise self.session.error(str(error)) from None
-        return searches, caps, sum(1 for line in lines if line.kind == "cap") + sum(search.transients for search in searches)
+        transients = sum(1 for line in lines if line.kind in ("cap", "state")) + sum(search.transients for search in searches)
+        self.rounds.append(
+            {
+                "round": round_name,
+                "cap": self.session.cap,
+                "transients": transients,
+                "fallbacks": sum(1 for line in lines if line.kind == "fallback"),
+                "core_seconds": round(self.session.core_seconds, 2),
+            }
+        )
+        return searches, caps, joint, transients
 
     def run(self):
         started = time.time()
@@ -123,13 +167,14 @@ class Worker:
         grids = self.grids()
         header = kit.read_header(kit.shipped_library(self.corner.name) or kit.shipped_library("tt"))
         max_transition = float(header["default_max_transition"]) * kit.time_scale(header)
-        for key, grid in grids.items():
+        for key, (grid, _) in grids.items():
             if abs(grid[-1] - max_transition) > 1e-15:
                 raise SlateError(f"{self.label}: {key} grid ends at {grid[-1]:.4e} s, not at max_transition {max_transition:.4e} s")
 
         benches = {bench.key: bench for bench in self.cell.mpw}
-        points = [(benches[key], slew) for key, grid in grids.items() for slew in grid]
-        searches, caps, transients = self.run_round("grid", points, with_capacitance=True)
+        points = [(benches[key], slew, seed) for key, (grid, seeds) in grids.items() for slew, seed in zip(grid, seeds)]
+        searches, caps, joint, transients = self.run_round("grid", points, with_capacitance=True)
+        grids = {key: list(grid) for key, (grid, _) in grids.items()}
         measured = {key: {} for key in grids}
         self.store(measured, searches)
         for key, grid in grids.items():
@@ -154,12 +199,16 @@ class Worker:
                     "values": [max(row[v.name].width for v in bench.variants) for row in rows],
                     "edge_limited": [all(row[v.name].edge_limited for v in bench.variants) for row in rows],
                     "variants": {v.name: [row[v.name].width for row in rows] for v in bench.variants},
+                    "below": {v.name: [row[v.name].below for row in rows] for v in bench.variants},
+                    "seeds": [row[bench.variants[0].name].seed or None for row in rows],
+                    "fallbacks": [row[bench.variants[0].name].fallback for row in rows],
                     "tried_midpoints": sorted(tried[bench.key]),
                     "refinement_misses": misses.get(bench.key, []),
                     "transients": sum(row[v.name].transients for row in rows for v in bench.variants),
+                    "point_transients": [sum(row[v.name].transients for v in bench.variants) for row in rows],
                 }
             )
-        return {
+        results = {
             "format": 1,
             "generator": f"slate characterize {__version__}",
             "run": f"{self.config.name}/{self.corner.name} {time.strftime('%Y-%m-%dT%H:%M:%SZ', time.gmtime(started))}",
@@ -173,6 +222,7 @@ class Worker:
             },
             "area_um2": kit.cell_area(self.cell.name),
             "options": self.config.options,
+            "search": self.config.search,
             "max_transition": max_transition,
             "capacitance": caps,
             "mpw": tables,
@@ -182,9 +232,13 @@ class Worker:
                     "core_seconds": round(sum(self.core_seconds), 2),
                     "rounds": len(self.core_seconds),
                     "transients": transients,
+                    "round_detail": self.rounds,
                 }
             ],
         }
+        if self.cell.both_low:
+            results["clear_preset"] = joint
+        return results
 
     @staticmethod
     def find(table, slew):
@@ -218,8 +272,18 @@ class Worker:
             if not candidates:
                 return transients
             round_number += 1
-            points = [(benches[key], middle) for key, _, _, middle in candidates]
-            searches, _, count = self.run_round(f"refine{round_number}", points)
+            points = []
+            for key, _, _, middle in candidates:
+                seed = None
+                if self.config.search == "seeded":
+                    grid = grids[key]
+                    values = [self.value(measured[key][self.find(measured[key], s)]) for s in grid]
+                    seed = Table1(grid, values)(middle)
+                points.append((benches[key], middle, seed))
+            # A midpoint joins the grid only when interpolation misses it by
+            # more than half the bound, twice the seeded bracket, so every
+            # addition falls back to the wide search; the cap allows all of them.
+            searches, _, _, count = self.run_round(f"refine{round_number}", points, share=1.0)
             transients += count
             fresh = {key: {} for key in grids}
             self.store(fresh, searches)

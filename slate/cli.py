@@ -1,4 +1,4 @@
-"""python -m slate characterize | write | install | unseen | summary | jobs | pending"""
+"""python -m slate characterize | write | install | unseen | searches | budget | summary | jobs | pending"""
 
 import argparse
 import os
@@ -102,6 +102,19 @@ def unseen(args):
     return check.main(config, jobs=args.jobs or os.cpu_count() or 1)
 
 
+def searches(args):
+    from slate import searches as compare
+
+    config = configs.load(args.config)
+    return compare.main(config, jobs=args.jobs or os.cpu_count() or 1)
+
+
+def budget(args):
+    from slate import budget as counting
+
+    return counting.main(configs.load(args.config))
+
+
 def summary(args):
     from slate import summary as report
 
@@ -130,7 +143,7 @@ def show_pending(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slate")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("summary", summary), ("jobs", jobs)):
+    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("searches", searches), ("budget", budget), ("summary", summary), ("jobs", jobs)):
         command = commands.add_parser(name)
         command.add_argument("--config", required=True)
         command.add_argument("--cells", nargs="*")

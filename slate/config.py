@@ -7,7 +7,9 @@ from pathlib import Path
 from slate import cells, kit
 from slate.errors import SlateError
 
-KEYS = {"name", "corners", "cells", "options", "refine", "grid", "grid_from", "budget"}
+KEYS = {"name", "corners", "cells", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
+SEARCHES = ("seeded", "wide")
+UNSEEN = ("measure", "check")
 
 
 @dataclass
@@ -19,6 +21,8 @@ class Config:
     refine: bool = False
     mpw_grid: list = field(default_factory=list)  # seconds
     grid_from: str = ""  # a folder of committed libraries whose grids are re-measured
+    search: str = "seeded"  # seeded: bracket around a known width; wide: from T/0.6 up
+    unseen: str = "measure"  # measure: search each unseen point; check: bracket it at its bound
     budget: dict = field(default_factory=dict)
     path: Path = None
 
@@ -51,6 +55,12 @@ def load(path):
         raise SlateError(f"{path}: grid.mpw_ns must increase")
     if not mpw_grid and not data.get("grid_from"):
         raise SlateError(f"{path}: give grid.mpw_ns or grid_from")
+    search = data.get("search", "seeded")
+    if search not in SEARCHES:
+        raise SlateError(f"{path}: search must be one of {', '.join(SEARCHES)}, got {search!r}")
+    unseen = data.get("unseen", "measure")
+    if unseen not in UNSEEN:
+        raise SlateError(f"{path}: unseen must be one of {', '.join(UNSEEN)}, got {unseen!r}")
     return Config(
         name=data["name"],
         corners=list(data["corners"]),
@@ -59,6 +69,8 @@ def load(path):
         refine=bool(data.get("refine", False)),
         mpw_grid=mpw_grid,
         grid_from=data.get("grid_from", ""),
+        search=search,
+        unseen=unseen,
         budget=data.get("budget", {}),
         path=path,
     )

@@ -45,6 +45,7 @@ class Result:
     max_transition: float
     capacitance: dict
     arcs: list
+    clear_preset: dict = None  # clear_preset_var1 and 2, for a cell with clear and preset
 
 
 # reading results
@@ -187,7 +188,20 @@ def read_result(path, config_name, corner_name):
     for pin, pulse in sorted(set(arcs) - expected):
         _fail(path, "mpw", f"table for {pin} {pulse}, which {cell.name} does not describe")
 
-    return Result(path, cell, run, corner, area, max_transition, loads, list(arcs.values()))
+    # outputs with clear and preset asserted together
+    clear_preset = None
+    if cell.both_low:
+        joint = _get(data, "clear_preset", path, dict)
+        clear_preset = {}
+        for key in ("var1", "var2"):
+            value = _get(joint, key, path, str, f"clear_preset.{key}")
+            if value not in ("H", "L"):
+                _fail(path, f"clear_preset.{key}", f"{value!r} is neither H nor L")
+            clear_preset[key] = value
+    elif "clear_preset" in data:
+        _fail(path, "clear_preset", f"{cell.name} has no clear and preset to assert together")
+
+    return Result(path, cell, run, corner, area, max_transition, loads, list(arcs.values()), clear_preset)
 
 
 # formatting
@@ -237,6 +251,9 @@ def cell_text(result, time_unit, capacitance_unit):
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {number(result.area, 10)};",
+    ]
+    lines += [f"    {line}" for line in cell.attributes]
+    lines += [
         "    pg_pin (VDD) {",
         "      pg_type : primary_power;",
         "      voltage_name : VDD;",
@@ -246,19 +263,20 @@ def cell_text(result, time_unit, capacitance_unit):
         "      voltage_name : VSS;",
         "    }",
     ]
-    lines += ["    " + line for line in cell.group.splitlines()]
+    group = cell.group
+    if cell.both_low:
+        group = group.replace("{var1}", result.clear_preset["var1"]).replace("{var2}", result.clear_preset["var2"])
+    lines += ["    " + line for line in group.splitlines()]
 
     for pin in cell.pins:
-        lines += [
-            f"    pin ({pin.name}) {{",
-            f"      direction : {pin.direction};",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
-        ]
+        lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+        if pin.direction != "internal":
+            lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if pin.clock:
             lines.append("      clock : true;")
         if pin.function:
             lines.append(f'      function : "{pin.function}";')
+        lines += [f"      {line}" for line in pin.attributes]
         if pin.direction == "input":
             load = result.capacitance[pin.name]
             lines += [

@@ -112,6 +112,7 @@ class Session:
     expected: int = 0  # point lines the script must print
     round: str = "deck"  # name of this round's deck and log in the run folder
     core_seconds: float = 0.0
+    cap: int = 0  # pulse-width transients this round may run
 
     def deck(self):
         ports = kit.cell_ports(self.cell.name)
@@ -169,7 +170,7 @@ class Session:
         with open(log_path, "w") as log:
             for text in process.stdout:
                 log.write(text)
-                if progress and re.match(r"slate (mpw|cap|fail) ", text):
+                if progress and re.match(r"slate (mpw|cap|state|fail) ", text):
                     done += 1
                     progress(done, self.expected, text.strip())
         _, status, usage = os.wait4(process.pid, 0)
@@ -196,16 +197,26 @@ class Session:
             lines = parse_lines(log)
         except SessionError as error:
             raise self.error(str(error)) from None
+        for line in lines:
+            if line.kind != "fail":
+                continue
+            reason = line.fields.get("reason", "no reason given")
+            if reason == "transient_cap":
+                fell = [other.text[6:] for other in lines if other.kind == "fallback"]
+                named = "; ".join(fell) if fell else "none"
+                raise self.error(
+                    f"reached its cap of {line.fields.get('cap')} transients; points that fell back to the wide search: {named}",
+                    point=line.text[6:],
+                )
+            raise self.error(f"failed: {reason}", point=line.text[6:])
         if not any(line.kind == "end" for line in lines):
             raise self.error("control script did not reach its end")
         for line in lines:
-            if line.kind == "fail":
-                raise self.error(f"failed: {line.fields.get('reason', 'no reason given')}", point=line.text[6:])
             if line.kind == "step":
                 tend, tstop = number(line, "tend"), number(line, "tstop")
                 if tend < tstop * (1 - 1e-4):
                     raise self.error(f"transient stopped at {tend:.4e} s before its stop time {tstop:.4e} s", point=line.text[6:])
-        points = [line for line in lines if line.kind in ("mpw", "cap")]
+        points = [line for line in lines if line.kind in ("mpw", "cap", "state")]
         if len(points) < self.expected:
             raise self.error(f"{len(points)} point lines came back, {self.expected} were asked for")
         return lines

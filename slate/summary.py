@@ -78,9 +78,16 @@ def main(config):
                 )
             for session in results["sessions"]:
                 sessions.append((cell, results["run"], session))
-        lines += ["", "| cell | run | rounds | transients | core-seconds |", "|---|---|---|---|---|"]
+        lines += [
+            "",
+            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |",
+            "|---|---|---|---|---|---|",
+        ]
         for cell, run, session in sessions:
-            lines.append(f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {session['core_seconds']:.1f} |")
+            fell = sum(detail["fallbacks"] for detail in session.get("round_detail", []))
+            lines.append(
+                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} |"
+            )
         path = ROOT / "reports" / f"characterize_{config.name}_{corner}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")

@@ -15,7 +15,13 @@ from slate.table import Table1, unseen_points
 class Point:
     slew: float
     predicted: float
-    simulated: float
+    simulated: float = None  # None where a check only bracketed the width
+    lower: float = 0.0  # a checked width lies above lower ...
+    upper: float = 0.0  # ... and at or below upper
+
+    @property
+    def measured(self):
+        return self.simulated is not None
 
     @property
     def error(self):
@@ -23,11 +29,12 @@ class Point:
 
     @property
     def limit(self):
-        return bound(self.simulated)
+        return bound(self.simulated if self.measured else self.predicted)
 
     @property
     def ratio(self):
-        return abs(self.error) / self.limit
+        """Error over bound; a checked point is within its bound by construction and counts as 0."""
+        return abs(self.error) / self.limit if self.measured else 0.0
 
 
 def plan(table):
@@ -49,15 +56,34 @@ def worst(points):
 
 
 def judge(table, simulated):
-    """Points of one table from the simulated widths {slew: width}."""
+    """Points of one table from {slew: width} or {slew: (lower, upper)} of a check."""
     lookup = Table1(table["index"], table["values"])
     points = []
     for slew in plan(table):
         match = [value for key, value in simulated.items() if same_slew(key, slew)]
         if len(match) != 1:
             raise SlateError(f"{table['pin']} {table['pulse']}: no simulated width at unseen slew {slew:.6e} s")
-        points.append(Point(slew, lookup(slew), match[0]))
+        if isinstance(match[0], tuple):
+            points.append(Point(slew, lookup(slew), None, *match[0]))
+        else:
+            points.append(Point(slew, lookup(slew), match[0]))
     return points
+
+
+def simulated_widths(searches, table):
+    """The written width at each unseen slew, or the bracket that a check put it in."""
+    rows = {}
+    for search in searches:
+        if (search.pin, search.pulse) == (table["pin"], table["pulse"]):
+            slot = next((key for key in rows if same_slew(key, search.slew)), search.slew)
+            rows.setdefault(slot, []).append(search)
+    found = {}
+    for slew, row in rows.items():
+        if row[0].check and not any(search.fallback for search in row):
+            found[slew] = (row[0].lower, row[0].upper)
+        else:
+            found[slew] = max(search.width for search in row)
+    return found
 
 
 def check_cell(config, corner, cell, root=ROOT, quiet=False):
@@ -68,38 +94,56 @@ def check_cell(config, corner, cell, root=ROOT, quiet=False):
     worker = Worker(config, corner, cell, root=root, quiet=quiet, folder=root / "build" / "runs" / f"unseen-{config.name}" / corner / cell)
     worker.session.prepare()
     benches = {bench.key: bench for bench in worker.cell.mpw}
+    # each unseen point is seeded with the width that the table interpolates there
     points = []
     for table in results["mpw"]:
         key = f"{table['pin']}_{table['pulse']}"
-        points += [(benches[key], slew) for slew in plan(table)]
+        lookup = Table1(table["index"], table["values"])
+        points += [(benches[key], slew, lookup(slew)) for slew in plan(table)]
     started = time.time()
-    searches, _, transients = worker.run_round("unseen", points)
+    check = config.unseen == "check"
+    searches, _, _, transients = worker.run_round("unseen", points, check=check)
     rows = []
     for table in results["mpw"]:
-        simulated = {}
-        for search in searches:
-            if (search.pin, search.pulse) == (table["pin"], table["pulse"]):
-                simulated[search.slew] = max(simulated.get(search.slew, 0.0), search.width)
-        judged = judge(table, simulated)
+        judged = judge(table, simulated_widths(searches, table))
         rows.append({"cell": cell, "table": table, "points": judged, "worst": worst(judged)})
     return {
         "cell": cell,
         "run": results["run"],
         "rows": rows,
         "transients": transients,
+        "fallbacks": worker.rounds[-1]["fallbacks"],
+        "cap": worker.rounds[-1]["cap"],
         "core_seconds": sum(worker.core_seconds),
         "seconds": time.time() - started,
     }
 
 
+def worst_text(point):
+    if point.measured:
+        return f"{point.error * 1e12:+.2f}"
+    return "within bound"
+
+
 def report(config, corner, outcomes, path):
+    if config.unseen == "check":
+        method = [
+            "interval of its index. Each point is run at two widths around the width that linear interpolation of",
+            "the table gives there, the widths at which the error would reach its bound. A point whose width lies",
+            "between them is within its bound. A point outside is searched in full and its error is given.",
+        ]
+    else:
+        method = [
+            "interval of its index and compared with linear interpolation of the table. Each point is searched in a",
+            "bracket around the interpolated width, and with the wide search where the width lies outside it.",
+        ]
     lines = [
         f"# Unseen-slew check, {config.name} at {corner}",
         "",
         "Generated by `python -m slate unseen`. Each table is simulated directly at 0.3 and 0.7 of every",
-        "interval of its index and compared with linear interpolation of the table. The bound is 5% or 2 ps,",
-        "whichever is larger, of the simulated width; the worst point is the one with the largest error against",
-        "its own bound.",
+        *method,
+        "The bound is 5% or 2 ps, whichever is larger, of the simulated width; the worst point is the one with",
+        "the largest error against its own bound.",
         "",
         "| cell | pin | pulse | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -111,13 +155,16 @@ def report(config, corner, outcomes, path):
             verdict = "pass" if point.ratio <= 1 else "MISS"
             if verdict == "MISS":
                 missed.append(f"{row['cell']} {row['table']['pin']} {row['table']['pulse']}")
+            where = f"{point.slew * 1e9:.5g}" if point.measured else "every point"
             lines.append(
                 f"| {row['cell']} | {row['table']['pin']} | {row['table']['pulse']} | {outcome['run']} | {len(row['points'])} | "
-                f"{point.error * 1e12:+.2f} | {point.slew * 1e9:.5g} | {point.limit * 1e12:.2f} | {verdict} |"
+                f"{worst_text(point)} | {where} | {point.limit * 1e12:.2f} | {verdict} |"
             )
-    lines += ["", "| cell | transients | core-seconds |", "|---|---|---|"]
+    lines += ["", "| cell | transients | cap | points that fell back | core-seconds |", "|---|---|---|---|---|"]
     for outcome in outcomes:
-        lines.append(f"| {outcome['cell']} | {outcome['transients']} | {outcome['core_seconds']:.1f} |")
+        lines.append(
+            f"| {outcome['cell']} | {outcome['transients']} | {outcome['cap']} | {outcome['fallbacks']} | {outcome['core_seconds']:.1f} |"
+        )
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return missed
@@ -134,7 +181,18 @@ def plot(outcomes, path):
     for axis, row in zip(axes[:, 0], rows):
         table = row["table"]
         axis.plot([x * 1e9 for x in table["index"]], [y * 1e9 for y in table["values"]], "o-", label="table")
-        axis.plot([p.slew * 1e9 for p in row["points"]], [p.simulated * 1e9 for p in row["points"]], "x", label="unseen, ngspice")
+        measured = [p for p in row["points"] if p.measured]
+        checked = [p for p in row["points"] if not p.measured]
+        if measured:
+            axis.plot([p.slew * 1e9 for p in measured], [p.simulated * 1e9 for p in measured], "x", label="unseen, ngspice")
+        if checked:
+            axis.errorbar(
+                [p.slew * 1e9 for p in checked],
+                [(p.lower + p.upper) / 2 * 1e9 for p in checked],
+                yerr=[(p.upper - p.lower) / 2 * 1e9 for p in checked],
+                fmt="none",
+                label="unseen, ngspice bracket",
+            )
         axis.set_xscale("log")
         axis.set_yscale("log")
         axis.set_title(f"{row['cell']} {table['pin']} {table['pulse']}", fontsize=9)

@@ -1,88 +1,161 @@
-import shutil
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from slate import cells, kit
+from slate import budget, cells, kit
 from slate import config as configs
-from slate.characterize import committed_grids
+from slate.errors import SlateError
 from slate.measure import capacitance, mpw
-from slate.session import Session, number, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "configs" / "sample.toml"
 
-# worst case of one search: upper bracket, one re-run when the settling window
-# grows, the doublings, the lower bracket and the bisection steps. Capacitance
-# takes one transient per input and side state.
-SEARCH_TRANSIENTS = 1 + 1 + mpw.DOUBLINGS + 1 + mpw.STEPS
+
+def sample():
+    return configs.load(SAMPLE)
 
 
-def budget():
-    sample = configs.load(SAMPLE)
-    if not sample.budget:
-        pytest.fail(f"{SAMPLE.relative_to(ROOT)} has no [budget] table")
-    for key in ("minutes_two_cores", "core_seconds_per_transient"):
-        if key not in sample.budget:
-            pytest.fail(f"[budget] of {SAMPLE.relative_to(ROOT)} has no {key}")
-    return sample, sample.budget
+# the counted search must be the one the control script runs
 
-
-def test_search_count_matches_the_control_script():
-    assert SEARCH_TRANSIENTS == 19
+def test_wide_count_matches_the_control_script():
+    assert mpw.WIDE_TRANSIENTS == 1 + 1 + 4 + 1 + 12
     cell = cells.get("sg13g2_dlhq_1")
     bench = cell.mpw[0]
-    script = mpw.search_block(cell, kit.CORNERS["tt"], bench, bench.variants[0], 0.0966e-9, 10e-12, 10e-12)
+    script = mpw.point_block(cell, kit.CORNERS["tt"], bench, 0.0966e-9, None)
     assert f"if doublings gt {mpw.DOUBLINGS}\n" in script
     assert f"if steps ge {mpw.STEPS}\n" in script
+    assert f"le {mpw.STOP:.6e} or steps ge" in script
 
 
-def test_sample_within_budget():
-    sample, table = budget()
-    costs = table["core_seconds_per_transient"]
-    seconds = {}
-    for corner in sample.corners:
-        for name in sample.cells:
-            if name not in costs:
-                pytest.fail(f"[budget] core_seconds_per_transient has no {name}")
-            cell = cells.get(name)
-            grids = committed_grids(ROOT / sample.grid_from / corner / f"{name}.lib", cell)
-            transients = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs)
-            for bench in cell.mpw:
-                transients += len(grids[bench.key]) * len(bench.variants) * SEARCH_TRANSIENTS
-            seconds[(corner, name)] = transients * costs[name]
-
-    # one cell is one session on one core
-    wall = max(max(seconds.values()), sum(seconds.values()) / 2)
-    limit = table["minutes_two_cores"] * 60
-    detail = ", ".join(f"{name} at {corner} {value:.0f} s" for (corner, name), value in seconds.items())
-    assert wall <= limit, f"sample needs {wall:.0f} s on two cores at worst, budget {limit:.0f} s ({detail})"
+# A seeded point of 108.6 ps at 0.0186 ns has q = 1.3575 ps, a bracket of
+# 2.715 ps and 4 bisection steps to 0.25 ps: 2 + 4 transients a state.
+def test_seeded_count_by_hand():
+    assert mpw.point_transients(108.6e-12, 0.0186e-9, 2) == 2 * (2 + 4)
+    assert mpw.point_transients(None, 0.0186e-9, 2) == 2 * 19
+    assert mpw.point_transients("chain", 0.0186e-9, 1) == 19
 
 
-def test_settling_window_of_each_transient(tmp_path):
+def test_checked_point_costs_two_transients_a_state():
+    assert mpw.point_transients(108.6e-12, 0.0186e-9, 2, check=True) == 4
+    assert mpw.point_transients(0.174e-9 / 0.6, 0.174e-9, 2, check=True) == 2
+    assert mpw.point_transients(None, 0.174e-9, 2, check=True) == 38
+
+
+def test_edge_limited_seed_costs_one_transient_a_state():
+    slew = 0.174e-9
+    assert mpw.point_transients(slew / 0.6, slew, 2) == 2
+    assert mpw.point_transients(slew / 0.6 * (1 + 2e-5), slew, 2) == 2 * (2 + mpw.bisection_steps(*mpw.bracket(slew / 0.6 * (1 + 2e-5), slew)))
+
+
+# two cores take the sessions in order
+
+def test_two_core_wall():
+    assert budget.two_core_wall([]) == 0
+    assert budget.two_core_wall([300]) == 300
+    assert budget.two_core_wall([300, 100, 100]) == 300
+    assert budget.two_core_wall([100, 300, 100]) == 300
+    assert budget.two_core_wall([100, 100, 300]) == 400
+    with pytest.raises(SlateError, match="negative session time"):
+        budget.two_core_wall([100, -1])
+
+
+def test_sample_count_by_hand(tmp_path):
+    # one committed table of sg13g2_dlhq_1: a cell-limited point and an edge-limited one
+    library = tmp_path / "lib" / "tt" / "sg13g2_dlhq_1.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(
+        'library (x) {\n  time_unit : "1ns";\n  cell (sg13g2_dlhq_1) {\n    pin (GATE) {\n      timing () {\n'
+        '        related_pin : "GATE";\n        timing_type : min_pulse_width;\n'
+        '        rise_constraint (mpw_constraint) {\n          index_1 ("0.0186, 2.5074");\n'
+        '          values ("0.0726, 4.179");\n        }\n      }\n    }\n  }\n}\n'
+    )
+    config = configs.Config(name="case", corners=["tt"], cells=["sg13g2_dlhq_1"], grid_from="lib")
+    cell = cells.get("sg13g2_dlhq_1")
+    sides = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs)
+    low, high = mpw.bracket(72.6e-12, 0.0186e-9)
+    assert budget.sample_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) == sides + 2 * (2 + mpw.bisection_steps(low, high)) + 2
+
+
+# the budget table itself
+
+def test_budget_table_checked():
+    config = sample()
+    budget.terms(config)
+    for key in budget.KEYS:
+        broken = dataclasses.replace(config, budget={k: v for k, v in config.budget.items() if k != key})
+        with pytest.raises(SlateError, match=f"no {key}"):
+            budget.terms(broken)
+    for key in budget.COSTS:
+        costs = dict(config.budget[key])
+        costs.pop(config.cells[0])
+        with pytest.raises(SlateError, match=f"{key} has no positive cost for {config.cells[0]}"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, key: costs}))
+        costs[config.cells[0]] = 0
+        with pytest.raises(SlateError, match=f"{key} has no positive cost for {config.cells[0]}"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, key: costs}))
+    with pytest.raises(SlateError, match="slowest_factor must be"):
+        budget.terms(dataclasses.replace(config, budget={**config.budget, "slowest_factor": 0.99}))
+
+
+def test_just_past_the_line_fails():
+    config = sample()
+    found = budget.steps(config)
+    for step, wall, limit, _ in found:
+        assert wall > 0
+        # a line one second under the priced wall time must be missed
+        tighter = dict(config.budget)
+        key = "minutes_two_cores" if step.startswith("sample") else "unseen_minutes_two_cores"
+        tighter[key] = (wall - 1) / 60
+        again = {s: (w, l) for s, w, l, _ in budget.steps(dataclasses.replace(config, budget=tighter))}
+        assert again[step][0] > again[step][1]
+
+
+# the sample and its unseen check, priced at the slowest machine seen
+
+@pytest.mark.parametrize("index", [0, 1], ids=["sample characterisation", "unseen slews on the sample"])
+def test_sample_within_budget(index):
+    step, wall, limit, sessions = budget.steps(sample())[index]
+    detail = ", ".join(f"{name} {seconds:.0f} s" for (_, name), seconds in sessions.items())
+    assert wall <= limit, f"{step} needs {wall:.0f} s on two cores at worst, budget {limit:.0f} s ({detail})"
+
+
+# DR-6: every transient stops after its pulse, both ramps and a window of 20 relaxed delays
+
+# The wide case runs an edge-limited point, where the relaxed run sets the
+# window of the lower bracket after it, because a cell-limited one costs 28
+# transients; the seeded case runs a cell-limited point.
+@pytest.mark.parametrize("seed, slew", [(None, 0.0966e-9), (72.0e-12, 0.0186e-9)], ids=["wide", "seeded"])
+def test_settling_window_of_each_transient(tmp_path, seed, slew):
+    import shutil
+
+    from slate.characterize import Worker
+    from slate.session import number, parse_lines
+
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")
     cell = cells.get("sg13g2_dlhq_1")
     bench = cell.mpw[0]
-    variant = bench.variants[0]
-    slew = 0.0966e-9
-    session = Session(cell, kit.CORNERS["tt"], tmp_path / "run", round="window")
-    session.blocks = [template("init.ctl"), mpw.search_block(cell, session.corner, bench, variant, slew, mpw.MAX_STEP, mpw.MAX_STEP)]
-    session.expected = 1
-    session.prepare()
-    lines = session.check(session.run())
-
-    results = [line for line in lines if line.kind == "mpw"]
+    config = configs.Config(name="window", corners=["tt"], cells=[cell.name], mpw_grid=[slew])
+    worker = Worker(config, "tt", cell.name, quiet=True, folder=tmp_path / "run")
+    worker.session.prepare()
+    searches, _, _, _ = worker.run_round("window", [(bench, slew, seed)])
+    lines = parse_lines((tmp_path / "run" / "window.log").read_text())
     steps = [line for line in lines if line.kind == "step"]
-    assert len(results) == 1 and steps
-    delay = number(results[0], "delay")
-    assert delay > 0
-    assert number(results[0], "transients") == len(steps)
+    assert len(searches) == 2 and steps
+    assert sum(search.transients for search in searches) == len(steps)
 
-    t0 = variant.pulse_start * 1e-9
+    t0 = bench.variants[0].pulse_start * 1e-9
     ramp = slew / 0.6
-    for line in steps:
-        width, tstop, tend = number(line, "width"), number(line, "tstop"), number(line, "tend")
-        needed = t0 + 2 * ramp + width + 20 * delay
-        assert tstop >= needed * (1 - 1e-5), f"line {line.number}: tstop {tstop:.4e} s, needs {needed:.4e} s"
-        assert tend == pytest.approx(tstop, rel=1e-5)
+    for search in searches:
+        own = [line for line in steps if line.words[3] == search.variant]
+        assert search.delay > 0
+        # the window is 20 guessed delays until a pass has measured one, then 20 measured delays if longer
+        passed = False
+        for line in own:
+            width, tstop, tend = number(line, "width"), number(line, "tstop"), number(line, "tend")
+            window = 20 * max(search.delay, mpw.delay_guess(slew)) if passed else 20 * mpw.delay_guess(slew)
+            passed = passed or line.fields["verdict"] == "pass"
+            needed = t0 + ramp + max(width - ramp, 1e-14) + ramp + window
+            assert tstop >= needed * (1 - 1e-5), f"line {line.number}: tstop {tstop:.4e} s, needs {needed:.4e} s"
+            assert tend == pytest.approx(tstop, rel=1e-5)

@@ -9,7 +9,7 @@ from slate.errors import SlateError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ROOT / "configs"
 PENDING = ROOT / "signoff" / "pending"
-CELLS = ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]
+CELLS = sorted(["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_slgcp_1"])
 
 GOOD = """name = "small"
 corners = ["tt"]
@@ -35,6 +35,7 @@ def test_load_lib():
     assert loaded.corners == ["tt"]
     assert sorted(loaded.cells) == CELLS
     assert loaded.refine is True
+    assert loaded.search == "seeded"
     assert loaded.options == "method=trap"
     assert loaded.mpw_grid[:2] == pytest.approx([0.005e-9, 0.0186e-9], rel=1e-12)
     assert loaded.mpw_grid[-1] == pytest.approx(2.5074e-9, rel=1e-12)
@@ -46,13 +47,40 @@ def test_load_sample():
     assert loaded.name == "sample"
     assert loaded.grid_from == "lib"
     assert loaded.refine is False
+    assert loaded.search == "seeded"
+    assert loaded.unseen == "check"
     assert loaded.mpw_grid == []
-    assert sorted(loaded.cells) == CELLS
+    assert set(loaded.cells) <= set(CELLS)
+    assert {"sg13g2_slgcp_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_1"} <= set(loaded.cells)
 
 
 def test_load_small(tmp_path):
     loaded = config.load(write(tmp_path, GOOD))
     assert loaded.mpw_grid == pytest.approx([0.0966e-9, 2.5074e-9], rel=1e-12)
+    assert loaded.search == "seeded"
+
+
+@pytest.mark.parametrize("search", ["seeded", "wide"])
+def test_search_kind(tmp_path, search):
+    loaded = config.load(write(tmp_path, GOOD.replace("refine = false", f'refine = false\nsearch = "{search}"')))
+    assert loaded.search == search
+
+
+@pytest.mark.parametrize("unseen", ["measure", "check"])
+def test_unseen_kind(tmp_path, unseen):
+    loaded = config.load(write(tmp_path, GOOD.replace("refine = false", f'refine = false\nunseen = "{unseen}"')))
+    assert loaded.unseen == unseen
+
+
+def test_unseen_kind_refused(tmp_path):
+    with pytest.raises(SlateError, match="unseen must be one of measure, check"):
+        config.load(write(tmp_path, GOOD.replace("refine = false", 'refine = false\nunseen = "nokit"')))
+
+
+@pytest.mark.parametrize("search", ['"nokit"', '""', "1"], ids=["word", "empty", "number"])
+def test_search_kind_refused(tmp_path, search):
+    with pytest.raises(SlateError, match="search must be one of seeded, wide"):
+        config.load(write(tmp_path, GOOD.replace("refine = false", f"refine = false\nsearch = {search}")))
 
 
 def test_missing_config(tmp_path):

@@ -11,6 +11,9 @@ from slate import __version__, kit, liberty
 from slate.liberty import LibertyError
 from slate.table import Table1
 
+import test_sta
+import test_yosys
+
 RUN = "lib/tt 2026-12-19T22:30:00Z"
 SLEWS = [5e-12, 1.86e-11, 9.66e-11, 1.74e-10, 3.294e-10, 6.408e-10, 1.263e-9, 2.5074e-9]
 
@@ -64,6 +67,61 @@ def latch(corner="tt", vdd=1.2, temperature=25.0):
     }
 
 
+SET_LOW = [1.21e-10, 1.24e-10, 1.72e-10, 2.95e-10, 5.5e-10, 1.07e-9, 2.15e-9, 4.2e-9]
+GATE_N_LOW = [9.6e-11, 9.8e-11, 1.45e-10, 2.7e-10, 5.2e-10, 1.03e-9, 2.05e-9, 4.1e-9]
+
+
+def results(name, area, loads, tables):
+    return {
+        "format": 1,
+        "generator": "slate characterize 0.1.0",
+        "run": RUN,
+        "config": "lib",
+        "cell": name,
+        "corner": {"name": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0},
+        "area_um2": area,
+        "max_transition": 2.5074e-9,
+        "capacitance": {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in loads.items()},
+        "mpw": [{"pin": pin, "pulse": pulse, "index": SLEWS, "values": values} for pin, pulse, values in tables],
+    }
+
+
+def scan_flop(var1="H", var2="L"):
+    data = results(
+        "sg13g2_sdfbbp_1",
+        63.504,
+        {
+            "CLK": (3.1e-15, 2.8e-15),
+            "D": (1.5e-15, 1.6e-15),
+            "RESET_B": (4.9e-15, 4.7e-15),
+            "SCD": (1.3e-15, 1.4e-15),
+            "SCE": (2.6e-15, 2.5e-15),
+            "SET_B": (3.9e-15, 4.1e-15),
+        },
+        [("CLK", "high", CLK_HIGH), ("CLK", "low", CLK_LOW), ("SET_B", "low", SET_LOW), ("RESET_B", "low", RESET_LOW)],
+    )
+    data["clear_preset"] = {"var1": var1, "var2": var2}
+    return data
+
+
+def clock_gate():
+    return results(
+        "sg13g2_slgcp_1",
+        30.8448,
+        {"CLK": (2.2e-15, 2.0e-15), "GATE": (1.2e-15, 1.3e-15), "SCE": (1.1e-15, 1.2e-15)},
+        [("CLK", "high", CLK_HIGH), ("CLK", "low", CLK_LOW)],
+    )
+
+
+def reset_latch():
+    return results(
+        "sg13g2_dllrq_1",
+        29.0304,
+        {"D": (1.6e-15, 1.5e-15), "GATE_N": (2.3e-15, 2.4e-15), "RESET_B": (2.0e-15, 1.9e-15)},
+        [("GATE_N", "low", GATE_N_LOW), ("RESET_B", "low", RESET_LOW)],
+    )
+
+
 def save(root, data, corner="tt", name=None):
     folder = root / "results" / "lib" / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,6 +157,19 @@ def constraints(cell, name):
         assert len(groups) <= 1
         tables[kind] = groups[0] if groups else None
     return tables
+
+
+def write_alone(root, data):
+    """Write one cell; return the paths, the fragment text and its parsed cell group."""
+    save(root, data)
+    paths = write(root)
+    body = (root / "lib" / "tt" / f"{data['cell']}.lib").read_text()
+    return paths, body, parse_liberty(body).get_group("cell", data["cell"])
+
+
+def group_text(body, opening):
+    start = body.index(opening)
+    return body[start : body.index("}", start)]
 
 
 @pytest.fixture
@@ -278,6 +349,99 @@ def test_slow_corner_conditions(tmp_path):
     assert library.get_attributes("voltage_map")[0] == ["VDD", 1.08]
 
 
+
+@pytest.mark.parametrize("var1, var2", [("H", "L"), ("L", "H")])
+def test_scan_flop_clear_preset(tmp_path, var1, var2):
+    _, body, cell = write_alone(tmp_path, scan_flop(var1, var2))
+    ff = cell.get_group("ff")
+    assert ff.args == ["IQ", "IQN"]
+    assert ff["clear_preset_var1"] == var1 and ff["clear_preset_var2"] == var2
+    assert text(ff["clear"]) == "!RESET_B" and text(ff["preset"]) == "!SET_B"
+    assert text(ff["next_state"]) == "(SCE*SCD)+(!SCE*D)"
+
+    group = group_text(body, "    ff (IQ,IQN) {")
+    for line in (f"clear_preset_var1 : {var1};", f"clear_preset_var2 : {var2};", 'preset : "!SET_B";', 'clear : "!RESET_B";'):
+        assert f"\n      {line}\n" in group, line
+    assert "{var" not in body
+
+
+def test_scan_flop_tables(tmp_path):
+    _, _, cell = write_alone(tmp_path, scan_flop())
+    clock = constraints(cell, "CLK")
+    assert numbers(clock["rise_constraint"], "values") == pytest.approx([x * 1e9 for x in CLK_HIGH])
+    assert numbers(clock["fall_constraint"], "values") == pytest.approx([x * 1e9 for x in CLK_LOW])
+    for name, values in (("SET_B", SET_LOW), ("RESET_B", RESET_LOW)):
+        tables = constraints(cell, name)
+        assert tables["rise_constraint"] is None, name
+        assert numbers(tables["fall_constraint"], "index_1") == pytest.approx([x * 1e9 for x in SLEWS])
+        assert numbers(tables["fall_constraint"], "values") == pytest.approx([x * 1e9 for x in values])
+    for name, kind in (("D", "data"), ("SCD", "scan_in"), ("SCE", "scan_enable")):
+        assert pin_of(cell, name).get_groups("timing") == []
+        assert pin_of(cell, name)["nextstate_type"] == kind
+
+
+def test_clock_gate_cell(tmp_path):
+    _, body, cell = write_alone(tmp_path, clock_gate())
+    assert '\n    clock_gating_integrated_cell : "latch_posedge_precontrol";\n' in body
+    assert text(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+
+    table = cell.get_group("statetable")
+    assert [text(arg) for arg in table.args] == ["CLK GATE SCE", "int_GATE"]
+    rows = [row.strip() for row in text(table["table"]).replace("\\\n", "").split(",")]
+    assert rows == ["L L L : - : L", "L L H : - : H", "L H - : - : H", "H - - : - : N"]
+
+    internal = pin_of(cell, "int_GATE")
+    assert internal["direction"] == "internal"
+    assert text(internal["internal_node"]) == "int_GATE"
+    assert internal["related_power_pin"] is None and internal["related_ground_pin"] is None
+    assert internal["capacitance"] is None and internal.get_groups("timing") == []
+
+    out = pin_of(cell, "GCLK")
+    assert out["direction"] == "output"
+    assert text(out["state_function"]) == "CLK * int_GATE"
+    assert out["function"] is None
+
+    # each clock-gate role sits on its own pin, and on no other
+    roles = {
+        pin.args[0]: [attribute.name for attribute in pin.attributes if attribute.name.startswith("clock_gate_")]
+        for pin in cell.get_groups("pin")
+    }
+    assert roles == {
+        "CLK": ["clock_gate_clock_pin"],
+        "GATE": ["clock_gate_enable_pin"],
+        "SCE": ["clock_gate_test_pin"],
+        "int_GATE": [],
+        "GCLK": ["clock_gate_out_pin"],
+    }
+    for name in ("CLK", "GATE", "SCE", "GCLK"):
+        assert pin_of(cell, name)[roles[name][0]] == "true", name
+
+    clock = constraints(cell, "CLK")
+    assert pin_of(cell, "CLK")["clock"] == "true"
+    assert numbers(clock["rise_constraint"], "values") == pytest.approx([x * 1e9 for x in CLK_HIGH])
+    assert numbers(clock["fall_constraint"], "values") == pytest.approx([x * 1e9 for x in CLK_LOW])
+    for name in ("GATE", "SCE", "GCLK"):
+        assert pin_of(cell, name).get_groups("timing") == [], name
+
+
+def test_reset_latch_cell(tmp_path):
+    _, body, cell = write_alone(tmp_path, reset_latch())
+    latch_group = cell.get_group("latch")
+    assert latch_group.args == ["IQ", "IQN"]
+    assert text(latch_group["enable"]) == "!GATE_N"
+    assert text(latch_group["clear"]) == "!RESET_B"
+    assert text(latch_group["data_in"]) == "D"
+    assert latch_group["preset"] is None
+
+    assert "rise_constraint" not in body
+    for name, values in (("GATE_N", GATE_N_LOW), ("RESET_B", RESET_LOW)):
+        tables = constraints(cell, name)
+        assert tables["rise_constraint"] is None, name
+        assert numbers(tables["fall_constraint"], "values") == pytest.approx([x * 1e9 for x in values])
+    assert pin_of(cell, "GATE_N")["clock"] == "true"
+    assert pin_of(cell, "D").get_groups("timing") == []
+
+
 # OpenSTA and Yosys
 
 def run_sta(tool, folder, lines):
@@ -374,6 +538,26 @@ def test_yosys_reads_every_file(written, tool):
         assert "Imported 1 cell types" in output or "Imported 2 cell types" in output
 
 
+
+NEW_CELLS = {"sg13g2_sdfbbp_1": scan_flop, "sg13g2_slgcp_1": clock_gate, "sg13g2_dllrq_1": reset_latch}
+
+
+@pytest.mark.parametrize("build", NEW_CELLS.values(), ids=NEW_CELLS.keys())
+def test_opensta_reads_new_cell(tmp_path, tool, build):
+    paths, _, _ = write_alone(tmp_path, build())
+    for path in paths:
+        output = test_sta.run_sta(tool("sta"), test_sta.LOAD, liberty=path)
+        assert output.strip() == "", f"sta printed while reading {path.name}:\n{output}"
+
+
+@pytest.mark.parametrize("build", NEW_CELLS.values(), ids=NEW_CELLS.keys())
+def test_yosys_reads_new_cell(tmp_path, tool, build):
+    paths, _, _ = write_alone(tmp_path, build())
+    for path in paths:
+        output = test_yosys.run_yosys(tool("yosys"), [f"read_liberty -lib {path}"])
+        assert "Imported 1 cell types" in output, output
+
+
 # refused results
 
 def garble(data, change):
@@ -428,6 +612,40 @@ def test_garbled_results_fail(tmp_path, change, message):
         write(tmp_path)
     assert str(path) in str(error.value)
     assert message in str(error.value)
+    assert not (tmp_path / "lib").exists()
+
+
+
+JOINT_CASES = {
+    "missing clear_preset": (drop("clear_preset"), "'clear_preset': missing"),
+    "var1 X": (lambda d: d["clear_preset"].update(var1="X"), "'clear_preset.var1': 'X' is neither H nor L"),
+    "var2 X": (lambda d: d["clear_preset"].update(var2="X"), "'clear_preset.var2': 'X' is neither H nor L"),
+    "lower-case var1": (lambda d: d["clear_preset"].update(var1="h"), "'clear_preset.var1': 'h' is neither H nor L"),
+    "missing var2": (lambda d: d["clear_preset"].pop("var2"), "'clear_preset.var2': missing"),
+    "numeric var1": (lambda d: d["clear_preset"].update(var1=1), "'clear_preset.var1': expected str"),
+    "not a group": (lambda d: d.update(clear_preset="HL"), "'clear_preset': expected dict"),
+}
+
+
+@pytest.mark.parametrize("change, message", JOINT_CASES.values(), ids=JOINT_CASES.keys())
+def test_garbled_clear_preset_fails(tmp_path, change, message):
+    path = save(tmp_path, garble(scan_flop(), change))
+    save(tmp_path, flop())
+    with pytest.raises(LibertyError) as error:
+        write(tmp_path)
+    assert str(path) in str(error.value)
+    assert message in str(error.value)
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("build", [flop, latch, reset_latch, clock_gate], ids=lambda build: build.__name__)
+def test_clear_preset_without_both_low_fails(tmp_path, build):
+    data = build()
+    data["clear_preset"] = {"var1": "H", "var2": "L"}
+    path = save(tmp_path, data)
+    with pytest.raises(LibertyError) as error:
+        write(tmp_path)
+    assert f"{path}: key 'clear_preset': {data['cell']} has no clear and preset" in str(error.value)
     assert not (tmp_path / "lib").exists()
 
 

@@ -27,22 +27,35 @@ def ngspice():
 
 # edge-limited point against T/0.6
 
-def test_edge_limited_latch_point(tmp_path):
+# A seed at T/0.6 puts the lower end of the bracket on the ramp, so each state
+# passes there at once and is below its bracket.
+@pytest.mark.parametrize("search", ["wide", "seeded"])
+def test_edge_limited_latch_point(tmp_path, search):
     ngspice()
     slew = 0.3294e-9
-    config = Config(name="direct", corners=["tt"], cells=["sg13g2_dlhq_1"], mpw_grid=[slew])
+    seed = None if search == "wide" else slew / 0.6
+    config = Config(name="direct", corners=["tt"], cells=["sg13g2_dlhq_1"], mpw_grid=[slew], search=search)
     worker = Worker(config, "tt", "sg13g2_dlhq_1", quiet=True, folder=tmp_path / "run")
     worker.session.prepare()
     bench = cells.get("sg13g2_dlhq_1").mpw[0]
-    searches, _, transients = worker.run_round("direct", [(bench, slew)])
+    searches, _, joint, transients = worker.run_round("direct", [(bench, slew, seed)])
 
-    assert sorted(search.variant for search in searches) == ["fall", "rise"]
-    for search in searches:
-        assert (search.pin, search.pulse) == ("GATE", "high")
-        assert search.edge_limited
-        assert search.width == pytest.approx(slew / 0.6, rel=1e-4)
-        assert search.steps == 0
-    assert transients == sum(search.transients for search in searches)
+    assert joint == {}
+    assert sorted(found.variant for found in searches) == ["fall", "rise"]
+    for found in searches:
+        assert (found.pin, found.pulse) == ("GATE", "high")
+        assert found.edge_limited
+        assert found.width == pytest.approx(slew / 0.6, rel=1e-4)
+        assert found.steps == 0
+        assert not found.fallback
+        if search == "seeded":
+            assert found.below and found.transients == 1
+            assert found.seed == pytest.approx(seed, rel=1e-5)
+        else:
+            assert not found.below and found.seed == 0
+    assert transients == sum(found.transients for found in searches)
+    assert worker.rounds[-1]["transients"] == transients and worker.rounds[-1]["fallbacks"] == 0
+    assert transients <= worker.session.cap
 
 
 # second simulation against the committed library

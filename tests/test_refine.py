@@ -12,21 +12,27 @@ LAST = 2.5074e-9
 GRID = [0.005e-9, 0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, LAST]
 
 
-def worker(tmp_path, widths, grid=GRID, refine=True):
-    """A Worker whose rounds answer from widths(variant, slew) instead of ngspice."""
-    config = Config(name="refine", corners=["tt"], cells=[CELL.name], mpw_grid=list(grid), refine=refine)
+def worker(tmp_path, widths, grid=GRID, refine=True, search="seeded", seeds=None):
+    """A Worker whose rounds answer from widths(variant, slew) instead of ngspice.
+
+    seeds, when given, collects the (round, slew, seed) of every point asked for.
+    """
+    config = Config(name="refine", corners=["tt"], cells=[CELL.name], mpw_grid=list(grid), refine=refine, search=search)
     subject = Worker(config, "tt", CELL.name, quiet=True, folder=tmp_path / "run")
     rounds = []
 
-    def run_round(round_name, points, with_capacitance=False):
-        rounds.append([slew for _, slew in points])
-        searches = [
-            Search(bench.pin, bench.pulse, variant.name, slew, widths(variant.name, slew), False, 12, 14, 1e-10)
-            for bench, slew in points
-            for variant in bench.variants
-        ]
+    def run_round(round_name, points, with_capacitance=False, check=False, share=None):
+        rounds.append([slew for _, slew, _ in points])
+        if seeds is not None:
+            seeds.extend((round_name, slew, seed) for _, slew, seed in points)
+        searches = []
+        for bench, slew, seed in points:
+            for variant in bench.variants:
+                search = Search(bench.pin, bench.pulse, variant.name, slew, widths(variant.name, slew), False, 12, 14, 1e-10)
+                search.seed = seed if isinstance(seed, float) else 0.0
+                searches.append(search)
         caps = {pin: {"rise": 1e-15, "fall": 1e-15} for pin in CELL.inputs} if with_capacitance else {}
-        return searches, caps, 14 * len(searches)
+        return searches, caps, {}, 14 * len(searches)
 
     subject.run_round = run_round
     return subject, rounds
@@ -94,6 +100,41 @@ def test_eighth_addition_is_the_last(tmp_path):
     assert table["refinement_misses"]
     for miss in table["refinement_misses"]:
         assert miss["error"] > 0.5 * miss["bound"]
+
+
+# The grid round seeds each point with the one before it and starts the table
+# wide; a refinement point is seeded with the written table (the larger state)
+# at that slew.
+def test_seeds_of_grid_and_refinement(tmp_path):
+    def widths(variant, slew):
+        if variant == "rise":
+            return max(100e-12, slew / 0.6)
+        return 120e-12 if slew < 30e-12 else max(60e-12, slew / 0.6)
+
+    def written(slew):
+        return max(widths("rise", slew), widths("fall", slew))
+
+    asked = []
+    subject = worker(tmp_path, widths, seeds=asked)[0]
+    table = subject.run()["mpw"][0]
+    grid = [(slew, seed) for round_name, slew, seed in asked if round_name == "grid"]
+    assert grid == [(GRID[0], None)] + [(slew, "chain") for slew in GRID[1:]]
+
+    first = [(slew, seed) for round_name, slew, seed in asked if round_name == "refine1"]
+    assert len(first) == len(GRID) - 1
+    for slew, seed in first:
+        below = max(point for point in GRID if point < slew)
+        above = min(point for point in GRID if point > slew)
+        share = (slew - below) / (above - below)
+        assert seed == pytest.approx((1 - share) * written(below) + share * written(above), rel=1e-12)
+    assert table["seeds"][0] is None
+
+
+def test_wide_search_seeds_nothing(tmp_path):
+    asked = []
+    worker(tmp_path, lambda variant, slew: max(110e-12, slew / 0.6), search="wide", seeds=asked)[0].run()
+    assert len({round_name for round_name, _, _ in asked}) > 1
+    assert all(seed is None for _, _, seed in asked)
 
 
 def test_cli_fails_a_cell_whose_refinement_ran_out(tmp_path, monkeypatch):

@@ -12,10 +12,16 @@ from slate.session import Session, parse_lines, render, scan_fatal
 CASES = Path(__file__).resolve().parent / "cases"
 
 STEP = (
-    "slate step mpw GATE high rise slew=9.66E-11 width=1.61E-10 verdict=pass "
+    "slate step mpw GATE high rise slew=9.66E-11 width=1.61E-10 verdict=pass stage=1 "
     "tend={tend} tstop={tstop} expect=1.2 qstart=6.1E-08 qend=1.2 exits=0"
 )
-MPW = "slate mpw GATE high rise slew=9.66E-11 width=1.61E-10 steps=0 edge_limited=1 transients=2 delay=2.1E-10"
+MPW = (
+    "slate mpw GATE high rise slew=9.66E-11 width=1.61E-10 steps=0 edge_limited=1 below=0 "
+    "transients=2 delay=2.1E-10 seed=-1 fallback=0"
+)
+FALLBACK = "slate fallback mpw GATE high slew={slew} seed=1.2E-10 lower=1.17E-10 upper=1.23E-10 reason={reason}"
+CAPPED = "slate fail mpw GATE high rise slew=1.74E-10 reason=transient_cap total=40 cap=40"
+STATE = "slate state SET_B Q=1.19999 Q_N=1.2E-05"
 CAP = "slate cap D rise=2.79637E-15 fall=2.78093E-15"
 
 
@@ -48,9 +54,11 @@ def test_parse_good_lines():
     step, mpw, cap, end = lines
     assert step.words == ["mpw", "GATE", "high", "rise"]
     assert step.fields["verdict"] == "pass"
+    assert step.fields["stage"] == "1"
     assert float(step.fields["tend"]) == 8.48121e-9
     assert mpw.words == ["GATE", "high", "rise"]
     assert float(mpw.fields["delay"]) == 2.1e-10
+    assert (mpw.fields["below"], mpw.fields["seed"], mpw.fields["fallback"]) == ("0", "-1", "0")
     assert cap.words == ["D"]
     assert float(cap.fields["fall"]) == 2.78093e-15
     assert end.words == [] and end.fields == {}
@@ -145,11 +153,48 @@ def test_fail_line_fails_session(tmp_path):
     assert "point fail mpw GATE high rise" in str(error.value)
 
 
+# a session that reaches its cap quits without its end line
+@pytest.mark.parametrize("end", [[], ["slate end"]], ids=["quit", "ended"])
+def test_fail_line_without_end_line(tmp_path, end):
+    fail = "slate fail mpw GATE high rise slew=9.66E-11 reason=upper_bracket_fails transients=5"
+    with pytest.raises(SessionError, match="failed: upper_bracket_fails"):
+        session(tmp_path).check(log(MPW, fail, *end))
+
+
+def test_transient_cap_names_the_points_that_fell_back(tmp_path):
+    fell = [FALLBACK.format(slew="9.66E-11", reason="wrong_seed"), FALLBACK.format(slew="1.74E-10", reason="seed_high")]
+    with pytest.raises(SessionError) as error:
+        session(tmp_path).check(log(fell[0], MPW, fell[1], CAPPED))
+    message = str(error.value)
+    assert "reached its cap of 40 transients; points that fell back to the wide search: " in message
+    assert "; ".join(line[6:] for line in fell) in message
+    assert "point fail mpw GATE high rise slew=1.74E-10 reason=transient_cap" in message
+    assert f"run folder {tmp_path}" in message
+
+
+def test_transient_cap_without_fallback(tmp_path):
+    with pytest.raises(SessionError, match="reached its cap of 40 transients; points that fell back to the wide search: none"):
+        session(tmp_path).check(log(MPW, CAPPED))
+
+
 def test_fewer_point_lines(tmp_path):
     text = log(MPW, CAP, "slate end")
     assert len(session(tmp_path, expected=2).check(text)) == 3
     with pytest.raises(SessionError, match="2 point lines came back, 3 were asked for"):
         session(tmp_path, expected=3).check(text)
+
+
+def test_state_lines_count_as_points(tmp_path):
+    text = log(MPW, STATE, "slate end")
+    assert [line.kind for line in session(tmp_path, expected=2).check(text)] == ["mpw", "state", "end"]
+    with pytest.raises(SessionError, match="2 point lines came back, 3 were asked for"):
+        session(tmp_path, expected=3).check(text)
+
+
+def test_fallback_lines_are_no_points(tmp_path):
+    text = log(MPW, FALLBACK.format(slew="9.66E-11", reason="wrong_seed"), "slate end")
+    with pytest.raises(SessionError, match="1 point lines came back, 2 were asked for"):
+        session(tmp_path, expected=2).check(text)
 
 
 def test_no_end_line(tmp_path):

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T21:51:16Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-19T23:41:45Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -59,11 +59,11 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.107821, 0.108637, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.107821, 0.108663, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.128206, 0.127558, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.128206, 0.127605, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

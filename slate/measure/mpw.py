@@ -1,5 +1,6 @@
 """Minimum pulse width by bisection, run inside the session's control script."""
 
+import math
 from dataclasses import dataclass
 
 from slate.errors import MeasureError
@@ -8,14 +9,106 @@ from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
 BAND = 0.1  # share of VDD around the expected level
 STEPS = 12
 DOUBLINGS = 4
+RESOLUTION = 0.25e-12  # bracket width at which a seeded bisection stops (s)
+
+# Print step and largest internal step of every transient (s). A 10 ps limit
+# moves a width by about 0.25 ps against 2 ps at the first slews, at a quarter
+# of the cost, and the error is the same in every run we compare.
+MAX_STEP = 10e-12
+
+# worst case of one wide search: relaxed upper bracket, one re-run when the
+# settling window grows, the doublings, the lower bracket and the bisection
+WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
+
+# Scalars that the script keeps across transients. Each must exist before the
+# first tran, so that it lives in the const plot and not in a tran plot.
+STATE_NAMES = (
+    "slew ramp t0 seed phase bound q lower upper fell wrong inside window widened excess doublings "
+    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop pass rerun tedge"
+).split()
 
 
+# Every relaxed delay that the wide search measured on the committed tables of
+# run lib/tt 2026-12-19T23:41:45Z lies under this line, at 0.87 of it at most
+# (sg13g2_sdfbbp_1 CLK high at 0.3294 ns); `python -m slate searches` reports
+# the largest ratio again.
 def delay_guess(slew):
-    """A generous relaxed delay for the first transient's settling window (s)."""
-    return 2.5e-10 + 0.6 * slew
+    """A relaxed delay at least as long as the cell's, for the settling window before one is measured (s)."""
+    return 3.5e-10 + 0.25 * slew
+
+
+def bound(value):
+    """The unseen-slew bound of a pulse width: 5% or 2 ps, whichever is larger."""
+    return max(0.05 * abs(value), 2e-12)
+
+
+def bracket(seed, slew):
+    """Lower and upper end of a seeded search, as the control script computes them."""
+    ramp = slew / 0.6
+    q = max(0.25 * bound(seed), 0.5e-12)
+    return max(seed - q, ramp), max(seed, ramp) + q
+
+
+# The script stops a seeded bisection when the bracket is within this, a hair
+# over the resolution, so that a bracket of exactly 2^k resolutions takes k
+# steps in both the script and the count.
+STOP = RESOLUTION * (1 + 1e-6)
+
+
+def bisection_steps(low, high):
+    return max(0, math.ceil(math.log2((high - low) / STOP)))
+
+
+def seeded_transients(seed, slew, states):
+    """Transients of a seeded search that confirms its bracket, at worst.
+
+    Each state runs at the lower end, then at the upper end, and bisects.
+    """
+    low, high = bracket(seed, slew)
+    return states * (2 + bisection_steps(low, high))
+
+
+def check_bracket(seed, slew):
+    """Lower and upper end of an unseen-point check around the interpolated width.
+
+    A simulated width W is within its bound of the seed when W - seed is at most
+    max(5% of W, 2 ps) above or below it, which puts the ends at seed/0.95 and
+    seed/1.05 (or 2 ps either side) and the lower end never under T/0.6.
+    """
+    ramp = slew / 0.6
+    seed = max(seed, ramp)
+    upper = max(seed / 0.95, seed + 2e-12)
+    lower = max(min(seed / 1.05, seed - 2e-12), ramp)
+    return lower, upper
+
+
+def point_transients(seed, slew, states, check=False):
+    """The count that a point is priced at: one transient a state where the seed is edge-limited."""
+    if seed is None or seed == "chain":
+        return states * WIDE_TRANSIENTS
+    if seed <= slew / 0.6 * (1 + 1e-5):
+        return states
+    if check:
+        return 2 * states
+    return seeded_transients(seed, slew, states)
 
 
 def refuse_do_nothing(cell, bench, variant):
+    if variant.judge == "pulse":
+        if variant.before != variant.expect:
+            raise MeasureError(
+                f"{cell.name} {bench.pin} {bench.pulse} {variant.name}: a pulse verdict must return to the level it "
+                f"started from, not go from {variant.before} to {variant.expect}"
+            )
+        # the verdict measures how high the output swings, so it starts low
+        if variant.expect != 0:
+            raise MeasureError(
+                f"{cell.name} {bench.pin} {bench.pulse} {variant.name}: a pulse verdict judges an output pulse up from 0, "
+                f"not one from {variant.expect}"
+            )
+        return
+    if variant.judge != "level":
+        raise MeasureError(f"{cell.name} {bench.pin} {bench.pulse} {variant.name}: unknown verdict kind {variant.judge!r}")
     if variant.before == variant.expect:
         raise MeasureError(
             f"{cell.name} {bench.pin} {bench.pulse} {variant.name}: the prepared {variant.judged} already equals "
@@ -38,15 +131,34 @@ def _levels(variant, pin, vdd, until):
     return points, level
 
 
-def search_block(cell, corner, bench, variant, slew, tstep, tmax):
-    """Control-script text of one search at one slew."""
+def _judge(variant, vdd):
+    """Lines that set pass from the judged vector, and the fields they add to the step line."""
+    if variant.judge == "pulse":
+        # one excursion out of the band that reaches the far rail, then back for good
+        lines = [
+            "  let peak = vecmax(vq * after)",
+            f"  let pass = inband[n-1] * (exits gt 0.5) * (exits lt 1.5) * (peak ge {spice_number((1 - BAND) * vdd)})",
+        ]
+        fields = f" peak=$&peak peak_level={spice_number((1 - BAND) * vdd)}"
+    else:
+        lines = ["  let pass = inband[n-1] * (exits lt 0.5)"]
+        fields = ""
+    return "\n".join(lines), fields
+
+
+def _tag(index):
+    return f"s{index + 1}"
+
+
+def state_block(cell, corner, bench, variant, index, slew, bisect=True):
+    """Control-script text of one stored state at one point."""
     refuse_do_nothing(cell, bench, variant)
     vdd = corner.vdd
     t0 = variant.pulse_start * 1e-9
     idle = 0.0 if bench.pulse == "high" else vdd
     active = vdd - idle
 
-    statics = []
+    statics, prefix = [], None
     for pin in cell.inputs:
         points, level = _levels(variant, pin, vdd, t0)
         if pin == bench.pin:
@@ -56,39 +168,110 @@ def search_block(cell, corner, bench, variant, slew, tstep, tmax):
             continue
         statics.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(points + [(t0, level)])} ]")
 
-    expect_volts = variant.expect * vdd
+    judge, fields = _judge(variant, vdd)
+    moves_up = variant.expect == 1 if variant.judge == "level" else variant.expect == 0
     return render(
-        template("mpw_search.ctl"),
+        template("mpw_state.ctl"),
         {
             "pin": bench.pin,
             "pulse": bench.pulse,
-            "steps": STEPS,
-            "doublings": DOUBLINGS,
             "variant": variant.name,
-            "slew": spice_number(slew),
+            "tag": _tag(index),
             "statics": "\n".join(statics),
-            "t0": spice_number(t0),
             "delay_guess": spice_number(delay_guess(slew)),
             "source": f"v{bench.pin.lower()}",
             "prefix": prefix,
             "idle": spice_number(idle),
             "active": spice_number(active),
-            "tstep": spice_number(tstep),
-            "tmax": spice_number(tmax),
+            "tstep": spice_number(MAX_STEP),
+            "tmax": spice_number(MAX_STEP),
             "judged": variant.judged,
-            "expect_volts": spice_number(expect_volts),
+            "expect_volts": spice_number(variant.expect * vdd),
             "band": spice_number(BAND * vdd),
+            "judge": judge,
+            "fields": fields,
             "edge_time": "t0 + ramp / 2" if variant.active_edge == "first" else "tb + ramp / 2",
             "half": spice_number(vdd / 2),
-            "direction": "rise" if variant.expect else "fall",
+            "direction": "rise" if moves_up else "fall",
+            "doublings": DOUBLINGS,
+            "steps": STEPS,
+            "resolution": spice_number(STOP),
+            "bisect": 1 if bisect else 0,
         },
     )
 
 
-# Print step and largest internal step of every transient (s). A 10 ps limit
-# moves a width by about 0.25 ps against 2 ps at the first slews, at a quarter
-# of the cost, and the error is the same in every run we compare.
-MAX_STEP = 10e-12
+def point_block(cell, corner, bench, slew, seed=None, check=False):
+    """Control-script text of one point of a table, every stored state in turn.
+
+    seed is a width in seconds, "chain" for the written width of the previous
+    point of the same table in this script, or None for the wide search. A
+    check runs each state at the ends of check_bracket and does not bisect, so
+    it only tells whether the width lies within its bound of the seed; a point
+    outside falls back to the wide search and is measured.
+    """
+    if check and (seed is None or seed == "chain"):
+        raise MeasureError(f"{cell.name} {bench.pin} {bench.pulse}: a check needs a seed in seconds")
+    if seed is None:
+        seed_text = "-1"
+    elif seed == "chain":
+        seed_text = f"last_{bench.key}"
+    else:
+        if isinstance(seed, bool) or not isinstance(seed, (int, float)) or not 0 < seed < 1e-6:
+            raise MeasureError(f"{cell.name} {bench.pin} {bench.pulse}: seed {seed!r} s is not a width in seconds")
+        seed_text = spice_number(seed)
+    tags = [_tag(index) for index in range(len(bench.variants))]
+    results = []
+    for tag, variant in zip(tags, bench.variants):
+        head = f"{bench.pin} {bench.pulse} {variant.name} slew=$&slew"
+        results += [
+            f"if kind_{tag} eq 5",
+            f'  echo "slate fail mpw {head} reason=upper_bracket_fails transients=$&count_{tag}"',
+            "else",
+            f'  echo "slate mpw {head} width=$&result_{tag} steps=$&steps_{tag} edge_limited=$&edge_{tag} '
+            f'below=$&below_{tag} transients=$&count_{tag} delay=$&delay_{tag} seed=$&seed fallback=$&fell '
+            f'check={1 if check else 0} lower=$&lower upper=$&upper"',
+            "end",
+        ]
+    results.append(f"let last_{bench.key} = result_{tags[0]}")
+    for tag in tags[1:]:
+        results += [f"if result_{tag} gt last_{bench.key}", f"  let last_{bench.key} = result_{tag}", "end"]
+    states = [state_block(cell, corner, bench, variant, index, slew, bisect=not check) for index, variant in enumerate(bench.variants)]
+    bracket_lines = ""
+    if check:
+        lower, upper = check_bracket(seed, slew)
+        # a lower end on T/0.6 is the script's own ramp, so that rounding cannot lift it above
+        lower_text = "ramp" if lower <= slew / 0.6 * (1 + 1e-5) else spice_number(lower)
+        bracket_lines = f"let lower = {lower_text}\nlet upper = {spice_number(upper)}"
+    return render(
+        template("mpw_point.ctl"),
+        {
+            "pin": bench.pin,
+            "pulse": bench.pulse,
+            "slew": spice_number(slew),
+            "t0": spice_number(bench.variants[0].pulse_start * 1e-9),
+            "seed": seed_text,
+            "bracket": bracket_lines,
+            "counts": "\n".join(f"let count_{tag} = 0" for tag in tags),
+            "states": "\n".join(states),
+            "wrong": " + ".join(f"(kind_{tag} eq 3)" for tag in tags),
+            "inside": " + ".join(f"(kind_{tag} eq 1)" for tag in tags),
+            "results": "\n".join(results),
+        },
+    )
+
+
+def init_block(cell, cap):
+    """Declarations of every scalar the pulse-width script keeps, and the session's transient cap."""
+    names = list(STATE_NAMES)
+    for bench in cell.mpw:
+        names.append(f"last_{bench.key}")
+        for index in range(len(bench.variants)):
+            tag = _tag(index)
+            names += [f"{kind}_{tag}" for kind in ("count", "result", "edge", "kind", "below", "steps", "delay")]
+    lines = [f"let {name} = 0" for name in dict.fromkeys(names)]
+    lines += ["let total = 0", f"let cap = {int(cap)}"]
+    return render(template("init.ctl"), {"declarations": "\n".join(lines)})
 
 
 @dataclass
@@ -102,6 +285,12 @@ class Search:
     steps: int
     transients: int
     delay: float
+    below: bool = False  # passed at the lower end of a seeded bracket; width is that end
+    seed: float = 0.0  # 0 for a wide search
+    fallback: bool = False  # the seeded bracket was wrong and the wide search ran
+    check: bool = False  # only bracketed, not bisected: width is the passing end
+    lower: float = 0.0  # ends of the seeded bracket
+    upper: float = 0.0
 
 
 def check_search(steps, lines_label):
@@ -117,20 +306,40 @@ def check_search(steps, lines_label):
         )
 
 
+def _check_start(line, vdd, label):
+    """A pulse must have something to change: the judged output must not already be where the verdict wants it."""
+    start, expect = number(line, "qstart"), number(line, "expect")
+    if "peak_level" in line.fields:
+        if abs(start - expect) > BAND * vdd:
+            raise MeasureError(f"{label}: {line.text[6:]}: the output does not start at the level its pulse must return to")
+    elif abs(start - expect) <= BAND * vdd:
+        raise MeasureError(f"{label}: {line.text[6:]}: the output already sits at its expected level before the pulse")
+
+
 def collect(lines, vdd, label):
     """Searches from a checked session's lines, with the do-nothing and monotonic checks."""
-    searches, pending_steps = [], []
+    searches, steps = [], {}
     for line in lines:
         if line.kind == "step" and line.words[:1] == ["mpw"]:
-            pending_steps.append(line)
-            if abs(number(line, "qstart") - number(line, "expect")) <= BAND * vdd:
-                raise MeasureError(f"{label}: {line.text[6:]}: the output already sits at its expected level before the pulse")
+            if len(line.words) < 4:
+                raise MeasureError(f"{label}: step line {line.number} lacks pin, pulse or state: {line.text}")
+            _check_start(line, vdd, label)
+            steps.setdefault(tuple(line.words[1:4]), []).append(line)
         elif line.kind == "mpw":
             if len(line.words) < 3:
                 raise MeasureError(f"{label}: result line {line.number} lacks pin, pulse or state: {line.text}")
             pin, pulse, variant = line.words[:3]
-            own = [s for s in pending_steps if s.words[1:4] == [pin, pulse, variant]]
+            own = steps.pop((pin, pulse, variant), [])
+            if not own:
+                raise MeasureError(f"{label}: result line {line.number} has no transient of its own: {line.text}")
             check_search(own, f"{label} {pin} {pulse} {variant} slew={line.fields.get('slew')}")
+            counted = number(line, "transients")
+            if counted != len(own):
+                raise MeasureError(
+                    f"{label}: result line {line.number} counts {line.fields['transients']} transients, "
+                    f"but {len(own)} step lines came before it: {line.text}"
+                )
+            seed = number(line, "seed")
             searches.append(
                 Search(
                     pin=pin,
@@ -142,8 +351,12 @@ def collect(lines, vdd, label):
                     steps=int(number(line, "steps")),
                     transients=int(number(line, "transients")),
                     delay=number(line, "delay"),
+                    below=number(line, "below") > 0.5,
+                    seed=max(seed, 0.0),
+                    fallback=number(line, "fallback") > 0.5,
+                    check=number(line, "check") > 0.5,
+                    lower=number(line, "lower"),
+                    upper=number(line, "upper"),
                 )
             )
-            pending_steps = []
     return searches
-

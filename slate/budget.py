@@ -1,0 +1,109 @@
+"""Transient counts of the CI sample and its unseen-slew check, priced against their budget lines."""
+
+import sys
+
+from slate import cells
+from slate.characterize import ROOT, committed_tables
+from slate.errors import SlateError
+from slate.measure import capacitance, mpw
+from slate.table import Table1, unseen_points
+
+KEYS = ("minutes_two_cores", "unseen_minutes_two_cores", "core_seconds_per_transient", "unseen_core_seconds_per_transient", "slowest_factor")
+COSTS = ("core_seconds_per_transient", "unseen_core_seconds_per_transient")
+
+
+def terms(config):
+    """The [budget] table of a configuration, checked."""
+    table = config.budget
+    missing = [key for key in KEYS if key not in table]
+    if missing:
+        raise SlateError(f"{config.path}: [budget] has no {', '.join(missing)}")
+    for key in COSTS:
+        costs = table[key]
+        if not isinstance(costs, dict):
+            raise SlateError(f"{config.path}: [budget] {key} must be a table of costs by cell")
+        for name in config.cells:
+            value = costs.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise SlateError(f"{config.path}: [budget] {key} has no positive cost for {name}")
+    factor = table["slowest_factor"]
+    if isinstance(factor, bool) or not isinstance(factor, (int, float)) or factor < 1:
+        raise SlateError(f"{config.path}: [budget] slowest_factor must be a number of at least 1, got {factor!r}")
+    return table
+
+
+def tables(config, corner, cell, root=ROOT):
+    return committed_tables(root / config.grid_from / corner / f"{cell.name}.lib", cell)
+
+
+def sample_transients(config, corner, name, root=ROOT):
+    """A sample session at its seeded count: capacitance, joint clear and preset, every committed point."""
+    cell = cells.get(name)
+    count = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs) + len(cell.both_low)
+    committed = tables(config, corner, cell, root)
+    for bench in cell.mpw:
+        index, values = committed[bench.key]
+        count += sum(mpw.point_transients(value, slew, len(bench.variants)) for slew, value in zip(index, values))
+    return count
+
+
+def unseen_transients(config, corner, name, root=ROOT):
+    """The unseen-slew session of a sampled cell, each point seeded with the interpolated width."""
+    cell = cells.get(name)
+    committed = tables(config, corner, cell, root)
+    count = 0
+    for bench in cell.mpw:
+        index, values = committed[bench.key]
+        lookup = Table1(index, values)
+        check = config.unseen == "check"
+        count += sum(mpw.point_transients(lookup(slew), float(slew), len(bench.variants), check) for slew in unseen_points(index))
+    return count
+
+
+def two_core_wall(durations):
+    """Wall time of sessions taken in order by two workers, each session on one core."""
+    if any(duration < 0 for duration in durations):
+        raise SlateError(f"negative session time in {durations}")
+    cores = [0.0, 0.0]
+    for duration in durations:
+        first = cores.index(min(cores))
+        cores[first] += duration
+    return max(cores)
+
+
+def priced(config, counter, key, root=ROOT):
+    """Core-seconds of every session of the configuration at the slowest machine seen."""
+    table = terms(config)
+    costs, factor = table[key], table["slowest_factor"]
+    return {
+        (corner, name): counter(config, corner, name, root) * costs[name] * factor
+        for corner in config.corners
+        for name in config.cells
+    }
+
+
+def steps(config, root=ROOT):
+    """(step, wall seconds on two cores, limit in seconds, sessions) for the sample and its unseen check."""
+    table = terms(config)
+    found = []
+    for step, counter, cost, key in (
+        ("sample characterisation", sample_transients, "core_seconds_per_transient", "minutes_two_cores"),
+        ("unseen slews on the sample", unseen_transients, "unseen_core_seconds_per_transient", "unseen_minutes_two_cores"),
+    ):
+        sessions = priced(config, counter, cost, root)
+        wall = max(two_core_wall([seconds for (corner, _), seconds in sessions.items() if corner == c]) for c in config.corners)
+        found.append((step, wall, table[key] * 60, sessions))
+    return found
+
+
+def main(config, root=ROOT):
+    status = 0
+    for step, wall, limit, sessions in steps(config, root):
+        detail = ", ".join(f"{name} {seconds:.0f} s" for (_, name), seconds in sessions.items())
+        verdict = "within" if wall <= limit else "OVER"
+        print(f"{step}: {wall:.0f} s on two cores, {verdict} its line of {limit:.0f} s ({detail})")
+        if wall > limit:
+            status = 1
+    if status:
+        print("the sample does not fit its budget", file=sys.stderr)
+    return status

@@ -1,0 +1,101 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from slate import kit
+from slate.session import scan_fatal
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIBRARY = ROOT / "lib" / "tt" / "sg13g2_slgcp_1.lib"
+SLEW_NS = 0.005
+VDD = kit.CORNERS["tt"].vdd
+
+
+def written_high(library=LIBRARY):
+    """The committed CLK high width of sg13g2_slgcp_1 at 0.005 ns (s)."""
+    if not library.is_file():
+        pytest.fail(f"{library.name} is missing; install the lib configuration first")
+    parsed = parse_liberty(library.read_text())
+    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if (cell.args[0], pin.args[0]) != ("sg13g2_slgcp_1", "CLK"):
+                continue
+            for timing in pin.get_groups("timing"):
+                if str(timing["timing_type"]).strip('"') != "min_pulse_width":
+                    continue
+                for table in timing.get_groups("rise_constraint"):
+                    index = [float(value) for value in table.get_array("index_1")[0]]
+                    values = [float(value) for value in table.get_array("values")[0]]
+                    match = [n for n, value in enumerate(index) if abs(value - SLEW_NS) < 1e-9]
+                    if len(match) != 1:
+                        pytest.fail(f"CLK high table of {library.name} has no {SLEW_NS} ns point: {index}")
+                    return values[match[0]] * scale
+    pytest.fail(f"{library.name} has no CLK high pulse-width table for sg13g2_slgcp_1")
+
+
+def run_direct(folder, high):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so this check cannot run")
+    deck = (CASES / "slgcp_direct.cir").read_text().replace("{{high}}", f"{high:.6e}")
+    assert "{{" not in deck
+    (folder / "direct.cir").write_text(deck)
+    (folder / "sg13g2_stdcell.spice").write_text(kit.cell_netlist("sg13g2_slgcp_1"))
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(
+        [ngspice, "-b", "direct.cir"], cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120
+    )
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert scan_fatal(log) is None, scan_fatal(log)
+    assert "direct end" in log, log
+    found = {}
+    for match in re.finditer(r"^direct high scale=(\S+) width=\S+ peak=(\S+) tail=(\S+)$", log, re.MULTILINE):
+        found[float(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    assert sorted(found) == [0.7, 1.0, 1.03], log
+    return found
+
+
+def whole_pulse(peak, tail):
+    return peak >= 0.9 * VDD and abs(tail) <= 0.1 * VDD
+
+
+# signoff 1.6c does not simulate this arc ("no allowed input sequence shows
+# them"), so this second simulation stands in for its pulse check: the cell
+# must give a whole GCLK pulse at the written width and miss one 30% short of
+# it. A width written twice too large would pass at 0.7 x; one written too
+# small, or the low-pulse width swapped in, would change which scales pass.
+def test_committed_clock_gate_high_width(tmp_path):
+    high = written_high()
+    found = run_direct(tmp_path, high)
+    assert whole_pulse(*found[1.0]), f"no whole GCLK pulse at the written {high:.4e} s: peak, tail {found[1.0]}"
+    assert whole_pulse(*found[1.03]), f"no whole GCLK pulse at 1.03 x {high:.4e} s: {found[1.03]}"
+    assert not whole_pulse(*found[0.7]), f"a whole GCLK pulse at 0.7 x {high:.4e} s: {found[0.7]}"
+
+
+@pytest.mark.parametrize(
+    "peak, tail, whole",
+    [(1.0801, 0.0, True), (1.0799, 0.0, False), (1.2, 0.1199, True), (1.2, 0.1201, False), (1.2, -0.1201, False)],
+)
+def test_whole_pulse_edges(peak, tail, whole):
+    assert whole_pulse(peak, tail) is whole
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        written_high(tmp_path / "nokit.lib")
+
+
+def test_library_without_the_table_fails(tmp_path):
+    library = tmp_path / "nokit.lib"
+    library.write_text('library (nokit) {\n  time_unit : "1ns";\n  cell (sg13g2_slgcp_1) {\n    pin (CLK) {\n    }\n  }\n}\n')
+    with pytest.raises(pytest.fail.Exception, match="no CLK high pulse-width table"):
+        written_high(library)

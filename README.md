@@ -13,7 +13,17 @@ Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the p
 
 `make lib` runs three steps with `configs/lib.toml`, the full refined library. `characterize` runs the ngspice sessions and writes one result per cell to `build/results/NAME/CORNER/CELL.json`, `write` turns them into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded.
 
-The cells written so far are sg13g2_dfrbp_1 and sg13g2_dlhq_1 at the tt corner, with their minimum pulse width tables and pin capacitances; everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
+The library holds the six cells of the specification at the tt corner, with every minimum pulse width table and every pin capacitance:
+
+| cell | kind | pulse-width tables |
+|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low |
+| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low |
+| sg13g2_dlhq_1 | latch | GATE high |
+| sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low |
+| sg13g2_slgcp_1 | integrated clock gate | CLK high and low |
+
+Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
 
 `python -m slate summary --config configs/lib.toml` (run by `make lib`) writes `reports/characterize_lib_CORNER.md`, with the cost of every session and each table beside the shipped one. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them.
 
@@ -21,8 +31,10 @@ The other targets are mostly for CI:
 
 | target | runs |
 |---|---|
-| `make sample` | characterise and write `configs/sample.toml`, a small sample of the library |
+| `make sample` | characterise and write `configs/sample.toml`, every cell on the committed grids, each point seeded with its committed width |
 | `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md`, with a plot of every table and its unseen points in `build/reports/` |
+| `make budget` | the sample's and the unseen check's transients, priced at the slowest machine seen, against their budget lines |
+| `make searches` | the wide and the seeded search on the same committed tables, written to `reports/search_lib_CORNER.md` (not run in CI) |
 | `make signoff` | `signoff run signoff/slate.toml` |
 | `make clean` | removes `build/` |
 

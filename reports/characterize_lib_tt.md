@@ -6,12 +6,27 @@ shipped table of the corner read at the kit's first slew (0.0186 ns); it is show
 
 | cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 107.8 | 108.6 | 111.8 | -2.9% | 5.3 |
-| sg13g2_dfrbp_1 | CLK low | 10 | 0.0966 | 128.2 | 127.6 | 131.1 | -2.7% | 6.2 |
-| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.0966 | 89.9 | 97.8 | 111.8 | -12.6% | 5.0 |
-| sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 70.7 | 72.6 | 79.8 | -9.0% | 5.3 |
+| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 107.8 | 108.7 | 111.8 | -2.8% | 4.0 |
+| sg13g2_dfrbp_1 | CLK low | 10 | 0.0966 | 128.2 | 127.6 | 131.1 | -2.6% | 4.8 |
+| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.0966 | 89.9 | 97.8 | 111.8 | -12.6% | 4.4 |
+| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 126.1 | 126.9 | 137.5 | -7.7% | 4.0 |
+| sg13g2_dfrbp_2 | CLK low | 10 | 0.0966 | 129.9 | 129.3 | 131.1 | -1.3% | 4.8 |
+| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 97.6 | 99.2 | 115.1 | -13.7% | 5.1 |
+| sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 70.7 | 72.6 | 79.8 | -9.0% | 5.1 |
+| sg13g2_dllrq_1 | GATE_N low | 10 | 0.0966 | 96.1 | 94.7 | 108.6 | -12.8% | 6.5 |
+| sg13g2_dllrq_1 | RESET_B low | 9 | 0.0966 | 72.1 | 76.7 | 179.1 | -57.2% | 5.7 |
+| sg13g2_sdfbbp_1 | CLK high | 11 | 0.06735 | 93.4 | 94.1 | 95.8 | -1.8% | 3.7 |
+| sg13g2_sdfbbp_1 | CLK low | 10 | 0.0771 | 126.7 | 126.1 | 127.9 | -1.3% | 4.3 |
+| sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0966 | 87.9 | 93.5 | 92.6 | +0.9% | 6.0 |
+| sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.174 | 146.8 | 147.4 | 140.7 | +4.8% | 5.2 |
+| sg13g2_slgcp_1 | CLK high | 12 | 0.052725 | 62.5 | 67.1 | 230.4 | -70.9% | 6.0 |
+| sg13g2_slgcp_1 | CLK low | 11 | 0.0771 | 103.4 | 103.1 | 102.2 | +0.9% | 4.6 |
 
-| cell | run | rounds | transients | core-seconds |
-|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-19T21:51:16Z | 5 | 628 | 243.6 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-19T21:51:16Z | 5 | 220 | 43.4 |
+| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/tt 2026-12-19T23:41:45Z | 5 | 375 | 7 | 296.5 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-19T23:41:45Z | 5 | 386 | 7 | 316.3 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-19T23:41:45Z | 5 | 154 | 5 | 57.9 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-19T23:41:45Z | 4 | 281 | 9 | 111.8 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-19T23:41:45Z | 5 | 746 | 13 | 797.2 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-19T23:41:45Z | 6 | 272 | 9 | 121.5 |
