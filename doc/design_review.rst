@@ -324,7 +324,7 @@ below.
        shipped 230 ps.
      - ``tests/test_mpw.py`` (pulse verdict); ``tests/test_slgcp_direct.py``.
 
-The review found sound: the budget counts, which it recomputed by hand for
+The review found sound: the budget counts, which it recomputed with its own scripts for
 sg13g2_sdfbbp_1 and sg13g2_dlhq_1 from the committed libraries; the check
 bracket, whose ends are the exact inverse of the bound; the seeded sample,
 within 0.1 ps of the committed widths with no point falling back; and the joint

@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +6,9 @@ from liberty.parser import parse_liberty
 
 from slate import cells, kit
 from slate.measure import capacitance
-from slate.session import Session, render, scan_fatal, spice_number
+from slate.session import Session, render, spice_number
+
+from direct import ngspice, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "capacitance_direct.cir"
@@ -30,12 +29,6 @@ HOLD = 2e-9
 # the node between the two NMOS under Db creeps up below threshold.
 SETTLED = 1e-2
 
-
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so this check cannot run")
-    return path
 
 
 def written_capacitance(path, cell_name, pin):
@@ -101,7 +94,6 @@ def edge_capacitance(time, drive, pin, start, stop, resistance=RESISTANCE):
 
 def run_direct(folder, pin, levels):
     """Rise and fall charge over swing of one pin with the other two inputs held (F)."""
-    program = ngspice()
     (first, first_level), (second, second_level) = levels.items()
     fall = RISE + HOLD
     stop = fall + HOLD
@@ -121,27 +113,7 @@ def run_direct(folder, pin, levels):
             "stop": spice_number(stop),
         },
     )
-    folder.mkdir(parents=True)
-    (folder / "direct.cir").write_text(deck)
-    (folder / f"{CELL}.sp").write_text(kit.cell_netlist(CELL))
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
-    done = subprocess.run(
-        [program, "-b", "direct.cir"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        stdin=subprocess.DEVNULL,
-        timeout=120,
-    )
-    log = done.stdout + done.stderr
-    (folder / "direct.log").write_text(log)
-    assert done.returncode == 0, log
-    fatal = scan_fatal(log)
-    assert fatal is None, fatal
-    assert "direct end" in log
+    run_deck(folder, deck, {f"{CELL}.sp": kit.cell_netlist(CELL)})
 
     time, drive, level = np.loadtxt(folder / "trace.txt", skiprows=1, unpack=True)
     return {"rise": edge_capacitance(time, drive, level, RISE, fall), "fall": edge_capacitance(time, drive, level, fall, stop)}

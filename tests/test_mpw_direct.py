@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,19 +7,14 @@ from liberty.parser import parse_liberty
 from slate import cells, kit
 from slate.characterize import Worker
 from slate.config import Config
-from slate.session import scan_fatal
+
+from direct import ngspice, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LIBRARY = ROOT / "lib" / "tt" / "sg13g2_dfrbp_1.lib"
 SLEW_NS = 0.0186
 
-
-def ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        pytest.fail("ngspice is not on PATH, so this check cannot run")
-    return path
 
 
 # edge-limited point against T/0.6
@@ -93,24 +85,7 @@ def run_direct(folder, high, low):
     deck = (CASES / "dfrbp_direct.cir").read_text()
     deck = deck.replace("{{high}}", f"{high:.6e}").replace("{{low}}", f"{low:.6e}")
     assert "{{" not in deck
-    (folder / "direct.cir").write_text(deck)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
-    done = subprocess.run(
-        [ngspice(), "-b", "direct.cir"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        stdin=subprocess.DEVNULL,
-        timeout=120,
-    )
-    log = done.stdout + done.stderr
-    (folder / "direct.log").write_text(log)
-    assert done.returncode == 0, log
-    fatal = scan_fatal(log)
-    assert fatal is None, fatal
-    assert "direct end" in log
+    log = run_deck(folder, deck)
 
     loaded = {}
     for match in re.finditer(r"^direct (high|low) scale=(\S+) d=(\d) width=\S+ qend=(\S+)$", log, re.MULTILINE):

@@ -1,14 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from slate import kit
-from slate.session import scan_fatal
+
+from direct import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -41,22 +39,9 @@ def written_high(library=LIBRARY):
 
 
 def run_direct(folder, high):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so this check cannot run")
     deck = (CASES / "slgcp_direct.cir").read_text().replace("{{high}}", f"{high:.6e}")
     assert "{{" not in deck
-    (folder / "direct.cir").write_text(deck)
-    (folder / "sg13g2_stdcell.spice").write_text(kit.cell_netlist("sg13g2_slgcp_1"))
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.kit_root().parent), OMP_NUM_THREADS="1")
-    done = subprocess.run(
-        [ngspice, "-b", "direct.cir"], cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120
-    )
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert scan_fatal(log) is None, scan_fatal(log)
-    assert "direct end" in log, log
+    log = run_deck(folder, deck, {"sg13g2_stdcell.spice": kit.cell_netlist("sg13g2_slgcp_1")})
     found = {}
     for match in re.finditer(r"^direct high scale=(\S+) width=\S+ peak=(\S+) tail=(\S+)$", log, re.MULTILINE):
         found[float(match.group(1))] = (float(match.group(2)), float(match.group(3)))
