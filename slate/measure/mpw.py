@@ -28,10 +28,9 @@ STATE_NAMES = (
 ).split()
 
 
-# Every relaxed delay that the wide search measured on the committed tables of
-# run lib/tt 2026-12-19T23:41:45Z lies under this line, at 0.87 of it at most
-# (sg13g2_sdfbbp_1 CLK high at 0.3294 ns); `python -m slate searches` reports
-# the largest ratio again.
+# Every relaxed delay that the wide search measured on the committed tt tables
+# lies under this line, at 0.93 of it at most (sg13g2_dfrbp_2 RESET_B low at
+# 0.6408 ns, reports/search_lib_tt.md, which gives the largest ratio each run).
 def delay_guess(slew):
     """A relaxed delay at least as long as the cell's, for the settling window before one is measured (s)."""
     return 3.5e-10 + 0.25 * slew

@@ -25,7 +25,7 @@ The library holds the six cells of the specification at the tt corner, with ever
 
 Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
 
-`python -m slate summary --config configs/lib.toml` (run by `make lib`) writes `reports/characterize_lib_CORNER.md`, with the cost of every session and each table beside the shipped one. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them.
+`python -m slate summary --config configs/lib.toml` (run by `make lib`) writes `reports/characterize_lib_CORNER.md`, with the cost of every session and each table beside the shipped one. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables (596 against 1134). `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them.
 
 The other targets are mostly for CI:
 
@@ -76,11 +76,11 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 33 |
-| tests | 3 | 37 |
-| sample characterisation | 15 | 122 |
-| unseen slews on the sample | 8 | 240 |
-| signoff run | 25 | 20 |
-| total | 60 | 453 |
+| set-up (venv, install, tool check) | | 71 |
+| tests | 3 | 144 |
+| sample characterisation | 15 | 634 |
+| unseen slews on the sample | 8 | 428 |
+| signoff run, with both faults | 25 | 190 |
+| total | 60 | 1468 |
 
-The last CI run is `.ci/run` on a fresh clone of main at commit 1456229 on 2026-12-19, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample's worst case to its line: 434 s for sg13g2_dfrbp_1 and 84 s for sg13g2_dlhq_1, from the cost per transient of run lib/tt 2026-12-19T21:51:16Z.
+The last CI run is `.ci/run` on a fresh clone of main at commit 2d0aea6 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the cost per transient of run sample/tt 2026-12-20T00:00:45Z and of the unseen check on it, times 1.27 for the slowest machine seen (`configs/sample.toml` gives the derivation). At that price the sample needs 703 s on two cores and the unseen check 454 s.
