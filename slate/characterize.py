@@ -30,6 +30,16 @@ def same_slew(a, b):
 bound = mpw.bound
 
 
+def by_slew(searches, pin, pulse):
+    """{slew: {state: search}} of one table, with slews matched as ngspice echoes them."""
+    table = {}
+    for search in searches:
+        if (search.pin, search.pulse) == (pin, pulse):
+            slot = next((key for key in table if same_slew(key, search.slew)), search.slew)
+            table.setdefault(slot, {})[search.variant] = search
+    return table
+
+
 def results_path(config_name, corner_name, cell_name, root=ROOT):
     return root / "build" / "results" / config_name / corner_name / f"{cell_name}.json"
 
@@ -249,10 +259,8 @@ class Worker:
 
     @staticmethod
     def store(measured, searches):
-        for search in searches:
-            table = measured[f"{search.pin}_{search.pulse}"]
-            slot = next((key for key in table if same_slew(key, search.slew)), search.slew)
-            table.setdefault(slot, {})[search.variant] = search
+        for key, table in measured.items():
+            table.update(by_slew(searches, *key.rsplit("_", 1)))
 
     def value(self, row):
         return max(search.width for search in row.values())

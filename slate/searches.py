@@ -5,7 +5,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from slate.characterize import ROOT, Worker, committed_tables, same_slew
+from slate.characterize import ROOT, Worker, by_slew, committed_tables, same_slew
 from slate.errors import SlateError
 from slate.measure import mpw
 
@@ -14,17 +14,6 @@ WIDE_RESOLUTION = 0.13e-12
 AGREEMENT = mpw.RESOLUTION + WIDE_RESOLUTION
 
 MODES = ("wide", "committed", "chain")
-
-
-def rows(searches, bench):
-    """{slew: {state: search}} of one table."""
-    table = {}
-    for search in searches:
-        if (search.pin, search.pulse) != (bench.pin, bench.pulse):
-            continue
-        slot = next((key for key in table if same_slew(key, search.slew)), search.slew)
-        table.setdefault(slot, {})[search.variant] = search
-    return table
 
 
 def run_cell(config, corner, cell, root=ROOT, quiet=False):
@@ -41,7 +30,7 @@ def run_cell(config, corner, cell, root=ROOT, quiet=False):
     found["wide"] = wide
     written = {}
     for key, grid in grids.items():
-        table = rows(wide, benches[key])
+        table = by_slew(wide, benches[key].pin, benches[key].pulse)
         for slew in grid:
             row = table[next(s for s in table if same_slew(s, slew))]
             written[(key, slew)] = max(search.width for search in row.values())
@@ -53,7 +42,7 @@ def run_cell(config, corner, cell, root=ROOT, quiet=False):
     tables = []
     for key, grid in grids.items():
         bench = benches[key]
-        per_mode = {mode: rows(found[mode], bench) for mode in MODES}
+        per_mode = {mode: by_slew(found[mode], bench.pin, bench.pulse) for mode in MODES}
         points = []
         for slew in grid:
             entry = {"slew": slew}

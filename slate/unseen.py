@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from slate.characterize import ROOT, Worker, bound, results_path, same_slew
+from slate.characterize import ROOT, Worker, bound, by_slew, results_path, same_slew
 from slate.errors import SlateError
 from slate.table import Table1, unseen_points
 
@@ -72,13 +72,9 @@ def judge(table, simulated):
 
 def simulated_widths(searches, table):
     """The written width at each unseen slew, or the bracket that a check put it in."""
-    rows = {}
-    for search in searches:
-        if (search.pin, search.pulse) == (table["pin"], table["pulse"]):
-            slot = next((key for key in rows if same_slew(key, search.slew)), search.slew)
-            rows.setdefault(slot, []).append(search)
     found = {}
-    for slew, row in rows.items():
+    for slew, states in by_slew(searches, table["pin"], table["pulse"]).items():
+        row = list(states.values())
         if row[0].check and not any(search.fallback for search in row):
             found[slew] = (row[0].lower, row[0].upper)
         else:

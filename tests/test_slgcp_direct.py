@@ -2,9 +2,10 @@ import re
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
-from slate import kit
+from slate import cells, kit
+from slate.characterize import committed_tables
+from slate.errors import SlateError
 
 from direct import run_deck
 
@@ -17,25 +18,11 @@ VDD = kit.CORNERS["tt"].vdd
 
 def written_high(library=LIBRARY):
     """The committed CLK high width of sg13g2_slgcp_1 at 0.005 ns (s)."""
-    if not library.is_file():
-        pytest.fail(f"{library.name} is missing; install the lib configuration first")
-    parsed = parse_liberty(library.read_text())
-    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
-    for cell in parsed.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            if (cell.args[0], pin.args[0]) != ("sg13g2_slgcp_1", "CLK"):
-                continue
-            for timing in pin.get_groups("timing"):
-                if str(timing["timing_type"]).strip('"') != "min_pulse_width":
-                    continue
-                for table in timing.get_groups("rise_constraint"):
-                    index = [float(value) for value in table.get_array("index_1")[0]]
-                    values = [float(value) for value in table.get_array("values")[0]]
-                    match = [n for n, value in enumerate(index) if abs(value - SLEW_NS) < 1e-9]
-                    if len(match) != 1:
-                        pytest.fail(f"CLK high table of {library.name} has no {SLEW_NS} ns point: {index}")
-                    return values[match[0]] * scale
-    pytest.fail(f"{library.name} has no CLK high pulse-width table for sg13g2_slgcp_1")
+    index, values = committed_tables(library, cells.get("sg13g2_slgcp_1"))["CLK_high"]
+    match = [n for n, slew in enumerate(index) if abs(slew - SLEW_NS * 1e-9) < 1e-18]
+    if len(match) != 1:
+        pytest.fail(f"CLK high table of {library.name} has no {SLEW_NS} ns point: {index}")
+    return values[match[0]]
 
 
 def run_direct(folder, high):
@@ -75,12 +62,12 @@ def test_whole_pulse_edges(peak, tail, whole):
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(pytest.fail.Exception, match="is missing"):
+    with pytest.raises(SlateError, match="committed library missing"):
         written_high(tmp_path / "nokit.lib")
 
 
 def test_library_without_the_table_fails(tmp_path):
     library = tmp_path / "nokit.lib"
     library.write_text('library (nokit) {\n  time_unit : "1ns";\n  cell (sg13g2_slgcp_1) {\n    pin (CLK) {\n    }\n  }\n}\n')
-    with pytest.raises(pytest.fail.Exception, match="no CLK high pulse-width table"):
+    with pytest.raises(SlateError, match="no CLK high pulse-width table"):
         written_high(library)
