@@ -297,7 +297,8 @@ below.
    * - RV-3
      - A refinement midpoint is added only when interpolation misses it by
        more than half the bound, twice the seeded bracket, so every addition
-       falls back. dllrq_1 refine2 had 4 of 4 points fall back against a share
+       falls back. In run lib/tt 2026-12-19T23:41:45Z, dllrq_1 refine2 had 4 of
+       4 points fall back against a share
        of 1 point, and the cap would have stopped the session had they been
        cell-limited.
      - medium

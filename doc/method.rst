@@ -80,8 +80,8 @@ where it started. There the verdict asks for exactly one excursion out of the
 band around 0, reaching 90% of VDD, and a search is refused when GCLK does not
 start in that band. GATE stays high through this bench, so the latch input
 never changes, and the width is that of the NAND and output inverter that
-make GCLK (62.5 ps at 0.005 ns, against 230 ps for the shipped table at
-0.0186 ns, whose definition we do not know).
+make GCLK (62.5 ps at 0.005 ns in run lib/tt 2026-12-19T23:41:45Z, against
+230 ps for the shipped table at 0.0186 ns, whose definition we do not know).
 
 With SET_B and RESET_B low together, sg13g2_sdfbbp_1 holds Q high and Q_N low,
 because the SET_B pull-up of the slave node wins. The grid session measures
@@ -96,7 +96,7 @@ narrowest pulse whose edges reach the rail, and its upper bracket is 0.5 ns
 above that, doubled up to four times while it fails. The upper bracket runs
 first, and the delay from the active edge to the output crossing in that run
 sets the settling window to 20 times that delay (at least 20 times a guessed
-250 ps plus 0.6 T). Every later transient stops at the end of its second ramp
+350 ps plus 0.25 T). Every later transient stops at the end of its second ramp
 plus that window. When the lower bracket passes, the entry is T/0.6 and it is
 marked edge-limited. Otherwise 12 bisection steps bring the bracket under
 0.13 ps, and the passing end is written. That takes 14 transients per stored
@@ -165,7 +165,8 @@ inputs sit at every combination of levels. The charge from its source over each
 edge, divided by VDD, is its capacitance, and the largest over edges and states
 is written as ``capacitance``.
 
-For sg13g2_dfrbp_1 CLK at tt, the written rise (3.746 fF) comes from the state
+For sg13g2_dfrbp_1 CLK at tt (run lib/tt 2026-12-19T23:41:45Z), the written
+rise (3.746 fF) comes from the state
 with D low and RESET_B high and the fall (3.727 fF) from D and RESET_B both
 high, but the four states are within 0.02% of each other because CLK drives a
 single inverter. A second method, which steps CLK through a 1 kOhm resistor and
@@ -195,7 +196,9 @@ lib/tt 2026-12-19T21:51:16Z. The full ramp is 31 ps, so the brackets start at
    * - 1
      - 531.0
      - pass
-     - relaxed run, CLK to Q 178.5 ps, window 3.57 ns from here on
+     - relaxed run, CLK to Q 178.5 ps; 20 times that is shorter than the
+       window of 20 guessed delays that the run used (5.22 ns, from the guess
+       of 250 ps plus 0.6 T at that time), so the window stays
    * - 2
      - 31.0
      - fail
