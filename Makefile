@@ -19,11 +19,14 @@ $(STAMP): pyproject.toml | $(PY)
 	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# the summary and the unseen check gate the install
 lib: setup
 	$(PY) -m slate characterize --config configs/lib.toml
 	$(PY) -m slate write --config configs/lib.toml
-	$(PY) -m slate install --config configs/lib.toml
 	$(PY) -m slate summary --config configs/lib.toml
+	$(PY) -m slate unseen --config configs/lib.toml
+	$(PY) -m slate install --config configs/lib.toml
+	$(PY) -m slate corners --config configs/lib.toml
 
 # pytest exits with 5 when it collects nothing, which counts as a failure here
 test: setup

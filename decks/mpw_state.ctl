@@ -2,6 +2,7 @@
 {{statics}}
 let window = 20 * {{delay_guess}}
 let widened = 0
+let measured = 0
 let excess = 5e-10
 let doublings = 0
 let steps = 0
@@ -44,7 +45,10 @@ while st ne 9
   let tb = ta + flat
   let tc = tb + ramp
   let tstop = tc + window
-  alter @{{source}}[pwl] = [ {{prefix}} $&t0 {{idle}} $&ta {{active}} $&tb {{active}} $&tc {{idle}} ]
+* ngspice 45 aborts with "Timestep too small" when its last regular step ends a
+* few ulps short of tstop, so a breakpoint just before tstop sets the last step
+  let tlast = tstop - {{last_step}}
+  alter @{{source}}[pwl] = [ {{prefix}} $&t0 {{idle}} $&ta {{active}} $&tb {{active}} $&tc {{idle}} $&tlast {{idle}} ]
   tran {{tstep}} $&tstop 0 {{tmax}}
   let total = total + 1
   let count_{{tag}} = count_{{tag}} + 1
@@ -79,7 +83,12 @@ while st ne 9
           let rerun = cur eq 0
         end
         let widened = 1
+      else
+        if measured lt 0.5
+          let window = 20 * delay
+        end
       end
+      let measured = 1
     end
   end
   if rerun lt 0.5

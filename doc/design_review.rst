@@ -330,3 +330,137 @@ sg13g2_sdfbbp_1 and sg13g2_dlhq_1 from the committed libraries; the check
 bracket, whose ends are the exact inverse of the bound; the seeded sample,
 within 0.1 ps of the committed widths with no point falling back; and the joint
 clear and preset run.
+
+Review of the corner slice
+--------------------------
+
+The slice that adds ss, ff, sf and fs changed the plan in four places: the
+settling window now follows the first measured delay down as well as up, the
+delay guess has a corner factor, the CI sample names the corners of each cell,
+and the sample's fault builds install only tt. A reviewer who had no part in
+the slice worked cases through the diff with the specification, the plan, the
+issue and the code as input, and the logs of a scratch wide search at three
+slews and of the running ``make lib``. CR-11 came from a run of the slice
+itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - CR-1
+     - With sg13g2_dfrbp_1 and sg13g2_slgcp_1 added at ss and ff, the sample
+       priced at 943 s against its line of 900 s and the unseen check at
+       711 s against 480 s, with every session in one pool. The ss costs were
+       also too low: an edge-limited check transient at ss took 2.16 core-s
+       against 1.20 at tt, because the corner factor of 2.0 doubles the guess
+       window that such a transient runs at.
+     - serious
+     - Measured, then the plan's lines moved. The ss factor came down to
+       1.5, which still leaves every relaxed delay of run lib at 0.87 of the
+       guess or less. The sample and its unseen check were run at all three
+       corners and priced at their own costs (``configs/sample.toml``), which
+       gave 1167 s and 912 s on two cores. A whole ``signoff run`` at five
+       corners, faults included, took 706 s on the same loaded machine. The
+       sample's line goes from 15 to 20 minutes, the unseen check's from 8
+       to 16, and signoff's from 25 to 15, so the steps still add up to 60
+       minutes with the regression sample and the ring oscillator at 6.
+     - ``tests/test_budget.py``; the CI step times in the README.
+   * - CR-2
+     - ``make lib`` installed a corner before the summary and the unseen
+       check had judged it, so a corner whose relaxed delay reached the
+       guess, or whose unseen point missed, stayed in ``lib/``.
+     - medium
+     - Fixed. ``make lib`` runs the summary and the unseen check before
+       ``install``, and stops at the first that fails.
+     - ``Makefile``; ``tests/test_summary.py`` (exit status of the summary).
+   * - CR-3
+     - The summary took relaxed delays only from points searched wide, which
+       in ``make lib`` are the first point and the fallbacks. The scratch run
+       had larger ratios at 0.6408 ns than at 0.005 ns (ss
+       sg13g2_dfrbp_1 RESET_B 1.07 against 1.22), so a table could pass at
+       its first point and reach the guess further on.
+     - medium
+     - Kept. The proposed fix, counting edge-limited points too, fails on the
+       full library: where the cell limit lies just under T/0.6 the delay at
+       T/0.6 is pushed out (tt sg13g2_dfrbp_1 RESET_B low, CLK high, at
+       0.0966 ns: 490 ps, 1.31 of the guess, against at most 0.83 at any
+       point searched wide at tt). The wide points of ``make lib`` are the
+       first point and every fallback, which includes each refinement
+       midpoint that joined the grid, and the scratch run covered 0.6408 and
+       2.5074 ns.
+     - ``tests/test_corners.py`` (relaxed ratio, edge-limited point left
+       out)
+   * - CR-4
+     - ``install --config configs/sample.toml`` without ``--corners``
+       replaced the committed six-cell ss and ff libraries with two-cell ones
+       and deleted the other fragments. Only the fault builds' ``--corners
+       tt`` kept this out of CI.
+     - medium
+     - Fixed. ``install`` refuses a corner that ``cells_at`` narrows, and
+       refuses ``--cells``.
+     - ``tests/test_summary.py`` (install refused)
+   * - CR-5
+     - The comment on the corner factors claimed a scratch run of every table.
+       That run covered the CLK tables of the two dfrbp cells at fs and no
+       sg13g2_sdfbbp_1 at sf.
+     - medium
+     - Fixed. The factors are now justified by the summary of the full
+       library at each corner, and the comment says so.
+     - ``reports/characterize_lib_CORNER.md`` (delay column)
+   * - CR-6
+     - One failed session of the 30 stops ``make lib`` before ``write``, so
+       the other corners are not installed either.
+     - minor
+     - Kept. A run with a failed session is looked at before anything is
+       installed, and ``install --corners`` installs the good corners by
+       hand. The plan's rule, that a corner is copied only when every one of
+       its sessions succeeded, still holds.
+     - none
+   * - CR-7
+     - ``reports/corners.csv`` began with a comment line, so a plain CSV
+       reader took it for the header.
+     - minor
+     - Fixed. The CSV holds only its header and rows, and the Markdown beside
+       it names the command that writes both.
+     - ``tests/test_corners.py`` (reports written)
+   * - CR-8
+     - Nothing failed when the first point of a table was edge-limited,
+       which the issue forbids at ff and -40 C.
+     - minor
+     - Fixed. The summary fails on it at every corner.
+     - ``tests/test_summary.py``
+   * - CR-9
+     - The new exits had no test just past their limit.
+     - minor
+     - Fixed. A relaxed delay at the guess fails and 0.1% under it passes.
+     - ``tests/test_summary.py``
+   * - CR-10
+     - signoff/pending still listed the four corners as not built.
+     - minor
+     - Fixed when their libraries landed.
+     - ``signoff/pending``
+   * - CR-11
+     - The unseen check of the ss library failed its sg13g2_sdfbbp_1 session:
+       a wide transient of SET_B low at 0.042 ns stopped at 13.455 ns with
+       "Timestep too small" at exactly that time. The quiet steps of 10 ps
+       had ended a few ulps short of the stop time, and ngspice 45 aborts the
+       last step of 1.25e-23 s. Alone, stop times 1 ps apart failed 26 times
+       in 300 on this deck, every one on the 10 ps grid of the quiet steps.
+     - serious
+     - Fixed. The pulsed source gets a breakpoint 3.3 ps before the stop
+       time, so the last step is never that short (none of the same 300
+       failed). The session check still fails on any "Timestep too small".
+     - ``tests/test_last_step.py`` (the abort reproduced on
+       sg13g2_dlhq_1, and the breakpoint that cures it)
+
+The reviewer found sound: the window rule, traced through every stage, and
+the widths of six tables run with the old and the new deck at ff, ss and tt,
+which agreed exactly while the new deck took 50 to 70% less core time; the
+seeded brackets at ss, which closed with two to four fallbacks a round; the
+session order and the two-core pricing; the fault builds; the header of each
+corner; and the corner table's arithmetic.

@@ -94,10 +94,11 @@ Search
 The wide search needs no prior knowledge. Its lower bracket is T/0.6, the
 narrowest pulse whose edges reach the rail, and its upper bracket is 0.5 ns
 above that, doubled up to four times while it fails. The upper bracket runs
-first, and the delay from the active edge to the output crossing in that run
-sets the settling window to 20 times that delay (at least 20 times a guessed
-350 ps plus 0.25 T). Every later transient stops at the end of its second ramp
-plus that window. When the lower bracket passes, the entry is T/0.6 and it is
+first, with a settling window of 20 times a guessed delay. The delay from the
+active edge to the output crossing in that run then sets the window to 20
+times that delay, shorter or longer than the guess, and the relaxed run is
+repeated once when the window grew. Every later transient stops at the end of
+its second ramp plus that window. When the lower bracket passes, the entry is T/0.6 and it is
 marked edge-limited. Otherwise 12 bisection steps bring the bracket under
 0.13 ps, and the passing end is written. That takes 14 transients per stored
 state at a cell-limited point and 2 at an edge-limited one.
@@ -113,8 +114,14 @@ lower end. A state that passes there lies below the bracket and stops, and when
 the lower end is T/0.6 and every state passes, the point is edge-limited after
 one transient per state. A state that fails runs the upper end, and a pass
 there is bisected until the bracket is within 0.25 ps. The window is 20 times
-the guessed delay, and grows to 20 times the delay of the first passing run
-when that is longer.
+the guessed delay until a run passes, and 20 times the delay of that run from
+then on.
+
+The guessed delay is 350 ps plus 0.25 T at tt, times a factor of the corner
+(2.0 at ss, 1.25 at sf and fs, 1.0 at ff). It must lie above every relaxed
+delay, because a first transient that settles too briefly can fail a width
+that would pass. The summary of each run gives, per table, the largest relaxed
+delay of its wide points over the guess.
 
 When a state also fails at the upper end, or every state passes at a lower end
 above T/0.6, the seed was wrong, and the whole point is searched again with the
@@ -140,7 +147,11 @@ library, and ``make lib`` leaves ``lib/`` untouched.
 Transients run with ``method=trap`` and a largest step of 10 ps. In a trial
 session on 2026-12-19 (sg13g2_dfrbp_1 CLK high at 0.0186 ns, run in a scratch
 folder that was not kept), a 2 ps step gave 108.39 ps and the 10 ps step
-108.64 ps, at a quarter of the cost per transient.
+108.64 ps, at a quarter of the cost per transient. The pulsed source also has
+a breakpoint 3.3 ps before the stop time. Without it, a transient whose quiet
+10 ps steps end a few ulps short of the stop time aborts with "Timestep too
+small" at that time, which happened once in the unseen check of the ss
+library.
 
 Grid and refinement
 -------------------
@@ -156,6 +167,68 @@ A table that still misses after that fails its session.
 The unseen-slew check then simulates 0.3 and 0.7 of every interval, points that
 no refinement round can try, and compares them with interpolation of the
 written table. Its report is in ``reports/``.
+
+Corners
+-------
+
+Every cell is characterised at five corners of the kit's low-voltage models,
+each in a session of its own that loads its section of cornerMOSlv.lib once.
+A corner whose section is not in that file is refused, with the sections
+found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - section
+     - VDD (V)
+     - temperature (C)
+     - shipped library compared
+     - delay-guess factor
+   * - tt
+     - mos_tt
+     - 1.20
+     - 25
+     - sg13g2_stdcell_typ_1p20V_25C
+     - 1.0
+   * - ss
+     - mos_ss
+     - 1.08
+     - 125
+     - sg13g2_stdcell_slow_1p08V_125C
+     - 2.0
+   * - ff
+     - mos_ff
+     - 1.32
+     - -40
+     - sg13g2_stdcell_fast_1p32V_m40C
+     - 1.0
+   * - sf
+     - mos_sf
+     - 1.20
+     - 25
+     - none
+     - 1.25
+   * - fs
+     - mos_fs
+     - 1.20
+     - 25
+     - none
+     - 1.25
+
+A corner's library takes its units, thresholds and slew derate from the
+shipped library of that corner, or from the typical one at sf and fs, and its
+operating conditions are the corner's own. The kit ships no library at sf and
+fs, so signoff marks them ``unlike_kit`` and compares no table there.
+
+Two things can break at the extremes, and the summary of every run fails on
+both. At ff and -40 C the cell is fast, and the first point (0.005 ns) must
+still be limited by the cell and not by T/0.6. At ss and 125 C the cell is
+slow, and its relaxed delay must stay under the delay guess of the seeded
+window. A search whose upper bracket still fails after four doublings fails
+its session. ``reports/corners.md`` gives every table at 0.005 and 0.0186 ns
+at each corner with its ratio to tt, and ``reports/corners.csv`` holds the
+same figures for the ring oscillator's tracking report.
 
 Pin capacitance
 ---------------
@@ -198,7 +271,8 @@ lib/tt 2026-12-19T21:51:16Z. The full ramp is 31 ps, so the brackets start at
      - pass
      - relaxed run, CLK to Q 178.5 ps; 20 times that is shorter than the
        window of 20 guessed delays that the run used (5.22 ns, from the guess
-       of 250 ps plus 0.6 T at that time), so the window stays
+       of 250 ps plus 0.6 T at that time). The window then stayed, where the
+       present script shortens it to 3.57 ns for transients 2 to 14
    * - 2
      - 31.0
      - fail

@@ -20,12 +20,12 @@ def terms(config):
         raise SlateError(f"{config.path}: [budget] has no {', '.join(missing)}")
     for key in COSTS:
         costs = table[key]
-        if not isinstance(costs, dict):
-            raise SlateError(f"{config.path}: [budget] {key} must be a table of costs by cell")
-        for name in config.cells:
-            value = costs.get(name)
+        if not isinstance(costs, dict) or any(not isinstance(by_cell, dict) for by_cell in costs.values()):
+            raise SlateError(f"{config.path}: [budget] {key} must be a table of costs by corner and cell")
+        for corner, name in config.sessions:
+            value = costs.get(corner, {}).get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise SlateError(f"{config.path}: [budget] {key} has no positive cost for {name}")
+                raise SlateError(f"{config.path}: [budget] {key} has no positive cost for {name} at {corner}")
     factor = table["slowest_factor"]
     if isinstance(factor, bool) or not isinstance(factor, (int, float)) or factor < 1:
         raise SlateError(f"{config.path}: [budget] slowest_factor must be a number of at least 1, got {factor!r}")
@@ -76,9 +76,8 @@ def priced(config, counter, key, root=ROOT):
     table = terms(config)
     costs, factor = table[key], table["slowest_factor"]
     return {
-        (corner, name): counter(config, corner, name, root) * costs[name] * factor
-        for corner in config.corners
-        for name in config.cells
+        (corner, name): counter(config, corner, name, root) * costs[corner][name] * factor
+        for corner, name in config.sessions
     }
 
 
@@ -90,8 +89,9 @@ def steps(config, root=ROOT):
         ("sample characterisation", sample_transients, "core_seconds_per_transient", "minutes_two_cores"),
         ("unseen slews on the sample", unseen_transients, "unseen_core_seconds_per_transient", "unseen_minutes_two_cores"),
     ):
+        # one pool takes every session of every corner, in the configuration's order
         sessions = priced(config, counter, cost, root)
-        wall = max(two_core_wall([seconds for (corner, _), seconds in sessions.items() if corner == c]) for c in config.corners)
+        wall = two_core_wall(list(sessions.values()))
         found.append((step, wall, table[key] * 60, sessions))
     return found
 
@@ -99,7 +99,7 @@ def steps(config, root=ROOT):
 def main(config, root=ROOT):
     status = 0
     for step, wall, limit, sessions in steps(config, root):
-        detail = ", ".join(f"{name} {seconds:.0f} s" for (_, name), seconds in sessions.items())
+        detail = ", ".join(f"{name} {corner} {seconds:.0f} s" for (corner, name), seconds in sessions.items())
         verdict = "within" if wall <= limit else "OVER"
         print(f"{step}: {wall:.0f} s on two cores, {verdict} its line of {limit:.0f} s ({detail})")
         if wall > limit:

@@ -210,6 +210,8 @@ class Worker:
                     "edge_limited": [all(row[v.name].edge_limited for v in bench.variants) for row in rows],
                     "variants": {v.name: [row[v.name].width for row in rows] for v in bench.variants},
                     "below": {v.name: [row[v.name].below for row in rows] for v in bench.variants},
+                    # the relaxed delay where a point was searched wide, else that at the passing bracket end
+                    "delays": {v.name: [row[v.name].delay for row in rows] for v in bench.variants},
                     "seeds": [row[bench.variants[0].name].seed or None for row in rows],
                     "fallbacks": [row[bench.variants[0].name].fallback for row in rows],
                     "tried_midpoints": sorted(tried[bench.key]),

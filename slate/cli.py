@@ -1,4 +1,4 @@
-"""python -m slate characterize | write | install | unseen | searches | budget | summary | jobs | pending"""
+"""python -m slate characterize | write | install | unseen | searches | budget | summary | corners | jobs | pending"""
 
 import argparse
 import os
@@ -16,12 +16,34 @@ def present_key(cell, corner):
     return f"slate:liberty:{cell}/{corner}/present"
 
 
-def characterize(args):
-    config = configs.load(args.config)
+def chosen(config, args):
+    """The sessions of a configuration that --cells and --corners pick, in the configuration's order."""
     for name in (args.cells or []) + (args.corners or []):
         if name not in config.cells + config.corners:
             raise SlateError(f"{name} is not a cell or corner of {config.path}")
-    work = [(corner, cell) for corner in (args.corners or config.corners) for cell in (args.cells or config.cells)]
+    work = [
+        (corner, cell)
+        for corner, cell in config.sessions
+        if corner in (args.corners or config.corners) and cell in (args.cells or config.cells)
+    ]
+    if not work:
+        raise SlateError(f"{config.path} runs none of {' '.join((args.cells or []) + (args.corners or []))} together")
+    return work
+
+
+def whole_corners(config, args, command):
+    """The corners that --corners picks for a command that takes whole corners."""
+    if args.cells:
+        raise SlateError(f"{command} takes whole corners; --cells is not allowed")
+    for name in args.corners or []:
+        if name not in config.corners:
+            raise SlateError(f"{name} is not a corner of {config.path}")
+    return args.corners or config.corners
+
+
+def characterize(args):
+    config = configs.load(args.config)
+    work = chosen(config, args)
     jobs = args.jobs or os.cpu_count() or 1
     print(f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s)", file=sys.stderr, flush=True)
 
@@ -58,7 +80,7 @@ def write(args):
     from slate import liberty
 
     config = configs.load(args.config)
-    for corner in config.corners:
+    for corner in whole_corners(config, args, "write"):
         folder = ROOT / "build" / "results" / config.name / corner
         present = sorted(path.stem for path in folder.glob("*.json") if not path.name.endswith(".failed.json"))
         if not present:
@@ -71,12 +93,17 @@ def write(args):
 def install(args):
     """Copy a corner's libraries to lib/ when every session of it succeeded."""
     config = configs.load(args.config)
+    corners = whole_corners(config, args, "install")
+    for corner in corners:
+        if corner in config.cells_at:
+            raise SlateError(
+                f"{config.path} runs {len(config.cells_of(corner))} of its {len(config.cells)} cells at {corner}, "
+                f"so installing {corner} would replace the whole library there; leave it out with --corners"
+            )
     status = 0
-    for corner in config.corners:
-        failed = []
-        for cell in config.cells:
-            if not results_path(config.name, corner, cell).is_file():
-                failed.append(cell)
+    for corner in corners:
+        here = config.cells_of(corner)
+        failed = [cell for cell in here if not results_path(config.name, corner, cell).is_file()]
         if failed:
             print(f"install {corner}: lib/ left untouched, no results for {', '.join(failed)}", file=sys.stderr)
             status = 1
@@ -85,13 +112,13 @@ def install(args):
         target = ROOT / "lib"
         (target / corner).mkdir(parents=True, exist_ok=True)
         for old in (target / corner).glob("*.lib"):
-            if old.stem not in config.cells:
+            if old.stem not in here:
                 old.unlink()
-        for cell in config.cells:
+        for cell in here:
             shutil.copy(built / corner / f"{cell}.lib", target / corner / f"{cell}.lib")
             pending.remove_row(present_key(cell, corner))
         shutil.copy(built / f"slate_sg13g2_{corner}.lib", target / f"slate_sg13g2_{corner}.lib")
-        print(f"install {corner}: {len(config.cells)} cell(s) -> lib/", file=sys.stderr)
+        print(f"install {corner}: {len(here)} cell(s) -> lib/", file=sys.stderr)
     return status
 
 
@@ -99,14 +126,14 @@ def unseen(args):
     from slate import unseen as check
 
     config = configs.load(args.config)
-    return check.main(config, jobs=args.jobs or os.cpu_count() or 1)
+    return check.main(config, jobs=args.jobs or os.cpu_count() or 1, sessions=chosen(config, args))
 
 
 def searches(args):
     from slate import searches as compare
 
     config = configs.load(args.config)
-    return compare.main(config, jobs=args.jobs or os.cpu_count() or 1)
+    return compare.main(config, jobs=args.jobs or os.cpu_count() or 1, sessions=chosen(config, args))
 
 
 def budget(args):
@@ -121,11 +148,16 @@ def summary(args):
     return report.main(configs.load(args.config))
 
 
+def corners(args):
+    from slate import corners as table
+
+    return table.main(configs.load(args.config))
+
+
 def jobs(args):
     config = configs.load(args.config)
-    for corner in config.corners:
-        for cell in config.cells:
-            print(f"{sys.executable} -m slate characterize --config {args.config} --corners {corner} --cells {cell} --jobs 1")
+    for corner, cell in config.sessions:
+        print(f"{sys.executable} -m slate characterize --config {args.config} --corners {corner} --cells {cell} --jobs 1")
     return 0
 
 
@@ -143,7 +175,7 @@ def show_pending(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slate")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("searches", searches), ("budget", budget), ("summary", summary), ("jobs", jobs)):
+    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("searches", searches), ("budget", budget), ("summary", summary), ("corners", corners), ("jobs", jobs)):
         command = commands.add_parser(name)
         command.add_argument("--config", required=True)
         command.add_argument("--cells", nargs="*")

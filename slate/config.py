@@ -7,7 +7,7 @@ from pathlib import Path
 from slate import cells, kit
 from slate.errors import SlateError
 
-KEYS = {"name", "corners", "cells", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
+KEYS = {"name", "corners", "cells", "cells_at", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
 SEARCHES = ("seeded", "wide")
 UNSEEN = ("measure", "check")
 
@@ -25,6 +25,22 @@ class Config:
     unseen: str = "measure"  # measure: search each unseen point; check: bracket it at its bound
     budget: dict = field(default_factory=dict)
     path: Path = None
+    cells_at: dict = field(default_factory=dict)  # corner -> the cells run there, where fewer than all
+
+    def cells_of(self, corner):
+        """The cells run at a corner, in the configuration's order."""
+        if corner not in self.cells_at:
+            return list(self.cells)
+        return [cell for cell in self.cells if cell in self.cells_at[corner]]
+
+    @property
+    def sessions(self):
+        """(corner, cell) of every session in the order that the pool starts them.
+
+        A cell's corners follow each other, so that listing the longest cells
+        first starts the longest sessions first.
+        """
+        return [(corner, cell) for cell in self.cells for corner in self.corners if cell in self.cells_of(corner)]
 
 
 def load(path):
@@ -55,6 +71,21 @@ def load(path):
         raise SlateError(f"{path}: grid.mpw_ns must increase")
     if not mpw_grid and not data.get("grid_from"):
         raise SlateError(f"{path}: give grid.mpw_ns or grid_from")
+    cells_at = data.get("cells_at", {})
+    if not isinstance(cells_at, dict):
+        raise SlateError(f"{path}: cells_at must be a table of cell lists by corner, got {cells_at!r}")
+    for name, chosen in cells_at.items():
+        if name not in data["corners"]:
+            raise SlateError(f"{path}: cells_at names corner {name}, which is not in corners")
+        if not isinstance(chosen, list) or not chosen or any(not isinstance(cell, str) for cell in chosen):
+            raise SlateError(f"{path}: cells_at.{name} must be a list of cell names, got {chosen!r}")
+        for cell in chosen:
+            if cell not in data["cells"]:
+                raise SlateError(f"{path}: cells_at.{name} names {cell}, which is not in cells")
+        if len(set(chosen)) != len(chosen):
+            raise SlateError(f"{path}: cells_at.{name} names a cell twice")
+        order = [cell for cell in data["cells"] if cell in chosen]
+        cells_at[name] = order
     search = data.get("search", "seeded")
     if search not in SEARCHES:
         raise SlateError(f"{path}: search must be one of {', '.join(SEARCHES)}, got {search!r}")
@@ -73,4 +104,5 @@ def load(path):
         unseen=unseen,
         budget=data.get("budget", {}),
         path=path,
+        cells_at=dict(cells_at),
     )

@@ -19,18 +19,24 @@ class Corner:
     vdd: float
     temperature: float
     shipped: str  # shipped sg13g2_stdcell library compared with, or "" where the kit has none
+    delay_scale: float = 1.0  # the seeded window's delay guess at this corner, over that at tt
 
     @property
     def section(self):
         return f"mos_{self.process}"
 
 
+# Corner factors of the seeded window's delay guess. The largest relaxed delay
+# of run lib was 1.31 times the tt guess at ss (sg13g2_dfrbp_2 RESET_B low at
+# 0.0966 ns), 0.85 at sf and fs and 0.57 at ff, and a scratch wide search at
+# 0.6408 and 2.5074 ns found at most 1.32 at ss. The summary of every run
+# checks each table against them.
 CORNERS = {
     "tt": Corner("tt", "tt", 1.20, 25.0, "sg13g2_stdcell_typ_1p20V_25C"),
-    "ss": Corner("ss", "ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C"),
+    "ss": Corner("ss", "ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C", delay_scale=1.5),
     "ff": Corner("ff", "ff", 1.32, -40.0, "sg13g2_stdcell_fast_1p32V_m40C"),
-    "sf": Corner("sf", "sf", 1.20, 25.0, ""),
-    "fs": Corner("fs", "fs", 1.20, 25.0, ""),
+    "sf": Corner("sf", "sf", 1.20, 25.0, "", delay_scale=1.25),
+    "fs": Corner("fs", "fs", 1.20, 25.0, "", delay_scale=1.25),
 }
 
 # header attributes taken from the shipped Liberty

@@ -51,7 +51,7 @@ def run_cell(config, corner, cell, root=ROOT, quiet=False):
                 row = table[next(s for s in table if same_slew(s, slew))]
                 entry[mode] = {
                     "width": max(search.width for search in row.values()),
-                    "delay_ratio": max(search.delay / mpw.delay_guess(slew) for search in row.values()),
+                    "delay_ratio": max(search.delay / mpw.delay_guess(slew, worker.corner.delay_scale) for search in row.values()),
                     "edge_limited": all(search.edge_limited for search in row.values()),
                     "transients": sum(search.transients for search in row.values()),
                     "searches": len(row),
@@ -145,23 +145,25 @@ def report(config, corner, outcomes, path):
     return misses
 
 
-def main(config, jobs=1, root=ROOT):
+def main(config, jobs=1, root=ROOT, sessions=None):
     status = 0
-    for corner in config.corners:
-        started = time.time()
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(run_cell, config, corner, cell, root) for cell in config.cells]
-            outcomes = [future.result() for future in futures]
+    sessions = config.sessions if sessions is None else sessions
+    if not sessions:
+        raise SlateError("no cell to compare")
+    started = time.time()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(corner, pool.submit(run_cell, config, corner, cell, root)) for corner, cell in sessions]
+        done = [(corner, future.result()) for corner, future in futures]
+    print(f"searches {config.name}: {time.time() - started:.0f} s", file=sys.stderr)
+    for corner in dict.fromkeys(corner for corner, _ in sessions):
+        outcomes = [outcome for name, outcome in done if name == corner]
         data = root / "build" / "reports" / f"search_{config.name}_{corner}.json"
         data.parent.mkdir(parents=True, exist_ok=True)
         data.write_text(json.dumps(outcomes, indent=1) + "\n")
         path = root / "reports" / f"search_{config.name}_{corner}.md"
         misses = report(config, corner, outcomes, path)
         print(path.read_text())
-        print(f"searches {config.name} {corner}: {time.time() - started:.0f} s", file=sys.stderr)
         if misses:
             print(f"seeded and wide widths differ by more than {AGREEMENT * 1e12:.2f} ps: {', '.join(misses)}", file=sys.stderr)
             status = 1
-    if not config.cells:
-        raise SlateError("no cell to compare")
     return status

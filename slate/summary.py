@@ -2,12 +2,14 @@
 
 import json
 import re
+import sys
 
 from liberty.parser import parse_liberty
 
 from slate import kit
 from slate.characterize import ROOT, results_path
 from slate.errors import SlateError
+from slate.measure import mpw
 from slate.table import Table1
 
 CONSTRAINT = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -37,7 +39,33 @@ def shipped_tables(path, cell_name):
     return tables
 
 
-def main(config):
+def relaxed_ratio(table, scale, path):
+    """Largest relaxed delay over the delay guess, among the points of a table that were searched wide.
+
+    Only a wide search runs a pulse well above the critical width. A seeded
+    point measures its delay near the critical width, where it is pushed out,
+    and so can an edge-limited one whose cell limit lies just under T/0.6.
+    """
+    try:
+        delays, seeds, fallbacks = table["delays"], table["seeds"], table["fallbacks"]
+        wide = [seed is None or fell for seed, fell in zip(seeds, fallbacks, strict=True)]
+        ratios = [
+            delay / mpw.delay_guess(slew, scale)
+            for variant in delays.values()
+            for slew, delay, searched in zip(table["index"], variant, wide, strict=True)
+            if searched
+        ]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SlateError(f"garbled results file {path}: {table.get('pin')} {table.get('pulse')}: {error}") from None
+    if not ratios:
+        raise SlateError(f"{path}: {table['pin']} {table['pulse']} has no point searched wide, so no relaxed delay")
+    if any(not ratio > 0 for ratio in ratios):
+        raise SlateError(f"{path}: {table['pin']} {table['pulse']} has a delay that is not positive")
+    return max(ratios)
+
+
+def main(config, root=ROOT):
+    status = 0
     for corner in config.corners:
         shipped = kit.shipped_library(corner)
         lines = [
@@ -47,12 +75,18 @@ def main(config):
             "shipped table of the corner read at the kit's first slew (0.0186 ns); it is shown, not judged here",
             "(signoff's reference check judges the median).",
             "",
-            "| cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search |",
-            "|---|---|---|---|---|---|---|---|---|",
+            "The delay column is the largest relaxed delay over the seeded window's delay guess at this corner",
+            f"(scale {kit.CORNERS[corner].delay_scale:g} of tt), among the points searched wide: the first point and every point",
+            "that fell back, which includes each refinement midpoint that joined the grid. It must stay under 1.",
+            "The first point of every table must be limited by the cell, not by T/0.6.",
+            "",
+            "| cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search | delay over guess |",
+            "|---|---|---|---|---|---|---|---|---|---|",
         ]
         sessions = []
-        for cell in config.cells:
-            path = results_path(config.name, corner, cell)
+        over, first = [], []
+        for cell in config.cells_of(corner):
+            path = results_path(config.name, corner, cell, root)
             if not path.is_file():
                 raise SlateError(f"no results for {cell} at {corner}: {path}")
             results = json.loads(path.read_text())
@@ -67,14 +101,16 @@ def main(config):
                     kit_value = reference(0.0186e-9)
                     kit_text = f"{kit_value * 1e12:.1f}"
                     difference = f"{(ours(0.0186e-9) - kit_value) / kit_value * 100:+.1f}%"
+                ratio = relaxed_ratio(table, kit.CORNERS[corner].delay_scale, path)
+                if ratio >= 1:
+                    over.append(f"{cell} {table['pin']} {table['pulse']} ({ratio:.2f})")
+                if table["edge_limited"][0]:
+                    first.append(f"{cell} {table['pin']} {table['pulse']} at {table['index'][0] * 1e9:.4g} ns")
                 lines.append(
                     f"| {cell} | {table['pin']} {table['pulse']} | {len(table['index'])} | "
-                    f"{min(limited) * 1e9:.5g} | {ours(0.005e-9) * 1e12:.1f} | {ours(0.0186e-9) * 1e12:.1f} | {kit_text} | "
-                    f"{difference} | {table['transients'] / searches:.1f} |"
-                    if limited
-                    else f"| {cell} | {table['pin']} {table['pulse']} | {len(table['index'])} | none | "
-                    f"{ours(0.005e-9) * 1e12:.1f} | {ours(0.0186e-9) * 1e12:.1f} | {kit_text} | {difference} | "
-                    f"{table['transients'] / searches:.1f} |"
+                    f"{f'{min(limited) * 1e9:.5g}' if limited else 'none'} | {ours(0.005e-9) * 1e12:.1f} | "
+                    f"{ours(0.0186e-9) * 1e12:.1f} | {kit_text} | {difference} | {table['transients'] / searches:.1f} | "
+                    f"{ratio:.2f} |"
                 )
             for session in results["sessions"]:
                 sessions.append((cell, results["run"], session))
@@ -88,8 +124,14 @@ def main(config):
             lines.append(
                 f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} |"
             )
-        path = ROOT / "reports" / f"characterize_{config.name}_{corner}.md"
+        path = root / "reports" / f"characterize_{config.name}_{corner}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
         print(path.read_text())
-    return 0
+        if over:
+            print(f"summary {corner}: a relaxed delay reaches the seeded window's guess: {', '.join(over)}", file=sys.stderr)
+            status = 1
+        if first:
+            print(f"summary {corner}: the first point is edge-limited: {', '.join(first)}", file=sys.stderr)
+            status = 1
+    return status

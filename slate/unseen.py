@@ -201,12 +201,17 @@ def plot(outcomes, path):
     plt.close(figure)
 
 
-def main(config, jobs=1, root=ROOT):
+def main(config, jobs=1, root=ROOT, sessions=None):
     status = 0
-    for corner in config.corners:
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(check_cell, config, corner, cell, root) for cell in config.cells]
-            outcomes = [future.result() for future in futures]
+    sessions = config.sessions if sessions is None else sessions
+    if not sessions:
+        raise SlateError("no session to check")
+    # one pool over every session of every corner, so that no corner waits for the last one
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(corner, pool.submit(check_cell, config, corner, cell, root)) for corner, cell in sessions]
+        done = [(corner, future.result()) for corner, future in futures]
+    for corner in dict.fromkeys(corner for corner, _ in sessions):
+        outcomes = [outcome for name, outcome in done if name == corner]
         path = root / "reports" / f"unseen_{config.name}_{corner}.md"
         missed = report(config, corner, outcomes, path)
         plot(outcomes, root / "build" / "reports" / f"unseen_{config.name}_{corner}.png")

@@ -79,23 +79,73 @@ def test_sample_count_by_hand(tmp_path):
 
 # the budget table itself
 
+def costs_by_corner():
+    return configs.Config(
+        name="case",
+        corners=["tt", "ss"],
+        cells=["sg13g2_dfrbp_1", "sg13g2_dlhq_1"],
+        cells_at={"ss": ["sg13g2_dlhq_1"]},
+        budget={
+            "minutes_two_cores": 15,
+            "unseen_minutes_two_cores": 8,
+            "slowest_factor": 1.25,
+            "core_seconds_per_transient": {"tt": {"sg13g2_dfrbp_1": 0.9, "sg13g2_dlhq_1": 0.5}, "ss": {"sg13g2_dlhq_1": 0.6}},
+            "unseen_core_seconds_per_transient": {"tt": {"sg13g2_dfrbp_1": 1.0, "sg13g2_dlhq_1": 0.4}, "ss": {"sg13g2_dlhq_1": 0.5}},
+        },
+        grid_from="lib",
+        unseen="check",
+        path=Path("case.toml"),
+    )
+
+
 def test_budget_table_checked():
-    config = sample()
+    # no cost is asked for sg13g2_dfrbp_1 at ss, which cells_at leaves out
+    config = costs_by_corner()
     budget.terms(config)
     for key in budget.KEYS:
         broken = dataclasses.replace(config, budget={k: v for k, v in config.budget.items() if k != key})
         with pytest.raises(SlateError, match=f"no {key}"):
             budget.terms(broken)
     for key in budget.COSTS:
-        costs = dict(config.budget[key])
-        costs.pop(config.cells[0])
-        with pytest.raises(SlateError, match=f"{key} has no positive cost for {config.cells[0]}"):
-            budget.terms(dataclasses.replace(config, budget={**config.budget, key: costs}))
-        costs[config.cells[0]] = 0
-        with pytest.raises(SlateError, match=f"{key} has no positive cost for {config.cells[0]}"):
-            budget.terms(dataclasses.replace(config, budget={**config.budget, key: costs}))
+        for corner, cell in config.sessions:
+            for value in (None, 0, -0.5, True):
+                costs = {name: dict(by_cell) for name, by_cell in config.budget[key].items()}
+                if value is None:
+                    costs[corner].pop(cell)
+                else:
+                    costs[corner][cell] = value
+                with pytest.raises(SlateError, match=f"{key} has no positive cost for {cell} at {corner}"):
+                    budget.terms(dataclasses.replace(config, budget={**config.budget, key: costs}))
+        without = {name: by_cell for name, by_cell in config.budget[key].items() if name != "ss"}
+        with pytest.raises(SlateError, match=f"{key} has no positive cost for sg13g2_dlhq_1 at ss"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, key: without}))
+        flat = dict(config.budget[key]["tt"])
+        with pytest.raises(SlateError, match=f"{key} must be a table of costs by corner and cell"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, key: flat}))
     with pytest.raises(SlateError, match="slowest_factor must be"):
         budget.terms(dataclasses.replace(config, budget={**config.budget, "slowest_factor": 0.99}))
+
+
+def test_corners_share_one_pool(monkeypatch):
+    config = dataclasses.replace(costs_by_corner(), cells_at={})
+    config.budget["core_seconds_per_transient"]["ss"]["sg13g2_dfrbp_1"] = 1.2
+    config.budget["unseen_core_seconds_per_transient"]["ss"]["sg13g2_dfrbp_1"] = 1.6
+    counts = {("tt", "sg13g2_dfrbp_1"): 200, ("ss", "sg13g2_dfrbp_1"): 40, ("tt", "sg13g2_dlhq_1"): 80, ("ss", "sg13g2_dlhq_1"): 300}
+    monkeypatch.setattr(budget, "sample_transients", lambda config, corner, name, root: counts[(corner, name)])
+    monkeypatch.setattr(budget, "unseen_transients", lambda config, corner, name, root: counts[(corner, name)] // 2)
+    assert config.sessions == [("tt", "sg13g2_dfrbp_1"), ("ss", "sg13g2_dfrbp_1"), ("tt", "sg13g2_dlhq_1"), ("ss", "sg13g2_dlhq_1")]
+
+    # sample: 225, 60, 50 and 225 s in that order; the cores end at 225 and 60 + 50 + 225 = 335 s,
+    # where each corner alone would take 225 s (tt) and 225 s (ss)
+    # unseen: 125, 40, 20 and 93.75 s; the cores end at 125 and 40 + 20 + 93.75 = 153.75 s
+    (_, sample_wall, sample_line, sample), (_, unseen_wall, unseen_line, unseen) = budget.steps(config)
+    assert list(sample) == config.sessions
+    assert list(sample.values()) == pytest.approx([225.0, 60.0, 50.0, 225.0])
+    assert sample_wall == pytest.approx(335.0)
+    assert sample_line == 15 * 60
+    assert list(unseen.values()) == pytest.approx([125.0, 40.0, 20.0, 93.75])
+    assert unseen_wall == pytest.approx(153.75)
+    assert unseen_line == 8 * 60
 
 
 def test_just_past_the_line_fails():
@@ -124,9 +174,14 @@ def test_sample_within_budget(index):
 
 # The wide case runs an edge-limited point, where the relaxed run sets the
 # window of the lower bracket after it, because a cell-limited one costs 28
-# transients; the seeded case runs a cell-limited point.
-@pytest.mark.parametrize("seed, slew", [(None, 0.0966e-9), (72.0e-12, 0.0186e-9)], ids=["wide", "seeded"])
-def test_settling_window_of_each_transient(tmp_path, seed, slew):
+# transients; the seeded cases run a cell-limited point, at ss with the
+# corner's longer guess (113.2 ps is the ss width of a scratch wide search).
+@pytest.mark.parametrize(
+    "corner, seed, slew",
+    [("tt", None, 0.0966e-9), ("tt", 72.0e-12, 0.0186e-9), ("ss", 113.2e-12, 0.005e-9)],
+    ids=["wide", "seeded", "seeded-ss"],
+)
+def test_settling_window_of_each_transient(tmp_path, corner, seed, slew):
     import shutil
 
     from slate.characterize import Worker
@@ -136,8 +191,8 @@ def test_settling_window_of_each_transient(tmp_path, seed, slew):
         pytest.fail("ngspice is not on PATH, so this check cannot run")
     cell = cells.get("sg13g2_dlhq_1")
     bench = cell.mpw[0]
-    config = configs.Config(name="window", corners=["tt"], cells=[cell.name], mpw_grid=[slew])
-    worker = Worker(config, "tt", cell.name, quiet=True, folder=tmp_path / "run")
+    config = configs.Config(name="window", corners=[corner], cells=[cell.name], mpw_grid=[slew])
+    worker = Worker(config, corner, cell.name, quiet=True, folder=tmp_path / "run")
     worker.session.prepare()
     searches, _, _, _ = worker.run_round("window", [(bench, slew, seed)])
     lines = parse_lines((tmp_path / "run" / "window.log").read_text())
@@ -147,15 +202,18 @@ def test_settling_window_of_each_transient(tmp_path, seed, slew):
 
     t0 = bench.variants[0].pulse_start * 1e-9
     ramp = slew / 0.6
+    guess = mpw.delay_guess(slew, kit.CORNERS[corner].delay_scale)
     for search in searches:
         own = [line for line in steps if line.words[3] == search.variant]
         assert search.delay > 0
-        # the window is 20 guessed delays until a pass has measured one, then 20 measured delays if longer
-        passed = False
+        # 20 guessed delays until a pass has measured one, then 20 measured delays, shorter or longer
+        measured = False
         for line in own:
             width, tstop, tend = number(line, "width"), number(line, "tstop"), number(line, "tend")
-            window = 20 * max(search.delay, mpw.delay_guess(slew)) if passed else 20 * mpw.delay_guess(slew)
-            passed = passed or line.fields["verdict"] == "pass"
+            window = 20 * search.delay if measured else 20 * guess
             needed = t0 + ramp + max(width - ramp, 1e-14) + ramp + window
-            assert tstop >= needed * (1 - 1e-5), f"line {line.number}: tstop {tstop:.4e} s, needs {needed:.4e} s"
+            assert tstop == pytest.approx(needed, rel=2e-3), f"line {line.number}: tstop {tstop:.4e} s, expected {needed:.4e} s"
             assert tend == pytest.approx(tstop, rel=1e-5)
+            if line.fields["verdict"] == "pass" and line.fields["stage"] in ("0", "10", "11"):
+                measured = True
+        assert search.delay < guess

@@ -32,8 +32,9 @@ def write(tmp_path, text):
 def test_load_lib():
     loaded = config.load(CONFIGS / "lib.toml")
     assert loaded.name == "lib"
-    assert loaded.corners == ["tt"]
+    assert loaded.corners == ["tt", "ss", "ff", "sf", "fs"]
     assert sorted(loaded.cells) == CELLS
+    assert loaded.sessions[:2] == [("tt", "sg13g2_sdfbbp_1"), ("ss", "sg13g2_sdfbbp_1")]
     assert loaded.refine is True
     assert loaded.search == "seeded"
     assert loaded.options == "method=trap"
@@ -181,10 +182,10 @@ def test_set_and_remove_row(tmp_path):
     assert rows[:-1] == before
     assert rows[-1] == (key, "session failed: second")
 
-    pending.set_row("corner:ss", "still not built", path)
+    pending.set_row("corner:1p50V", "still not built", path)
     rows = pending.read(path)
     assert len(rows) == len(before) + 1
-    assert ("corner:ss", "still not built") in rows
+    assert ("corner:1p50V", "still not built") in rows
 
     pending.remove_row(key, path)
     rows = pending.read(path)

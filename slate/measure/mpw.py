@@ -16,6 +16,11 @@ RESOLUTION = 0.25e-12  # bracket width at which a seeded bisection stops (s)
 # of the cost, and the error is the same in every run we compare.
 MAX_STEP = 10e-12
 
+# The last step of every transient, set by a breakpoint of the pulsed source.
+# Without it a transient whose quiet steps of MAX_STEP land within ulps of its
+# stop time aborts there (tests/test_last_step.py).
+LAST_STEP = 0.33 * MAX_STEP
+
 # worst case of one wide search: relaxed upper bracket, one re-run when the
 # settling window grows, the doublings, the lower bracket and the bisection
 WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
@@ -23,17 +28,21 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
 # Scalars that the script keeps across transients. Each must exist before the
 # first tran, so that it lives in the const plot and not in a tran plot.
 STATE_NAMES = (
-    "slew ramp t0 seed phase bound q lower upper fell wrong inside window widened excess doublings "
-    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop pass rerun tedge"
+    "slew ramp t0 seed phase bound q lower upper fell wrong inside window widened measured excess doublings "
+    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge"
 ).split()
 
 
 # Every relaxed delay that the wide search measured on the committed tt tables
 # lies under this line, at 0.93 of it at most (sg13g2_dfrbp_2 RESET_B low at
 # 0.6408 ns, reports/search_lib_tt.md, which gives the largest ratio each run).
-def delay_guess(slew):
+# Other corners scale it by their delay_scale (slate/kit.py), and the summary
+# of each run gives the largest ratio of a relaxed delay to it, per table.
+def delay_guess(slew, scale=1.0):
     """A relaxed delay at least as long as the cell's, for the settling window before one is measured (s)."""
-    return 3.5e-10 + 0.25 * slew
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+        raise MeasureError(f"delay scale {scale!r} is not a positive number")
+    return (3.5e-10 + 0.25 * slew) * scale
 
 
 def bound(value):
@@ -177,12 +186,13 @@ def state_block(cell, corner, bench, variant, index, slew, bisect=True):
             "variant": variant.name,
             "tag": _tag(index),
             "statics": "\n".join(statics),
-            "delay_guess": spice_number(delay_guess(slew)),
+            "delay_guess": spice_number(delay_guess(slew, corner.delay_scale)),
             "source": f"v{bench.pin.lower()}",
             "prefix": prefix,
             "idle": spice_number(idle),
             "active": spice_number(active),
             "tstep": spice_number(MAX_STEP),
+            "last_step": spice_number(LAST_STEP),
             "tmax": spice_number(MAX_STEP),
             "judged": variant.judged,
             "expect_volts": spice_number(variant.expect * vdd),

@@ -11,9 +11,9 @@ Two commands cover normal work, and each one does all of its own set-up:
 
 Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the project into it with the `test` extra, and then runs `python -m slate.tools`, which stops with one message for each missing tool or kit file. The install is repeated only when `pyproject.toml` is newer than the stamp in `.venv`. `PDK_ROOT` defaults to `/opt/pdk` when it is not set.
 
-`make lib` runs three steps with `configs/lib.toml`, the full refined library. `characterize` runs the ngspice sessions and writes one result per cell to `build/results/NAME/CORNER/CELL.json`, `write` turns them into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded.
+`make lib` runs `configs/lib.toml`, the full refined library at every corner, in six steps. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`, `write` turns the results into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded. `summary`, `unseen` and `corners` then write the reports described below.
 
-The library holds the six cells of the specification at the tt corner, with every minimum pulse width table and every pin capacitance:
+The library holds the six cells of the specification at five corners, with every minimum pulse width table and every pin capacitance:
 
 | cell | kind | pulse-width tables |
 |---|---|---|
@@ -23,15 +23,25 @@ The library holds the six cells of the specification at the tt corner, with ever
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low |
 | sg13g2_slgcp_1 | integrated clock gate | CLK high and low |
 
+| corner | models (cornerMOSlv.lib) | VDD (V) | temperature (C) | library | shipped library compared |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 | 25 | `lib/slate_sg13g2_tt.lib` | sg13g2_stdcell_typ_1p20V_25C |
+| ss | mos_ss | 1.08 | 125 | `lib/slate_sg13g2_ss.lib` | sg13g2_stdcell_slow_1p08V_125C |
+| ff | mos_ff | 1.32 | -40 | `lib/slate_sg13g2_ff.lib` | sg13g2_stdcell_fast_1p32V_m40C |
+| sf | mos_sf | 1.20 | 25 | `lib/slate_sg13g2_sf.lib` | none |
+| fs | mos_fs | 1.20 | 25 | `lib/slate_sg13g2_fs.lib` | none |
+
+Each corner's fragments are in `lib/CORNER/`. Units, thresholds and slew derate come from the shipped library of the corner, or from the typical one at sf and fs, and the operating conditions are the corner's own.
+
 Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
 
-`python -m slate summary --config configs/lib.toml` (run by `make lib`) writes `reports/characterize_lib_CORNER.md`, with the cost of every session and each table beside the shipped one. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables (596 against 1134). `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them.
+`python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 against 1134). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen` and `searches` to some sessions, and `install --corners` to some corners.
 
 The other targets are mostly for CI:
 
 | target | runs |
 |---|---|
-| `make sample` | characterise and write `configs/sample.toml`, every cell on the committed grids, each point seeded with its committed width |
+| `make sample` | characterise and write `configs/sample.toml`: every cell at tt, and sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff, on the committed grids, each point seeded with its committed width |
 | `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md`, with a plot of every table and its unseen points in `build/reports/` |
 | `make budget` | the sample's and the unseen check's transients, priced at the slowest machine seen, against their budget lines |
 | `make searches` | the wide and the seeded search on the same committed tables, written to `reports/search_lib_CORNER.md` (not run in CI) |
@@ -76,11 +86,12 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 71 |
-| tests | 3 | 144 |
-| sample characterisation | 15 | 634 |
-| unseen slews on the sample | 8 | 428 |
-| signoff run, with both faults | 25 | 190 |
-| total | 60 | 1468 |
+| set-up (venv, install, tool check) | | CI_SETUP |
+| tests | 3 | CI_TEST |
+| sample characterisation | 20 | CI_SAMPLE |
+| unseen slews on the sample | 16 | CI_UNSEEN |
+| regression sample and ring oscillator | 6 | not built |
+| signoff run, five corners and both faults | 15 | CI_SIGNOFF |
+| total | 60 | CI_TOTAL |
 
-The last CI run is `.ci/run` on a fresh clone of main at commit 2d0aea6 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the cost per transient of run sample/tt 2026-12-20T00:00:45Z and of the unseen check on it, times 1.27 for the slowest machine seen (`configs/sample.toml` gives the derivation). At that price the sample needs 703 s on two cores and the unseen check 454 s.
+The sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1). CI_RUN `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1167 s on two cores and the unseen check 912 s.
