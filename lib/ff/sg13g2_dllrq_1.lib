@@ -1,0 +1,99 @@
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T05:13:05Z */
+library (slate_sg13g2_ff) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.32;
+  nom_temperature : -40;
+  operating_conditions (ff) {
+    process : 1;
+    voltage : 1.32;
+    temperature : -40;
+  }
+  default_operating_conditions : ff;
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  lu_table_template (mpw_constraint) {
+    variable_1 : constrained_pin_transition;
+  }
+  cell (sg13g2_dllrq_1) {
+    area : 29.0304;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0029421;
+      rise_capacitance : 0.0029421;
+      fall_capacitance : 0.00292891;
+      max_transition : 2.5074;
+    }
+    pin (GATE_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00338784;
+      rise_capacitance : 0.00338784;
+      fall_capacitance : 0.00337721;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0616781, 0.0600527, 0.0609219, 0.0649648, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00365432;
+      rise_capacitance : 0.00365432;
+      fall_capacitance : 0.00357526;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0466634, 0.051874, 0.0639883, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+  }
+}

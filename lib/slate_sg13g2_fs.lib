@@ -1,0 +1,488 @@
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T04:51:06Z; lib/fs 2026-12-20T04:57:12Z; lib/fs 2026-12-20T05:07:54Z; lib/fs 2026-12-20T05:11:38Z; lib/fs 2026-12-20T05:13:55Z; lib/fs 2026-12-20T05:14:48Z */
+library (slate_sg13g2_fs) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  operating_conditions (fs) {
+    process : 1;
+    voltage : 1.2;
+    temperature : 25;
+  }
+  default_operating_conditions : fs;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  lu_table_template (mpw_constraint) {
+    variable_1 : constrained_pin_transition;
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00373659;
+      rise_capacitance : 0.00373659;
+      fall_capacitance : 0.0037157;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.108431, 0.109109, 0.113944, 0.1164, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.135286, 0.134864, 0.135185, 0.139242, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00172444;
+      rise_capacitance : 0.00172444;
+      fall_capacitance : 0.00171546;
+      max_transition : 2.5074;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00448887;
+      rise_capacitance : 0.00448887;
+      fall_capacitance : 0.00432222;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0968343, 0.105219, 0.170888, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+    }
+  }
+  cell (sg13g2_dfrbp_2) {
+    area : 54.432;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0037364;
+      rise_capacitance : 0.0037364;
+      fall_capacitance : 0.00371572;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.126009, 0.1266, 0.13018, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.136995, 0.136567, 0.136894, 0.140585, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00172444;
+      rise_capacitance : 0.00172444;
+      fall_capacitance : 0.00171546;
+      max_transition : 2.5074;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00448888;
+      rise_capacitance : 0.00448888;
+      fall_capacitance : 0.00432222;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.101717, 0.106562, 0.172108, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0027895;
+      rise_capacitance : 0.0027895;
+      fall_capacitance : 0.00277298;
+      max_transition : 2.5074;
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00322543;
+      rise_capacitance : 0.00322543;
+      fall_capacitance : 0.00320653;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0724202, 0.0739687, 0.0782705, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+  }
+  cell (sg13g2_dllrq_1) {
+    area : 29.0304;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00278795;
+      rise_capacitance : 0.00278795;
+      fall_capacitance : 0.00277317;
+      max_transition : 2.5074;
+    }
+    pin (GATE_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00322604;
+      rise_capacitance : 0.00322604;
+      fall_capacitance : 0.00320585;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.104647, 0.103266, 0.106498, 0.113471, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00345735;
+      rise_capacitance : 0.00345735;
+      fall_capacitance : 0.00337847;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.075472, 0.0804385, 0.107353, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+  }
+  cell (sg13g2_sdfbbp_1) {
+    area : 63.504;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "(SCE*SCD)+(!SCE*D)";
+      clear : "!RESET_B";
+      preset : "!SET_B";
+      clear_preset_var1 : H;
+      clear_preset_var2 : L;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00373624;
+      rise_capacitance : 0.00373624;
+      fall_capacitance : 0.00371636;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0950033, 0.095597, 0.101859, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.133455, 0.13283, 0.133354, 0.136435, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      nextstate_type : data;
+      capacitance : 0.00212947;
+      rise_capacitance : 0.00212947;
+      fall_capacitance : 0.00211781;
+      max_transition : 2.5074;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00212736;
+      rise_capacitance : 0.00212736;
+      fall_capacitance : 0.00211521;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.106275, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.150423, 0.151128, 0.158012, 0.173451, 0.178834, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (SCD) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      nextstate_type : scan_in;
+      capacitance : 0.00200287;
+      rise_capacitance : 0.00200287;
+      fall_capacitance : 0.00195327;
+      max_transition : 2.5074;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      nextstate_type : scan_enable;
+      capacitance : 0.00416001;
+      rise_capacitance : 0.00416001;
+      fall_capacitance : 0.00413401;
+      max_transition : 2.5074;
+    }
+    pin (SET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00621163;
+      rise_capacitance : 0.00621163;
+      fall_capacitance : 0.00606333;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "SET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0925618, 0.098627, 0.125785, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+    }
+  }
+  cell (sg13g2_slgcp_1) {
+    area : 30.8448;
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L, \
+               L L H : - : H, \
+               L H - : - : H, \
+               H - - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.00616853;
+      rise_capacitance : 0.00616853;
+      fall_capacitance : 0.00608091;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0604574, 0.0653018, 0.0748525, 0.0804824, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.108675, 0.108336, 0.118095, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_enable_pin : true;
+      capacitance : 0.00279246;
+      rise_capacitance : 0.00279246;
+      fall_capacitance : 0.00277623;
+      max_transition : 2.5074;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_test_pin : true;
+      capacitance : 0.00267415;
+      rise_capacitance : 0.00267415;
+      fall_capacitance : 0.00265244;
+      max_transition : 2.5074;
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+    }
+  }
+}

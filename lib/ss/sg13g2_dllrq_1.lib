@@ -1,0 +1,99 @@
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T05:12:53Z */
+library (slate_sg13g2_ss) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.08;
+  nom_temperature : 125;
+  operating_conditions (ss) {
+    process : 1;
+    voltage : 1.08;
+    temperature : 125;
+  }
+  default_operating_conditions : ss;
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
+  lu_table_template (mpw_constraint) {
+    variable_1 : constrained_pin_transition;
+  }
+  cell (sg13g2_dllrq_1) {
+    area : 29.0304;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    latch (IQ,IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00265137;
+      rise_capacitance : 0.00265137;
+      fall_capacitance : 0.00263699;
+      max_transition : 2.5074;
+    }
+    pin (GATE_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00305666;
+      rise_capacitance : 0.00305666;
+      fall_capacitance : 0.00303856;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.147005, 0.146086, 0.145438, 0.165639, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00327321;
+      rise_capacitance : 0.00327321;
+      fall_capacitance : 0.00319247;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.113924, 0.117914, 0.139091, 0.167836, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+  }
+}

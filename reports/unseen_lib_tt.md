@@ -8,27 +8,27 @@ the largest error against its own bound.
 
 | cell | pin | pulse | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/tt 2026-12-19T23:41:45Z | 20 | +1.94 | 0.074175 | 6.18 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/tt 2026-12-19T23:41:45Z | 18 | +0.77 | 0.08295 | 6.91 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/tt 2026-12-19T23:41:45Z | 14 | +1.28 | 0.042 | 5.77 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/tt 2026-12-19T23:41:45Z | 20 | +2.49 | 0.083925 | 6.99 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/tt 2026-12-19T23:41:45Z | 18 | +1.62 | 0.08295 | 6.91 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/tt 2026-12-19T23:41:45Z | 14 | +1.29 | 0.042 | 5.84 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/tt 2026-12-19T23:41:45Z | 20 | +2.05 | 0.050775 | 4.23 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/tt 2026-12-19T23:41:45Z | 18 | +3.42 | 0.0693 | 5.78 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/tt 2026-12-19T23:41:45Z | 16 | +3.76 | 0.0693 | 5.78 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/tt 2026-12-19T23:41:45Z | 20 | +2.20 | 0.064425 | 5.37 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/tt 2026-12-19T23:41:45Z | 18 | +1.00 | 0.07125 | 6.33 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/tt 2026-12-19T23:41:45Z | 18 | +3.59 | 0.08295 | 6.91 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/tt 2026-12-19T23:41:45Z | 16 | +3.59 | 0.11982 | 9.98 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/tt 2026-12-19T23:41:45Z | 22 | +0.20 | 0.00908 | 3.19 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/tt 2026-12-19T23:41:45Z | 20 | +1.82 | 0.0459 | 5.33 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/tt 2026-12-20T04:51:06Z | 20 | +2.20 | 0.064425 | 5.37 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/tt 2026-12-20T04:51:06Z | 18 | +1.00 | 0.07125 | 6.33 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/tt 2026-12-20T04:51:06Z | 18 | +3.59 | 0.08295 | 6.91 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/tt 2026-12-20T04:51:06Z | 16 | +3.59 | 0.11982 | 9.98 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/tt 2026-12-20T04:51:07Z | 20 | +2.49 | 0.083925 | 6.99 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/tt 2026-12-20T04:51:07Z | 18 | +1.62 | 0.08295 | 6.91 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/tt 2026-12-20T04:51:07Z | 14 | +1.29 | 0.042 | 5.84 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/tt 2026-12-20T05:00:30Z | 20 | +1.94 | 0.074175 | 6.18 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/tt 2026-12-20T05:00:30Z | 18 | +0.77 | 0.08295 | 6.91 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/tt 2026-12-20T05:00:30Z | 14 | +1.28 | 0.042 | 5.77 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/tt 2026-12-20T05:08:58Z | 22 | +0.20 | 0.00908 | 3.19 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/tt 2026-12-20T05:08:58Z | 20 | +1.82 | 0.0459 | 5.33 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/tt 2026-12-20T05:12:36Z | 18 | +3.42 | 0.0693 | 5.78 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/tt 2026-12-20T05:12:36Z | 16 | +3.76 | 0.0693 | 5.78 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/tt 2026-12-20T05:14:13Z | 20 | +2.05 | 0.050775 | 4.23 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 204 | 798 | 2 | 182.2 |
-| sg13g2_dfrbp_2 | 193 | 818 | 1 | 178.2 |
-| sg13g2_dlhq_1 | 69 | 300 | 1 | 33.0 |
-| sg13g2_dllrq_1 | 161 | 502 | 5 | 79.4 |
-| sg13g2_sdfbbp_1 | 329 | 1114 | 6 | 458.3 |
-| sg13g2_slgcp_1 | 178 | 596 | 3 | 90.5 |
+| sg13g2_sdfbbp_1 | 329 | 1114 | 6 | 530.3 |
+| sg13g2_dfrbp_2 | 193 | 818 | 1 | 226.5 |
+| sg13g2_dfrbp_1 | 204 | 798 | 2 | 213.1 |
+| sg13g2_slgcp_1 | 178 | 596 | 3 | 82.9 |
+| sg13g2_dllrq_1 | 161 | 502 | 5 | 75.4 |
+| sg13g2_dlhq_1 | 69 | 300 | 1 | 33.9 |
