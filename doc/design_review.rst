@@ -340,7 +340,7 @@ delay guess has a corner factor, the CI sample names the corners of each cell,
 and the sample's fault builds install only tt. A reviewer who had no part in
 the slice worked cases through the diff with the specification, the plan, the
 issue and the code as input, and the logs of a scratch wide search at three
-slews and of the running ``make lib``. CR-11 came from a run of the slice
+slews and of the running ``make lib``. CR-11 and CR-12 came from runs of the slice
 itself.
 
 .. list-table::
@@ -377,7 +377,7 @@ itself.
      - medium
      - Fixed. ``make lib`` runs the summary and the unseen check before
        ``install``, and stops at the first that fails.
-     - ``Makefile``; ``tests/test_summary.py`` (exit status of the summary).
+     - ``Makefile``; ``tests/test_cli.py`` (exit status of the summary).
    * - CR-3
      - The summary took relaxed delays only from points searched wide, which
        in ``make lib`` are the first point and the fallbacks. The scratch run
@@ -403,7 +403,7 @@ itself.
      - medium
      - Fixed. ``install`` refuses a corner that ``cells_at`` narrows, and
        refuses ``--cells``.
-     - ``tests/test_summary.py`` (install refused)
+     - ``tests/test_cli.py`` (install refused)
    * - CR-5
      - The comment on the corner factors claimed a scratch run of every table.
        That run covered the CLK tables of the two dfrbp cells at fs and no
@@ -433,12 +433,12 @@ itself.
        which the issue forbids at ff and -40 C.
      - minor
      - Fixed. The summary fails on it at every corner.
-     - ``tests/test_summary.py``
+     - ``tests/test_cli.py``
    * - CR-9
      - The new exits had no test just past their limit.
      - minor
      - Fixed. A relaxed delay at the guess fails and 0.1% under it passes.
-     - ``tests/test_summary.py``
+     - ``tests/test_cli.py``
    * - CR-10
      - signoff/pending still listed the four corners as not built.
      - minor
@@ -457,6 +457,13 @@ itself.
        failed). The session check still fails on any "Timestep too small".
      - ``tests/test_last_step.py`` (the abort reproduced on
        sg13g2_dlhq_1, and the breakpoint that cures it)
+   * - CR-12
+     - CI under ``taskset -c 0,1`` started all ten sample sessions at once on
+       two cores, because the pool counted the machine's eight cores. The
+       counting test assumes two sessions at a time, taken in order.
+     - minor
+     - Fixed. The pool counts the cores that the process may run on.
+     - ``tests/test_cli.py`` (cores)
 
 The reviewer found sound: the window rule, traced through every stage, and
 the widths of six tables run with the old and the new deck at ff, ss and tt,

@@ -16,6 +16,13 @@ def present_key(cell, corner):
     return f"slate:liberty:{cell}/{corner}/present"
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    if hasattr(os, "sched_getaffinity"):
+        return max(1, len(os.sched_getaffinity(0)))
+    return os.cpu_count() or 1
+
+
 def chosen(config, args):
     """The sessions of a configuration that --cells and --corners pick, in the configuration's order."""
     for name in (args.cells or []) + (args.corners or []):
@@ -44,7 +51,7 @@ def whole_corners(config, args, command):
 def characterize(args):
     config = configs.load(args.config)
     work = chosen(config, args)
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or cores()
     print(f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s)", file=sys.stderr, flush=True)
 
     def one(item):
@@ -126,14 +133,14 @@ def unseen(args):
     from slate import unseen as check
 
     config = configs.load(args.config)
-    return check.main(config, jobs=args.jobs or os.cpu_count() or 1, sessions=chosen(config, args))
+    return check.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args))
 
 
 def searches(args):
     from slate import searches as compare
 
     config = configs.load(args.config)
-    return compare.main(config, jobs=args.jobs or os.cpu_count() or 1, sessions=chosen(config, args))
+    return compare.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args))
 
 
 def budget(args):

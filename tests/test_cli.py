@@ -90,3 +90,17 @@ def test_write_refuses_cells_and_unknown_corners(capsys):
     assert "--cells is not allowed" in capsys.readouterr().err
     assert cli.main(["write", "--config", "configs/sample.toml", "--corners", "nokit"]) == 1
     assert "nokit is not a corner" in capsys.readouterr().err
+
+
+# the pool takes the cores this process may use, not the machine's
+
+def test_cores_follow_the_affinity(monkeypatch):
+    monkeypatch.setattr(cli.os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: 8)
+    assert cli.cores() == 2
+
+
+def test_cores_without_affinity(monkeypatch):
+    monkeypatch.delattr(cli.os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(cli.os, "cpu_count", lambda: None)
+    assert cli.cores() == 1
