@@ -337,11 +337,11 @@ Review of the corner slice
 The slice that adds ss, ff, sf and fs changed the plan in four places: the
 settling window now follows the first measured delay down as well as up, the
 delay guess has a corner factor, the CI sample names the corners of each cell,
-and the sample's fault builds install only tt. A reviewer who had no part in
-the slice worked cases through the diff with the specification, the plan, the
-issue and the code as input, and the logs of a scratch wide search at three
-slews and of the running ``make lib``. CR-11 and CR-12 came from runs of the slice
-itself.
+and the sample's fault builds install only tt. A review agent that had no part
+in the slice worked cases through the diff. Its input was the specification,
+the plan, the issue, the code, and the logs of a scratch wide search at three
+slews and of the running ``make lib``. CR-11 and CR-12 came from runs of the
+slice itself.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ itself.
      - Fixed. The pool counts the cores that the process may run on.
      - ``tests/test_cli.py`` (cores)
 
-The reviewer found sound: the window rule, traced through every stage, and
+The review found sound: the window rule, traced through every stage, and
 the widths of six tables run with the old and the new deck at ff, ss and tt,
 which agreed exactly while the new deck took 50 to 70% less core time; the
 seeded brackets at ss, which closed with two to four fallbacks a round; the
