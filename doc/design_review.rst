@@ -358,14 +358,16 @@ slice itself.
        711 s against 480 s, with every session in one pool. The ss costs were
        also too low: an edge-limited check transient at ss took 2.16 core-s
        against 1.20 at tt, because the corner factor of 2.0 doubles the guess
-       window that such a transient runs at.
+       window that such a transient runs at. These figures come from the
+       review's own pricing and a scratch run of 24 transients, not kept.
      - serious
      - Measured, then the plan's lines moved. The ss factor came down to
-       1.5, which still leaves every relaxed delay of run lib at 0.87 of the
-       guess or less. The sample and its unseen check were run at all three
+       1.5, which still leaves every relaxed delay of run lib
+       2026-12-20T04:51:06Z at 0.87 of the guess or less. The sample and its unseen check were run at all three
        corners and priced at their own costs (``configs/sample.toml``), which
        gave 1167 s and 912 s on two cores. A whole ``signoff run`` at five
-       corners, faults included, took 706 s on the same loaded machine. The
+       corners, faults included, took 706 s on the same loaded machine (a
+       run on 2026-12-20 from the uncommitted slice, not kept). The
        sample's line goes from 15 to 20 minutes, the unseen check's from 8
        to 16, and signoff's from 25 to 15, so the steps still add up to 60
        minutes with the regression sample and the ring oscillator at 6.
@@ -386,7 +388,7 @@ slice itself.
        its first point and reach the guess further on.
      - medium
      - Kept. The proposed fix, counting edge-limited points too, fails on the
-       full library: where the cell limit lies just under T/0.6 the delay at
+       full library (run lib 2026-12-20T04:51:06Z): where the cell limit lies just under T/0.6 the delay at
        T/0.6 is pushed out (tt sg13g2_dfrbp_1 RESET_B low, CLK high, at
        0.0966 ns: 490 ps, 1.31 of the guess, against at most 0.83 at any
        point searched wide at tt). The wide points of ``make lib`` are the
@@ -449,8 +451,8 @@ slice itself.
        a wide transient of SET_B low at 0.042 ns stopped at 13.455 ns with
        "Timestep too small" at exactly that time. The quiet steps of 10 ps
        had ended a few ulps short of the stop time, and ngspice 45 aborts the
-       last step of 1.25e-23 s. Alone, stop times 1 ps apart failed 26 times
-       in 300 on this deck, every one on the 10 ps grid of the quiet steps.
+       last step of 1.25e-23 s. In a scratch deck with that transient alone
+       (not kept), stop times 1 ps apart failed 26 times in 300, every one on the 10 ps grid of the quiet steps.
      - serious
      - Fixed. The pulsed source gets a breakpoint 3.3 ps before the stop
        time, so the last step is never that short (none of the same 300

@@ -1,6 +1,7 @@
 """Characterise one cell at one corner: grid session, refinement sessions, results file."""
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
 import time
@@ -28,6 +29,14 @@ def same_slew(a, b):
 
 
 bound = mpw.bound
+
+
+def by_corner(sessions, work, jobs):
+    """work(corner, cell) for every session in one pool, so that no corner waits for the last; outcomes by corner."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(corner, pool.submit(work, corner, cell)) for corner, cell in sessions]
+        done = [(corner, future.result()) for corner, future in futures]
+    return {corner: [outcome for name, outcome in done if name == corner] for corner, _ in sessions}
 
 
 def by_slew(searches, pin, pulse):

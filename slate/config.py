@@ -84,8 +84,6 @@ def load(path):
                 raise SlateError(f"{path}: cells_at.{name} names {cell}, which is not in cells")
         if len(set(chosen)) != len(chosen):
             raise SlateError(f"{path}: cells_at.{name} names a cell twice")
-        order = [cell for cell in data["cells"] if cell in chosen]
-        cells_at[name] = order
     search = data.get("search", "seeded")
     if search not in SEARCHES:
         raise SlateError(f"{path}: search must be one of {', '.join(SEARCHES)}, got {search!r}")

@@ -27,7 +27,7 @@ class Corner:
 
 
 # Corner factors of the seeded window's delay guess. The largest relaxed delay
-# of run lib was 1.31 times the tt guess at ss (sg13g2_dfrbp_2 RESET_B low at
+# of run lib 2026-12-20T04:51:06Z was 1.31 times the tt guess at ss (sg13g2_dfrbp_2 RESET_B low at
 # 0.0966 ns), 0.85 at sf and fs and 0.57 at ff, and a scratch wide search at
 # 0.6408 and 2.5074 ns found at most 1.32 at ss. The summary of every run
 # checks each table against them.

@@ -3,9 +3,8 @@
 import json
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
-from slate.characterize import ROOT, Worker, by_slew, committed_tables, same_slew
+from slate.characterize import ROOT, Worker, by_corner, by_slew, committed_tables, same_slew
 from slate.errors import SlateError
 from slate.measure import mpw
 
@@ -151,12 +150,9 @@ def main(config, jobs=1, root=ROOT, sessions=None):
     if not sessions:
         raise SlateError("no cell to compare")
     started = time.time()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(corner, pool.submit(run_cell, config, corner, cell, root)) for corner, cell in sessions]
-        done = [(corner, future.result()) for corner, future in futures]
+    done = by_corner(sessions, lambda corner, cell: run_cell(config, corner, cell, root), jobs)
     print(f"searches {config.name}: {time.time() - started:.0f} s", file=sys.stderr)
-    for corner in dict.fromkeys(corner for corner, _ in sessions):
-        outcomes = [outcome for name, outcome in done if name == corner]
+    for corner, outcomes in done.items():
         data = root / "build" / "reports" / f"search_{config.name}_{corner}.json"
         data.parent.mkdir(parents=True, exist_ok=True)
         data.write_text(json.dumps(outcomes, indent=1) + "\n")

@@ -3,10 +3,9 @@
 import json
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from slate.characterize import ROOT, Worker, bound, by_slew, results_path, same_slew
+from slate.characterize import ROOT, Worker, bound, by_corner, by_slew, results_path, same_slew
 from slate.errors import SlateError
 from slate.table import Table1, unseen_points
 
@@ -206,12 +205,8 @@ def main(config, jobs=1, root=ROOT, sessions=None):
     sessions = config.sessions if sessions is None else sessions
     if not sessions:
         raise SlateError("no session to check")
-    # one pool over every session of every corner, so that no corner waits for the last one
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(corner, pool.submit(check_cell, config, corner, cell, root)) for corner, cell in sessions]
-        done = [(corner, future.result()) for corner, future in futures]
-    for corner in dict.fromkeys(corner for corner, _ in sessions):
-        outcomes = [outcome for name, outcome in done if name == corner]
+    done = by_corner(sessions, lambda corner, cell: check_cell(config, corner, cell, root), jobs)
+    for corner, outcomes in done.items():
         path = root / "reports" / f"unseen_{config.name}_{corner}.md"
         missed = report(config, corner, outcomes, path)
         plot(outcomes, root / "build" / "reports" / f"unseen_{config.name}_{corner}.png")

@@ -74,3 +74,26 @@ def test_cells_of_keeps_the_order_of_cells_when_built_directly():
 def test_cells_at_refused(tmp_path, text, message):
     with pytest.raises(SlateError, match=message):
         load(tmp_path, text)
+
+
+# one pool over every session, outcomes grouped by corner
+
+def test_by_corner_groups_in_session_order():
+    from slate.characterize import by_corner
+
+    sessions = [("tt", FLOP), ("ss", FLOP), ("tt", LATCH), ("ff", LATCH)]
+    done = by_corner(sessions, lambda corner, cell: f"{cell}@{corner}", 2)
+    assert list(done) == ["tt", "ss", "ff"]
+    assert done == {"tt": [f"{FLOP}@tt", f"{LATCH}@tt"], "ss": [f"{FLOP}@ss"], "ff": [f"{LATCH}@ff"]}
+
+
+def test_by_corner_passes_a_failure_on():
+    from slate.characterize import by_corner
+
+    def work(corner, cell):
+        if corner == "ss":
+            raise SlateError("session failed")
+        return cell
+
+    with pytest.raises(SlateError, match="session failed"):
+        by_corner([("tt", FLOP), ("ss", FLOP)], work, 2)
