@@ -19,13 +19,16 @@ $(STAMP): pyproject.toml | $(PY)
 	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# the summary and the unseen check gate the install
+# The summary gates the rest. A table that the unseen check finds over its
+# bound is left out of the written library and listed in signoff/pending. The
+# sample library in lib/sample/ is the sample's subset of the full results.
 lib: setup
 	$(PY) -m slate characterize --config configs/lib.toml
-	$(PY) -m slate write --config configs/lib.toml
 	$(PY) -m slate summary --config configs/lib.toml
-	$(PY) -m slate unseen --config configs/lib.toml
+	$(PY) -m slate unseen --config configs/lib.toml --leave-out
+	$(PY) -m slate write --config configs/lib.toml
 	$(PY) -m slate install --config configs/lib.toml
+	$(PY) -m slate sample-lib --config configs/sample.toml --results lib
 	$(PY) -m slate corners --config configs/lib.toml
 
 # pytest exits with 5 when it collects nothing, which counts as a failure here
@@ -49,6 +52,7 @@ budget: $(STAMP)
 	$(PY) -m slate budget --config configs/sample.toml
 
 signoff:
+	signoff run signoff/sample.toml
 	signoff run signoff/slate.toml
 
 clean:

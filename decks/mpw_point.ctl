@@ -11,11 +11,11 @@ let bound = 0.05 * seed
 if bound lt 2e-12
   let bound = 2e-12
 end
-let q = 0.25 * bound
-if q lt 5e-13
-  let q = 5e-13
+let span = 0.25 * bound
+if span lt 5e-13
+  let span = 5e-13
 end
-let lower = seed - q
+let lower = seed - span
 if lower lt ramp
   let lower = ramp
 end
@@ -23,7 +23,7 @@ let upper = seed
 if upper lt ramp
   let upper = ramp
 end
-let upper = upper + q
+let upper = upper + span
 {{bracket}}
 let fell = 0
 {{counts}}

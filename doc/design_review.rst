@@ -41,19 +41,25 @@ Findings of the first review
        and hold and disabling arcs used ``meas ... when`` on an output that
        must not move, which prints an ngspice error.
      - serious
-     - The pulse-width judge works on vectors (band membership and exits) and
-       never uses ``when`` on a run that can fail. The constraint arcs are not
-       built yet.
-     - The constraint step brings per-arc tests on captured step lines.
+     - Every judge works on vectors (band membership, exits, and the level at
+       the delay limit read with ``meas ... find ... at``). A ``meas ... when``
+       runs only inside a passing run. The latch setup is judged on D to Q
+       push-out against the transparent D to Q delay, and the latch hold on Q
+       staying within 10% of its rail.
+     - ``tests/test_constraint.py`` (captured step lines per arc kind, and no
+       ``when`` outside a passing run in any rendered bench);
+       ``tests/test_constraint_direct.py`` (the written sg13g2_dlhq_1 setup and
+       hold in a plain testbench); the sg13g2_dlhq_1 tables in the kit
+       comparison and the unseen check of ``reports/``.
    * - DR-3
      - OpenSTA times an ideal clock at slew 0 and extrapolates the table.
      - serious
      - Pulse-width grids start at 0.005 ns. The STA cases propagate the clock
        and set the port transition to an index point.
-     - ``tests/test_sta.py`` library pulse-width case. It is an expected
-       failure for now, because OpenSTA 3.1.0 applies a ``min_pulse_width``
+     - The library pulse-width case in ``tests/test_sta.py`` and
+       ``tests/test_liberty.py``. OpenSTA 3.1.0 applies a ``min_pulse_width``
        arc only at a pin that clocks a setup, hold, recovery or removal check,
-       and the library has none yet (row ``sta:library_pulse_width``).
+       so the case passes since the written library has D setup and hold.
    * - DR-4
      - The dllrq_1 reset bench with GATE_N low restores Q after release at
        every width.
@@ -85,9 +91,10 @@ Findings of the first review
    * - DR-7
      - 4 x 4 constraint grids cannot meet 5 ps between points.
      - serious
-     - Not built yet. Constraint grids will start from the kit's seven slews on
-       both axes.
-     - The constraint step, with the unseen check on every 2-D table.
+     - Constraint grids start from the kit's seven slews on both axes and are
+       refined per axis, at most eight additions each.
+     - The unseen check of every setup and hold table, worst error per table in
+       ``reports/unseen_lib_tt.md``.
    * - DR-8
      - A transient that stops on ``Timestep too small`` prints no error, and a
        truncated trace could turn a fail into a pass.
@@ -175,11 +182,14 @@ Cases of the second reading
        and refinement can stop with an interval still missing.
      - serious
      - For the 1-D pulse-width tables the check samples 0.3 and 0.7 of every
-       interval, and a table that still misses a midpoint after its eighth
-       addition fails its session. The 2-D rule (every interval of both axes,
-       off the grid in both) is written into the pending row of the
-       constraint arcs.
-     - ``tests/test_unseen.py``; the 2-D check comes with the constraint step.
+       interval. A 2-D table is sampled on every interval of both axes twice,
+       off the grid in both. A table of either kind that still misses a
+       midpoint after its eighth addition on an axis fails its session.
+     - ``tests/test_unseen.py``; ``tests/test_table.py`` (the 2-D list: every
+       interval twice, off every index and every midpoint that refinement can
+       try); ``tests/test_constraint.py`` (a missed midpoint past the eighth
+       addition is recorded); ``tests/test_cli.py`` (a recorded miss fails the
+       session).
 
 Review of the seeded search and the CI sample
 ---------------------------------------------
@@ -473,3 +483,134 @@ which agreed exactly while the new deck took 50 to 70% less core time; the
 seeded brackets at ss, which closed with two to four fallbacks a round; the
 session order and the two-core pricing; the fault builds; the header of each
 corner; and the corner table's arithmetic.
+
+Review of the setup and hold slice
+----------------------------------
+
+The slice that adds D setup and hold at tt changed the plan in several
+places: the flip-flop hold bench, the seeds of a ``make lib`` grid, the
+refinement of a 2-D table, an aborted transient that runs again, the sample
+library with its own sign-off configuration and sub-tables, a table left out
+when it misses its bound, and the budget lines. SH-1 to SH-4 and SH-7 came
+from runs of the slice on scratch grids that were not kept. A review agent
+that had no part in the slice then worked cases through the diff, with the
+specification, the plan, the issue and the scratch logs as input, and
+reported the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - SH-1
+     - The flip-flop hold was judged on a Q that already held the old value,
+       as the plan's table gave it. The sg13g2_dfrbp_1 hold_rising
+       rise_constraint at D 0.0186 ns and CLK 0.0966 ns came out at -72.0 ps.
+       signoff's own bench, which starts from the other Q, still failed at
+       -66.0 ps. Such a hold passes while the master is already taking the
+       new value.
+     - serious
+     - Fixed. A flip-flop hold starts with Q at the new value, and passes when
+       Q takes the old value with CLK to Q at most 10% above its relaxed value,
+       the setup rule with the other value. The same point then gave
+       -26.9 ps. signoff's bench worked at -20.9 ps and was disturbed at
+       -46.9 ps, so its hold item passed. The latch hold keeps the plan's rule,
+       because a transparent latch holds D's old value until it closes.
+     - ``tests/test_constraint.py`` (bench table); ``tests/test_constraint_direct.py``
+       (flip-flop hold in a plain testbench); the hold items of signoff's arcs
+       check in CI.
+   * - SH-2
+     - A grid point seeded with its neighbour's value and the pulse-width span
+       of 1.25 ps falls back to the wide search almost everywhere, because
+       neighbouring setup values differ by 10 to 150 ps.
+     - medium
+     - Fixed. Inside a ``make lib`` script a point is seeded by extending its
+       neighbours: left + up - diagonal inside the table, with a quarter of the
+       sum of both steps from the diagonal as its span, and a line along the
+       first row and column, with half the step that the line adds. The
+       second point of a row or column takes its neighbour with 10 ps. The CI
+       sample keeps the committed value and 1.25 ps.
+     - ``tests/test_constraint.py`` (seed expressions by hand); transients per
+       search and fallbacks in ``reports/characterize_lib_tt.md``.
+   * - SH-3
+     - Refining a 2-D table by searching every interval midpoint along every
+       index value of the other axis costs 84 searches per 7 x 7 table before
+       any addition, more than the grid itself.
+     - medium
+     - Fixed. A midpoint is only checked, at the interpolated value minus and
+       plus half the bound (two transients, no bisection). A whole new row or
+       column is searched only where a check misses, and every point of it may
+       fall back to the wide search within the round's cap, because each lies
+       where interpolation missed (found by the review agent: a scratch round
+       had 21 of 32 points fall back against a cap that allowed 8).
+     - ``tests/test_constraint.py`` (refinement bookkeeping); the unseen check
+       of every table.
+   * - SH-4
+     - The first scratch run read the script scalar ``q`` as the waveform of
+       node Q, because ngspice finds a name in the plot of the last transient
+       first. The span of a seeded bracket became a vector. The pulse-width
+       script had a scalar of the same name, which was harmless only because
+       it was set and read with no transient in between.
+     - serious
+     - Fixed. The scalar is named ``span`` in both scripts.
+     - ``tests/test_script_names.py`` (no script scalar is named like a port of
+       any cell).
+   * - SH-5
+     - signoff judges every cell of a configuration at every one of its
+       corners, and the sample holds two cells at ss and ff, so one sign-off
+       configuration could not judge the whole sample library.
+     - medium
+     - ``signoff/sample.toml`` has tt as its only corner, with all six cells.
+       Its ``[[rebuilt]]`` entries compare every sampled fragment, ss and ff
+       included, with ``lib/sample/``, whose values equal the full library's,
+       and ``signoff/slate.toml`` judges the full ss and ff libraries.
+     - both ``signoff run`` steps of ``.ci/run``.
+   * - SH-6
+     - With the four sampled setup and hold tables whole, the sample priced
+       at 1859 s against its line of 1200 s on 7 x 7 grids and 2502 s on
+       10 x 10 grids, where the sg13g2_dfrbp_1 session alone took 1662 s (the
+       review agent's pricing with the project's own counting code).
+     - serious
+     - The sample re-measures each named table at four index values of both
+       axes (0.0186, 0.174, 0.6408 and 2.5074 ns), and ``make lib`` writes the
+       same sub-tables to ``lib/sample/``. The committed tables keep their
+       whole grids, and the CI unseen check holds the whole committed tables
+       to 5 ps.
+     - ``tests/test_budget.py``; ``tests/test_cli.py`` (sample library).
+   * - SH-7
+     - About one transient in 3000 still aborted with "Timestep too small", at
+       the breakpoint 3.3 ps before its stop time (CR-11). A scratch run of
+       sg13g2_dlhq_1 failed its session this way after some 2500 transients,
+       and a whole ``make lib`` at tt would have lost several sessions.
+     - serious
+     - Fixed. A setup or hold transient that ends more than 1 ps short of its
+       stop time runs again, up to twice, with the stop time 1.37 ps later,
+       and its trace is never judged. The abort message passes the session
+       check only when the next result line says that the transient runs
+       again. The session check of every step line now asks for the stop time
+       within 1 ps, because a relative 1e-4 let a transient longer than 33 ns
+       end at the breakpoint unseen.
+     - ``tests/test_last_step.py`` (the abort on that point, run again; the
+       message before and not before a retry).
+   * - SH-8
+     - A table over its bound stopped ``make lib`` before the install, so no
+       tt table was installed, while the specification leaves such a table out
+       and lists it by name with its error (review agent).
+     - medium
+     - Fixed. ``make lib`` runs the unseen check with ``--leave-out`` before
+       ``write``. A table that misses is left out of the written library, and
+       stands in ``signoff/pending`` as ``arc:CELL/CORNER/TABLE`` with its
+       error. In CI a miss still fails.
+     - ``tests/test_leave_out.py``
+   * - SH-9
+     - A flip-flop's relaxed run changed D at the D slew of whichever point of
+       a round asked for it first, which moved the relaxed CLK to Q delay by up
+       to 0.36 ps between ``make lib`` and the sample (review agent).
+     - minor
+     - Fixed. The relaxed run of a flip-flop changes D in 18.6 ps whatever the
+       point.
+     - ``tests/test_constraint.py``

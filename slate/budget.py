@@ -2,11 +2,12 @@
 
 import sys
 
-from slate import cells
+from slate import cells, constraint_tables
 from slate.characterize import ROOT, committed_tables
 from slate.errors import SlateError
-from slate.measure import capacitance, mpw
-from slate.table import Table1, unseen_points
+from slate.measure import capacitance, constraint, mpw
+from slate.table import Table1, Table2, unseen_points
+from slate.unseen import plan2
 
 KEYS = ("minutes_two_cores", "unseen_minutes_two_cores", "core_seconds_per_transient", "unseen_core_seconds_per_transient", "slowest_factor")
 COSTS = ("core_seconds_per_transient", "unseen_core_seconds_per_transient")
@@ -36,28 +37,58 @@ def tables(config, corner, cell, root=ROOT):
     return committed_tables(root / config.grid_from / corner / f"{cell.name}.lib", cell)
 
 
+def constraint_grids(config, corner, cell, root=ROOT):
+    """index_1, index_2 and values (s) of the setup and hold tables that the configuration names for a cell at a corner."""
+    keys = config.constraint_keys(corner, cell.name)
+    if not keys:
+        return {}
+    return constraint_tables.committed(root / config.grid_from / corner / f"{cell.name}.lib", cell, keys)
+
+
 def sample_transients(config, corner, name, root=ROOT):
-    """A sample session at its seeded count: capacitance, joint clear and preset, every committed point."""
+    """A sample session at its seeded count: capacitance, joint clear and preset, every committed point.
+
+    A setup or hold point is seeded with its committed value, and the session
+    adds one relaxed run for each relaxed delay that its points share.
+    """
     cell = cells.get(name)
     count = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs) + len(cell.both_low)
     committed = tables(config, corner, cell, root)
     for bench in cell.mpw:
         index, values = committed[bench.key]
         count += sum(mpw.point_transients(value, slew, len(bench.variants)) for slew, value in zip(index, values))
-    return count
+    benches = {bench.key: bench for bench in cell.constraints}
+    relaxed = set()
+    for key, table in constraint_grids(config, corner, cell, root).items():
+        bench = benches[key]
+        index_1, index_2, values = constraint_tables.select(*table, config.constraint_points, f"{cell.name} {key}")
+        for x1, row in zip(index_1, values):
+            for x2, value in zip(index_2, row):
+                count += constraint.point_transients(value, len(bench.states))
+                relaxed.add(constraint.relaxed_key(bench, x1, x2))
+    return count + len(relaxed)
 
 
 def unseen_transients(config, corner, name, root=ROOT):
-    """The unseen-slew session of a sampled cell, each point seeded with the interpolated width."""
+    """The unseen-slew session of a sampled cell, each point seeded with the interpolated width or setup and hold value."""
     cell = cells.get(name)
     committed = tables(config, corner, cell, root)
+    check = config.unseen == "check"
     count = 0
     for bench in cell.mpw:
         index, values = committed[bench.key]
         lookup = Table1(index, values)
-        check = config.unseen == "check"
         count += sum(mpw.point_transients(lookup(slew), float(slew), len(bench.variants), check) for slew in unseen_points(index))
-    return count
+    benches = {bench.key: bench for bench in cell.constraints}
+    relaxed = set()
+    for key, (index_1, index_2, values) in constraint_grids(config, corner, cell, root).items():
+        bench = benches[key]
+        lookup = Table2(index_1, index_2, values)
+        for x1, x2 in plan2({"key": key, "index_1": index_1, "index_2": index_2}):
+            seed = constraint_tables.unseen_seed(lookup(x1, x2), check)
+            count += constraint.point_transients(seed.value, len(bench.states), seed.check, seed.q)
+            relaxed.add(constraint.relaxed_key(bench, x1, x2))
+    return count + len(relaxed)
 
 
 def two_core_wall(durations):
@@ -96,8 +127,19 @@ def steps(config, root=ROOT):
     return found
 
 
+def counted_constraints(config, root=ROOT):
+    """One line naming every setup and hold table that the counts include, with its size."""
+    named = []
+    for corner, name in config.sessions:
+        for key, table in constraint_grids(config, corner, cells.get(name), root).items():
+            index_1, index_2, _ = constraint_tables.select(*table, config.constraint_points, f"{name} {key}")
+            named.append(f"{name} {corner} {key} {len(index_1)} x {len(index_2)} of {len(table[0])} x {len(table[1])}")
+    return f"setup and hold tables counted: {', '.join(named) if named else 'none'}"
+
+
 def main(config, root=ROOT):
     status = 0
+    print(counted_constraints(config, root))
     for step, wall, limit, sessions in steps(config, root):
         detail = ", ".join(f"{name} {corner} {seconds:.0f} s" for (corner, name), seconds in sessions.items())
         verdict = "within" if wall <= limit else "OVER"

@@ -45,6 +45,68 @@ class PulseBench:
 
 
 @dataclass(frozen=True)
+class ConstraintState:
+    """One prepared state of a setup or hold bench.
+
+    Times are in ns, and prepare edges use the fast ramp of the session. The
+    constrained and related pins must be settled by READY.
+    """
+
+    name: str
+    start: dict  # input levels at t = 0 (0 or 1)
+    prepare: tuple = ()  # (time_ns, pin, level) edges before the judged edges
+
+
+@dataclass(frozen=True)
+class ConstraintBench:
+    """Setup or hold of one edge of a pin to the capturing or closing edge of another.
+
+    The offset is the time from the constrained pin's 50% crossing to the related
+    pin's for setup, and from the related pin's to the constrained pin's for
+    hold, so a larger offset is always the safer one.
+    """
+
+    pin: str
+    related: str
+    related_edge: str  # rise or fall
+    kind: str  # setup or hold
+    edge: str  # rise or fall of the constrained pin
+    latch: bool  # relaxed delay: D to Q through the open latch, not related pin to Q
+    states: tuple
+    judged: str = "Q"
+
+    @property
+    def key(self):
+        return f"{self.pin}_{self.kind}_{self.edge}"
+
+    @property
+    def timing_type(self):
+        return f"{self.kind}_{'rising' if self.related_edge == 'rise' else 'falling'}"
+
+    @property
+    def old(self):
+        return 0 if self.edge == "rise" else 1
+
+    @property
+    def new(self):
+        return 1 - self.old
+
+    @property
+    def judge(self):
+        """capture: Q must move to target in time; keep: Q must stay at target."""
+        return "keep" if self.kind == "hold" and self.latch else "capture"
+
+    @property
+    def target(self):
+        # a flip-flop hold captures the old value, from a Q prepared at the new one
+        return self.old if self.kind == "hold" else self.new
+
+    @property
+    def before(self):
+        return self.target if self.judge == "keep" else 1 - self.target
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     kind: str  # ff or latch
@@ -53,6 +115,7 @@ class Cell:
     mpw: tuple = field(default_factory=tuple)
     attributes: tuple = ()  # further cell-level Liberty lines
     both_low: tuple = ()  # clear and preset pins whose joint state is simulated for clear_preset_var1/2
+    constraints: tuple = ()
 
     def pin(self, name):
         for pin in self.pins:
@@ -210,6 +273,39 @@ def _scan_idle(value):
     return {"RESET_B": 1, "SET_B": 1, "SCE": 0, "SCD": 1 - value}
 
 
+# Setup and hold of D. A first clock pulse loads a flip-flop's Q with the value
+# that the judged edge must change: the old value for a setup, the new one for
+# a hold, where D then returns to the old value before the edge. A latch idles
+# transparent with D at the old value, so Q holds it from the operating point on.
+def _data_benches(related, related_edge, latch, start):
+    benches = []
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            old = 0 if edge == "rise" else 1
+            levels, prepare = start(old, kind)
+            benches.append(
+                ConstraintBench(
+                    pin="D",
+                    related=related,
+                    related_edge=related_edge,
+                    kind=kind,
+                    edge=edge,
+                    latch=latch,
+                    states=(ConstraintState("d", levels, prepare),),
+                )
+            )
+    return tuple(benches)
+
+
+def _flop_start(quiet):
+    def start(old, kind):
+        if kind == "hold":
+            return {"CLK": 0, "D": 1 - old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0), (0.7, "D", old))
+        return {"CLK": 0, "D": old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0))
+
+    return start
+
+
 def _flop_benches(quiet):
     return (
         PulseBench("CLK", "high", (_ff_clock_high(1, quiet), _ff_clock_high(0, quiet))),
@@ -233,6 +329,7 @@ def _dfrbp(name):
             *_flop_benches(_reset_only),
             PulseBench("RESET_B", "low", _ff_async(0, _reset_only)),
         ),
+        constraints=_data_benches("CLK", "rise", False, _flop_start(_reset_only)),
     )
 
 
@@ -249,6 +346,7 @@ CELLS = {
         ),
         group='latch (IQ,IQN) {\n  enable : "GATE";\n  data_in : "D";\n}',
         mpw=(PulseBench("GATE", "high", (_latch_gate_high(1), _latch_gate_high(0))),),
+        constraints=_data_benches("GATE", "fall", True, lambda old, kind: ({"GATE": 1, "D": old}, ())),
     ),
     "sg13g2_dllrq_1": Cell(
         name="sg13g2_dllrq_1",
@@ -264,6 +362,7 @@ CELLS = {
             PulseBench("GATE_N", "low", (_latch_gate_n_low(1), _latch_gate_n_low(0))),
             PulseBench("RESET_B", "low", (_LATCH_RESET,)),
         ),
+        constraints=_data_benches("GATE_N", "rise", True, lambda old, kind: ({"GATE_N": 0, "D": old, "RESET_B": 1}, ())),
     ),
     "sg13g2_sdfbbp_1": Cell(
         name="sg13g2_sdfbbp_1",
@@ -290,6 +389,8 @@ CELLS = {
             PulseBench("RESET_B", "low", _ff_async(0, _scan_idle)),
         ),
         both_low=("SET_B", "RESET_B"),
+        # SCE low lets D decide; SCD sits at D's old value
+        constraints=_data_benches("CLK", "rise", False, _flop_start(lambda old: {"RESET_B": 1, "SET_B": 1, "SCE": 0, "SCD": old})),
     ),
     "sg13g2_slgcp_1": Cell(
         name="sg13g2_slgcp_1",

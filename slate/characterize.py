@@ -10,10 +10,11 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from slate import __version__, cells, kit
+from slate import constraint_tables
 from slate.errors import SlateError
-from slate.measure import capacitance, mpw, state
+from slate.measure import capacitance, constraint, mpw, state
 from slate.session import Session
-from slate.table import Table1, refine_candidates
+from slate.table import Table1, Table2, refine_candidates
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_ADDITIONS = 8
@@ -89,17 +90,21 @@ def committed_tables(library, cell):
     return tables
 
 
-def session_cap(points, check=False, share=FALLBACK_SHARE):
+def session_cap(points, check=False, share=FALLBACK_SHARE, cpoints=(), relaxed=0):
     """Transient cap of a round: every point at its priced count, plus a share of points run again wide.
 
     A point that falls back runs every one of its states wide, so the share is
     counted in whole points of the most states, and is at least one point.
+    Setup and hold points and their relaxed runs are priced the same way.
     """
-    if not points:
+    if not points and not cpoints:
         return 0
     counted = sum(mpw.point_transients(seed, slew, len(bench.variants), check) for bench, slew, seed in points)
-    widest = max(len(bench.variants) for bench, _, _ in points) * mpw.WIDE_TRANSIENTS
-    return counted + max(1, math.ceil(share * len(points))) * widest
+    counted += sum(constraint.point_transients(seed.value, len(bench.states), seed.check, seed.q if not isinstance(seed.q, str) else constraint.Q_LEAST) for bench, _, _, seed, _ in cpoints)
+    widths = [len(bench.variants) * mpw.WIDE_TRANSIENTS for bench, _, _ in points]
+    widths += [len(bench.states) * constraint.WIDE_TRANSIENTS for bench, _, _, _, _ in cpoints]
+    count = len(points) + sum(1 for *_, seed, _ in cpoints if seed.fallback)
+    return counted + relaxed + max(1, math.ceil(share * count)) * max(widths)
 
 
 class Worker:
@@ -137,14 +142,21 @@ class Worker:
 
         return report
 
-    def run_round(self, round_name, points, with_capacitance=False, check=False, share=FALLBACK_SHARE):
-        """Simulate the given (bench, slew, seed) points; return searches, capacitances and states.
+    def run_round(self, round_name, points, with_capacitance=False, check=False, share=FALLBACK_SHARE, cpoints=()):
+        """Simulate the given (bench, slew, seed) pulse-width points and (bench, slew1, slew2, Seed, store)
+        setup and hold points; return searches, capacitances, states, transients and setup and hold searches.
 
-        With check, each point is only bracketed around its seed (see mpw.point_block).
+        With check, each pulse-width point is only bracketed around its seed (see mpw.point_block).
         """
         points = [point if len(point) == 3 else (*point, None) for point in points]
-        self.session.cap = session_cap(points, check, share)
-        blocks, expected = [mpw.init_block(self.cell, self.session.cap)], 0
+        relaxed = {}
+        for bench, slew1, slew2, _, _ in cpoints:
+            relaxed.setdefault(constraint.relaxed_key(bench, slew1, slew2), (bench, slew1, slew2))
+        tags = {key: f"r{number + 1}" for number, key in enumerate(relaxed)}
+        self.session.cap = session_cap(points, check, share, cpoints, len(relaxed))
+        extra = constraint.state_names(self.cell) if cpoints else []
+        extra += [f"relaxed_{tag}" for tag in tags.values()] + [stored for *_, stored in cpoints]
+        blocks, expected = [mpw.init_block(self.cell, self.session.cap, extra)], 0
         if with_capacitance:
             for pin in self.cell.inputs:
                 for mask, levels in capacitance.side_states(self.cell, pin):
@@ -156,6 +168,13 @@ class Worker:
         for bench, slew, seed in points:
             blocks.append(mpw.point_block(self.cell, self.corner, bench, slew, seed, check))
             expected += len(bench.variants)
+        for key, (bench, slew1, slew2) in relaxed.items():
+            blocks.append(constraint.relaxed_block(self.cell, self.corner, bench, slew1, slew2, tags[key]))
+            expected += 1
+        for bench, slew1, slew2, seed, stored in cpoints:
+            tag = tags[constraint.relaxed_key(bench, slew1, slew2)]
+            blocks.append(constraint.point_block(self.cell, self.corner, bench, slew1, slew2, seed, tag, stored))
+            expected += len(bench.states)
         self.session.blocks = blocks
         self.session.expected = expected
         self.session.round = round_name
@@ -166,9 +185,12 @@ class Worker:
             searches = mpw.collect(lines, self.corner.vdd, self.label)
             caps = capacitance.collect(lines, self.label) if with_capacitance else {}
             joint = state.collect(self.cell, lines, self.corner.vdd, self.label) if with_capacitance and self.cell.both_low else {}
+            csearches, _ = constraint.collect(lines, self.corner.vdd, self.label)
         except SlateError as error:
             raise self.session.error(str(error)) from None
-        transients = sum(1 for line in lines if line.kind in ("cap", "state")) + sum(search.transients for search in searches)
+        # a transient that aborted and ran again counts twice
+        transients = sum(1 for line in lines if line.kind in ("cap", "state", "relaxed", "retry")) + sum(search.transients for search in searches)
+        transients += sum(search.transients for search in csearches)
         self.rounds.append(
             {
                 "round": round_name,
@@ -178,6 +200,7 @@ class Worker:
                 "core_seconds": round(self.session.core_seconds, 2),
             }
         )
+        self.csearches = csearches
         return searches, caps, joint, transients
 
     def run(self):
@@ -190,9 +213,22 @@ class Worker:
             if abs(grid[-1] - max_transition) > 1e-15:
                 raise SlateError(f"{self.label}: {key} grid ends at {grid[-1]:.4e} s, not at max_transition {max_transition:.4e} s")
 
+        cgrids = self.constraint_grids()
+        for key, (index_1, index_2, _) in cgrids.items():
+            for index in (index_1, index_2):
+                if abs(index[-1] - max_transition) > 1e-15:
+                    raise SlateError(f"{self.label}: {key} index ends at {index[-1]:.4e} s, not at max_transition {max_transition:.4e} s")
+
         benches = {bench.key: bench for bench in self.cell.mpw}
         points = [(benches[key], slew, seed) for key, (grid, seeds) in grids.items() for slew, seed in zip(grid, seeds)]
-        searches, caps, joint, transients = self.run_round("grid", points, with_capacitance=True)
+        cpoints = self.constraint_points(cgrids)
+        searches, caps, joint, transients = self.run_round("grid", points, with_capacitance=True, cpoints=cpoints)
+        ctables = {key: {"index_1": list(index_1), "index_2": list(index_2), "rows": {}} for key, (index_1, index_2, _) in cgrids.items()}
+        self.store_constraints(ctables, self.csearches)
+        for key, table in ctables.items():
+            for x1 in table["index_1"]:
+                for x2 in table["index_2"]:
+                    self.find2(table["rows"], x1, x2, f"{key} grid")
         grids = {key: list(grid) for key, (grid, _) in grids.items()}
         measured = {key: {} for key in grids}
         self.store(measured, searches)
@@ -203,8 +239,10 @@ class Worker:
 
         tried = {key: [] for key in grids}
         misses = {}
+        refiners = {}
         if self.config.refine:
             transients += self.refine(grids, measured, tried, misses, benches)
+            transients += self.refine_constraints(ctables, refiners)
 
         tables = []
         for bench in self.cell.mpw:
@@ -247,6 +285,7 @@ class Worker:
             "max_transition": max_transition,
             "capacitance": caps,
             "mpw": tables,
+            "constraints": [self.constraint_result(key, ctables[key], refiners.get(key)) for key in ctables],
             "sessions": [
                 {
                     "folder": str(self.session.folder.relative_to(self.root)) if self.session.folder.is_relative_to(self.root) else str(self.session.folder),
@@ -260,6 +299,141 @@ class Worker:
         if self.cell.both_low:
             results["clear_preset"] = joint
         return results
+
+    def constraint_grids(self):
+        """index_1, index_2 and committed values (None where there are none to seed from) of every setup and hold table."""
+        keys = self.config.constraint_keys(self.corner.name, self.cell.name)
+        if not keys:
+            return {}
+        if self.config.grid_from:
+            library = self.root / self.config.grid_from / self.corner.name / f"{self.cell.name}.lib"
+            found = constraint_tables.committed(library, self.cell, keys)
+            grids = {}
+            for key, table in found.items():
+                i1, i2, values = constraint_tables.select(*table, self.config.constraint_points, f"{library} {key}")
+                grids[key] = (i1, i2, None if self.config.search == "wide" else values)
+            return grids
+        grid = list(self.config.constraint_grid)
+        if not grid:
+            raise SlateError(f"{self.label}: {self.config.path} gives no grid.constraint_ns")
+        return {key: (grid, grid, None) for key in keys}
+
+    def constraint_points(self, grids):
+        """(bench, slew1, slew2, seed, store) of every grid point, row by row."""
+        benches = {bench.key: bench for bench in self.cell.constraints}
+        points = []
+        for key, (index_1, index_2, values) in grids.items():
+            for i, x1 in enumerate(index_1):
+                for j, x2 in enumerate(index_2):
+                    if values is not None:
+                        seed = constraint.Seed(values[i][j])
+                    elif self.config.search == "seeded":
+                        seed = constraint_tables.chain_seed(key, index_1, index_2, i, j)
+                    else:
+                        seed = constraint.Seed()
+                    points.append((benches[key], x1, x2, seed, constraint_tables.store(key, i, j)))
+        return points
+
+    @staticmethod
+    def store_constraints(tables, searches):
+        for search in searches:
+            if search.key not in tables:
+                raise SlateError(f"result for {search.key}, which this round did not ask for")
+            rows = tables[search.key]["rows"]
+            slot = next((key for key in rows if same_slew(key[0], search.slew1) and same_slew(key[1], search.slew2)), (search.slew1, search.slew2))
+            rows.setdefault(slot, {})[search.state] = search
+
+    @staticmethod
+    def find2(rows, x1, x2, label=""):
+        for key, row in rows.items():
+            if same_slew(key[0], x1) and same_slew(key[1], x2):
+                return row
+        raise SlateError(f"{label}: no result at slews {x1:.6e} s, {x2:.6e} s")
+
+    @staticmethod
+    def constraint_value(row, label):
+        """The written value of one point: the largest offset over its states, of which one at least was found inside its bracket."""
+        if not any(search.inside for search in row.values()):
+            raise SlateError(f"{label}: no state of the point was bisected to its value")
+        return max(search.offset for search in row.values())
+
+    def constraint_lookup(self, table):
+        index_1, index_2 = sorted(table["index_1"]), sorted(table["index_2"])
+        values = [[self.constraint_value(self.find2(table["rows"], x1, x2), self.label) for x2 in index_2] for x1 in index_1]
+        return Table2(index_1, index_2, values)
+
+    def refine_constraints(self, tables, refiners):
+        """Add a row or column where interpolation misses a midpoint by more than half the bound; returns transients."""
+        benches = {bench.key: bench for bench in self.cell.constraints}
+        for key, table in tables.items():
+            refiners[key] = constraint_tables.Refinement(table["index_1"], table["index_2"], MAX_ADDITIONS)
+        transients, round_number = 0, 0
+        while True:
+            plan = []
+            for key, refiner in refiners.items():
+                lookup = self.constraint_lookup(tables[key])
+                plan += [(key, check, lookup(check[4], check[5])) for check in refiner.checks()]
+            if not plan:
+                return transients
+            round_number += 1
+            cpoints = [
+                (benches[key], check[4], check[5], constraint_tables.check_seed(value), f"c_check_{number}")
+                for number, (key, check, value) in enumerate(plan)
+            ]
+            transients += self.run_round(f"crefine{round_number}", [], cpoints=cpoints)[3]
+            found = {key: {"rows": {}} for key in refiners}
+            self.store_constraints(found, self.csearches)
+            outcomes = {key: {} for key in refiners}
+            for key, check, _ in plan:
+                row = self.find2(found[key]["rows"], check[4], check[5], f"{self.label} {key} refinement")
+                inside = not any(search.kind == 3 for search in row.values()) and any(search.kind == 1 for search in row.values())
+                outcomes[key][tuple(check[:4])] = inside
+
+            added = []
+            for key, refiner in refiners.items():
+                lookup = self.constraint_lookup(tables[key])
+                grown = refiner.judge(outcomes[key])
+                for x1 in refiner.index[1]:
+                    for x2 in refiner.index[2]:
+                        if x1 in grown[1] or x2 in grown[2]:
+                            added.append((key, x1, x2, lookup(x1, x2)))
+            if added:
+                cpoints = [
+                    (benches[key], x1, x2, constraint_tables.added_seed(value), f"c_add_{number}")
+                    for number, (key, x1, x2, value) in enumerate(added)
+                ]
+                # an added point lies where interpolation missed by more than half the bound, so any may fall back
+                transients += self.run_round(f"crefine{round_number}add", [], cpoints=cpoints, share=1.0)[3]
+                self.store_constraints(tables, self.csearches)
+            for key, refiner in refiners.items():
+                tables[key]["index_1"], tables[key]["index_2"] = list(refiner.index[1]), list(refiner.index[2])
+
+    def constraint_result(self, key, table, refiner):
+        bench = next(bench for bench in self.cell.constraints if bench.key == key)
+        index_1, index_2 = sorted(table["index_1"]), sorted(table["index_2"])
+        rows = [[self.find2(table["rows"], x1, x2, f"{self.label} {key}") for x2 in index_2] for x1 in index_1]
+        first = bench.states[0].name
+        return {
+            "pin": bench.pin,
+            "related": bench.related,
+            "timing_type": bench.timing_type,
+            "kind": bench.kind,
+            "edge": bench.edge,
+            "key": key,
+            "index_1": index_1,
+            "index_2": index_2,
+            "values": [[self.constraint_value(row, f"{self.label} {key}") for row in line] for line in rows],
+            "states": {state.name: [[row[state.name].offset for row in line] for line in rows] for state in bench.states},
+            # the judged delay at the written offset (setup) and the relaxed delay it is held to
+            "delays": [[max(search.delay for search in row.values()) for row in line] for line in rows],
+            "relaxed": [[row[first].relaxed for row in line] for line in rows],
+            "fallbacks": [[any(search.fallback for search in row.values()) for row in line] for line in rows],
+            "tried_1": sorted(refiner.tried[1]) if refiner else [],
+            "tried_2": sorted(refiner.tried[2]) if refiner else [],
+            "refinement_misses": refiner.misses if refiner else [],
+            "transients": sum(search.transients for line in rows for row in line for search in row.values()),
+            "point_transients": [[sum(search.transients for search in row.values()) for row in line] for line in rows],
+        }
 
     @staticmethod
     def find(table, slew):

@@ -1,4 +1,4 @@
-"""python -m slate characterize | write | install | unseen | searches | budget | summary | corners | jobs | pending"""
+"""python -m slate characterize | write | install | sample-lib | unseen | searches | budget | summary | corners | jobs | pending"""
 
 import argparse
 import os
@@ -63,6 +63,12 @@ def characterize(args):
                 for table in results["mpw"]
                 for miss in table["refinement_misses"]
             ]
+            refinement += [
+                f"{table['key']} misses the midpoint {miss['slew'] * 1e9:.4g} ns of axis {miss['axis']} by more than "
+                f"{miss['bound'] * 1e12:.2f} ps"
+                for table in results.get("constraints", [])
+                for miss in table["refinement_misses"]
+            ]
             if refinement:
                 raise SlateError(f"{cell} at {corner}: refinement ran out of additions: {'; '.join(refinement)}")
         except Exception as error:  # any crash must drop the old results too
@@ -87,18 +93,22 @@ def write(args):
     from slate import liberty
 
     config = configs.load(args.config)
+    target = liberty.library_folder(config.name, ROOT / "build" / "lib")
     for corner in whole_corners(config, args, "write"):
         folder = ROOT / "build" / "results" / config.name / corner
         present = sorted(path.stem for path in folder.glob("*.json") if not path.name.endswith(".failed.json"))
         if not present:
             raise SlateError(f"no results in {folder}; run characterize first")
-        liberty.write(config.name, corner, results_dir=ROOT / "build" / "results", out_dir=ROOT / "build" / "lib", only=present)
-        print(f"write {config.name} {corner}: {', '.join(present)} -> build/lib/{corner}", file=sys.stderr)
+        tables = {cell: config.constraint_keys(corner, cell) for cell in present}
+        liberty.write(config.name, corner, results_dir=ROOT / "build" / "results", out_dir=target, only=present, constraints=tables, named_by=str(config.path), points=config.constraint_points)
+        print(f"write {config.name} {corner}: {', '.join(present)} -> {(target / corner).relative_to(ROOT)}", file=sys.stderr)
     return 0
 
 
 def install(args):
     """Copy a corner's libraries to lib/ when every session of it succeeded."""
+    from slate import liberty
+
     config = configs.load(args.config)
     corners = whole_corners(config, args, "install")
     for corner in corners:
@@ -115,7 +125,7 @@ def install(args):
             print(f"install {corner}: lib/ left untouched, no results for {', '.join(failed)}", file=sys.stderr)
             status = 1
             continue
-        built = ROOT / "build" / "lib"
+        built = liberty.library_folder(config.name, ROOT / "build" / "lib")
         target = ROOT / "lib"
         (target / corner).mkdir(parents=True, exist_ok=True)
         for old in (target / corner).glob("*.lib"):
@@ -129,11 +139,57 @@ def install(args):
     return status
 
 
+def sample_lib(args):
+    """Write a sample's cells, corners and tables from another configuration's results, and copy them to lib/NAME.
+
+    Nothing is copied unless every file was written, and lib/NAME then holds
+    exactly the files just written.
+    """
+    from slate import liberty
+
+    config = configs.load(args.config)
+    source = args.results
+    if config.name in (liberty.FULL, source):
+        raise SlateError(f"sample-lib writes a sample from the results of another configuration, not {config.name} from {source}")
+    built = liberty.subset_folder(config.name, source)
+    target = liberty.library_folder(config.name, ROOT / "lib")
+    needed = [results_path(source, corner, cell, ROOT) for corner, cell in config.sessions]
+    missing = [str(path.relative_to(ROOT)) for path in needed if not path.is_file()]
+    if missing:
+        raise SlateError(f"{target.relative_to(ROOT)} left untouched, no results file {', '.join(missing)}")
+
+    # build
+    if built.exists():
+        shutil.rmtree(built)
+    for corner in config.corners:
+        here = config.cells_of(corner)
+        tables = {cell: config.constraint_keys(corner, cell) for cell in here}
+        try:
+            liberty.write(source, corner, results_dir=ROOT / "build" / "results", out_dir=built, only=here, constraints=tables, named_by=str(config.path), points=config.constraint_points)
+        except SlateError as error:
+            raise SlateError(f"{target.relative_to(ROOT)} left untouched: {error}") from None
+
+    # install, dropping what the sample no longer names
+    written = {path.relative_to(built) for path in built.rglob("*.lib")}
+    if target.exists():
+        for old in target.rglob("*.lib"):
+            if old.relative_to(target) not in written:
+                old.unlink()
+        for folder in sorted(target.iterdir()):
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+    for name in sorted(written):
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(built / name, target / name)
+    print(f"sample-lib {config.name} from {source}: {len(written)} file(s) -> {target.relative_to(ROOT)}", file=sys.stderr)
+    return 0
+
+
 def unseen(args):
     from slate import unseen as check
 
     config = configs.load(args.config)
-    return check.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args))
+    return check.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args), leave=args.leave_out)
 
 
 def searches(args):
@@ -152,7 +208,8 @@ def budget(args):
 def summary(args):
     from slate import summary as report
 
-    return report.main(configs.load(args.config))
+    config = configs.load(args.config)
+    return report.main(config, corners=whole_corners(config, args, "summary"))
 
 
 def corners(args):
@@ -188,7 +245,13 @@ def main(argv=None):
         command.add_argument("--cells", nargs="*")
         command.add_argument("--corners", nargs="*")
         command.add_argument("--jobs", type=int, default=0)
+        if name == "unseen":
+            command.add_argument("--leave-out", action="store_true", help="leave a missing table out of the library and list it in signoff/pending, instead of failing")
         command.set_defaults(function=function)
+    command = commands.add_parser("sample-lib")
+    command.add_argument("--config", required=True)
+    command.add_argument("--results", required=True)
+    command.set_defaults(function=sample_lib)
     command = commands.add_parser("pending")
     command.set_defaults(function=show_pending)
     args = parser.parse_args(argv)

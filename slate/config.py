@@ -7,7 +7,7 @@ from pathlib import Path
 from slate import cells, kit
 from slate.errors import SlateError
 
-KEYS = {"name", "corners", "cells", "cells_at", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
+KEYS = {"name", "corners", "cells", "cells_at", "constraints", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
 SEARCHES = ("seeded", "wide")
 UNSEEN = ("measure", "check")
 
@@ -26,6 +26,19 @@ class Config:
     budget: dict = field(default_factory=dict)
     path: Path = None
     cells_at: dict = field(default_factory=dict)  # corner -> the cells run there, where fewer than all
+    constraint_grid: list = field(default_factory=list)  # seconds, both axes of a new setup or hold table
+    constraints: dict = field(default_factory=dict)  # corner -> "all" or {cell: [table keys]}
+    constraint_points: list = field(default_factory=list)  # seconds: the committed index values a sample re-measures
+
+    def constraint_keys(self, corner, cell):
+        """The setup and hold tables of a cell measured at a corner, in the cell's order."""
+        chosen = self.constraints.get(corner)
+        if chosen is None or cell not in self.cells_of(corner):
+            return []
+        keys = [bench.key for bench in cells.get(cell).constraints]
+        if chosen == "all":
+            return keys
+        return [key for key in keys if key in chosen.get(cell, [])]
 
     def cells_of(self, corner):
         """The cells run at a corner, in the configuration's order."""
@@ -84,6 +97,38 @@ def load(path):
                 raise SlateError(f"{path}: cells_at.{name} names {cell}, which is not in cells")
         if len(set(chosen)) != len(chosen):
             raise SlateError(f"{path}: cells_at.{name} names a cell twice")
+    constraint_values = grid.get("constraint_ns", [])
+    if not isinstance(constraint_values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in constraint_values):
+        raise SlateError(f"{path}: grid.constraint_ns must be a list of positive numbers (ns), got {constraint_values!r}")
+    constraint_grid = [float(value) * 1e-9 for value in constraint_values]
+    if any(b <= a for a, b in zip(constraint_grid, constraint_grid[1:])):
+        raise SlateError(f"{path}: grid.constraint_ns must increase")
+    constraints = data.get("constraints", {})
+    if not isinstance(constraints, dict):
+        raise SlateError(f"{path}: constraints must be a table by corner, got {constraints!r}")
+    for name, chosen in constraints.items():
+        if name not in data["corners"]:
+            raise SlateError(f"{path}: constraints names corner {name}, which is not in corners")
+        if chosen == "all":
+            continue
+        if not isinstance(chosen, dict) or not chosen:
+            raise SlateError(f"{path}: constraints.{name} must be \"all\" or a table of table keys by cell, got {chosen!r}")
+        for cell, keys in chosen.items():
+            if cell not in data["cells"] or (name in cells_at and cell not in cells_at[name]):
+                raise SlateError(f"{path}: constraints.{name} names {cell}, which is not run at {name}")
+            known = [bench.key for bench in cells.get(cell).constraints]
+            if not isinstance(keys, list) or not keys or any(key not in known for key in keys) or len(set(keys)) != len(keys):
+                raise SlateError(f"{path}: constraints.{name}.{cell} must list some of {', '.join(known) or 'no tables'}, got {keys!r}")
+    point_values = grid.get("constraint_points_ns", [])
+    if not isinstance(point_values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in point_values):
+        raise SlateError(f"{path}: grid.constraint_points_ns must be a list of positive numbers (ns), got {point_values!r}")
+    constraint_points = [float(value) * 1e-9 for value in point_values]
+    if any(b <= a for a, b in zip(constraint_points, constraint_points[1:])):
+        raise SlateError(f"{path}: grid.constraint_points_ns must increase")
+    if constraint_points and not data.get("grid_from"):
+        raise SlateError(f"{path}: grid.constraint_points_ns picks points of committed tables, so it needs grid_from")
+    if constraints and not constraint_grid and not data.get("grid_from"):
+        raise SlateError(f"{path}: constraints need grid.constraint_ns or grid_from")
     search = data.get("search", "seeded")
     if search not in SEARCHES:
         raise SlateError(f"{path}: search must be one of {', '.join(SEARCHES)}, got {search!r}")
@@ -103,4 +148,7 @@ def load(path):
         budget=data.get("budget", {}),
         path=path,
         cells_at=dict(cells_at),
+        constraint_grid=constraint_grid,
+        constraints=dict(constraints),
+        constraint_points=constraint_points,
     )

@@ -2,7 +2,8 @@
 
 import json
 import math
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from slate import __version__, cells, kit
@@ -15,6 +16,8 @@ BUILD = ROOT / "build"
 GENERATOR = f"slate write {__version__}"
 TEMPLATE = "mpw_constraint"
 CONSTRAINT = {"high": "rise_constraint", "low": "fall_constraint"}
+TEMPLATE_2D = "constraint_template"
+EDGE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 # Results are in SI units. A time of a microsecond or more, or a pin capacitance
 # of a picofarad or more, means a value was stored in ns, ps or fF by mistake.
@@ -36,6 +39,18 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    key: str
+    pin: str
+    related: str
+    timing_type: str
+    edge: str
+    index_1: list
+    index_2: list
+    values: list  # one row per index_1 value
+
+
+@dataclass
 class Result:
     path: Path
     cell: cells.Cell
@@ -46,6 +61,8 @@ class Result:
     capacitance: dict
     arcs: list
     clear_preset: dict = None  # clear_preset_var1 and 2, for a cell with clear and preset
+    constraints: list = None
+    left_out: set = field(default_factory=set)  # tables that the unseen check found over their bound
 
 
 # reading results
@@ -188,6 +205,48 @@ def read_result(path, config_name, corner_name):
     for pin, pulse in sorted(set(arcs) - expected):
         _fail(path, "mpw", f"table for {pin} {pulse}, which {cell.name} does not describe")
 
+    # setup and hold tables; a results file may hold none, or some of the cell's
+    benches = {bench.key: bench for bench in cell.constraints}
+    constraints = []
+    for n, entry in enumerate(_get(data, "constraints", path, list) if "constraints" in data else []):
+        label = f"constraints[{n}]"
+        key = _get(entry, "key", path, str, f"{label}.key")
+        if key not in benches:
+            _fail(path, f"{label}.key", f"{cell.name} has no setup or hold table {key}")
+        bench = benches[key]
+        for field, expected in (("pin", bench.pin), ("related", bench.related), ("timing_type", bench.timing_type), ("edge", bench.edge)):
+            if _get(entry, field, path, str, f"{label}.{field}") != expected:
+                _fail(path, f"{label}.{field}", f"'{entry[field]}' is not {expected}, as {key} of {cell.name} is")
+        if any(other.key == key for other in constraints):
+            _fail(path, label, f"second table {key}")
+        indexes = []
+        for axis in ("index_1", "index_2"):
+            index = _times(_get(entry, axis, path, list, f"{label}.{axis}"), path, f"{label}.{axis}")
+            try:
+                check_index(index, axis)
+            except TableError as error:
+                _fail(path, f"{label}.{axis}", str(error))
+            if not math.isclose(index[-1], max_transition, rel_tol=1e-9):
+                _fail(path, f"{label}.{axis}", f"last point {index[-1]!r} s is not the pin's max_transition {max_transition!r} s")
+            indexes.append(index)
+        rows = _get(entry, "values", path, list, f"{label}.values")
+        values = []
+        for i, row in enumerate(rows):
+            if not isinstance(row, list):
+                _fail(path, f"{label}.values[{i}]", "not a row of values")
+            line = []
+            for j in range(len(row)):
+                value = _get(row, j, path, float, f"{label}.values[{i}][{j}]")
+                if not abs(value) < TIME_LIMIT:
+                    _fail(path, f"{label}.values[{i}][{j}]", f"{value!r} s is not a time in seconds (expected |t| < {TIME_LIMIT:g} s)")
+                line.append(value)
+            values.append(line)
+        try:
+            check_values(values, (len(indexes[0]), len(indexes[1])), "values")
+        except TableError as error:
+            _fail(path, f"{label}.values", str(error))
+        constraints.append(Constraint(key, bench.pin, bench.related, bench.timing_type, bench.edge, indexes[0], indexes[1], values))
+
     # outputs with clear and preset asserted together
     clear_preset = None
     if cell.both_low:
@@ -201,7 +260,7 @@ def read_result(path, config_name, corner_name):
     elif "clear_preset" in data:
         _fail(path, "clear_preset", f"{cell.name} has no clear and preset to assert together")
 
-    return Result(path, cell, run, corner, area, max_transition, loads, list(arcs.values()), clear_preset)
+    return Result(path, cell, run, corner, area, max_transition, loads, list(arcs.values()), clear_preset, constraints)
 
 
 # formatting
@@ -241,6 +300,10 @@ def header_text(library, corner_name, corner, header):
         "  voltage_map (VSS, 0);",
         f"  lu_table_template ({TEMPLATE}) {{",
         "    variable_1 : constrained_pin_transition;",
+        "  }",
+        f"  lu_table_template ({TEMPLATE_2D}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
         "  }",
     ]
     return "\n".join(lines) + "\n"
@@ -301,6 +364,25 @@ def cell_text(result, time_unit, capacitance_unit):
                         "        }",
                     ]
             lines.append("      }")
+        groups = {}
+        for table in result.constraints or []:
+            if table.pin == pin.name:
+                groups.setdefault((table.related, table.timing_type), {})[table.edge] = table
+        for (related, timing_type), tables in groups.items():
+            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
+            for edge in ("rise", "fall"):
+                if edge not in tables:
+                    continue
+                table = tables[edge]
+                rows = ", \\\n                  ".join(f'"{_list(row, time_unit)}"' for row in table.values)
+                lines += [
+                    f"        {EDGE[edge]} ({TEMPLATE_2D}) {{",
+                    f'          index_1 ("{_list(table.index_1, time_unit)}");',
+                    f'          index_2 ("{_list(table.index_2, time_unit)}");',
+                    f"          values ({rows});",
+                    "        }",
+                ]
+            lines.append("      }")
         lines.append("    }")
 
     lines.append("  }")
@@ -314,6 +396,31 @@ def banner(runs, config_name, corner_name):
 
 # writing
 
+# the configuration whose library install copies to lib/
+FULL = "lib"
+
+
+def library_folder(config_name, base=None):
+    """Folder of a configuration's Liberty under base (build/lib by default): base itself for the full library, base/NAME for any other.
+
+    A name that is a corner's, or more than one plain word, would put its files
+    among the full library's, so it is refused.
+    """
+    base = BUILD / "lib" if base is None else Path(base)
+    if config_name == FULL:
+        return base
+    if config_name in kit.CORNERS or not re.fullmatch(r"[A-Za-z0-9][A-Za-z0-9_-]*", config_name):
+        raise LibertyError(f"configuration name {config_name!r} cannot name a library folder beside the corners of {base}")
+    return base / config_name
+
+
+def subset_folder(config_name, source):
+    """Where a configuration's cells, corners and tables are written from the results of another, before install."""
+    for name in (config_name, source):
+        library_folder(name)
+    return BUILD / "subset" / f"{config_name}-of-{source}"
+
+
 def _check_target(out_dir, allow_outside):
     target = Path(out_dir).resolve()
     if allow_outside or target.is_relative_to(BUILD.resolve()):
@@ -321,8 +428,55 @@ def _check_target(out_dir, allow_outside):
     raise LibertyError(f"refusing to write Liberty to {target}: the writer writes only under {BUILD}")
 
 
-def write(config_name, corner_name, results_dir="build/results", out_dir="build/lib", only=None, allow_outside=False):
-    """Write one fragment per cell and the corner's library; returns the paths written."""
+def drop_left_out(result, path):
+    """Leave out the tables that the unseen check of the same run found over their bound."""
+    if not path.is_file():
+        return result
+    try:
+        tables = json.loads(path.read_text())["tables"]
+        own = [entry for entry in tables if entry["cell"] == result.cell.name]
+        names = {entry["table"] for entry in own}
+        runs = {entry["run"] for entry in own}
+    except (ValueError, KeyError, TypeError) as error:
+        raise LibertyError(f"{path}: not a list of tables left out: {error}") from None
+    if runs - {result.run}:
+        raise LibertyError(f"{path} lists tables of {result.cell.name} from run {', '.join(sorted(runs))}, the results are of run {result.run}; run the unseen check again")
+    result.left_out = names
+    result.arcs = [arc for arc in result.arcs if f"{arc.pin}_{arc.pulse}" not in names]
+    result.constraints = [table for table in result.constraints or [] if table.key not in names]
+    return result
+
+
+def keep_constraints(result, keys, named_by="the configuration", points=None):
+    """Keep the named setup and hold tables of a result, in the cell's order; a named table that the results lack fails.
+
+    With points (s), each kept table is cut to those index values on both axes.
+    """
+    from slate.constraint_tables import select
+
+    held = {table.key: table for table in result.constraints or []}
+    for table in held.values():
+        if points:
+            try:
+                table.index_1, table.index_2, table.values = select(table.index_1, table.index_2, table.values, points, f"{result.path} {table.key}")
+            except SlateError as error:
+                raise LibertyError(str(error)) from None
+    missing = [key for key in keys if key not in held and key not in result.left_out]
+    if missing:
+        raise LibertyError(
+            f"{result.path}: no setup or hold table {', '.join(missing)}, which {named_by} names for {result.cell.name} at {result.corner['name']}"
+        )
+    order = [bench.key for bench in result.cell.constraints]
+    result.constraints = [held[key] for key in order if key in keys and key in held]
+    return result
+
+
+def write(config_name, corner_name, results_dir="build/results", out_dir="build/lib", only=None, allow_outside=False, constraints=None, named_by="the configuration", points=None):
+    """Write one fragment per cell and the corner's library; returns the paths written.
+
+    constraints ({cell: [table keys]}) keeps only the named setup and hold tables
+    of each cell, none for a cell it leaves out; without it every table of the results is written.
+    """
     target = _check_target(out_dir, allow_outside)
     if corner_name not in kit.CORNERS:
         raise LibertyError(f"unknown corner '{corner_name}'; known: {', '.join(kit.CORNERS)}")
@@ -342,6 +496,9 @@ def write(config_name, corner_name, results_dir="build/results", out_dir="build/
         if not paths:
             raise LibertyError(f"no results files in {folder}")
     results = [read_result(path, config_name, corner_name) for path in paths]
+    results = [drop_left_out(result, Path(results_dir) / config_name / f"left_out_{corner_name}.json") for result in results]
+    if constraints is not None:
+        results = [keep_constraints(result, constraints.get(result.cell.name, []), named_by, points) for result in results]
 
     # every cell of one library must come from the same supply and temperature
     corner = results[0].corner

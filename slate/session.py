@@ -91,13 +91,22 @@ def number(line, key):
     return float(line.fields[key])
 
 
+# An aborted transient that the script runs again says so on the next 'slate'
+# line; only these two messages may stand before such a line.
+RETRIED = ("timestep too small", "transient aborted")
+
+
 def scan_fatal(log):
     """The first line of a log that voids the session, or None."""
-    for number_, text in enumerate(log.splitlines(), 1):
+    lines = log.splitlines()
+    for number_, text in enumerate(lines, 1):
         if text.startswith("slate "):
             continue
         for pattern, what in FATAL:
             if pattern.search(text):
+                following = next((line for line in lines[number_:] if line.startswith("slate ")), "")
+                if what in RETRIED and following.startswith("slate retry "):
+                    continue
                 return f"{what} at log line {number_}: {text.strip()}"
     return None
 
@@ -170,7 +179,7 @@ class Session:
         with open(log_path, "w") as log:
             for text in process.stdout:
                 log.write(text)
-                if progress and re.match(r"slate (mpw|cap|state|fail) ", text):
+                if progress and re.match(r"slate (mpw|con|relaxed|cap|state|fail) ", text):
                     done += 1
                     progress(done, self.expected, text.strip())
         _, status, usage = os.wait4(process.pid, 0)
@@ -214,9 +223,10 @@ class Session:
         for line in lines:
             if line.kind == "step":
                 tend, tstop = number(line, "tend"), number(line, "tstop")
-                if tend < tstop * (1 - 1e-4):
+                # an aborted transient ends at its last breakpoint, 3.3 ps before tstop or earlier
+                if tend < tstop - 1e-12:
                     raise self.error(f"transient stopped at {tend:.4e} s before its stop time {tstop:.4e} s", point=line.text[6:])
-        points = [line for line in lines if line.kind in ("mpw", "cap", "state")]
+        points = [line for line in lines if line.kind in ("mpw", "con", "relaxed", "cap", "state")]
         if len(points) < self.expected:
             raise self.error(f"{len(points)} point lines came back, {self.expected} were asked for")
         return lines

@@ -10,13 +10,14 @@ from slate import kit
 from slate.characterize import ROOT, results_path
 from slate.errors import SlateError
 from slate.measure import mpw
-from slate.table import Table1
+from slate.table import Table1, Table2
 
 CONSTRAINT = {"high": "rise_constraint", "low": "fall_constraint"}
+EDGE = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
-def shipped_tables(path, cell_name):
-    """Pulse-width tables of one cell of a shipped library, in seconds."""
+def _cell_library(path, cell_name):
+    """One cell of a shipped library, parsed on its own, and the library's time scale."""
     text = path.read_text(errors="replace")
     start = re.search(rf"^\s*cell\s*\(\s*{re.escape(cell_name)}\s*\)", text, re.MULTILINE)
     if not start:
@@ -26,8 +27,14 @@ def shipped_tables(path, cell_name):
     header = kit.read_header(path)
     scale = kit.time_scale(header)
     library = parse_liberty('library (shipped) {\n' + block.rstrip().rstrip("}") + "}\n}\n")
+    return library.get_groups("cell")[0], scale
+
+
+def shipped_tables(path, cell_name):
+    """Pulse-width tables of one cell of a shipped library, in seconds."""
+    cell, scale = _cell_library(path, cell_name)
     tables = {}
-    for pin in library.get_groups("cell")[0].get_groups("pin"):
+    for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             if str(timing["timing_type"]) != "min_pulse_width":
                 continue
@@ -37,6 +44,41 @@ def shipped_tables(path, cell_name):
                     values = [float(x) * scale for x in table.get_array("values")[0]]
                     tables[(pin.args[0], pulse)] = Table1(index, values)
     return tables
+
+
+def shipped_constraints(path, cell_name):
+    """Setup and hold tables of one cell of a shipped library, by (pin, related pin, timing_type, edge), in seconds."""
+    cell, scale = _cell_library(path, cell_name)
+    tables = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"]).strip('"')
+            if not kind.startswith(("setup_", "hold_")):
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            for edge, name in EDGE.items():
+                for table in timing.get_groups(name):
+                    index_1 = [float(x) * scale for x in table.get_array("index_1")[0]]
+                    index_2 = [float(x) * scale for x in table.get_array("index_2")[0]]
+                    values = [[float(x) * scale for x in row] for row in table.get_array("values")]
+                    tables[(pin.args[0], related, kind, edge)] = Table2(index_1, index_2, values)
+    return tables
+
+
+def constraint_relaxed_ratio(table, scale, path):
+    """Largest relaxed delay of a setup or hold table over the delay guess that set its relaxed run's window."""
+    try:
+        latch = table["related"] != "CLK"
+        ratios = [
+            delay / mpw.delay_guess(slew1 if latch else slew2, scale)
+            for slew1, row in zip(table["index_1"], table["relaxed"], strict=True)
+            for slew2, delay in zip(table["index_2"], row, strict=True)
+        ]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SlateError(f"garbled results file {path}: {table.get('key')}: {error}") from None
+    if not ratios or any(not ratio > 0 for ratio in ratios):
+        raise SlateError(f"{path}: {table.get('key')} has no relaxed delay, or one that is not positive")
+    return max(ratios)
 
 
 def relaxed_ratio(table, scale, path):
@@ -64,9 +106,9 @@ def relaxed_ratio(table, scale, path):
     return max(ratios)
 
 
-def main(config, root=ROOT):
+def main(config, root=ROOT, corners=None):
     status = 0
-    for corner in config.corners:
+    for corner in corners or config.corners:
         shipped = kit.shipped_library(corner)
         lines = [
             f"# Characterisation run, {config.name} at {corner}",
@@ -85,6 +127,7 @@ def main(config, root=ROOT):
         ]
         sessions = []
         over, first = [], []
+        constraint_lines = []
         for cell in config.cells_of(corner):
             path = results_path(config.name, corner, cell, root)
             if not path.is_file():
@@ -112,8 +155,39 @@ def main(config, root=ROOT):
                     f"{ours(0.0186e-9) * 1e12:.1f} | {kit_text} | {difference} | {table['transients'] / searches:.1f} | "
                     f"{ratio:.2f} |"
                 )
+            kit_constraints = shipped_constraints(shipped, cell) if shipped else {}
+            for table in results.get("constraints", []):
+                ours = Table2(table["index_1"], table["index_2"], table["values"])
+                reference = kit_constraints.get((table["pin"], table["related"], table["timing_type"], table["edge"]))
+                kit_text, difference = "none", ""
+                if reference:
+                    kit_value = reference(0.0186e-9, 0.0186e-9)
+                    kit_text = f"{kit_value * 1e12:.1f}"
+                    difference = f"{(ours(0.0186e-9, 0.0186e-9) - kit_value) * 1e12:+.1f} ps ({(ours(0.0186e-9, 0.0186e-9) - kit_value) / abs(kit_value) * 100:+.0f}%)"
+                ratio = constraint_relaxed_ratio(table, kit.CORNERS[corner].delay_scale, path)
+                if ratio >= 1:
+                    over.append(f"{cell} {table['key']} ({ratio:.2f})")
+                points = len(table["index_1"]) * len(table["index_2"])
+                fell = sum(flag for row in table["fallbacks"] for flag in row)
+                constraint_lines.append(
+                    f"| {cell} | {table['pin']} {table['timing_type']} {table['edge']} to {table['related']} | "
+                    f"{len(table['index_1'])} x {len(table['index_2'])} | {ours(0.0186e-9, 0.0186e-9) * 1e12:.1f} | {kit_text} | "
+                    f"{difference} | {table['transients'] / points:.1f} | {fell} | {ratio:.2f} |"
+                )
             for session in results["sessions"]:
                 sessions.append((cell, results["run"], session))
+        if constraint_lines:
+            lines += [
+                "",
+                "Setup and hold tables, index_1 the transition of the constrained pin and index_2 that of the related pin.",
+                "The kit column is the shipped table read at (0.0186, 0.0186) ns. Transients per search count the grid",
+                "and every added row or column, not the refinement checks; the delay column is the largest relaxed",
+                "delay over the guess that set the window of its relaxed run.",
+                "",
+                "| cell | table | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | points that fell back | delay over guess |",
+                "|---|---|---|---|---|---|---|---|---|",
+                *constraint_lines,
+            ]
         lines += [
             "",
             "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |",

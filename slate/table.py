@@ -11,7 +11,10 @@ class TableError(SlateError):
 
 def check_index(index, name="index"):
     """The index as a float array, refused unless finite and strictly increasing."""
-    index = np.asarray(index, dtype=float)
+    try:
+        index = np.asarray(index, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"{name} is not a list of numbers: {error}") from None
     if index.ndim != 1 or index.size == 0:
         raise TableError(f"{name} must be a non-empty list of numbers")
     if not np.all(np.isfinite(index)):
@@ -22,7 +25,10 @@ def check_index(index, name="index"):
 
 
 def check_values(values, shape, name="values"):
-    values = np.asarray(values, dtype=float)
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"{name} is not a table of numbers: {error}") from None
     if values.shape != shape:
         raise TableError(f"{name} has shape {values.shape}, the index gives {shape}")
     if not np.all(np.isfinite(values)):
@@ -84,3 +90,33 @@ def unseen_points(index):
     width = np.diff(index)
     points = np.column_stack((index[:-1] + 0.3 * width, index[:-1] + 0.7 * width))
     return points.ravel()
+
+
+def unseen_points_2d(index_1, index_2):
+    """Points off the grid in both axes that hit every interval of each axis at least twice.
+
+    Interval k of index_1 is paired with interval k of index_2 at 0.3 and 0.7 of their widths,
+    then with interval n2 - 1 - k of index_2 at 0.7 and 0.3, the shorter axis cycling in both
+    passes. The fractions differ between the passes, so no point repeats.
+    """
+    axes = []
+    for index, name in ((index_1, "index_1"), (index_2, "index_2")):
+        index = check_index(index, name)
+        if index.size < 2:
+            raise TableError(f"{name} has no interval to place an unseen point in: {index.tolist()}")
+        axes.append((index[:-1], np.diff(index)))
+    (lower_1, width_1), (lower_2, width_2) = axes
+    count_1, count_2 = width_1.size, width_2.size
+
+    points = []
+    for fraction_1, fraction_2, reversed_pairing in ((0.3, 0.7, False), (0.7, 0.3, True)):
+        for step in range(max(count_1, count_2)):
+            interval_1 = step % count_1
+            interval_2 = step % count_2
+            if reversed_pairing:
+                interval_2 = count_2 - 1 - interval_2
+            points.append((
+                float(lower_1[interval_1] + fraction_1 * width_1[interval_1]),
+                float(lower_2[interval_2] + fraction_2 * width_2[interval_2]),
+            ))
+    return points

@@ -6,7 +6,8 @@ import pytest
 from slate import budget, cells, kit
 from slate import config as configs
 from slate.errors import SlateError
-from slate.measure import capacitance, mpw
+from slate.measure import capacitance, constraint, mpw
+from slate.unseen import plan2
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "configs" / "sample.toml"
@@ -75,6 +76,130 @@ def test_sample_count_by_hand(tmp_path):
     sides = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs)
     low, high = mpw.bracket(72.6e-12, 0.0186e-9)
     assert budget.sample_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) == sides + 2 * (2 + mpw.bisection_steps(low, high)) + 2
+
+
+# setup and hold tables of the sample, on their committed grids
+
+LATCH_LIBRARY = """library (x) {
+  time_unit : "1ns";
+  cell (sg13g2_dlhq_1) {
+    pin (GATE) {
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.0186, 2.5074");
+          values ("0.0726, 4.179");
+        }
+      }
+    }
+    pin (D) {
+%s    }
+  }
+}
+"""
+
+# one 2 x 3 table of each; index_1 is D's transition, index_2 GATE's
+LATCH_TABLES = {
+    "D_setup_fall": ("setup_falling", "fall_constraint", '"0.05, 0.06, 0.08", "0.30, 0.35, 0.5"'),
+    "D_setup_rise": ("setup_falling", "rise_constraint", '"0.04, 0.05, 0.07", "0.28, 0.33, 0.47"'),
+    "D_hold_fall": ("hold_falling", "fall_constraint", '"-0.02, -0.01, 0.01", "-0.2, -0.18, -0.1"'),
+}
+
+
+def latch_library(tmp_path, keys):
+    groups = {}
+    for key in keys:
+        timing_type, kind, values = LATCH_TABLES[key]
+        groups.setdefault(timing_type, []).append(
+            f'        {kind} (constraint_template) {{\n          index_1 ("0.0186, 2.5074");\n'
+            f'          index_2 ("0.0186, 0.174, 2.5074");\n          values ({values});\n        }}\n'
+        )
+    text = "".join(
+        f'      timing () {{\n        related_pin : "GATE";\n        timing_type : {timing_type};\n{"".join(tables)}      }}\n'
+        for timing_type, tables in groups.items()
+    )
+    library = tmp_path / "lib" / "tt" / "sg13g2_dlhq_1.lib"
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text(LATCH_LIBRARY % text)
+
+
+def latch_config(keys, unseen="check", points=()):
+    return configs.Config(
+        constraint_points=list(points),
+        name="case",
+        corners=["tt"],
+        cells=["sg13g2_dlhq_1"],
+        grid_from="lib",
+        unseen=unseen,
+        constraints={"tt": {"sg13g2_dlhq_1": list(keys)}} if keys else {},
+        path=Path("case.toml"),
+    )
+
+
+def constraint_part(tmp_path, keys, counter, unseen="check"):
+    """The transients that the named tables add to a session of the latch at tt."""
+    with_tables = counter(latch_config(keys, unseen), "tt", "sg13g2_dlhq_1", root=tmp_path)
+    return with_tables - counter(latch_config([], unseen), "tt", "sg13g2_dlhq_1", root=tmp_path)
+
+
+# A committed value seeds a bracket of 2 x 1.25 ps, which bisects to 0.5 ps in
+# ceil(log2(2.5 / 0.5)) = 3 steps, so a point of the one state costs 2 + 3 = 5
+# transients: 6 points, 30. A latch's relaxed run is D through the open latch,
+# one for each of the 2 slews of D: 32 in all.
+def test_constraint_count_by_hand(tmp_path):
+    latch_library(tmp_path, ["D_setup_fall"])
+    assert constraint.point_transients(0.05e-9, 1) == 5
+    assert constraint_part(tmp_path, ["D_setup_fall"], budget.sample_transients) == 32
+
+
+# D_setup_rise and D_hold_fall both move Q high, so their points share the
+# relaxed runs at each slew of D: 2 x 30 + 2. D_setup_fall moves Q low and
+# needs its own: 2 x 30 + 4.
+def test_tables_share_their_relaxed_runs(tmp_path):
+    latch_library(tmp_path, ["D_setup_fall", "D_setup_rise", "D_hold_fall"])
+    assert constraint_part(tmp_path, ["D_setup_rise", "D_hold_fall"], budget.sample_transients) == 62
+    assert constraint_part(tmp_path, ["D_setup_rise", "D_setup_fall"], budget.sample_transients) == 64
+
+
+# The unseen points of a 2 x 3 table pair the one interval of index_1 with each
+# of the two of index_2, twice: 4 points. A check runs 2 transients a state
+# (8), and a search 5 (20). D's slews are 0.3 and 0.7 of its interval: 2 relaxed runs.
+@pytest.mark.parametrize("unseen, expected", [("check", 8 + 2), ("measure", 20 + 2)])
+def test_unseen_constraint_count_by_hand(tmp_path, unseen, expected):
+    latch_library(tmp_path, ["D_setup_fall"])
+    assert len(plan2({"key": "D_setup_fall", "index_1": [0.0186e-9, 2.5074e-9], "index_2": [0.0186e-9, 0.174e-9, 2.5074e-9]})) == 4
+    assert constraint_part(tmp_path, ["D_setup_fall"], budget.unseen_transients, unseen) == expected
+
+
+@pytest.mark.parametrize("counter", [budget.sample_transients, budget.unseen_transients], ids=["sample", "unseen"])
+def test_named_table_missing_from_the_library_fails(tmp_path, counter):
+    latch_library(tmp_path, ["D_setup_fall"])
+    with pytest.raises(SlateError, match="has no D_hold_fall table for sg13g2_dlhq_1"):
+        counter(latch_config(["D_setup_fall", "D_hold_fall"]), "tt", "sg13g2_dlhq_1", root=tmp_path)
+
+
+def test_counted_tables_are_named(tmp_path):
+    latch_library(tmp_path, ["D_setup_fall", "D_hold_fall"])
+    line = budget.counted_constraints(latch_config(["D_hold_fall", "D_setup_fall"]), root=tmp_path)
+    assert line == "setup and hold tables counted: sg13g2_dlhq_1 tt D_setup_fall 2 x 3 of 2 x 3, sg13g2_dlhq_1 tt D_hold_fall 2 x 3 of 2 x 3"
+    assert budget.counted_constraints(latch_config([]), root=tmp_path) == "setup and hold tables counted: none"
+
+
+# a line at the priced wall time of the one session, its table included, passes,
+# and a line a second under it fails
+def test_constraint_tables_priced_against_the_line(tmp_path, capsys):
+    latch_library(tmp_path, ["D_setup_fall"])
+    config = latch_config(["D_setup_fall"])
+    costs = {"tt": {"sg13g2_dlhq_1": 0.5}}
+    terms = {"slowest_factor": 1.25, "core_seconds_per_transient": costs, "unseen_core_seconds_per_transient": costs, "unseen_minutes_two_cores": 60}
+    wall = budget.sample_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) * 0.5 * 1.25
+    at_line = dataclasses.replace(config, budget={**terms, "minutes_two_cores": wall / 60})
+    assert budget.main(at_line, root=tmp_path) == 0
+    assert "setup and hold tables counted: sg13g2_dlhq_1 tt D_setup_fall 2 x 3" in capsys.readouterr().out
+    under = dataclasses.replace(config, budget={**terms, "minutes_two_cores": (wall - 1) / 60})
+    assert budget.main(under, root=tmp_path) == 1
+    assert f"sample characterisation: {wall:.0f} s on two cores, OVER" in capsys.readouterr().out
 
 
 # the budget table itself
@@ -217,3 +342,23 @@ def test_settling_window_of_each_transient(tmp_path, corner, seed, slew):
             if line.fields["verdict"] == "pass" and line.fields["stage"] in ("0", "10", "11"):
                 measured = True
         assert search.delay < guess
+
+
+# With the sample's points 0.0186 and 2.5074 ns the 2 x 3 table is cut to 2 x 2:
+# 4 points at 5 transients and the 2 relaxed runs, 22. The unseen check keeps
+# the whole table: the 4 points of the 2 x 3 table at 2 transients, 2 relaxed.
+def test_sample_points_cut_the_count(tmp_path):
+    latch_library(tmp_path, ["D_setup_fall"])
+    config = latch_config(["D_setup_fall"], points=[0.0186e-9, 2.5074e-9])
+    whole = latch_config([], points=[0.0186e-9, 2.5074e-9])
+    count = budget.sample_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) - budget.sample_transients(whole, "tt", "sg13g2_dlhq_1", root=tmp_path)
+    assert count == 22
+    unseen = budget.unseen_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) - budget.unseen_transients(whole, "tt", "sg13g2_dlhq_1", root=tmp_path)
+    assert unseen == 10
+    assert budget.counted_constraints(config, root=tmp_path) == "setup and hold tables counted: sg13g2_dlhq_1 tt D_setup_fall 2 x 2 of 2 x 3"
+
+
+def test_sample_point_off_the_index_fails(tmp_path):
+    latch_library(tmp_path, ["D_setup_fall"])
+    with pytest.raises(SlateError, match="0.0966 ns is not an index value of axis 1"):
+        budget.sample_transients(latch_config(["D_setup_fall"], points=[0.0966e-9]), "tt", "sg13g2_dlhq_1", root=tmp_path)

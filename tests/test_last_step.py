@@ -47,3 +47,59 @@ def test_state_block_sets_the_breakpoint():
     assert f"let tlast = tstop - {spice_number(mpw.LAST_STEP)}" in text
     assert "$&tc 0.000000e+00 $&tlast 0.000000e+00 ]" in text
     assert 0 < mpw.LAST_STEP < mpw.MAX_STEP
+
+
+# A D_hold_rise point of sg13g2_dlhq_1 whose check transient at its upper end
+# aborts at the breakpoint 3.3 ps before its stop time, so the script runs it
+# again with the stop time moved.
+def test_aborted_setup_hold_transient_runs_again(tmp_path):
+    from slate.measure import constraint
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so this check cannot run")
+    cell, corner = cells.get("sg13g2_dlhq_1"), kit.CORNERS["tt"]
+    bench = next(bench for bench in cell.constraints if bench.key == "D_hold_rise")
+    seed = constraint.Seed(-2.34219e-10, 0, check=True, fallback=False)
+    session = Session(cell, corner, tmp_path / "retry")
+    session.blocks = [
+        mpw.init_block(cell, 10, constraint.state_names(cell) + ["relaxed_r1", "c_x"]),
+        constraint.relaxed_block(cell, corner, bench, 8.739e-10, 9.63e-11, "r1"),
+        constraint.point_block(cell, corner, bench, 8.739e-10, 9.63e-11, seed, "r1", "c_x"),
+    ]
+    session.expected = 2
+    session.prepare()
+    log = session.run()
+    lines = log.splitlines()
+    aborted = next(number for number, text in enumerate(lines) if "timestep too small" in text.lower())
+    following = next(text for text in lines[aborted:] if text.startswith("slate "))
+    assert following.startswith("slate retry con D_hold_rise"), following
+    checked = session.check(log)
+    searches, _ = constraint.collect(checked, corner.vdd, "retry")
+    assert [search.transients for search in searches] == [2]
+    steps = [line for line in checked if line.kind == "step" and line.words[0] == "con"]
+    assert all(float(line.fields["tend"]) == pytest.approx(float(line.fields["tstop"]), rel=1e-6) for line in steps)
+
+
+ABORT = 'doAnalyses: TRAN:  Timestep too small; time = 8.2918e-09, timestep = 1.25e-23: trouble with node "vvss#branch"'
+
+
+@pytest.mark.parametrize(
+    "after, fatal",
+    [
+        ("slate retry con D_hold_rise d slew1=1e-10 tend=8.2918e-09 tstop=8.2951e-09", None),
+        ("slate step con D_hold_rise d slew1=1e-10 tend=8.2918e-09 tstop=8.2951e-09", "timestep too small"),
+        ("", "timestep too small"),
+    ],
+    ids=["retried", "judged", "last line"],
+)
+def test_abort_passes_only_before_a_retry(after, fatal):
+    found = scan_fatal("\n".join([ABORT, "", "tran simulation(s) aborted", after]))
+    if fatal is None:
+        assert found is None
+    else:
+        assert found and fatal in found
+
+
+def test_error_before_a_retry_is_still_fatal():
+    found = scan_fatal("\n".join(["Error: no such vector tend", "slate retry con D_hold_rise d slew1=1e-10"]))
+    assert found and "ngspice error" in found

@@ -174,7 +174,7 @@ def group_text(body, opening):
 
 @pytest.fixture
 def written(tmp_path):
-    save(tmp_path, flop())
+    save(tmp_path, flop_with_tables())
     save(tmp_path, latch())
     paths = write(tmp_path)
     return tmp_path, paths
@@ -243,8 +243,12 @@ def test_header_corner(library):
     assert conditions["voltage"] == 1.2 and conditions["temperature"] == 25
     assert library["default_operating_conditions"] == "tt"
     assert library.get_attributes("voltage_map") == [["VDD", 1.2], ["VSS", 0]]
-    template = library.get_group("lu_table_template")
-    assert template["variable_1"] == "constrained_pin_transition"
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_template", "mpw_constraint"]
+    assert templates["mpw_constraint"]["variable_1"] == "constrained_pin_transition"
+    assert templates["mpw_constraint"]["variable_2"] is None
+    assert templates["constraint_template"]["variable_1"] == "constrained_pin_transition"
+    assert templates["constraint_template"]["variable_2"] == "related_pin_transition"
 
 
 # cells
@@ -499,14 +503,15 @@ def test_opensta_interpolates_our_tables(written, tool):
     assert float(checks["v"]) == pytest.approx(low, abs=2e-6)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="OpenSTA 3.1.0 leaves the width-arc delay at zero on a cell with no setup, hold, "
-    "recovery or removal arc, and the writer has none of those yet",
-)
-def test_opensta_pulse_width_check_uses_our_table(written, tool):
+def test_opensta_pulse_width_check_uses_our_table(written, tool, library):
     root, _ = written
     (root / "top.v").write_text(DESIGN)
+
+    # OpenSTA 3.1.0 leaves the width at zero on a pin that clocks no setup, hold, recovery or removal arc
+    flop = library.get_group("cell", "sg13g2_dfrbp_1")
+    clocked = [timing for timing in pin_of(flop, "D").get_groups("timing") if text(timing["related_pin"]) == "CLK"]
+    assert clocked, "the written sg13g2_dfrbp_1 has no D arc related to CLK"
+
     output = run_sta(
         tool,
         root,
@@ -707,3 +712,122 @@ def test_refuses_project_folders(folder):
 
 def test_build_is_accepted():
     assert liberty._check_target(liberty.BUILD / "lib", False) == (liberty.BUILD / "lib").resolve()
+
+
+# setup and hold tables that a configuration keeps
+
+INDEX_1 = [1.86e-11, 2.5074e-9]
+INDEX_2 = [1.86e-11, 1.74e-10, 2.5074e-9]
+
+
+def setup_hold(key, timing_type, edge, values, related="CLK"):
+    return {"key": key, "pin": "D", "related": related, "timing_type": timing_type, "edge": edge, "index_1": INDEX_1, "index_2": INDEX_2, "values": values}
+
+
+# every table differs from the others, and rows from columns
+FLOP_TABLES = [
+    setup_hold("D_setup_rise", "setup_rising", "rise", [[5.1e-11, 6.2e-11, 9.3e-11], [1.4e-10, 1.55e-10, 2.1e-10]]),
+    setup_hold("D_setup_fall", "setup_rising", "fall", [[7.1e-11, 8.2e-11, 1.13e-10], [1.8e-10, 1.95e-10, 2.6e-10]]),
+    setup_hold("D_hold_rise", "hold_rising", "rise", [[-2.1e-11, -1.5e-11, 3e-12], [-6.2e-11, -5.1e-11, -2.2e-11]]),
+]
+
+
+def flop_with_tables(tables=FLOP_TABLES):
+    data = flop()
+    data["constraints"] = copy.deepcopy(tables)
+    return data
+
+
+def timing_groups(cell, pin):
+    return {(text(group["related_pin"]), text(group["timing_type"])): group for group in pin_of(cell, pin).get_groups("timing")}
+
+
+def rows_of(group, kind):
+    """The values of a 2-D table, row after row (ns)."""
+    tables = group.get_groups(kind)
+    assert len(tables) == 1
+    return [float(x) for row in tables[0].get_array("values") for x in row]
+
+
+def flat_ns(rows):
+    return [x * 1e9 for row in rows for x in row]
+
+
+def test_kept_tables_only(tmp_path):
+    save(tmp_path, flop_with_tables())
+    save(tmp_path, latch())
+    write(tmp_path, constraints={"sg13g2_dfrbp_1": ["D_hold_rise", "D_setup_rise"]})
+    cell = parse_liberty((tmp_path / "lib" / "tt" / "sg13g2_dfrbp_1.lib").read_text()).get_group("cell", "sg13g2_dfrbp_1")
+    groups = timing_groups(cell, "D")
+    assert list(groups) == [("CLK", "setup_rising"), ("CLK", "hold_rising")]
+    setup, hold = groups[("CLK", "setup_rising")], groups[("CLK", "hold_rising")]
+    assert setup.get_groups("fall_constraint") == [] and hold.get_groups("fall_constraint") == []
+    assert rows_of(setup, "rise_constraint") == pytest.approx(flat_ns(FLOP_TABLES[0]["values"]))
+    assert rows_of(hold, "rise_constraint") == pytest.approx(flat_ns(FLOP_TABLES[2]["values"]))
+    assert numbers(setup.get_groups("rise_constraint")[0], "index_2") == pytest.approx([x * 1e9 for x in INDEX_2])
+    assert numbers(constraints(cell, "CLK")["rise_constraint"], "values") == pytest.approx([x * 1e9 for x in CLK_HIGH])
+
+
+def test_kept_tables_equal_the_whole_library(tmp_path):
+    # the kept fragment is the whole one less the setup_rising fall_constraint
+    save(tmp_path, flop_with_tables())
+    whole = liberty.write("lib", "tt", results_dir=tmp_path / "results", out_dir=tmp_path / "whole", allow_outside=True)
+    kept = write(tmp_path, constraints={"sg13g2_dfrbp_1": ["D_setup_rise", "D_hold_rise"]})
+    full_text = whole[0].read_text()
+    start = full_text.index("        fall_constraint (constraint_template) {")
+    end = full_text.index("        }\n", start) + len("        }\n")
+    assert kept[0].read_text() == full_text[:start] + full_text[end:]
+
+
+def test_cell_left_out_keeps_no_table(tmp_path):
+    save(tmp_path, flop_with_tables())
+    write(tmp_path, constraints={"sg13g2_dlhq_1": ["D_setup_fall"]})
+    cell = parse_liberty((tmp_path / "lib" / "tt" / "sg13g2_dfrbp_1.lib").read_text()).get_group("cell", "sg13g2_dfrbp_1")
+    assert pin_of(cell, "D").get_groups("timing") == []
+
+
+def test_without_a_filter_every_table_is_written(tmp_path):
+    save(tmp_path, flop_with_tables())
+    write(tmp_path)
+    cell = parse_liberty((tmp_path / "lib" / "tt" / "sg13g2_dfrbp_1.lib").read_text()).get_group("cell", "sg13g2_dfrbp_1")
+    groups = timing_groups(cell, "D")
+    assert len(groups[("CLK", "setup_rising")].get_groups("fall_constraint")) == 1
+
+
+@pytest.mark.parametrize("held", [FLOP_TABLES[1:], [], None], ids=["another table", "empty list", "no constraints key"])
+def test_named_table_missing_from_results_fails(tmp_path, held):
+    data = flop_with_tables(held or [])
+    if held is None:
+        data.pop("constraints")
+    path = save(tmp_path, data)
+    with pytest.raises(LibertyError) as error:
+        write(tmp_path, constraints={"sg13g2_dfrbp_1": ["D_setup_rise", "D_hold_rise"]}, named_by="configs/case.toml")
+    missing = "D_setup_rise" if held else "D_setup_rise, D_hold_rise"
+    assert f"{path}: no setup or hold table {missing}, which configs/case.toml names for sg13g2_dfrbp_1 at tt" in str(error.value)
+    assert not (tmp_path / "lib").exists()
+
+
+# where each configuration's library goes
+
+def test_full_library_folder_is_build_lib():
+    assert liberty.library_folder("lib") == liberty.BUILD / "lib"
+    assert liberty.library_folder("lib", "x") == liberty.Path("x")
+
+
+@pytest.mark.parametrize("name", ["sample", "case_2", "sample-of-lib", "S"])
+def test_other_configurations_get_their_own_folder(name):
+    assert liberty.library_folder(name) == liberty.BUILD / "lib" / name
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "fs", "a/b", "..", ".", "", "sample.x", "-x", "lib/"])
+def test_folder_names_refused(name):
+    with pytest.raises(LibertyError, match="cannot name a library folder"):
+        liberty.library_folder(name)
+
+
+def test_subset_folder():
+    assert liberty.subset_folder("sample", "lib") == liberty.BUILD / "subset" / "sample-of-lib"
+    with pytest.raises(LibertyError, match="cannot name a library folder"):
+        liberty.subset_folder("sample", "../lib")
+    with pytest.raises(LibertyError, match="cannot name a library folder"):
+        liberty.subset_folder("tt", "lib")

@@ -21,7 +21,9 @@ def worker(tmp_path, widths, grid=GRID, refine=True, search="seeded", seeds=None
     subject = Worker(config, "tt", CELL.name, quiet=True, folder=tmp_path / "run")
     rounds = []
 
-    def run_round(round_name, points, with_capacitance=False, check=False, share=None):
+    def run_round(round_name, points, with_capacitance=False, check=False, share=None, cpoints=()):
+        assert not cpoints, "this configuration asks for no setup or hold table"
+        subject.csearches = []
         rounds.append([slew for _, slew, _ in points])
         if seeds is not None:
             seeds.extend((round_name, slew, seed) for _, slew, seed in points)

@@ -449,7 +449,7 @@ def test_edge_limited_neighbour_seed(latch):
 @pytest.mark.parametrize("short", [1, 0], ids=["one short", "exactly enough"])
 def test_cap_edge(latch, monkeypatch, short):
     need = len(GATE.variants)
-    monkeypatch.setattr(characterize, "session_cap", lambda points, check=False, share=None: need - short)
+    monkeypatch.setattr(characterize, "session_cap", lambda points, check=False, share=None, cpoints=(), relaxed=0: need - short)
     round_name = f"cap_short{short}"
     point = (GATE, EDGE_SLEW, NEIGHBOUR_SLEW / 0.6)
     if short:

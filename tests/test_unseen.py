@@ -161,7 +161,7 @@ def test_report_writes_miss(tmp_path):
     ]
     path = tmp_path / "reports" / "unseen_lib_tt.md"
     missed = report(SimpleNamespace(name="lib", unseen="measure"), "tt", outcomes, path)
-    assert missed == ["sg13g2_dfrbp_1 CLK low"]
+    assert missed == ["sg13g2_dfrbp_1 CLK low (+5.10 ps)"]
     text = path.read_text()
     lines = [line for line in text.splitlines() if line.startswith("| sg13g2_")]
     assert "| sg13g2_dfrbp_1 | CLK | low |" in lines[1] and lines[1].endswith("| MISS |")
@@ -301,7 +301,7 @@ def test_check_block_text():
     # the check ends replace the seeded bracket, and no state bisects
     ends = [f"let lower = {spice_number(lower)}", f"let upper = {spice_number(upper)}"]
     assert checked[checked.index(ends[0]) + 1] == ends[1]
-    assert checked.index(ends[0]) > checked.index("let upper = upper + q")
+    assert checked.index(ends[0]) > checked.index("let upper = upper + span")
     assert checked.index(ends[1]) < checked.index("while phase lt 2")
     assert ends[0] not in seeded and ends[1] not in seeded
     assert sum("if 0 lt 0.5" in line for line in checked) == len(GATE.variants)
@@ -487,7 +487,7 @@ def test_report_measured_miss_among_checked(tmp_path):
     ]
     path = tmp_path / "unseen_sample_tt.md"
     missed = report(SimpleNamespace(name="sample", unseen="check"), "tt", outcomes, path)
-    assert missed == ["sg13g2_dlhq_1 GATE high"]
+    assert missed == ["sg13g2_dlhq_1 GATE high (-5.10 ps)"]
     lines = [line for line in path.read_text().splitlines() if line.startswith("| sg13g2_dlhq_1 |")]
     assert "| -5.10 |" in lines[0] and lines[0].endswith("| MISS |")
     assert "| within bound |" in lines[1] and lines[1].endswith("| pass |")

@@ -28,7 +28,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
 # Scalars that the script keeps across transients. Each must exist before the
 # first tran, so that it lives in the const plot and not in a tran plot.
 STATE_NAMES = (
-    "slew ramp t0 seed phase bound q lower upper fell wrong inside window widened measured excess doublings "
+    "slew ramp t0 seed phase bound span lower upper fell wrong inside window widened measured excess doublings "
     "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge"
 ).split()
 
@@ -270,9 +270,9 @@ def point_block(cell, corner, bench, slew, seed=None, check=False):
     )
 
 
-def init_block(cell, cap):
-    """Declarations of every scalar the pulse-width script keeps, and the session's transient cap."""
-    names = list(STATE_NAMES)
+def init_block(cell, cap, extra=()):
+    """Declarations of every scalar the script keeps, and the session's transient cap."""
+    names = list(STATE_NAMES) + list(extra)
     for bench in cell.mpw:
         names.append(f"last_{bench.key}")
         for index in range(len(bench.variants)):
@@ -315,6 +315,14 @@ def check_search(steps, lines_label):
         )
 
 
+def written_at(steps, value, field, label):
+    """A written value must be an offset (or width) at which a transient of its own search passed."""
+    for step in steps:
+        if step.fields.get("verdict") == "pass" and abs(number(step, field) - value) <= 1e-5 * max(abs(value), 1e-13):
+            return
+    raise MeasureError(f"{label}: {field} {value:.6e} s was not a passing transient of its search")
+
+
 def _check_start(line, vdd, label):
     """A pulse must have something to change: the judged output must not already be where the verdict wants it."""
     start, expect = number(line, "qstart"), number(line, "expect")
@@ -348,6 +356,7 @@ def collect(lines, vdd, label):
                     f"{label}: result line {line.number} counts {line.fields['transients']} transients, "
                     f"but {len(own)} step lines came before it: {line.text}"
                 )
+            written_at(own, number(line, "width"), "width", f"{label}: result line {line.number}")
             seed = number(line, "seed")
             searches.append(
                 Search(

@@ -1,0 +1,150 @@
+* state {{state}}
+{{statics}}
+let steps = 0
+let result = 0
+let kind = 0
+let doublings = 0
+let rdelay = 0
+let st = 10
+let lo = lower
+let hi = upper
+if phase gt 0.5
+  let st = 0
+  let lo = 0 - far
+  let hi = far
+end
+while st ne 9
+  let cur = st
+  let offset = hi
+  if cur eq 1
+    let offset = lo
+  end
+  if cur eq 10
+    let offset = lower
+  end
+  if cur eq 11
+    let offset = upper
+  end
+  if cur eq 2 or cur eq 12
+    let offset = (lo + hi) / 2
+  end
+  if total ge cap
+    echo "slate fail con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 reason=transient_cap total=$&total cap=$&cap"
+    quit
+  end
+  let lead = ramp2 / 2
+  let back = ramp1 / 2 - ({{sign}}) * offset
+  if back gt lead
+    let lead = back
+  end
+  let tr = tready + lead
+  let tc = tr + ({{sign}}) * offset
+  let ca = tc - ramp1 / 2
+  let cb = tc + ramp1 / 2
+  let ra = tr - ramp2 / 2
+  let rb = tr + ramp2 / 2
+  let tedge = cb
+  if rb gt tedge
+    let tedge = rb
+  end
+* The breakpoint before tstop keeps ngspice 45 from a last step of a few ulps,
+* but the same abort still comes at that breakpoint about once in 3000
+* transients, so an aborted transient runs again with tstop moved and its
+* trace is never judged.
+  let tries = 0
+  let settled = 0
+  while settled lt 0.5
+    let tstop = tedge + window + tries * {{retry_shift}}
+    let tlast = tstop - {{last_step}}
+    alter @{{csource}}[pwl] = [ {{cprefix}} $&ca {{cold}} $&cb {{cnew}} $&tlast {{cnew}} ]
+    alter @{{rsource}}[pwl] = [ {{rprefix}} $&ra {{ridle}} $&rb {{ractive}} $&tlast {{ractive}} ]
+    tran {{tstep}} $&tstop 0 {{tmax}}
+    let total = total + 1
+    let n = length(time)
+    let tend = time[n-1]
+    let settled = 1
+    if tend lt tstop - {{short}}
+      if tries lt {{retries}}
+        echo "slate retry con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset tend=$&tend tstop=$&tstop"
+        let tries = tries + 1
+        let settled = 0
+      end
+    end
+  end
+  let count_{{tag}} = count_{{tag}} + 1
+  let vq = v({{judged}})
+  let n = length(time)
+  let k = n - 2
+  let tend = time[n-1]
+  let qend = vq[n-1]
+  let after = time ge tready
+  meas tran qstart find v({{judged}}) at=$&tready
+{{judge}}
+  set verdict = fail
+  if pass gt 0.5
+    set verdict = pass
+  end
+  echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
+  if cur eq 0
+    if pass gt 0.5
+      let st = 1
+    else
+      let doublings = doublings + 1
+      let hi = hi * 2
+      if doublings gt {{doublings}}
+        let kind = 5
+        let st = 9
+      end
+    end
+  end
+  if cur eq 1
+    if pass gt 0.5
+      let kind = 6
+      let st = 9
+    else
+      let st = 2
+    end
+  end
+  if cur eq 2 or cur eq 12
+    let steps = steps + 1
+    if pass gt 0.5
+      let hi = offset
+    else
+      let lo = offset
+    end
+    if hi - lo le {{resolution}} or steps ge {{steps}}
+      let result = hi
+      let kind = 4
+      if cur eq 12
+        let kind = 1
+      end
+      let st = 9
+    end
+  end
+  if cur eq 10
+    if pass gt 0.5
+      let result = lower
+      let kind = 2
+      let st = 9
+    else
+      let st = 11
+    end
+  end
+  if cur eq 11
+    if pass gt 0.5
+      let st = 12
+      if {{bisect}} lt 0.5
+        let result = upper
+        let kind = 1
+        let st = 9
+      end
+    else
+      let kind = 3
+      let st = 9
+    end
+  end
+end
+let result_{{tag}} = result
+let kind_{{tag}} = kind
+let steps_{{tag}} = steps
+let delay_{{tag}} = rdelay

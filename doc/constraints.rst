@@ -1,0 +1,158 @@
+Setup and hold method
+=====================
+
+Setup and hold of D are found by bisection on the offset between two edges,
+in the same ngspice session as the pulse widths of the cell. For a setup the
+offset is the time from the 50% crossing of D to the 50% crossing of the
+related edge, and for a hold it is the time from the related edge to D, so a
+larger offset is always the safer one and either value may be negative. Each
+table is 2-D: index_1 is the transition of D and index_2 that of the related
+pin, both starting from the kit's seven slews (0.0186 to 2.5074 ns). The
+rise_constraint is D rising and the fall_constraint D falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - related edge
+     - timing_type
+   * - sg13g2_dfrbp_1, sg13g2_dfrbp_2
+     - CLK rising
+     - setup_rising, hold_rising
+   * - sg13g2_sdfbbp_1 (SCE low, SCD at D's old value)
+     - CLK rising
+     - setup_rising, hold_rising
+   * - sg13g2_dlhq_1
+     - GATE falling, the closing edge
+     - setup_falling, hold_falling
+   * - sg13g2_dllrq_1
+     - GATE_N rising, the closing edge
+     - setup_rising, hold_rising
+
+Benches
+-------
+
+Inputs are straight ramps and Q carries the 1 fF load of the pulse-width
+benches. Prepare edges end by 1 ns, and every judged edge starts after that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - prepared state
+     - a point passes when
+   * - flip-flop setup
+     - a first clock pulse loads Q with D's old value
+     - Q takes the new value and stays in its band, and CLK to Q is at most
+       10% above its relaxed value
+   * - flip-flop hold
+     - a first clock pulse loads Q with D's new value, then D returns to the
+       old value before the judged edge
+     - Q takes the old value and stays in its band, and CLK to Q is at most
+       10% above its relaxed value
+   * - latch setup
+     - latch transparent with D at the old value
+     - Q takes the new value and stays in its band, and D to Q is at most 10%
+       above the transparent D to Q delay
+   * - latch hold
+     - latch transparent with D at the old value
+     - Q stays within 10% of the old rail for the whole window
+
+The relaxed delay of a flip-flop is CLK to Q with D changed in 18.6 ps, 0.2 ns
+plus both half ramps ahead of the edge, and that of a latch is D to Q with the
+latch held open. Each is one transient per slew and direction in each round, run before
+the points that use it, and the window of every later transient is 20 times
+that delay after the last edge. The judge works on the simulated vector: the
+band rule counts exits, and the delay limit reads Q at the relaxed delay times
+1.1 after the reference edge with ``meas ... find ... at``. A ``meas ... when``
+runs only inside a passing run, to print the delay at the written offset.
+
+A flip-flop hold starts from Q at the new value, so that the judged edge must
+move Q to the old one. A hold judged on a Q that already holds the old value
+passes long after the master has started to take the new one. In a first run
+on a 3 x 3 grid, the sg13g2_dfrbp_1 hold_rising rise_constraint at D 0.0186 ns
+and CLK 0.0966 ns was -72.0 ps that way, and signoff's own bench, which starts
+from the other Q, still failed 6 ps later. The capture rule gives -26.9 ps at
+the same point (both scratch runs, not kept). A latch hold cannot start from the other Q,
+because the transparent latch holds D's old value until it closes.
+
+Search
+------
+
+The wide search runs the offset at 0.2 ns plus both half ramps, which must
+pass (doubled up to twice while it fails), then at minus that first offset,
+which must fail, and bisects until the bracket is within 0.5 ps. A lower end
+that passes means that the bench changes nothing, and the session fails.
+
+A seeded search brackets the seed by plus and minus a span and follows the
+pulse-width rules: the lower end runs first, a state that passes there lies
+below the bracket, a state that fails at both ends or a point where every state
+lies below is searched again wide, and a state inside is bisected to 0.5 ps.
+The seed and the span depend on what is known.
+
+.. list-table::
+   :header-rows: 1
+
+   * - where
+     - seed
+     - span
+   * - first point of a table in ``make lib``
+     - none, searched wide
+     -
+   * - second point of the first row or column
+     - the point before
+     - 10 ps
+   * - rest of the first row or column
+     - the line through the two points before, extended
+     - half the step that the extension adds
+   * - inner point
+     - left + up - diagonal
+     - a quarter of the sum of both steps from the diagonal
+   * - CI sample
+     - the committed value
+     - 1.25 ps, a quarter of the 5 ps bound
+   * - unseen point in ``make lib``
+     - the interpolated value
+     - 1.25 ps
+
+A transient that ends more than 1 ps short of its stop time was aborted by
+ngspice, which still happens about once in 3000 transients at the breakpoint
+3.3 ps before the stop time. It runs again, up to twice, with the stop time
+1.37 ps later, and only the run that ends is judged. A span is never less than 1.25 ps. A seeded search that confirms its bracket of
+2.5 ps takes 5 transients a state. The counting test prices a sample point at
+that, and a round's cap adds a quarter of its points run again wide.
+
+Refinement and the unseen check
+-------------------------------
+
+After the grid, ``make lib`` checks the midpoint of every interval of each axis
+at every index value of the other axis. A check runs two transients at the
+interpolated value minus and plus 2.5 ps, half the bound, and does not bisect:
+the point is within half the bound when it fails at the lower end and passes at
+the upper. An interval whose midpoint misses at any index value of the other
+axis gets that midpoint as a whole new row or column, at most eight per axis,
+and the new points are searched with the interpolated value as seed and a span
+of 10 ps. The new halves are then checked, and so are the intervals of the other
+axis along the new row or column. A table that still misses after its eighth
+addition on an axis fails its session.
+
+The unseen check samples every interval of both axes twice, at points off the
+grid in both axes (``table.unseen_points_2d``), and holds every setup and hold
+table to 5 ps. In ``make lib`` each point is searched; in CI it is only checked
+at the interpolated value minus and plus 5 ps, and searched when it lies
+outside.
+
+A table whose worst unseen point misses the bound is left out of the library
+that ``make lib`` writes, and stands in ``signoff/pending`` by name with its
+error until a later run passes.
+
+CI sample
+---------
+
+A whole table holds 50 to 100 points after refinement, more than the CI
+budget takes. The sample therefore re-measures each table that it names at four
+index values of both axes (0.0186, 0.174, 0.6408 and 2.5074 ns), each point
+seeded with its committed value. ``make lib`` writes the same sub-tables from
+its full results to ``lib/sample/``, and ``signoff/sample.toml`` compares them
+with the ones that CI has just built. The unseen check in CI holds the whole
+committed tables to 5 ps.
