@@ -7,8 +7,6 @@ import sys
 import time
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from slate import __version__, cells, kit
 from slate import constraint_tables
 from slate.errors import SlateError
@@ -60,14 +58,7 @@ def run_folder(config_name, corner_name, cell_name, root=ROOT):
 
 def committed_tables(library, cell):
     """Index and values of every pulse-width table of a committed library file (s)."""
-    library = Path(library)
-    if not library.is_file():
-        raise SlateError(f"committed library missing: {library}")
-    try:
-        parsed = parse_liberty(library.read_text())
-    except Exception as error:
-        raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
-    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
+    parsed, scale = constraint_tables.read_library(library)
     tables = {}
     for group in parsed.get_groups("cell"):
         if group.args[0] != cell.name:

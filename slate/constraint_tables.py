@@ -48,8 +48,8 @@ def chain_seed(key, index_1, index_2, i, j):
     return Seed(f"{left} + {up} - {diagonal}", f"0.25 * (abs({up} - {diagonal}) + abs({left} - {diagonal}))")
 
 
-def committed(library, cell, keys):
-    """index_1, index_2 and values (s) of the named setup and hold tables of a committed library."""
+def read_library(library):
+    """A committed library file, parsed, and its time unit in seconds."""
     library = Path(library)
     if not library.is_file():
         raise SlateError(f"committed library missing: {library}")
@@ -58,6 +58,12 @@ def committed(library, cell, keys):
     except Exception as error:
         raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
     scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
+    return parsed, scale
+
+
+def committed(library, cell, keys):
+    """index_1, index_2 and values (s) of the named setup and hold tables of a committed library."""
+    parsed, scale = read_library(library)
     benches = {bench.key: bench for bench in cell.constraints}
     found = {}
     for group in parsed.get_groups("cell"):

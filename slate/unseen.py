@@ -403,9 +403,17 @@ def leave_out(config, corner, outcomes, root=ROOT, rows=None):
                 )
             else:
                 pending.remove_row(key, rows)
+    # cells that this run did not check keep their entries
     path = left_out_path(config.name, corner, root)
+    checked = {outcome["cell"] for outcome in outcomes}
+    kept = []
+    if path.is_file():
+        try:
+            kept = [entry for entry in json.loads(path.read_text())["tables"] if entry["cell"] not in checked]
+        except (ValueError, KeyError, TypeError) as error:
+            raise SlateError(f"{path}: not a list of tables left out: {error}") from None
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"tables": tables}, indent=1) + "\n")
+    path.write_text(json.dumps({"tables": kept + tables}, indent=1) + "\n")
     return tables
 
 

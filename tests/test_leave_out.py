@@ -108,3 +108,21 @@ def test_list_of_another_run_is_refused(tmp_path):
 def test_garbled_list_is_refused(tmp_path):
     with pytest.raises(LibertyError, match="not a list of tables left out"):
         written(tmp_path, [{"cell": "sg13g2_dfrbp_1"}])
+
+
+def test_cells_not_checked_keep_their_entries(tmp_path, rows):
+    path = tmp_path / "build" / "results" / "lib" / "left_out_tt.json"
+    path.parent.mkdir(parents=True)
+    other = {"cell": "sg13g2_dlhq_1", "run": RUN, "table": "D_setup_fall", "error": 6e-12, "bound": 5e-12}
+    path.write_text(json.dumps({"tables": [other, {**other, "cell": "sg13g2_dfrbp_1", "table": "D_hold_fall"}]}))
+    leave(tmp_path, rows, [outcome([setup_row(5.01 * PS)])])
+    tables = json.loads(path.read_text())["tables"]
+    assert [(entry["cell"], entry["table"]) for entry in tables] == [("sg13g2_dlhq_1", "D_setup_fall"), ("sg13g2_dfrbp_1", "D_setup_rise")]
+
+
+def test_garbled_list_on_disk_fails(tmp_path, rows):
+    path = tmp_path / "build" / "results" / "lib" / "left_out_tt.json"
+    path.parent.mkdir(parents=True)
+    path.write_text("{")
+    with pytest.raises(unseen.SlateError, match="not a list of tables left out"):
+        leave(tmp_path, rows, [outcome([setup_row(0.0)])])

@@ -87,19 +87,27 @@ def _tag(index):
     return f"s{index + 1}"
 
 
-def _levels(state, pin, vdd):
-    """PWL points of an input from its start level through its prepare edges, all before READY."""
-    level = state.start[pin] * vdd
-    points = [(0.0, level)]
-    for time_ns, name, value in state.prepare:
-        if name != pin:
-            continue
-        start = time_ns * 1e-9
-        if start + FAST_RAMP >= READY:
-            raise MeasureError(f"prepare edge of {pin} at {time_ns} ns runs into the judged edges")
-        points += [(start, level), (start + FAST_RAMP, value * vdd)]
-        level = value * vdd
-    return points, level
+def _common(cell, corner, bench, state):
+    """Fields that the state and relaxed scripts share: sources, step, retry and the constrained edge."""
+    vdd = corner.vdd
+    statics, prefixes, idle = _sources(cell, corner, bench, state)
+    fields = {
+        "statics": "\n".join(statics),
+        "last_step": spice_number(mpw.LAST_STEP),
+        "csource": f"v{bench.pin.lower()}",
+        "cprefix": prefixes[bench.pin],
+        "cold": spice_number(bench.old * vdd),
+        "cnew": spice_number(bench.new * vdd),
+        "rsource": f"v{bench.related.lower()}",
+        "tstep": spice_number(mpw.MAX_STEP),
+        "tmax": spice_number(mpw.MAX_STEP),
+        "judged": bench.judged,
+        "before_volts": spice_number(bench.before * vdd),
+        "retries": RETRIES,
+        "retry_shift": spice_number(RETRY_SHIFT),
+        "short": spice_number(SHORT),
+    }
+    return fields, prefixes[bench.related], idle
 
 
 def _sources(cell, corner, bench, state):
@@ -112,7 +120,7 @@ def _sources(cell, corner, bench, state):
     for pin in cell.inputs:
         if pin not in state.start:
             raise MeasureError(f"{cell.name} {bench.key}: state {state.name} gives input {pin} no start level")
-        points, level = _levels(state, pin, vdd)
+        points, level = mpw._levels(state, pin, vdd, READY)
         if pin in (bench.pin, bench.related):
             prefixes[pin], levels[pin] = pwl(points), level
         else:
@@ -158,35 +166,22 @@ def state_block(cell, corner, bench, state, index, bisect=True):
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
     vdd = corner.vdd
-    statics, prefixes, idle = _sources(cell, corner, bench, state)
+    common, prefix, idle = _common(cell, corner, bench, state)
     judge, fields = _judge(bench, vdd)
     return render(
         template("con_state.ctl"),
         {
+            **common,
             "state": state.name,
             "label": bench.key,
             "tag": _tag(index),
-            "statics": "\n".join(statics),
             "sign": "-1" if bench.kind == "setup" else "1",
-            "last_step": spice_number(mpw.LAST_STEP),
-            "csource": f"v{bench.pin.lower()}",
-            "cprefix": prefixes[bench.pin],
-            "cold": spice_number(bench.old * vdd),
-            "cnew": spice_number(bench.new * vdd),
-            "rsource": f"v{bench.related.lower()}",
-            "rprefix": prefixes[bench.related],
+            "rprefix": prefix,
             "ridle": spice_number(idle * vdd),
             "ractive": spice_number((1 - idle) * vdd),
-            "tstep": spice_number(mpw.MAX_STEP),
-            "tmax": spice_number(mpw.MAX_STEP),
-            "judged": bench.judged,
             "judge": judge,
             "fields": fields,
-            "before_volts": spice_number(bench.before * vdd),
             "doublings": DOUBLINGS,
-            "retries": RETRIES,
-            "retry_shift": spice_number(RETRY_SHIFT),
-            "short": spice_number(SHORT),
             "steps": MAX_STEPS,
             "resolution": spice_number(STOP),
             "bisect": 1 if bisect else 0,
@@ -198,43 +193,29 @@ def relaxed_block(cell, corner, bench, slew1, slew2, tag):
     """One transient with D far from the related edge (flip-flop) or through the open latch; sets relaxed_TAG."""
     bench = relaxed_bench(cell, bench)
     vdd = corner.vdd
-    state = bench.states[0]
-    statics, prefixes, idle = _sources(cell, corner, bench, state)
+    common, prefix, idle = _common(cell, corner, bench, bench.states[0])
     if bench.latch:
-        related = f"{prefixes[bench.related]} $&tlast {spice_number(idle * vdd)}"
+        related = f"{prefix} $&tlast {spice_number(idle * vdd)}"
     else:
-        related = f"{prefixes[bench.related]} $&ra {spice_number(idle * vdd)} $&rb {spice_number((1 - idle) * vdd)} $&tlast {spice_number((1 - idle) * vdd)}"
+        related = f"{prefix} $&ra {spice_number(idle * vdd)} $&rb {spice_number((1 - idle) * vdd)} $&tlast {spice_number((1 - idle) * vdd)}"
     return render(
         template("con_relaxed.ctl"),
         {
+            **common,
             "label": f"{bench.pin}_{bench.edge}_{'latch' if bench.latch else bench.related}",
             "tag": tag,
-            "statics": "\n".join(statics),
             "slew1": spice_number(slew1 if bench.latch else RELAXED_D_SLEW),
             "slew2": spice_number(slew2),
             "tready": spice_number(READY),
             "margin": spice_number(MARGIN),
             "last_edge": "cb" if bench.latch else "rb",
             "delay_guess": spice_number(mpw.delay_guess(relaxed_slew(bench, slew1, slew2), corner.delay_scale)),
-            "last_step": spice_number(mpw.LAST_STEP),
-            "csource": f"v{bench.pin.lower()}",
-            "cprefix": prefixes[bench.pin],
-            "cold": spice_number(bench.old * vdd),
-            "cnew": spice_number(bench.new * vdd),
-            "rsource": f"v{bench.related.lower()}",
             "rrelaxed": related,
-            "tstep": spice_number(mpw.MAX_STEP),
-            "tmax": spice_number(mpw.MAX_STEP),
-            "judged": bench.judged,
             "new_volts": spice_number(bench.new * vdd),
-            "before_volts": spice_number(bench.before * vdd),
             "band": spice_number(BAND * vdd),
             "half": spice_number(vdd / 2),
             "direction": "rise" if bench.new else "fall",
             "reference": "tc" if bench.latch else "tr",
-            "retries": RETRIES,
-            "retry_shift": spice_number(RETRY_SHIFT),
-            "short": spice_number(SHORT),
         },
     )
 

@@ -11,17 +11,19 @@ Two commands cover normal work, and each one does all of its own set-up:
 
 Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the project into it with the `test` extra, and then runs `python -m slate.tools`, which stops with one message for each missing tool or kit file. The install is repeated only when `pyproject.toml` is newer than the stamp in `.venv`. `PDK_ROOT` defaults to `/opt/pdk` when it is not set.
 
-`make lib` runs `configs/lib.toml`, the full refined library at every corner, in six steps. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`, `write` turns the results into `build/lib/CORNER/*.lib`, and `install` copies a corner's files to `lib/` only when every session of that corner succeeded. `summary`, `unseen` and `corners` then write the reports described below.
+`make lib` runs `configs/lib.toml`, the full refined library at every corner. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`. `summary` and the unseen check then judge the results, and a table that the unseen check finds over its bound is left out and listed in `signoff/pending`. `write` turns the results into `build/lib/CORNER/*.lib`, `install` copies a corner's files to `lib/` only when every session of that corner succeeded, `sample-lib` writes the CI sample's subset to `lib/sample/`, and `corners` writes the corner table.
 
-The library holds the six cells of the specification at five corners, with every minimum pulse width table and every pin capacitance:
+The library holds the six cells of the specification at five corners, with every minimum pulse width table and every pin capacitance, and at tt the setup and hold of D:
 
-| cell | kind | pulse-width tables |
-|---|---|---|
-| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low |
-| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low |
-| sg13g2_dlhq_1 | latch | GATE high |
-| sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low |
-| sg13g2_slgcp_1 | integrated clock gate | CLK high and low |
+| cell | kind | pulse-width tables | setup and hold of D at tt |
+|---|---|---|---|
+| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low | setup_rising, hold_rising to CLK |
+| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low | setup_rising, hold_rising to CLK, with SCE low |
+| sg13g2_dlhq_1 | latch | GATE high | setup_falling, hold_falling to GATE |
+| sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
+| sg13g2_slgcp_1 | integrated clock gate | CLK high and low | none yet |
+
+Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling).
 
 | corner | models (cornerMOSlv.lib) | VDD (V) | temperature (C) | library | shipped library compared |
 |---|---|---|---|---|---|
@@ -33,7 +35,7 @@ The library holds the six cells of the specification at five corners, with every
 
 Each corner's fragments are in `lib/CORNER/`. Units, thresholds and slew derate come from the shipped library of the corner, or from the typical one at sf and fs, and the operating conditions are the corner's own.
 
-Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, and the review of the plan in `doc/design_review.rst`.
+Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, how a setup or hold is found in `doc/constraints.rst`, and the review of the plan in `doc/design_review.rst`.
 
 `python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 in the CI run at 2d0aea6 against 1134 in the unseen check of run lib/tt 2026-12-19T23:41:45Z). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen` and `searches` to some sessions, and `write --corners` and `install --corners` to some corners. These three run one session per core that the process may use (so `taskset -c 0,1` gives two), or `--jobs N`.
 
