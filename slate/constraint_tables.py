@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from slate import kit
 from slate.errors import SlateError
-from slate.measure.constraint import BOUND, Q_LEAST, Seed
+from slate.measure.constraint import BOUND, Seed
 from slate.table import Table2
 
 # a point seeded from the neighbours' slope gets a bracket of this at least
@@ -181,6 +181,9 @@ def added_seed(value):
 
 
 def unseen_seed(value, check):
-    if check:
-        return Seed(value, BOUND, check=True, fallback=True)
-    return Seed(value, Q_LEAST)
+    """An unseen point is searched, or checked, within the bound of its interpolated value.
+
+    Interpolation misses an unseen point of a passing table by up to the bound,
+    so a bracket of a quarter of it would send most points to the wide search.
+    """
+    return Seed(value, BOUND, check=check, fallback=True)

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 
 from slate import constraint_tables
-from slate.characterize import ROOT, Worker, bound, by_corner, by_slew, results_path, same_slew
+from slate.characterize import FALLBACK_SHARE, ROOT, Worker, bound, by_corner, by_slew, results_path, same_slew
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND
 from slate.table import Table1, Table2, unseen_points, unseen_points_2d
@@ -199,7 +199,8 @@ def check_cell(config, corner, cell, root=ROOT, quiet=False):
             seed = constraint_tables.unseen_seed(lookup(x1, x2), check)
             cpoints.append((benches2[table["key"]], x1, x2, seed, f"c_unseen_{len(cpoints)}"))
     started = time.time()
-    searches, _, _, transients = worker.run_round("unseen", points, check=check, cpoints=cpoints)
+    # a search of make lib runs every point that misses its bracket wide, to give its error
+    searches, _, _, transients = worker.run_round("unseen", points, check=check, cpoints=cpoints, share=FALLBACK_SHARE if check else 1.0)
     rows = []
     for table in results["mpw"]:
         judged = judge(table, simulated_widths(searches, table))
@@ -295,6 +296,8 @@ def plot(outcomes, path):
     import matplotlib.pyplot as plt
 
     rows = [row for outcome in outcomes for row in outcome["rows"] if "key" not in row["table"]]
+    if not rows:
+        return
     figure, axes = plt.subplots(len(rows), 1, figsize=(7, 2.6 * len(rows)), squeeze=False)
     for axis, row in zip(axes[:, 0], rows):
         table = row["table"]
@@ -389,7 +392,7 @@ def leave_out(config, corner, outcomes, root=ROOT, rows=None):
     """
     from slate import pending
 
-    rows = rows or pending.PENDING
+    rows = rows or root / "signoff" / "pending"
     tables = []
     for outcome in outcomes:
         for row in outcome["rows"]:

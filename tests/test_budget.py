@@ -164,8 +164,9 @@ def test_tables_share_their_relaxed_runs(tmp_path):
 
 # The unseen points of a 2 x 3 table pair the one interval of index_1 with each
 # of the two of index_2, twice: 4 points. A check runs 2 transients a state
-# (8), and a search 5 (20). D's slews are 0.3 and 0.7 of its interval: 2 relaxed runs.
-@pytest.mark.parametrize("unseen, expected", [("check", 8 + 2), ("measure", 20 + 2)])
+# (8), and a search in a bracket of 2 x 5 ps bisected to 0.5 ps runs 2 + 5 (28).
+# D's slews are 0.3 and 0.7 of its interval: 2 relaxed runs.
+@pytest.mark.parametrize("unseen, expected", [("check", 8 + 2), ("measure", 28 + 2)])
 def test_unseen_constraint_count_by_hand(tmp_path, unseen, expected):
     latch_library(tmp_path, ["D_setup_fall"])
     assert len(plan2({"key": "D_setup_fall", "index_1": [0.0186e-9, 2.5074e-9], "index_2": [0.0186e-9, 0.174e-9, 2.5074e-9]})) == 4

@@ -767,8 +767,8 @@ def test_session_cap_with_pulse_width_points():
     cell = cells.get("sg13g2_dlhq_1")
     gate = cell.mpw[0]
     cpoints = [cpoint(bench_of(cell.name, "D_setup_fall"), Seed(), "c_0"), cpoint(bench_of(cell.name, "D_hold_rise"), unseen_seed(4.5e-11, False), "c_1")]
-    # 38 for the wide pulse-width point of two states, 22 + 5; the share is one point of the widest, 38
-    assert session_cap([(gate, 9.66e-11, None)], cpoints=cpoints, relaxed=1) == 38 + 22 + 5 + 1 + 38
+    # 38 for the wide pulse-width point of two states, 22 + 7 (an unseen seed brackets 2 x 5 ps: 2 ends and 5 halvings); the share is one point of the widest, 38
+    assert session_cap([(gate, 9.66e-11, None)], cpoints=cpoints, relaxed=1) == 38 + 22 + 7 + 1 + 38
 
 
 def test_session_cap_empty():
