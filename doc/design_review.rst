@@ -614,3 +614,16 @@ reported the rest.
      - Fixed. The relaxed run of a flip-flop changes D in 18.6 ps whatever the
        point.
      - ``tests/test_constraint.py``
+   * - SH-10
+     - The plain testbench of the latch hold fails at the written value. The
+       keep rule sits where Q's glitch grows from 0.03 V to a full flip within
+       4.6 ps of offset, and the 10 ps step of the characterisation resolves
+       that region 2 to 3 ps early: sg13g2_dlhq_1 hold_falling rise_constraint
+       at (0.0966, 0.0186) ns is -122.56 ps, and the testbench passes from
+       -120.5 ps with the same step and from -119.5 ps with a 1 ps step.
+     - medium
+     - Not fixed in this slice. A 2 ps step would put about five times as many
+       time points in the quiet window of every keep transient (not run). The
+       case is a strict expected failure, and
+       the figure stands in ``signoff/pending`` (``arc:latch_hold_step``).
+     - ``tests/test_constraint_direct.py``

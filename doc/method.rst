@@ -118,7 +118,7 @@ the guessed delay until a run passes, and 20 times the delay of that run from
 then on.
 
 The guessed delay is 350 ps plus 0.25 T at tt, times a factor of the corner
-(2.0 at ss, 1.25 at sf and fs, 1.0 at ff). It must lie above every relaxed
+(1.5 at ss, 1.25 at sf and fs, 1.0 at ff). It must lie above every relaxed
 delay, because a first transient that settles too briefly can fail a width
 that would pass. The summary of each run gives, per table, the largest relaxed
 delay of its wide points over the guess.

@@ -18,7 +18,7 @@ The library holds the six cells of the specification at five corners, with every
 | cell | kind | pulse-width tables | setup and hold of D at tt |
 |---|---|---|---|
 | sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low | setup_rising, hold_rising to CLK |
-| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low | setup_rising, hold_rising to CLK, with SCE low |
+| sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low | not yet (`signoff/pending`) |
 | sg13g2_dlhq_1 | latch | GATE high | setup_falling, hold_falling to GATE |
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
 | sg13g2_slgcp_1 | integrated clock gate | CLK high and low | none yet |
@@ -43,11 +43,11 @@ The other targets are mostly for CI:
 
 | target | runs |
 |---|---|
-| `make sample` | characterise and write `configs/sample.toml`: every cell at tt, and sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff, on the committed grids, each point seeded with its committed width |
-| `make unseen` | the unseen-slew accuracy check on the sample, written to `reports/unseen_NAME_CORNER.md`, with a plot of every table and its unseen points in `build/reports/` |
+| `make sample` | characterise and write `configs/sample.toml` into `build/lib/sample/`: every cell at tt, and sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff, on the committed grids, each point seeded with its committed width, and four setup and hold tables at tt (sg13g2_dfrbp_1 D_setup_rise and D_hold_rise, sg13g2_dlhq_1 D_setup_fall and D_hold_fall) at 4 x 4 of their index values |
+| `make unseen` | the unseen-slew accuracy check on the sample and on the whole committed setup and hold tables that it names, written to `reports/unseen_NAME_CORNER.md`, with plots of every table and its unseen points in `build/reports/` |
 | `make budget` | the sample's and the unseen check's transients, priced at the slowest machine seen, against their budget lines |
 | `make searches` | the wide and the seeded search on the same committed tables, written to `reports/search_lib_CORNER.md` (not run in CI) |
-| `make signoff` | `signoff run signoff/slate.toml` |
+| `make signoff` | `signoff run signoff/sample.toml`, then `signoff run signoff/slate.toml` |
 | `make clean` | removes `build/` |
 
 ## Tools
@@ -76,7 +76,7 @@ The sign-off command `signoff` is needed by the project but is not part of it. O
 | `tests/` | pytest tests with their cases, faults and fixtures |
 | `tools/` | the command that copied the reference document's table into `tests/fixtures/` |
 | `doc/` | the method and the design review |
-| `lib/` | the installed library, one folder per corner |
+| `lib/` | the installed library, one folder per corner, and the sample library in `lib/sample/` |
 | `reports/` | accuracy reports |
 | `signoff/` | the sign-off configuration and the pending list |
 | `build/` | session results and written libraries, never committed |
