@@ -29,6 +29,10 @@ rise_constraint is D rising and the fall_constraint D falling.
      - GATE_N rising, the closing edge
      - setup_rising, hold_rising
 
+The benches of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 are built, but their tables
+are not run yet: one session of each at tt would have ended past the time of
+the slice that built the method (``signoff/pending``).
+
 Benches
 -------
 

@@ -17,7 +17,8 @@ The library holds the six cells of the specification at five corners, with every
 
 | cell | kind | pulse-width tables | setup and hold of D at tt |
 |---|---|---|---|
-| sg13g2_dfrbp_1, sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low | setup_rising, hold_rising to CLK |
+| sg13g2_dfrbp_1 | flip-flop with reset | CLK high and low, RESET_B low | setup_rising, hold_rising to CLK |
+| sg13g2_dfrbp_2 | flip-flop with reset | CLK high and low, RESET_B low | not yet (`signoff/pending`) |
 | sg13g2_sdfbbp_1 | scan flip-flop with set and reset | CLK high and low, SET_B low, RESET_B low | not yet (`signoff/pending`) |
 | sg13g2_dlhq_1 | latch | GATE high | setup_falling, hold_falling to GATE |
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
