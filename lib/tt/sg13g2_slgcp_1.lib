@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T05:08:58Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:08:14Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,6 +29,10 @@ library (slate_sg13g2_tt) {
   voltage_map (VSS, 0);
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
   }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;

@@ -26,8 +26,8 @@ set wr_vecnames
 
 * Vectors are made before the first transient so that they live in the const plot.
 * Ramps are linear, so the 20-80% transition is 0.6 of the full ramp.
-* Transients take the 10 ps step of the characterisation, so that the two
-* benches differ in their decks and judges only.
+* Transients take a 2 ps step, five times finer than the characterisation's,
+* so that this bench is the closer of the two to the converged limit.
 let supply = 1.2
 let clock_ramp = {{related_slew}} / 0.6
 let data_ramp = {{constrained_slew}} / 0.6
@@ -55,7 +55,7 @@ let hold = 1e-9
 let td0 = tedge + hold - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&tp0 0 $&tp1 $&supply $&td0 $&supply $&td1 0 ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata relaxed.txt v(d) v(clk) v(q)
 
 * at the written hold
@@ -63,7 +63,7 @@ let hold = written
 let td0 = tedge + hold - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&tp0 0 $&tp1 $&supply $&td0 $&supply $&td1 0 ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata written.txt v(d) v(clk) v(q)
 
 * 5 ps inside it, D 5 ps earlier
@@ -71,7 +71,7 @@ let hold = written - 5e-12
 let td0 = tedge + hold - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&tp0 0 $&tp1 $&supply $&td0 $&supply $&td1 0 ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata inside.txt v(d) v(clk) v(q)
 
 echo "direct end"

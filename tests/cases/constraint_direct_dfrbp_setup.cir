@@ -26,8 +26,8 @@ set wr_vecnames
 
 * Vectors are made before the first transient so that they live in the const plot.
 * Ramps are linear, so the 20-80% transition is 0.6 of the full ramp.
-* Transients take the 10 ps step of the characterisation, so that the two
-* benches differ in their decks and judges only.
+* Transients take a 2 ps step, five times finer than the characterisation's,
+* so that this bench is the closer of the two to the converged limit.
 let supply = 1.2
 let clock_ramp = {{related_slew}} / 0.6
 let data_ramp = {{constrained_slew}} / 0.6
@@ -52,7 +52,7 @@ let setup = 1e-9
 let td0 = tedge - setup - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&td0 0 $&td1 $&supply ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata relaxed.txt v(d) v(clk) v(q)
 
 * at the written setup
@@ -60,7 +60,7 @@ let setup = written
 let td0 = tedge - setup - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&td0 0 $&td1 $&supply ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata written.txt v(d) v(clk) v(q)
 
 * 5 ps inside it, D 5 ps later
@@ -68,7 +68,7 @@ let setup = written - 5e-12
 let td0 = tedge - setup - data_ramp / 2
 let td1 = td0 + data_ramp
 alter @vd[pwl] = [ 0 0 $&td0 0 $&td1 $&supply ]
-tran 10p $&tstop 0 10p
+tran 2p $&tstop 0 2p
 wrdata inside.txt v(d) v(clk) v(q)
 
 echo "direct end"

@@ -1,0 +1,185 @@
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T09:21:15Z; lib/ff 2026-12-20T09:28:10Z */
+library (slate_sg13g2_ff) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.32;
+  nom_temperature : -40;
+  operating_conditions (ff) {
+    process : 1;
+    voltage : 1.32;
+    temperature : -40;
+  }
+  default_operating_conditions : ff;
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  lu_table_template (mpw_constraint) {
+    variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  cell (sg13g2_dfrbp_1) {
+    area : 52.6176;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00395202;
+      rise_capacitance : 0.00395202;
+      fall_capacitance : 0.00392998;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0710775, 0.0725039, 0.0760732, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0809652, 0.0804591, 0.0801016, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00181833;
+      rise_capacitance : 0.00181833;
+      fall_capacitance : 0.0018089;
+      max_transition : 2.5074;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00476119;
+      rise_capacitance : 0.00476119;
+      fall_capacitance : 0.00459488;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0594808, 0.0670107, 0.0967324, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+    }
+  }
+  cell (sg13g2_slgcp_1) {
+    area : 30.8448;
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L, \
+               L L H : - : H, \
+               L H - : - : H, \
+               H - - : - : N";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.00649784;
+      rise_capacitance : 0.00649784;
+      fall_capacitance : 0.00641847;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0426351, 0.0482119, 0.0543301, 0.0562295, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0652181, 0.0660333, 0.0705801, 0.0727236, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_enable_pin : true;
+      capacitance : 0.00294888;
+      rise_capacitance : 0.00294888;
+      fall_capacitance : 0.0029392;
+      max_transition : 2.5074;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_test_pin : true;
+      capacitance : 0.00285457;
+      rise_capacitance : 0.00285457;
+      fall_capacitance : 0.00283288;
+      max_transition : 2.5074;
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (GCLK) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+    }
+  }
+}

@@ -1,0 +1,113 @@
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T11:58:39Z */
+library (slate_sg13g2_tt) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  operating_conditions (tt) {
+    process : 1;
+    voltage : 1.2;
+    temperature : 25;
+  }
+  default_operating_conditions : tt;
+  voltage_map (VDD, 1.2);
+  voltage_map (VSS, 0);
+  lu_table_template (mpw_constraint) {
+    variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
+  cell (sg13g2_dfrbp_2) {
+    area : 54.432;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00374602;
+      rise_capacitance : 0.00374602;
+      fall_capacitance : 0.00372741;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.126131, 0.12692, 0.132011, 0.136801, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.129915, 0.129306, 0.128104, 0.130819, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00172085;
+      rise_capacitance : 0.00172085;
+      fall_capacitance : 0.00171286;
+      max_transition : 2.5074;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00448152;
+      rise_capacitance : 0.00448152;
+      fall_capacitance : 0.00430158;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint) {
+          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0975667, 0.0992373, 0.161775, 0.29, 0.549, 1.068, 2.105, 4.179");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQN";
+    }
+  }
+}

@@ -27,11 +27,31 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dllrq_1 | RESET_B low | 9 | 0.0966 | 72.1 | 76.7 | 179.1 | -57.2% | 5.7 | 0.22 |
 | sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 70.7 | 72.6 | 79.8 | -9.0% | 5.1 | 0.46 |
 
+Setup and hold tables, index_1 the transition of the constrained pin and index_2 that of the related pin.
+The kit column is the shipped table read at (0.0186, 0.0186) ns. Transients per search count the grid
+and every added row or column, not the refinement checks; the delay column is the largest relaxed
+delay over the guess that set the window of its relaxed run.
+
+| cell | table | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | points that fell back | delay over guess |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | D setup_rising rise to CLK | 10 x 11 | 120.5 | 112.5 | +8.0 ps (+7%) | 8.7 | 3 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising fall to CLK | 11 x 10 | 119.1 | 114.9 | +4.2 ps (+4%) | 8.8 | 2 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising rise to CLK | 10 x 10 | -42.0 | -56.2 | +14.3 ps (+25%) | 8.5 | 4 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising fall to CLK | 10 x 8 | -20.8 | -31.8 | +11.0 ps (+35%) | 8.8 | 2 | 0.66 |
+| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | 9 x 10 | 83.5 | 80.7 | +2.8 ps (+3%) | 8.7 | 3 | 0.61 |
+| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | 10 x 8 | 92.0 | 92.9 | -0.9 ps (-1%) | 8.7 | 5 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | 9 x 9 | -72.2 | -66.0 | -6.2 ps (-9%) | 8.7 | 2 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | 9 x 8 | -85.7 | -83.1 | -2.6 ps (-3%) | 8.7 | 7 | 0.61 |
+| sg13g2_dlhq_1 | D setup_falling rise to GATE | 10 x 8 | 96.6 | 102.7 | -6.1 ps (-6%) | 8.7 | 4 | 0.59 |
+| sg13g2_dlhq_1 | D setup_falling fall to GATE | 9 x 10 | 45.1 | 46.5 | -1.3 ps (-3%) | 8.6 | 2 | 0.53 |
+| sg13g2_dlhq_1 | D hold_falling rise to GATE | 9 x 8 | -90.7 | -95.4 | +4.7 ps (+5%) | 8.5 | 3 | 0.53 |
+| sg13g2_dlhq_1 | D hold_falling fall to GATE | 10 x 10 | -37.0 | -36.7 | -0.3 ps (-1%) | 8.6 | 2 | 0.59 |
+
 | cell | run | rounds | transients | points that fell back to the wide search | core-seconds |
 |---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-20T04:51:06Z | 5 | 737 | 13 | 1021.1 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-20T04:51:07Z | 5 | 384 | 7 | 355.1 |
-| sg13g2_dfrbp_1 | lib/tt 2026-12-20T05:00:30Z | 5 | 375 | 7 | 335.8 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-20T05:08:58Z | 6 | 272 | 9 | 121.6 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-20T05:12:36Z | 4 | 281 | 9 | 97.2 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-20T05:14:13Z | 5 | 154 | 5 | 65.0 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-20T10:33:03Z | 5 | 737 | 13 | 576.3 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-20T11:58:39Z | 5 | 384 | 7 | 218.2 |
+| sg13g2_dfrbp_1 | lib/tt 2026-12-20T09:39:45Z | 10 | 5700 | 18 | 9183.5 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-20T09:08:14Z | 6 | 272 | 9 | 101.4 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-20T09:39:45Z | 7 | 4507 | 26 | 3736.3 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-20T09:39:45Z | 10 | 4643 | 16 | 3516.6 |
