@@ -153,10 +153,45 @@ error until a later run passes.
 CI sample
 ---------
 
-A whole table holds 50 to 100 points after refinement, more than the CI
-budget takes. The sample therefore re-measures each table that it names at four
+A whole table holds 72 to 110 points after refinement (run lib/tt
+2026-12-20T09:39:45Z), more than the CI budget takes. The sample therefore re-measures each table that it names at four
 index values of both axes (0.0186, 0.174, 0.6408 and 2.5074 ns), each point
 seeded with its committed value. ``make lib`` writes the same sub-tables from
 its full results to ``lib/sample/``, and ``signoff/sample.toml`` compares them
 with the ones that CI has just built. The unseen check in CI holds the whole
 committed tables to 5 ps.
+
+Results at tt
+-------------
+
+Run lib/tt 2026-12-20T09:39:45Z measured the tables of sg13g2_dfrbp_1,
+sg13g2_dlhq_1 and sg13g2_dllrq_1. A search took 8.5 to 8.8 transients on
+average, and each table fell back to the wide search at 2 to 7 of its points.
+Refinement added one to four index values per axis and ended with no midpoint
+missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - session transients
+     - core-seconds
+     - table sizes (index_1 x index_2)
+   * - sg13g2_dfrbp_1
+     - 5700
+     - 9183.5
+     - 10 x 11, 11 x 10, 10 x 10, 10 x 8
+   * - sg13g2_dlhq_1
+     - 4643
+     - 3516.6
+     - 10 x 8, 9 x 10, 9 x 8, 10 x 10
+   * - sg13g2_dllrq_1
+     - 4507
+     - 3736.3
+     - 9 x 10, 10 x 8, 9 x 9, 9 x 8
+
+At (0.0186, 0.0186) ns the setups lie within 8 ps of the kit's tables and the
+latch holds within 6.2 ps. The flip-flop holds are 11 and 14 ps less negative
+than the kit's (``reports/characterize_lib_tt.md``). The worst unseen point of
+every table is within 3.44 ps of its interpolated value, against the bound of
+5 ps (``reports/unseen_lib_tt.md``).

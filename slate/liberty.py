@@ -495,7 +495,8 @@ def write(config_name, corner_name, results_dir="build/results", out_dir="build/
         paths = sorted(folder.glob("*.json"))
         if not paths:
             raise LibertyError(f"no results files in {folder}")
-    results = [read_result(path, config_name, corner_name) for path in paths]
+    # cells in name order, whichever way they were asked for, so that every library of a corner compares equal
+    results = sorted((read_result(path, config_name, corner_name) for path in paths), key=lambda result: result.cell.name)
     results = [drop_left_out(result, Path(results_dir) / config_name / f"left_out_{corner_name}.json") for result in results]
     if constraints is not None:
         results = [keep_constraints(result, constraints.get(result.cell.name, []), named_by, points) for result in results]

@@ -831,3 +831,12 @@ def test_subset_folder():
         liberty.subset_folder("sample", "../lib")
     with pytest.raises(LibertyError, match="cannot name a library folder"):
         liberty.subset_folder("tt", "lib")
+
+
+def test_cells_in_name_order_whatever_the_request(tmp_path):
+    save(tmp_path, latch())
+    save(tmp_path, flop())
+    for order in (["sg13g2_dlhq_1", "sg13g2_dfrbp_1"], ["sg13g2_dfrbp_1", "sg13g2_dlhq_1"]):
+        write(tmp_path, only=order)
+        text = (tmp_path / "lib" / "slate_sg13g2_tt.lib").read_text()
+        assert text.index("cell (sg13g2_dfrbp_1)") < text.index("cell (sg13g2_dlhq_1)"), order
