@@ -85,16 +85,16 @@ The sign-off command `signoff` is needed by the project but is not part of it. O
 
 ## CI budget
 
-CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the sample, checks unseen slews on it and runs sign-off. It prints each step's wall time and a summary table, and it fails when any step fails or when the whole run takes more than 60 minutes. The budget below is for a machine with two cores.
+CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the sample, checks unseen slews on it, runs `signoff run signoff/sample.toml` on the sample library it has just built (with the planted faults) and then `signoff run signoff/slate.toml` on the committed libraries. It prints each step's wall time and a summary table, and it fails when any step fails or when the whole run takes more than 60 minutes. The budget below is for a machine with two cores.
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 63 |
-| tests | 3 | 143 |
-| sample characterisation | 21 | 492 |
-| unseen slews on the sample | 16 | 404 |
+| set-up (venv, install, tool check) | | 52 |
+| tests | 3 | 135 |
+| sample characterisation | 21 | 571 |
+| unseen slews on the sample | 16 | 519 |
 | regression sample and ring oscillator | 6 | not built |
-| signoff runs: the sample with both faults, then the library at five corners | 14 | 428 |
-| total | 60 | 1531 |
+| signoff runs: the sample with both faults, then the library at five corners | 14 | 373 (161 + 212) |
+| total | 60 | 1651 |
 
-The sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1). The last CI run in the table is `.ci/run` on a fresh clone of main at commit f5a69f6 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. The run before it, at 6afc31f, took 2171 s, because the pool still started all ten sample sessions at once on the two cores (sample 794 s, unseen 642 s, CR-12). `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1167 s on two cores and the unseen check 912 s.
+The lines moved twice: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), and the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11). The last CI run in the table is `.ci/run` on a fresh clone of main at commit 698e816 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1240 s on two cores and the unseen check 958 s.
