@@ -638,3 +638,68 @@ reported the rest.
      - The sample's line goes from 20 to 21 minutes and signoff's from 15 to
        14, for its two runs, so the lines still add up to 60.
      - ``tests/test_budget.py``; the CI step times in the README.
+
+Repairs from the third review
+-----------------------------
+
+Main at 543d863 was then tried as a new user would try it, from a fresh clone.
+These cases touch no value of the written tables, except that the breakpoint of
+TR-3 moves some capacitances by one unit in their sixth printed digit (at most
+1e-5 relative, in a scratch run of the capacitance and joint clear and preset
+blocks of three cells before and after the change, not kept). The committed
+libraries were not measured again for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - TR-1
+     - ``tests/test_table.py`` held a strict expected failure that stood on no
+       list: with the axes swapped, the 2-D unseen points put other
+       coordinates on each axis, because only index_2 was taken in reverse in
+       the second pass.
+     - minor
+     - Fixed. The second pass takes the longer axis in reverse (index_2 when
+       both are as long), so each axis gets the same coordinates whichever is
+       named first. Tables whose index_1 is the longer get new unseen points
+       in their second pass. ``reports/unseen_lib_tt.md`` was made with the
+       old points, and none of the four tables of the CI sample changes.
+     - ``tests/test_table.py`` (both orders on four grids, and a hand-worked
+       order with index_1 the longer)
+   * - TR-2
+     - ``make unseen`` on the CI sample wrote ``reports/unseen_sample_*.md``,
+       which no commit holds, so every run left untracked files.
+     - minor
+     - Fixed. A configuration that re-measures a committed library
+       (``grid_from``) writes its reports under ``build/reports/``.
+     - ``tests/test_cli.py`` (sample reports stay under build); ``git status``
+       after the CI run of this slice
+   * - TR-3
+     - The capacitance and joint clear and preset blocks stopped at fixed
+       times with no breakpoint before the stop and no rerun, the hazard of
+       CR-11 and SH-7, found by reasoning.
+     - medium
+     - Fixed. Both have the breakpoint 3.3 ps before the stop and run an
+       aborted transient again, as the setup and hold scripts do.
+     - ``tests/test_last_step.py`` (a real abort in each block, run again, and
+       the log rules)
+   * - TR-4
+     - ``slate/corners.py`` read results files with a reader of its own, laxer
+       than the Liberty writer's.
+     - minor
+     - Fixed. It reads them with ``liberty.read_result``. The corner table
+       still lists a pulse-width table that the unseen check left out of the
+       written library, because it reports what was measured.
+     - ``tests/test_corners.py`` (whole results files, and each refusal)
+   * - TR-5
+     - ``make lib`` printed points done per session but no totals, so a run of
+       hours gave no sense of how far it had come.
+     - minor
+     - Fixed. Each point line also gives the run's points done of those
+       planned, and its transients so far.
+     - ``tests/test_progress.py``

@@ -4,6 +4,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 import math
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -98,10 +99,34 @@ def session_cap(points, check=False, share=FALLBACK_SHARE, cpoints=(), relaxed=0
     return counted + relaxed + max(1, math.ceil(share * count)) * max(widths)
 
 
+class Tally:
+    """Points and transients of a whole run, over the sessions that run in its threads.
+
+    The total starts as the grid rounds of every session and grows as
+    refinement rounds are planned.
+    """
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.planned = 0
+        self.done = 0
+        self.transients = 0
+
+    def plan(self, points):
+        with self.lock:
+            self.planned += points
+
+    def add(self, points, transients):
+        with self.lock:
+            self.done += points
+            self.transients += transients
+            return f"run {self.done}/{self.planned} points, {self.transients} transients"
+
+
 class Worker:
     """One cell at one corner, in its own run folder."""
 
-    def __init__(self, config, corner_name, cell_name, root=ROOT, netlist_text=None, quiet=False, folder=None):
+    def __init__(self, config, corner_name, cell_name, root=ROOT, netlist_text=None, quiet=False, folder=None, tally=None):
         self.config = config
         self.corner = kit.corner(corner_name)
         self.cell = cells.get(cell_name)
@@ -113,6 +138,9 @@ class Worker:
         self.core_seconds = []
         self.rounds = []
         self.label = f"{cell_name} {corner_name}"
+        self.tally = tally
+        self.counted = (0, 0)  # points and transients of this round told to the tally
+        self.grid_planned = 0  # grid-round points that the run counted for this session before it started
 
     def grids(self):
         """Index of every table, with the seed of each point (None for a wide search)."""
@@ -127,18 +155,34 @@ class Worker:
         return {bench.key: (list(grid), [None] + [later] * (len(grid) - 1)) for bench in self.cell.mpw}
 
     def progress(self, round_name):
-        def report(done, total, text):
+        self.counted = (0, 0)
+
+        def report(done, total, text, transients=0):
+            run = self.count(done, transients)
             if not self.quiet:
-                print(f"{self.label} {round_name}: {done}/{total} {text[6:]}", file=sys.stderr, flush=True)
+                where = f" | {run}" if run else ""
+                print(f"{self.label} {round_name}: {done}/{total}{where} | {text[6:]}", file=sys.stderr, flush=True)
 
         return report
 
-    def run_round(self, round_name, points, with_capacitance=False, check=False, share=FALLBACK_SHARE, cpoints=()):
-        """Simulate the given (bench, slew, seed) pulse-width points and (bench, slew1, slew2, Seed, store)
-        setup and hold points; return searches, capacitances, states, transients and setup and hold searches.
+    def count(self, done, transients):
+        """Tell the tally what this round has done since it last heard; the run's totals, or '' with no tally."""
+        if self.tally is None:
+            return ""
+        points, seen = self.counted
+        self.counted = (done, transients)
+        return self.tally.add(done - points, transients - seen)
 
-        With check, each pulse-width point is only bracketed around its seed (see mpw.point_block).
-        """
+    def grid_points(self):
+        """Point lines of the grid round, for the run's total before the session starts."""
+        grids = self.grids()
+        benches = {bench.key: bench for bench in self.cell.mpw}
+        points = [(benches[key], slew, seed) for key, (grid, seeds) in grids.items() for slew, seed in zip(grid, seeds)]
+        _, expected = self.plan_round(points, with_capacitance=True, cpoints=self.constraint_points(self.constraint_grids()))
+        return expected
+
+    def plan_round(self, points, with_capacitance=False, check=False, share=FALLBACK_SHARE, cpoints=()):
+        """Control-script blocks of a round and the point lines that it must print; sets the session's cap."""
         points = [point if len(point) == 3 else (*point, None) for point in points]
         relaxed = {}
         for bench, slew1, slew2, _, _ in cpoints:
@@ -166,12 +210,25 @@ class Worker:
             tag = tags[constraint.relaxed_key(bench, slew1, slew2)]
             blocks.append(constraint.point_block(self.cell, self.corner, bench, slew1, slew2, seed, tag, stored))
             expected += len(bench.states)
+        return blocks, expected
+
+    def run_round(self, round_name, points, with_capacitance=False, check=False, share=FALLBACK_SHARE, cpoints=()):
+        """Simulate the given (bench, slew, seed) pulse-width points and (bench, slew1, slew2, Seed, store)
+        setup and hold points; return searches, capacitances, states, transients and setup and hold searches.
+
+        With check, each pulse-width point is only bracketed around its seed (see mpw.point_block).
+        """
+        blocks, expected = self.plan_round(points, with_capacitance, check, share, cpoints)
         self.session.blocks = blocks
         self.session.expected = expected
         self.session.round = round_name
+        if self.tally is not None:
+            # the run counted the grid round before it started; a later round joins the total now
+            self.tally.plan(expected - (self.grid_planned if round_name == "grid" else 0))
         log = self.session.run(progress=self.progress(round_name))
         self.core_seconds.append(self.session.core_seconds)
         lines = self.session.check(log)
+        self.count(self.counted[0], sum(1 for line in lines if line.kind in ("step", "retry")))
         try:
             searches = mpw.collect(lines, self.corner.vdd, self.label)
             caps = capacitance.collect(lines, self.label) if with_capacitance else {}

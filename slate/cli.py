@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from slate import config as configs
 from slate import pending
-from slate.characterize import ROOT, Worker, results_path, write_failure, write_results
+from slate.characterize import ROOT, Tally, Worker, results_path, write_failure, write_results
 from slate.errors import SlateError
 
 
@@ -52,12 +52,25 @@ def characterize(args):
     config = configs.load(args.config)
     work = chosen(config, args)
     jobs = args.jobs or cores()
-    print(f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s)", file=sys.stderr, flush=True)
+    tally = Tally()
+    workers = {}
+    for corner, cell in work:
+        worker = workers[corner, cell] = Worker(config, corner, cell, tally=tally)
+        try:
+            worker.grid_planned = worker.grid_points()
+        except Exception:
+            pass  # the session meets the same fault when it starts, and is recorded as failed there
+        tally.plan(worker.grid_planned)
+    print(
+        f"characterize {config.name}: {len(work)} session(s) on {jobs} worker(s), {tally.planned} points in their grid rounds",
+        file=sys.stderr,
+        flush=True,
+    )
 
     def one(item):
         corner, cell = item
         try:
-            results = Worker(config, corner, cell).run()
+            results = workers[corner, cell].run()
             refinement = [
                 f"{table['pin']} {table['pulse']} misses {miss['error'] * 1e12:.2f} ps at {miss['slew'] * 1e9:.4g} ns"
                 for table in results["mpw"]

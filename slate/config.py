@@ -40,6 +40,16 @@ class Config:
             return keys
         return [key for key in keys if key in chosen.get(cell, [])]
 
+    def reports(self, root):
+        """Where this configuration's markdown reports go.
+
+        A configuration that re-measures a committed library (grid_from) is a
+        check of it, so its reports stay under build/ and never show in git.
+        """
+        if self.grid_from:
+            return Path(root) / "build" / "reports"
+        return Path(root) / "reports"
+
     def cells_of(self, corner):
         """The cells run at a corner, in the configuration's order."""
         if corner not in self.cells_at:

@@ -2,8 +2,8 @@
 
 import csv
 import io
-import json
 
+from slate import liberty
 from slate.characterize import ROOT, results_path
 from slate.errors import SlateError
 from slate.table import Table1
@@ -13,24 +13,10 @@ SLEWS = (0.005e-9, 0.0186e-9)
 FIELDS = ("cell", "pin", "pulse", "slew_ns", "corner", "width_ps", "ratio_to_tt", "run")
 
 
-def read_tables(path, corner, cell):
-    """{(pin, pulse): Table1} and the run of one results file, checked."""
-    if not path.is_file():
-        raise SlateError(f"no results for {cell} at {corner}: {path} (run characterize first)")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SlateError(f"garbled results file {path}: {error}") from None
-    try:
-        if data["corner"]["name"] != corner or data["cell"] != cell:
-            raise SlateError(f"{path} holds {data['cell']} at {data['corner']['name']}, not {cell} at {corner}")
-        tables = {(table["pin"], table["pulse"]): Table1(table["index"], table["values"]) for table in data["mpw"]}
-        run = data["run"]
-    except (KeyError, TypeError) as error:
-        raise SlateError(f"garbled results file {path}: no {error}") from None
-    if not tables:
-        raise SlateError(f"{path} holds no pulse-width table")
-    return tables, run
+def read_tables(config, corner, cell, root):
+    """{(pin, pulse): Table1} and the run of one results file, read as the Liberty writer reads it."""
+    result = liberty.read_result(results_path(config.name, corner, cell, root), config.name, corner)
+    return {(arc.pin, arc.pulse): Table1(arc.index, arc.values) for arc in result.arcs}, result.run
 
 
 def rows(config, root=ROOT):
@@ -43,7 +29,7 @@ def rows(config, root=ROOT):
         for corner in config.corners:
             if cell not in config.cells_of(corner):
                 raise SlateError(f"{config.path}: {cell} is not run at {corner}, so the corner table has a hole")
-            at[corner] = read_tables(results_path(config.name, corner, cell, root), corner, cell)
+            at[corner] = read_tables(config, corner, cell, root)
         reference, _ = at[REFERENCE]
         for corner, (tables, _) in at.items():
             if set(tables) != set(reference):

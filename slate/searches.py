@@ -156,7 +156,7 @@ def main(config, jobs=1, root=ROOT, sessions=None):
         data = root / "build" / "reports" / f"search_{config.name}_{corner}.json"
         data.parent.mkdir(parents=True, exist_ok=True)
         data.write_text(json.dumps(outcomes, indent=1) + "\n")
-        path = root / "reports" / f"search_{config.name}_{corner}.md"
+        path = config.reports(root) / f"search_{config.name}_{corner}.md"
         misses = report(config, corner, outcomes, path)
         print(path.read_text())
         if misses:

@@ -111,6 +111,11 @@ def scan_fatal(log):
     return None
 
 
+# every transient prints one step line, or a retry line when it aborted
+TRANSIENT = re.compile(r"slate (step|retry) ")
+POINT = re.compile(r"slate (mpw|con|relaxed|cap|state|fail) ")
+
+
 @dataclass
 class Session:
     cell: object  # cells.Cell
@@ -155,7 +160,11 @@ class Session:
         (self.folder / f"{self.cell.name}.sp").write_text(netlist_text or kit.cell_netlist(self.cell.name))
 
     def run(self, progress=None, ngspice="ngspice"):
-        """Run ngspice in the folder; return the log. Progress gets each point line."""
+        """Run ngspice in the folder; return the log.
+
+        progress(done, expected, line, transients) is called at each point line,
+        with the transients that this round has started so far.
+        """
         environment = dict(os.environ)
         environment.update({"PDK": kit.KIT, "OMP_NUM_THREADS": "1", "PDK_ROOT": str(kit.kit_root().parent)})
         deck = f"{self.round}.cir"
@@ -175,13 +184,15 @@ class Session:
             )
         except FileNotFoundError:
             raise SessionError(f"{ngspice} not found on PATH") from None
-        done = 0
+        done = transients = 0
         with open(log_path, "w") as log:
             for text in process.stdout:
                 log.write(text)
-                if progress and re.match(r"slate (mpw|con|relaxed|cap|state|fail) ", text):
+                if TRANSIENT.match(text):
+                    transients += 1
+                elif progress and POINT.match(text):
                     done += 1
-                    progress(done, self.expected, text.strip())
+                    progress(done, self.expected, text.strip(), transients)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         code = process.returncode

@@ -198,7 +198,7 @@ def main(config, root=ROOT, corners=None):
             lines.append(
                 f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} |"
             )
-        path = root / "reports" / f"characterize_{config.name}_{corner}.md"
+        path = config.reports(root) / f"characterize_{config.name}_{corner}.md"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
         print(path.read_text())

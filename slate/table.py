@@ -96,8 +96,9 @@ def unseen_points_2d(index_1, index_2):
     """Points off the grid in both axes that hit every interval of each axis at least twice.
 
     Interval k of index_1 is paired with interval k of index_2 at 0.3 and 0.7 of their widths,
-    then with interval n2 - 1 - k of index_2 at 0.7 and 0.3, the shorter axis cycling in both
-    passes. The fractions differ between the passes, so no point repeats.
+    then at 0.7 and 0.3 with the longer axis taken in reverse (index_2 when both are as long).
+    The shorter axis cycles in both passes. Each axis gets the same coordinates whichever of the
+    two is named first, and the fractions differ between the passes, so no point repeats.
     """
     axes = []
     for index, name in ((index_1, "index_1"), (index_2, "index_2")):
@@ -107,13 +108,17 @@ def unseen_points_2d(index_1, index_2):
         axes.append((index[:-1], np.diff(index)))
     (lower_1, width_1), (lower_2, width_2) = axes
     count_1, count_2 = width_1.size, width_2.size
+    steps = max(count_1, count_2)
+    reverse_1 = count_1 > count_2
 
     points = []
-    for fraction_1, fraction_2, reversed_pairing in ((0.3, 0.7, False), (0.7, 0.3, True)):
-        for step in range(max(count_1, count_2)):
+    for fraction_1, fraction_2, second in ((0.3, 0.7, False), (0.7, 0.3, True)):
+        for step in range(steps):
             interval_1 = step % count_1
             interval_2 = step % count_2
-            if reversed_pairing:
+            if second and reverse_1:
+                interval_1 = count_1 - 1 - interval_1
+            elif second:
                 interval_2 = count_2 - 1 - interval_2
             points.append((
                 float(lower_1[interval_1] + fraction_1 * width_1[interval_1]),

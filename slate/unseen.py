@@ -428,7 +428,7 @@ def main(config, jobs=1, root=ROOT, sessions=None, leave=False):
         raise SlateError("no session to check")
     done = by_corner(sessions, lambda corner, cell: check_cell(config, corner, cell, root), jobs)
     for corner, outcomes in done.items():
-        path = root / "reports" / f"unseen_{config.name}_{corner}.md"
+        path = config.reports(root) / f"unseen_{config.name}_{corner}.md"
         missed = report(config, corner, outcomes, path)
         plot(outcomes, root / "build" / "reports" / f"unseen_{config.name}_{corner}.png")
         plot2(outcomes, root / "build" / "reports" / f"unseen_{config.name}_{corner}_constraints.png")

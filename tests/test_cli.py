@@ -55,6 +55,17 @@ def test_delay_just_under_the_guess_passes(tmp_path):
     assert "| 1.00 |" in report
 
 
+def test_sample_reports_stay_under_build(tmp_path):
+    # a configuration that re-measures a committed library is a check of it
+    path = tmp_path / "build" / "results" / "case" / "tt" / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(results(mpw.delay_guess(0.005 * NS) * 0.999)))
+    config = configs.Config(name="case", corners=["tt"], cells=[CELL], grid_from="lib")
+    assert summary.main(config, root=tmp_path) == 0
+    assert (tmp_path / "build" / "reports" / "characterize_case_tt.md").is_file()
+    assert not (tmp_path / "reports").exists()
+
+
 def test_delay_at_the_guess_fails(tmp_path, capsys):
     assert run(tmp_path, results(mpw.delay_guess(0.005 * NS))) == 1
     assert "reaches the seeded window's guess: sg13g2_dlhq_1 GATE high (1.00)" in capsys.readouterr().err
@@ -304,8 +315,11 @@ def test_constraint_refinement_miss_fails_the_session(tmp_path, monkeypatch, cap
     failures = []
 
     class Worker:
-        def __init__(self, config, corner, cell):
-            pass
+        def __init__(self, config, corner, cell, tally=None):
+            self.grid_planned = 0
+
+        def grid_points(self):
+            return 1
 
         def run(self):
             return found

@@ -173,7 +173,10 @@ def test_crash_in_a_session_is_recorded(tmp_path, monkeypatch):
 
     class Crashing:
         def __init__(self, config, corner, cell, **options):
-            pass
+            self.grid_planned = 0
+
+        def grid_points(self):
+            raise IndexError("list index out of range")
 
         def run(self):
             raise IndexError("list index out of range")

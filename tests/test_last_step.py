@@ -1,10 +1,12 @@
+import re
 import shutil
 
 import pytest
 
 from slate import cells, kit
-from slate.measure import mpw
-from slate.session import Session, scan_fatal, spice_number
+from slate.errors import SessionError
+from slate.measure import capacitance, constraint, mpw, state
+from slate.session import Session, number, scan_fatal, spice_number
 
 # A GATE pulse of sg13g2_dlhq_1 at tt whose transient stops at 13.327 ns, where
 # ngspice 45's quiet steps of 10 ps end a few ulps short of the stop time.
@@ -89,8 +91,14 @@ ABORT = 'doAnalyses: TRAN:  Timestep too small; time = 8.2918e-09, timestep = 1.
         ("slate retry con D_hold_rise d slew1=1e-10 tend=8.2918e-09 tstop=8.2951e-09", None),
         ("slate step con D_hold_rise d slew1=1e-10 tend=8.2918e-09 tstop=8.2951e-09", "timestep too small"),
         ("", "timestep too small"),
+        ("slate retry cap CLK side=0 tend=8.2918e-09 tstop=8.2951e-09", None),
+        ("slate step cap CLK side=0 tend=8.2918e-09 tstop=8.2951e-09", "timestep too small"),
+        ("slate cap CLK side=0 rise=3.7e-15 fall=3.7e-15", "timestep too small"),
+        ("slate retry state SET_B tend=8.2918e-09 tstop=8.2951e-09", None),
+        ("slate step state SET_B tend=8.2918e-09 tstop=8.2951e-09", "timestep too small"),
+        ("slate state SET_B Q=1.2 Q_N=0", "timestep too small"),
     ],
-    ids=["retried", "judged", "last line"],
+    ids=["retried", "judged", "last line", "cap retried", "cap judged", "cap result", "state retried", "state judged", "state result"],
 )
 def test_abort_passes_only_before_a_retry(after, fatal):
     found = scan_fatal("\n".join([ABORT, "", "tran simulation(s) aborted", after]))
@@ -103,3 +111,140 @@ def test_abort_passes_only_before_a_retry(after, fatal):
 def test_error_before_a_retry_is_still_fatal():
     found = scan_fatal("\n".join(["Error: no such vector tend", "slate retry con D_hold_rise d slew1=1e-10"]))
     assert found and "ngspice error" in found
+
+
+# capacitance and joint clear and preset
+
+JOINT = cells.get("sg13g2_sdfbbp_1")
+TT = kit.CORNERS["tt"]
+
+
+def carries_the_retry_loop(text, kind, head):
+    assert f"let tlast = tstop - {spice_number(mpw.LAST_STEP)}\n" in text
+    assert f" + tries * {spice_number(constraint.RETRY_SHIFT)}\n" in text
+    assert f"if tend lt tstop - {spice_number(constraint.SHORT)}\n" in text
+    assert f"if tries lt {constraint.RETRIES}\n" in text
+    assert f'echo "slate retry {kind} {head} tend=$&tend tstop=$&tstop"' in text
+    assert f'echo "slate step {kind} {head} tend=$&tend tstop=$&tstop"' in text
+    assert re.findall(r"^\s*tran .*$", text, re.MULTILINE) == ["  tran 5.000000e-12 $&tstop 0 5.000000e-12"]
+    assert text.count("$&tlast") == 1
+    # the counters go to the const plot before the first transient
+    assert text.index("setplot const") < text.index("let tries = 0") < text.index("while settled lt 0.5") < text.index("  tran ")
+
+
+def test_capacitance_block_sets_the_breakpoint():
+    mask, levels = capacitance.side_states(JOINT, "CLK")[5]
+    text = capacitance.block(JOINT, TT, "CLK", mask, levels)
+    carries_the_retry_loop(text, "cap", f"CLK side={mask}")
+    t1, t3 = 0.5e-9, 0.5e-9 + capacitance.RAMP + capacitance.SETTLE
+    tstop = t3 + capacitance.RAMP + capacitance.SETTLE
+    assert f"let tstop = {spice_number(tstop)} + tries * " in text
+    assert f"{spice_number(t3 + capacitance.RAMP)} 0 $&tlast 0 ]" in text
+    # both windows as before, the second to the stop time of the transient that settled
+    assert f"end\nmeas tran charge_rise integ i(vclk) from={spice_number(t1)} to={spice_number(t3)}\n" in text
+    assert f"meas tran charge_fall integ i(vclk) from={spice_number(t3)} to=$&tstop\n" in text
+
+
+@pytest.mark.parametrize("first", JOINT.both_low)
+def test_joint_state_block_sets_the_breakpoint(first):
+    text = state.block(JOINT, TT, first)
+    carries_the_retry_loop(text, "state", first)
+    assert f"let tstop = {spice_number(state.TSTOP)} + tries * " in text
+    # the first pin's source, rewritten on every try
+    sources = re.findall(rf"^\s*alter @v{first.lower()}\[pwl\] = .*$", text, re.MULTILINE)
+    assert len(sources) == 1 and sources[0].startswith("  alter ") and sources[0].endswith(" $&tlast 0.000000e+00 ]")
+    assert "end\nlet level_q = v(Q)[n-1]\n" in text
+
+
+# Stop times found by a short run: the quiet 5 ps steps of the CLK capacitance
+# block of sg13g2_sdfbbp_1 land a few ulps short of 6.0545 ns, and those of its
+# joint clear and preset block short of 6.0525 ns, where ngspice 45 aborts.
+CAP_ABORT = 6.0545e-9
+STATE_ABORT = 6.0525e-9
+
+
+def aborting_copy(text, tlast):
+    """A deliberate change, for this test only: the block's first try runs its
+    transient to tlast, which is placed on that step grid, so that ngspice aborts
+    where a transient that aborts at its breakpoint ends. A stop time on the grid
+    with no breakpoint aborts a few ulps short of tstop instead, which the script
+    does not count as aborted, and the session check fails it."""
+    run = "  tran 5.000000e-12 $&tstop 0 5.000000e-12\n"
+    assert text.count(run) == 1
+    first = "  let finish = tstop\n  if tries lt 0.5\n    let finish = tlast\n  end\n" + run.replace("$&tstop", "$&finish")
+    text = text.replace(run, first)
+    text, count = re.subn(r"let tstop = \S+ \+", f"let tstop = {spice_number(tlast + mpw.LAST_STEP)} +", text)
+    assert count == 1
+    return text
+
+
+def run_retried(folder, blocks):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so this check cannot run")
+    # init without the setup and hold names, as for a cell with no such points
+    session = Session(JOINT, TT, folder)
+    session.blocks = [mpw.init_block(JOINT, 0)] + blocks
+    session.expected = len(blocks)
+    session.prepare()
+    log = session.run()
+    lines = log.splitlines()
+    aborts = [index for index, text in enumerate(lines) if "timestep too small" in text.lower()]
+    following = [next(text for text in lines[index:] if text.startswith("slate ")) for index in aborts]
+    return session, log, following
+
+
+def test_aborted_capacitance_transient_runs_again(tmp_path):
+    mask, levels = capacitance.side_states(JOINT, "CLK")[0]
+    block = capacitance.block(JOINT, TT, "CLK", mask, levels)
+    # the unchanged block runs first, so that the rerun is not in the first plot
+    session, log, following = run_retried(tmp_path / "cap", [block, aborting_copy(block, CAP_ABORT)])
+    assert [text.split(" tend=")[0] for text in following] == ["slate retry cap CLK side=0"], following
+    lines = session.check(log)
+
+    retries = [line for line in lines if line.kind == "retry"]
+    assert len(retries) == 1 and number(retries[0], "tend") == pytest.approx(CAP_ABORT, rel=1e-6)
+    steps = [line for line in lines if line.kind == "step"]
+    assert number(steps[1], "tstop") == pytest.approx(CAP_ABORT + mpw.LAST_STEP + constraint.RETRY_SHIFT, rel=1e-6)
+    assert all(number(line, "tend") == pytest.approx(number(line, "tstop"), rel=1e-6) for line in steps)
+
+    # the rerun measures what the unchanged block does
+    plain, rerun = [line for line in lines if line.kind == "cap"]
+    for edge in ("rise", "fall"):
+        assert number(rerun, edge) == pytest.approx(number(plain, edge), rel=1e-3)
+    assert capacitance.collect(lines, "retry")["CLK"] == {"rise": number(plain, "rise"), "fall": max(number(plain, "fall"), number(rerun, "fall"))}
+    assert sum(1 for line in lines if line.kind in ("cap", "retry")) == 3
+
+
+def test_aborted_joint_state_transient_runs_again(tmp_path):
+    blocks = [state.block(JOINT, TT, "RESET_B"), aborting_copy(state.block(JOINT, TT, "SET_B"), STATE_ABORT)]
+    session, log, following = run_retried(tmp_path / "state", blocks)
+    assert [text.split(" tend=")[0] for text in following] == ["slate retry state SET_B"], following
+    lines = session.check(log)
+
+    retries = [line for line in lines if line.kind == "retry"]
+    assert len(retries) == 1 and number(retries[0], "tend") == pytest.approx(STATE_ABORT, rel=1e-6)
+    assert [line.words for line in lines if line.kind == "state"] == [["RESET_B"], ["SET_B"]]
+    assert state.collect(JOINT, lines, TT.vdd, "retry") == {"var1": "H", "var2": "L"}
+    assert sum(1 for line in lines if line.kind in ("state", "retry")) == 3
+
+
+# The script gives up after its last retry and prints the short transient's
+# step line, which both the log scan and the tend check fail.
+@pytest.mark.parametrize("kind, head, result", [("cap", "CLK side=0", "rise=3.7e-15 fall=3.7e-15"), ("state", "SET_B", "Q=1.2 Q_N=0")])
+def test_abort_after_the_last_retry_fails_the_session(tmp_path, kind, head, result):
+    log = []
+    for tries in range(constraint.RETRIES + 1):
+        stop = 8.2951e-09 + tries * constraint.RETRY_SHIFT
+        log += [ABORT, "tran simulation(s) aborted"]
+        log.append(f"slate {'retry' if tries < constraint.RETRIES else 'step'} {kind} {head} tend={stop - mpw.LAST_STEP:.6e} tstop={stop:.6e}")
+    log += [f"slate {kind} {head} {result}", "slate end"]
+    found = scan_fatal("\n".join(log))
+    assert found and "timestep too small" in found and f"log line {3 * constraint.RETRIES + 1}:" in found
+
+    session = Session(JOINT, TT, tmp_path / "session")
+    quiet = "\n".join(text for text in log if text.startswith("slate "))
+    with pytest.raises(SessionError, match="transient stopped at"):
+        session.check(quiet)
+    settled = quiet.replace(f"tend={8.2951e-09 + constraint.RETRIES * constraint.RETRY_SHIFT - mpw.LAST_STEP:.6e}", f"tend={8.2951e-09 + constraint.RETRIES * constraint.RETRY_SHIFT:.6e}")
+    assert settled != quiet
+    assert [line.kind for line in session.check(settled)] == ["retry"] * constraint.RETRIES + ["step", kind, "end"]

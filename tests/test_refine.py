@@ -151,7 +151,10 @@ def test_cli_fails_a_cell_whose_refinement_ran_out(tmp_path, monkeypatch):
 
     class Stub:
         def __init__(self, *args, **kwargs):
-            pass
+            self.grid_planned = 0
+
+        def grid_points(self):
+            return 1
 
         def run(self):
             return results

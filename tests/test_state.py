@@ -23,7 +23,9 @@ def collect(text):
 def pwl_points(script, pin):
     found = re.search(rf"alter @v{pin.lower()}\[pwl\] = \[ ([^\]]*) \]", script)
     assert found, f"no source for {pin}"
-    values = [float(value) for value in found.group(1).split()]
+    # the breakpoint as the first try of the script sets it
+    tlast = state.TSTOP - mpw.LAST_STEP
+    values = [tlast if value == "$&tlast" else float(value) for value in found.group(1).split()]
     return list(zip(values[0::2], values[1::2]))
 
 
@@ -122,12 +124,15 @@ def test_block_holds_both_pins_low(first, second):
     assert "{{" not in script and "}}" not in script
     assert script.startswith(f"* SET_B and RESET_B asserted together, {first} first")
     assert f'echo "slate state {first} Q=$&level_q Q_N=$&level_q_n"' in script
-    assert f"tran 5.000000e-12 {state.TSTOP:.6e}" in script
+    assert f"let tstop = {state.TSTOP:.6e} + tries * " in script
+    assert "tran 5.000000e-12 $&tstop 0 5.000000e-12" in script
 
     # each pin starts high and ends low well before the stop time, the first one first
     falls = {}
     for pin in (first, second):
         points = pwl_points(script, pin)
+        if pin == first:
+            assert points.pop() == (pytest.approx(state.TSTOP - mpw.LAST_STEP), 0.0)
         assert points[0] == (0.0, pytest.approx(VDD))
         assert points[-1][1] == 0.0
         assert points[-1][0] < state.TSTOP / 2

@@ -370,13 +370,31 @@ def test_unseen_2d_fixed_order():
     assert unseen_points_2d([0.0, 1.0, 3.0], [0.0, 10.0, 20.0, 40.0]) == points
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="expects swapped axes to give the same coordinates per axis, but 0.3 always goes to index_1 "
-    "in the first pass, so the cycled axis gets 0.3 in other intervals when the axes are swapped",
+def test_unseen_2d_fixed_order_longer_first():
+    # index_1 has three intervals, index_2 two, so index_2 cycles and index_1 is
+    # the one taken in reverse in pass 2
+    # pass 1, intervals (0, 0), (1, 1), (2, 0) at 0.3 and 0.7:
+    #   (3.0, 0.7), (10.0 + 3.0, 1.0 + 1.4), (20.0 + 6.0, 0.7)
+    # pass 2, intervals (2, 0), (1, 1), (0, 0) at 0.7 and 0.3:
+    #   (20.0 + 14.0, 0.3), (10.0 + 7.0, 1.0 + 0.6), (7.0, 0.3)
+    expected = [(3.0, 0.7), (13.0, 2.4), (26.0, 0.7), (34.0, 0.3), (17.0, 1.6), (7.0, 0.3)]
+    points = unseen_points_2d([0.0, 10.0, 20.0, 40.0], [0.0, 1.0, 3.0])
+    assert len(points) == len(expected)
+    for point, hand in zip(points, expected):
+        assert point == pytest.approx(hand)
+
+
+@pytest.mark.parametrize(
+    "short, long",
+    [
+        ([0.0, 1.0, 3.0], [0.0, 10.0, 20.0, 40.0]),
+        ([0.0186, 2.5074], [0.0186, 0.0966, 0.3294, 1.263, 2.5074]),
+        (KIT_SLEWS, REFINED_SLEWS),
+        (KIT_SLEWS, [0.001, 0.002, 0.005, 0.009, 0.02, 0.05, 0.1]),
+    ],
+    ids=["2x3", "1x4", "6x8", "6x6"],
 )
-def test_unseen_2d_axes_in_both_orders():
-    short, long = [0.0, 1.0, 3.0], [0.0, 10.0, 20.0, 40.0]
+def test_unseen_2d_axes_in_both_orders(short, long):
     forward = unseen_points_2d(short, long)
     backward = unseen_points_2d(long, short)
     assert sorted(x1 for x1, _ in forward) == pytest.approx(sorted(x2 for _, x2 in backward))

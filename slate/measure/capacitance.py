@@ -1,6 +1,8 @@
 """Pin capacitance: charge into the pin over the swing, for both edges."""
 
 from slate.errors import MeasureError
+from slate.measure.constraint import RETRIES, RETRY_SHIFT, SHORT
+from slate.measure.mpw import LAST_STEP
 from slate.session import number, pwl, render, spice_number, template
 
 RAMP = 0.0186e-9 / 0.6  # the kit's first slew, as a full ramp
@@ -37,6 +39,10 @@ def block(cell, corner, pin, mask, levels):
             "t4": spice_number(t4),
             "tstop": spice_number(tstop),
             "tstep": spice_number(5e-12),
+            "last_step": spice_number(LAST_STEP),
+            "retries": RETRIES,
+            "retry_shift": spice_number(RETRY_SHIFT),
+            "short": spice_number(SHORT),
         },
     )
 

@@ -1,7 +1,8 @@
 """The outputs of a flip-flop with its clear and preset asserted together (clear_preset_var1 and 2)."""
 
 from slate.errors import MeasureError
-from slate.measure.mpw import BAND
+from slate.measure.constraint import RETRIES, RETRY_SHIFT, SHORT
+from slate.measure.mpw import BAND, LAST_STEP
 from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
 
 ASSERT = 0.5e-9  # when the first pin goes low
@@ -24,11 +25,15 @@ def block(cell, corner, first):
     vdd = corner.vdd
     if first not in cell.both_low:
         raise MeasureError(f"{first} is not one of the pins asserted together in {cell.name}")
-    statics = []
+    statics, prefix = [], None
     for pin in cell.inputs:
         if pin in cell.both_low:
             start = ASSERT if pin == first else ASSERT + STAGGER
             points = [(0.0, vdd), (start, vdd), (start + FAST_RAMP, 0.0)]
+            # the first pin's source carries the breakpoint before the stop time
+            if pin == first:
+                prefix = pwl(points)
+                continue
         else:
             if pin not in IDLE:
                 raise MeasureError(f"{cell.name} input {pin} has no rest level for the joint clear and preset run")
@@ -41,8 +46,15 @@ def block(cell, corner, first):
             "pins": " and ".join(cell.both_low),
             "order": first,
             "statics": "\n".join(statics),
+            "source": f"v{first.lower()}",
+            "prefix": prefix,
+            "level": spice_number(0.0),
             "tstep": spice_number(5e-12),
             "tstop": spice_number(TSTOP),
+            "last_step": spice_number(LAST_STEP),
+            "retries": RETRIES,
+            "retry_shift": spice_number(RETRY_SHIFT),
+            "short": spice_number(SHORT),
             "levels": "\n".join(f"let level_{pin.lower()} = v({pin})[n-1]" for pin in outputs),
             "fields": "".join(f" {pin}=$&level_{pin.lower()}" for pin in outputs),
         },

@@ -13,6 +13,12 @@ Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the p
 
 `make lib` runs `configs/lib.toml`, the full refined library at every corner. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`. `summary` and the unseen check then judge the results, and a table that the unseen check finds over its bound is left out and listed in `signoff/pending`. `write` turns the results into `build/lib/CORNER/*.lib`, `install` copies a corner's files to `lib/` only when every session of that corner succeeded, `sample-lib` writes the CI sample's subset to `lib/sample/`, and `corners` writes the corner table.
 
+`characterize` prints a line for every point that a session finishes, with the session's round, its points done of those the round asked for, and the whole run's points done, points planned and transients so far:
+
+    sg13g2_dfrbp_1 tt refine2: 14/40 | run 2231/3905 points, 18720 transients | con D_hold_rise ...
+
+The run's planned points start as the grid rounds of every session and grow as each refinement round is planned, so the count approaches its end in steps.
+
 The library holds the six cells of the specification at five corners, with every minimum pulse width table and every pin capacitance, and at tt the setup and hold of D:
 
 | cell | kind | pulse-width tables | setup and hold of D at tt |
@@ -45,7 +51,7 @@ The other targets are mostly for CI:
 | target | runs |
 |---|---|
 | `make sample` | characterise and write `configs/sample.toml` into `build/lib/sample/`: every cell at tt, and sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff, on the committed grids, each point seeded with its committed width, and four setup and hold tables at tt (sg13g2_dfrbp_1 D_setup_rise and D_hold_rise, sg13g2_dlhq_1 D_setup_fall and D_hold_fall) at 4 x 4 of their index values |
-| `make unseen` | the unseen-slew accuracy check on the sample and on the whole committed setup and hold tables that it names, written to `reports/unseen_NAME_CORNER.md`, with plots of every table and its unseen points in `build/reports/` |
+| `make unseen` | the unseen-slew accuracy check on the sample and on the whole committed setup and hold tables that it names, written to `build/reports/unseen_sample_CORNER.md` with plots of every table and its unseen points |
 | `make budget` | the sample's and the unseen check's transients, priced at the slowest machine seen, against their budget lines |
 | `make searches` | the wide and the seeded search on the same committed tables, written to `reports/search_lib_CORNER.md` (not run in CI) |
 | `make signoff` | `signoff run signoff/sample.toml`, then `signoff run signoff/slate.toml` |
@@ -78,7 +84,7 @@ The sign-off command `signoff` is needed by the project but is not part of it. O
 | `tools/` | the command that copied the reference document's table into `tests/fixtures/` |
 | `doc/` | the method and the design review |
 | `lib/` | the installed library, one folder per corner, and the sample library in `lib/sample/` |
-| `reports/` | accuracy reports |
+| `reports/` | accuracy reports of the committed library (a configuration that re-measures it, such as the CI sample, writes its reports to `build/reports/`) |
 | `signoff/` | the sign-off configuration and the pending list |
 | `build/` | session results and written libraries, never committed |
 | `.ci/run` | the CI script |
