@@ -18,6 +18,7 @@ while settled lt 0.5
   if tend lt tstop - {{short}}
     if tries lt {{retries}}
       echo "slate retry state {{order}} tend=$&tend tstop=$&tstop"
+      destroy
       let tries = tries + 1
       let settled = 0
     end
@@ -26,3 +27,4 @@ end
 {{levels}}
 echo "slate step state {{order}} tend=$&tend tstop=$&tstop"
 echo "slate state {{order}}{{fields}}"
+destroy

@@ -18,6 +18,7 @@ while settled lt 0.5
   if tend lt tstop - {{short}}
     if tries lt {{retries}}
       echo "slate retry cap {{pin}} side={{mask}} tend=$&tend tstop=$&tstop"
+      destroy
       let tries = tries + 1
       let settled = 0
     end
@@ -29,3 +30,4 @@ let rise = -charge_rise / {{vdd}}
 let fall = charge_fall / {{vdd}}
 echo "slate step cap {{pin}} side={{mask}} tend=$&tend tstop=$&tstop"
 echo "slate cap {{pin}} side={{mask}} rise=$&rise fall=$&fall"
+destroy

@@ -28,6 +28,7 @@ while settled lt 0.5
   if tend lt tstop - {{short}}
     if tries lt {{retries}}
       echo "slate retry relaxed {{label}} slew1=$&slew1 slew2=$&slew2 tend=$&tend tstop=$&tstop"
+      destroy
       let tries = tries + 1
       let settled = 0
     end
@@ -47,7 +48,7 @@ set verdict = fail
 if pass gt 0.5
   set verdict = pass
 end
-echo "slate step relaxed {{label}} slew1=$&slew1 slew2=$&slew2 verdict=$verdict tend=$&tend tstop=$&tstop before={{before_volts}} qstart=$&qstart qend=$&qend"
+echo "slate step relaxed {{label}} slew1=$&slew1 slew2=$&slew2 verdict=$verdict tend=$&tend tstop=$&tstop points=$&n before={{before_volts}} qstart=$&qstart qend=$&qend"
 if pass lt 0.5
   echo "slate fail relaxed {{label}} slew1=$&slew1 slew2=$&slew2 reason=output_does_not_switch"
   quit
@@ -55,3 +56,4 @@ end
 meas tran tq when v({{judged}})={{half}} {{direction}}=1 from=$&tready
 let relaxed_{{tag}} = tq - {{reference}}
 echo "slate relaxed {{label}} slew1=$&slew1 slew2=$&slew2 delay=$&relaxed_{{tag}} window=$&window"
+destroy

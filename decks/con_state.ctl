@@ -66,6 +66,7 @@ while st ne 9
     if tend lt tstop - {{short}}
       if tries lt {{retries}}
         echo "slate retry con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset tend=$&tend tstop=$&tstop"
+        destroy
         let tries = tries + 1
         let settled = 0
       end
@@ -84,7 +85,7 @@ while st ne 9
   if pass gt 0.5
     set verdict = pass
   end
-  echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
+  echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop points=$&n before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
   if cur eq 0
     if pass gt 0.5
       let st = 1
@@ -143,6 +144,9 @@ while st ne 9
       let st = 9
     end
   end
+* The transient's plot goes once its lines are printed, so that the session's
+* memory stays flat. What the search keeps lives in the const plot.
+  destroy
 end
 let result_{{tag}} = result
 let kind_{{tag}} = kind

@@ -67,7 +67,7 @@ while st ne 9
   if pass gt 0.5
     set verdict = pass
   end
-  echo "slate step mpw {{pin}} {{pulse}} {{variant}} slew=$&slew width=$&width verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop expect={{expect_volts}} qstart=$&qstart qend=$&qend exits=$&exits{{fields}}"
+  echo "slate step mpw {{pin}} {{pulse}} {{variant}} slew=$&slew width=$&width verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop points=$&n expect={{expect_volts}} qstart=$&qstart qend=$&qend exits=$&exits{{fields}}"
   let rerun = 0
   if pass gt 0.5
     if cur eq 0 or cur eq 10 or cur eq 11
@@ -160,6 +160,9 @@ while st ne 9
       end
     end
   end
+* The transient's plot goes once its lines are printed, so that the session's
+* memory stays flat. What the search keeps lives in the const plot.
+  destroy
 end
 let result_{{tag}} = result
 let edge_{{tag}} = edge

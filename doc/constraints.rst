@@ -80,6 +80,17 @@ from the other Q, still failed 6 ps later. The capture rule gives -26.9 ps at
 the same point (both scratch runs, not kept). A latch hold cannot start from the other Q,
 because the transparent latch holds D's old value until it closes.
 
+The latch benches of the written library start transparent from the
+operating point, and that moves the latch holds to the unsafe side. A node
+between the feedback devices of sg13g2_dlhq_1 floats while the latch is open
+and starts low from the operating point. Under the convergence study's
+reference (``doc/method.rst``) the hold_falling rise_constraint at
+(0.0966, 0.0186) ns is -121.82 ps from the operating point and -119.71 ps
+with the latch opened 3 ns ahead, half the specification's 6 ns clock. The 3 ns
+preparation is built (``cells.latch_benches(name, 3.0)``: the latch starts
+opaque, opens at 0.1 ns, and the judged edges start 3 ns later), and the
+library takes it when it is built again (``signoff/pending``, ``arc:hold_step``).
+
 Search
 ------
 

@@ -703,3 +703,79 @@ libraries were not measured again for it.
      - Fixed. Each point line also gives the run's points done of those
        planned, and its transients so far.
      - ``tests/test_progress.py``
+
+Review of the time step and the latch preparation
+-------------------------------------------------
+
+The plan was changed before this slice: the step of every transient is to be
+chosen by a convergence study, latch benches are to open 3 ns before the
+closing edge, and a session's memory is to stay flat. The slice built the
+study, the memory rule and the 3 ns preparation, and ran the study. It did not
+rebuild the library, so the library keeps the fixed 10 ps step and the latch
+benches that start from the operating point, and both stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-19
+     - A loosened reltol under a lifted step makes a latch hold's verdicts
+       non-monotonic in offset, which no bracketing search can see, so a
+       search writes a value several ps on the unsafe side.
+     - serious
+     - ``python -m slate study`` sweeps every study point in 0.5 ps steps
+       over 10 ps either side of its value under each candidate, and a
+       setting passes only with no fail above a pass. Every configuration
+       names its setting in ``[setting]``. The refusal of a configuration
+       whose setting no study passed comes with the rebuild, because the
+       library's own setting fails the study by 0.82 ps. Of seven
+       candidates only trap with a 5 ps step passes. The review's case,
+       trap with reltol 1e-3 under a 100 ps step, shows eight sweeps with a
+       fail above a pass.
+     - ``reports/study.md`` (the study of 2026-12-20); ``tests/test_study.py`` (the sweep's
+       offsets, monotonic verdicts in both orders, the 0.5 ps limit just
+       either side); ``tests/test_setting.py``
+   * - DR-22
+     - Latch benches start transparent from the operating point, where a
+       floating node starts low and moves the sg13g2_dlhq_1 hold to the
+       unsafe side.
+     - serious
+     - Built but not in the library yet. ``cells.latch_benches`` opens the
+       latch 0.1 ns after the start and starts the judged edges 3 ns later.
+       Under the study's reference the hold_falling rise_constraint at
+       (0.0966, 0.0186) ns is -121.82 ps from the operating point and
+       -119.71 ps opened 3 ns ahead, 2.11 ps apart. The library takes the
+       3 ns preparation when it is rebuilt (``arc:hold_step``).
+     - ``reports/study.md`` (both preparations); the hold cases of
+       ``tests/test_constraint_direct.py`` stay strict expected failures
+   * - DR-23
+     - The budget lines added up to the hour with no line for set-up, and a
+       test at the reference setting would cost about 90 s more in the tests'
+       step at the last slew.
+     - medium
+     - ``configs/sample.toml`` gives every CI step's line, set-up's
+       included, and the counting test holds them to 60 minutes and to the
+       README. The reference test keeps its two points at the first slews,
+       counts its transients and is priced in the tests' line, which takes
+       a fourth minute from signoff's (13 to 12 once set-up took its own).
+     - ``tests/test_budget.py``; ``tests/test_reference.py``; the CI step
+       times in the README
+   * - TS-1
+     - A session kept every transient's plot: the CI sample's
+       sg13g2_dfrbp_1 session at tt grew to 368 MB over its 288 transients.
+     - serious
+     - Fixed. The session saves only the outputs and the input currents,
+       and each block destroys its transient's plot once its lines are
+       printed. The summary gives each session's largest resident size.
+     - ``tests/test_memory.py`` (ngspice's own list of plots after 30 or more
+       transients holds only const; with the destroys taken out of a copy
+       it holds one plot a transient). The CI sample's sg13g2_dfrbp_1
+       session at tt with the new decks held 75.5 MB at most over the same
+       288 transients, against 368 MB, and printed the same result lines
+       (both on 2026-12-20, in scratch folders not kept).

@@ -144,14 +144,101 @@ transient that ended early, verdicts that are not monotonic in width, a
 ``fail`` line, or a missing result line. A failed cell is left out of the
 library, and ``make lib`` leaves ``lib/`` untouched.
 
-Transients run with ``method=trap`` and a largest step of 10 ps. In a trial
-session on 2026-12-19 (sg13g2_dfrbp_1 CLK high at 0.0186 ns, run in a scratch
-folder that was not kept), a 2 ps step gave 108.39 ps and the 10 ps step
-108.64 ps, at a quarter of the cost per transient. The pulsed source also has
-a breakpoint 3.3 ps before the stop time. Without it, a transient whose quiet
-10 ps steps end a few ulps short of the stop time aborts with "Timestep too
-small" at that time, which happened once in the unseen check of the ss
-library.
+A session keeps only what its judges read. It saves the outputs and the input
+currents, and it destroys each transient's plot once the transient's lines are
+printed, so that the search state in the const plot is all that outlasts a
+transient. The resident size of a session then stays flat however many
+transients it runs, and the summary of every run gives the largest resident
+size of each session. The CI sample's sg13g2_dfrbp_1 session at tt, which
+kept every plot, grew to 368 MB over its 288 transients (its deck from the CI
+run at e0ae050, run again under ``/usr/bin/time``). With the saves and the
+destroys it held 75.5 MB at most and printed the same result lines (both on
+2026-12-20, in scratch folders not kept).
+
+The pulsed source has a breakpoint a third of the maximum step before the
+stop time. Without it, a transient whose quiet steps end a few ulps short of
+the stop time aborts with "Timestep too small" at that time, which happened
+once in the unseen check of the ss library. A transient that still aborts at
+the breakpoint runs again with its stop time moved.
+
+Step setting
+------------
+
+Every configuration names its step setting in ``[setting]``: the
+integration method, reltol, trtol and the largest step of every search
+transient. The setting is chosen by a convergence study, which
+``python -m slate study`` runs and writes to ``reports/study.md``. It takes a
+fixed list of 24 points: the CLK high and RESET_B low widths of sg13g2_dfrbp_1
+and the GATE high width of sg13g2_dlhq_1 at 0.005 and 2.5074 ns, every D setup
+and hold table of both cells at (0.0186, 0.0186) and (2.5074, 2.5074) ns, and
+the sg13g2_dlhq_1 hold_falling rise_constraint at (0.0966, 0.0186) ns in both
+latch preparations (``doc/constraints.rst``). Each point is searched under a
+reference setting (gear with a 1 ps maximum step) and under every candidate,
+seeded with its committed value and bisected to 0.05 ps, a tenth of the
+agreement asked for, so that two settings with the same limit are not set
+apart by where their brackets ended. A candidate passes when every point lies
+within 0.5 ps of the reference, and when a sweep in 0.5 ps steps over 10 ps
+either side of each point's own value shows no fail at a larger offset or
+width than a pass. A bracketing search never sees such a fail, so it would
+write its passing end wherever the verdicts happen to turn.
+
+The study of 2026-12-20 (``reports/study.md``) found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - worst error (ps)
+     - sweeps not monotonic
+     - time points per transient
+     - core-s per transient
+   * - trap, default tolerances, 10 ps (the library's)
+     - +0.82
+     - 0
+     - 986
+     - 0.548
+   * - trap, default tolerances, 5 ps
+     - -0.42
+     - 0
+     - 1930
+     - 1.018
+   * - trap, reltol 1e-4, trtol 1, 5 ps
+     - -0.22
+     - 1
+     - 1949
+     - 1.098
+   * - trap, reltol 1e-4, trtol 1, 20 ps
+     - -1.09
+     - 0
+     - 578
+     - 0.410
+   * - gear, reltol 1e-4, trtol 1, 20 ps
+     - -4.66
+     - 0
+     - 615
+     - 0.454
+   * - trap, reltol 1e-4, trtol 1, 100 ps
+     - -8.89
+     - 2
+     - 233
+     - 0.225
+   * - trap, reltol 1e-3, trtol 1, 100 ps
+     - -21.92
+     - 8
+     - 164
+     - 0.156
+
+Only trap with the default tolerances and a 5 ps step passes, at 1.86 times
+the cost per transient of the library's setting. Lifting the step with
+tightened tolerances cuts the time points of the quiet windows, as the plan
+expected, but the holds and setups at 2.5074 ns move by 1 to 9 ps, and a
+loosened reltol under a 100 ps step gives eight sweeps with a fail above a
+pass, the case of the review. The library's own setting misses by 0.82 ps at
+the latch setup_falling fall_constraint at (0.0186, 0.0186) ns, so it stands
+in ``signoff/pending`` (``method:step_setting``) until the library is built
+again with the 5 ps step, and the refusal of an unstudied setting comes with
+that build. ``tests/test_reference.py`` keeps two points at the first slews
+against the reference.
 
 Grid and refinement
 -------------------

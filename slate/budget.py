@@ -9,8 +9,13 @@ from slate.measure import capacitance, constraint, mpw
 from slate.table import Table1, Table2, unseen_points
 from slate.unseen import plan2
 
-KEYS = ("minutes_two_cores", "unseen_minutes_two_cores", "core_seconds_per_transient", "unseen_core_seconds_per_transient", "slowest_factor")
+KEYS = ("minutes_two_cores", "unseen_minutes_two_cores", "core_seconds_per_transient", "unseen_core_seconds_per_transient", "slowest_factor", "lines", "reference")
 COSTS = ("core_seconds_per_transient", "unseen_core_seconds_per_transient")
+
+# the CI steps besides the sample and its unseen check, whose lines with
+# theirs must add up to the hour on two cores
+OTHER_LINES = ("setup", "tests", "regression", "signoff")
+HOUR = 60
 
 
 def terms(config):
@@ -30,7 +35,41 @@ def terms(config):
     factor = table["slowest_factor"]
     if isinstance(factor, bool) or not isinstance(factor, (int, float)) or factor < 1:
         raise SlateError(f"{config.path}: [budget] slowest_factor must be a number of at least 1, got {factor!r}")
+    lines = table["lines"]
+    if not isinstance(lines, dict) or set(lines) != set(OTHER_LINES):
+        raise SlateError(f"{config.path}: [budget.lines] must give exactly {', '.join(OTHER_LINES)} in minutes, got {lines!r}")
+    for key in ("minutes_two_cores", "unseen_minutes_two_cores", *OTHER_LINES):
+        value = lines.get(key, table.get(key))
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise SlateError(f"{config.path}: [budget] line {key} must be a positive number of minutes, got {value!r}")
+    reference = table["reference"]
+    keys = {"transients", "core_seconds_per_transient", "seconds"}
+    if not isinstance(reference, dict) or set(reference) != keys or any(isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in reference.values()):
+        raise SlateError(f"{config.path}: [budget.reference] must give positive {', '.join(sorted(keys))}, got {reference!r}")
+    if reference["seconds"] > lines["tests"] * 60:
+        raise SlateError(f"{config.path}: [budget.reference] seconds {reference['seconds']:g} exceed the tests' line of {lines['tests']:g} minutes")
     return table
+
+
+def hour(config):
+    """Every CI step's line in minutes, which must add up to the hour."""
+    table = terms(config)
+    found = {"sample": table["minutes_two_cores"], "unseen": table["unseen_minutes_two_cores"], **table["lines"]}
+    total = sum(found.values())
+    if abs(total - HOUR) > 1e-9:
+        raise SlateError(f"{config.path}: [budget] lines add up to {total:g} minutes, not {HOUR}")
+    return found
+
+
+def reference_step(config):
+    """(step, seconds at the slowest machine seen, limit in seconds) of the tests that run the reference setting.
+
+    They run one after the other in the tests' step, on one core.
+    """
+    table = terms(config)
+    reference = table["reference"]
+    seconds = reference["transients"] * reference["core_seconds_per_transient"] * table["slowest_factor"]
+    return "reference setting in the tests", seconds, reference["seconds"]
 
 
 def tables(config, corner, cell, root=ROOT):
@@ -146,6 +185,11 @@ def main(config, root=ROOT):
         print(f"{step}: {wall:.0f} s on two cores, {verdict} its line of {limit:.0f} s ({detail})")
         if wall > limit:
             status = 1
+    step, seconds, limit = reference_step(config)
+    verdict = "within" if seconds <= limit else "OVER"
+    print(f"{step}: {seconds:.0f} s on one core, {verdict} its share of {limit:.0f} s of the tests' line")
+    if seconds > limit:
+        status = 1
     if status:
         print("the sample does not fit its budget", file=sys.stderr)
     return status

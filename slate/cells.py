@@ -49,12 +49,13 @@ class ConstraintState:
     """One prepared state of a setup or hold bench.
 
     Times are in ns, and prepare edges use the fast ramp of the session. The
-    constrained and related pins must be settled by READY.
+    inputs must be settled by ready, where the first judged edge starts.
     """
 
     name: str
     start: dict  # input levels at t = 0 (0 or 1)
     prepare: tuple = ()  # (time_ns, pin, level) edges before the judged edges
+    ready: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -275,14 +276,13 @@ def _scan_idle(value):
 
 # Setup and hold of D. A first clock pulse loads a flip-flop's Q with the value
 # that the judged edge must change: the old value for a setup, the new one for
-# a hold, where D then returns to the old value before the edge. A latch idles
-# transparent with D at the old value, so Q holds it from the operating point on.
+# a hold, where D then returns to the old value before the edge.
 def _data_benches(related, related_edge, latch, start):
     benches = []
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             old = 0 if edge == "rise" else 1
-            levels, prepare = start(old, kind)
+            levels, prepare, ready = start(old, kind)
             benches.append(
                 ConstraintBench(
                     pin="D",
@@ -291,7 +291,7 @@ def _data_benches(related, related_edge, latch, start):
                     kind=kind,
                     edge=edge,
                     latch=latch,
-                    states=(ConstraintState("d", levels, prepare),),
+                    states=(ConstraintState("d", levels, prepare, ready),),
                 )
             )
     return tuple(benches)
@@ -300,10 +300,39 @@ def _data_benches(related, related_edge, latch, start):
 def _flop_start(quiet):
     def start(old, kind):
         if kind == "hold":
-            return {"CLK": 0, "D": 1 - old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0), (0.7, "D", old))
-        return {"CLK": 0, "D": old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0))
+            return {"CLK": 0, "D": 1 - old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0), (0.7, "D", old)), 1.0
+        return {"CLK": 0, "D": old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0)), 1.0
 
     return start
+
+
+# A latch idles transparent with D at the old value, so Q holds it from the
+# operating point on. With open_ns it starts opaque instead and opens that long
+# before its first judged edge. From the operating point a floating node
+# between the feedback devices of sg13g2_dlhq_1 starts low, and the
+# convergence study, which runs both, puts the hold at (0.0966, 0.0186) ns
+# 2.1 ps apart. The library moves to the 3 ns opening when it is next rebuilt
+# (signoff/pending arc:hold_step).
+LATCH_OPENS = 0.1
+LATCH_OPEN = 3.0
+
+
+def _latch_start(enable, opened, quiet, open_ns):
+    def start(old, kind):
+        if not open_ns:
+            return {enable: opened, "D": old, **quiet}, (), 1.0
+        return {enable: 1 - opened, "D": old, **quiet}, ((LATCH_OPENS, enable, opened),), LATCH_OPENS + open_ns
+
+    return start
+
+
+LATCH_ENABLES = {"sg13g2_dlhq_1": ("GATE", "fall", 1, {}), "sg13g2_dllrq_1": ("GATE_N", "rise", 0, {"RESET_B": 1})}
+
+
+def latch_benches(name, open_ns=0.0):
+    """Setup and hold benches of a latch's D, opened open_ns before the first judged edge (0: transparent from the operating point)."""
+    enable, edge, opened, quiet = LATCH_ENABLES[name]
+    return _data_benches(enable, edge, True, _latch_start(enable, opened, quiet, open_ns))
 
 
 def _flop_benches(quiet):
@@ -346,7 +375,7 @@ CELLS = {
         ),
         group='latch (IQ,IQN) {\n  enable : "GATE";\n  data_in : "D";\n}',
         mpw=(PulseBench("GATE", "high", (_latch_gate_high(1), _latch_gate_high(0))),),
-        constraints=_data_benches("GATE", "fall", True, lambda old, kind: ({"GATE": 1, "D": old}, ())),
+        constraints=latch_benches("sg13g2_dlhq_1"),
     ),
     "sg13g2_dllrq_1": Cell(
         name="sg13g2_dllrq_1",
@@ -362,7 +391,7 @@ CELLS = {
             PulseBench("GATE_N", "low", (_latch_gate_n_low(1), _latch_gate_n_low(0))),
             PulseBench("RESET_B", "low", (_LATCH_RESET,)),
         ),
-        constraints=_data_benches("GATE_N", "rise", True, lambda old, kind: ({"GATE_N": 0, "D": old, "RESET_B": 1}, ())),
+        constraints=latch_benches("sg13g2_dllrq_1"),
     ),
     "sg13g2_sdfbbp_1": Cell(
         name="sg13g2_sdfbbp_1",

@@ -134,13 +134,14 @@ class Worker:
         self.netlist_text = netlist_text
         self.quiet = quiet
         folder = folder or run_folder(config.name, corner_name, cell_name, self.root)
-        self.session = Session(self.cell, self.corner, folder, options=config.options)
+        self.session = Session(self.cell, self.corner, folder, options=config.setting.options)
         self.core_seconds = []
         self.rounds = []
         self.label = f"{cell_name} {corner_name}"
         self.tally = tally
         self.counted = (0, 0)  # points and transients of this round told to the tally
         self.grid_planned = 0  # grid-round points that the run counted for this session before it started
+        self.mpw_resolution = mpw.RESOLUTION  # bracket at which a seeded pulse-width bisection stops
 
     def grids(self):
         """Index of every table, with the seed of each point (None for a wide search)."""
@@ -191,7 +192,7 @@ class Worker:
         self.session.cap = session_cap(points, check, share, cpoints, len(relaxed))
         extra = constraint.state_names(self.cell) if cpoints else []
         extra += [f"relaxed_{tag}" for tag in tags.values()] + [stored for *_, stored in cpoints]
-        blocks, expected = [mpw.init_block(self.cell, self.session.cap, extra)], 0
+        blocks, expected = [mpw.init_block(self.cell, self.session.cap, extra, self.config.setting.max_step)], 0
         if with_capacitance:
             for pin in self.cell.inputs:
                 for mask, levels in capacitance.side_states(self.cell, pin):
@@ -201,7 +202,7 @@ class Worker:
                 blocks.append(state.block(self.cell, self.corner, first))
                 expected += 1
         for bench, slew, seed in points:
-            blocks.append(mpw.point_block(self.cell, self.corner, bench, slew, seed, check))
+            blocks.append(mpw.point_block(self.cell, self.corner, bench, slew, seed, check, self.mpw_resolution))
             expected += len(bench.variants)
         for key, (bench, slew1, slew2) in relaxed.items():
             blocks.append(constraint.relaxed_block(self.cell, self.corner, bench, slew1, slew2, tags[key]))
@@ -246,6 +247,7 @@ class Worker:
                 "transients": transients,
                 "fallbacks": sum(1 for line in lines if line.kind == "fallback"),
                 "core_seconds": round(self.session.core_seconds, 2),
+                "resident_mb": round(self.session.resident_mb, 1),
             }
         )
         self.csearches = csearches
@@ -328,7 +330,8 @@ class Worker:
                 "temperature": self.corner.temperature,
             },
             "area_um2": kit.cell_area(self.cell.name),
-            "options": self.config.options,
+            "options": self.config.setting.options,
+            "setting": self.config.setting.label,
             "search": self.config.search,
             "max_transition": max_transition,
             "capacitance": caps,
@@ -340,6 +343,7 @@ class Worker:
                     "core_seconds": round(sum(self.core_seconds), 2),
                     "rounds": len(self.core_seconds),
                     "transients": transients,
+                    "resident_mb": max((detail["resident_mb"] for detail in self.rounds), default=0.0),
                     "round_detail": self.rounds,
                 }
             ],

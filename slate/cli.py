@@ -238,6 +238,12 @@ def jobs(args):
     return 0
 
 
+def study(args):
+    from slate import study as convergence
+
+    return convergence.main(jobs=args.jobs or cores())
+
+
 def show_pending(args):
     rows = pending.read()
     for key, reason in rows:
@@ -267,6 +273,9 @@ def main(argv=None):
     command.set_defaults(function=sample_lib)
     command = commands.add_parser("pending")
     command.set_defaults(function=show_pending)
+    command = commands.add_parser("study", help="the convergence study of the step settings, into reports/study.md")
+    command.add_argument("--jobs", type=int, default=0)
+    command.set_defaults(function=study)
     args = parser.parse_args(argv)
     try:
         return args.function(args)

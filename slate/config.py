@@ -1,5 +1,6 @@
 """Run configurations, read from configs/NAME.toml."""
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,9 +8,49 @@ from pathlib import Path
 from slate import cells, kit
 from slate.errors import SlateError
 
-KEYS = {"name", "corners", "cells", "cells_at", "constraints", "options", "refine", "grid", "grid_from", "budget", "search", "unseen"}
+KEYS = {"name", "corners", "cells", "cells_at", "constraints", "setting", "refine", "grid", "grid_from", "budget", "search", "unseen"}
 SEARCHES = ("seeded", "wide")
 UNSEEN = ("measure", "check")
+METHODS = ("trap", "gear")
+
+
+@dataclass(frozen=True)
+class Setting:
+    """How ngspice steps every transient of a configuration."""
+
+    method: str
+    reltol: float
+    trtol: float
+    max_step: float  # s
+
+    @property
+    def options(self):
+        return f"method={self.method} reltol={self.reltol:g} trtol={self.trtol:g}"
+
+    @property
+    def label(self):
+        return f"{self.options} max_step={self.max_step * 1e12:g}ps"
+
+    @classmethod
+    def read(cls, table, where):
+        if not isinstance(table, dict) or set(table) != {"method", "reltol", "trtol", "max_step_ps"}:
+            raise SlateError(f"{where}: [setting] must give exactly method, reltol, trtol and max_step_ps, got {table!r}")
+        if table["method"] not in METHODS:
+            raise SlateError(f"{where}: setting.method must be one of {', '.join(METHODS)}, got {table['method']!r}")
+        numbers = {}
+        for key, low, high in (("reltol", 1e-7, 1e-2), ("trtol", 0.1, 50), ("max_step_ps", 0.1, 1000)):
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
+                raise SlateError(f"{where}: setting.{key} must be a number from {low:g} to {high:g}, got {value!r}")
+            numbers[key] = float(value)
+        return cls(table["method"], numbers["reltol"], numbers["trtol"], numbers["max_step_ps"] * 1e-12)
+
+
+# ngspice's default tolerances under a fixed 10 ps maximum step, which built
+# the library
+FIXED_10PS = Setting("trap", 1e-3, 7.0, 10e-12)
+# the convergence study's reference
+REFERENCE = Setting("gear", 1e-3, 7.0, 1e-12)
 
 
 @dataclass
@@ -17,7 +58,7 @@ class Config:
     name: str
     corners: list
     cells: list
-    options: str = "method=trap"
+    setting: Setting = FIXED_10PS
     refine: bool = False
     mpw_grid: list = field(default_factory=list)  # seconds
     grid_from: str = ""  # a folder of committed libraries whose grids are re-measured
@@ -145,11 +186,14 @@ def load(path):
     unseen = data.get("unseen", "measure")
     if unseen not in UNSEEN:
         raise SlateError(f"{path}: unseen must be one of {', '.join(UNSEEN)}, got {unseen!r}")
+    if "setting" not in data:
+        raise SlateError(f"{path}: missing [setting] (method, reltol, trtol, max_step_ps)")
+    setting = Setting.read(data["setting"], path)
     return Config(
         name=data["name"],
         corners=list(data["corners"]),
         cells=list(data["cells"]),
-        options=data.get("options", "method=trap"),
+        setting=setting,
         refine=bool(data.get("refine", False)),
         mpw_grid=mpw_grid,
         grid_from=data.get("grid_from", ""),

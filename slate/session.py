@@ -126,6 +126,7 @@ class Session:
     expected: int = 0  # point lines the script must print
     round: str = "deck"  # name of this round's deck and log in the run folder
     core_seconds: float = 0.0
+    resident_mb: float = 0.0  # largest resident size of the last round's ngspice
     cap: int = 0  # pulse-width transients this round may run
 
     def deck(self):
@@ -197,6 +198,7 @@ class Session:
         process.returncode = os.waitstatus_to_exitcode(status)
         code = process.returncode
         self.core_seconds = usage.ru_utime + usage.ru_stime
+        self.resident_mb = usage.ru_maxrss / 1024
         log_text = log_path.read_text()
         if code != 0:
             raise self.error(f"ngspice exited with code {code}")

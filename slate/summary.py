@@ -190,13 +190,14 @@ def main(config, root=ROOT, corners=None):
             ]
         lines += [
             "",
-            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |",
-            "|---|---|---|---|---|---|",
+            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |",
+            "|---|---|---|---|---|---|---|",
         ]
         for cell, run, session in sessions:
             fell = sum(detail["fallbacks"] for detail in session.get("round_detail", []))
+            resident = f"{session['resident_mb']:.0f}" if "resident_mb" in session else "not recorded"
             lines.append(
-                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} |"
+                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} | {resident} |"
             )
         path = config.reports(root) / f"characterize_{config.name}_{corner}.md"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -193,7 +193,7 @@ def test_constraint_tables_priced_against_the_line(tmp_path, capsys):
     latch_library(tmp_path, ["D_setup_fall"])
     config = latch_config(["D_setup_fall"])
     costs = {"tt": {"sg13g2_dlhq_1": 0.5}}
-    terms = {"slowest_factor": 1.25, "core_seconds_per_transient": costs, "unseen_core_seconds_per_transient": costs, "unseen_minutes_two_cores": 60}
+    terms = {"slowest_factor": 1.25, "core_seconds_per_transient": costs, "unseen_core_seconds_per_transient": costs, "unseen_minutes_two_cores": 60, "lines": LINES, "reference": REFERENCE}
     wall = budget.sample_transients(config, "tt", "sg13g2_dlhq_1", root=tmp_path) * 0.5 * 1.25
     at_line = dataclasses.replace(config, budget={**terms, "minutes_two_cores": wall / 60})
     assert budget.main(at_line, root=tmp_path) == 0
@@ -205,6 +205,9 @@ def test_constraint_tables_priced_against_the_line(tmp_path, capsys):
 
 # the budget table itself
 
+LINES = {"setup": 1, "tests": 4, "regression": 6, "signoff": 26}
+REFERENCE = {"transients": 36, "core_seconds_per_transient": 1.0, "seconds": 60}
+
 def costs_by_corner():
     return configs.Config(
         name="case",
@@ -215,6 +218,8 @@ def costs_by_corner():
             "minutes_two_cores": 15,
             "unseen_minutes_two_cores": 8,
             "slowest_factor": 1.25,
+            "lines": LINES,
+            "reference": REFERENCE,
             "core_seconds_per_transient": {"tt": {"sg13g2_dfrbp_1": 0.9, "sg13g2_dlhq_1": 0.5}, "ss": {"sg13g2_dlhq_1": 0.6}},
             "unseen_core_seconds_per_transient": {"tt": {"sg13g2_dfrbp_1": 1.0, "sg13g2_dlhq_1": 0.4}, "ss": {"sg13g2_dlhq_1": 0.5}},
         },
@@ -250,6 +255,61 @@ def test_budget_table_checked():
             budget.terms(dataclasses.replace(config, budget={**config.budget, key: flat}))
     with pytest.raises(SlateError, match="slowest_factor must be"):
         budget.terms(dataclasses.replace(config, budget={**config.budget, "slowest_factor": 0.99}))
+    for lines in ({**LINES, "tests": 0}, {k: v for k, v in LINES.items() if k != "setup"}, {**LINES, "lunch": 1}, {**LINES, "signoff": True}):
+        with pytest.raises(SlateError, match=r"\[budget.lines\] must give exactly|line \w+ must be a positive number"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, "lines": lines}))
+    for reference in ({**REFERENCE, "seconds": 0}, {k: v for k, v in REFERENCE.items() if k != "transients"}, {**REFERENCE, "transients": "36"}):
+        with pytest.raises(SlateError, match=r"\[budget.reference\] must give positive"):
+            budget.terms(dataclasses.replace(config, budget={**config.budget, "reference": reference}))
+    with pytest.raises(SlateError, match="exceed the tests' line of 4 minutes"):
+        budget.terms(dataclasses.replace(config, budget={**config.budget, "reference": {**REFERENCE, "seconds": 241}}))
+
+
+# every line adds up to the hour, set-up's included (DR-23)
+
+@pytest.mark.parametrize("signoff, adds_up", [(26, True), (26.5, False), (25.5, False)])
+def test_lines_add_up_to_the_hour(signoff, adds_up):
+    config = costs_by_corner()
+    config = dataclasses.replace(config, budget={**config.budget, "lines": {**LINES, "signoff": signoff}})
+    if adds_up:
+        assert sum(budget.hour(config).values()) == 60
+    else:
+        with pytest.raises(SlateError, match="lines add up to"):
+            budget.hour(config)
+
+
+def test_sample_lines_add_up_and_match_the_readme():
+    lines = budget.hour(sample())
+    assert lines["setup"] >= 1
+    readme = (ROOT / "README.md").read_text()
+    rows = {
+        "setup": "| set-up (venv, install, tool check) |",
+        "tests": "| tests, the reference setting's included |",
+        "sample": "| sample characterisation |",
+        "unseen": "| unseen slews on the sample |",
+        "regression": "| regression sample and ring oscillator |",
+        "signoff": "| signoff runs:",
+    }
+    for key, head in rows.items():
+        row = next((line for line in readme.splitlines() if line.startswith(head)), None)
+        assert row is not None, f"README has no budget row for {key}"
+        assert row.split("|")[2].strip() == f"{lines[key]:g}", f"README gives {row.split('|')[2].strip()} minutes for {key}, configs/sample.toml {lines[key]:g}"
+
+
+# the tests that run the reference setting, priced at the slowest machine seen (DR-23)
+
+@pytest.mark.parametrize("limit, fits", [(36 * 1.25, True), (36 * 1.25 - 1, False)])
+def test_reference_tests_priced(limit, fits):
+    config = costs_by_corner()
+    config = dataclasses.replace(config, budget={**config.budget, "reference": {**REFERENCE, "seconds": limit}})
+    _, seconds, line = budget.reference_step(config)
+    assert seconds == pytest.approx(36 * 1.0 * 1.25)
+    assert (seconds <= line) is fits
+
+
+def test_reference_tests_within_their_share():
+    _, seconds, line = budget.reference_step(sample())
+    assert seconds <= line
 
 
 def test_corners_share_one_pool(monkeypatch):

@@ -11,6 +11,8 @@ from slate.measure import mpw
 
 import test_liberty
 
+from lib_setting import SETTING
+
 NS = 1e-9
 PS = 1e-12
 CELL = "sg13g2_dlhq_1"
@@ -132,7 +134,7 @@ grid_from = "lib"
 
 [constraints.tt]
 sg13g2_dfrbp_1 = [{keys}]
-"""
+""" + SETTING.replace("{", "{{").replace("}", "}}")
 
 
 def latch_tables():

@@ -6,6 +6,8 @@ import pytest
 from slate import config, pending
 from slate.errors import SlateError
 
+from lib_setting import SETTING
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ROOT / "configs"
 PENDING = ROOT / "signoff" / "pending"
@@ -18,7 +20,7 @@ refine = false
 
 [grid]
 mpw_ns = [0.0966, 2.5074]
-"""
+""" + SETTING
 
 
 def write(tmp_path, text):
@@ -37,7 +39,7 @@ def test_load_lib():
     assert loaded.sessions[:2] == [("tt", "sg13g2_sdfbbp_1"), ("ss", "sg13g2_sdfbbp_1")]
     assert loaded.refine is True
     assert loaded.search == "seeded"
-    assert loaded.options == "method=trap"
+    assert loaded.setting.method in ("trap", "gear")
     assert loaded.mpw_grid[:2] == pytest.approx([0.005e-9, 0.0186e-9], rel=1e-12)
     assert loaded.mpw_grid[-1] == pytest.approx(2.5074e-9, rel=1e-12)
     assert loaded.mpw_grid == sorted(loaded.mpw_grid)

@@ -3,6 +3,8 @@ import pytest
 from slate import config as configs
 from slate.errors import SlateError
 
+from lib_setting import SETTING
+
 FLOP, LATCH, RESET_LATCH = "sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"
 
 HEAD = f"""name = "corners"
@@ -14,7 +16,7 @@ grid = {{ mpw_ns = [0.0186, 2.5074] }}
 
 def load(tmp_path, cells_at=""):
     path = tmp_path / "corners.toml"
-    path.write_text(HEAD + cells_at)
+    path.write_text(HEAD + cells_at + SETTING)
     return configs.load(path)
 
 

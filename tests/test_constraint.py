@@ -20,6 +20,8 @@ from slate.table import Table2
 
 import test_sta
 
+from lib_setting import SETTING
+
 TT = kit.CORNERS["tt"]
 VDD = TT.vdd
 PS = 1e-12
@@ -116,7 +118,7 @@ def test_prepared_state(cell, bench):
     assert q == bench.before
     assert levels["D"] == bench.old
     assert levels[bench.related] == (1 if bench.related_edge == "fall" else 0)
-    assert all(time_ns + constraint.FAST_RAMP / NS < constraint.READY / NS for time_ns, _, _ in state.prepare)
+    assert all(time_ns + constraint.FAST_RAMP / NS < state.ready for time_ns, _, _ in state.prepare)
     if cell.kind == "ff" and bench.kind == "hold":
         # D was at the new value when the first pulse loaded Q
         assert state.start["D"] == bench.new
@@ -218,6 +220,7 @@ class Captured:
             "cur": stage,
             "tend": TSTOP,
             "tstop": TSTOP,
+            "n": 620,
             "qstart": self.rail(self.before) if qstart is None else qstart,
             "qend": self.rail(qend),
             "qlim": self.rail(qend),
@@ -255,6 +258,7 @@ class Captured:
             "verdict": "pass",
             "tend": TSTOP,
             "tstop": TSTOP,
+            "n": 620,
             "qstart": self.rail(self.relaxed_before) if qstart is None else qstart,
             "qend": self.rail(VDD - self.relaxed_before),
             "relaxed_r1": spice(delay),
@@ -905,7 +909,7 @@ mpw_ns = [2.5074]
 constraint_ns = [0.0186, 2.5074]
 [constraints.tt]
 sg13g2_dlhq_1 = ["D_setup_fall"]
-"""
+""" + SETTING
 
 
 @pytest.mark.parametrize(

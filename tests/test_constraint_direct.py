@@ -282,17 +282,17 @@ def simulate(folder, arc, written):
 
 # second simulation of the written library
 
-# Both holds are written a little short of the limit that this bench finds
-# with its finer step. The latch hold sits where Q's glitch grows from 0.03 V
-# to a full flip within 4.6 ps of offset, and the 10 ps step of the
-# characterisation resolves that 2 to 3 ps early: run lib/tt of 2026-12-20
-# wrote -122.56 ps for sg13g2_dlhq_1 hold_falling rise_constraint at
-# (0.0966, 0.0186) ns, and this bench passes at -119.5 ps with a 2 ps step.
-# The flip-flop hold fall_constraint there is -54.63 ps, and this bench passed
-# from -54.40 ps with a 5 ps step.
+# Both holds are written a little short of the limit that this bench finds.
+# Run lib/tt of 2026-12-20 wrote -122.56 ps for the sg13g2_dlhq_1
+# hold_falling rise_constraint at (0.0966, 0.0186) ns, and this bench, whose
+# latch is open 2.8 ns before it closes, passes at -119.5 ps. The
+# characterisation started the latch transparent from the operating point,
+# which the convergence study puts 2.11 ps to the unsafe side of a latch
+# opened 3 ns ahead. The flip-flop hold fall_constraint there is -54.63 ps,
+# and this bench passed from -54.40 ps with a 5 ps step.
 HOLD_STEP = pytest.mark.xfail(
     strict=True,
-    reason="the written hold is short of this bench's limit with a 2 ps step (0.2 ps for the flip-flop, 3 ps for the latch); signoff/pending arc:hold_step",
+    reason="the written hold is short of this bench's limit (0.2 ps for the flip-flop, 3 ps for the latch, whose bench started from the operating point); signoff/pending arc:hold_step",
 )
 
 

@@ -12,9 +12,11 @@ from liberty.parser import parse_liberty
 
 from slate import cells, kit, pending
 
+from lib_setting import SETTING
+
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "dllrq_reset_judged.patch"
-FOLDERS = ("slate", "decks", "configs", "lib", "signoff")
+FOLDERS = ("slate", "decks", "configs", "lib", "signoff", "reports")
 
 # Two slews per table keep the sessions short. The search is seeded by default,
 # so the first slew runs wide and the second is seeded from it.
@@ -22,12 +24,11 @@ CONFIG = """
 name = "lib"
 corners = ["tt"]
 cells = ["sg13g2_dllrq_1", "sg13g2_dlhq_1"]
-options = "method=trap"
 refine = false
 
 [grid]
 mpw_ns = [0.0966, 2.5074]
-"""
+""" + SETTING
 
 
 # every pulse-width state of every cell, as the patched copy describes it

@@ -46,9 +46,18 @@ def test_state_block_sets_the_breakpoint():
     cell = cells.get("sg13g2_dlhq_1")
     bench = cell.mpw[0]
     text = mpw.state_block(cell, kit.CORNERS["tt"], bench, bench.variants[0], 0, 0.0186e-9)
-    assert f"let tlast = tstop - {spice_number(mpw.LAST_STEP)}" in text
+    assert "let tlast = tstop - step_last" in text
     assert "$&tc 0.000000e+00 $&tlast 0.000000e+00 ]" in text
+    assert "tran $&step_max $&tstop 0 $&step_max" in text
     assert 0 < mpw.LAST_STEP < mpw.MAX_STEP
+
+
+# the session's maximum step and last step, both from its setting
+@pytest.mark.parametrize("max_step", [10e-12, 100e-12])
+def test_init_declares_the_steps(max_step):
+    text = mpw.init_block(cells.get("sg13g2_dlhq_1"), 10, (), max_step)
+    assert f"let step_max = {spice_number(max_step)}\n" in text
+    assert f"let step_last = {spice_number(mpw.LAST_FRACTION * max_step)}\n" in text
 
 
 # A D_hold_rise point of sg13g2_dlhq_1 whose check transient at its upper end

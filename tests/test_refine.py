@@ -6,6 +6,8 @@ from slate.config import Config
 from slate.measure.mpw import Search
 from slate.table import Table1
 
+from lib_setting import SETTING
+
 CELL = cells.get("sg13g2_dlhq_1")
 BENCH = CELL.mpw[0]
 LAST = 2.5074e-9
@@ -145,7 +147,7 @@ def test_cli_fails_a_cell_whose_refinement_ran_out(tmp_path, monkeypatch):
     from slate import cli
 
     config = tmp_path / "refine.toml"
-    config.write_text(f'name = "refine"\ncorners = ["tt"]\ncells = ["{CELL.name}"]\nrefine = true\n[grid]\nmpw_ns = [1.2537, 2.5074]\n')
+    config.write_text(f'name = "refine"\ncorners = ["tt"]\ncells = ["{CELL.name}"]\nrefine = true\n[grid]\nmpw_ns = [1.2537, 2.5074]\n' + SETTING)
     miss = {"slew": 1.88e-9, "error": 4e-11, "bound": 5e-11, "simulated": 1e-9}
     results = {"mpw": [{"pin": "GATE", "pulse": "high", "refinement_misses": [miss]}]}
 

@@ -13,7 +13,6 @@ RESOLUTION = 0.5e-12  # bracket at which a bisection stops (s)
 STOP = RESOLUTION * (1 + 1e-6)
 Q_LEAST = 0.25 * BOUND  # half-width of a seeded bracket around a value of the same point
 PUSH_OUT = 1.1  # a setup passes while its delay is at most this times the relaxed one
-READY = 1.0e-9  # every prepared state has settled by this time
 MARGIN = 0.2e-9  # gap between the two edges where an offset is meant to be far from the answer
 DOUBLINGS = 2
 MAX_STEPS = 18  # a wide bracket of 2 x 4.4 ns reaches 0.5 ps in 15
@@ -83,6 +82,11 @@ def relaxed_bench(cell, bench):
     raise MeasureError(f"{cell.name} {bench.key}: no setup bench moves {bench.judged} to {bench.target} for the relaxed delay")
 
 
+def ready(bench):
+    """Where the first judged edge of a bench starts (s): its states have all settled by then."""
+    return max(state.ready for state in bench.states) * 1e-9
+
+
 def _tag(index):
     return f"s{index + 1}"
 
@@ -93,14 +97,14 @@ def _common(cell, corner, bench, state):
     statics, prefixes, idle = _sources(cell, corner, bench, state)
     fields = {
         "statics": "\n".join(statics),
-        "last_step": spice_number(mpw.LAST_STEP),
+        "last_step": "step_last",
         "csource": f"v{bench.pin.lower()}",
         "cprefix": prefixes[bench.pin],
         "cold": spice_number(bench.old * vdd),
         "cnew": spice_number(bench.new * vdd),
         "rsource": f"v{bench.related.lower()}",
-        "tstep": spice_number(mpw.MAX_STEP),
-        "tmax": spice_number(mpw.MAX_STEP),
+        "tstep": "$&step_max",
+        "tmax": "$&step_max",
         "judged": bench.judged,
         "before_volts": spice_number(bench.before * vdd),
         "retries": RETRIES,
@@ -120,11 +124,11 @@ def _sources(cell, corner, bench, state):
     for pin in cell.inputs:
         if pin not in state.start:
             raise MeasureError(f"{cell.name} {bench.key}: state {state.name} gives input {pin} no start level")
-        points, level = mpw._levels(state, pin, vdd, READY)
+        points, level = mpw._levels(state, pin, vdd, ready(bench))
         if pin in (bench.pin, bench.related):
             prefixes[pin], levels[pin] = pwl(points), level
         else:
-            statics.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(points + [(READY, level)])} ]")
+            statics.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(points + [(ready(bench), level)])} ]")
     if abs(levels[bench.pin] - bench.old * vdd) > 1e-9:
         raise MeasureError(f"{cell.name} {bench.key}: {bench.pin} idles at {levels[bench.pin]} V, not at its old level")
     idle = 1 if bench.related_edge == "fall" else 0
@@ -161,7 +165,7 @@ def _judge(bench, vdd):
     return "\n".join(lines), " qlim=$&qlim tlim=$&tlim"
 
 
-def state_block(cell, corner, bench, state, index, bisect=True):
+def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION):
     """Control-script text of one stored state at one point."""
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
@@ -183,7 +187,7 @@ def state_block(cell, corner, bench, state, index, bisect=True):
             "fields": fields,
             "doublings": DOUBLINGS,
             "steps": MAX_STEPS,
-            "resolution": spice_number(STOP),
+            "resolution": spice_number(resolution * (1 + 1e-6)),
             "bisect": 1 if bisect else 0,
         },
     )
@@ -206,7 +210,7 @@ def relaxed_block(cell, corner, bench, slew1, slew2, tag):
             "tag": tag,
             "slew1": spice_number(slew1 if bench.latch else RELAXED_D_SLEW),
             "slew2": spice_number(slew2),
-            "tready": spice_number(READY),
+            "tready": spice_number(ready(bench)),
             "margin": spice_number(MARGIN),
             "last_edge": "cb" if bench.latch else "rb",
             "delay_guess": spice_number(mpw.delay_guess(relaxed_slew(bench, slew1, slew2), corner.delay_scale)),
@@ -234,6 +238,7 @@ class Seed:
     q: object = Q_LEAST
     check: bool = False
     fallback: bool = True
+    resolution: float = RESOLUTION  # bracket at which the bisection stops
 
     @property
     def wide(self):
@@ -278,14 +283,14 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
     results.append(f"let {store} = result_{tags[0]}")
     for tag in tags[1:]:
         results += [f"if result_{tag} gt {store}", f"  let {store} = result_{tag}", "end"]
-    states = [state_block(cell, corner, bench, state, index, bisect=not seed.check) for index, state in enumerate(bench.states)]
+    states = [state_block(cell, corner, bench, state, index, bisect=not seed.check, resolution=seed.resolution) for index, state in enumerate(bench.states)]
     return render(
         template("con_point.ctl"),
         {
             "label": bench.key,
             "slew1": spice_number(slew1),
             "slew2": spice_number(slew2),
-            "tready": spice_number(READY),
+            "tready": spice_number(ready(bench)),
             "margin": spice_number(MARGIN),
             "relaxed": f"relaxed_{relaxed_tag}",
             "phase": phase,

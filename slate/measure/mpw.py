@@ -11,15 +11,17 @@ STEPS = 12
 DOUBLINGS = 4
 RESOLUTION = 0.25e-12  # bracket width at which a seeded bisection stops (s)
 
-# Print step and largest internal step of every transient (s). A 10 ps limit
-# moves a width by about 0.25 ps against 2 ps at the first slews, at a quarter
-# of the cost, and the error is the same in every run we compare.
+# Largest internal step of the capacitance and joint-state transients (s), and
+# the default of a session whose configuration gives none. The search
+# transients take the configuration's [setting].
 MAX_STEP = 10e-12
 
-# The last step of every transient, set by a breakpoint of the pulsed source.
-# Without it a transient whose quiet steps of MAX_STEP land within ulps of its
-# stop time aborts there (tests/test_last_step.py).
-LAST_STEP = 0.33 * MAX_STEP
+# The last step of every transient, set by a breakpoint of the pulsed source
+# this share of the maximum step before the stop time. Without it a transient
+# whose quiet steps land within ulps of its stop time aborts there
+# (tests/test_last_step.py).
+LAST_FRACTION = 0.33
+LAST_STEP = LAST_FRACTION * MAX_STEP
 
 # worst case of one wide search: relaxed upper bracket, one re-run when the
 # settling window grows, the doublings, the lower bracket and the bisection
@@ -158,7 +160,7 @@ def _tag(index):
     return f"s{index + 1}"
 
 
-def state_block(cell, corner, bench, variant, index, slew, bisect=True):
+def state_block(cell, corner, bench, variant, index, slew, bisect=True, resolution=RESOLUTION):
     """Control-script text of one stored state at one point."""
     refuse_do_nothing(cell, bench, variant)
     vdd = corner.vdd
@@ -191,9 +193,9 @@ def state_block(cell, corner, bench, variant, index, slew, bisect=True):
             "prefix": prefix,
             "idle": spice_number(idle),
             "active": spice_number(active),
-            "tstep": spice_number(MAX_STEP),
-            "last_step": spice_number(LAST_STEP),
-            "tmax": spice_number(MAX_STEP),
+            "tstep": "$&step_max",
+            "last_step": "step_last",
+            "tmax": "$&step_max",
             "judged": variant.judged,
             "expect_volts": spice_number(variant.expect * vdd),
             "band": spice_number(BAND * vdd),
@@ -204,13 +206,13 @@ def state_block(cell, corner, bench, variant, index, slew, bisect=True):
             "direction": "rise" if moves_up else "fall",
             "doublings": DOUBLINGS,
             "steps": STEPS,
-            "resolution": spice_number(STOP),
+            "resolution": spice_number(resolution * (1 + 1e-6)),
             "bisect": 1 if bisect else 0,
         },
     )
 
 
-def point_block(cell, corner, bench, slew, seed=None, check=False):
+def point_block(cell, corner, bench, slew, seed=None, check=False, resolution=RESOLUTION):
     """Control-script text of one point of a table, every stored state in turn.
 
     seed is a width in seconds, "chain" for the written width of the previous
@@ -245,7 +247,7 @@ def point_block(cell, corner, bench, slew, seed=None, check=False):
     results.append(f"let last_{bench.key} = result_{tags[0]}")
     for tag in tags[1:]:
         results += [f"if result_{tag} gt last_{bench.key}", f"  let last_{bench.key} = result_{tag}", "end"]
-    states = [state_block(cell, corner, bench, variant, index, slew, bisect=not check) for index, variant in enumerate(bench.variants)]
+    states = [state_block(cell, corner, bench, variant, index, slew, bisect=not check, resolution=resolution) for index, variant in enumerate(bench.variants)]
     bracket_lines = ""
     if check:
         lower, upper = check_bracket(seed, slew)
@@ -270,8 +272,8 @@ def point_block(cell, corner, bench, slew, seed=None, check=False):
     )
 
 
-def init_block(cell, cap, extra=()):
-    """Declarations of every scalar the script keeps, and the session's transient cap."""
+def init_block(cell, cap, extra=(), max_step=MAX_STEP):
+    """Declarations of every scalar the script keeps, the session's transient cap and its maximum step."""
     names = list(STATE_NAMES) + list(extra)
     for bench in cell.mpw:
         names.append(f"last_{bench.key}")
@@ -279,8 +281,13 @@ def init_block(cell, cap, extra=()):
             tag = _tag(index)
             names += [f"{kind}_{tag}" for kind in ("count", "result", "edge", "kind", "below", "steps", "delay")]
     lines = [f"let {name} = 0" for name in dict.fromkeys(names)]
-    lines += ["let total = 0", f"let cap = {int(cap)}"]
-    return render(template("init.ctl"), {"declarations": "\n".join(lines)})
+    lines += ["let total = 0", f"let cap = {int(cap)}", f"let step_max = {spice_number(max_step)}", f"let step_last = {spice_number(LAST_FRACTION * max_step)}"]
+    return render(template("init.ctl"), {"declarations": "\n".join(lines), "saved": " ".join(saved(cell))})
+
+
+def saved(cell):
+    """The vectors that any judge of the session reads."""
+    return [f"v({pin})" for pin in cell.outputs] + [f"i(v{pin.lower()})" for pin in cell.inputs]
 
 
 @dataclass

@@ -13,6 +13,8 @@ Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the p
 
 `make lib` runs `configs/lib.toml`, the full refined library at every corner. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`. `summary` and the unseen check then judge the results, and a table that the unseen check finds over its bound is left out and listed in `signoff/pending`. `write` turns the results into `build/lib/CORNER/*.lib`, `install` copies a corner's files to `lib/` only when every session of that corner succeeded, `sample-lib` writes the CI sample's subset to `lib/sample/`, and `corners` writes the corner table.
 
+Every configuration names its step setting in `[setting]` (method, reltol, trtol and the maximum step). `python -m slate study` runs the convergence study of `doc/method.rst`: a fixed list of points of every arc kind, under a reference setting (gear with a 1 ps maximum step) and under candidate settings, each with a sweep of verdicts in 0.5 ps steps around every point. It writes `reports/study.md` and `reports/study.json`, and keeps each session's outcome in its run folder, so that a study that gains a setting runs only the new sessions.
+
 `characterize` prints a line for every point that a session finishes, with the session's round, its points done of those the round asked for, and the whole run's points done, points planned and transients so far:
 
     sg13g2_dfrbp_1 tt refine2: 14/40 | run 2231/3905 points, 18720 transients | con D_hold_rise ...
@@ -95,12 +97,12 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | | 52 |
-| tests | 3 | 135 |
-| sample characterisation | 21 | 571 |
-| unseen slews on the sample | 16 | 519 |
+| set-up (venv, install, tool check) | 1 | CI_SETUP |
+| tests, the reference setting's included | 4 | CI_TEST |
+| sample characterisation | 21 | CI_SAMPLE |
+| unseen slews on the sample | 16 | CI_UNSEEN |
 | regression sample and ring oscillator | 6 | not built |
-| signoff runs: the sample with both faults, then the library at five corners | 14 | 373 (161 + 212) |
-| total | 60 | 1651 |
+| signoff runs: the sample with both faults, then the library at five corners | 12 | CI_SIGNOFF |
+| total | 60 | CI_TOTAL |
 
-The lines moved twice: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), and the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11). The last CI run in the table is `.ci/run` on a fresh clone of main at commit 698e816 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `tests/test_budget.py` holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1240 s on two cores and the unseen check 958 s.
+The lines moved three times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and one to the tests, which now run the reference setting (DR-23). The last CI run in the table is `.ci/run` on a fresh clone of main at commit CI_COMMIT on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1240 s on two cores and the unseen check 958 s, and the tests that run the reference setting need 51 s of the tests' line, priced from their own 36 transients.
