@@ -735,7 +735,8 @@ benches that start from the operating point, and both stand in
        names its setting in ``[setting]``. The refusal of a configuration
        whose setting no study passed comes with the rebuild, because the
        library's own setting fails the study by 0.82 ps. Of seven
-       candidates only trap with a 5 ps step passes. The review's case,
+       candidates only trap with the default tolerances and a 5 ps step
+       passes. The review's case,
        trap with reltol 1e-3 under a 100 ps step, shows eight sweeps with a
        fail above a pass.
      - ``reports/study.md`` (the study of 2026-12-20); ``tests/test_study.py`` (the sweep's
@@ -762,8 +763,9 @@ benches that start from the operating point, and both stand in
      - ``configs/sample.toml`` gives every CI step's line, set-up's
        included, and the counting test holds them to 60 minutes and to the
        README. The reference test keeps its two points at the first slews,
-       counts its transients and is priced in the tests' line, which takes
-       a fourth minute from signoff's (13 to 12 once set-up took its own).
+       counts its transients and is priced at 59 s of a 75 s share of the
+       tests' line, which takes a fourth minute from signoff's (13 to 12
+       once set-up took its own).
      - ``tests/test_budget.py``; ``tests/test_reference.py``; the CI step
        times in the README
    * - TS-1

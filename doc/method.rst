@@ -231,9 +231,20 @@ The study of 2026-12-20 (``reports/study.md``) found:
 Only trap with the default tolerances and a 5 ps step passes, at 1.86 times
 the cost per transient of the library's setting. Lifting the step with
 tightened tolerances cuts the time points of the quiet windows, as the plan
-expected, but the holds and setups at 2.5074 ns move by 1 to 9 ps, and a
-loosened reltol under a 100 ps step gives eight sweeps with a fail above a
-pass, the case of the review. The library's own setting misses by 0.82 ps at
+expected, but the flip-flop holds at 2.5074 ns move by up to 1.09 ps under a
+20 ps step and 8.89 ps under a 100 ps one, and a loosened reltol under a
+100 ps step gives eight sweeps with a fail above a pass, the case of the
+review.
+
+Two weaknesses of this study were found after it ran, and both are strict
+expected failures in ``tests/test_study.py``. The relaxed run of a latch
+opened 3 ns ahead takes its bench from the cell's own, which start from the
+operating point, so the study's latch setups of that preparation use the
+other preparation's D to Q delay for their 10% limit, the same under every
+setting. And under the reference's 1 ps step the breakpoint sits 0.33 ps
+before the stop, inside the 1 ps that marks an aborted transient, so an abort
+there would fail its session instead of running again. No abort happened in
+the study. The library's own setting misses by 0.82 ps at
 the latch setup_falling fall_constraint at (0.0186, 0.0186) ns, so it stands
 in ``signoff/pending`` (``method:step_setting``) until the library is built
 again with the 5 ps step, and the refusal of an unstudied setting comes with

@@ -154,9 +154,10 @@ def round_lines(worker, name):
 
 
 def fingerprint(setting, group, points, seeded, sweep):
-    """What a stored outcome of a session was made from: its points, benches, seeds and the scripts that ran it."""
+    """What a stored outcome of a session was made from: its points, benches, seeds and the code that ran it."""
     code = Path(__file__).resolve().parent
-    texts = [path.read_text() for folder in (code.parent / "decks", code / "measure") for path in sorted(folder.iterdir()) if path.suffix in (".ctl", ".py")]
+    texts = [path.read_text() for folder in (code.parent / "decks", code / "measure") for path in sorted(folder.iterdir()) if path.is_file() and path.suffix != ".pyc"]
+    texts += [(code / name).read_text() for name in ("study.py", "characterize.py", "session.py", "config.py", "kit.py")]
     texts.append(json.dumps([setting.label, group, sweep, RESOLUTION, SWEEP_STEP, SWEEP_SPAN, [(point.name, repr(benches(point)), seeded[point]) for point in points]]))
     return hashlib.sha256("\n".join(texts).encode()).hexdigest()
 
@@ -175,16 +176,21 @@ def run_group(setting, group, points, seeded, root=ROOT, sweep=True):
             data = json.loads(stored.read_text())
         except ValueError:
             data = {}
-        if data.get("fingerprint") == stamp:
-            by_name = {point.name: point for point in points}
+        by_name = {point.name: point for point in points}
+        try:
+            if data.get("fingerprint") != stamp:
+                raise KeyError("fingerprint")
             return {
                 "values": {by_name[name]: value for name, value in data["values"].items()},
                 "broken": {by_name[name]: {state: tuple(pair) for state, pair in broken.items()} for name, broken in data["broken"].items()},
                 "probed": {by_name[name]: count for name, count in data["probed"].items()},
+                "swept": {by_name[name]: count for name, count in data["swept"].items()},
                 "rounds": data["rounds"],
                 "time_points": data["time_points"],
                 "reused": True,
             }
+        except KeyError:
+            pass  # made from other code, points or seeds: measured again
     outcome = measure_group(setting, group, points, seeded, root, sweep)
     folder.mkdir(parents=True, exist_ok=True)
     stored.write_text(json.dumps({
@@ -192,6 +198,7 @@ def run_group(setting, group, points, seeded, root=ROOT, sweep=True):
         "values": {point.name: value for point, value in outcome["values"].items()},
         "broken": {point.name: broken for point, broken in outcome["broken"].items()},
         "probed": {point.name: count for point, count in outcome["probed"].items()},
+        "swept": {point.name: count for point, count in outcome["swept"].items()},
         "rounds": outcome["rounds"],
         "time_points": outcome["time_points"],
     }) + "\n")
@@ -226,6 +233,7 @@ def measure_group(setting, group, points, seeded, root=ROOT, sweep=True):
             row = table[next(slew for slew in table if same_slew(slew, point.slew1))]
             values[point] = max(search.width for search in row.values())
     found = {point: verdicts(lines, point) for point in points}
+    swept = {point: 0 for point in points}
     steps = [line for line in lines if line.kind == "step"]
 
     if sweep:
@@ -239,36 +247,44 @@ def measure_group(setting, group, points, seeded, root=ROOT, sweep=True):
             else:
                 for width in probes(values[point], point.slew1 / 0.6):
                     mpw_probes.append((bench, point.slew1, mpw_check_seed(width)))
-        # a width probe more than 5% under the limit fails both ends of its check and
-        # is searched wide, so the cap allows every probe to fall back
+        # A width probe whose variants all pass at its lower end, or one more than
+        # 5% under the limit, is searched wide, which adds verdicts and costs
+        # transients; the cap allows every probe to fall back.
         worker.run_round("sweep", mpw_probes, check=True, share=1.0, cpoints=con_probes)
-        swept = round_lines(worker, "sweep")
+        sweep_lines = round_lines(worker, "sweep")
         rounds.append(dict(worker.rounds[-1]))
         for point in points:
-            found[point] += verdicts(swept, point)
-        steps += [line for line in swept if line.kind == "step"]
+            probed = verdicts(sweep_lines, point)
+            swept[point] = len(probed)
+            found[point] += probed
+        steps += [line for line in sweep_lines if line.kind == "step"]
 
     points_per = [float(line.fields["points"]) for line in steps if "points" in line.fields]
     return {
         "values": {point: values[point] for point in points},
         "broken": {point: monotonic(found[point]) for point in points} if sweep else {},
         "probed": {point: len(found[point]) for point in points},
+        "swept": swept,
         "rounds": rounds,
         "time_points": points_per,
     }
 
 
-def judge(reference, outcome):
-    """Errors against the reference by point, and whether the setting passes."""
+def judge(reference, outcome, swept=True):
+    """Errors against the reference by point, and whether the setting passes.
+
+    A swept setting passes a point only where its sweep gave verdicts.
+    """
     rows = []
     passed = True
     for group, result in outcome.items():
         for point, value in result["values"].items():
             error = value - reference[group]["values"][point]
             broken = result["broken"].get(point, {})
-            ok = abs(error) <= AGREEMENT + 1e-15 and not broken
+            probes_run = result["swept"].get(point, 0)
+            ok = abs(error) <= AGREEMENT + 1e-15 and not broken and (probes_run > 0 or not swept)
             passed = passed and ok
-            rows.append({"point": point.name, "value_ps": value * 1e12, "error_ps": error * 1e12, "probed": result["probed"][point], "not_monotonic": {state: [at * 1e12 for at in pair] for state, pair in broken.items()}, "passed": ok})
+            rows.append({"point": point.name, "value_ps": value * 1e12, "error_ps": error * 1e12, "probed": result["probed"][point], "swept": probes_run, "not_monotonic": {state: [at * 1e12 for at in pair] for state, pair in broken.items()}, "passed": ok})
     return rows, passed
 
 
@@ -338,7 +354,7 @@ def main(root=ROOT, settings=SETTINGS, jobs=1):
     reference = outcomes[configs.REFERENCE]
     entries = []
     for setting in settings:
-        rows, passed = judge(reference, outcomes[setting])
+        rows, passed = judge(reference, outcomes[setting], swept=setting != configs.REFERENCE)
         entries.append({"setting": setting.label, "reference": setting == configs.REFERENCE, "passed": passed if setting != configs.REFERENCE else True, "rows": rows, "cost": cost(outcomes[setting])})
     report(entries, root / "reports" / "study.md")
     data = {"generator": f"slate study {__version__}", "agreement_ps": AGREEMENT * 1e12, "settings": entries}

@@ -75,8 +75,8 @@ def test_undecided_verdict_fails():
 
 # the verdict of a setting
 
-def outcome(values, broken=None):
-    return {"sg13g2_dfrbp_1": {"values": values, "broken": broken or {}, "probed": {point: 41 for point in values}}}
+def outcome(values, broken=None, swept=41):
+    return {"sg13g2_dfrbp_1": {"values": values, "broken": broken or {}, "probed": {point: 41 for point in values}, "swept": {point: swept for point in values}}}
 
 
 @pytest.mark.parametrize("error, passed", [(0.5 * PS, True), (-0.5 * PS, True), (0.51 * PS, False), (-0.51 * PS, False)])
@@ -86,6 +86,15 @@ def test_agreement_limit(error, passed):
     rows, verdict = study.judge(reference, outcome({POINT: 120 * PS + error, other: 90 * PS}))
     assert verdict is passed
     assert [row["passed"] for row in rows] == [passed, True]
+
+
+@pytest.mark.parametrize("swept, passed", [(1, True), (0, False)])
+def test_a_point_without_sweep_verdicts_fails(swept, passed):
+    reference = outcome({POINT: 120 * PS})
+    _, verdict = study.judge(reference, outcome({POINT: 120 * PS}, swept=swept))
+    assert verdict is passed
+    # the reference itself is not swept
+    assert study.judge(reference, outcome({POINT: 120 * PS}, swept=0), swept=False)[1] is True
 
 
 def test_not_monotonic_fails_within_agreement():
@@ -140,7 +149,7 @@ def test_stored_outcome_is_reused_only_when_nothing_changed(tmp_path, monkeypatc
 
     def measure(setting, group, points, seeded, root, sweep):
         calls.append(setting.label)
-        return {"values": {point: 1e-10 for point in points}, "broken": {point: {} for point in points}, "probed": {point: 41 for point in points}, "rounds": [], "time_points": [200.0]}
+        return {"values": {point: 1e-10 for point in points}, "broken": {point: {} for point in points}, "probed": {point: 41 for point in points}, "swept": {point: 41 for point in points}, "rounds": [], "time_points": [200.0]}
 
     monkeypatch.setattr(study, "measure_group", measure)
     seeded = {POINT: 1.2e-10}
@@ -152,3 +161,29 @@ def test_stored_outcome_is_reused_only_when_nothing_changed(tmp_path, monkeypatc
     study.run_group(setting, POINT.group, [POINT], {POINT: 1.3e-10}, tmp_path)
     study.run_group(setting, POINT.group, [POINT], seeded, tmp_path, sweep=False)
     assert len(calls) == 3
+
+    # a stored outcome that lacks a part, or is garbled, is measured again
+    stored = tmp_path / "build" / "runs" / "study" / study.slug(setting) / POINT.group / "outcome.json"
+    for text in (stored.read_text().replace('"swept"', '"kept"'), "{"):
+        stored.write_text(text)
+        study.run_group(setting, POINT.group, [POINT], seeded, tmp_path, sweep=False)
+    assert len(calls) == 5
+
+
+# Two weaknesses found at the second reading of the study, listed in
+# signoff/pending (method:step_setting) until the study runs again.
+
+@pytest.mark.xfail(strict=True, reason="relaxed_bench looks only at the cell's own benches, so a latch opened 3 ns ahead takes the relaxed delay of the one that starts from the operating point; signoff/pending method:step_setting")
+def test_relaxed_run_of_an_opened_latch_shares_its_preparation():
+    from slate.measure import constraint
+
+    cell = cells.get("sg13g2_dlhq_1")
+    bench = next(bench for bench in cells.latch_benches(cell.name, cells.LATCH_OPEN) if bench.key == "D_setup_fall")
+    assert constraint.relaxed_bench(cell, bench).states[0].ready == bench.states[0].ready
+
+
+@pytest.mark.xfail(strict=True, reason="under the reference's 1 ps step the breakpoint sits 0.33 ps before the stop, inside the 1 ps that counts a transient as aborted, so an abort there is not run again and fails its session; signoff/pending method:step_setting")
+def test_abort_at_the_breakpoint_is_seen_at_the_reference_step():
+    from slate.measure import constraint
+
+    assert mpw.LAST_FRACTION * configs.REFERENCE.max_step > constraint.SHORT
