@@ -764,8 +764,8 @@ benches that start from the operating point, and both stand in
        included, and the counting test holds them to 60 minutes and to the
        README. The reference test keeps its two points at the first slews,
        counts its transients and is priced at 59 s of a 75 s share of the
-       tests' line, which takes a fourth minute from signoff's (13 to 12
-       once set-up took its own).
+       tests' line. The tests took 248 s in the CI run at 82d1bd4, so their
+       line takes two minutes from signoff's, and set-up one (14 to 11).
      - ``tests/test_budget.py``; ``tests/test_reference.py``; the CI step
        times in the README
    * - TS-1
