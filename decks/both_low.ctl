@@ -1,8 +1,5 @@
 * {{pins}} asserted together, {{order}} first
 {{statics}}
-* The retry counters go in the const plot so that they outlast the plot of
-* each transient; init declares them only for cells with setup and hold points.
-setplot const
 let tries = 0
 let settled = 0
 * A breakpoint just before tstop sets the last step, and a transient that

@@ -251,6 +251,7 @@ class Worker:
             }
         )
         self.csearches = csearches
+        self.lines = lines
         return searches, caps, joint, transients
 
     def run(self):

@@ -149,10 +149,6 @@ def monotonic(found):
     return broken
 
 
-def round_lines(worker, name):
-    return worker.session.check((worker.session.folder / f"{name}.log").read_text())
-
-
 def fingerprint(setting, group, points, seeded, sweep):
     """What a stored outcome of a session was made from: its points, benches, seeds and the code that ran it."""
     code = Path(__file__).resolve().parent
@@ -218,8 +214,7 @@ def measure_group(setting, group, points, seeded, root=ROOT, sweep=True):
     con_points = [(benches(point), point.slew1, point.slew2, constraint.Seed(seeded[point], resolution=RESOLUTION), stores[point]) for point in points if point.constraint]
     # the finer bisection runs past the seeded count, so the cap allows every point to fall back
     searches, _, _, _ = worker.run_round("values", mpw_points, share=1.0, cpoints=con_points)
-    csearches = worker.csearches
-    lines = round_lines(worker, "values")
+    csearches, lines = worker.csearches, worker.lines
     rounds = [dict(worker.rounds[-1])]
 
     values = {}
@@ -251,7 +246,7 @@ def measure_group(setting, group, points, seeded, root=ROOT, sweep=True):
         # 5% under the limit, is searched wide, which adds verdicts and costs
         # transients; the cap allows every probe to fall back.
         worker.run_round("sweep", mpw_probes, check=True, share=1.0, cpoints=con_probes)
-        sweep_lines = round_lines(worker, "sweep")
+        sweep_lines = worker.lines
         rounds.append(dict(worker.rounds[-1]))
         for point in points:
             probed = verdicts(sweep_lines, point)

@@ -137,8 +137,10 @@ def carries_the_retry_loop(text, kind, head):
     assert f'echo "slate step {kind} {head} tend=$&tend tstop=$&tstop"' in text
     assert re.findall(r"^\s*tran .*$", text, re.MULTILINE) == ["  tran 5.000000e-12 $&tstop 0 5.000000e-12"]
     assert text.count("$&tlast") == 1
-    # the counters go to the const plot before the first transient
-    assert text.index("setplot const") < text.index("let tries = 0") < text.index("while settled lt 0.5") < text.index("  tran ")
+    # the counters start again before the first transient; init declares them in the const plot
+    assert text.index("let tries = 0") < text.index("while settled lt 0.5") < text.index("  tran ")
+    declared = mpw.init_block(JOINT, 10)
+    assert "let tries = 0\n" in declared and "let settled = 0\n" in declared
 
 
 def test_capacitance_block_sets_the_breakpoint():

@@ -32,7 +32,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
 STATE_NAMES = (
     "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside "
     "steps result kind doublings rdelay st lo hi cur offset lead back tr tc ca cb ra rb tedge tstop tlast "
-    "pass tlim tref tries settled"
+    "pass tlim tref"
 ).split()
 
 

@@ -31,7 +31,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
 # first tran, so that it lives in the const plot and not in a tran plot.
 STATE_NAMES = (
     "slew ramp t0 seed phase bound span lower upper fell wrong inside window widened measured excess doublings "
-    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge"
+    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge tries settled"
 ).split()
 
 
