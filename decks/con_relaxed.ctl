@@ -25,7 +25,7 @@ while settled lt 0.5
   let n = length(time)
   let tend = time[n-1]
   let settled = 1
-  if tend lt tstop - {{short}}
+  if tend lt tstop - step_short
     if tries lt {{retries}}
       echo "slate retry relaxed {{label}} slew1=$&slew1 slew2=$&slew2 tend=$&tend tstop=$&tstop"
       destroy

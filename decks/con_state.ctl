@@ -63,7 +63,7 @@ while st ne 9
     let n = length(time)
     let tend = time[n-1]
     let settled = 1
-    if tend lt tstop - {{short}}
+    if tend lt tstop - step_short
       if tries lt {{retries}}
         echo "slate retry con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset tend=$&tend tstop=$&tstop"
         destroy

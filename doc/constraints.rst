@@ -37,7 +37,8 @@ Benches
 -------
 
 Inputs are straight ramps and Q carries the 1 fF load of the pulse-width
-benches. Prepare edges end by 1 ns, and every judged edge starts after that.
+benches. Prepare edges end by 1 ns, and every judged edge starts after that, or
+3.1 ns for a latch.
 
 .. list-table::
    :header-rows: 1
@@ -55,11 +56,11 @@ benches. Prepare edges end by 1 ns, and every judged edge starts after that.
      - Q takes the old value and stays in its band, and CLK to Q is at most
        10% above its relaxed value
    * - latch setup
-     - latch transparent with D at the old value
+     - latch opened 3 ns ahead with D at the old value
      - Q takes the new value and stays in its band, and D to Q is at most 10%
        above the transparent D to Q delay
    * - latch hold
-     - latch transparent with D at the old value
+     - latch opened 3 ns ahead with D at the old value
      - Q stays within 10% of the old rail for the whole window
 
 The relaxed delay of a flip-flop is CLK to Q with D changed in 18.6 ps, 0.2 ns
@@ -80,16 +81,18 @@ from the other Q, still failed 6 ps later. The capture rule gives -26.9 ps at
 the same point (both scratch runs, not kept). A latch hold cannot start from the other Q,
 because the transparent latch holds D's old value until it closes.
 
-The latch benches of the written library start transparent from the
-operating point, and that moves the latch holds to the unsafe side. A node
-between the feedback devices of sg13g2_dlhq_1 floats while the latch is open
-and starts low from the operating point. Under the convergence study's
+The latch benches start opaque with D at the old value, open the latch at
+0.1 ns, and start the judged edges 3 ns later, half the specification's 6 ns
+clock, so that Q has taken D through the latch as in use. Benches that start
+transparent from the operating point put the latch holds on the unsafe side:
+a node between the feedback devices of sg13g2_dlhq_1 floats while the latch is
+open and starts low from the operating point. Under the convergence study's
 reference (``doc/method.rst``) the hold_falling rise_constraint at
 (0.0966, 0.0186) ns is -121.82 ps from the operating point and -119.71 ps
-with the latch opened 3 ns ahead, half the specification's 6 ns clock. The 3 ns
-preparation is built (``cells.latch_benches(name, 3.0)``: the latch starts
-opaque, opens at 0.1 ns, and the judged edges start 3 ns later), and the
-library takes it when it is built again (``signoff/pending``, ``arc:hold_step``).
+with the latch opened 3 ns ahead. The relaxed run of a latch takes the same
+preparation as the point that uses it. ``cells.latch_benches(name, 0.0)``
+still builds the benches from the operating point, which the study runs at
+that one point.
 
 Search
 ------

@@ -628,7 +628,8 @@ reported the rest.
      - Not fixed in this slice. A 2 ps step would put about five times as many
        time points in the quiet window of every hold transient (not run). Both
        cases are strict expected failures, and the figure stands in
-       ``signoff/pending`` (``arc:hold_step``).
+       ``signoff/pending`` (``arc:hold_step``, replaced by
+       ``arc:written_margin`` when the library was built again for DR-22).
      - ``tests/test_constraint_direct.py``
    * - SH-11
      - With the four sampled sub-tables the sample priced at 1240 s on two
@@ -707,13 +708,12 @@ libraries were not measured again for it.
 Review of the time step and the latch preparation
 -------------------------------------------------
 
-The plan was changed before this slice: the step of every transient is to be
-chosen by a convergence study, latch benches are to open 3 ns before the
-closing edge, and a session's memory is to stay flat. The slice built the
-study, the memory rule and the 3 ns preparation, and ran the study. It did not
-rebuild the library, so the library keeps the fixed 10 ps step and the latch
-benches that start from the operating point, and both stand in
-``signoff/pending``.
+The plan was changed before this slice: the step of every transient is chosen
+by a convergence study, latch benches open 3 ns before the closing edge, and a
+session's memory stays flat. The study, the memory rule and the 3 ns
+preparation were built first, and the library was then built again at all five
+corners with the study's setting and the 3 ns latch benches (run lib of
+2026-12-20 started at 21:14 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -729,32 +729,32 @@ benches that start from the operating point, and both stand in
        non-monotonic in offset, which no bracketing search can see, so a
        search writes a value several ps on the unsafe side.
      - serious
-     - ``python -m slate study`` sweeps every study point in 0.5 ps steps
-       over 10 ps either side of its value under each candidate, and a
-       setting passes only with no fail above a pass. Every configuration
-       names its setting in ``[setting]``. The refusal of a configuration
-       whose setting no study passed comes with the rebuild, because the
-       library's own setting fails the study by 0.82 ps. Of seven
-       candidates only trap with the default tolerances and a 5 ps step
-       passes. The review's case,
-       trap with reltol 1e-3 under a 100 ps step, shows eight sweeps with a
-       fail above a pass.
-     - ``reports/study.md`` (the study of 2026-12-20); ``tests/test_study.py`` (the sweep's
-       offsets, monotonic verdicts in both orders, the 0.5 ps limit just
-       either side); ``tests/test_setting.py``
+     - Fixed. ``python -m slate study`` sweeps every study point in 0.5 ps
+       steps over 10 ps either side of its value under each candidate, and a
+       setting passes only with no fail above a pass. Of seven candidates
+       only trap with the default tolerances and a 5 ps step passes, and both
+       configurations take it. ``config.load`` refuses a setting that the
+       study's report does not pass. The review's case, trap with reltol 1e-3
+       under a 100 ps step, shows eight sweeps with a fail above a pass.
+     - ``reports/study.md`` (the study of 2026-12-20, finished at 23:32 UTC);
+       ``tests/test_study.py`` (the sweep's offsets, monotonic verdicts in
+       both orders, the 0.5 ps limit just either side); ``tests/test_setting.py``
+       (a setting not run, one 0.1 ps off, one failed, a missing or garbled
+       report)
    * - DR-22
      - Latch benches start transparent from the operating point, where a
        floating node starts low and moves the sg13g2_dlhq_1 hold to the
        unsafe side.
      - serious
-     - Built but not in the library yet. ``cells.latch_benches`` opens the
-       latch 0.1 ns after the start and starts the judged edges 3 ns later.
-       Under the study's reference the hold_falling rise_constraint at
-       (0.0966, 0.0186) ns is -121.82 ps from the operating point and
-       -119.71 ps opened 3 ns ahead, 2.11 ps apart. The library takes the
-       3 ns preparation when it is rebuilt (``arc:hold_step``).
-     - ``reports/study.md`` (both preparations); the hold cases of
-       ``tests/test_constraint_direct.py`` stay strict expected failures
+     - Fixed. The latch benches open the latch at 0.1 ns and start the judged
+       edges 3 ns later, and a latch's relaxed run takes the same
+       preparation. Under the study's reference the hold_falling
+       rise_constraint at (0.0966, 0.0186) ns is -121.82 ps from the
+       operating point and -119.71 ps opened 3 ns ahead. The library now
+       writes -119.67 ps there, which the plain testbench passes.
+     - ``reports/study.md`` (both preparations); the latch hold of
+       ``tests/test_constraint_direct.py`` at the written value. Its two
+       flip-flop cases fail by less than 0.3 ps (TS-4).
    * - DR-23
      - The budget lines added up to the hour with no line for set-up, and a
        test at the reference setting would cost about 90 s more in the tests'
@@ -764,8 +764,7 @@ benches that start from the operating point, and both stand in
        included, and the counting test holds them to 60 minutes and to the
        README. The reference test keeps its two points at the first slews,
        counts its transients and is priced at 59 s of a 75 s share of the
-       tests' line. The tests took 248 s in the CI run at 82d1bd4, so their
-       line takes two minutes from signoff's, and set-up one (14 to 11).
+       tests' line.
      - ``tests/test_budget.py``; ``tests/test_reference.py``; the CI step
        times in the README
    * - TS-1
@@ -774,10 +773,45 @@ benches that start from the operating point, and both stand in
      - serious
      - Fixed. The session saves only the outputs and the input currents,
        and each block destroys its transient's plot once its lines are
-       printed. The summary gives each session's largest resident size.
+       printed. The summary gives each session's largest resident size. In
+       the rebuilt library the sg13g2_dfrbp_1 session at tt held 126 MB at
+       most over 5698 transients.
      - ``tests/test_memory.py`` (ngspice's own list of plots after 30 or more
        transients holds only const; with the destroys taken out of a copy
-       it holds one plot a transient). The CI sample's sg13g2_dfrbp_1
-       session at tt with the new decks held 75.5 MB at most over the same
-       288 transients, against 368 MB, and printed the same result lines
-       (both on 2026-12-20, in scratch folders not kept).
+       it holds one plot a transient); ``reports/characterize_lib_tt.md``
+   * - TS-2
+     - Under the 5 ps step the CI sample priced at 1970 s on two cores
+       against its line of 1260 s, and its unseen check at 1485 s against
+       960 s.
+     - medium
+     - The sample re-measures each pulse-width table at 0.005, 0.174, 0.6408
+       and 2.5074 ns (``grid.mpw_points_ns``), as it already did for setup
+       and hold tables, and ``sample-lib`` writes the same cut tables. The
+       unseen check still holds every whole committed table to its bound.
+       The regression line, for benches not built yet, gives three minutes
+       to the unseen check. Three of the four pulse-width points are limited
+       by the edges at every table, so the sample now re-measures few
+       pulse widths that the cell limits.
+     - ``tests/test_mpw_points.py``; ``tests/test_budget.py``
+   * - TS-3
+     - With the cut pulse-width tables, the sample's unseen check planned its
+       points from the sample's own results, so it checked 4 points a table
+       over wide intervals instead of every interval of the committed table.
+     - serious
+     - Fixed. The unseen check of a sample reads the whole committed
+       pulse-width tables, as it did for setup and hold tables.
+     - ``tests/test_mpw_points.py`` (the planned points are those of the
+       committed table)
+   * - TS-4
+     - The plain testbench of ``tests/test_constraint_direct.py``, which steps
+       at 2 ps, fails two sg13g2_dfrbp_1 values at their written value: the
+       setup_rising rise_constraint at (0.0966, 0.0186) ns, written 150.31 ps,
+       passes from 150.60 ps, and the hold_rising fall_constraint, written
+       -54.34 ps, passes from -54.30 ps.
+     - medium
+     - Not fixed. Both gaps lie within the 0.5 ps that the study lets the
+       5 ps step differ from its reference, and the search writes its passing
+       end under its own step with no margin for that. Both cases are strict
+       expected failures, listed in ``signoff/pending``
+       (``arc:written_margin``).
+     - ``tests/test_constraint_direct.py``

@@ -153,13 +153,15 @@ size of each session. The CI sample's sg13g2_dfrbp_1 session at tt, which
 kept every plot, grew to 368 MB over its 288 transients (its deck from the CI
 run at e0ae050, run again under ``/usr/bin/time``). With the saves and the
 destroys it held 75.5 MB at most and printed the same result lines (both on
-2026-12-20, in scratch folders not kept).
+2026-12-20, in scratch folders not kept). In the library run of 2026-12-20
+with the 5 ps step, no session went above 126 MB (``reports/``).
 
 The pulsed source has a breakpoint a third of the maximum step before the
 stop time. Without it, a transient whose quiet steps end a few ulps short of
 the stop time aborts with "Timestep too small" at that time, which happened
 once in the unseen check of the ss library. A transient that still aborts at
-the breakpoint runs again with its stop time moved.
+the breakpoint runs again with its stop time moved. A transient counts as
+aborted when it ends more than half that last step before its stop time.
 
 Step setting
 ------------
@@ -182,7 +184,8 @@ either side of each point's own value shows no fail at a larger offset or
 width than a pass. A bracketing search never sees such a fail, so it would
 write its passing end wherever the verdicts happen to turn.
 
-The study of 2026-12-20 (``reports/study.md``) found:
+The study of 2026-12-20 (``reports/study.md``, finished at 23:32 UTC, its
+sessions on two to seven cores beside ``make lib``) found:
 
 .. list-table::
    :header-rows: 1
@@ -192,64 +195,69 @@ The study of 2026-12-20 (``reports/study.md``) found:
      - sweeps not monotonic
      - time points per transient
      - core-s per transient
-   * - trap, default tolerances, 10 ps (the library's)
-     - +0.82
+   * - gear, default tolerances, 1 ps (the reference)
      - 0
-     - 986
-     - 0.548
-   * - trap, default tolerances, 5 ps
+     - not swept
+     - 11046
+     - 5.232
+   * - trap, default tolerances, 10 ps (the library before)
+     - -0.79
+     - 0
+     - 985
+     - 0.578
+   * - trap, default tolerances, 5 ps (the library's)
      - -0.42
      - 0
-     - 1930
-     - 1.018
+     - 1929
+     - 0.915
    * - trap, reltol 1e-4, trtol 1, 5 ps
      - -0.22
      - 1
-     - 1949
-     - 1.098
+     - 1948
+     - 0.992
    * - trap, reltol 1e-4, trtol 1, 20 ps
      - -1.09
      - 0
      - 578
-     - 0.410
+     - 0.358
    * - gear, reltol 1e-4, trtol 1, 20 ps
      - -4.66
      - 0
      - 615
-     - 0.454
+     - 0.400
    * - trap, reltol 1e-4, trtol 1, 100 ps
      - -8.89
-     - 2
+     - 3
      - 233
-     - 0.225
+     - 0.195
    * - trap, reltol 1e-3, trtol 1, 100 ps
      - -21.92
      - 8
      - 164
-     - 0.156
+     - 0.130
 
-Only trap with the default tolerances and a 5 ps step passes, at 1.86 times
-the cost per transient of the library's setting. Lifting the step with
-tightened tolerances cuts the time points of the quiet windows, as the plan
-expected, but the flip-flop holds at 2.5074 ns move by up to 1.09 ps under a
-20 ps step and 8.89 ps under a 100 ps one, and a loosened reltol under a
-100 ps step gives eight sweeps with a fail above a pass, the case of the
-review.
+Only trap with the default tolerances and a 5 ps step passes, at 1.58 times
+the cost per transient of the fixed 10 ps step that built the library before.
+Lifting the step with tightened tolerances cuts the time points of the quiet
+windows, as the plan expected, but the flip-flop holds at 2.5074 ns move by up
+to 1.09 ps under a 20 ps step and 8.89 ps under a 100 ps one, and a loosened
+reltol under a 100 ps step gives eight sweeps with a fail above a pass, the
+case of the review.
 
-Two weaknesses of this study were found after it ran, and both are strict
-expected failures in ``tests/test_study.py``. The relaxed run of a latch
-opened 3 ns ahead takes its bench from the cell's own, which start from the
-operating point, so the study's latch setups of that preparation use the
-other preparation's D to Q delay for their 10% limit, the same under every
-setting. And under the reference's 1 ps step the breakpoint sits 0.33 ps
-before the stop, inside the 1 ps that marks an aborted transient, so an abort
-there would fail its session instead of running again. No abort happened in
-the study. The library's own setting misses by 0.82 ps at
-the latch setup_falling fall_constraint at (0.0186, 0.0186) ns, so it stands
-in ``signoff/pending`` (``method:step_setting``) until the library is built
-again with the 5 ps step, and the refusal of an unstudied setting comes with
-that build. ``tests/test_reference.py`` keeps two points at the first slews
-against the reference.
+Both configurations take that setting, and ``config.load`` refuses a setting
+that the study's report does not list as passed, or a report that is missing
+or garbled. A latch's relaxed run takes the bench of its own preparation, and
+a transient counts as aborted when it ends more than a sixth of the maximum
+step before its stop time, which keeps an abort at the breakpoint visible
+under the reference's 1 ps step as under 5 ps. ``tests/test_reference.py``
+keeps two points at the first slews against the reference.
+
+The library built with the 5 ps step (``make lib`` of 2026-12-20, 2 h 26 min
+on six cores) cost less than the one built with 10 ps. The sg13g2_dfrbp_1
+session at tt ran 5698 transients in 7133 core-s (1881 time points and
+1.25 core-s a transient), against 5700 in 9184 core-s before. We put the
+difference down to the plots that the old sessions kept, which no run
+measured apart.
 
 Grid and refinement
 -------------------

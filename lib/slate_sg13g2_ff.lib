@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T04:51:06Z; lib/ff 2026-12-20T04:51:07Z; lib/ff 2026-12-20T05:05:59Z; lib/ff 2026-12-20T05:11:10Z; lib/ff 2026-12-20T05:13:05Z; lib/ff 2026-12-20T05:14:25Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:14:31Z; lib/ff 2026-12-20T21:23:03Z; lib/ff 2026-12-20T21:26:47Z; lib/ff 2026-12-20T21:29:16Z; lib/ff 2026-12-20T22:04:49Z; lib/ff 2026-12-20T22:18:32Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395202;
       rise_capacitance : 0.00395202;
-      fall_capacitance : 0.00392998;
+      fall_capacitance : 0.00392997;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0710775, 0.0725039, 0.0760732, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0711995, 0.0721377, 0.0759512, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0809652, 0.0804591, 0.0801016, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.080599, 0.0799693, 0.0802236, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00476119;
       rise_capacitance : 0.00476119;
-      fall_capacitance : 0.00459488;
+      fall_capacitance : 0.00459486;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0594808, 0.0670107, 0.0967324, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0591146, 0.067499, 0.0968545, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -128,18 +132,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395434;
       rise_capacitance : 0.00395434;
-      fall_capacitance : 0.00393004;
+      fall_capacitance : 0.00393003;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.08243, 0.0836123, 0.0864492, 0.0885391, 0.0899502, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.08243, 0.0833316, 0.0863271, 0.0885391, 0.0899502, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0815755, 0.0810657, 0.0804678, 0.0821914, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0810872, 0.0804537, 0.0805898, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -158,14 +162,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00476118;
       rise_capacitance : 0.00476118;
-      fall_capacitance : 0.00459487;
+      fall_capacitance : 0.00459485;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0659505, 0.0678652, 0.0974648, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0657064, 0.0683535, 0.097709, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -202,7 +206,7 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00294309;
       rise_capacitance : 0.00294309;
-      fall_capacitance : 0.00292991;
+      fall_capacitance : 0.0029299;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -212,14 +216,14 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00339053;
       rise_capacitance : 0.00339053;
-      fall_capacitance : 0.00337636;
+      fall_capacitance : 0.00337635;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0466634, 0.0491885, 0.052499, 0.055375, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0467855, 0.0493105, 0.0526211, 0.055375, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -261,14 +265,14 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00338784;
       rise_capacitance : 0.00338784;
-      fall_capacitance : 0.00337721;
+      fall_capacitance : 0.00337718;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0616781, 0.0600527, 0.0609219, 0.0649648, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.061556, 0.0606631, 0.0610439, 0.0648428, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -278,14 +282,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00365432;
       rise_capacitance : 0.00365432;
-      fall_capacitance : 0.00357526;
+      fall_capacitance : 0.00357528;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0466634, 0.051874, 0.0639883, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0464193, 0.0521182, 0.0643545, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -321,18 +325,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395283;
       rise_capacitance : 0.00395283;
-      fall_capacitance : 0.00392917;
+      fall_capacitance : 0.00392915;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0631429, 0.0642031, 0.0688711, 0.071625, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.063387, 0.0643252, 0.068749, 0.071625, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0818197, 0.0813083, 0.0803457, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0813314, 0.0808231, 0.0805898, 0.0813369, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -343,7 +347,7 @@ library (slate_sg13g2_ff) {
       nextstate_type : data;
       capacitance : 0.00225333;
       rise_capacitance : 0.00225333;
-      fall_capacitance : 0.00224214;
+      fall_capacitance : 0.00224213;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -359,7 +363,7 @@ library (slate_sg13g2_ff) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0965902, 0.0974957, 0.105766, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0968343, 0.0975908, 0.105644, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -380,7 +384,7 @@ library (slate_sg13g2_ff) {
       nextstate_type : scan_enable;
       capacitance : 0.00441157;
       rise_capacitance : 0.00441157;
-      fall_capacitance : 0.00438975;
+      fall_capacitance : 0.00438974;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -389,14 +393,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00657229;
       rise_capacitance : 0.00657229;
-      fall_capacitance : 0.00642624;
+      fall_capacitance : 0.00642623;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0560628, 0.0621279, 0.0744863, 0.081459, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0559408, 0.0624941, 0.0747305, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -438,18 +442,18 @@ library (slate_sg13g2_ff) {
       clock_gate_clock_pin : true;
       capacitance : 0.00649784;
       rise_capacitance : 0.00649784;
-      fall_capacitance : 0.00641847;
+      fall_capacitance : 0.00641845;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0426351, 0.0482119, 0.0543301, 0.0562295, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.042513, 0.0478457, 0.0531094, 0.0557412, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0652181, 0.0660333, 0.0705801, 0.0727236, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0648519, 0.0656625, 0.0708242, 0.0728457, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -460,7 +464,7 @@ library (slate_sg13g2_ff) {
       clock_gate_enable_pin : true;
       capacitance : 0.00294888;
       rise_capacitance : 0.00294888;
-      fall_capacitance : 0.0029392;
+      fall_capacitance : 0.00293919;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -470,7 +474,7 @@ library (slate_sg13g2_ff) {
       clock_gate_test_pin : true;
       capacitance : 0.00285457;
       rise_capacitance : 0.00285457;
-      fall_capacitance : 0.00283288;
+      fall_capacitance : 0.00283287;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

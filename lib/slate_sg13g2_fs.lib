@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T04:51:06Z; lib/fs 2026-12-20T04:57:12Z; lib/fs 2026-12-20T05:07:54Z; lib/fs 2026-12-20T05:11:38Z; lib/fs 2026-12-20T05:13:55Z; lib/fs 2026-12-20T05:14:48Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:14:31Z; lib/fs 2026-12-20T21:24:04Z; lib/fs 2026-12-20T21:27:44Z; lib/fs 2026-12-20T21:46:26Z; lib/fs 2026-12-20T22:13:27Z; lib/fs 2026-12-20T22:21:02Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_fs) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -59,11 +63,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.108431, 0.109109, 0.113944, 0.1164, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.108553, 0.108892, 0.113822, 0.116278, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.135286, 0.134864, 0.135185, 0.139242, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.13492, 0.134499, 0.135185, 0.138998, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00448887;
       rise_capacitance : 0.00448887;
-      fall_capacitance : 0.00432222;
+      fall_capacitance : 0.00432221;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0968343, 0.105219, 0.170888, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0965902, 0.105829, 0.171132, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -135,11 +139,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126009, 0.1266, 0.13018, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.126009, 0.126403, 0.130058, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.136995, 0.136567, 0.136894, 0.140585, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.136751, 0.136324, 0.136894, 0.140341, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -158,14 +162,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00448888;
       rise_capacitance : 0.00448888;
-      fall_capacitance : 0.00432222;
+      fall_capacitance : 0.00432221;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.101717, 0.106562, 0.172108, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.101351, 0.107172, 0.172353, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -219,7 +223,7 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0724202, 0.0739687, 0.0782705, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0725423, 0.0739687, 0.0782705, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -251,7 +255,7 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00278795;
       rise_capacitance : 0.00278795;
-      fall_capacitance : 0.00277317;
+      fall_capacitance : 0.00277316;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -268,7 +272,7 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.104647, 0.103266, 0.106498, 0.113471, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.103914, 0.103265, 0.106376, 0.113593, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -278,14 +282,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00345735;
       rise_capacitance : 0.00345735;
-      fall_capacitance : 0.00337847;
+      fall_capacitance : 0.00337846;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.075472, 0.0804385, 0.107353, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0752279, 0.0809268, 0.107475, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -328,11 +332,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0950033, 0.095597, 0.101859, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0951253, 0.0954226, 0.101859, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.133455, 0.13283, 0.133354, 0.136435, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.133089, 0.132673, 0.133354, 0.136312, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -343,7 +347,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : data;
       capacitance : 0.00212947;
       rise_capacitance : 0.00212947;
-      fall_capacitance : 0.00211781;
+      fall_capacitance : 0.0021178;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -358,8 +362,8 @@ library (slate_sg13g2_fs) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.106275, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.150423, 0.151128, 0.158012, 0.173451, 0.178834, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.150545, 0.151251, 0.158012, 0.173573, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -370,7 +374,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : scan_in;
       capacitance : 0.00200287;
       rise_capacitance : 0.00200287;
-      fall_capacitance : 0.00195327;
+      fall_capacitance : 0.00195326;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -380,7 +384,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : scan_enable;
       capacitance : 0.00416001;
       rise_capacitance : 0.00416001;
-      fall_capacitance : 0.00413401;
+      fall_capacitance : 0.004134;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -389,14 +393,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00621163;
       rise_capacitance : 0.00621163;
-      fall_capacitance : 0.00606333;
+      fall_capacitance : 0.00606332;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0925618, 0.098627, 0.125785, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0923177, 0.0989932, 0.126029, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -438,18 +442,18 @@ library (slate_sg13g2_fs) {
       clock_gate_clock_pin : true;
       capacitance : 0.00616853;
       rise_capacitance : 0.00616853;
-      fall_capacitance : 0.00608091;
+      fall_capacitance : 0.00608089;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0604574, 0.0653018, 0.0748525, 0.0804824, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0600911, 0.0651797, 0.0747305, 0.0802383, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.108675, 0.108336, 0.118095, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.108309, 0.10797, 0.118217, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -460,7 +464,7 @@ library (slate_sg13g2_fs) {
       clock_gate_enable_pin : true;
       capacitance : 0.00279246;
       rise_capacitance : 0.00279246;
-      fall_capacitance : 0.00277623;
+      fall_capacitance : 0.00277622;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -470,7 +474,7 @@ library (slate_sg13g2_fs) {
       clock_gate_test_pin : true;
       capacitance : 0.00267415;
       rise_capacitance : 0.00267415;
-      fall_capacitance : 0.00265244;
+      fall_capacitance : 0.00265243;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T04:51:06Z; lib/sf 2026-12-20T04:56:56Z; lib/sf 2026-12-20T05:06:39Z; lib/sf 2026-12-20T05:11:20Z; lib/sf 2026-12-20T05:13:30Z; lib/sf 2026-12-20T05:14:38Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:14:31Z; lib/sf 2026-12-20T21:23:56Z; lib/sf 2026-12-20T21:27:03Z; lib/sf 2026-12-20T21:45:56Z; lib/sf 2026-12-20T22:06:43Z; lib/sf 2026-12-20T22:18:41Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -59,11 +63,11 @@ library (slate_sg13g2_sf) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.106722, 0.107556, 0.116508, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.106844, 0.107512, 0.116386, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.118807, 0.118436, 0.116508, 0.117377, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.118685, 0.118129, 0.116508, 0.117255, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00447918;
       rise_capacitance : 0.00447918;
-      fall_capacitance : 0.0042832;
+      fall_capacitance : 0.00428319;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0843831, 0.0897158, 0.118583, 0.134237, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.084139, 0.0902041, 0.118827, 0.134359, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -128,18 +132,18 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00375902;
       rise_capacitance : 0.00375902;
-      fall_capacitance : 0.00374016;
+      fall_capacitance : 0.00374015;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.123934, 0.124709, 0.131522, 0.137899, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.124056, 0.124638, 0.1314, 0.138021, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.072225, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.120638, 0.120261, 0.118095, 0.11872, 0.120375, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.120516, 0.119951, 0.118095, 0.11872, 0.120375, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -158,14 +162,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00447919;
       rise_capacitance : 0.00447919;
-      fall_capacitance : 0.00428318;
+      fall_capacitance : 0.00428317;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0950033, 0.095597, 0.097665, 0.10476, 0.119804, 0.135336, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0948812, 0.0956224, 0.105126, 0.119926, 0.135458, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -202,7 +206,7 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00280604;
       rise_capacitance : 0.00280604;
-      fall_capacitance : 0.00279105;
+      fall_capacitance : 0.00279104;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -212,14 +216,14 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00322297;
       rise_capacitance : 0.00322297;
-      fall_capacitance : 0.00320724;
+      fall_capacitance : 0.00320723;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0696126, 0.0718936, 0.079125, 0.0845107, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0696126, 0.0718936, 0.079125, 0.0846328, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -251,7 +255,7 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00280654;
       rise_capacitance : 0.00280654;
-      fall_capacitance : 0.00279064;
+      fall_capacitance : 0.00279063;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -261,14 +265,14 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00322421;
       rise_capacitance : 0.00322421;
-      fall_capacitance : 0.00320576;
+      fall_capacitance : 0.00320575;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.085848, 0.0845889, 0.0848623, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0856038, 0.0848013, 0.0846182, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -285,7 +289,7 @@ library (slate_sg13g2_sf) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0681478, 0.0722598, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0679036, 0.072626, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -321,7 +325,7 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.0037585;
       rise_capacitance : 0.0037585;
-      fall_capacitance : 0.00374035;
+      fall_capacitance : 0.00374034;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -332,7 +336,7 @@ library (slate_sg13g2_sf) {
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.117464, 0.117097, 0.115165, 0.115668, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.117342, 0.116792, 0.115165, 0.115424, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -352,14 +356,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00213893;
       rise_capacitance : 0.00213893;
-      fall_capacitance : 0.00212809;
+      fall_capacitance : 0.00212808;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.142, 0.142444, 0.147025, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.142244, 0.142467, 0.146903, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -370,7 +374,7 @@ library (slate_sg13g2_sf) {
       nextstate_type : scan_in;
       capacitance : 0.00202901;
       rise_capacitance : 0.00202901;
-      fall_capacitance : 0.00196921;
+      fall_capacitance : 0.0019692;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -380,7 +384,7 @@ library (slate_sg13g2_sf) {
       nextstate_type : scan_enable;
       capacitance : 0.00420261;
       rise_capacitance : 0.00420261;
-      fall_capacitance : 0.0041696;
+      fall_capacitance : 0.00416959;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -389,14 +393,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00623883;
       rise_capacitance : 0.00623883;
-      fall_capacitance : 0.00606533;
+      fall_capacitance : 0.00606532;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.080721, 0.0860537, 0.11016, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.080599, 0.0864199, 0.110404, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -438,18 +442,18 @@ library (slate_sg13g2_sf) {
       clock_gate_clock_pin : true;
       capacitance : 0.00617992;
       rise_capacitance : 0.00617992;
-      fall_capacitance : 0.00607422;
+      fall_capacitance : 0.0060742;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0655843, 0.0698184, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0644857, 0.0698184, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0961019, 0.0958016, 0.102226, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0957357, 0.0951373, 0.102348, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

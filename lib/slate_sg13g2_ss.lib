@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T04:51:06Z; lib/ss 2026-12-20T04:51:07Z; lib/ss 2026-12-20T05:04:45Z; lib/ss 2026-12-20T05:09:56Z; lib/ss 2026-12-20T05:12:53Z; lib/ss 2026-12-20T05:14:23Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:14:31Z; lib/ss 2026-12-20T21:21:11Z; lib/ss 2026-12-20T21:25:49Z; lib/ss 2026-12-20T21:28:56Z; lib/ss 2026-12-20T22:02:30Z; lib/ss 2026-12-20T22:18:24Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355537;
       rise_capacitance : 0.00355537;
-      fall_capacitance : 0.00353416;
+      fall_capacitance : 0.00353415;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.171419, 0.171553, 0.185658, 0.194349, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.171419, 0.171419, 0.185536, 0.194349, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.200838, 0.200681, 0.199741, 0.202894, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.200716, 0.200403, 0.199776, 0.202894, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -73,7 +77,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00163039;
       rise_capacitance : 0.00163039;
-      fall_capacitance : 0.00162247;
+      fall_capacitance : 0.00162246;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -82,14 +86,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00422135;
       rise_capacitance : 0.00422135;
-      fall_capacitance : 0.00404097;
+      fall_capacitance : 0.00404096;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.138704, 0.146356, 0.208974, 0.243078, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.138582, 0.146967, 0.209096, 0.2432, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -128,18 +132,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355539;
       rise_capacitance : 0.00355539;
-      fall_capacitance : 0.00353418;
+      fall_capacitance : 0.00353417;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.198519, 0.198674, 0.208852, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.198763, 0.198608, 0.208729, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.125625, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.203646, 0.203487, 0.202374, 0.205091, 0.209375, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.203524, 0.203206, 0.202253, 0.204969, 0.209375, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -149,7 +153,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00163039;
       rise_capacitance : 0.00163039;
-      fall_capacitance : 0.00162247;
+      fall_capacitance : 0.00162246;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -158,14 +162,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00422135;
       rise_capacitance : 0.00422135;
-      fall_capacitance : 0.00404096;
+      fall_capacitance : 0.00404095;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.154207, 0.15493, 0.178153, 0.210805, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.154207, 0.15493, 0.178397, 0.211049, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -212,14 +216,14 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.0030567;
       rise_capacitance : 0.0030567;
-      fall_capacitance : 0.00303857;
+      fall_capacitance : 0.00303856;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.113192, 0.114607, 0.125053, 0.134604, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.113436, 0.114677, 0.125053, 0.134604, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -251,7 +255,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00265137;
       rise_capacitance : 0.00265137;
-      fall_capacitance : 0.00263699;
+      fall_capacitance : 0.00263698;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -268,7 +272,7 @@ library (slate_sg13g2_ss) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.147005, 0.146086, 0.145438, 0.165639, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.146761, 0.145844, 0.145438, 0.165639, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -278,14 +282,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00327321;
       rise_capacitance : 0.00327321;
-      fall_capacitance : 0.00319247;
+      fall_capacitance : 0.00319246;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.113924, 0.117914, 0.139091, 0.167836, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.113802, 0.11828, 0.139335, 0.16808, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -321,18 +325,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355514;
       rise_capacitance : 0.00355514;
-      fall_capacitance : 0.00353412;
+      fall_capacitance : 0.00353411;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.147738, 0.148199, 0.152885, 0.168202, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.147738, 0.148199, 0.152763, 0.168202, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.195589, 0.195284, 0.194673, 0.197522, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.195467, 0.195162, 0.194704, 0.1974, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -352,14 +356,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.0020218;
       rise_capacitance : 0.0020218;
-      fall_capacitance : 0.00200955;
+      fall_capacitance : 0.00200954;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.15465, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.2316, 0.231962, 0.243642, 0.256628, 0.26544, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.231722, 0.232084, 0.24352, 0.256628, 0.26544, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -370,7 +374,7 @@ library (slate_sg13g2_ss) {
       nextstate_type : scan_in;
       capacitance : 0.00189757;
       rise_capacitance : 0.00189757;
-      fall_capacitance : 0.00184405;
+      fall_capacitance : 0.00184404;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -389,14 +393,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.0058847;
       rise_capacitance : 0.0058847;
-      fall_capacitance : 0.00572856;
+      fall_capacitance : 0.00572854;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.136263, 0.141596, 0.194081, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.136019, 0.142084, 0.194203, 0.225622, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -438,18 +442,18 @@ library (slate_sg13g2_ss) {
       clock_gate_clock_pin : true;
       capacitance : 0.00584131;
       rise_capacitance : 0.00584131;
-      fall_capacitance : 0.00575254;
+      fall_capacitance : 0.00575253;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.101107, 0.105951, 0.127128, 0.140341, 0.146947, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.100863, 0.105341, 0.127006, 0.139975, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.159701, 0.159201, 0.162162, 0.175648, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.159578, 0.15883, 0.162162, 0.175648, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -460,7 +464,7 @@ library (slate_sg13g2_ss) {
       clock_gate_enable_pin : true;
       capacitance : 0.00265448;
       rise_capacitance : 0.00265448;
-      fall_capacitance : 0.00263887;
+      fall_capacitance : 0.00263886;
       max_transition : 2.5074;
     }
     pin (SCE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:08:14Z; lib/tt 2026-12-20T09:39:45Z; lib/tt 2026-12-20T10:33:03Z; lib/tt 2026-12-20T11:58:39Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z; lib/tt 2026-12-20T21:25:20Z; lib/tt 2026-12-20T21:27:58Z; lib/tt 2026-12-20T21:54:02Z; lib/tt 2026-12-20T22:15:58Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -56,18 +56,18 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00374637;
       rise_capacitance : 0.00374637;
-      fall_capacitance : 0.00372735;
+      fall_capacitance : 0.00372734;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.107821, 0.108663, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.107943, 0.108449, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.128206, 0.127605, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.12784, 0.127441, 0.126518, 0.129477, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -85,31 +85,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120463, 0.103524, 0.0922109, 0.0785073, 0.0613114, 0.0486635, 0.0378906, 0.020059, 0.0053524, -0.0183737, -0.0370998", \
-                  "0.150602, 0.133892, 0.122806, 0.108756, 0.0911895, 0.0783334, 0.0673523, 0.0492785, 0.0343297, 0.0106036, -0.00812244", \
-                  "0.180041, 0.163419, 0.151798, 0.137412, 0.119485, 0.105909, 0.0948327, 0.0765226, 0.0613375, 0.0373401, 0.0183427", \
-                  "0.232222, 0.215601, 0.203979, 0.187773, 0.167444, 0.152563, 0.140807, 0.121253, 0.105449, 0.0804586, 0.0610933", \
-                  "0.274871, 0.258145, 0.245482, 0.227873, 0.205692, 0.189858, 0.176838, 0.156383, 0.139992, 0.114475, 0.0945827", \
-                  "0.310644, 0.293814, 0.280734, 0.262349, 0.238314, 0.221529, 0.207868, 0.186201, 0.168909, 0.142553, 0.122447", \
-                  "0.370585, 0.353144, 0.339139, 0.31922, 0.293177, 0.274298, 0.259481, 0.235756, 0.217344, 0.189553, 0.168325", \
-                  "0.419901, 0.40216, 0.387545, 0.366715, 0.338666, 0.318631, 0.302345, 0.277187, 0.257653, 0.228428, 0.206702", \
-                  "0.49984, 0.481097, 0.465791, 0.443377, 0.41259, 0.390745, 0.372961, 0.345405, 0.3241, 0.292738, 0.269814", \
-                  "0.564154, 0.544721, 0.529038, 0.505038, 0.472765, 0.449109, 0.430452, 0.401125, 0.378672, 0.345486, 0.321676");
+          values ("0.120463, 0.103669, 0.0925, 0.0786261, 0.0616518, 0.0490219, 0.038267, 0.0204604, 0.00577883, -0.0177877, -0.0363542", \
+                  "0.150312, 0.133744, 0.122801, 0.108582, 0.0912413, 0.0784044, 0.0674426, 0.0493952, 0.0344727, 0.0107679, -0.00793699", \
+                  "0.179932, 0.162829, 0.151975, 0.137417, 0.119354, 0.105799, 0.0947447, 0.0764618, 0.0613039, 0.0373285, 0.0183532", \
+                  "0.231968, 0.215489, 0.203386, 0.187539, 0.167346, 0.152486, 0.140751, 0.121225, 0.105448, 0.0804799, 0.0611368", \
+                  "0.274399, 0.257502, 0.244979, 0.227733, 0.205685, 0.189871, 0.17687, 0.156443, 0.139765, 0.11427, 0.0947119", \
+                  "0.31058, 0.293577, 0.280323, 0.262302, 0.238399, 0.221632, 0.20799, 0.186036, 0.169082, 0.142435, 0.122662", \
+                  "0.3705, 0.352952, 0.339153, 0.319354, 0.293138, 0.274344, 0.259613, 0.235913, 0.217527, 0.189378, 0.168418", \
+                  "0.419795, 0.401702, 0.387358, 0.366406, 0.338503, 0.31862, 0.302486, 0.277354, 0.257846, 0.228509, 0.206673", \
+                  "0.499706, 0.480923, 0.465889, 0.443197, 0.412706, 0.390703, 0.373075, 0.345546, 0.324268, 0.292878, 0.269925", \
+                  "0.563992, 0.544518, 0.528795, 0.504988, 0.472533, 0.449035, 0.430538, 0.401239, 0.378815, 0.345684, 0.321927");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119109, 0.0841172, 0.0586175, 0.0234195, -0.00273785, -0.0245202, -0.0588882, -0.0870062, -0.1319, -0.168043", \
-                  "0.152625, 0.117633, 0.0925942, 0.0573961, 0.0309263, 0.00945648, -0.0254124, -0.0534063, -0.0988362, -0.134891", \
-                  "0.185103, 0.150111, 0.125072, 0.0898745, 0.063403, 0.0413065, 0.00606765, -0.0222962, -0.0679456, -0.10422", \
-                  "0.241906, 0.207631, 0.182915, 0.147717, 0.120725, 0.0987332, 0.0624727, 0.0337121, -0.0122985, -0.0495591", \
-                  "0.289452, 0.255415, 0.230919, 0.195721, 0.168863, 0.146693, 0.11067, 0.0815215, 0.0348626, -0.00273385", \
-                  "0.329498, 0.295699, 0.271423, 0.236225, 0.209814, 0.187778, 0.15168, 0.122456, 0.0754612, 0.0378414", \
-                  "0.396168, 0.362375, 0.3381, 0.303829, 0.277838, 0.255909, 0.220401, 0.191144, 0.144149, 0.106529", \
-                  "0.452213, 0.417802, 0.393527, 0.359558, 0.333986, 0.312789, 0.27756, 0.248582, 0.202212, 0.163967", \
-                  "0.501365, 0.466452, 0.441765, 0.408166, 0.382855, 0.361763, 0.327302, 0.29878, 0.252348, 0.214668", \
-                  "0.545518, 0.510101, 0.485002, 0.451149, 0.426099, 0.405736, 0.371419, 0.343352, 0.297485, 0.260369", \
-                  "0.623822, 0.5874, 0.560853, 0.52649, 0.501961, 0.481808, 0.448715, 0.421246, 0.376509, 0.339897");
+          values ("0.119109, 0.0841172, 0.05916, 0.023928, -0.00256505, -0.0240581, -0.0584563, -0.0866045, -0.131605, -0.167231", \
+                  "0.152336, 0.11761, 0.0926531, 0.057421, 0.030928, 0.00943498, -0.0254633, -0.0534866, -0.0986193, -0.135002", \
+                  "0.184792, 0.150066, 0.125109, 0.0898768, 0.063382, 0.0412623, 0.0059939, -0.0223995, -0.0680643, -0.104354", \
+                  "0.24181, 0.207801, 0.182843, 0.147611, 0.120596, 0.0985815, 0.0626042, 0.0335019, -0.0127015, -0.0495299", \
+                  "0.288986, 0.255214, 0.23079, 0.195799, 0.168851, 0.146591, 0.110539, 0.0813615, 0.0348222, -0.00265445", \
+                  "0.329287, 0.295752, 0.271236, 0.236487, 0.209919, 0.187726, 0.151599, 0.122346, 0.075471, 0.037971", \
+                  "0.395877, 0.362189, 0.338298, 0.30401, 0.277861, 0.256088, 0.220332, 0.191138, 0.144264, 0.106451", \
+                  "0.451841, 0.418002, 0.393486, 0.359657, 0.334241, 0.312575, 0.277503, 0.248681, 0.202119, 0.164306", \
+                  "0.501057, 0.466716, 0.441786, 0.408229, 0.382814, 0.361931, 0.327314, 0.298791, 0.252386, 0.214732", \
+                  "0.545273, 0.51043, 0.485087, 0.451177, 0.426388, 0.405661, 0.3715, 0.343276, 0.297654, 0.260157", \
+                  "0.623705, 0.587857, 0.561063, 0.526447, 0.501972, 0.481872, 0.448622, 0.421621, 0.376628, 0.339759");
         }
       }
       timing () {
@@ -118,30 +118,30 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.041959, -0.0322334, -0.0268828, -0.0197148, -0.0142304, -0.00937095, -0.000649185, 0.00682258, 0.0313423, 0.0662062", \
-                  "-0.0719766, -0.0622112, -0.0561958, -0.0490278, -0.0433885, -0.0383741, -0.0296524, -0.0221806, 0.00275724, 0.0376212", \
-                  "-0.0975745, -0.0884449, -0.0824403, -0.0752723, -0.0693204, -0.0646186, -0.055731, -0.0480935, -0.0231557, 0.0121831", \
-                  "-0.129696, -0.122782, -0.118992, -0.113532, -0.108274, -0.103642, -0.0955011, -0.0879852, -0.0640603, -0.0287216", \
-                  "-0.152437, -0.145272, -0.144356, -0.141901, -0.137909, -0.133917, -0.12567, -0.118361, -0.0945917, -0.0597441", \
-                  "-0.170177, -0.163074, -0.163471, -0.164644, -0.161918, -0.158567, -0.15084, -0.143737, -0.120123, -0.0851417", \
-                  "-0.197468, -0.190691, -0.192038, -0.198479, -0.199958, -0.197687, -0.191662, -0.185013, -0.161661, -0.127112", \
-                  "-0.217885, -0.211745, -0.213731, -0.222939, -0.228623, -0.228681, -0.224047, -0.218164, -0.1957, -0.161582", \
-                  "-0.247918, -0.241912, -0.245906, -0.257558, -0.268881, -0.274267, -0.274408, -0.270486, -0.250619, -0.217295", \
-                  "-0.268576, -0.263329, -0.268706, -0.282177, -0.296015, -0.305477, -0.311642, -0.310308, -0.293663, -0.262383");
+          values ("-0.0415078, -0.0320078, -0.0268828, -0.0200669, -0.0144088, -0.00937574, -0.0010294, 0.00669194, 0.0310211, 0.0659942", \
+                  "-0.0719766, -0.0620845, -0.0559424, -0.0485659, -0.0430609, -0.0381809, -0.0296593, -0.0217627, 0.00256644, 0.0380351", \
+                  "-0.096542, -0.0874382, -0.0814594, -0.0745969, -0.0690919, -0.0642119, -0.0553778, -0.0477936, -0.0230711, 0.0123976", \
+                  "-0.128909, -0.121346, -0.117533, -0.112684, -0.107747, -0.103435, -0.0950354, -0.0878858, -0.0639228, -0.0287523", \
+                  "-0.151804, -0.144431, -0.142683, -0.141151, -0.137236, -0.133321, -0.125262, -0.11814, -0.0943329, -0.0596524", \
+                  "-0.169699, -0.162516, -0.161584, -0.163993, -0.161413, -0.157583, -0.150489, -0.143395, -0.119743, -0.0849275", \
+                  "-0.197015, -0.190065, -0.18999, -0.197534, -0.199023, -0.197074, -0.191051, -0.184717, -0.161327, -0.126943", \
+                  "-0.217455, -0.211051, -0.211522, -0.221701, -0.227257, -0.227814, -0.223489, -0.217913, -0.195411, -0.161459", \
+                  "-0.247199, -0.241681, -0.24335, -0.256108, -0.266923, -0.273051, -0.273694, -0.270275, -0.250373, -0.217085", \
+                  "-0.268194, -0.263249, -0.265804, -0.280515, -0.293776, -0.303912, -0.311087, -0.310136, -0.293459, -0.262086");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0207539, 0.00578125, 0.0251181, 0.0533259, 0.0917449, 0.143021, 0.181198, 0.213125", \
-                  "-0.0546328, -0.0271537, -0.00781683, 0.0199133, 0.0583323, 0.109939, 0.148317, 0.180446", \
-                  "-0.0843115, -0.0572789, -0.037942, -0.00975993, 0.0283931, 0.0803183, 0.118892, 0.151216", \
-                  "-0.124812, -0.101737, -0.0843934, -0.0573775, -0.0202296, 0.0309101, 0.0694066, 0.102278", \
-                  "-0.154241, -0.135069, -0.119372, -0.0943047, -0.0587938, -0.00884565, 0.0295396, 0.0619873", \
-                  "-0.17617, -0.161526, -0.1481, -0.124982, -0.091108, -0.0423514, -0.0050149, 0.0273216", \
-                  "-0.210584, -0.202962, -0.19412, -0.175446, -0.14516, -0.0995722, -0.0630889, -0.031293", \
-                  "-0.237499, -0.235023, -0.230765, -0.215911, -0.189837, -0.147418, -0.1121, -0.0811577", \
-                  "-0.279726, -0.284295, -0.288356, -0.28116, -0.262123, -0.225964, -0.193318, -0.163797", \
-                  "-0.313203, -0.322942, -0.333447, -0.333285, -0.320659, -0.290759, -0.261098, -0.232687");
+          values ("-0.0207539, 0.00549219, 0.0246184, 0.0528189, 0.091228, 0.142491, 0.180659, 0.212576", \
+                  "-0.0543438, -0.0271627, -0.00803651, 0.020164, 0.0582955, 0.109887, 0.148256, 0.180374", \
+                  "-0.0835088, -0.056768, -0.0376417, -0.00989284, 0.028505, 0.0804144, 0.119173, 0.151682", \
+                  "-0.124681, -0.101654, -0.0840283, -0.0571482, -0.0200887, 0.0310356, 0.0697943, 0.102303", \
+                  "-0.153266, -0.134884, -0.119058, -0.0941256, -0.0583907, -0.0084588, 0.0296344, 0.0621026", \
+                  "-0.175601, -0.16124, -0.147837, -0.124853, -0.0910677, -0.0423282, -0.00458805, 0.0275271", \
+                  "-0.209641, -0.202729, -0.193913, -0.175061, -0.144932, -0.0993531, -0.0627777, -0.0308899", \
+                  "-0.236806, -0.234842, -0.230615, -0.215894, -0.189422, -0.147003, -0.111905, -0.0805569", \
+                  "-0.278956, -0.284752, -0.288218, -0.280919, -0.261622, -0.225625, -0.193304, -0.163797", \
+                  "-0.312355, -0.323411, -0.33332, -0.332819, -0.320071, -0.290497, -0.260642, -0.232661");
         }
       }
     }
@@ -151,14 +151,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430159;
+      fall_capacitance : 0.00430158;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0898763, 0.0977725, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0896322, 0.0983828, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -204,11 +204,11 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126131, 0.12692, 0.132011, 0.136801, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.126009, 0.1266, 0.131889, 0.136923, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.129915, 0.129306, 0.128104, 0.130819, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.129671, 0.129063, 0.128227, 0.130697, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -227,14 +227,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430158;
+      fall_capacitance : 0.00430157;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0975667, 0.0992373, 0.161775, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0973226, 0.0997256, 0.161935, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -271,37 +271,36 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00279804;
       rise_capacitance : 0.00279804;
-      fall_capacitance : 0.0027815;
+      fall_capacitance : 0.00278149;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0965508, 0.0856699, 0.0835391, 0.083084, 0.090918, 0.113484, 0.164914, 0.272594", \
-                  "0.112639, 0.102438, 0.0987995, 0.0987325, 0.104944, 0.124571, 0.170007, 0.266878", \
-                  "0.127477, 0.117019, 0.113435, 0.112506, 0.11772, 0.135658, 0.1776, 0.267413", \
-                  "0.149533, 0.139247, 0.13521, 0.133216, 0.137216, 0.151937, 0.188875, 0.268027", \
-                  "0.181709, 0.171372, 0.166659, 0.163359, 0.164691, 0.175456, 0.204365, 0.269838", \
-                  "0.227295, 0.216796, 0.211298, 0.206125, 0.204357, 0.210394, 0.231821, 0.282774", \
-                  "0.261774, 0.250965, 0.245157, 0.238621, 0.23461, 0.237108, 0.252866, 0.294066", \
-                  "0.290628, 0.279822, 0.273391, 0.266116, 0.260487, 0.260696, 0.272036, 0.306607", \
-                  "0.338231, 0.326916, 0.319976, 0.311487, 0.303636, 0.299643, 0.305459, 0.331009", \
-                  "0.37771, 0.365885, 0.358435, 0.349358, 0.33991, 0.332965, 0.334507, 0.353536");
+          values ("0.0942949, 0.0843467, 0.0806484, 0.0802676, 0.0870898, 0.107169, 0.154497, 0.25581", \
+                  "0.125164, 0.115042, 0.11117, 0.109823, 0.114372, 0.130751, 0.16977, 0.255143", \
+                  "0.147181, 0.13709, 0.132624, 0.130565, 0.133533, 0.14658, 0.180456, 0.255698", \
+                  "0.178607, 0.168649, 0.16369, 0.160079, 0.161017, 0.170581, 0.197675, 0.260276", \
+                  "0.223377, 0.213186, 0.207994, 0.202511, 0.20006, 0.205067, 0.223983, 0.271997", \
+                  "0.257288, 0.247031, 0.241149, 0.234577, 0.23013, 0.231739, 0.245167, 0.284292", \
+                  "0.285575, 0.275252, 0.268678, 0.261643, 0.255825, 0.25466, 0.264477, 0.296587", \
+                  "0.332643, 0.321504, 0.31474, 0.306504, 0.29831, 0.293423, 0.297828, 0.320444", \
+                  "0.371585, 0.359943, 0.352677, 0.343865, 0.333919, 0.326562, 0.326803, 0.343051");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0451172, 0.013875, -0.0103452, -0.0433972, -0.0668532, -0.0853093, -0.114946, -0.138957, -0.176447, -0.206437", \
-                  "0.0748672, 0.0441015, 0.0198813, -0.0131707, -0.0370494, -0.0559282, -0.0858891, -0.110225, -0.148842, -0.179959", \
-                  "0.0970081, 0.0650024, 0.0407822, 0.0073087, -0.01657, -0.0354488, -0.0661604, -0.0906219, -0.129763, -0.161403", \
-                  "0.126875, 0.0943861, 0.0697471, 0.0357858, 0.0113505, -0.00808471, -0.0392799, -0.0642251, -0.104315, -0.136904", \
-                  "0.167087, 0.133462, 0.108325, 0.0732301, 0.0481595, 0.028089, -0.0040077, -0.0298544, -0.0713017, -0.104624", \
-                  "0.195635, 0.161658, 0.135767, 0.100014, 0.074085, 0.0534689, 0.0208658, -0.00548725, -0.0477447, -0.0818772", \
-                  "0.218558, 0.183603, 0.157584, 0.121172, 0.0946979, 0.0738488, 0.0404268, 0.0138799, -0.0291878, -0.0641305", \
-                  "0.253584, 0.217872, 0.191178, 0.153707, 0.126618, 0.105155, 0.0709462, 0.0432999, -0.00096875, -0.0364874", \
-                  "0.280484, 0.244016, 0.216646, 0.178742, 0.151039, 0.128961, 0.0939655, 0.065845, 0.0206878, -0.0157194");
+          values ("0.0410566, 0.0106953, -0.0133128, -0.0464518, -0.0699631, -0.0884744, -0.118018, -0.141936, -0.17983, -0.209598", \
+                  "0.0713984, 0.0405629, 0.0165548, -0.0165843, -0.0399235, -0.0588877, -0.0887554, -0.112998, -0.151647, -0.18217", \
+                  "0.0925684, 0.0613265, 0.0369687, 0.00382963, -0.020067, -0.0389637, -0.0692652, -0.0939417, -0.132967, -0.164492", \
+                  "0.122122, 0.0904052, 0.0656298, 0.032008, 0.00755685, -0.0118943, -0.0426765, -0.0678338, -0.107803, -0.140272", \
+                  "0.161449, 0.128899, 0.10363, 0.0686089, 0.043686, 0.0237632, -0.00804715, -0.0336075, -0.0749307, -0.108129", \
+                  "0.18943, 0.156233, 0.130383, 0.0948769, 0.0691039, 0.0486434, 0.0162346, -0.00992414, -0.0519322, -0.0858153", \
+                  "0.211787, 0.177943, 0.151512, 0.11552, 0.0895218, 0.0685236, 0.0352039, 0.00875921, -0.0339337, -0.0685017", \
+                  "0.245935, 0.211356, 0.184427, 0.147207, 0.120293, 0.0990048, 0.0649112, 0.0373801, -0.00649782, -0.0419382", \
+                  "0.271958, 0.236644, 0.209216, 0.171394, 0.143878, 0.121986, 0.0871185, 0.059126, 0.0143756, -0.0216248");
         }
       }
       timing () {
@@ -310,29 +309,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0906855, -0.0800615, -0.0763125, -0.0714663, -0.0659932, -0.0567395, -0.0417168, -0.0196521", \
-                  "-0.122563, -0.112203, -0.107467, -0.102902, -0.0974288, -0.088493, -0.0731048, -0.0510401", \
-                  "-0.144309, -0.134549, -0.129789, -0.124804, -0.119331, -0.110395, -0.0955898, -0.0735252", \
-                  "-0.177397, -0.167079, -0.161761, -0.15591, -0.149865, -0.141238, -0.127146, -0.1055", \
-                  "-0.22324, -0.212754, -0.206643, -0.199603, -0.192393, -0.183765, -0.170115, -0.148974", \
-                  "-0.257896, -0.247097, -0.240672, -0.232954, -0.22481, -0.215387, -0.201877, -0.181045", \
-                  "-0.286928, -0.275815, -0.269077, -0.26068, -0.251602, -0.241385, -0.228013, -0.20749", \
-                  "-0.334528, -0.323317, -0.315857, -0.306727, -0.296246, -0.284771, -0.270676, -0.250537", \
-                  "-0.374002, -0.362382, -0.354512, -0.344648, -0.33339, -0.320657, -0.305838, -0.286083");
+          values ("-0.0884297, -0.0782578, -0.0737109, -0.069002, -0.062502, -0.0519192, -0.0353995, -0.0121686", \
+                  "-0.119672, -0.109812, -0.104953, -0.100244, -0.0937442, -0.0834881, -0.0665927, -0.0433619", \
+                  "-0.141954, -0.13195, -0.126947, -0.12182, -0.11532, -0.105064, -0.0887701, -0.0651846", \
+                  "-0.17411, -0.163922, -0.158734, -0.152742, -0.145658, -0.135719, -0.119791, -0.0966321", \
+                  "-0.219164, -0.209128, -0.202843, -0.196069, -0.187803, -0.177864, -0.16239, -0.139745", \
+                  "-0.253449, -0.243104, -0.236509, -0.228932, -0.219999, -0.209389, -0.194057, -0.171569", \
+                  "-0.282109, -0.271455, -0.26455, -0.25617, -0.246569, -0.235288, -0.220099, -0.197768", \
+                  "-0.328954, -0.317897, -0.31059, -0.301356, -0.290671, -0.278313, -0.262757, -0.240739", \
+                  "-0.367674, -0.356527, -0.348504, -0.339042, -0.327273, -0.313837, -0.297915, -0.275584");
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0369961, -0.00635938, 0.0173914, 0.0501754, 0.0737906, 0.0930308, 0.124274, 0.149893, 0.191626, 0.225858", \
-                  "-0.0687969, -0.0376724, -0.0134914, 0.0192926, 0.0433643, 0.062436, 0.0939925, 0.119299, 0.161239, 0.195679", \
-                  "-0.0909848, -0.0590273, -0.0348463, -0.00163935, 0.022245, 0.0417544, 0.0729981, 0.0986169, 0.140557, 0.174998", \
-                  "-0.120915, -0.0884744, -0.0642934, -0.030597, -0.0059762, 0.0136446, 0.0452203, 0.071171, 0.113315, 0.147958", \
-                  "-0.143563, -0.110668, -0.0859857, -0.0514088, -0.0268599, -0.00668605, 0.0251663, 0.0513937, 0.0937568, 0.12862", \
-                  "-0.161212, -0.128487, -0.103303, -0.0684706, -0.0433686, -0.0232667, 0.0091748, 0.0353663, 0.0782616, 0.113032", \
-                  "-0.190285, -0.156421, -0.130942, -0.0954498, -0.0697348, -0.0490198, -0.0160649, 0.01064, 0.0537, 0.0889475", \
-                  "-0.213107, -0.17873, -0.152956, -0.116804, -0.0907884, -0.0697729, -0.0359921, -0.00908637, 0.0347633, 0.0704879", \
-                  "-0.248498, -0.213055, -0.186463, -0.149689, -0.122693, -0.101323, -0.0667473, -0.0390467, 0.00575996, 0.0421291", \
-                  "-0.275138, -0.239254, -0.212469, -0.174448, -0.147411, -0.125373, -0.0900025, -0.061507, -0.0163684, 0.0206453");
+          values ("-0.0338379, -0.00346875, 0.0205455, 0.0533164, 0.076923, 0.0961547, 0.12722, 0.15266, 0.194154, 0.228148", \
+                  "-0.0650391, -0.0341889, -0.0101747, 0.0225963, 0.0462029, 0.0654346, 0.0964998, 0.12194, 0.163642, 0.197843", \
+                  "-0.0868086, -0.0555474, -0.0311787, 0.00201237, 0.0258668, 0.0453462, 0.0764116, 0.101852, 0.143553, 0.177754", \
+                  "-0.116516, -0.0847788, -0.06041, -0.0267313, -0.0021421, 0.0174471, 0.048842, 0.074612, 0.116515, 0.150918", \
+                  "-0.156048, -0.123754, -0.0983952, -0.0638767, -0.0388109, -0.0187452, 0.0135092, 0.0395137, 0.0818519, 0.11669", \
+                  "-0.184161, -0.15122, -0.125736, -0.0902568, -0.0647405, -0.0442241, -0.0114639, 0.0153589, 0.05805, 0.093241", \
+                  "-0.206649, -0.17306, -0.146826, -0.111012, -0.085045, -0.0640781, -0.030812, -0.00379586, 0.0395606, 0.074792", \
+                  "-0.240756, -0.206306, -0.179885, -0.142842, -0.116372, -0.0949016, -0.0605407, -0.0330548, 0.0113736, 0.0473644", \
+                  "-0.266738, -0.232051, -0.204819, -0.167172, -0.139886, -0.118225, -0.0830818, -0.0548137, -0.00993845, 0.0268118");
         }
       }
     }
@@ -350,7 +348,7 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0707113, 0.072626, 0.0783926, 0.0826797, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0707113, 0.072626, 0.0783926, 0.0828018, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -390,29 +388,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0834668, 0.0488516, 0.0257734, -0.00535819, -0.0269344, -0.0428856, -0.0663868, -0.083013, -0.106033, -0.121553", \
-                  "0.113313, 0.0789491, 0.0562863, 0.0256363, 0.00392625, -0.0121588, -0.0357983, -0.0525629, -0.0758522, -0.0916416", \
-                  "0.134136, 0.100204, 0.0775413, 0.0468913, 0.0254938, 0.00909622, -0.0145434, -0.031308, -0.0553811, -0.0713293", \
-                  "0.165493, 0.131306, 0.108643, 0.0779931, 0.056461, 0.0399289, 0.0160453, -0.00158837, -0.0262064, -0.0426995", \
-                  "0.209183, 0.1753, 0.152377, 0.121727, 0.100035, 0.0833429, 0.0583174, 0.0401669, 0.0145778, -0.00288639", \
-                  "0.242372, 0.20849, 0.185567, 0.154557, 0.132888, 0.115906, 0.0904788, 0.0716147, 0.0452369, 0.0269841", \
-                  "0.270562, 0.236679, 0.213756, 0.182387, 0.160115, 0.142843, 0.117015, 0.0980625, 0.0705835, 0.0518545", \
-                  "0.317542, 0.283425, 0.259767, 0.227946, 0.205312, 0.187679, 0.161108, 0.141099, 0.112763, 0.0931763", \
-                  "0.356398, 0.322047, 0.298278, 0.266004, 0.242698, 0.225016, 0.197388, 0.17726, 0.147754, 0.127623");
+          values ("0.0785039, 0.0445156, 0.0218554, -0.00906772, -0.0305183, -0.0463439, -0.0692528, -0.0859117, -0.108748, -0.124085", \
+                  "0.108398, 0.0749092, 0.052249, 0.0213259, 0.00031995, -0.015686, -0.038732, -0.0555281, -0.0786326, -0.0942371", \
+                  "0.12972, 0.0958024, 0.0731422, 0.0426239, 0.021618, 0.00561204, -0.0179853, -0.0347077, -0.0582773, -0.0743468", \
+                  "0.159819, 0.126152, 0.103906, 0.0733876, 0.0521169, 0.0358462, 0.0118354, -0.00530039, -0.0297218, -0.0460183", \
+                  "0.203171, 0.169503, 0.147001, 0.116483, 0.0948972, 0.0783115, 0.0536474, 0.0358584, 0.0104775, -0.00677848", \
+                  "0.236123, 0.202456, 0.17994, 0.149067, 0.127291, 0.110514, 0.085257, 0.0665622, 0.0405042, 0.0225712", \
+                  "0.264075, 0.230408, 0.207254, 0.176026, 0.154059, 0.137092, 0.111241, 0.0922659, 0.0652183, 0.0469208", \
+                  "0.309935, 0.276037, 0.252987, 0.221088, 0.198336, 0.180897, 0.154436, 0.134538, 0.106529, 0.0872704", \
+                  "0.348294, 0.314166, 0.290595, 0.258025, 0.235113, 0.217201, 0.190131, 0.169935, 0.140965, 0.120745");
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0920391, 0.0819688, 0.0806484, 0.0809717, 0.0885254, 0.11345, 0.172588, 0.299181", \
-                  "0.107949, 0.0983424, 0.0962357, 0.0963274, 0.102886, 0.124961, 0.178702, 0.295076", \
-                  "0.121984, 0.112528, 0.109948, 0.109808, 0.115372, 0.135847, 0.186067, 0.295972", \
-                  "0.142413, 0.133397, 0.130631, 0.12984, 0.134204, 0.151916, 0.196957, 0.297424", \
-                  "0.172214, 0.162236, 0.159132, 0.157426, 0.159793, 0.173784, 0.212552, 0.300779", \
-                  "0.210937, 0.200866, 0.197045, 0.193483, 0.194048, 0.203893, 0.235128, 0.309937", \
-                  "0.238834, 0.228638, 0.224067, 0.219895, 0.218656, 0.225865, 0.252465, 0.318856", \
-                  "0.261107, 0.250473, 0.245464, 0.240683, 0.238263, 0.243462, 0.266676, 0.327775", \
-                  "0.295546, 0.284464, 0.279008, 0.272918, 0.268482, 0.270816, 0.28931, 0.34196", \
-                  "0.32186, 0.310331, 0.304426, 0.297653, 0.29245, 0.292545, 0.307569, 0.355521");
+          values ("0.0902344, 0.0805351, 0.0783359, 0.0781553, 0.0846973, 0.107594, 0.162994, 0.283317", \
+                  "0.12025, 0.110699, 0.108024, 0.107377, 0.111963, 0.130549, 0.178297, 0.283256", \
+                  "0.141192, 0.131383, 0.128448, 0.127142, 0.130587, 0.146557, 0.188826, 0.284762", \
+                  "0.169771, 0.160113, 0.156704, 0.154013, 0.156036, 0.16877, 0.204994, 0.289545", \
+                  "0.208248, 0.198298, 0.193973, 0.190345, 0.189972, 0.199059, 0.228009, 0.299954", \
+                  "0.235686, 0.225488, 0.220603, 0.216273, 0.214314, 0.220821, 0.245421, 0.309234", \
+                  "0.2575, 0.247054, 0.242232, 0.236577, 0.233655, 0.238208, 0.259709, 0.317888", \
+                  "0.291574, 0.28054, 0.274818, 0.268421, 0.263801, 0.265551, 0.282739, 0.333271", \
+                  "0.317524, 0.305902, 0.299904, 0.292765, 0.287072, 0.286643, 0.300768, 0.346155");
         }
       }
       timing () {
@@ -421,28 +418,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0721875, -0.0393125, -0.0171397, 0.0131184, 0.0495929, 0.072788, 0.0897331, 0.114338, 0.132068", \
-                  "-0.104063, -0.0709346, -0.0487617, -0.0185037, 0.0179708, 0.041306, 0.0583913, 0.0833092, 0.100727", \
-                  "-0.125808, -0.0926801, -0.0705072, -0.0406555, -0.00372296, 0.0198549, 0.0371828, 0.0621005, 0.0795182", \
-                  "-0.15787, -0.124743, -0.10257, -0.0722342, -0.0353017, -0.0109866, 0.00645348, 0.0317993, 0.0496451", \
-                  "-0.202794, -0.169362, -0.147189, -0.116853, -0.0789651, -0.0539826, -0.0358752, -0.00954878, 0.00865263", \
-                  "-0.236988, -0.203368, -0.180865, -0.150349, -0.111567, -0.0863927, -0.0674683, -0.04054, -0.0220493", \
-                  "-0.265557, -0.231749, -0.208915, -0.17822, -0.139169, -0.113178, -0.0940614, -0.0665313, -0.0471262", \
-                  "-0.312769, -0.27896, -0.255701, -0.224012, -0.184, -0.157387, -0.137649, -0.109065, -0.0892301", \
-                  "-0.351856, -0.318047, -0.294361, -0.262305, -0.22133, -0.194096, -0.173737, -0.14441, -0.123834");
+          values ("-0.0685781, -0.0358438, -0.0137658, 0.0163629, 0.0526813, 0.0756489, 0.0923664, 0.116887, 0.134532", \
+                  "-0.0997266, -0.0669922, -0.0449142, -0.0152643, 0.0213196, 0.0444259, 0.0612821, 0.0861146, 0.103447", \
+                  "-0.121459, -0.088725, -0.066647, -0.0369971, -0.000413213, 0.023175, 0.0405133, 0.0650335, 0.0826787", \
+                  "-0.152821, -0.120087, -0.0980089, -0.0678824, -0.031035, -0.00730695, 0.0101711, 0.035287, 0.0529029", \
+                  "-0.197009, -0.164275, -0.141938, -0.111811, -0.0740174, -0.0494672, -0.031167, -0.005246, 0.01255", \
+                  "-0.230689, -0.19777, -0.17527, -0.144787, -0.106418, -0.0810573, -0.0625713, -0.0360592, -0.0173594", \
+                  "-0.258744, -0.22564, -0.202976, -0.172138, -0.133194, -0.107647, -0.0883507, -0.0612473, -0.0422689", \
+                  "-0.305561, -0.271914, -0.248833, -0.217324, -0.177357, -0.150884, -0.131286, -0.10302, -0.083191", \
+                  "-0.343629, -0.310064, -0.286564, -0.254384, -0.21402, -0.186934, -0.166722, -0.137605, -0.117238");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0857227, -0.0764473, -0.0734219, -0.0700581, -0.0665137, -0.0640442, -0.0647002, -0.0756891", \
-                  "-0.116492, -0.107217, -0.104191, -0.100828, -0.0972832, -0.094554, -0.09521, -0.105875", \
-                  "-0.137484, -0.128521, -0.125183, -0.121438, -0.117894, -0.11553, -0.116186, -0.12685", \
-                  "-0.167446, -0.157823, -0.153825, -0.149827, -0.145784, -0.14342, -0.144522, -0.154882", \
-                  "-0.206848, -0.196604, -0.191984, -0.186999, -0.182633, -0.179962, -0.18077, -0.19113", \
-                  "-0.234724, -0.224539, -0.219352, -0.213734, -0.208552, -0.205308, -0.205937, -0.216512", \
-                  "-0.256976, -0.246536, -0.241096, -0.234843, -0.228846, -0.225029, -0.225479, -0.236269", \
-                  "-0.291389, -0.280501, -0.274612, -0.267537, -0.260542, -0.255559, -0.255689, -0.265919", \
-                  "-0.317677, -0.30634, -0.300003, -0.292731, -0.284738, -0.278589, -0.277773, -0.28807");
+          values ("-0.083918, -0.0748457, -0.0713984, -0.0675937, -0.0632969, -0.0596526, -0.0591279, -0.0686548", \
+                  "-0.114469, -0.105396, -0.101949, -0.0981445, -0.0941199, -0.0904756, -0.089951, -0.0991626", \
+                  "-0.135311, -0.126551, -0.122791, -0.118602, -0.114577, -0.110933, -0.110408, -0.11962", \
+                  "-0.164734, -0.155482, -0.151231, -0.146786, -0.14251, -0.138866, -0.138341, -0.147263", \
+                  "-0.203426, -0.193767, -0.189108, -0.184002, -0.178753, -0.174797, -0.174557, -0.183126", \
+                  "-0.231152, -0.221118, -0.216082, -0.210351, -0.204489, -0.200144, -0.199549, -0.208326", \
+                  "-0.253254, -0.242843, -0.237432, -0.231074, -0.224599, -0.219865, -0.218917, -0.2279", \
+                  "-0.287097, -0.276244, -0.270079, -0.263095, -0.255635, -0.249974, -0.248607, -0.257352", \
+                  "-0.312814, -0.30152, -0.295226, -0.287615, -0.279171, -0.272583, -0.270797, -0.279304");
         }
       }
     }
@@ -453,14 +450,14 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00322571;
       rise_capacitance : 0.00322571;
-      fall_capacitance : 0.00320512;
+      fall_capacitance : 0.00320511;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0961019, 0.0947207, 0.0942617, 0.100883, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0956136, 0.0947172, 0.0943838, 0.0951309, 0.100883, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -470,14 +467,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00346356;
       rise_capacitance : 0.00346356;
-      fall_capacitance : 0.00337752;
+      fall_capacitance : 0.00337751;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.072054, 0.0766543, 0.101371, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0718099, 0.0770205, 0.101615, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -520,11 +517,11 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0934163, 0.0941462, 0.103324, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0935384, 0.0942692, 0.103324, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126742, 0.126147, 0.125175, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.126619, 0.126026, 0.125175, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -535,7 +532,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : data;
       capacitance : 0.00213428;
       rise_capacitance : 0.00213428;
-      fall_capacitance : 0.00212415;
+      fall_capacitance : 0.00212414;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -551,7 +548,7 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.146761, 0.147449, 0.152885, 0.166127, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.147005, 0.147465, 0.152763, 0.166127, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -562,7 +559,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_in;
       capacitance : 0.00201541;
       rise_capacitance : 0.00201541;
-      fall_capacitance : 0.0019611;
+      fall_capacitance : 0.00196109;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -572,7 +569,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_enable;
       capacitance : 0.00418174;
       rise_capacitance : 0.00418174;
-      fall_capacitance : 0.00415114;
+      fall_capacitance : 0.00415113;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -581,14 +578,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00622386;
       rise_capacitance : 0.00622386;
-      fall_capacitance : 0.00606287;
+      fall_capacitance : 0.00606286;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0879232, 0.0935, 0.118827, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.087679, 0.0938662, 0.119071, 0.133749, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -630,18 +627,18 @@ library (slate_sg13g2_tt) {
       clock_gate_clock_pin : true;
       capacitance : 0.00617396;
       rise_capacitance : 0.00617396;
-      fall_capacitance : 0.00607707;
+      fall_capacitance : 0.00607706;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0625326, 0.0671328, 0.0782705, 0.0843887, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0619222, 0.0672549, 0.0781484, 0.0842666, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.103426, 0.103103, 0.110771, 0.115058, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.10306, 0.102577, 0.110771, 0.115058, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -652,7 +649,7 @@ library (slate_sg13g2_tt) {
       clock_gate_enable_pin : true;
       capacitance : 0.00279931;
       rise_capacitance : 0.00279931;
-      fall_capacitance : 0.0027849;
+      fall_capacitance : 0.00278489;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -662,7 +659,7 @@ library (slate_sg13g2_tt) {
       clock_gate_test_pin : true;
       capacitance : 0.00269038;
       rise_capacitance : 0.00269038;
-      fall_capacitance : 0.00266953;
+      fall_capacitance : 0.00266952;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -3,7 +3,7 @@
 import sys
 
 from slate import cells, constraint_tables
-from slate.characterize import ROOT, committed_tables
+from slate.characterize import ROOT, committed_tables, select_points
 from slate.errors import SlateError
 from slate.measure import capacitance, constraint, mpw
 from slate.table import Table1, Table2, unseen_points
@@ -76,6 +76,12 @@ def tables(config, corner, cell, root=ROOT):
     return committed_tables(root / config.grid_from / corner / f"{cell.name}.lib", cell)
 
 
+def sampled_tables(config, corner, cell, root=ROOT):
+    """The committed pulse-width tables of a cell, cut to the index values that the sample re-measures."""
+    library = root / config.grid_from / corner / f"{cell.name}.lib"
+    return {key: select_points(index, values, config.mpw_points, f"{library} {key}") for key, (index, values) in tables(config, corner, cell, root).items()}
+
+
 def constraint_grids(config, corner, cell, root=ROOT):
     """index_1, index_2 and values (s) of the setup and hold tables that the configuration names for a cell at a corner."""
     keys = config.constraint_keys(corner, cell.name)
@@ -92,9 +98,9 @@ def sample_transients(config, corner, name, root=ROOT):
     """
     cell = cells.get(name)
     count = sum(len(capacitance.side_states(cell, pin)) for pin in cell.inputs) + len(cell.both_low)
-    committed = tables(config, corner, cell, root)
+    sampled = sampled_tables(config, corner, cell, root)
     for bench in cell.mpw:
-        index, values = committed[bench.key]
+        index, values = sampled[bench.key]
         count += sum(mpw.point_transients(value, slew, len(bench.variants)) for slew, value in zip(index, values))
     benches = {bench.key: bench for bench in cell.constraints}
     relaxed = set()
@@ -176,8 +182,20 @@ def counted_constraints(config, root=ROOT):
     return f"setup and hold tables counted: {', '.join(named) if named else 'none'}"
 
 
+def counted_pulse_widths(config, root=ROOT):
+    """One line with the pulse-width points that the sample's count includes, against those of the committed tables."""
+    sampled, committed = 0, 0
+    for corner, name in config.sessions:
+        cell = cells.get(name)
+        sampled += sum(len(index) for index, _ in sampled_tables(config, corner, cell, root).values())
+        committed += sum(len(index) for index, _ in tables(config, corner, cell, root).values())
+    where = f"at {', '.join(f'{point * 1e9:g}' for point in config.mpw_points)} ns" if config.mpw_points else "every index value"
+    return f"pulse-width points counted: {sampled} of {committed} committed, {where}"
+
+
 def main(config, root=ROOT):
     status = 0
+    print(counted_pulse_widths(config, root))
     print(counted_constraints(config, root))
     for step, wall, limit, sessions in steps(config, root):
         detail = ", ".join(f"{name} {corner} {seconds:.0f} s" for (corner, name), seconds in sessions.items())

@@ -306,13 +306,12 @@ def _flop_start(quiet):
     return start
 
 
-# A latch idles transparent with D at the old value, so Q holds it from the
-# operating point on. With open_ns it starts opaque instead and opens that long
-# before its first judged edge. From the operating point a floating node
-# between the feedback devices of sg13g2_dlhq_1 starts low, and the
-# convergence study, which runs both, puts the hold at (0.0966, 0.0186) ns
-# 2.1 ps apart. The library moves to the 3 ns opening when it is next rebuilt
-# (signoff/pending arc:hold_step).
+# A latch's setup and hold benches start opaque with D at the old value, and
+# open the latch LATCH_OPEN ns before its first judged edge, so Q takes D
+# through the latch as in use. With open_ns 0 the latch starts transparent
+# from the operating point instead, where a floating node between the
+# feedback devices of sg13g2_dlhq_1 starts low; the convergence study runs the
+# hold at (0.0966, 0.0186) ns both ways, 2.1 ps apart (reports/study.md).
 LATCH_OPENS = 0.1
 LATCH_OPEN = 3.0
 
@@ -375,7 +374,7 @@ CELLS = {
         ),
         group='latch (IQ,IQN) {\n  enable : "GATE";\n  data_in : "D";\n}',
         mpw=(PulseBench("GATE", "high", (_latch_gate_high(1), _latch_gate_high(0))),),
-        constraints=latch_benches("sg13g2_dlhq_1"),
+        constraints=latch_benches("sg13g2_dlhq_1", LATCH_OPEN),
     ),
     "sg13g2_dllrq_1": Cell(
         name="sg13g2_dllrq_1",
@@ -391,7 +390,7 @@ CELLS = {
             PulseBench("GATE_N", "low", (_latch_gate_n_low(1), _latch_gate_n_low(0))),
             PulseBench("RESET_B", "low", (_LATCH_RESET,)),
         ),
-        constraints=latch_benches("sg13g2_dllrq_1"),
+        constraints=latch_benches("sg13g2_dllrq_1", LATCH_OPEN),
     ),
     "sg13g2_sdfbbp_1": Cell(
         name="sg13g2_sdfbbp_1",

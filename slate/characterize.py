@@ -82,6 +82,25 @@ def committed_tables(library, cell):
     return tables
 
 
+def select_points(index, values, points, label):
+    """The part of a pulse-width table at the given index values, each of which must be one of its index.
+
+    A point matches an index value within a millionth of itself, as in
+    constraint_tables.select, so that a sample cuts both kinds of table alike.
+    """
+    if not points:
+        return list(index), list(values)
+    taken = []
+    for point in points:
+        match = [n for n, value in enumerate(index) if abs(value - point) <= 1e-6 * point]
+        if not match:
+            raise SlateError(f"{label}: {point * 1e9:.6g} ns is not an index value ({', '.join(f'{v * 1e9:.6g}' for v in index)})")
+        if match[0] in taken:
+            raise SlateError(f"{label}: {point * 1e9:.6g} ns picks index value {index[match[0]] * 1e9:.6g} ns a second time")
+        taken.append(match[0])
+    return [index[n] for n in taken], [values[n] for n in taken]
+
+
 def session_cap(points, check=False, share=FALLBACK_SHARE, cpoints=(), relaxed=0):
     """Transient cap of a round: every point at its priced count, plus a share of points run again wide.
 
@@ -134,7 +153,7 @@ class Worker:
         self.netlist_text = netlist_text
         self.quiet = quiet
         folder = folder or run_folder(config.name, corner_name, cell_name, self.root)
-        self.session = Session(self.cell, self.corner, folder, options=config.setting.options)
+        self.session = Session(self.cell, self.corner, folder, options=config.setting.options, short=mpw.short(config.setting.max_step))
         self.core_seconds = []
         self.rounds = []
         self.label = f"{cell_name} {corner_name}"
@@ -147,7 +166,10 @@ class Worker:
         """Index of every table, with the seed of each point (None for a wide search)."""
         if self.config.grid_from:
             library = self.root / self.config.grid_from / self.corner.name / f"{self.cell.name}.lib"
-            committed = committed_tables(library, self.cell)
+            committed = {
+                key: select_points(index, values, self.config.mpw_points, f"{library} {key}")
+                for key, (index, values) in committed_tables(library, self.cell).items()
+            }
             if self.config.search == "wide":
                 return {key: (index, [None] * len(index)) for key, (index, _) in committed.items()}
             return {key: (index, list(values)) for key, (index, values) in committed.items()}

@@ -113,7 +113,7 @@ def write(args):
         if not present:
             raise SlateError(f"no results in {folder}; run characterize first")
         tables = {cell: config.constraint_keys(corner, cell) for cell in present}
-        liberty.write(config.name, corner, results_dir=ROOT / "build" / "results", out_dir=target, only=present, constraints=tables, named_by=str(config.path), points=config.constraint_points)
+        liberty.write(config.name, corner, results_dir=ROOT / "build" / "results", out_dir=target, only=present, constraints=tables, named_by=str(config.path), points=config.constraint_points, mpw_points=config.mpw_points)
         print(f"write {config.name} {corner}: {', '.join(present)} -> {(target / corner).relative_to(ROOT)}", file=sys.stderr)
     return 0
 
@@ -178,7 +178,7 @@ def sample_lib(args):
         here = config.cells_of(corner)
         tables = {cell: config.constraint_keys(corner, cell) for cell in here}
         try:
-            liberty.write(source, corner, results_dir=ROOT / "build" / "results", out_dir=built, only=here, constraints=tables, named_by=str(config.path), points=config.constraint_points)
+            liberty.write(source, corner, results_dir=ROOT / "build" / "results", out_dir=built, only=here, constraints=tables, named_by=str(config.path), points=config.constraint_points, mpw_points=config.mpw_points)
         except SlateError as error:
             raise SlateError(f"{target.relative_to(ROOT)} left untouched: {error}") from None
 

@@ -9,6 +9,7 @@ from slate import cells, kit
 from slate.errors import SlateError
 
 KEYS = {"name", "corners", "cells", "cells_at", "constraints", "setting", "refine", "grid", "grid_from", "budget", "search", "unseen"}
+GRID_KEYS = {"mpw_ns", "constraint_ns", "constraint_points_ns", "mpw_points_ns"}
 SEARCHES = ("seeded", "wide")
 UNSEEN = ("measure", "check")
 METHODS = ("trap", "gear")
@@ -47,10 +48,34 @@ class Setting:
 
 
 # ngspice's default tolerances under a fixed 10 ps maximum step, which built
-# the library
+# the library up to 2026-12-20
 FIXED_10PS = Setting("trap", 1e-3, 7.0, 10e-12)
 # the convergence study's reference
 REFERENCE = Setting("gear", 1e-3, 7.0, 1e-12)
+
+# The convergence study's report (python -m slate study), which names every
+# setting it ran and whether it passed.
+STUDY = Path(__file__).resolve().parent.parent / "reports" / "study.json"
+
+
+def studied(setting, where, study=STUDY):
+    """Refuse a setting that the convergence study did not pass."""
+    import json
+
+    if not Path(study).is_file():
+        raise SlateError(f"{where}: the convergence study's report {study} is missing, so setting {setting.label} cannot be checked; run python -m slate study")
+    try:
+        rows = json.loads(Path(study).read_text())["settings"]
+        found = {row["setting"]: row["passed"] for row in rows}
+    except (ValueError, KeyError, TypeError) as error:
+        raise SlateError(f"{where}: garbled convergence study report {study}: {type(error).__name__}: {error}") from None
+    if any(not isinstance(passed, bool) for passed in found.values()):
+        raise SlateError(f"{where}: garbled convergence study report {study}: a setting's passed is not true or false")
+    if setting.label not in found:
+        raise SlateError(f"{where}: setting {setting.label} was not run by the convergence study ({study}); studied: {'; '.join(found)}")
+    if not found[setting.label]:
+        raise SlateError(f"{where}: setting {setting.label} failed the convergence study ({study}); passed: {'; '.join(k for k, v in found.items() if v)}")
+    return setting
 
 
 @dataclass
@@ -70,6 +95,7 @@ class Config:
     constraint_grid: list = field(default_factory=list)  # seconds, both axes of a new setup or hold table
     constraints: dict = field(default_factory=dict)  # corner -> "all" or {cell: [table keys]}
     constraint_points: list = field(default_factory=list)  # seconds: the committed index values a sample re-measures
+    mpw_points: list = field(default_factory=list)  # seconds: the committed pulse-width index values a sample re-measures
 
     def constraint_keys(self, corner, cell):
         """The setup and hold tables of a cell measured at a corner, in the cell's order."""
@@ -107,7 +133,18 @@ class Config:
         return [(corner, cell) for cell in self.cells for corner in self.corners if cell in self.cells_of(corner)]
 
 
-def load(path):
+def slews(grid, key, path):
+    """A [grid] list of slews in ns, in seconds: positive, finite and increasing."""
+    values = grid.get(key, [])
+    if not isinstance(values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values):
+        raise SlateError(f"{path}: grid.{key} must be a list of positive numbers (ns), got {values!r}")
+    found = [float(value) * 1e-9 for value in values]
+    if any(b <= a for a, b in zip(found, found[1:])):
+        raise SlateError(f"{path}: grid.{key} must increase, got {values!r}")
+    return found
+
+
+def load(path, study=STUDY):
     path = Path(path)
     if not path.is_file():
         raise SlateError(f"configuration missing: {path}")
@@ -127,12 +164,12 @@ def load(path):
         if name not in kit.CORNERS:
             raise SlateError(f"{path}: unknown corner {name}; known: {', '.join(kit.CORNERS)}")
     grid = data.get("grid", {})
-    values = grid.get("mpw_ns", [])
-    if not isinstance(values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in values):
-        raise SlateError(f"{path}: grid.mpw_ns must be a list of positive numbers (ns), got {values!r}")
-    mpw_grid = [float(value) * 1e-9 for value in values]
-    if any(b <= a for a, b in zip(mpw_grid, mpw_grid[1:])):
-        raise SlateError(f"{path}: grid.mpw_ns must increase")
+    if not isinstance(grid, dict):
+        raise SlateError(f"{path}: grid must be a table, got {grid!r}")
+    unknown = set(grid) - GRID_KEYS
+    if unknown:
+        raise SlateError(f"{path}: unknown key(s) in [grid]: {', '.join(sorted(unknown))}; known: {', '.join(sorted(GRID_KEYS))}")
+    mpw_grid = slews(grid, "mpw_ns", path)
     if not mpw_grid and not data.get("grid_from"):
         raise SlateError(f"{path}: give grid.mpw_ns or grid_from")
     cells_at = data.get("cells_at", {})
@@ -148,12 +185,7 @@ def load(path):
                 raise SlateError(f"{path}: cells_at.{name} names {cell}, which is not in cells")
         if len(set(chosen)) != len(chosen):
             raise SlateError(f"{path}: cells_at.{name} names a cell twice")
-    constraint_values = grid.get("constraint_ns", [])
-    if not isinstance(constraint_values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in constraint_values):
-        raise SlateError(f"{path}: grid.constraint_ns must be a list of positive numbers (ns), got {constraint_values!r}")
-    constraint_grid = [float(value) * 1e-9 for value in constraint_values]
-    if any(b <= a for a, b in zip(constraint_grid, constraint_grid[1:])):
-        raise SlateError(f"{path}: grid.constraint_ns must increase")
+    constraint_grid = slews(grid, "constraint_ns", path)
     constraints = data.get("constraints", {})
     if not isinstance(constraints, dict):
         raise SlateError(f"{path}: constraints must be a table by corner, got {constraints!r}")
@@ -170,14 +202,12 @@ def load(path):
             known = [bench.key for bench in cells.get(cell).constraints]
             if not isinstance(keys, list) or not keys or any(key not in known for key in keys) or len(set(keys)) != len(keys):
                 raise SlateError(f"{path}: constraints.{name}.{cell} must list some of {', '.join(known) or 'no tables'}, got {keys!r}")
-    point_values = grid.get("constraint_points_ns", [])
-    if not isinstance(point_values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 for v in point_values):
-        raise SlateError(f"{path}: grid.constraint_points_ns must be a list of positive numbers (ns), got {point_values!r}")
-    constraint_points = [float(value) * 1e-9 for value in point_values]
-    if any(b <= a for a, b in zip(constraint_points, constraint_points[1:])):
-        raise SlateError(f"{path}: grid.constraint_points_ns must increase")
+    constraint_points = slews(grid, "constraint_points_ns", path)
     if constraint_points and not data.get("grid_from"):
         raise SlateError(f"{path}: grid.constraint_points_ns picks points of committed tables, so it needs grid_from")
+    mpw_points = slews(grid, "mpw_points_ns", path)
+    if mpw_points and not data.get("grid_from"):
+        raise SlateError(f"{path}: grid.mpw_points_ns picks points of committed pulse-width tables, so it needs grid_from")
     if constraints and not constraint_grid and not data.get("grid_from"):
         raise SlateError(f"{path}: constraints need grid.constraint_ns or grid_from")
     search = data.get("search", "seeded")
@@ -188,7 +218,7 @@ def load(path):
         raise SlateError(f"{path}: unseen must be one of {', '.join(UNSEEN)}, got {unseen!r}")
     if "setting" not in data:
         raise SlateError(f"{path}: missing [setting] (method, reltol, trtol, max_step_ps)")
-    setting = Setting.read(data["setting"], path)
+    setting = studied(Setting.read(data["setting"], path), path, study)
     return Config(
         name=data["name"],
         corners=list(data["corners"]),
@@ -205,4 +235,5 @@ def load(path):
         constraint_grid=constraint_grid,
         constraints=dict(constraints),
         constraint_points=constraint_points,
+        mpw_points=mpw_points,
     )

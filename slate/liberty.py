@@ -471,11 +471,24 @@ def keep_constraints(result, keys, named_by="the configuration", points=None):
     return result
 
 
-def write(config_name, corner_name, results_dir="build/results", out_dir="build/lib", only=None, allow_outside=False, constraints=None, named_by="the configuration", points=None):
+def cut_pulse_widths(result, points):
+    """Cut every pulse-width table of a result to the given index values (s)."""
+    from slate.characterize import select_points
+
+    for arc in result.arcs:
+        try:
+            arc.index, arc.values = select_points(arc.index, arc.values, points, f"{result.path} {arc.pin}_{arc.pulse}")
+        except SlateError as error:
+            raise LibertyError(str(error)) from None
+    return result
+
+
+def write(config_name, corner_name, results_dir="build/results", out_dir="build/lib", only=None, allow_outside=False, constraints=None, named_by="the configuration", points=None, mpw_points=None):
     """Write one fragment per cell and the corner's library; returns the paths written.
 
     constraints ({cell: [table keys]}) keeps only the named setup and hold tables
     of each cell, none for a cell it leaves out; without it every table of the results is written.
+    points and mpw_points (s) cut the kept setup and hold tables and the pulse-width tables to those index values.
     """
     target = _check_target(out_dir, allow_outside)
     if corner_name not in kit.CORNERS:
@@ -500,6 +513,8 @@ def write(config_name, corner_name, results_dir="build/results", out_dir="build/
     results = [drop_left_out(result, Path(results_dir) / config_name / f"left_out_{corner_name}.json") for result in results]
     if constraints is not None:
         results = [keep_constraints(result, constraints.get(result.cell.name, []), named_by, points) for result in results]
+    if mpw_points:
+        results = [cut_pulse_widths(result, mpw_points) for result in results]
 
     # every cell of one library must come from the same supply and temperature
     corner = results[0].corner

@@ -128,6 +128,7 @@ class Session:
     core_seconds: float = 0.0
     resident_mb: float = 0.0  # largest resident size of the last round's ngspice
     cap: int = 0  # pulse-width transients this round may run
+    short: float = 1.65e-12  # a transient that ends further before its stop time was aborted: mpw.short of the step, 10 ps unless given
 
     def deck(self):
         ports = kit.cell_ports(self.cell.name)
@@ -236,8 +237,8 @@ class Session:
         for line in lines:
             if line.kind == "step":
                 tend, tstop = number(line, "tend"), number(line, "tstop")
-                # an aborted transient ends at its last breakpoint, 3.3 ps before tstop or earlier
-                if tend < tstop - 1e-12:
+                # an aborted transient ends at its last breakpoint or earlier
+                if tend < tstop - self.short:
                     raise self.error(f"transient stopped at {tend:.4e} s before its stop time {tstop:.4e} s", point=line.text[6:])
         points = [line for line in lines if line.kind in ("mpw", "con", "relaxed", "cap", "state")]
         if len(points) < self.expected:

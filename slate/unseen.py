@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass
 
 from slate import constraint_tables
-from slate.characterize import FALLBACK_SHARE, ROOT, Worker, bound, by_corner, by_slew, results_path, same_slew
+from slate.characterize import FALLBACK_SHARE, ROOT, Worker, bound, by_corner, by_slew, committed_tables, results_path, same_slew
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND
 from slate.table import Table1, Table2, unseen_points, unseen_points_2d
@@ -175,6 +175,23 @@ def committed_constraints(config, corner, cell, root=ROOT):
     ]
 
 
+def committed_pulse_widths(config, corner, cell, results, root=ROOT):
+    """The sample's pulse-width tables with the whole committed index and values.
+
+    A sample may re-measure a few index values of each table (mpw_points), so
+    its unseen check holds the committed table itself to the bound.
+    """
+    found = committed_tables(root / config.grid_from / corner / f"{cell.name}.lib", cell)
+    tables = []
+    for table in results["mpw"]:
+        key = f"{table['pin']}_{table['pulse']}"
+        if key not in found:
+            raise SlateError(f"{cell.name} at {corner}: the committed library has no {table['pin']} {table['pulse']} table")
+        index, values = found[key]
+        tables.append({**table, "index": index, "values": values})
+    return tables
+
+
 def check_cell(config, corner, cell, root=ROOT, quiet=False):
     path = results_path(config.name, corner, cell, root)
     if not path.is_file():
@@ -184,8 +201,9 @@ def check_cell(config, corner, cell, root=ROOT, quiet=False):
     worker.session.prepare()
     benches = {bench.key: bench for bench in worker.cell.mpw}
     # each unseen point is seeded with the width that the table interpolates there
+    mpw_tables = committed_pulse_widths(config, corner, worker.cell, results, root) if config.grid_from else results["mpw"]
     points = []
-    for table in results["mpw"]:
+    for table in mpw_tables:
         key = f"{table['pin']}_{table['pulse']}"
         lookup = Table1(table["index"], table["values"])
         points += [(benches[key], slew, lookup(slew)) for slew in plan(table)]
@@ -202,7 +220,7 @@ def check_cell(config, corner, cell, root=ROOT, quiet=False):
     # a search of make lib runs every point that misses its bracket wide, to give its error
     searches, _, _, transients = worker.run_round("unseen", points, check=check, cpoints=cpoints, share=FALLBACK_SHARE if check else 1.0)
     rows = []
-    for table in results["mpw"]:
+    for table in mpw_tables:
         judged = judge(table, simulated_widths(searches, table))
         rows.append({"cell": cell, "table": table, "points": judged, "worst": worst(judged)})
     for table in constraints:

@@ -36,7 +36,7 @@ def test_load_lib():
     assert loaded.name == "lib"
     assert loaded.corners == ["tt", "ss", "ff", "sf", "fs"]
     assert sorted(loaded.cells) == CELLS
-    assert loaded.sessions[:2] == [("tt", "sg13g2_sdfbbp_1"), ("ss", "sg13g2_sdfbbp_1")]
+    assert loaded.sessions[:2] == [("tt", "sg13g2_dfrbp_1"), ("ss", "sg13g2_dfrbp_1")]
     assert loaded.refine is True
     assert loaded.search == "seeded"
     assert loaded.setting.method in ("trap", "gear")
@@ -102,9 +102,10 @@ def test_missing_config(tmp_path):
         ("[0.0966, 2.5074]", "[0.0966, 0.0966, 2.5074]", "must increase"),
         ("[0.0966, 2.5074]", "[2.5074, 0.0966]", "must increase"),
         ("[grid]\nmpw_ns = [0.0966, 2.5074]\n", "", "give grid.mpw_ns or grid_from"),
+        ("mpw_ns = [0.0966, 2.5074]", "mpw_ns = [0.0966, 2.5074]\nmpw_grid_ns = [2.5074]", r"unknown key\(s\) in \[grid\]: mpw_grid_ns"),
         ('name = "small"\n', "", "missing key name"),
     ],
-    ids=["open string", "open table", "unknown key", "unknown cell", "nokit corner", "equal points", "decreasing grid", "no grid", "no name"],
+    ids=["open string", "open table", "unknown key", "unknown cell", "nokit corner", "equal points", "decreasing grid", "no grid", "unknown grid key", "no name"],
 )
 def test_bad_config(tmp_path, old, new, message):
     assert old in GOOD
@@ -112,7 +113,7 @@ def test_bad_config(tmp_path, old, new, message):
         config.load(write(tmp_path, GOOD.replace(old, new)))
 
 
-@pytest.mark.parametrize("grid", ['["fast", 2.5074]', "[0, 2.5074]", "[-0.0966, 2.5074]"], ids=["word", "zero", "negative"])
+@pytest.mark.parametrize("grid", ['["fast", 2.5074]', "[0, 2.5074]", "[-0.0966, 2.5074]", "[nan, 2.5074]", "[0.0966, inf]"], ids=["word", "zero", "negative", "nan", "inf"])
 def test_grid_value_not_a_slew(tmp_path, grid):
     with pytest.raises(SlateError, match="mpw_ns"):
         config.load(write(tmp_path, GOOD.replace("[0.0966, 2.5074]", grid)))

@@ -921,9 +921,10 @@ sg13g2_dlhq_1 = ["D_setup_fall"]
         ("[constraints.tt]", "[constraints.ss]", "constraints names corner ss"),
         ("constraint_ns = [0.0186, 2.5074]", "constraint_ns = [2.5074, 0.0186]", "grid.constraint_ns must increase"),
         ("constraint_ns = [0.0186, 2.5074]", "constraint_ns = [0, 2.5074]", "grid.constraint_ns must be a list of positive numbers"),
+        ("constraint_ns = [0.0186, 2.5074]", "constraint_ns = [nan, 2.5074]", "grid.constraint_ns must be a list of positive numbers"),
         ("constraint_ns = [0.0186, 2.5074]", "", "constraints need grid.constraint_ns or grid_from"),
     ],
-    ids=["unknown table", "table twice", "no table", "corner not run", "decreasing grid", "zero slew", "no grid"],
+    ids=["unknown table", "table twice", "no table", "corner not run", "decreasing grid", "zero slew", "nan slew", "no grid"],
 )
 def test_config_refuses(tmp_path, old, new, message):
     path = tmp_path / "case.toml"

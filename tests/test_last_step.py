@@ -53,23 +53,27 @@ def test_state_block_sets_the_breakpoint():
 
 
 # the session's maximum step and last step, both from its setting
-@pytest.mark.parametrize("max_step", [10e-12, 100e-12])
+@pytest.mark.parametrize("max_step", [1e-12, 5e-12, 10e-12, 100e-12])
 def test_init_declares_the_steps(max_step):
     text = mpw.init_block(cells.get("sg13g2_dlhq_1"), 10, (), max_step)
     assert f"let step_max = {spice_number(max_step)}\n" in text
     assert f"let step_last = {spice_number(mpw.LAST_FRACTION * max_step)}\n" in text
+    assert f"let step_short = {spice_number(mpw.LAST_FRACTION * max_step / 2)}\n" in text
+    # an abort at the breakpoint ends further from the stop time than a whole transient may
+    assert 0 < mpw.short(max_step) < mpw.LAST_FRACTION * max_step
 
 
-# A D_hold_rise point of sg13g2_dlhq_1 whose check transient at its upper end
-# aborts at the breakpoint 3.3 ps before its stop time, so the script runs it
-# again with the stop time moved.
+# A D_hold_rise point of sg13g2_dlhq_1, the latch transparent from the
+# operating point, whose check transient at its upper end aborts at the
+# breakpoint 3.3 ps before its stop time under the 10 ps step, so the script
+# runs it again with the stop time moved.
 def test_aborted_setup_hold_transient_runs_again(tmp_path):
     from slate.measure import constraint
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")
     cell, corner = cells.get("sg13g2_dlhq_1"), kit.CORNERS["tt"]
-    bench = next(bench for bench in cell.constraints if bench.key == "D_hold_rise")
+    bench = next(bench for bench in cells.latch_benches(cell.name, 0.0) if bench.key == "D_hold_rise")
     seed = constraint.Seed(-2.34219e-10, 0, check=True, fallback=False)
     session = Session(cell, corner, tmp_path / "retry")
     session.blocks = [
@@ -131,7 +135,7 @@ TT = kit.CORNERS["tt"]
 def carries_the_retry_loop(text, kind, head):
     assert f"let tlast = tstop - {spice_number(mpw.LAST_STEP)}\n" in text
     assert f" + tries * {spice_number(constraint.RETRY_SHIFT)}\n" in text
-    assert f"if tend lt tstop - {spice_number(constraint.SHORT)}\n" in text
+    assert "if tend lt tstop - step_short\n" in text
     assert f"if tries lt {constraint.RETRIES}\n" in text
     assert f'echo "slate retry {kind} {head} tend=$&tend tstop=$&tstop"' in text
     assert f'echo "slate step {kind} {head} tend=$&tend tstop=$&tstop"' in text

@@ -18,18 +18,10 @@ POINTS = [
     study.Point("sg13g2_dlhq_1", "D_setup_fall", study.FIRST_CON, study.FIRST_CON),
 ]
 
-# The fixed 10 ps step of the library puts the latch setup 0.74 ps above the
-# reference (44.88 against 44.14 ps), past the study's 0.5 ps; signoff/pending
-# method:step_setting.
-MISSES = {
-    POINTS[1]: pytest.mark.xfail(strict=True, reason="the fixed 10 ps step is 0.74 ps from the reference here; signoff/pending method:step_setting"),
-}
-
-
 RAN = []
 
 
-@pytest.mark.parametrize("point", [pytest.param(point, marks=MISSES.get(point, ())) for point in POINTS], ids=lambda point: f"{point.cell} {point.key}")
+@pytest.mark.parametrize("point", POINTS, ids=lambda point: f"{point.cell} {point.key}")
 def test_setting_agrees_with_the_reference(tmp_path, point):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")

@@ -6,7 +6,7 @@ import pytest
 
 from slate import cells, kit
 from slate.errors import MeasureError, SessionError, SlateError
-from slate.measure import capacitance
+from slate.measure import capacitance, mpw
 from slate.session import Session, parse_lines, render, scan_fatal
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -126,17 +126,34 @@ def test_aborted_transient_log_fails_session(tmp_path):
 
 # step lines
 
-def test_step_just_short_of_tstop(tmp_path):
+# A transient may end half its last step short of its stop time (mpw.short):
+# 1.65 ps under the default 10 ps step, 0.165 ps under the study's 1 ps one.
+
+@pytest.mark.parametrize("max_step", [None, 1e-12, 5e-12])
+def test_step_just_short_of_tstop(tmp_path, max_step):
     tstop = 1e-8
+    checked = session(tmp_path) if max_step is None else Session(cells.get("sg13g2_dlhq_1"), kit.CORNERS["tt"], tmp_path, short=mpw.short(max_step))
+    short = mpw.short(max_step or mpw.MAX_STEP)
     with pytest.raises(SessionError, match="before its stop time") as error:
-        session(tmp_path).check(log(STEP.format(tend=f"{tstop * (1 - 1.1e-4):.8e}", tstop=tstop), "slate end"))
+        checked.check(log(STEP.format(tend=f"{tstop - 1.01 * short:.10e}", tstop=tstop), "slate end"))
     assert "point step mpw GATE high rise" in str(error.value)
 
 
-def test_step_just_within_tstop(tmp_path):
+@pytest.mark.parametrize("max_step", [None, 1e-12, 5e-12])
+def test_step_just_within_tstop(tmp_path, max_step):
     tstop = 1e-8
-    lines = session(tmp_path).check(log(STEP.format(tend=f"{tstop * (1 - 0.9e-4):.8e}", tstop=tstop), "slate end"))
+    checked = session(tmp_path) if max_step is None else Session(cells.get("sg13g2_dlhq_1"), kit.CORNERS["tt"], tmp_path, short=mpw.short(max_step))
+    short = mpw.short(max_step or mpw.MAX_STEP)
+    lines = checked.check(log(STEP.format(tend=f"{tstop - 0.99 * short:.10e}", tstop=tstop), "slate end"))
     assert [line.kind for line in lines] == ["step", "end"]
+
+
+def test_abort_at_the_breakpoint_of_the_reference_step_fails_the_session(tmp_path):
+    """Under a 1 ps step the breakpoint sits 0.33 ps before the stop; a transient that ends there was aborted."""
+    tstop = 1e-8
+    checked = Session(cells.get("sg13g2_dlhq_1"), kit.CORNERS["tt"], tmp_path, short=mpw.short(1e-12))
+    with pytest.raises(SessionError, match="before its stop time"):
+        checked.check(log(STEP.format(tend=f"{tstop - mpw.LAST_FRACTION * 1e-12:.10e}", tstop=tstop), "slate end"))
 
 
 def test_step_without_tend(tmp_path):

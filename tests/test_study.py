@@ -170,20 +170,21 @@ def test_stored_outcome_is_reused_only_when_nothing_changed(tmp_path, monkeypatc
     assert len(calls) == 5
 
 
-# Two weaknesses found at the second reading of the study, listed in
-# signoff/pending (method:step_setting) until the study runs again.
+# Two weaknesses found at the second reading of the study, mended before it ran
+# again: a latch's relaxed run takes its own preparation, and the short margin
+# of a transient follows the step (tests/test_session.py).
 
-@pytest.mark.xfail(strict=True, reason="relaxed_bench looks only at the cell's own benches, so a latch opened 3 ns ahead takes the relaxed delay of the one that starts from the operating point; signoff/pending method:step_setting")
 def test_relaxed_run_of_an_opened_latch_shares_its_preparation():
     from slate.measure import constraint
 
     cell = cells.get("sg13g2_dlhq_1")
-    bench = next(bench for bench in cells.latch_benches(cell.name, cells.LATCH_OPEN) if bench.key == "D_setup_fall")
-    assert constraint.relaxed_bench(cell, bench).states[0].ready == bench.states[0].ready
+    for open_ns in (0.0, cells.LATCH_OPEN):
+        for bench in cells.latch_benches(cell.name, open_ns):
+            relaxed = constraint.relaxed_bench(cell, bench)
+            assert relaxed.kind == "setup" and relaxed.new == bench.target
+            assert relaxed.states[0].ready == bench.states[0].ready
+            assert relaxed.states[0].prepare == bench.states[0].prepare
 
 
-@pytest.mark.xfail(strict=True, reason="under the reference's 1 ps step the breakpoint sits 0.33 ps before the stop, inside the 1 ps that counts a transient as aborted, so an abort there is not run again and fails its session; signoff/pending method:step_setting")
 def test_abort_at_the_breakpoint_is_seen_at_the_reference_step():
-    from slate.measure import constraint
-
-    assert mpw.LAST_FRACTION * configs.REFERENCE.max_step > constraint.SHORT
+    assert mpw.short(configs.REFERENCE.max_step) < mpw.LAST_FRACTION * configs.REFERENCE.max_step

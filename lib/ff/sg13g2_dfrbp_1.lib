@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T05:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:14:31Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395202;
       rise_capacitance : 0.00395202;
-      fall_capacitance : 0.00392998;
+      fall_capacitance : 0.00392997;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0710775, 0.0725039, 0.0760732, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0711995, 0.0721377, 0.0759512, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0809652, 0.0804591, 0.0801016, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.080599, 0.0799693, 0.0802236, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00476119;
       rise_capacitance : 0.00476119;
-      fall_capacitance : 0.00459488;
+      fall_capacitance : 0.00459486;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0594808, 0.0670107, 0.0967324, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0591146, 0.067499, 0.0968545, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T04:51:07Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T22:04:49Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395434;
       rise_capacitance : 0.00395434;
-      fall_capacitance : 0.00393004;
+      fall_capacitance : 0.00393003;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.08243, 0.0836123, 0.0864492, 0.0885391, 0.0899502, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.08243, 0.0833316, 0.0863271, 0.0885391, 0.0899502, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0815755, 0.0810657, 0.0804678, 0.0821914, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0810872, 0.0804537, 0.0805898, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00476118;
       rise_capacitance : 0.00476118;
-      fall_capacitance : 0.00459487;
+      fall_capacitance : 0.00459485;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0659505, 0.0678652, 0.0974648, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0657064, 0.0683535, 0.097709, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

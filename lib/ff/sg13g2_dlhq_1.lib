@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T05:14:25Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:26:47Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
     pg_pin (VDD) {
@@ -50,7 +54,7 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00294309;
       rise_capacitance : 0.00294309;
-      fall_capacitance : 0.00292991;
+      fall_capacitance : 0.0029299;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -60,14 +64,14 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00339053;
       rise_capacitance : 0.00339053;
-      fall_capacitance : 0.00337636;
+      fall_capacitance : 0.00337635;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0466634, 0.0491885, 0.052499, 0.055375, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0467855, 0.0493105, 0.0526211, 0.055375, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T05:13:05Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:23:03Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,6 +29,10 @@ library (slate_sg13g2_ff) {
   voltage_map (VSS, 0);
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
   }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
@@ -61,14 +65,14 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00338784;
       rise_capacitance : 0.00338784;
-      fall_capacitance : 0.00337721;
+      fall_capacitance : 0.00337718;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0616781, 0.0600527, 0.0609219, 0.0649648, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.061556, 0.0606631, 0.0610439, 0.0648428, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -78,14 +82,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00365432;
       rise_capacitance : 0.00365432;
-      fall_capacitance : 0.00357526;
+      fall_capacitance : 0.00357528;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0466634, 0.051874, 0.0639883, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0464193, 0.0521182, 0.0643545, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

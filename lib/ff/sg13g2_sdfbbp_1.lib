@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T04:51:06Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:29:16Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_sdfbbp_1) {
     area : 63.504;
     pg_pin (VDD) {
@@ -55,18 +59,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395283;
       rise_capacitance : 0.00395283;
-      fall_capacitance : 0.00392917;
+      fall_capacitance : 0.00392915;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0631429, 0.0642031, 0.0688711, 0.071625, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.063387, 0.0643252, 0.068749, 0.071625, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0818197, 0.0813083, 0.0803457, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0813314, 0.0808231, 0.0805898, 0.0813369, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -77,7 +81,7 @@ library (slate_sg13g2_ff) {
       nextstate_type : data;
       capacitance : 0.00225333;
       rise_capacitance : 0.00225333;
-      fall_capacitance : 0.00224214;
+      fall_capacitance : 0.00224213;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -93,7 +97,7 @@ library (slate_sg13g2_ff) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0965902, 0.0974957, 0.105766, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0968343, 0.0975908, 0.105644, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -114,7 +118,7 @@ library (slate_sg13g2_ff) {
       nextstate_type : scan_enable;
       capacitance : 0.00441157;
       rise_capacitance : 0.00441157;
-      fall_capacitance : 0.00438975;
+      fall_capacitance : 0.00438974;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -123,14 +127,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00657229;
       rise_capacitance : 0.00657229;
-      fall_capacitance : 0.00642624;
+      fall_capacitance : 0.00642623;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0560628, 0.0621279, 0.0744863, 0.081459, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0559408, 0.0624941, 0.0747305, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

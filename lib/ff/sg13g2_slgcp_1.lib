@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T05:11:10Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T22:18:32Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ff) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
@@ -55,18 +59,18 @@ library (slate_sg13g2_ff) {
       clock_gate_clock_pin : true;
       capacitance : 0.00649784;
       rise_capacitance : 0.00649784;
-      fall_capacitance : 0.00641847;
+      fall_capacitance : 0.00641845;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0426351, 0.0482119, 0.0543301, 0.0562295, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.042513, 0.0478457, 0.0531094, 0.0557412, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0652181, 0.0660333, 0.0705801, 0.0727236, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0648519, 0.0656625, 0.0708242, 0.0728457, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -77,7 +81,7 @@ library (slate_sg13g2_ff) {
       clock_gate_enable_pin : true;
       capacitance : 0.00294888;
       rise_capacitance : 0.00294888;
-      fall_capacitance : 0.0029392;
+      fall_capacitance : 0.00293919;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -87,7 +91,7 @@ library (slate_sg13g2_ff) {
       clock_gate_test_pin : true;
       capacitance : 0.00285457;
       rise_capacitance : 0.00285457;
-      fall_capacitance : 0.00283288;
+      fall_capacitance : 0.00283287;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T05:07:54Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:14:31Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_fs) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -59,11 +63,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.108431, 0.109109, 0.113944, 0.1164, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.108553, 0.108892, 0.113822, 0.116278, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.135286, 0.134864, 0.135185, 0.139242, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.13492, 0.134499, 0.135185, 0.138998, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00448887;
       rise_capacitance : 0.00448887;
-      fall_capacitance : 0.00432222;
+      fall_capacitance : 0.00432221;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0968343, 0.105219, 0.170888, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0965902, 0.105829, 0.171132, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

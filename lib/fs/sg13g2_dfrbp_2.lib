@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T04:57:12Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T22:13:27Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_fs) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
     pg_pin (VDD) {
@@ -59,11 +63,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126009, 0.1266, 0.13018, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.126009, 0.126403, 0.130058, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.136995, 0.136567, 0.136894, 0.140585, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.136751, 0.136324, 0.136894, 0.140341, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00448888;
       rise_capacitance : 0.00448888;
-      fall_capacitance : 0.00432222;
+      fall_capacitance : 0.00432221;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.101717, 0.106562, 0.172108, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.101351, 0.107172, 0.172353, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

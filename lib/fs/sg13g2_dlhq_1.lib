@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T05:14:48Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:27:44Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,6 +29,10 @@ library (slate_sg13g2_fs) {
   voltage_map (VSS, 0);
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
   }
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
@@ -67,7 +71,7 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0724202, 0.0739687, 0.0782705, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0725423, 0.0739687, 0.0782705, 0.0815811, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

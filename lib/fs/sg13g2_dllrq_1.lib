@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T05:13:55Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:24:04Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_fs) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
     pg_pin (VDD) {
@@ -51,7 +55,7 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00278795;
       rise_capacitance : 0.00278795;
-      fall_capacitance : 0.00277317;
+      fall_capacitance : 0.00277316;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -68,7 +72,7 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.104647, 0.103266, 0.106498, 0.113471, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.103914, 0.103265, 0.106376, 0.113593, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -78,14 +82,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00345735;
       rise_capacitance : 0.00345735;
-      fall_capacitance : 0.00337847;
+      fall_capacitance : 0.00337846;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.075472, 0.0804385, 0.107353, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0752279, 0.0809268, 0.107475, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T04:51:06Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:46:26Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -29,6 +29,10 @@ library (slate_sg13g2_fs) {
   voltage_map (VSS, 0);
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
   }
   cell (sg13g2_sdfbbp_1) {
     area : 63.504;
@@ -62,11 +66,11 @@ library (slate_sg13g2_fs) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0950033, 0.095597, 0.101859, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0951253, 0.0954226, 0.101859, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.133455, 0.13283, 0.133354, 0.136435, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.133089, 0.132673, 0.133354, 0.136312, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -77,7 +81,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : data;
       capacitance : 0.00212947;
       rise_capacitance : 0.00212947;
-      fall_capacitance : 0.00211781;
+      fall_capacitance : 0.0021178;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -92,8 +96,8 @@ library (slate_sg13g2_fs) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.106275, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.150423, 0.151128, 0.158012, 0.173451, 0.178834, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.150545, 0.151251, 0.158012, 0.173573, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -104,7 +108,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : scan_in;
       capacitance : 0.00200287;
       rise_capacitance : 0.00200287;
-      fall_capacitance : 0.00195327;
+      fall_capacitance : 0.00195326;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -114,7 +118,7 @@ library (slate_sg13g2_fs) {
       nextstate_type : scan_enable;
       capacitance : 0.00416001;
       rise_capacitance : 0.00416001;
-      fall_capacitance : 0.00413401;
+      fall_capacitance : 0.004134;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -123,14 +127,14 @@ library (slate_sg13g2_fs) {
       related_ground_pin : VSS;
       capacitance : 0.00621163;
       rise_capacitance : 0.00621163;
-      fall_capacitance : 0.00606333;
+      fall_capacitance : 0.00606332;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0925618, 0.098627, 0.125785, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0923177, 0.0989932, 0.126029, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T05:11:38Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T22:21:02Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_fs) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
@@ -55,18 +59,18 @@ library (slate_sg13g2_fs) {
       clock_gate_clock_pin : true;
       capacitance : 0.00616853;
       rise_capacitance : 0.00616853;
-      fall_capacitance : 0.00608091;
+      fall_capacitance : 0.00608089;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0604574, 0.0653018, 0.0748525, 0.0804824, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0600911, 0.0651797, 0.0747305, 0.0802383, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.108675, 0.108336, 0.118095, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.108309, 0.10797, 0.118217, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -77,7 +81,7 @@ library (slate_sg13g2_fs) {
       clock_gate_enable_pin : true;
       capacitance : 0.00279246;
       rise_capacitance : 0.00279246;
-      fall_capacitance : 0.00277623;
+      fall_capacitance : 0.00277622;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -87,7 +91,7 @@ library (slate_sg13g2_fs) {
       clock_gate_test_pin : true;
       capacitance : 0.00267415;
       rise_capacitance : 0.00267415;
-      fall_capacitance : 0.00265244;
+      fall_capacitance : 0.00265243;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T09:21:15Z; lib/ff 2026-12-20T09:28:10Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-20T21:14:31Z; lib/ff 2026-12-20T22:18:32Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -56,18 +56,18 @@ library (slate_sg13g2_ff) {
       clock : true;
       capacitance : 0.00395202;
       rise_capacitance : 0.00395202;
-      fall_capacitance : 0.00392998;
+      fall_capacitance : 0.00392997;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0710775, 0.0725039, 0.0760732, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0711995, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0809652, 0.0804591, 0.0801016, 0.0818252, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.080599, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -86,14 +86,14 @@ library (slate_sg13g2_ff) {
       related_ground_pin : VSS;
       capacitance : 0.00476119;
       rise_capacitance : 0.00476119;
-      fall_capacitance : 0.00459488;
+      fall_capacitance : 0.00459486;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0594808, 0.0670107, 0.0967324, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0591146, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -135,18 +135,18 @@ library (slate_sg13g2_ff) {
       clock_gate_clock_pin : true;
       capacitance : 0.00649784;
       rise_capacitance : 0.00649784;
-      fall_capacitance : 0.00641847;
+      fall_capacitance : 0.00641845;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.02835, 0.033225, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0426351, 0.0482119, 0.0543301, 0.0562295, 0.0635, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.042513, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.042975, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0652181, 0.0660333, 0.0705801, 0.0727236, 0.07975, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0648519, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -157,7 +157,7 @@ library (slate_sg13g2_ff) {
       clock_gate_enable_pin : true;
       capacitance : 0.00294888;
       rise_capacitance : 0.00294888;
-      fall_capacitance : 0.0029392;
+      fall_capacitance : 0.00293919;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -167,7 +167,7 @@ library (slate_sg13g2_ff) {
       clock_gate_test_pin : true;
       capacitance : 0.00285457;
       rise_capacitance : 0.00285457;
-      fall_capacitance : 0.00283288;
+      fall_capacitance : 0.00283287;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

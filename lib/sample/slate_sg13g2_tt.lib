@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:08:14Z; lib/tt 2026-12-20T09:39:45Z; lib/tt 2026-12-20T10:33:03Z; lib/tt 2026-12-20T11:58:39Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z; lib/tt 2026-12-20T21:25:20Z; lib/tt 2026-12-20T21:27:58Z; lib/tt 2026-12-20T21:54:02Z; lib/tt 2026-12-20T22:15:58Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -56,18 +56,18 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00374637;
       rise_capacitance : 0.00374637;
-      fall_capacitance : 0.00372735;
+      fall_capacitance : 0.00372734;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.107821, 0.108663, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.107943, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.128206, 0.127605, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.12784, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -85,10 +85,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.120463, 0.0785073, 0.0378906, -0.0370998", \
-                  "0.180041, 0.137412, 0.0948327, 0.0183427", \
-                  "0.310644, 0.262349, 0.207868, 0.122447", \
-                  "0.564154, 0.505038, 0.430452, 0.321676");
+          values ("0.120463, 0.0786261, 0.038267, -0.0363542", \
+                  "0.179932, 0.137417, 0.0947447, 0.0183532", \
+                  "0.31058, 0.262302, 0.20799, 0.122662", \
+                  "0.563992, 0.504988, 0.430538, 0.321927");
         }
       }
       timing () {
@@ -97,10 +97,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.041959, -0.0197148, 0.00682258, 0.0662062", \
-                  "-0.0975745, -0.0752723, -0.0480935, 0.0121831", \
-                  "-0.170177, -0.164644, -0.143737, -0.0851417", \
-                  "-0.268576, -0.282177, -0.310308, -0.262383");
+          values ("-0.0415078, -0.0200669, 0.00669194, 0.0659942", \
+                  "-0.096542, -0.0745969, -0.0477936, 0.0123976", \
+                  "-0.169699, -0.163993, -0.143395, -0.0849275", \
+                  "-0.268194, -0.280515, -0.310136, -0.262086");
         }
       }
     }
@@ -110,14 +110,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430159;
+      fall_capacitance : 0.00430158;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0898763, 0.0977725, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0896322, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -162,12 +162,12 @@ library (slate_sg13g2_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126131, 0.12692, 0.132011, 0.136801, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.126009, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.129915, 0.129306, 0.128104, 0.130819, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.129671, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -186,14 +186,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430158;
+      fall_capacitance : 0.00430157;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0975667, 0.0992373, 0.161775, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0973226, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -230,7 +230,7 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00279804;
       rise_capacitance : 0.00279804;
-      fall_capacitance : 0.0027815;
+      fall_capacitance : 0.00278149;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -238,10 +238,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.0451172, -0.0103452, -0.0853093, -0.206437", \
-                  "0.0970081, 0.0407822, -0.0354488, -0.161403", \
-                  "0.167087, 0.108325, 0.028089, -0.104624", \
-                  "0.280484, 0.216646, 0.128961, -0.0157194");
+          values ("0.0410566, -0.0133128, -0.0884744, -0.209598", \
+                  "0.0925684, 0.0369687, -0.0389637, -0.164492", \
+                  "0.161449, 0.10363, 0.0237632, -0.108129", \
+                  "0.271958, 0.209216, 0.121986, -0.0216248");
         }
       }
       timing () {
@@ -250,10 +250,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0369961, 0.0173914, 0.0930308, 0.225858", \
-                  "-0.0909848, -0.0348463, 0.0417544, 0.174998", \
-                  "-0.161212, -0.103303, -0.0232667, 0.113032", \
-                  "-0.275138, -0.212469, -0.125373, 0.0206453");
+          values ("-0.0338379, 0.0205455, 0.0961547, 0.228148", \
+                  "-0.0868086, -0.0311787, 0.0453462, 0.177754", \
+                  "-0.156048, -0.0983952, -0.0187452, 0.11669", \
+                  "-0.266738, -0.204819, -0.118225, 0.0268118");
         }
       }
     }
@@ -270,8 +270,8 @@ library (slate_sg13g2_tt) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0707113, 0.072626, 0.0783926, 0.0826797, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0707113, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -313,14 +313,14 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00322571;
       rise_capacitance : 0.00322571;
-      fall_capacitance : 0.00320512;
+      fall_capacitance : 0.00320511;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0961019, 0.0947207, 0.0942617, 0.100883, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0956136, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -330,14 +330,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00346356;
       rise_capacitance : 0.00346356;
-      fall_capacitance : 0.00337752;
+      fall_capacitance : 0.00337751;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.072054, 0.0766543, 0.101371, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0718099, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -379,12 +379,12 @@ library (slate_sg13g2_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0934163, 0.0941462, 0.103324, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0935384, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126742, 0.126147, 0.125175, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.126619, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -395,7 +395,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : data;
       capacitance : 0.00213428;
       rise_capacitance : 0.00213428;
-      fall_capacitance : 0.00212415;
+      fall_capacitance : 0.00212414;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -410,8 +410,8 @@ library (slate_sg13g2_tt) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.146761, 0.147449, 0.152885, 0.166127, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.147005, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -422,7 +422,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_in;
       capacitance : 0.00201541;
       rise_capacitance : 0.00201541;
-      fall_capacitance : 0.0019611;
+      fall_capacitance : 0.00196109;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -432,7 +432,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_enable;
       capacitance : 0.00418174;
       rise_capacitance : 0.00418174;
-      fall_capacitance : 0.00415114;
+      fall_capacitance : 0.00415113;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -441,14 +441,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00622386;
       rise_capacitance : 0.00622386;
-      fall_capacitance : 0.00606287;
+      fall_capacitance : 0.00606286;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0879232, 0.0935, 0.118827, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.087679, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -490,18 +490,18 @@ library (slate_sg13g2_tt) {
       clock_gate_clock_pin : true;
       capacitance : 0.00617396;
       rise_capacitance : 0.00617396;
-      fall_capacitance : 0.00607707;
+      fall_capacitance : 0.00607706;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0625326, 0.0671328, 0.0782705, 0.0843887, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0619222, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.103426, 0.103103, 0.110771, 0.115058, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.10306, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -512,7 +512,7 @@ library (slate_sg13g2_tt) {
       clock_gate_enable_pin : true;
       capacitance : 0.00279931;
       rise_capacitance : 0.00279931;
-      fall_capacitance : 0.0027849;
+      fall_capacitance : 0.00278489;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -522,7 +522,7 @@ library (slate_sg13g2_tt) {
       clock_gate_test_pin : true;
       capacitance : 0.00269038;
       rise_capacitance : 0.00269038;
-      fall_capacitance : 0.00266953;
+      fall_capacitance : 0.00266952;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T05:06:39Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:14:31Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -59,11 +63,11 @@ library (slate_sg13g2_sf) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.106722, 0.107556, 0.116508, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.106844, 0.107512, 0.116386, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.118807, 0.118436, 0.116508, 0.117377, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.118685, 0.118129, 0.116508, 0.117255, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00447918;
       rise_capacitance : 0.00447918;
-      fall_capacitance : 0.0042832;
+      fall_capacitance : 0.00428319;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0843831, 0.0897158, 0.118583, 0.134237, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.084139, 0.0902041, 0.118827, 0.134359, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

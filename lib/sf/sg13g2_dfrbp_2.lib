@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T04:56:56Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T22:06:43Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00375902;
       rise_capacitance : 0.00375902;
-      fall_capacitance : 0.00374016;
+      fall_capacitance : 0.00374015;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.123934, 0.124709, 0.131522, 0.137899, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.124056, 0.124638, 0.1314, 0.138021, 0.14475, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.072225, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.120638, 0.120261, 0.118095, 0.11872, 0.120375, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.120516, 0.119951, 0.118095, 0.11872, 0.120375, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -82,14 +86,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00447919;
       rise_capacitance : 0.00447919;
-      fall_capacitance : 0.00428318;
+      fall_capacitance : 0.00428317;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.02835, 0.0381, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0950033, 0.095597, 0.097665, 0.10476, 0.119804, 0.135336, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0948812, 0.0956224, 0.105126, 0.119926, 0.135458, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T05:14:38Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:27:03Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
     pg_pin (VDD) {
@@ -50,7 +54,7 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00280604;
       rise_capacitance : 0.00280604;
-      fall_capacitance : 0.00279105;
+      fall_capacitance : 0.00279104;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -60,14 +64,14 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00322297;
       rise_capacitance : 0.00322297;
-      fall_capacitance : 0.00320724;
+      fall_capacitance : 0.00320723;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0696126, 0.0718936, 0.079125, 0.0845107, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0696126, 0.0718936, 0.079125, 0.0846328, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T05:13:30Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:23:56Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
     pg_pin (VDD) {
@@ -51,7 +55,7 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00280654;
       rise_capacitance : 0.00280654;
-      fall_capacitance : 0.00279064;
+      fall_capacitance : 0.00279063;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -61,14 +65,14 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.00322421;
       rise_capacitance : 0.00322421;
-      fall_capacitance : 0.00320576;
+      fall_capacitance : 0.00320575;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.085848, 0.0845889, 0.0848623, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0856038, 0.0848013, 0.0846182, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -85,7 +89,7 @@ library (slate_sg13g2_sf) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0681478, 0.0722598, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0679036, 0.072626, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T04:51:06Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:45:56Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_sdfbbp_1) {
     area : 63.504;
     pg_pin (VDD) {
@@ -55,7 +59,7 @@ library (slate_sg13g2_sf) {
       clock : true;
       capacitance : 0.0037585;
       rise_capacitance : 0.0037585;
-      fall_capacitance : 0.00374035;
+      fall_capacitance : 0.00374034;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -66,7 +70,7 @@ library (slate_sg13g2_sf) {
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.117464, 0.117097, 0.115165, 0.115668, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.117342, 0.116792, 0.115165, 0.115424, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -86,14 +90,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00213893;
       rise_capacitance : 0.00213893;
-      fall_capacitance : 0.00212809;
+      fall_capacitance : 0.00212808;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.142, 0.142444, 0.147025, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.142244, 0.142467, 0.146903, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -104,7 +108,7 @@ library (slate_sg13g2_sf) {
       nextstate_type : scan_in;
       capacitance : 0.00202901;
       rise_capacitance : 0.00202901;
-      fall_capacitance : 0.00196921;
+      fall_capacitance : 0.0019692;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -114,7 +118,7 @@ library (slate_sg13g2_sf) {
       nextstate_type : scan_enable;
       capacitance : 0.00420261;
       rise_capacitance : 0.00420261;
-      fall_capacitance : 0.0041696;
+      fall_capacitance : 0.00416959;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -123,14 +127,14 @@ library (slate_sg13g2_sf) {
       related_ground_pin : VSS;
       capacitance : 0.00623883;
       rise_capacitance : 0.00623883;
-      fall_capacitance : 0.00606533;
+      fall_capacitance : 0.00606532;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.080721, 0.0860537, 0.11016, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.080599, 0.0864199, 0.110404, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T05:11:20Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T22:18:41Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_sf) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
@@ -55,18 +59,18 @@ library (slate_sg13g2_sf) {
       clock_gate_clock_pin : true;
       capacitance : 0.00617992;
       rise_capacitance : 0.00617992;
-      fall_capacitance : 0.00607422;
+      fall_capacitance : 0.0060742;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0655843, 0.0698184, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0644857, 0.0698184, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0961019, 0.0958016, 0.102226, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0957357, 0.0951373, 0.102348, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

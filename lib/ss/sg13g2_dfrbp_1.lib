@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T05:04:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:14:31Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355537;
       rise_capacitance : 0.00355537;
-      fall_capacitance : 0.00353416;
+      fall_capacitance : 0.00353415;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.171419, 0.171553, 0.185658, 0.194349, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.171419, 0.171419, 0.185536, 0.194349, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.200838, 0.200681, 0.199741, 0.202894, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.200716, 0.200403, 0.199776, 0.202894, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -73,7 +77,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00163039;
       rise_capacitance : 0.00163039;
-      fall_capacitance : 0.00162247;
+      fall_capacitance : 0.00162246;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -82,14 +86,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00422135;
       rise_capacitance : 0.00422135;
-      fall_capacitance : 0.00404097;
+      fall_capacitance : 0.00404096;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.138704, 0.146356, 0.208974, 0.243078, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.138582, 0.146967, 0.209096, 0.2432, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

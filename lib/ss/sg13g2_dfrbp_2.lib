@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T04:51:07Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T22:02:30Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
     pg_pin (VDD) {
@@ -52,18 +56,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355539;
       rise_capacitance : 0.00355539;
-      fall_capacitance : 0.00353418;
+      fall_capacitance : 0.00353417;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.198519, 0.198674, 0.208852, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.198763, 0.198608, 0.208729, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.125625, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.203646, 0.203487, 0.202374, 0.205091, 0.209375, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.203524, 0.203206, 0.202253, 0.204969, 0.209375, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -73,7 +77,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00163039;
       rise_capacitance : 0.00163039;
-      fall_capacitance : 0.00162247;
+      fall_capacitance : 0.00162246;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -82,14 +86,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00422135;
       rise_capacitance : 0.00422135;
-      fall_capacitance : 0.00404096;
+      fall_capacitance : 0.00404095;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.154207, 0.15493, 0.178153, 0.210805, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.154207, 0.15493, 0.178397, 0.211049, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

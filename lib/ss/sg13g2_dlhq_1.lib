@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T05:14:23Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:25:49Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
     pg_pin (VDD) {
@@ -60,14 +64,14 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.0030567;
       rise_capacitance : 0.0030567;
-      fall_capacitance : 0.00303857;
+      fall_capacitance : 0.00303856;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.113192, 0.114607, 0.125053, 0.134604, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.113436, 0.114677, 0.125053, 0.134604, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

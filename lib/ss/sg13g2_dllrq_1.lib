@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T05:12:53Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:21:11Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
     pg_pin (VDD) {
@@ -51,7 +55,7 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00265137;
       rise_capacitance : 0.00265137;
-      fall_capacitance : 0.00263699;
+      fall_capacitance : 0.00263698;
       max_transition : 2.5074;
     }
     pin (GATE_N) {
@@ -68,7 +72,7 @@ library (slate_sg13g2_ss) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.147005, 0.146086, 0.145438, 0.165639, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.146761, 0.145844, 0.145438, 0.165639, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -78,14 +82,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.00327321;
       rise_capacitance : 0.00327321;
-      fall_capacitance : 0.00319247;
+      fall_capacitance : 0.00319246;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.113924, 0.117914, 0.139091, 0.167836, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.113802, 0.11828, 0.139335, 0.16808, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T04:51:06Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:28:56Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_sdfbbp_1) {
     area : 63.504;
     pg_pin (VDD) {
@@ -55,18 +59,18 @@ library (slate_sg13g2_ss) {
       clock : true;
       capacitance : 0.00355514;
       rise_capacitance : 0.00355514;
-      fall_capacitance : 0.00353412;
+      fall_capacitance : 0.00353411;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.147738, 0.148199, 0.152885, 0.168202, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.147738, 0.148199, 0.152763, 0.168202, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.195589, 0.195284, 0.194673, 0.197522, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.195467, 0.195162, 0.194704, 0.1974, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -86,14 +90,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.0020218;
       rise_capacitance : 0.0020218;
-      fall_capacitance : 0.00200955;
+      fall_capacitance : 0.00200954;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.15465, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.2316, 0.231962, 0.243642, 0.256628, 0.26544, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.231722, 0.232084, 0.24352, 0.256628, 0.26544, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -104,7 +108,7 @@ library (slate_sg13g2_ss) {
       nextstate_type : scan_in;
       capacitance : 0.00189757;
       rise_capacitance : 0.00189757;
-      fall_capacitance : 0.00184405;
+      fall_capacitance : 0.00184404;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -123,14 +127,14 @@ library (slate_sg13g2_ss) {
       related_ground_pin : VSS;
       capacitance : 0.0058847;
       rise_capacitance : 0.0058847;
-      fall_capacitance : 0.00572856;
+      fall_capacitance : 0.00572854;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.136263, 0.141596, 0.194081, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.136019, 0.142084, 0.194203, 0.225622, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

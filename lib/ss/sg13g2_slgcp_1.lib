@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T05:09:56Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T22:18:24Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -30,6 +30,10 @@ library (slate_sg13g2_ss) {
   lu_table_template (mpw_constraint) {
     variable_1 : constrained_pin_transition;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+  }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
     clock_gating_integrated_cell : "latch_posedge_precontrol";
@@ -55,18 +59,18 @@ library (slate_sg13g2_ss) {
       clock_gate_clock_pin : true;
       capacitance : 0.00584131;
       rise_capacitance : 0.00584131;
-      fall_capacitance : 0.00575254;
+      fall_capacitance : 0.00575253;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.08685, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.101107, 0.105951, 0.127128, 0.140341, 0.146947, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.100863, 0.105341, 0.127006, 0.139975, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.11595, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.159701, 0.159201, 0.162162, 0.175648, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.159578, 0.15883, 0.162162, 0.175648, 0.19325, 0.2255, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -77,7 +81,7 @@ library (slate_sg13g2_ss) {
       clock_gate_enable_pin : true;
       capacitance : 0.00265448;
       rise_capacitance : 0.00265448;
-      fall_capacitance : 0.00263887;
+      fall_capacitance : 0.00263886;
       max_transition : 2.5074;
     }
     pin (SCE) {

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:39:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -56,18 +56,18 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00374637;
       rise_capacitance : 0.00374637;
-      fall_capacitance : 0.00372735;
+      fall_capacitance : 0.00372734;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.107821, 0.108663, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.107943, 0.108449, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.128206, 0.127605, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.12784, 0.127441, 0.126518, 0.129477, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -85,31 +85,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120463, 0.103524, 0.0922109, 0.0785073, 0.0613114, 0.0486635, 0.0378906, 0.020059, 0.0053524, -0.0183737, -0.0370998", \
-                  "0.150602, 0.133892, 0.122806, 0.108756, 0.0911895, 0.0783334, 0.0673523, 0.0492785, 0.0343297, 0.0106036, -0.00812244", \
-                  "0.180041, 0.163419, 0.151798, 0.137412, 0.119485, 0.105909, 0.0948327, 0.0765226, 0.0613375, 0.0373401, 0.0183427", \
-                  "0.232222, 0.215601, 0.203979, 0.187773, 0.167444, 0.152563, 0.140807, 0.121253, 0.105449, 0.0804586, 0.0610933", \
-                  "0.274871, 0.258145, 0.245482, 0.227873, 0.205692, 0.189858, 0.176838, 0.156383, 0.139992, 0.114475, 0.0945827", \
-                  "0.310644, 0.293814, 0.280734, 0.262349, 0.238314, 0.221529, 0.207868, 0.186201, 0.168909, 0.142553, 0.122447", \
-                  "0.370585, 0.353144, 0.339139, 0.31922, 0.293177, 0.274298, 0.259481, 0.235756, 0.217344, 0.189553, 0.168325", \
-                  "0.419901, 0.40216, 0.387545, 0.366715, 0.338666, 0.318631, 0.302345, 0.277187, 0.257653, 0.228428, 0.206702", \
-                  "0.49984, 0.481097, 0.465791, 0.443377, 0.41259, 0.390745, 0.372961, 0.345405, 0.3241, 0.292738, 0.269814", \
-                  "0.564154, 0.544721, 0.529038, 0.505038, 0.472765, 0.449109, 0.430452, 0.401125, 0.378672, 0.345486, 0.321676");
+          values ("0.120463, 0.103669, 0.0925, 0.0786261, 0.0616518, 0.0490219, 0.038267, 0.0204604, 0.00577883, -0.0177877, -0.0363542", \
+                  "0.150312, 0.133744, 0.122801, 0.108582, 0.0912413, 0.0784044, 0.0674426, 0.0493952, 0.0344727, 0.0107679, -0.00793699", \
+                  "0.179932, 0.162829, 0.151975, 0.137417, 0.119354, 0.105799, 0.0947447, 0.0764618, 0.0613039, 0.0373285, 0.0183532", \
+                  "0.231968, 0.215489, 0.203386, 0.187539, 0.167346, 0.152486, 0.140751, 0.121225, 0.105448, 0.0804799, 0.0611368", \
+                  "0.274399, 0.257502, 0.244979, 0.227733, 0.205685, 0.189871, 0.17687, 0.156443, 0.139765, 0.11427, 0.0947119", \
+                  "0.31058, 0.293577, 0.280323, 0.262302, 0.238399, 0.221632, 0.20799, 0.186036, 0.169082, 0.142435, 0.122662", \
+                  "0.3705, 0.352952, 0.339153, 0.319354, 0.293138, 0.274344, 0.259613, 0.235913, 0.217527, 0.189378, 0.168418", \
+                  "0.419795, 0.401702, 0.387358, 0.366406, 0.338503, 0.31862, 0.302486, 0.277354, 0.257846, 0.228509, 0.206673", \
+                  "0.499706, 0.480923, 0.465889, 0.443197, 0.412706, 0.390703, 0.373075, 0.345546, 0.324268, 0.292878, 0.269925", \
+                  "0.563992, 0.544518, 0.528795, 0.504988, 0.472533, 0.449035, 0.430538, 0.401239, 0.378815, 0.345684, 0.321927");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119109, 0.0841172, 0.0586175, 0.0234195, -0.00273785, -0.0245202, -0.0588882, -0.0870062, -0.1319, -0.168043", \
-                  "0.152625, 0.117633, 0.0925942, 0.0573961, 0.0309263, 0.00945648, -0.0254124, -0.0534063, -0.0988362, -0.134891", \
-                  "0.185103, 0.150111, 0.125072, 0.0898745, 0.063403, 0.0413065, 0.00606765, -0.0222962, -0.0679456, -0.10422", \
-                  "0.241906, 0.207631, 0.182915, 0.147717, 0.120725, 0.0987332, 0.0624727, 0.0337121, -0.0122985, -0.0495591", \
-                  "0.289452, 0.255415, 0.230919, 0.195721, 0.168863, 0.146693, 0.11067, 0.0815215, 0.0348626, -0.00273385", \
-                  "0.329498, 0.295699, 0.271423, 0.236225, 0.209814, 0.187778, 0.15168, 0.122456, 0.0754612, 0.0378414", \
-                  "0.396168, 0.362375, 0.3381, 0.303829, 0.277838, 0.255909, 0.220401, 0.191144, 0.144149, 0.106529", \
-                  "0.452213, 0.417802, 0.393527, 0.359558, 0.333986, 0.312789, 0.27756, 0.248582, 0.202212, 0.163967", \
-                  "0.501365, 0.466452, 0.441765, 0.408166, 0.382855, 0.361763, 0.327302, 0.29878, 0.252348, 0.214668", \
-                  "0.545518, 0.510101, 0.485002, 0.451149, 0.426099, 0.405736, 0.371419, 0.343352, 0.297485, 0.260369", \
-                  "0.623822, 0.5874, 0.560853, 0.52649, 0.501961, 0.481808, 0.448715, 0.421246, 0.376509, 0.339897");
+          values ("0.119109, 0.0841172, 0.05916, 0.023928, -0.00256505, -0.0240581, -0.0584563, -0.0866045, -0.131605, -0.167231", \
+                  "0.152336, 0.11761, 0.0926531, 0.057421, 0.030928, 0.00943498, -0.0254633, -0.0534866, -0.0986193, -0.135002", \
+                  "0.184792, 0.150066, 0.125109, 0.0898768, 0.063382, 0.0412623, 0.0059939, -0.0223995, -0.0680643, -0.104354", \
+                  "0.24181, 0.207801, 0.182843, 0.147611, 0.120596, 0.0985815, 0.0626042, 0.0335019, -0.0127015, -0.0495299", \
+                  "0.288986, 0.255214, 0.23079, 0.195799, 0.168851, 0.146591, 0.110539, 0.0813615, 0.0348222, -0.00265445", \
+                  "0.329287, 0.295752, 0.271236, 0.236487, 0.209919, 0.187726, 0.151599, 0.122346, 0.075471, 0.037971", \
+                  "0.395877, 0.362189, 0.338298, 0.30401, 0.277861, 0.256088, 0.220332, 0.191138, 0.144264, 0.106451", \
+                  "0.451841, 0.418002, 0.393486, 0.359657, 0.334241, 0.312575, 0.277503, 0.248681, 0.202119, 0.164306", \
+                  "0.501057, 0.466716, 0.441786, 0.408229, 0.382814, 0.361931, 0.327314, 0.298791, 0.252386, 0.214732", \
+                  "0.545273, 0.51043, 0.485087, 0.451177, 0.426388, 0.405661, 0.3715, 0.343276, 0.297654, 0.260157", \
+                  "0.623705, 0.587857, 0.561063, 0.526447, 0.501972, 0.481872, 0.448622, 0.421621, 0.376628, 0.339759");
         }
       }
       timing () {
@@ -118,30 +118,30 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.041959, -0.0322334, -0.0268828, -0.0197148, -0.0142304, -0.00937095, -0.000649185, 0.00682258, 0.0313423, 0.0662062", \
-                  "-0.0719766, -0.0622112, -0.0561958, -0.0490278, -0.0433885, -0.0383741, -0.0296524, -0.0221806, 0.00275724, 0.0376212", \
-                  "-0.0975745, -0.0884449, -0.0824403, -0.0752723, -0.0693204, -0.0646186, -0.055731, -0.0480935, -0.0231557, 0.0121831", \
-                  "-0.129696, -0.122782, -0.118992, -0.113532, -0.108274, -0.103642, -0.0955011, -0.0879852, -0.0640603, -0.0287216", \
-                  "-0.152437, -0.145272, -0.144356, -0.141901, -0.137909, -0.133917, -0.12567, -0.118361, -0.0945917, -0.0597441", \
-                  "-0.170177, -0.163074, -0.163471, -0.164644, -0.161918, -0.158567, -0.15084, -0.143737, -0.120123, -0.0851417", \
-                  "-0.197468, -0.190691, -0.192038, -0.198479, -0.199958, -0.197687, -0.191662, -0.185013, -0.161661, -0.127112", \
-                  "-0.217885, -0.211745, -0.213731, -0.222939, -0.228623, -0.228681, -0.224047, -0.218164, -0.1957, -0.161582", \
-                  "-0.247918, -0.241912, -0.245906, -0.257558, -0.268881, -0.274267, -0.274408, -0.270486, -0.250619, -0.217295", \
-                  "-0.268576, -0.263329, -0.268706, -0.282177, -0.296015, -0.305477, -0.311642, -0.310308, -0.293663, -0.262383");
+          values ("-0.0415078, -0.0320078, -0.0268828, -0.0200669, -0.0144088, -0.00937574, -0.0010294, 0.00669194, 0.0310211, 0.0659942", \
+                  "-0.0719766, -0.0620845, -0.0559424, -0.0485659, -0.0430609, -0.0381809, -0.0296593, -0.0217627, 0.00256644, 0.0380351", \
+                  "-0.096542, -0.0874382, -0.0814594, -0.0745969, -0.0690919, -0.0642119, -0.0553778, -0.0477936, -0.0230711, 0.0123976", \
+                  "-0.128909, -0.121346, -0.117533, -0.112684, -0.107747, -0.103435, -0.0950354, -0.0878858, -0.0639228, -0.0287523", \
+                  "-0.151804, -0.144431, -0.142683, -0.141151, -0.137236, -0.133321, -0.125262, -0.11814, -0.0943329, -0.0596524", \
+                  "-0.169699, -0.162516, -0.161584, -0.163993, -0.161413, -0.157583, -0.150489, -0.143395, -0.119743, -0.0849275", \
+                  "-0.197015, -0.190065, -0.18999, -0.197534, -0.199023, -0.197074, -0.191051, -0.184717, -0.161327, -0.126943", \
+                  "-0.217455, -0.211051, -0.211522, -0.221701, -0.227257, -0.227814, -0.223489, -0.217913, -0.195411, -0.161459", \
+                  "-0.247199, -0.241681, -0.24335, -0.256108, -0.266923, -0.273051, -0.273694, -0.270275, -0.250373, -0.217085", \
+                  "-0.268194, -0.263249, -0.265804, -0.280515, -0.293776, -0.303912, -0.311087, -0.310136, -0.293459, -0.262086");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0207539, 0.00578125, 0.0251181, 0.0533259, 0.0917449, 0.143021, 0.181198, 0.213125", \
-                  "-0.0546328, -0.0271537, -0.00781683, 0.0199133, 0.0583323, 0.109939, 0.148317, 0.180446", \
-                  "-0.0843115, -0.0572789, -0.037942, -0.00975993, 0.0283931, 0.0803183, 0.118892, 0.151216", \
-                  "-0.124812, -0.101737, -0.0843934, -0.0573775, -0.0202296, 0.0309101, 0.0694066, 0.102278", \
-                  "-0.154241, -0.135069, -0.119372, -0.0943047, -0.0587938, -0.00884565, 0.0295396, 0.0619873", \
-                  "-0.17617, -0.161526, -0.1481, -0.124982, -0.091108, -0.0423514, -0.0050149, 0.0273216", \
-                  "-0.210584, -0.202962, -0.19412, -0.175446, -0.14516, -0.0995722, -0.0630889, -0.031293", \
-                  "-0.237499, -0.235023, -0.230765, -0.215911, -0.189837, -0.147418, -0.1121, -0.0811577", \
-                  "-0.279726, -0.284295, -0.288356, -0.28116, -0.262123, -0.225964, -0.193318, -0.163797", \
-                  "-0.313203, -0.322942, -0.333447, -0.333285, -0.320659, -0.290759, -0.261098, -0.232687");
+          values ("-0.0207539, 0.00549219, 0.0246184, 0.0528189, 0.091228, 0.142491, 0.180659, 0.212576", \
+                  "-0.0543438, -0.0271627, -0.00803651, 0.020164, 0.0582955, 0.109887, 0.148256, 0.180374", \
+                  "-0.0835088, -0.056768, -0.0376417, -0.00989284, 0.028505, 0.0804144, 0.119173, 0.151682", \
+                  "-0.124681, -0.101654, -0.0840283, -0.0571482, -0.0200887, 0.0310356, 0.0697943, 0.102303", \
+                  "-0.153266, -0.134884, -0.119058, -0.0941256, -0.0583907, -0.0084588, 0.0296344, 0.0621026", \
+                  "-0.175601, -0.16124, -0.147837, -0.124853, -0.0910677, -0.0423282, -0.00458805, 0.0275271", \
+                  "-0.209641, -0.202729, -0.193913, -0.175061, -0.144932, -0.0993531, -0.0627777, -0.0308899", \
+                  "-0.236806, -0.234842, -0.230615, -0.215894, -0.189422, -0.147003, -0.111905, -0.0805569", \
+                  "-0.278956, -0.284752, -0.288218, -0.280919, -0.261622, -0.225625, -0.193304, -0.163797", \
+                  "-0.312355, -0.323411, -0.33332, -0.332819, -0.320071, -0.290497, -0.260642, -0.232661");
         }
       }
     }
@@ -151,14 +151,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430159;
+      fall_capacitance : 0.00430158;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0898763, 0.0977725, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0896322, 0.0983828, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:39:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:25:20Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -54,37 +54,36 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00279804;
       rise_capacitance : 0.00279804;
-      fall_capacitance : 0.0027815;
+      fall_capacitance : 0.00278149;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0965508, 0.0856699, 0.0835391, 0.083084, 0.090918, 0.113484, 0.164914, 0.272594", \
-                  "0.112639, 0.102438, 0.0987995, 0.0987325, 0.104944, 0.124571, 0.170007, 0.266878", \
-                  "0.127477, 0.117019, 0.113435, 0.112506, 0.11772, 0.135658, 0.1776, 0.267413", \
-                  "0.149533, 0.139247, 0.13521, 0.133216, 0.137216, 0.151937, 0.188875, 0.268027", \
-                  "0.181709, 0.171372, 0.166659, 0.163359, 0.164691, 0.175456, 0.204365, 0.269838", \
-                  "0.227295, 0.216796, 0.211298, 0.206125, 0.204357, 0.210394, 0.231821, 0.282774", \
-                  "0.261774, 0.250965, 0.245157, 0.238621, 0.23461, 0.237108, 0.252866, 0.294066", \
-                  "0.290628, 0.279822, 0.273391, 0.266116, 0.260487, 0.260696, 0.272036, 0.306607", \
-                  "0.338231, 0.326916, 0.319976, 0.311487, 0.303636, 0.299643, 0.305459, 0.331009", \
-                  "0.37771, 0.365885, 0.358435, 0.349358, 0.33991, 0.332965, 0.334507, 0.353536");
+          values ("0.0942949, 0.0843467, 0.0806484, 0.0802676, 0.0870898, 0.107169, 0.154497, 0.25581", \
+                  "0.125164, 0.115042, 0.11117, 0.109823, 0.114372, 0.130751, 0.16977, 0.255143", \
+                  "0.147181, 0.13709, 0.132624, 0.130565, 0.133533, 0.14658, 0.180456, 0.255698", \
+                  "0.178607, 0.168649, 0.16369, 0.160079, 0.161017, 0.170581, 0.197675, 0.260276", \
+                  "0.223377, 0.213186, 0.207994, 0.202511, 0.20006, 0.205067, 0.223983, 0.271997", \
+                  "0.257288, 0.247031, 0.241149, 0.234577, 0.23013, 0.231739, 0.245167, 0.284292", \
+                  "0.285575, 0.275252, 0.268678, 0.261643, 0.255825, 0.25466, 0.264477, 0.296587", \
+                  "0.332643, 0.321504, 0.31474, 0.306504, 0.29831, 0.293423, 0.297828, 0.320444", \
+                  "0.371585, 0.359943, 0.352677, 0.343865, 0.333919, 0.326562, 0.326803, 0.343051");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0451172, 0.013875, -0.0103452, -0.0433972, -0.0668532, -0.0853093, -0.114946, -0.138957, -0.176447, -0.206437", \
-                  "0.0748672, 0.0441015, 0.0198813, -0.0131707, -0.0370494, -0.0559282, -0.0858891, -0.110225, -0.148842, -0.179959", \
-                  "0.0970081, 0.0650024, 0.0407822, 0.0073087, -0.01657, -0.0354488, -0.0661604, -0.0906219, -0.129763, -0.161403", \
-                  "0.126875, 0.0943861, 0.0697471, 0.0357858, 0.0113505, -0.00808471, -0.0392799, -0.0642251, -0.104315, -0.136904", \
-                  "0.167087, 0.133462, 0.108325, 0.0732301, 0.0481595, 0.028089, -0.0040077, -0.0298544, -0.0713017, -0.104624", \
-                  "0.195635, 0.161658, 0.135767, 0.100014, 0.074085, 0.0534689, 0.0208658, -0.00548725, -0.0477447, -0.0818772", \
-                  "0.218558, 0.183603, 0.157584, 0.121172, 0.0946979, 0.0738488, 0.0404268, 0.0138799, -0.0291878, -0.0641305", \
-                  "0.253584, 0.217872, 0.191178, 0.153707, 0.126618, 0.105155, 0.0709462, 0.0432999, -0.00096875, -0.0364874", \
-                  "0.280484, 0.244016, 0.216646, 0.178742, 0.151039, 0.128961, 0.0939655, 0.065845, 0.0206878, -0.0157194");
+          values ("0.0410566, 0.0106953, -0.0133128, -0.0464518, -0.0699631, -0.0884744, -0.118018, -0.141936, -0.17983, -0.209598", \
+                  "0.0713984, 0.0405629, 0.0165548, -0.0165843, -0.0399235, -0.0588877, -0.0887554, -0.112998, -0.151647, -0.18217", \
+                  "0.0925684, 0.0613265, 0.0369687, 0.00382963, -0.020067, -0.0389637, -0.0692652, -0.0939417, -0.132967, -0.164492", \
+                  "0.122122, 0.0904052, 0.0656298, 0.032008, 0.00755685, -0.0118943, -0.0426765, -0.0678338, -0.107803, -0.140272", \
+                  "0.161449, 0.128899, 0.10363, 0.0686089, 0.043686, 0.0237632, -0.00804715, -0.0336075, -0.0749307, -0.108129", \
+                  "0.18943, 0.156233, 0.130383, 0.0948769, 0.0691039, 0.0486434, 0.0162346, -0.00992414, -0.0519322, -0.0858153", \
+                  "0.211787, 0.177943, 0.151512, 0.11552, 0.0895218, 0.0685236, 0.0352039, 0.00875921, -0.0339337, -0.0685017", \
+                  "0.245935, 0.211356, 0.184427, 0.147207, 0.120293, 0.0990048, 0.0649112, 0.0373801, -0.00649782, -0.0419382", \
+                  "0.271958, 0.236644, 0.209216, 0.171394, 0.143878, 0.121986, 0.0871185, 0.059126, 0.0143756, -0.0216248");
         }
       }
       timing () {
@@ -93,29 +92,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0906855, -0.0800615, -0.0763125, -0.0714663, -0.0659932, -0.0567395, -0.0417168, -0.0196521", \
-                  "-0.122563, -0.112203, -0.107467, -0.102902, -0.0974288, -0.088493, -0.0731048, -0.0510401", \
-                  "-0.144309, -0.134549, -0.129789, -0.124804, -0.119331, -0.110395, -0.0955898, -0.0735252", \
-                  "-0.177397, -0.167079, -0.161761, -0.15591, -0.149865, -0.141238, -0.127146, -0.1055", \
-                  "-0.22324, -0.212754, -0.206643, -0.199603, -0.192393, -0.183765, -0.170115, -0.148974", \
-                  "-0.257896, -0.247097, -0.240672, -0.232954, -0.22481, -0.215387, -0.201877, -0.181045", \
-                  "-0.286928, -0.275815, -0.269077, -0.26068, -0.251602, -0.241385, -0.228013, -0.20749", \
-                  "-0.334528, -0.323317, -0.315857, -0.306727, -0.296246, -0.284771, -0.270676, -0.250537", \
-                  "-0.374002, -0.362382, -0.354512, -0.344648, -0.33339, -0.320657, -0.305838, -0.286083");
+          values ("-0.0884297, -0.0782578, -0.0737109, -0.069002, -0.062502, -0.0519192, -0.0353995, -0.0121686", \
+                  "-0.119672, -0.109812, -0.104953, -0.100244, -0.0937442, -0.0834881, -0.0665927, -0.0433619", \
+                  "-0.141954, -0.13195, -0.126947, -0.12182, -0.11532, -0.105064, -0.0887701, -0.0651846", \
+                  "-0.17411, -0.163922, -0.158734, -0.152742, -0.145658, -0.135719, -0.119791, -0.0966321", \
+                  "-0.219164, -0.209128, -0.202843, -0.196069, -0.187803, -0.177864, -0.16239, -0.139745", \
+                  "-0.253449, -0.243104, -0.236509, -0.228932, -0.219999, -0.209389, -0.194057, -0.171569", \
+                  "-0.282109, -0.271455, -0.26455, -0.25617, -0.246569, -0.235288, -0.220099, -0.197768", \
+                  "-0.328954, -0.317897, -0.31059, -0.301356, -0.290671, -0.278313, -0.262757, -0.240739", \
+                  "-0.367674, -0.356527, -0.348504, -0.339042, -0.327273, -0.313837, -0.297915, -0.275584");
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0369961, -0.00635938, 0.0173914, 0.0501754, 0.0737906, 0.0930308, 0.124274, 0.149893, 0.191626, 0.225858", \
-                  "-0.0687969, -0.0376724, -0.0134914, 0.0192926, 0.0433643, 0.062436, 0.0939925, 0.119299, 0.161239, 0.195679", \
-                  "-0.0909848, -0.0590273, -0.0348463, -0.00163935, 0.022245, 0.0417544, 0.0729981, 0.0986169, 0.140557, 0.174998", \
-                  "-0.120915, -0.0884744, -0.0642934, -0.030597, -0.0059762, 0.0136446, 0.0452203, 0.071171, 0.113315, 0.147958", \
-                  "-0.143563, -0.110668, -0.0859857, -0.0514088, -0.0268599, -0.00668605, 0.0251663, 0.0513937, 0.0937568, 0.12862", \
-                  "-0.161212, -0.128487, -0.103303, -0.0684706, -0.0433686, -0.0232667, 0.0091748, 0.0353663, 0.0782616, 0.113032", \
-                  "-0.190285, -0.156421, -0.130942, -0.0954498, -0.0697348, -0.0490198, -0.0160649, 0.01064, 0.0537, 0.0889475", \
-                  "-0.213107, -0.17873, -0.152956, -0.116804, -0.0907884, -0.0697729, -0.0359921, -0.00908637, 0.0347633, 0.0704879", \
-                  "-0.248498, -0.213055, -0.186463, -0.149689, -0.122693, -0.101323, -0.0667473, -0.0390467, 0.00575996, 0.0421291", \
-                  "-0.275138, -0.239254, -0.212469, -0.174448, -0.147411, -0.125373, -0.0900025, -0.061507, -0.0163684, 0.0206453");
+          values ("-0.0338379, -0.00346875, 0.0205455, 0.0533164, 0.076923, 0.0961547, 0.12722, 0.15266, 0.194154, 0.228148", \
+                  "-0.0650391, -0.0341889, -0.0101747, 0.0225963, 0.0462029, 0.0654346, 0.0964998, 0.12194, 0.163642, 0.197843", \
+                  "-0.0868086, -0.0555474, -0.0311787, 0.00201237, 0.0258668, 0.0453462, 0.0764116, 0.101852, 0.143553, 0.177754", \
+                  "-0.116516, -0.0847788, -0.06041, -0.0267313, -0.0021421, 0.0174471, 0.048842, 0.074612, 0.116515, 0.150918", \
+                  "-0.156048, -0.123754, -0.0983952, -0.0638767, -0.0388109, -0.0187452, 0.0135092, 0.0395137, 0.0818519, 0.11669", \
+                  "-0.184161, -0.15122, -0.125736, -0.0902568, -0.0647405, -0.0442241, -0.0114639, 0.0153589, 0.05805, 0.093241", \
+                  "-0.206649, -0.17306, -0.146826, -0.111012, -0.085045, -0.0640781, -0.030812, -0.00379586, 0.0395606, 0.074792", \
+                  "-0.240756, -0.206306, -0.179885, -0.142842, -0.116372, -0.0949016, -0.0605407, -0.0330548, 0.0113736, 0.0473644", \
+                  "-0.266738, -0.232051, -0.204819, -0.167172, -0.139886, -0.118225, -0.0830818, -0.0548137, -0.00993845, 0.0268118");
         }
       }
     }
@@ -133,7 +131,7 @@ library (slate_sg13g2_tt) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0707113, 0.072626, 0.0783926, 0.0826797, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0707113, 0.072626, 0.0783926, 0.0828018, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:39:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -63,29 +63,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0834668, 0.0488516, 0.0257734, -0.00535819, -0.0269344, -0.0428856, -0.0663868, -0.083013, -0.106033, -0.121553", \
-                  "0.113313, 0.0789491, 0.0562863, 0.0256363, 0.00392625, -0.0121588, -0.0357983, -0.0525629, -0.0758522, -0.0916416", \
-                  "0.134136, 0.100204, 0.0775413, 0.0468913, 0.0254938, 0.00909622, -0.0145434, -0.031308, -0.0553811, -0.0713293", \
-                  "0.165493, 0.131306, 0.108643, 0.0779931, 0.056461, 0.0399289, 0.0160453, -0.00158837, -0.0262064, -0.0426995", \
-                  "0.209183, 0.1753, 0.152377, 0.121727, 0.100035, 0.0833429, 0.0583174, 0.0401669, 0.0145778, -0.00288639", \
-                  "0.242372, 0.20849, 0.185567, 0.154557, 0.132888, 0.115906, 0.0904788, 0.0716147, 0.0452369, 0.0269841", \
-                  "0.270562, 0.236679, 0.213756, 0.182387, 0.160115, 0.142843, 0.117015, 0.0980625, 0.0705835, 0.0518545", \
-                  "0.317542, 0.283425, 0.259767, 0.227946, 0.205312, 0.187679, 0.161108, 0.141099, 0.112763, 0.0931763", \
-                  "0.356398, 0.322047, 0.298278, 0.266004, 0.242698, 0.225016, 0.197388, 0.17726, 0.147754, 0.127623");
+          values ("0.0785039, 0.0445156, 0.0218554, -0.00906772, -0.0305183, -0.0463439, -0.0692528, -0.0859117, -0.108748, -0.124085", \
+                  "0.108398, 0.0749092, 0.052249, 0.0213259, 0.00031995, -0.015686, -0.038732, -0.0555281, -0.0786326, -0.0942371", \
+                  "0.12972, 0.0958024, 0.0731422, 0.0426239, 0.021618, 0.00561204, -0.0179853, -0.0347077, -0.0582773, -0.0743468", \
+                  "0.159819, 0.126152, 0.103906, 0.0733876, 0.0521169, 0.0358462, 0.0118354, -0.00530039, -0.0297218, -0.0460183", \
+                  "0.203171, 0.169503, 0.147001, 0.116483, 0.0948972, 0.0783115, 0.0536474, 0.0358584, 0.0104775, -0.00677848", \
+                  "0.236123, 0.202456, 0.17994, 0.149067, 0.127291, 0.110514, 0.085257, 0.0665622, 0.0405042, 0.0225712", \
+                  "0.264075, 0.230408, 0.207254, 0.176026, 0.154059, 0.137092, 0.111241, 0.0922659, 0.0652183, 0.0469208", \
+                  "0.309935, 0.276037, 0.252987, 0.221088, 0.198336, 0.180897, 0.154436, 0.134538, 0.106529, 0.0872704", \
+                  "0.348294, 0.314166, 0.290595, 0.258025, 0.235113, 0.217201, 0.190131, 0.169935, 0.140965, 0.120745");
         }
         fall_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0920391, 0.0819688, 0.0806484, 0.0809717, 0.0885254, 0.11345, 0.172588, 0.299181", \
-                  "0.107949, 0.0983424, 0.0962357, 0.0963274, 0.102886, 0.124961, 0.178702, 0.295076", \
-                  "0.121984, 0.112528, 0.109948, 0.109808, 0.115372, 0.135847, 0.186067, 0.295972", \
-                  "0.142413, 0.133397, 0.130631, 0.12984, 0.134204, 0.151916, 0.196957, 0.297424", \
-                  "0.172214, 0.162236, 0.159132, 0.157426, 0.159793, 0.173784, 0.212552, 0.300779", \
-                  "0.210937, 0.200866, 0.197045, 0.193483, 0.194048, 0.203893, 0.235128, 0.309937", \
-                  "0.238834, 0.228638, 0.224067, 0.219895, 0.218656, 0.225865, 0.252465, 0.318856", \
-                  "0.261107, 0.250473, 0.245464, 0.240683, 0.238263, 0.243462, 0.266676, 0.327775", \
-                  "0.295546, 0.284464, 0.279008, 0.272918, 0.268482, 0.270816, 0.28931, 0.34196", \
-                  "0.32186, 0.310331, 0.304426, 0.297653, 0.29245, 0.292545, 0.307569, 0.355521");
+          values ("0.0902344, 0.0805351, 0.0783359, 0.0781553, 0.0846973, 0.107594, 0.162994, 0.283317", \
+                  "0.12025, 0.110699, 0.108024, 0.107377, 0.111963, 0.130549, 0.178297, 0.283256", \
+                  "0.141192, 0.131383, 0.128448, 0.127142, 0.130587, 0.146557, 0.188826, 0.284762", \
+                  "0.169771, 0.160113, 0.156704, 0.154013, 0.156036, 0.16877, 0.204994, 0.289545", \
+                  "0.208248, 0.198298, 0.193973, 0.190345, 0.189972, 0.199059, 0.228009, 0.299954", \
+                  "0.235686, 0.225488, 0.220603, 0.216273, 0.214314, 0.220821, 0.245421, 0.309234", \
+                  "0.2575, 0.247054, 0.242232, 0.236577, 0.233655, 0.238208, 0.259709, 0.317888", \
+                  "0.291574, 0.28054, 0.274818, 0.268421, 0.263801, 0.265551, 0.282739, 0.333271", \
+                  "0.317524, 0.305902, 0.299904, 0.292765, 0.287072, 0.286643, 0.300768, 0.346155");
         }
       }
       timing () {
@@ -94,28 +93,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0721875, -0.0393125, -0.0171397, 0.0131184, 0.0495929, 0.072788, 0.0897331, 0.114338, 0.132068", \
-                  "-0.104063, -0.0709346, -0.0487617, -0.0185037, 0.0179708, 0.041306, 0.0583913, 0.0833092, 0.100727", \
-                  "-0.125808, -0.0926801, -0.0705072, -0.0406555, -0.00372296, 0.0198549, 0.0371828, 0.0621005, 0.0795182", \
-                  "-0.15787, -0.124743, -0.10257, -0.0722342, -0.0353017, -0.0109866, 0.00645348, 0.0317993, 0.0496451", \
-                  "-0.202794, -0.169362, -0.147189, -0.116853, -0.0789651, -0.0539826, -0.0358752, -0.00954878, 0.00865263", \
-                  "-0.236988, -0.203368, -0.180865, -0.150349, -0.111567, -0.0863927, -0.0674683, -0.04054, -0.0220493", \
-                  "-0.265557, -0.231749, -0.208915, -0.17822, -0.139169, -0.113178, -0.0940614, -0.0665313, -0.0471262", \
-                  "-0.312769, -0.27896, -0.255701, -0.224012, -0.184, -0.157387, -0.137649, -0.109065, -0.0892301", \
-                  "-0.351856, -0.318047, -0.294361, -0.262305, -0.22133, -0.194096, -0.173737, -0.14441, -0.123834");
+          values ("-0.0685781, -0.0358438, -0.0137658, 0.0163629, 0.0526813, 0.0756489, 0.0923664, 0.116887, 0.134532", \
+                  "-0.0997266, -0.0669922, -0.0449142, -0.0152643, 0.0213196, 0.0444259, 0.0612821, 0.0861146, 0.103447", \
+                  "-0.121459, -0.088725, -0.066647, -0.0369971, -0.000413213, 0.023175, 0.0405133, 0.0650335, 0.0826787", \
+                  "-0.152821, -0.120087, -0.0980089, -0.0678824, -0.031035, -0.00730695, 0.0101711, 0.035287, 0.0529029", \
+                  "-0.197009, -0.164275, -0.141938, -0.111811, -0.0740174, -0.0494672, -0.031167, -0.005246, 0.01255", \
+                  "-0.230689, -0.19777, -0.17527, -0.144787, -0.106418, -0.0810573, -0.0625713, -0.0360592, -0.0173594", \
+                  "-0.258744, -0.22564, -0.202976, -0.172138, -0.133194, -0.107647, -0.0883507, -0.0612473, -0.0422689", \
+                  "-0.305561, -0.271914, -0.248833, -0.217324, -0.177357, -0.150884, -0.131286, -0.10302, -0.083191", \
+                  "-0.343629, -0.310064, -0.286564, -0.254384, -0.21402, -0.186934, -0.166722, -0.137605, -0.117238");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0857227, -0.0764473, -0.0734219, -0.0700581, -0.0665137, -0.0640442, -0.0647002, -0.0756891", \
-                  "-0.116492, -0.107217, -0.104191, -0.100828, -0.0972832, -0.094554, -0.09521, -0.105875", \
-                  "-0.137484, -0.128521, -0.125183, -0.121438, -0.117894, -0.11553, -0.116186, -0.12685", \
-                  "-0.167446, -0.157823, -0.153825, -0.149827, -0.145784, -0.14342, -0.144522, -0.154882", \
-                  "-0.206848, -0.196604, -0.191984, -0.186999, -0.182633, -0.179962, -0.18077, -0.19113", \
-                  "-0.234724, -0.224539, -0.219352, -0.213734, -0.208552, -0.205308, -0.205937, -0.216512", \
-                  "-0.256976, -0.246536, -0.241096, -0.234843, -0.228846, -0.225029, -0.225479, -0.236269", \
-                  "-0.291389, -0.280501, -0.274612, -0.267537, -0.260542, -0.255559, -0.255689, -0.265919", \
-                  "-0.317677, -0.30634, -0.300003, -0.292731, -0.284738, -0.278589, -0.277773, -0.28807");
+          values ("-0.083918, -0.0748457, -0.0713984, -0.0675937, -0.0632969, -0.0596526, -0.0591279, -0.0686548", \
+                  "-0.114469, -0.105396, -0.101949, -0.0981445, -0.0941199, -0.0904756, -0.089951, -0.0991626", \
+                  "-0.135311, -0.126551, -0.122791, -0.118602, -0.114577, -0.110933, -0.110408, -0.11962", \
+                  "-0.164734, -0.155482, -0.151231, -0.146786, -0.14251, -0.138866, -0.138341, -0.147263", \
+                  "-0.203426, -0.193767, -0.189108, -0.184002, -0.178753, -0.174797, -0.174557, -0.183126", \
+                  "-0.231152, -0.221118, -0.216082, -0.210351, -0.204489, -0.200144, -0.199549, -0.208326", \
+                  "-0.253254, -0.242843, -0.237432, -0.231074, -0.224599, -0.219865, -0.218917, -0.2279", \
+                  "-0.287097, -0.276244, -0.270079, -0.263095, -0.255635, -0.249974, -0.248607, -0.257352", \
+                  "-0.312814, -0.30152, -0.295226, -0.287615, -0.279171, -0.272583, -0.270797, -0.279304");
         }
       }
     }
@@ -126,14 +125,14 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00322571;
       rise_capacitance : 0.00322571;
-      fall_capacitance : 0.00320512;
+      fall_capacitance : 0.00320511;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0961019, 0.0947207, 0.0942617, 0.100883, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0956136, 0.0947172, 0.0943838, 0.0951309, 0.100883, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }
@@ -143,14 +142,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00346356;
       rise_capacitance : 0.00346356;
-      fall_capacitance : 0.00337752;
+      fall_capacitance : 0.00337751;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
           index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.072054, 0.0766543, 0.101371, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          values ("0.0718099, 0.0770205, 0.101615, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
         }
       }
     }

@@ -1,7 +1,7 @@
 """Pin capacitance: charge into the pin over the swing, for both edges."""
 
 from slate.errors import MeasureError
-from slate.measure.constraint import RETRIES, RETRY_SHIFT, SHORT
+from slate.measure.constraint import RETRIES, RETRY_SHIFT
 from slate.measure.mpw import LAST_STEP
 from slate.session import number, pwl, render, spice_number, template
 
@@ -42,7 +42,6 @@ def block(cell, corner, pin, mask, levels):
             "last_step": spice_number(LAST_STEP),
             "retries": RETRIES,
             "retry_shift": spice_number(RETRY_SHIFT),
-            "short": spice_number(SHORT),
         },
     )
 

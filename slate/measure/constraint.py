@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from slate import cells
 from slate.errors import MeasureError
 from slate.measure import mpw
 from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
@@ -21,10 +22,6 @@ MAX_STEPS = 18  # a wide bracket of 2 x 4.4 ns reaches 0.5 ps in 15
 # moved by this much each time (tests/test_last_step.py).
 RETRIES = 2
 RETRY_SHIFT = 1.37e-12
-# ngspice ends a whole transient a few fs short of tstop, and an aborted one at
-# or before tlast, 3.3 ps short, so a transient that ends more than this short
-# was aborted.
-SHORT = 1e-12
 
 # relaxed run, upper and lower end, doublings and the bisection
 WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
@@ -75,9 +72,17 @@ def relaxed_key(bench, slew1, slew2):
 
 
 def relaxed_bench(cell, bench):
-    """The setup bench whose relaxed run moves Q to the target of this one: D far ahead of the edge, or through the open latch."""
-    for other in cell.constraints:
-        if (other.pin, other.related, other.kind, other.new) == (bench.pin, bench.related, "setup", bench.target):
+    """The setup bench whose relaxed run moves Q to the target of this one: D far ahead of the edge, or through the open latch.
+
+    It is taken from the same preparation: a latch opened 3 ns ahead gets the
+    relaxed delay of a latch opened 3 ns ahead, and one that starts
+    transparent from the operating point that of one that starts so.
+    """
+    listed = tuple(cell.constraints)
+    if cell.kind == "latch":
+        listed += cells.latch_benches(cell.name, 0.0) + cells.latch_benches(cell.name, cells.LATCH_OPEN)
+    for other in listed:
+        if (other.pin, other.related, other.kind, other.new) == (bench.pin, bench.related, "setup", bench.target) and ready(other) == ready(bench):
             return other
     raise MeasureError(f"{cell.name} {bench.key}: no setup bench moves {bench.judged} to {bench.target} for the relaxed delay")
 
@@ -109,7 +114,6 @@ def _common(cell, corner, bench, state):
         "before_volts": spice_number(bench.before * vdd),
         "retries": RETRIES,
         "retry_shift": spice_number(RETRY_SHIFT),
-        "short": spice_number(SHORT),
     }
     return fields, prefixes[bench.related], idle
 

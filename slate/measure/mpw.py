@@ -23,6 +23,16 @@ MAX_STEP = 10e-12
 LAST_FRACTION = 0.33
 LAST_STEP = LAST_FRACTION * MAX_STEP
 
+
+def short(max_step):
+    """How far before its stop time a transient may end and still count as whole (s).
+
+    ngspice ends a whole transient a few fs short of tstop, and an aborted one
+    at its last breakpoint or earlier, LAST_FRACTION of the maximum step short;
+    half of that tells the two apart at every step, 1 ps as at 10 ps.
+    """
+    return LAST_FRACTION * max_step / 2
+
 # worst case of one wide search: relaxed upper bracket, one re-run when the
 # settling window grows, the doublings, the lower bracket and the bisection
 WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
@@ -281,7 +291,7 @@ def init_block(cell, cap, extra=(), max_step=MAX_STEP):
             tag = _tag(index)
             names += [f"{kind}_{tag}" for kind in ("count", "result", "edge", "kind", "below", "steps", "delay")]
     lines = [f"let {name} = 0" for name in dict.fromkeys(names)]
-    lines += ["let total = 0", f"let cap = {int(cap)}", f"let step_max = {spice_number(max_step)}", f"let step_last = {spice_number(LAST_FRACTION * max_step)}"]
+    lines += ["let total = 0", f"let cap = {int(cap)}", f"let step_max = {spice_number(max_step)}", f"let step_last = {spice_number(LAST_FRACTION * max_step)}", f"let step_short = {spice_number(short(max_step))}"]
     return render(template("init.ctl"), {"declarations": "\n".join(lines), "saved": " ".join(saved(cell))})
 
 

@@ -1,7 +1,7 @@
 """The outputs of a flip-flop with its clear and preset asserted together (clear_preset_var1 and 2)."""
 
 from slate.errors import MeasureError
-from slate.measure.constraint import RETRIES, RETRY_SHIFT, SHORT
+from slate.measure.constraint import RETRIES, RETRY_SHIFT
 from slate.measure.mpw import BAND, LAST_STEP
 from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
 
@@ -54,7 +54,6 @@ def block(cell, corner, first):
             "last_step": spice_number(LAST_STEP),
             "retries": RETRIES,
             "retry_shift": spice_number(RETRY_SHIFT),
-            "short": spice_number(SHORT),
             "levels": "\n".join(f"let level_{pin.lower()} = v({pin})[n-1]" for pin in outputs),
             "fields": "".join(f" {pin}=$&level_{pin.lower()}" for pin in outputs),
         },

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:39:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -56,18 +56,18 @@ library (slate_sg13g2_tt) {
       clock : true;
       capacitance : 0.00374637;
       rise_capacitance : 0.00374637;
-      fall_capacitance : 0.00372735;
+      fall_capacitance : 0.00372734;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.107821, 0.108663, 0.115409, 0.11872, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.107943, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.128206, 0.127605, 0.126518, 0.129599, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.12784, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -85,10 +85,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.120463, 0.0785073, 0.0378906, -0.0370998", \
-                  "0.180041, 0.137412, 0.0948327, 0.0183427", \
-                  "0.310644, 0.262349, 0.207868, 0.122447", \
-                  "0.564154, 0.505038, 0.430452, 0.321676");
+          values ("0.120463, 0.0786261, 0.038267, -0.0363542", \
+                  "0.179932, 0.137417, 0.0947447, 0.0183532", \
+                  "0.31058, 0.262302, 0.20799, 0.122662", \
+                  "0.563992, 0.504988, 0.430538, 0.321927");
         }
       }
       timing () {
@@ -97,10 +97,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.041959, -0.0197148, 0.00682258, 0.0662062", \
-                  "-0.0975745, -0.0752723, -0.0480935, 0.0121831", \
-                  "-0.170177, -0.164644, -0.143737, -0.0851417", \
-                  "-0.268576, -0.282177, -0.310308, -0.262383");
+          values ("-0.0415078, -0.0200669, 0.00669194, 0.0659942", \
+                  "-0.096542, -0.0745969, -0.0477936, 0.0123976", \
+                  "-0.169699, -0.163993, -0.143395, -0.0849275", \
+                  "-0.268194, -0.280515, -0.310136, -0.262086");
         }
       }
     }
@@ -110,14 +110,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00448152;
       rise_capacitance : 0.00448152;
-      fall_capacitance : 0.00430159;
+      fall_capacitance : 0.00430158;
       max_transition : 2.5074;
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0898763, 0.0977725, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0896322, 0.29, 1.068, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:39:45Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:25:20Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -54,7 +54,7 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00279804;
       rise_capacitance : 0.00279804;
-      fall_capacitance : 0.0027815;
+      fall_capacitance : 0.00278149;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -62,10 +62,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.0451172, -0.0103452, -0.0853093, -0.206437", \
-                  "0.0970081, 0.0407822, -0.0354488, -0.161403", \
-                  "0.167087, 0.108325, 0.028089, -0.104624", \
-                  "0.280484, 0.216646, 0.128961, -0.0157194");
+          values ("0.0410566, -0.0133128, -0.0884744, -0.209598", \
+                  "0.0925684, 0.0369687, -0.0389637, -0.164492", \
+                  "0.161449, 0.10363, 0.0237632, -0.108129", \
+                  "0.271958, 0.209216, 0.121986, -0.0216248");
         }
       }
       timing () {
@@ -74,10 +74,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0369961, 0.0173914, 0.0930308, 0.225858", \
-                  "-0.0909848, -0.0348463, 0.0417544, 0.174998", \
-                  "-0.161212, -0.103303, -0.0232667, 0.113032", \
-                  "-0.275138, -0.212469, -0.125373, 0.0206453");
+          values ("-0.0338379, 0.0205455, 0.0961547, 0.228148", \
+                  "-0.0868086, -0.0311787, 0.0453462, 0.177754", \
+                  "-0.156048, -0.0983952, -0.0187452, 0.11669", \
+                  "-0.266738, -0.204819, -0.118225, 0.0268118");
         }
       }
     }
@@ -94,8 +94,8 @@ library (slate_sg13g2_tt) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0707113, 0.072626, 0.0783926, 0.0826797, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0707113, 0.29, 1.068, 4.179");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T10:33:03Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:27:58Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -65,12 +65,12 @@ library (slate_sg13g2_tt) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0934163, 0.0941462, 0.103324, 0.11225, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0935384, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.126742, 0.126147, 0.125175, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.126619, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -81,7 +81,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : data;
       capacitance : 0.00213428;
       rise_capacitance : 0.00213428;
-      fall_capacitance : 0.00212415;
+      fall_capacitance : 0.00212414;
       max_transition : 2.5074;
     }
     pin (RESET_B) {
@@ -96,8 +96,8 @@ library (slate_sg13g2_tt) {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.146761, 0.147449, 0.152885, 0.166127, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.147005, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -108,7 +108,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_in;
       capacitance : 0.00201541;
       rise_capacitance : 0.00201541;
-      fall_capacitance : 0.0019611;
+      fall_capacitance : 0.00196109;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -118,7 +118,7 @@ library (slate_sg13g2_tt) {
       nextstate_type : scan_enable;
       capacitance : 0.00418174;
       rise_capacitance : 0.00418174;
-      fall_capacitance : 0.00415114;
+      fall_capacitance : 0.00415113;
       max_transition : 2.5074;
     }
     pin (SET_B) {
@@ -127,14 +127,14 @@ library (slate_sg13g2_tt) {
       related_ground_pin : VSS;
       capacitance : 0.00622386;
       rise_capacitance : 0.00622386;
-      fall_capacitance : 0.00606287;
+      fall_capacitance : 0.00606286;
       max_transition : 2.5074;
       timing () {
         related_pin : "SET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0879232, 0.0935, 0.118827, 0.133627, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.087679, 0.29, 1.068, 4.179");
         }
       }
     }

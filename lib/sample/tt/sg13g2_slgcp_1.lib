@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T09:08:14Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T22:15:58Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -59,18 +59,18 @@ library (slate_sg13g2_tt) {
       clock_gate_clock_pin : true;
       capacitance : 0.00617396;
       rise_capacitance : 0.00617396;
-      fall_capacitance : 0.00607707;
+      fall_capacitance : 0.00607706;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0381, 0.04785, 0.052725, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0625326, 0.0671328, 0.0782705, 0.0843887, 0.087875, 0.096, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.0619222, 0.29, 1.068, 4.179");
         }
         fall_constraint (mpw_constraint) {
-          index_1 ("0.005, 0.0186, 0.0576, 0.06735, 0.0771, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.103426, 0.103103, 0.110771, 0.115058, 0.1285, 0.161, 0.29, 0.549, 1.068, 2.105, 4.179");
+          index_1 ("0.005, 0.174, 0.6408, 2.5074");
+          values ("0.10306, 0.29, 1.068, 4.179");
         }
       }
     }
@@ -81,7 +81,7 @@ library (slate_sg13g2_tt) {
       clock_gate_enable_pin : true;
       capacitance : 0.00279931;
       rise_capacitance : 0.00279931;
-      fall_capacitance : 0.0027849;
+      fall_capacitance : 0.00278489;
       max_transition : 2.5074;
     }
     pin (SCE) {
@@ -91,7 +91,7 @@ library (slate_sg13g2_tt) {
       clock_gate_test_pin : true;
       capacitance : 0.00269038;
       rise_capacitance : 0.00269038;
-      fall_capacitance : 0.00266953;
+      fall_capacitance : 0.00266952;
       max_transition : 2.5074;
     }
     pin (int_GATE) {

@@ -13,7 +13,7 @@ Set-up creates `.venv` with `python3 -m venv` when it is missing, installs the p
 
 `make lib` runs `configs/lib.toml`, the full refined library at every corner. `characterize` runs one ngspice session per cell and corner and writes its result to `build/results/NAME/CORNER/CELL.json`. `summary` and the unseen check then judge the results, and a table that the unseen check finds over its bound is left out and listed in `signoff/pending`. `write` turns the results into `build/lib/CORNER/*.lib`, `install` copies a corner's files to `lib/` only when every session of that corner succeeded, `sample-lib` writes the CI sample's subset to `lib/sample/`, and `corners` writes the corner table.
 
-Every configuration names its step setting in `[setting]` (method, reltol, trtol and the maximum step). `python -m slate study` runs the convergence study of `doc/method.rst`: a fixed list of points of every arc kind, under a reference setting (gear with a 1 ps maximum step) and under candidate settings, each with a sweep of verdicts in 0.5 ps steps around every point. It writes `reports/study.md` and `reports/study.json`, and keeps each session's outcome in its run folder, so that a study that gains a setting runs only the new sessions.
+Every configuration names its step setting in `[setting]` (method, reltol, trtol and the maximum step). `python -m slate study` runs the convergence study of `doc/method.rst`: a fixed list of points of every arc kind, under a reference setting (gear with a 1 ps maximum step) and under candidate settings, each with a sweep of verdicts in 0.5 ps steps around every point. It writes `reports/study.md` and `reports/study.json`, and keeps each session's outcome in its run folder, so that a study that gains a setting runs only the new sessions. A configuration whose setting the study did not pass is refused when it is loaded; both configurations take trap with the default tolerances and a 5 ps maximum step.
 
 `characterize` prints a line for every point that a session finishes, with the session's round, its points done of those the round asked for, and the whole run's points done, points planned and transients so far:
 
@@ -99,10 +99,10 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 |---|---:|---:|
 | set-up (venv, install, tool check) | 1 | 69 (venv 7, tools 62) |
 | tests, the reference setting's included | 5 | 248 |
-| sample characterisation | 21 | 621 |
-| unseen slews on the sample | 16 | 602 |
-| regression sample and ring oscillator | 6 | not built |
+| sample characterisation | 15 | 621 |
+| unseen slews on the sample | 25 | 602 |
+| regression sample and ring oscillator | 3 | not built |
 | signoff runs: the sample with both faults, then the library at five corners | 11 | 450 (193 + 257) |
 | total | 60 | 1992 |
 
-The lines moved three times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting and took 248 s in the CI run at 82d1bd4 (DR-23). The last CI run in the table is `.ci/run` on a fresh clone of main at commit 82d1bd4 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 1240 s on two cores and the unseen check 958 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.
+The lines moved four times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting (DR-23). Under the 5 ps step the sample re-measures four points of each pulse-width table, and its line went from 21 to 15 minutes, while the unseen check, which still holds every whole committed table to its bound, went from 16 to 25 and took three minutes from the regression line (TS-2). The last CI run in the table is `.ci/run` on a fresh clone of main at commit 82d1bd4 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 872 s on two cores and the unseen check 1476 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.

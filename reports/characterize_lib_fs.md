@@ -11,27 +11,27 @@ The first point of every table must be limited by the cell, not by T/0.6.
 
 | cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search | delay over guess |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | CLK high | 9 | 0.0966 | 95.0 | 95.6 | none |  | 3.6 | 0.66 |
-| sg13g2_sdfbbp_1 | CLK low | 11 | 0.08685 | 133.5 | 132.8 | none |  | 4.6 | 0.68 |
-| sg13g2_sdfbbp_1 | SET_B low | 9 | 0.0966 | 92.6 | 98.6 | none |  | 5.6 | 0.31 |
-| sg13g2_sdfbbp_1 | RESET_B low | 12 | 0.11595 | 150.4 | 151.1 | none |  | 5.8 | 0.51 |
-| sg13g2_dfrbp_2 | CLK high | 10 | 0.0966 | 126.0 | 126.6 | none |  | 4.2 | 0.54 |
-| sg13g2_dfrbp_2 | CLK low | 11 | 0.08685 | 137.0 | 136.6 | none |  | 5.1 | 0.54 |
-| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 101.7 | 106.6 | none |  | 5.8 | 0.68 |
-| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 108.4 | 109.1 | none |  | 4.0 | 0.45 |
-| sg13g2_dfrbp_1 | CLK low | 11 | 0.08685 | 135.3 | 134.9 | none |  | 5.1 | 0.45 |
-| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.174 | 96.8 | 105.2 | none |  | 5.5 | 0.58 |
-| sg13g2_slgcp_1 | CLK high | 11 | 0.0576 | 60.5 | 65.3 | none |  | 6.3 | 0.18 |
-| sg13g2_slgcp_1 | CLK low | 10 | 0.0771 | 108.7 | 108.3 | none |  | 4.2 | 0.19 |
-| sg13g2_dllrq_1 | GATE_N low | 11 | 0.0771 | 104.6 | 103.3 | none |  | 5.6 | 0.50 |
-| sg13g2_dllrq_1 | RESET_B low | 10 | 0.0771 | 75.5 | 80.4 | none |  | 5.4 | 0.20 |
-| sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 72.4 | 74.0 | none |  | 5.1 | 0.36 |
+| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 108.6 | 108.9 | none |  | 4.0 | 0.45 |
+| sg13g2_dfrbp_1 | CLK low | 11 | 0.08685 | 134.9 | 134.5 | none |  | 5.1 | 0.45 |
+| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.174 | 96.6 | 105.8 | none |  | 5.5 | 0.58 |
+| sg13g2_dllrq_1 | GATE_N low | 11 | 0.0771 | 103.9 | 103.3 | none |  | 4.6 | 0.50 |
+| sg13g2_dllrq_1 | RESET_B low | 10 | 0.0771 | 75.2 | 80.9 | none |  | 5.4 | 0.20 |
+| sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 72.5 | 74.0 | none |  | 5.1 | 0.36 |
+| sg13g2_sdfbbp_1 | CLK high | 9 | 0.0966 | 95.1 | 95.4 | none |  | 3.6 | 0.66 |
+| sg13g2_sdfbbp_1 | CLK low | 11 | 0.08685 | 133.1 | 132.7 | none |  | 4.6 | 0.67 |
+| sg13g2_sdfbbp_1 | SET_B low | 9 | 0.0966 | 92.3 | 99.0 | none |  | 5.6 | 0.31 |
+| sg13g2_sdfbbp_1 | RESET_B low | 11 | 0.11595 | 150.5 | 151.3 | none |  | 5.5 | 0.51 |
+| sg13g2_dfrbp_2 | CLK high | 10 | 0.0966 | 126.0 | 126.4 | none |  | 4.2 | 0.54 |
+| sg13g2_dfrbp_2 | CLK low | 11 | 0.08685 | 136.8 | 136.3 | none |  | 5.1 | 0.54 |
+| sg13g2_dfrbp_2 | RESET_B low | 10 | 0.11595 | 101.4 | 107.2 | none |  | 5.0 | 0.69 |
+| sg13g2_slgcp_1 | CLK high | 11 | 0.0576 | 60.1 | 65.2 | none |  | 6.3 | 0.18 |
+| sg13g2_slgcp_1 | CLK low | 10 | 0.0771 | 108.3 | 108.0 | none |  | 4.2 | 0.19 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |
-|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | lib/fs 2026-12-20T04:51:06Z | 5 | 791 | 15 | 1150.0 |
-| sg13g2_dfrbp_2 | lib/fs 2026-12-20T04:57:12Z | 5 | 429 | 10 | 428.8 |
-| sg13g2_dfrbp_1 | lib/fs 2026-12-20T05:07:54Z | 5 | 409 | 10 | 391.5 |
-| sg13g2_slgcp_1 | lib/fs 2026-12-20T05:11:38Z | 5 | 242 | 7 | 108.4 |
-| sg13g2_dllrq_1 | lib/fs 2026-12-20T05:13:55Z | 5 | 289 | 10 | 122.6 |
-| sg13g2_dlhq_1 | lib/fs 2026-12-20T05:14:48Z | 5 | 149 | 4 | 67.7 |
+| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/fs 2026-12-20T21:14:31Z | 5 | 409 | 10 | 506.6 | 87 |
+| sg13g2_dllrq_1 | lib/fs 2026-12-20T21:24:04Z | 5 | 266 | 9 | 178.7 | 94 |
+| sg13g2_dlhq_1 | lib/fs 2026-12-20T21:27:44Z | 5 | 149 | 4 | 91.8 | 94 |
+| sg13g2_sdfbbp_1 | lib/fs 2026-12-20T21:46:26Z | 5 | 781 | 15 | 1209.9 | 118 |
+| sg13g2_dfrbp_2 | lib/fs 2026-12-20T22:13:27Z | 5 | 443 | 11 | 617.0 | 119 |
+| sg13g2_slgcp_1 | lib/fs 2026-12-20T22:21:02Z | 5 | 242 | 7 | 165.1 | 119 |

@@ -11,27 +11,27 @@ The first point of every table must be limited by the cell, not by T/0.6.
 
 | cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search | delay over guess |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | CLK high | 11 | 0.06735 | 93.1 | 93.9 | none |  | 3.5 | 0.65 |
-| sg13g2_sdfbbp_1 | CLK low | 11 | 0.0771 | 117.5 | 117.1 | none |  | 4.6 | 0.65 |
-| sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0771 | 80.7 | 86.1 | none |  | 4.8 | 0.29 |
-| sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.0966 | 142.0 | 142.4 | none |  | 4.3 | 0.45 |
-| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 123.9 | 124.7 | none |  | 4.0 | 0.53 |
-| sg13g2_dfrbp_2 | CLK low | 12 | 0.072225 | 120.6 | 120.3 | none |  | 5.0 | 0.52 |
-| sg13g2_dfrbp_2 | RESET_B low | 12 | 0.0966 | 95.0 | 95.6 | none |  | 6.5 | 0.68 |
-| sg13g2_dfrbp_1 | CLK high | 10 | 0.0771 | 106.7 | 107.6 | none |  | 3.5 | 0.44 |
-| sg13g2_dfrbp_1 | CLK low | 11 | 0.0771 | 118.8 | 118.4 | none |  | 5.1 | 0.44 |
-| sg13g2_dfrbp_1 | RESET_B low | 10 | 0.0966 | 84.4 | 89.7 | none |  | 6.2 | 0.57 |
-| sg13g2_slgcp_1 | CLK high | 9 | 0.0576 | 65.6 | 69.8 | none |  | 4.3 | 0.20 |
-| sg13g2_slgcp_1 | CLK low | 9 | 0.0966 | 96.1 | 95.8 | none |  | 3.6 | 0.19 |
-| sg13g2_dllrq_1 | GATE_N low | 10 | 0.0576 | 85.8 | 84.6 | none |  | 5.3 | 0.45 |
-| sg13g2_dllrq_1 | RESET_B low | 9 | 0.0576 | 68.1 | 72.3 | none |  | 4.3 | 0.17 |
+| sg13g2_dfrbp_1 | CLK high | 10 | 0.0771 | 106.8 | 107.5 | none |  | 3.5 | 0.44 |
+| sg13g2_dfrbp_1 | CLK low | 11 | 0.0771 | 118.7 | 118.1 | none |  | 5.1 | 0.44 |
+| sg13g2_dfrbp_1 | RESET_B low | 10 | 0.0966 | 84.1 | 90.2 | none |  | 6.0 | 0.57 |
+| sg13g2_dllrq_1 | GATE_N low | 10 | 0.0576 | 85.6 | 84.8 | none |  | 4.2 | 0.45 |
+| sg13g2_dllrq_1 | RESET_B low | 9 | 0.0576 | 67.9 | 72.6 | none |  | 4.3 | 0.17 |
 | sg13g2_dlhq_1 | GATE high | 12 | 0.052725 | 69.6 | 71.9 | none |  | 5.5 | 0.37 |
+| sg13g2_sdfbbp_1 | CLK high | 11 | 0.06735 | 93.1 | 93.9 | none |  | 3.5 | 0.65 |
+| sg13g2_sdfbbp_1 | CLK low | 11 | 0.0771 | 117.3 | 116.8 | none |  | 4.6 | 0.65 |
+| sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0771 | 80.6 | 86.4 | none |  | 4.8 | 0.29 |
+| sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.0966 | 142.2 | 142.5 | none |  | 4.3 | 0.45 |
+| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 124.1 | 124.6 | none |  | 4.0 | 0.53 |
+| sg13g2_dfrbp_2 | CLK low | 12 | 0.072225 | 120.5 | 120.0 | none |  | 5.0 | 0.52 |
+| sg13g2_dfrbp_2 | RESET_B low | 11 | 0.0966 | 94.9 | 95.6 | none |  | 5.7 | 0.68 |
+| sg13g2_slgcp_1 | CLK high | 9 | 0.0576 | 64.5 | 69.8 | none |  | 4.3 | 0.19 |
+| sg13g2_slgcp_1 | CLK low | 9 | 0.0966 | 95.7 | 95.1 | none |  | 3.6 | 0.19 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |
-|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | lib/sf 2026-12-20T04:51:06Z | 5 | 739 | 14 | 1074.7 |
-| sg13g2_dfrbp_2 | lib/sf 2026-12-20T04:56:56Z | 6 | 508 | 12 | 511.3 |
-| sg13g2_dfrbp_1 | lib/sf 2026-12-20T05:06:39Z | 5 | 486 | 13 | 448.3 |
-| sg13g2_slgcp_1 | lib/sf 2026-12-20T05:11:20Z | 3 | 186 | 5 | 90.4 |
-| sg13g2_dllrq_1 | lib/sf 2026-12-20T05:13:30Z | 4 | 216 | 6 | 91.5 |
-| sg13g2_dlhq_1 | lib/sf 2026-12-20T05:14:38Z | 6 | 175 | 5 | 69.8 |
+| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/sf 2026-12-20T21:14:31Z | 5 | 482 | 13 | 567.2 | 90 |
+| sg13g2_dllrq_1 | lib/sf 2026-12-20T21:23:56Z | 4 | 193 | 5 | 112.3 | 94 |
+| sg13g2_dlhq_1 | lib/sf 2026-12-20T21:27:03Z | 6 | 175 | 5 | 112.4 | 94 |
+| sg13g2_sdfbbp_1 | lib/sf 2026-12-20T21:45:56Z | 5 | 739 | 14 | 1126.5 | 118 |
+| sg13g2_dfrbp_2 | lib/sf 2026-12-20T22:06:43Z | 6 | 494 | 12 | 707.5 | 119 |
+| sg13g2_slgcp_1 | lib/sf 2026-12-20T22:18:41Z | 3 | 195 | 6 | 140.1 | 119 |

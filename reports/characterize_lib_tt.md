@@ -11,21 +11,21 @@ The first point of every table must be limited by the cell, not by T/0.6.
 
 | cell | table | points | edge-limited from (ns) | ours at 0.005 ns (ps) | ours at 0.0186 ns (ps) | kit at 0.0186 ns (ps) | difference | transients per search | delay over guess |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | CLK high | 11 | 0.06735 | 93.4 | 94.1 | 95.8 | -1.8% | 3.5 | 0.83 |
-| sg13g2_sdfbbp_1 | CLK low | 10 | 0.0771 | 126.7 | 126.1 | 127.9 | -1.3% | 4.2 | 0.83 |
-| sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0966 | 87.9 | 93.5 | 92.6 | +0.9% | 6.0 | 0.39 |
-| sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.174 | 146.8 | 147.4 | 140.7 | +4.8% | 5.2 | 0.60 |
-| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 126.1 | 126.9 | 137.5 | -7.7% | 4.0 | 0.67 |
-| sg13g2_dfrbp_2 | CLK low | 10 | 0.0966 | 129.9 | 129.3 | 131.1 | -1.3% | 4.8 | 0.67 |
-| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 97.6 | 99.2 | 115.1 | -13.7% | 5.0 | 0.80 |
-| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 107.8 | 108.7 | 111.8 | -2.8% | 4.0 | 0.55 |
-| sg13g2_dfrbp_1 | CLK low | 10 | 0.0966 | 128.2 | 127.6 | 131.1 | -2.6% | 4.8 | 0.55 |
-| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.0966 | 89.9 | 97.8 | 111.8 | -12.6% | 4.4 | 0.67 |
-| sg13g2_slgcp_1 | CLK high | 12 | 0.052725 | 62.5 | 67.1 | 230.4 | -70.9% | 6.0 | 0.24 |
-| sg13g2_slgcp_1 | CLK low | 11 | 0.0771 | 103.4 | 103.1 | 102.2 | +0.9% | 4.6 | 0.25 |
-| sg13g2_dllrq_1 | GATE_N low | 10 | 0.0966 | 96.1 | 94.7 | 108.6 | -12.8% | 6.5 | 0.59 |
-| sg13g2_dllrq_1 | RESET_B low | 9 | 0.0966 | 72.1 | 76.7 | 179.1 | -57.2% | 5.7 | 0.22 |
+| sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 107.9 | 108.4 | 111.8 | -3.0% | 4.0 | 0.55 |
+| sg13g2_dfrbp_1 | CLK low | 10 | 0.0966 | 127.8 | 127.4 | 131.1 | -2.8% | 4.8 | 0.55 |
+| sg13g2_dfrbp_1 | RESET_B low | 8 | 0.0966 | 89.6 | 98.4 | 111.8 | -12.0% | 4.8 | 0.67 |
+| sg13g2_dllrq_1 | GATE_N low | 11 | 0.0966 | 95.6 | 94.7 | 108.6 | -12.8% | 6.2 | 0.59 |
+| sg13g2_dllrq_1 | RESET_B low | 9 | 0.0966 | 71.8 | 77.0 | 179.1 | -57.0% | 5.7 | 0.22 |
 | sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 70.7 | 72.6 | 79.8 | -9.0% | 5.1 | 0.46 |
+| sg13g2_sdfbbp_1 | CLK high | 11 | 0.06735 | 93.5 | 94.3 | 95.8 | -1.6% | 3.5 | 0.83 |
+| sg13g2_sdfbbp_1 | CLK low | 10 | 0.0771 | 126.6 | 126.0 | 127.9 | -1.4% | 4.2 | 0.82 |
+| sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0966 | 87.7 | 93.9 | 92.6 | +1.3% | 6.0 | 0.39 |
+| sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.174 | 147.0 | 147.5 | 140.7 | +4.8% | 5.2 | 0.60 |
+| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 126.0 | 126.6 | 137.5 | -7.9% | 4.0 | 0.67 |
+| sg13g2_dfrbp_2 | CLK low | 10 | 0.0966 | 129.7 | 129.1 | 131.1 | -1.5% | 4.8 | 0.67 |
+| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 97.3 | 99.7 | 115.1 | -13.3% | 5.0 | 0.80 |
+| sg13g2_slgcp_1 | CLK high | 12 | 0.052725 | 61.9 | 67.3 | 230.4 | -70.8% | 6.0 | 0.24 |
+| sg13g2_slgcp_1 | CLK low | 11 | 0.0771 | 103.1 | 102.6 | 102.2 | +0.3% | 4.6 | 0.25 |
 
 Setup and hold tables, index_1 the transition of the constrained pin and index_2 that of the related pin.
 The kit column is the shipped table read at (0.0186, 0.0186) ns. Transients per search count the grid
@@ -34,24 +34,24 @@ delay over the guess that set the window of its relaxed run.
 
 | cell | table | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | points that fell back | delay over guess |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D setup_rising rise to CLK | 10 x 11 | 120.5 | 112.5 | +8.0 ps (+7%) | 8.7 | 3 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising rise to CLK | 10 x 11 | 120.5 | 112.5 | +8.0 ps (+7%) | 8.6 | 2 | 0.66 |
 | sg13g2_dfrbp_1 | D setup_rising fall to CLK | 11 x 10 | 119.1 | 114.9 | +4.2 ps (+4%) | 8.8 | 2 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising rise to CLK | 10 x 10 | -42.0 | -56.2 | +14.3 ps (+25%) | 8.5 | 4 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising rise to CLK | 10 x 10 | -41.5 | -56.2 | +14.7 ps (+26%) | 8.5 | 4 | 0.61 |
 | sg13g2_dfrbp_1 | D hold_rising fall to CLK | 10 x 8 | -20.8 | -31.8 | +11.0 ps (+35%) | 8.8 | 2 | 0.66 |
-| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | 9 x 10 | 83.5 | 80.7 | +2.8 ps (+3%) | 8.7 | 3 | 0.61 |
-| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | 10 x 8 | 92.0 | 92.9 | -0.9 ps (-1%) | 8.7 | 5 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | 9 x 9 | -72.2 | -66.0 | -6.2 ps (-9%) | 8.7 | 2 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | 9 x 8 | -85.7 | -83.1 | -2.6 ps (-3%) | 8.7 | 7 | 0.61 |
-| sg13g2_dlhq_1 | D setup_falling rise to GATE | 10 x 8 | 96.6 | 102.7 | -6.1 ps (-6%) | 8.7 | 4 | 0.59 |
-| sg13g2_dlhq_1 | D setup_falling fall to GATE | 9 x 10 | 45.1 | 46.5 | -1.3 ps (-3%) | 8.6 | 2 | 0.53 |
-| sg13g2_dlhq_1 | D hold_falling rise to GATE | 9 x 8 | -90.7 | -95.4 | +4.7 ps (+5%) | 8.5 | 3 | 0.53 |
-| sg13g2_dlhq_1 | D hold_falling fall to GATE | 10 x 10 | -37.0 | -36.7 | -0.3 ps (-1%) | 8.6 | 2 | 0.59 |
+| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | 9 x 10 | 78.5 | 80.7 | -2.2 ps (-3%) | 8.7 | 3 | 0.61 |
+| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | 9 x 8 | 90.2 | 92.9 | -2.7 ps (-3%) | 8.8 | 5 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 8.7 | 2 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | 9 x 8 | -83.9 | -83.1 | -0.8 ps (-1%) | 8.6 | 6 | 0.61 |
+| sg13g2_dlhq_1 | D setup_falling rise to GATE | 9 x 8 | 94.3 | 102.7 | -8.4 ps (-8%) | 8.7 | 4 | 0.58 |
+| sg13g2_dlhq_1 | D setup_falling fall to GATE | 9 x 10 | 41.1 | 46.5 | -5.4 ps (-12%) | 8.6 | 2 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling rise to GATE | 9 x 8 | -88.4 | -95.4 | +6.9 ps (+7%) | 8.5 | 3 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling fall to GATE | 9 x 10 | -33.8 | -36.7 | +2.8 ps (+8%) | 8.6 | 2 | 0.58 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds |
-|---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-20T10:33:03Z | 5 | 737 | 13 | 576.3 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-20T11:58:39Z | 5 | 384 | 7 | 218.2 |
-| sg13g2_dfrbp_1 | lib/tt 2026-12-20T09:39:45Z | 10 | 5700 | 18 | 9183.5 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-20T09:08:14Z | 6 | 272 | 9 | 101.4 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-20T09:39:45Z | 7 | 4507 | 26 | 3736.3 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-20T09:39:45Z | 10 | 4643 | 16 | 3516.6 |
+| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/tt 2026-12-20T21:14:31Z | 10 | 5698 | 17 | 7132.7 | 126 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-20T21:14:31Z | 8 | 4376 | 24 | 3812.3 | 119 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-20T21:25:20Z | 8 | 4362 | 16 | 3506.4 | 119 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-20T21:27:58Z | 5 | 737 | 13 | 1073.3 | 104 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-20T21:54:02Z | 5 | 384 | 7 | 504.3 | 118 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-20T22:15:58Z | 6 | 272 | 9 | 162.1 | 119 |
