@@ -97,12 +97,12 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | 1 | 69 (venv 7, tools 62) |
-| tests, the reference setting's included | 5 | 248 |
-| sample characterisation | 15 | 621 |
-| unseen slews on the sample | 25 | 602 |
+| set-up (venv, install, tool check) | 1 | 53 (venv 5, tools 48) |
+| tests, the reference setting's included | 5 | 224 |
+| sample characterisation | 15 | 494 |
+| unseen slews on the sample | 25 | 841 |
 | regression sample and ring oscillator | 3 | not built |
-| signoff runs: the sample with both faults, then the library at five corners | 11 | 450 (193 + 257) |
-| total | 60 | 1992 |
+| signoff runs: the sample with both faults, then the library at five corners | 11 | 326 (135 + 191) |
+| total | 60 | 1938 |
 
-The lines moved four times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting (DR-23). Under the 5 ps step the sample re-measures four points of each pulse-width table, and its line went from 21 to 15 minutes, while the unseen check, which still holds every whole committed table to its bound, went from 16 to 25 and took three minutes from the regression line (TS-2). The last CI run in the table is `.ci/run` on a fresh clone of main at commit 82d1bd4 on 2026-12-20, held to two cores with `taskset -c 0,1` and an empty HOME. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 872 s on two cores and the unseen check 1476 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.
+The lines moved four times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting (DR-23). Under the 5 ps step the sample re-measures four points of each pulse-width table, and its line went from 21 to 15 minutes, while the unseen check, which still holds every whole committed table to its bound, went from 16 to 25 and took three minutes from the regression line (TS-2). The last CI run in the table is `.ci/run` on a fresh clone of main at commit cb79434 on 2026-12-20 (23:52 to 00:25 UTC), held to two cores with `taskset -c 0,1` and an empty HOME. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. At that price the sample needs 872 s on two cores and the unseen check 1476 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.
