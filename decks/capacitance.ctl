@@ -12,7 +12,7 @@ while settled lt 0.5
   let n = length(time)
   let tend = time[n-1]
   let settled = 1
-  if tend lt tstop - step_short
+  if tend lt tstop - {{short}}
     if tries lt {{retries}}
       echo "slate retry cap {{pin}} side={{mask}} tend=$&tend tstop=$&tstop"
       destroy

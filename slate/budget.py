@@ -3,10 +3,10 @@
 import sys
 
 from slate import cells, constraint_tables
-from slate.characterize import ROOT, committed_tables, select_points
+from slate.characterize import ROOT, committed_tables
 from slate.errors import SlateError
 from slate.measure import capacitance, constraint, mpw
-from slate.table import Table1, Table2, unseen_points
+from slate.table import Table1, Table2, select_points, unseen_points
 from slate.unseen import plan2
 
 KEYS = ("minutes_two_cores", "unseen_minutes_two_cores", "core_seconds_per_transient", "unseen_core_seconds_per_transient", "slowest_factor", "lines", "reference")

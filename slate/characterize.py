@@ -13,7 +13,7 @@ from slate import constraint_tables
 from slate.errors import SlateError
 from slate.measure import capacitance, constraint, mpw, state
 from slate.session import Session
-from slate.table import Table1, Table2, refine_candidates
+from slate.table import Table1, Table2, refine_candidates, select_points
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_ADDITIONS = 8
@@ -82,25 +82,6 @@ def committed_tables(library, cell):
     return tables
 
 
-def select_points(index, values, points, label):
-    """The part of a pulse-width table at the given index values, each of which must be one of its index.
-
-    A point matches an index value within a millionth of itself, as in
-    constraint_tables.select, so that a sample cuts both kinds of table alike.
-    """
-    if not points:
-        return list(index), list(values)
-    taken = []
-    for point in points:
-        match = [n for n, value in enumerate(index) if abs(value - point) <= 1e-6 * point]
-        if not match:
-            raise SlateError(f"{label}: {point * 1e9:.6g} ns is not an index value ({', '.join(f'{v * 1e9:.6g}' for v in index)})")
-        if match[0] in taken:
-            raise SlateError(f"{label}: {point * 1e9:.6g} ns picks index value {index[match[0]] * 1e9:.6g} ns a second time")
-        taken.append(match[0])
-    return [index[n] for n in taken], [values[n] for n in taken]
-
-
 def session_cap(points, check=False, share=FALLBACK_SHARE, cpoints=(), relaxed=0):
     """Transient cap of a round: every point at its priced count, plus a share of points run again wide.
 
@@ -153,7 +134,8 @@ class Worker:
         self.netlist_text = netlist_text
         self.quiet = quiet
         folder = folder or run_folder(config.name, corner_name, cell_name, self.root)
-        self.session = Session(self.cell, self.corner, folder, options=config.setting.options, short=mpw.short(config.setting.max_step))
+        # capacitance and joint-state transients keep the breakpoint of the 10 ps default
+        self.session = Session(self.cell, self.corner, folder, options=config.setting.options, short=min(mpw.short(config.setting.max_step), mpw.short(mpw.MAX_STEP)))
         self.core_seconds = []
         self.rounds = []
         self.label = f"{cell_name} {corner_name}"

@@ -1,5 +1,6 @@
 """Run configurations, read from configs/NAME.toml."""
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -60,8 +61,6 @@ STUDY = Path(__file__).resolve().parent.parent / "reports" / "study.json"
 
 def studied(setting, where, study=STUDY):
     """Refuse a setting that the convergence study did not pass."""
-    import json
-
     if not Path(study).is_file():
         raise SlateError(f"{where}: the convergence study's report {study} is missing, so setting {setting.label} cannot be checked; run python -m slate study")
     try:

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from slate import kit
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND, Seed
-from slate.table import Table2
+from slate.table import Table2, index_positions
 
 # a point seeded from the neighbours' slope gets a bracket of this at least
 Q_FIRST_STEP = 10e-12
@@ -100,16 +100,7 @@ def select(index_1, index_2, values, points, label):
     if not points:
         return list(index_1), list(index_2), [list(row) for row in values]
 
-    def positions(index, axis):
-        found = []
-        for point in points:
-            match = [n for n, value in enumerate(index) if abs(value - point) <= 1e-6 * point]
-            if not match:
-                raise SlateError(f"{label}: {point * 1e9:.6g} ns is not an index value of axis {axis} ({', '.join(f'{v * 1e9:.6g}' for v in index)})")
-            found.append(match[0])
-        return found
-
-    rows, columns = positions(index_1, 1), positions(index_2, 2)
+    rows, columns = index_positions(index_1, points, label, 1), index_positions(index_2, points, label, 2)
     return [index_1[i] for i in rows], [index_2[j] for j in columns], [[values[i][j] for j in columns] for i in rows]
 
 

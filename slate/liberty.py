@@ -8,7 +8,7 @@ from pathlib import Path
 
 from slate import __version__, cells, kit
 from slate.errors import SlateError
-from slate.table import TableError, check_index, check_values
+from slate.table import TableError, check_index, check_values, select_points
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -473,8 +473,6 @@ def keep_constraints(result, keys, named_by="the configuration", points=None):
 
 def cut_pulse_widths(result, points):
     """Cut every pulse-width table of a result to the given index values (s)."""
-    from slate.characterize import select_points
-
     for arc in result.arcs:
         try:
             arc.index, arc.values = select_points(arc.index, arc.values, points, f"{result.path} {arc.pin}_{arc.pulse}")

@@ -25,6 +25,27 @@ FATAL = (
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Largest step of a session whose configuration gives none, and of the
+# capacitance and joint-state transients, whose breakpoint it sets (s). The
+# search transients take the configuration's [setting].
+MAX_STEP = 10e-12
+
+# The last step of every transient, set by a breakpoint of the pulsed source
+# this share of the maximum step before the stop time. Without it a transient
+# whose quiet steps land within ulps of its stop time aborts there
+# (tests/test_last_step.py).
+LAST_FRACTION = 0.33
+
+
+def short(max_step):
+    """How far before its stop time a transient may end and still count as whole (s).
+
+    ngspice ends a whole transient a few fs short of tstop, and an aborted one
+    at its last breakpoint or earlier, LAST_FRACTION of the maximum step short;
+    half of that tells the two apart at every step.
+    """
+    return LAST_FRACTION * max_step / 2
+
 
 def render(template, values):
     """Fill {{key}} fields; a field left unfilled is an error."""
@@ -128,7 +149,7 @@ class Session:
     core_seconds: float = 0.0
     resident_mb: float = 0.0  # largest resident size of the last round's ngspice
     cap: int = 0  # pulse-width transients this round may run
-    short: float = 1.65e-12  # a transient that ends further before its stop time was aborted: mpw.short of the step, 10 ps unless given
+    short: float = short(MAX_STEP)  # a transient that ends further before its stop time was aborted
 
     def deck(self):
         ports = kit.cell_ports(self.cell.name)

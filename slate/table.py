@@ -125,3 +125,25 @@ def unseen_points_2d(index_1, index_2):
                 float(lower_2[interval_2] + fraction_2 * width_2[interval_2]),
             ))
     return points
+
+
+def index_positions(index, points, label, axis=""):
+    """Where each point lies in an index, matched within a millionth of itself; a point off the index, or two on one value, is refused."""
+    where = f" of axis {axis}" if axis else ""
+    found = []
+    for point in points:
+        match = [n for n, value in enumerate(index) if abs(value - point) <= 1e-6 * point]
+        if not match:
+            raise SlateError(f"{label}: {point * 1e9:.6g} ns is not an index value{where} ({', '.join(f'{v * 1e9:.6g}' for v in index)})")
+        if match[0] in found:
+            raise SlateError(f"{label}: {point * 1e9:.6g} ns picks index value {index[match[0]] * 1e9:.6g} ns{where} a second time")
+        found.append(match[0])
+    return found
+
+
+def select_points(index, values, points, label):
+    """The part of a 1-D table at the given index values; without points the whole table."""
+    if not points:
+        return list(index), list(values)
+    taken = index_positions(index, points, label)
+    return [index[n] for n in taken], [values[n] for n in taken]

@@ -135,7 +135,7 @@ TT = kit.CORNERS["tt"]
 def carries_the_retry_loop(text, kind, head):
     assert f"let tlast = tstop - {spice_number(mpw.LAST_STEP)}\n" in text
     assert f" + tries * {spice_number(constraint.RETRY_SHIFT)}\n" in text
-    assert "if tend lt tstop - step_short\n" in text
+    assert f"if tend lt tstop - {spice_number(mpw.short(mpw.MAX_STEP))}\n" in text
     assert f"if tries lt {constraint.RETRIES}\n" in text
     assert f'echo "slate retry {kind} {head} tend=$&tend tstop=$&tstop"' in text
     assert f'echo "slate step {kind} {head} tend=$&tend tstop=$&tstop"' in text

@@ -7,7 +7,8 @@ from liberty.parser import parse_liberty
 
 from slate import budget, cells, cli, liberty
 from slate import config as configs
-from slate.characterize import Worker, select_points
+from slate.characterize import Worker
+from slate.table import select_points
 from slate.config import Config
 from slate.errors import SlateError
 from slate.liberty import LibertyError
@@ -350,3 +351,13 @@ def test_config_refuses_constraint_points(tmp_path, new, message):
     assert len(load(tmp_path, WITH_CONSTRAINTS).constraint_points) == 3
     with pytest.raises(SlateError, match=re.escape(message)):
         load(tmp_path, WITH_CONSTRAINTS.replace(CONSTRAINT_POINTS, new))
+
+
+def test_setup_hold_cut_refuses_one_index_value_twice():
+    from slate import constraint_tables
+
+    index = [0.0186 * NS, 0.174 * NS, 2.5074 * NS]
+    values = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+    assert constraint_tables.select(index, index, values, [0.174 * NS, 2.5074 * NS], "D_setup_rise") == ([index[1], index[2]], [index[1], index[2]], [[5.0, 6.0], [8.0, 9.0]])
+    with pytest.raises(SlateError, match=r"D_setup_rise: 0\.174 ns picks index value 0\.174 ns of axis 1 a second time"):
+        constraint_tables.select(index, index, values, [0.174 * NS, 0.174 * NS * (1 + 0.5e-6)], "D_setup_rise")

@@ -272,3 +272,16 @@ def test_capacitance_line_without_fall():
 def test_capacitance_line_without_pin():
     with pytest.raises(SlateError):
         caps("slate cap side=0 rise=2.5E-15 fall=2.6E-15")
+
+
+# A session's margin follows its setting's step, and never exceeds that of the
+# capacitance and joint-state transients, whose breakpoint is that of 10 ps.
+@pytest.mark.parametrize("max_step", [1e-12, 5e-12, 10e-12, 100e-12])
+def test_worker_margin_follows_the_setting(tmp_path, max_step):
+    from slate.characterize import Worker
+    from slate.config import Config, Setting
+
+    config = Config(name="case", corners=["tt"], cells=["sg13g2_dlhq_1"], setting=Setting("trap", 1e-3, 7.0, max_step), mpw_grid=[0.0186e-9, 2.5074e-9])
+    worker = Worker(config, "tt", "sg13g2_dlhq_1", root=tmp_path, quiet=True, folder=tmp_path / "run")
+    assert worker.session.short == pytest.approx(min(mpw.short(max_step), mpw.short(mpw.MAX_STEP)))
+    assert worker.session.short < mpw.LAST_FRACTION * min(max_step, mpw.MAX_STEP)

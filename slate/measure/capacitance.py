@@ -2,7 +2,7 @@
 
 from slate.errors import MeasureError
 from slate.measure.constraint import RETRIES, RETRY_SHIFT
-from slate.measure.mpw import LAST_STEP
+from slate.measure.mpw import LAST_STEP, MAX_STEP, short
 from slate.session import number, pwl, render, spice_number, template
 
 RAMP = 0.0186e-9 / 0.6  # the kit's first slew, as a full ramp
@@ -40,6 +40,7 @@ def block(cell, corner, pin, mask, levels):
             "tstop": spice_number(tstop),
             "tstep": spice_number(5e-12),
             "last_step": spice_number(LAST_STEP),
+            "short": spice_number(short(MAX_STEP)),
             "retries": RETRIES,
             "retry_shift": spice_number(RETRY_SHIFT),
         },

@@ -4,34 +4,14 @@ import math
 from dataclasses import dataclass
 
 from slate.errors import MeasureError
-from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
+from slate.session import FAST_RAMP, LAST_FRACTION, MAX_STEP, number, pwl, render, short, spice_number, template
 
 BAND = 0.1  # share of VDD around the expected level
 STEPS = 12
 DOUBLINGS = 4
 RESOLUTION = 0.25e-12  # bracket width at which a seeded bisection stops (s)
 
-# Largest internal step of the capacitance and joint-state transients (s), and
-# the default of a session whose configuration gives none. The search
-# transients take the configuration's [setting].
-MAX_STEP = 10e-12
-
-# The last step of every transient, set by a breakpoint of the pulsed source
-# this share of the maximum step before the stop time. Without it a transient
-# whose quiet steps land within ulps of its stop time aborts there
-# (tests/test_last_step.py).
-LAST_FRACTION = 0.33
 LAST_STEP = LAST_FRACTION * MAX_STEP
-
-
-def short(max_step):
-    """How far before its stop time a transient may end and still count as whole (s).
-
-    ngspice ends a whole transient a few fs short of tstop, and an aborted one
-    at its last breakpoint or earlier, LAST_FRACTION of the maximum step short;
-    half of that tells the two apart at every step, 1 ps as at 10 ps.
-    """
-    return LAST_FRACTION * max_step / 2
 
 # worst case of one wide search: relaxed upper bracket, one re-run when the
 # settling window grows, the doublings, the lower bracket and the bisection

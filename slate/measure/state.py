@@ -2,7 +2,7 @@
 
 from slate.errors import MeasureError
 from slate.measure.constraint import RETRIES, RETRY_SHIFT
-from slate.measure.mpw import BAND, LAST_STEP
+from slate.measure.mpw import BAND, LAST_STEP, MAX_STEP, short
 from slate.session import FAST_RAMP, number, pwl, render, spice_number, template
 
 ASSERT = 0.5e-9  # when the first pin goes low
@@ -52,6 +52,7 @@ def block(cell, corner, first):
             "tstep": spice_number(5e-12),
             "tstop": spice_number(TSTOP),
             "last_step": spice_number(LAST_STEP),
+            "short": spice_number(short(MAX_STEP)),
             "retries": RETRIES,
             "retry_shift": spice_number(RETRY_SHIFT),
             "levels": "\n".join(f"let level_{pin.lower()} = v({pin})[n-1]" for pin in outputs),
