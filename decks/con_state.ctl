@@ -4,10 +4,15 @@ let steps = 0
 let result = 0
 let kind = 0
 let doublings = 0
+let grown = 0
+let slow = 0
 let rdelay = 0
 let st = 10
 let lo = lower
 let hi = upper
+let mlo = 0
+let mhi = 0
+let reach = 2 * span
 if phase gt 0.5
   let st = 0
   let lo = 0 - far
@@ -25,8 +30,31 @@ while st ne 9
   if cur eq 11
     let offset = upper
   end
+  if cur eq 13
+    let offset = hi - reach
+  end
+  if cur eq 14
+    let offset = lo + reach
+  end
+  let interp = 0
   if cur eq 2 or cur eq 12
+    let width = hi - lo
     let offset = (lo + hi) / 2
+* Under a push-out rule the next offset is where the line through the two
+* margins crosses zero, kept a guard inside each end so that a good estimate
+* closes the bracket with its next transient; after two such steps in a row
+* that did not halve the bracket, one bisection step is taken.
+    let interp = {{interpolate}} * (mlo lt 0) * (mhi gt 0) * (slow lt 1.5)
+    if interp gt 0.5
+      let xs = lo + width * mlo / (mlo - mhi)
+      if xs gt hi - {{guard}}
+        let xs = hi - {{guard}}
+      end
+      if xs lt lo + {{guard}}
+        let xs = lo + {{guard}}
+      end
+      let offset = xs
+    end
   end
   if total ge cap
     echo "slate fail con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 reason=transient_cap total=$&total cap=$&cap"
@@ -85,9 +113,10 @@ while st ne 9
   if pass gt 0.5
     set verdict = pass
   end
-  echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur tend=$&tend tstop=$&tstop points=$&n before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
+  echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur margin=$&margin tend=$&tend tstop=$&tstop points=$&n before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
   if cur eq 0
     if pass gt 0.5
+      let mhi = margin
       let st = 1
     else
       let doublings = doublings + 1
@@ -103,6 +132,7 @@ while st ne 9
       let kind = 6
       let st = 9
     else
+      let mlo = margin
       let st = 2
     end
   end
@@ -110,8 +140,19 @@ while st ne 9
     let steps = steps + 1
     if pass gt 0.5
       let hi = offset
+      let mhi = margin
     else
       let lo = offset
+      let mlo = margin
+    end
+    if interp gt 0.5
+      if hi - lo gt width / 2
+        let slow = slow + 1
+      else
+        let slow = 0
+      end
+    else
+      let slow = 0
     end
     if hi - lo le {{resolution}} or steps ge {{steps}}
       let result = hi
@@ -127,12 +168,22 @@ while st ne 9
       let result = lower
       let kind = 2
       let st = 9
+      if {{expand}} gt 0.5
+        let hi = lower
+        let mhi = margin
+        let kind = 0
+        let st = 13
+      end
     else
+      let lo = lower
+      let mlo = margin
       let st = 11
     end
   end
   if cur eq 11
     if pass gt 0.5
+      let hi = upper
+      let mhi = margin
       let st = 12
       if {{bisect}} lt 0.5
         let result = upper
@@ -142,6 +193,49 @@ while st ne 9
     else
       let kind = 3
       let st = 9
+      if {{expand}} gt 0.5
+        let lo = upper
+        let mlo = margin
+        let kind = 0
+        let st = 14
+      end
+    end
+  end
+* A seeded bracket that missed grows on the side where the value lies, its
+* width doubling each time, before the point falls back to the wide search.
+  if cur eq 13
+    if pass gt 0.5
+      let hi = offset
+      let mhi = margin
+      let grown = grown + 1
+      let reach = reach * 2
+      if grown ge {{growths}}
+        let result = hi
+        let kind = 2
+        let st = 9
+      end
+    else
+      let lo = offset
+      let mlo = margin
+      let grown = grown + 1
+      let st = 12
+    end
+  end
+  if cur eq 14
+    if pass gt 0.5
+      let hi = offset
+      let mhi = margin
+      let grown = grown + 1
+      let st = 12
+    else
+      let lo = offset
+      let mlo = margin
+      let grown = grown + 1
+      let reach = reach * 2
+      if grown ge {{growths}}
+        let kind = 3
+        let st = 9
+      end
     end
   end
 * The transient's plot goes once its lines are printed, so that the session's
@@ -151,4 +245,5 @@ end
 let result_{{tag}} = result
 let kind_{{tag}} = kind
 let steps_{{tag}} = steps
+let grown_{{tag}} = grown
 let delay_{{tag}} = rdelay

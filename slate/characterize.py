@@ -383,9 +383,9 @@ class Worker:
             for i, x1 in enumerate(index_1):
                 for j, x2 in enumerate(index_2):
                     if values is not None:
-                        seed = constraint.Seed(values[i][j])
+                        seed = constraint_tables.new_search(constraint.Seed(values[i][j]), benches[key])
                     elif self.config.search == "seeded":
-                        seed = constraint_tables.chain_seed(key, index_1, index_2, i, j)
+                        seed = constraint_tables.new_search(constraint_tables.chain_seed(key, index_1, index_2, i, j), benches[key])
                     else:
                         seed = constraint.Seed()
                     points.append((benches[key], x1, x2, seed, constraint_tables.store(key, i, j)))
@@ -429,15 +429,18 @@ class Worker:
             plan = []
             for key, refiner in refiners.items():
                 lookup = self.constraint_lookup(tables[key])
-                plan += [(key, check, lookup(check[4], check[5])) for check in refiner.checks()]
-            if not plan:
+                plan += [(key, check, lookup(check[4], check[5])) for check in refiner.checks(lookup)]
+            if not plan and not any(refiner.pending[1] or refiner.pending[2] for refiner in refiners.values()):
                 return transients
             round_number += 1
             cpoints = [
                 (benches[key], check[4], check[5], constraint_tables.check_seed(value), f"c_check_{number}")
                 for number, (key, check, value) in enumerate(plan)
             ]
-            transients += self.run_round(f"crefine{round_number}", [], cpoints=cpoints)[3]
+            if cpoints:
+                transients += self.run_round(f"crefine{round_number}", [], cpoints=cpoints)[3]
+            else:
+                self.csearches = []
             found = {key: {"rows": {}} for key in refiners}
             self.store_constraints(found, self.csearches)
             outcomes = {key: {} for key in refiners}
@@ -455,10 +458,7 @@ class Worker:
                         if x1 in grown[1] or x2 in grown[2]:
                             added.append((key, x1, x2, lookup(x1, x2)))
             if added:
-                cpoints = [
-                    (benches[key], x1, x2, constraint_tables.added_seed(value), f"c_add_{number}")
-                    for number, (key, x1, x2, value) in enumerate(added)
-                ]
+                cpoints = constraint_tables.added_points(added, benches, refiners)
                 # an added point lies where interpolation missed by more than half the bound, so any may fall back
                 transients += self.run_round(f"crefine{round_number}add", [], cpoints=cpoints, share=1.0)[3]
                 self.store_constraints(tables, self.csearches)

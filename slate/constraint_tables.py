@@ -6,7 +6,7 @@ from liberty.parser import parse_liberty
 
 from slate import kit
 from slate.errors import SlateError
-from slate.measure.constraint import BOUND, Seed
+from slate.measure.constraint import BOUND, Q_LEAST, Seed
 from slate.table import Table2, index_positions
 
 # a point seeded from the neighbours' slope gets a bracket of this at least
@@ -15,6 +15,21 @@ Q_FIRST_STEP = 10e-12
 # half-width of the bracket around an interpolated value where a refinement row
 # or column is measured
 Q_ADDED = 10e-12
+
+# The new search caps the bracket half-width of a chained seed at these, and
+# grows a bracket that missed instead: bisection pays for every doubling of
+# the bracket, interpolation under a push-out rule hardly does.
+Q_MOST_BAND = 2.5e-12
+Q_MOST_PUSH_OUT = 10e-12
+
+# A midpoint is checked where the parabola through the nearest three index
+# values of its axis misses the line by this much or more, and always on the
+# first interval of an axis, where curvature grows towards the small slews
+# faster than the parabola of the next two intervals shows.
+CHECK_FROM = BOUND / 4
+# An interval whose parabola misses by the bound at some value of the other
+# axis gets its midpoint row or column without checks.
+SPLIT_FROM = BOUND
 
 CONSTRAINT = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
@@ -46,6 +61,39 @@ def chain_seed(key, index_1, index_2, i, j):
         return Seed(f"{previous} + {step}", f"0.5 * abs({step})")
     left, up, diagonal = store(key, i, j - 1), store(key, i - 1, j), store(key, i - 1, j - 1)
     return Seed(f"{left} + {up} - {diagonal}", f"0.25 * (abs({up} - {diagonal}) + abs({left} - {diagonal}))")
+
+
+def new_search(seed, bench):
+    """The chained seed of the new search: margins under a push-out rule, and a capped bracket that grows."""
+    if seed.wide:
+        return Seed(interpolate=True)
+    cap = Q_MOST_PUSH_OUT if bench.judge == "capture" else Q_MOST_BAND
+    return Seed(seed.value, seed.q, interpolate=True, expand=True, q_most=cap)
+
+
+def parabola_miss(index, values, interval):
+    """How far the parabola through the three index values nearest an interval lies from its line at the midpoint (s), the larger of the two sides.
+
+    None where the axis has fewer than three values.
+    """
+    if len(index) < 3:
+        return None
+    middle = (index[interval] + index[interval + 1]) / 2
+    line = (values[interval] + values[interval + 1]) / 2
+    misses = []
+    for start in (interval - 1, interval):
+        if start < 0 or start + 3 > len(index):
+            continue
+        xs, ys = index[start : start + 3], values[start : start + 3]
+        value = 0.0
+        for i in range(3):
+            term = ys[i]
+            for j in range(3):
+                if j != i:
+                    term *= (middle - xs[j]) / (xs[i] - xs[j])
+            value += term
+        misses.append(abs(value - line))
+    return max(misses)
 
 
 def read_library(library):
@@ -109,6 +157,11 @@ class Refinement:
 
     A midpoint that interpolation misses by more than half the bound is added to
     its axis as a whole row or column, at most max_additions per axis.
+
+    With the table's values (predict), a midpoint is checked only where the
+    parabola of its neighbours could miss half the bound (CHECK_FROM, and always
+    on an axis's first interval), and an interval whose parabola misses by the
+    bound is split without checks (SPLIT_FROM).
     """
 
     def __init__(self, index_1, index_2, max_additions):
@@ -118,31 +171,64 @@ class Refinement:
         self.max_additions = max_additions
         self.tried = {1: set(), 2: set()}
         self.misses = []
+        self.skipped = 0  # midpoint checks left out by the parabola
+        self.splits = {1: [], 2: []}  # midpoints added without checks
+        self.pending = {1: [], 2: []}
+        self.grown_last = {1: [], 2: []}  # index values that the last judge() added
 
-    def checks(self):
-        """(axis, low, high, other, x1, x2) of every midpoint not yet found within half the bound."""
+    def checks(self, value=None):
+        """(axis, low, high, other, x1, x2) of every midpoint not yet found within half the bound.
+
+        value(x1, x2) gives the table at its index values; with it, checks that
+        the parabola of the neighbours leaves out are marked done, and intervals
+        that it splits wait in self.pending for judge().
+        """
         found = []
+        self.pending = {1: [], 2: []}
         for axis, other_axis in ((1, 2), (2, 1)):
             index, other = self.index[axis], self.index[other_axis]
-            for low, high in zip(index, index[1:]):
+            for number, (low, high) in enumerate(zip(index, index[1:])):
                 middle = (low + high) / 2
-                for value in other:
-                    if (axis, low, high, value) in self.done:
+                open_values = [v for v in other if (axis, low, high, v) not in self.done]
+                if not open_values:
+                    continue
+                predicted = {}
+                if value is not None:
+                    for v in open_values:
+                        line = [value(x, v) if axis == 1 else value(v, x) for x in index]
+                        predicted[v] = parabola_miss(index, line, number)
+                    known = [miss for miss in predicted.values() if miss is not None]
+                    if known and max(known) >= SPLIT_FROM and self.additions[axis] + len(self.pending[axis]) < self.max_additions:
+                        self.pending[axis].append((low, high))
                         continue
-                    point = (middle, value) if axis == 1 else (value, middle)
-                    found.append((axis, low, high, value, *point))
+                for v in open_values:
+                    miss = predicted.get(v)
+                    if miss is not None and number > 0 and miss < CHECK_FROM:
+                        self.done.add((axis, low, high, v))
+                        self.skipped += 1
+                        continue
+                    point = (middle, v) if axis == 1 else (v, middle)
+                    found.append((axis, low, high, v, *point))
         return found
 
     def judge(self, outcomes):
         """outcomes: {(axis, low, high, other): inside}. Returns the index values added, by axis."""
         grow = {1: set(), 2: set()}
+        added = {1: [], 2: []}
+        for axis in (1, 2):
+            # checks() kept an addition for each of these
+            for low, high in self.pending[axis]:
+                self.additions[axis] += 1
+                added[axis].append((low + high) / 2)
+            self.splits[axis] += added[axis]
+            self.tried[axis].update(added[axis])
+        self.pending = {1: [], 2: []}
         for (axis, low, high, value), inside in outcomes.items():
             self.tried[axis].add((low + high) / 2)
             if inside:
                 self.done.add((axis, low, high, value))
             else:
                 grow[axis].add((low, high))
-        added = {1: [], 2: []}
         for axis in (1, 2):
             for low, high in sorted(grow[axis]):
                 middle = (low + high) / 2
@@ -155,6 +241,7 @@ class Refinement:
                     for value in missed:
                         self.done.add((axis, low, high, value))
             self.index[axis] = sorted(self.index[axis] + added[axis])
+        self.grown_last = added
         return added
 
 
@@ -171,10 +258,40 @@ def added_seed(value):
     return Seed(value, Q_ADDED)
 
 
+def added_points(added, benches, refiners):
+    """(bench, x1, x2, Seed, store) of the points of added rows and columns, each chained to the one before it.
+
+    added holds (key, x1, x2, interpolated value) row by row. The first point of
+    an added row or column is seeded at its interpolated value with a bracket of
+    Q_ADDED; each later one at its own interpolated value moved by the
+    interpolation error just measured at the point before it along the row or
+    column, which changes little from one index value to the next.
+    """
+    stores = {}
+    points = []
+    for number, (key, x1, x2, value) in enumerate(added):
+        stores[key, x1, x2] = (f"c_add_{number}", value)
+        refiner = refiners[key]
+        if x1 in refiner.index[1] and x1 in refiner.grown_last[1]:
+            before = [x for x in refiner.index[2] if x < x2]
+            previous = (key, x1, before[-1]) if before else None
+        else:
+            before = [x for x in refiner.index[1] if x < x1]
+            previous = (key, before[-1], x2) if before else None
+        if previous in stores:
+            name, guess = stores[previous]
+            seed = Seed(f"({value:.6e}) + {name} - ({guess:.6e})", Q_LEAST)
+        else:
+            seed = added_seed(value)
+        points.append((benches[key], x1, x2, new_search(seed, benches[key]), f"c_add_{number}"))
+    return points
+
+
 def unseen_seed(value, check):
     """An unseen point is searched, or checked, within the bound of its interpolated value.
 
     Interpolation misses an unseen point of a passing table by up to the bound,
     so a bracket of a quarter of it would send most points to the wide search.
+    A search steps by the margins under a push-out rule; a check only brackets.
     """
-    return Seed(value, BOUND, check=check, fallback=True)
+    return Seed(value, BOUND, check=check, fallback=True, interpolate=not check)

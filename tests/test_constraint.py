@@ -226,6 +226,7 @@ class Captured:
             "qlim": self.rail(qend),
             "tlim": "1.19874E-09",
             "qworst": "0.0134" if passed else "1.19",
+            "margin": "0.5" if passed else "-0.5",
         }
         return fill(self.bodies["step con"], values)
 
@@ -244,6 +245,7 @@ class Captured:
             "fell": fallback,
             "lower": spice(lower),
             "upper": spice(upper),
+            "grown_s1": 0,
         }
         return fill(self.bodies["con"], values)
 
@@ -1043,8 +1045,13 @@ def fake_rounds(subject, truth):
         for bench, x1, x2, seed, _ in cpoints:
             asked.append((round_name, x1, x2, seed))
             value = truth(x1, x2)
-            q = max(seed.q, Q_LEAST)
-            lower, upper = seed.value - q, seed.value + q
+            if isinstance(seed.value, str):
+                # a seed chained to a point of the same round; a search finds the truth from any seed
+                assert not seed.check
+                lower = upper = 0.0
+            else:
+                q = max(seed.q, Q_LEAST)
+                lower, upper = seed.value - q, seed.value + q
             if not seed.check:
                 kind, offset = 1, value
             elif value <= lower:
@@ -1076,12 +1083,15 @@ def test_plane_gains_nothing(tmp_path):
 
     asked = fake_rounds(subject, truth)
     tables, refiners = measured_table(truth, [A, B, C], [P, B, Q]), {}
-    assert subject.refine_constraints(tables, refiners) == 6 * 12
+    # the first interval of each axis is checked at its three values; the
+    # parabola of a plane is its line, so the second intervals are left out
+    assert subject.refine_constraints(tables, refiners) == 6 * 6
     assert {name for name, *_ in asked} == {"crefine1"}
+    assert refiners[KEY].skipped == 6
     assert tables[KEY]["index_1"] == [A, B, C] and tables[KEY]["index_2"] == [P, B, Q]
     result = subject.constraint_result(KEY, tables[KEY], refiners[KEY])
     assert result["refinement_misses"] == []
-    assert result["tried_1"] == [middle(A, B), middle(B, C)]
+    assert result["tried_1"] == [middle(A, B)]
 
 
 def test_kink_refined_until_every_midpoint_meets_half_the_bound(tmp_path):

@@ -17,6 +17,10 @@ PUSH_OUT = 1.1  # a setup passes while its delay is at most this times the relax
 MARGIN = 0.2e-9  # gap between the two edges where an offset is meant to be far from the answer
 DOUBLINGS = 2
 MAX_STEPS = 18  # a wide bracket of 2 x 4.4 ns reaches 0.5 ps in 15
+GROWTHS = 4  # a seeded bracket that missed doubles this many times before the wide search
+# An interpolated offset stays this far inside each end of the bracket, so
+# that a good estimate closes the bracket with its next transient.
+GUARD = 0.9 * RESOLUTION
 
 # An aborted transient runs again this many times at most, its stop time
 # moved by this much each time (tests/test_last_step.py).
@@ -29,7 +33,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
 STATE_NAMES = (
     "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside "
     "steps result kind doublings rdelay st lo hi cur offset lead back tr tc ca cb ra rb tedge tstop tlast "
-    "pass tlim tref"
+    "pass tlim tref grown slow mlo mhi reach interp width xs margin"
 ).split()
 
 
@@ -147,6 +151,7 @@ def _judge(bench, vdd):
         lines = [
             f"  let qworst = vecmax(abs(vq - {spice_number(bench.target * vdd)}) * after)",
             f"  let pass = qworst le {spice_number(BAND * vdd)}",
+            f"  let margin = {spice_number(BAND * vdd)} - qworst",
         ]
         return "\n".join(lines), " qworst=$&qworst"
     if bench.judge != "capture":
@@ -161,6 +166,7 @@ def _judge(bench, vdd):
         "  let tlim = tref + tlimit",
         f"  meas tran qlim find v({bench.judged}) at=$&tlim",
         f"  let pass = inband[n-1] * (exits lt 0.5) * (qlim {compare} {half})",
+        f"  let margin = {'qlim - ' + half if bench.target else half + ' - qlim'}",
         "  if pass gt 0.5",
         f"    meas tran tq when v({bench.judged})={half} {direction}=1 from=$&tready",
         "    let rdelay = tq - tref",
@@ -169,8 +175,17 @@ def _judge(bench, vdd):
     return "\n".join(lines), " qlim=$&qlim tlim=$&tlim"
 
 
-def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION):
-    """Control-script text of one stored state at one point."""
+def push_out(bench):
+    """Whether the bench's pass rule is a push-out rule, whose margin is smooth on both sides of the answer."""
+    return bench.judge == "capture"
+
+
+def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION, interpolate=False, expand=False):
+    """Control-script text of one stored state at one point.
+
+    interpolate steps by the margins under a push-out rule (band rules always
+    bisect); expand grows a seeded bracket that missed instead of ending there.
+    """
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
     vdd = corner.vdd
@@ -193,6 +208,10 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
             "steps": MAX_STEPS,
             "resolution": spice_number(resolution * (1 + 1e-6)),
             "bisect": 1 if bisect else 0,
+            "interpolate": 1 if interpolate and push_out(bench) else 0,
+            "expand": 1 if expand and bisect else 0,
+            "guard": spice_number(GUARD),
+            "growths": GROWTHS,
         },
     )
 
@@ -236,6 +255,12 @@ class Seed:
     values of points measured earlier in the same script. A point with no seed
     is searched wide. A check only brackets the value and does not bisect, and
     without fallback a check that misses reports where it lies and runs nothing more.
+
+    The search of the architecture's constraint section sets interpolate (push-out
+    rules step by their margins), expand (a seeded bracket that missed grows on the
+    side where the value lies) and q_most (the largest half-width a script
+    expression may give); without them a point is searched by plain bisection and
+    a missed bracket falls back to the wide search, as before.
     """
 
     value: object = None
@@ -243,6 +268,9 @@ class Seed:
     check: bool = False
     fallback: bool = True
     resolution: float = RESOLUTION  # bracket at which the bisection stops
+    interpolate: bool = False
+    expand: bool = False
+    q_most: float = None
 
     @property
     def wide(self):
@@ -268,6 +296,10 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
         value = _expression(seed.value, "seed", label)
         q = _expression(seed.q, "bracket half-width", label)
         seed_lines = f"let seed = {value}\nlet span = {q}\nif span lt {spice_number(Q_LEAST)}\n  let span = {spice_number(Q_LEAST)}\nend"
+        if seed.q_most is not None:
+            if not Q_LEAST <= seed.q_most < 1e-6:
+                raise MeasureError(f"{label}: largest bracket half-width {seed.q_most!r} s is not a time of at least {Q_LEAST:.2e} s")
+            seed_lines += f"\nif span gt {spice_number(seed.q_most)}\n  let span = {spice_number(seed.q_most)}\nend"
         phase = 0
     results = []
     for tag, state in zip(tags, bench.states):
@@ -281,13 +313,17 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
             "end",
             f"if kind_{tag} lt 4.5",
             f'  echo "slate con {head} offset=$&result_{tag} kind=$&kind_{tag} steps=$&steps_{tag} transients=$&count_{tag} '
-            f'delay=$&delay_{tag} relaxed=$&delay seed=$&seed span=$&span fallback=$&fell check={1 if seed.check else 0} lower=$&lower upper=$&upper"',
+            f'delay=$&delay_{tag} relaxed=$&delay seed=$&seed span=$&span fallback=$&fell check={1 if seed.check else 0} lower=$&lower upper=$&upper '
+            f'grown=$&grown_{tag} interpolate={1 if seed.interpolate and push_out(bench) else 0}"',
             "end",
         ]
     results.append(f"let {store} = result_{tags[0]}")
     for tag in tags[1:]:
         results += [f"if result_{tag} gt {store}", f"  let {store} = result_{tag}", "end"]
-    states = [state_block(cell, corner, bench, state, index, bisect=not seed.check, resolution=seed.resolution) for index, state in enumerate(bench.states)]
+    states = [
+        state_block(cell, corner, bench, state, index, bisect=not seed.check, resolution=seed.resolution, interpolate=seed.interpolate, expand=seed.expand and not seed.wide)
+        for index, state in enumerate(bench.states)
+    ]
     return render(
         template("con_point.ctl"),
         {
@@ -314,7 +350,7 @@ def state_names(cell):
     width = max((len(bench.states) for bench in cell.constraints), default=0)
     for index in range(width):
         tag = _tag(index)
-        names += [f"{kind}_{tag}" for kind in ("count", "result", "kind", "steps", "delay")]
+        names += [f"{kind}_{tag}" for kind in ("count", "result", "kind", "steps", "delay", "grown")]
     return names
 
 
@@ -337,6 +373,8 @@ class Search:
     check: bool = False
     lower: float = 0.0
     upper: float = 0.0
+    grown: int = 0  # times a seeded bracket that missed was doubled
+    interpolate: bool = False  # stepped by the margins (push-out rule, new search)
 
     @property
     def inside(self):
@@ -413,6 +451,9 @@ def collect(lines, vdd, label):
                     check=number(line, "check") > 0.5,
                     lower=number(line, "lower"),
                     upper=number(line, "upper"),
+                    # decks before the interpolating search printed neither field
+                    grown=int(number(line, "grown")) if "grown" in line.fields else 0,
+                    interpolate=number(line, "interpolate") > 0.5 if "interpolate" in line.fields else False,
                 )
             )
     if steps:
