@@ -1,4 +1,4 @@
-"""python -m slate characterize | write | install | sample-lib | unseen | searches | budget | summary | corners | jobs | pending"""
+"""python -m slate characterize | write | install | sample-lib | unseen | searches | constraint-searches | budget | summary | corners | jobs | pending"""
 
 import argparse
 import os
@@ -212,6 +212,13 @@ def searches(args):
     return compare.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args))
 
 
+def constraint_searches(args):
+    from slate import constraint_searches as compare
+
+    config = configs.load(args.config)
+    return compare.main(config, jobs=args.jobs or cores(), sessions=chosen(config, args))
+
+
 def budget(args):
     from slate import budget as counting
 
@@ -258,7 +265,7 @@ def show_pending(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slate")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("searches", searches), ("budget", budget), ("summary", summary), ("corners", corners), ("jobs", jobs)):
+    for name, function in (("characterize", characterize), ("write", write), ("install", install), ("unseen", unseen), ("searches", searches), ("constraint-searches", constraint_searches), ("budget", budget), ("summary", summary), ("corners", corners), ("jobs", jobs)):
         command = commands.add_parser(name)
         command.add_argument("--config", required=True)
         command.add_argument("--cells", nargs="*")

@@ -34,12 +34,12 @@ SPLIT_FROM = BOUND
 CONSTRAINT = {"rise": "rise_constraint", "fall": "fall_constraint"}
 
 
-def store(key, i, j):
+def store(key, i, j, prefix="c"):
     """Script scalar that holds the written value of grid point (i, j)."""
-    return f"c_{key.lower()}_{i}_{j}"
+    return f"{prefix}_{key.lower()}_{i}_{j}"
 
 
-def chain_seed(key, index_1, index_2, i, j):
+def chain_seed(key, index_1, index_2, i, j, prefix="c"):
     """Seed of grid point (i, j) from the points measured before it in the same script, row by row.
 
     The first point is searched wide. A point next to one neighbour only is seeded
@@ -52,14 +52,14 @@ def chain_seed(key, index_1, index_2, i, j):
     if i == 0 or j == 0:
         index = index_2 if i == 0 else index_1
         n = j if i == 0 else i
-        previous = store(key, i, j - 1) if i == 0 else store(key, i - 1, j)
+        previous = store(key, i, j - 1, prefix) if i == 0 else store(key, i - 1, j, prefix)
         if n == 1:
             return Seed(previous, Q_FIRST_STEP)
-        before = store(key, i, j - 2) if i == 0 else store(key, i - 2, j)
+        before = store(key, i, j - 2, prefix) if i == 0 else store(key, i - 2, j, prefix)
         ratio = (index[n] - index[n - 1]) / (index[n - 1] - index[n - 2])
         step = f"({previous} - {before}) * {ratio:.6e}"
         return Seed(f"{previous} + {step}", f"0.5 * abs({step})")
-    left, up, diagonal = store(key, i, j - 1), store(key, i - 1, j), store(key, i - 1, j - 1)
+    left, up, diagonal = store(key, i, j - 1, prefix), store(key, i - 1, j, prefix), store(key, i - 1, j - 1, prefix)
     return Seed(f"{left} + {up} - {diagonal}", f"0.25 * (abs({up} - {diagonal}) + abs({left} - {diagonal}))")
 
 
