@@ -2,8 +2,10 @@
 
 import sys
 
-from slate import cells, constraint_tables
-from slate.characterize import ROOT, committed_tables
+from slate import cells
+from slate.measure import constraint_tables
+from slate.characterize import ROOT
+from slate.measure.mpw import committed_tables
 from slate.errors import SlateError
 from slate.measure import capacitance, constraint, mpw
 from slate.table import Table1, Table2, select_points, unseen_points

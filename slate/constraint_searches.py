@@ -11,8 +11,9 @@ import json
 import sys
 import time
 
-from slate.characterize import ROOT, Worker, by_corner, same_slew
-from slate.constraint_tables import chain_seed, new_search, store
+from slate.characterize import ROOT, Worker, by_corner
+from slate.session import same_slew
+from slate.measure.constraint_tables import chain_seed, new_search, store
 from slate.errors import SlateError
 from slate.measure import constraint
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from slate import __version__, cells, kit
 from slate.errors import SlateError
+from slate.measure.constraint_tables import select
 from slate.table import TableError, check_index, check_values, select_points
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -452,7 +453,6 @@ def keep_constraints(result, keys, named_by="the configuration", points=None):
 
     With points (s), each kept table is cut to those index values on both axes.
     """
-    from slate.constraint_tables import select
 
     held = {table.key: table for table in result.constraints or []}
     for table in held.values():

@@ -4,7 +4,9 @@ import json
 import sys
 import time
 
-from slate.characterize import ROOT, Worker, by_corner, by_slew, committed_tables, same_slew
+from slate.characterize import ROOT, Worker, by_corner
+from slate.measure.mpw import by_slew, committed_tables
+from slate.session import same_slew
 from slate.errors import SlateError
 from slate.measure import mpw
 

@@ -106,6 +106,11 @@ def parse_lines(log):
     return lines
 
 
+def same_slew(a, b):
+    # ngspice echoes six significant digits
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b))
+
+
 def number(line, key):
     if key not in line.fields:
         raise SessionError(f"result line {line.number} has no {key}: {line.text}")

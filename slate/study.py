@@ -10,8 +10,10 @@ from pathlib import Path
 
 from slate import __version__, cells
 from slate import config as configs
-from slate.characterize import ROOT, Worker, by_slew, committed_tables, same_slew
-from slate.constraint_tables import committed, interpolate
+from slate.characterize import ROOT, Worker
+from slate.measure.mpw import by_slew, committed_tables
+from slate.session import same_slew
+from slate.measure.constraint_tables import committed, interpolate
 from slate.errors import SlateError
 from slate.measure import constraint
 from slate.table import Table1

@@ -6,7 +6,7 @@ import sys
 
 from liberty.parser import parse_liberty
 
-from slate import kit
+from slate import cells, kit
 from slate.characterize import ROOT, results_path
 from slate.errors import SlateError
 from slate.measure import mpw
@@ -106,6 +106,31 @@ def relaxed_ratio(table, scale, path):
     return max(ratios)
 
 
+# design review row DR-21: core-seconds of the sg13g2_dfrbp_1 session at tt
+TARGET_FIRST = 2000
+TARGET_PLAN = 1300
+
+
+def seeded_transients(table, path):
+    """Transients and count of a setup and hold table's seeded searches: every point but the first, which is searched wide."""
+    try:
+        counts = [count for row in table["point_transients"] for count in row]
+        if len(table["point_transients"]) != len(table["index_1"]) or any(len(row) != len(table["index_2"]) for row in table["point_transients"]):
+            raise ValueError("point_transients do not fit the index")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SlateError(f"garbled results file {path}: {table.get('key')}: {error}") from None
+    if len(counts) < 2:
+        raise SlateError(f"{path}: {table.get('key')} has no seeded point")
+    return sum(counts[1:]), len(counts) - 1
+
+
+def rule_of(cell, key, path):
+    for bench in cells.get(cell).constraints:
+        if bench.key == key:
+            return "push-out" if bench.judge == "capture" else "band"
+    raise SlateError(f"{path}: {cell} has no setup or hold table {key}")
+
+
 def main(config, root=ROOT, corners=None):
     status = 0
     for corner in corners or config.corners:
@@ -128,6 +153,7 @@ def main(config, root=ROOT, corners=None):
         sessions = []
         over, first = [], []
         constraint_lines = []
+        by_rule = {}
         for cell in config.cells_of(corner):
             path = results_path(config.name, corner, cell, root)
             if not path.is_file():
@@ -169,10 +195,15 @@ def main(config, root=ROOT, corners=None):
                     over.append(f"{cell} {table['key']} ({ratio:.2f})")
                 points = len(table["index_1"]) * len(table["index_2"])
                 fell = sum(flag for row in table["fallbacks"] for flag in row)
+                rule = rule_of(cell, table["key"], path)
+                seeded, searches = seeded_transients(table, path)
+                total = by_rule.setdefault((cell, rule), [0, 0])
+                total[0] += seeded
+                total[1] += searches
                 constraint_lines.append(
-                    f"| {cell} | {table['pin']} {table['timing_type']} {table['edge']} to {table['related']} | "
+                    f"| {cell} | {table['pin']} {table['timing_type']} {table['edge']} to {table['related']} | {rule} | "
                     f"{len(table['index_1'])} x {len(table['index_2'])} | {ours(0.0186e-9, 0.0186e-9) * 1e12:.1f} | {kit_text} | "
-                    f"{difference} | {table['transients'] / points:.1f} | {fell} | {ratio:.2f} |"
+                    f"{difference} | {table['transients'] / points:.1f} | {seeded / searches:.1f} | {fell} | {ratio:.2f} |"
                 )
             for session in results["sessions"]:
                 sessions.append((cell, results["run"], session))
@@ -181,23 +212,41 @@ def main(config, root=ROOT, corners=None):
                 "",
                 "Setup and hold tables, index_1 the transition of the constrained pin and index_2 that of the related pin.",
                 "The kit column is the shipped table read at (0.0186, 0.0186) ns. Transients per search count the grid",
-                "and every added row or column, not the refinement checks; the delay column is the largest relaxed",
-                "delay over the guess that set the window of its relaxed run.",
+                "and every added row or column, not the refinement checks. A seeded search is every point but the",
+                "first, which is searched wide, and counts the wide search of a point that fell back. A push-out rule",
+                "steps by its margin, a band rule bisects. The delay column is the largest relaxed delay over the guess",
+                "that set the window of its relaxed run.",
                 "",
-                "| cell | table | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | points that fell back | delay over guess |",
-                "|---|---|---|---|---|---|---|---|---|",
+                "| cell | table | rule | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | per seeded search | points that fell back | delay over guess |",
+                "|---|---|---|---|---|---|---|---|---|---|---|",
                 *constraint_lines,
+                "",
+                "| cell | rule | seeded searches | transients per seeded search |",
+                "|---|---|---|---|",
             ]
+            cells_seen = []
+            for (cell, rule), (count, searches) in by_rule.items():
+                lines.append(f"| {cell} | {rule} | {searches} | {count / searches:.2f} |")
+                if cell not in cells_seen:
+                    cells_seen.append(cell)
+            for cell in cells_seen:
+                count = sum(total[0] for (name, _), total in by_rule.items() if name == cell)
+                searches = sum(total[1] for (name, _), total in by_rule.items() if name == cell)
+                lines.append(f"| {cell} | both | {searches} | {count / searches:.2f} |")
         lines += [
             "",
-            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |",
-            "|---|---|---|---|---|---|---|",
+            f"The plan's target for the sg13g2_dfrbp_1 session at tt is {TARGET_PLAN} core-seconds, with {TARGET_FIRST} as the first step",
+            "(design review row DR-21); core-seconds are the session's own CPU time.",
+            "",
+            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | core-seconds per transient | largest resident size (MB) |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         for cell, run, session in sessions:
             fell = sum(detail["fallbacks"] for detail in session.get("round_detail", []))
             resident = f"{session['resident_mb']:.0f}" if "resident_mb" in session else "not recorded"
             lines.append(
-                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} | {resident} |"
+                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} | "
+                f"{session['core_seconds'] / session['transients']:.2f} | {resident} |"
             )
         path = config.reports(root) / f"characterize_{config.name}_{corner}.md"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,8 +1,15 @@
 """Lookup tables, interpolated the way OpenSTA does it."""
 
-import numpy as np
+from pathlib import Path
 
+import numpy as np
+from liberty.parser import parse_liberty
+
+from slate import kit
 from slate.errors import SlateError
+
+# rows, columns or midpoints that refinement may add to one axis of a table
+MAX_ADDITIONS = 8
 
 
 class TableError(SlateError):
@@ -147,3 +154,16 @@ def select_points(index, values, points, label):
         return list(index), list(values)
     taken = index_positions(index, points, label)
     return [index[n] for n in taken], [values[n] for n in taken]
+
+
+def read_library(library):
+    """A committed library file, parsed, and its time unit in seconds."""
+    library = Path(library)
+    if not library.is_file():
+        raise SlateError(f"committed library missing: {library}")
+    try:
+        parsed = parse_liberty(library.read_text())
+    except Exception as error:
+        raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
+    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
+    return parsed, scale

@@ -5,8 +5,10 @@ import sys
 import time
 from dataclasses import dataclass
 
-from slate import constraint_tables
-from slate.characterize import FALLBACK_SHARE, ROOT, Worker, bound, by_corner, by_slew, committed_tables, results_path, same_slew
+from slate.measure import constraint_tables
+from slate.characterize import FALLBACK_SHARE, ROOT, Worker, by_corner, results_path
+from slate.measure.mpw import bound, by_slew, committed_tables
+from slate.session import same_slew
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND
 from slate.table import Table1, Table2, unseen_points, unseen_points_2d

@@ -8,9 +8,11 @@ import pytest
 from liberty.parser import parse_liberty
 
 from slate import cells, config, kit, liberty
-from slate.characterize import MAX_ADDITIONS, Worker, session_cap
+from slate.characterize import Worker, session_cap
+from slate.table import MAX_ADDITIONS
 from slate.config import Config
-from slate.constraint_tables import Q_ADDED, Q_FIRST_STEP, Refinement, added_seed, chain_seed, check_seed, store, unseen_seed
+from slate.measure import constraint_tables
+from slate.measure.constraint_tables import Q_ADDED, Q_FIRST_STEP, Refinement, added_seed, chain_seed, check_seed, store, unseen_seed
 from slate.errors import MeasureError, SessionError, SlateError
 from slate.liberty import LibertyError
 from slate.measure import constraint, mpw
@@ -870,7 +872,7 @@ def worker(tmp_path, search="seeded", constraints=None, grid=None, refine=False)
 
 def test_constraint_points_seed_from_earlier_points_only(tmp_path):
     subject = worker(tmp_path)
-    points = subject.constraint_points(subject.constraint_grids())
+    points = subject.setups.points(subject.setups.planned())
     assert len(points) == 4 * 9
     assert [bench.key for bench, *_ in points[::9]] == KEYS
     made = set()
@@ -883,13 +885,13 @@ def test_constraint_points_seed_from_earlier_points_only(tmp_path):
 
 
 def test_constraint_points_wide_search(tmp_path):
-    points = worker(tmp_path, search="wide").constraint_points({KEY: (INDEX_1, INDEX_2, None)})
+    points = worker(tmp_path, search="wide").setups.points({KEY: (INDEX_1, INDEX_2, None)})
     assert all(seed.wide for *_, seed, _ in points)
 
 
 def test_constraint_points_from_committed_values(tmp_path):
     values = [[(10 * i + j) * PS for j in range(3)] for i in range(3)]
-    points = worker(tmp_path).constraint_points({KEY: (INDEX_1, INDEX_2, values)})
+    points = worker(tmp_path).setups.points({KEY: (INDEX_1, INDEX_2, values)})
     assert [seed.value for *_, seed, _ in points] == [value for row in values for value in row]
     assert all(seed.q == Q_LEAST and seed.fallback and not seed.check for *_, seed, _ in points)
 
@@ -1082,14 +1084,15 @@ def test_plane_gains_nothing(tmp_path):
         return 40 * PS + 0.05 * x1 - 0.02 * x2
 
     asked = fake_rounds(subject, truth)
-    tables, refiners = measured_table(truth, [A, B, C], [P, B, Q]), {}
+    subject.setups.tables = measured_table(truth, [A, B, C], [P, B, Q])
+    tables, refiners = subject.setups.tables, subject.setups.refiners
     # the first interval of each axis is checked at its three values; the
     # parabola of a plane is its line, so the second intervals are left out
-    assert subject.refine_constraints(tables, refiners) == 6 * 6
+    assert subject.setups.refine() == 6 * 6
     assert {name for name, *_ in asked} == {"crefine1"}
     assert refiners[KEY].skipped == 6
     assert tables[KEY]["index_1"] == [A, B, C] and tables[KEY]["index_2"] == [P, B, Q]
-    result = subject.constraint_result(KEY, tables[KEY], refiners[KEY])
+    result = subject.setups.result(KEY)
     assert result["refinement_misses"] == []
     assert result["tried_1"] == [middle(A, B)]
 
@@ -1101,9 +1104,9 @@ def test_kink_refined_until_every_midpoint_meets_half_the_bound(tmp_path):
         return 40 * PS + 0.1 * abs(x1 - 1e-9) + 0.02 * x2
 
     fake_rounds(subject, truth)
-    tables, refiners = measured_table(truth, [A, B, C], [P, Q]), {}
-    subject.refine_constraints(tables, refiners)
-    result = subject.constraint_result(KEY, tables[KEY], refiners[KEY])
+    subject.setups.tables = measured_table(truth, [A, B, C], [P, Q])
+    subject.setups.refine()
+    result = subject.setups.result(KEY)
     assert len(result["index_1"]) > 3 and result["index_2"] == [P, Q]
     assert result["refinement_misses"] == []
     lookup = Table2(result["index_1"], result["index_2"], result["values"])
@@ -1121,9 +1124,9 @@ def test_step_stops_at_the_limit_with_misses(tmp_path):
         return 40 * PS + (20 * PS if x1 > 1e-9 else 0.0)
 
     fake_rounds(subject, truth)
-    tables, refiners = measured_table(truth, [A, B, C], [P, Q]), {}
-    subject.refine_constraints(tables, refiners)
-    result = subject.constraint_result(KEY, tables[KEY], refiners[KEY])
+    subject.setups.tables = measured_table(truth, [A, B, C], [P, Q])
+    subject.setups.refine()
+    result = subject.setups.result(KEY)
     assert len(result["index_1"]) == 3 + MAX_ADDITIONS
     assert result["refinement_misses"]
     assert all(miss["axis"] == 1 for miss in result["refinement_misses"])
@@ -1132,13 +1135,13 @@ def test_step_stops_at_the_limit_with_misses(tmp_path):
 @pytest.mark.parametrize("order", [1, -1], ids=["larger first", "larger last"])
 def test_written_value_is_the_largest_state(order):
     states = [Search(KEY, "d", A, P, 45 * PS, 4, 10, 12, 1e-10, 1e-10), Search(KEY, "e", A, P, -12 * PS, 1, 3, 5, 1e-10, 1e-10)][::order]
-    assert Worker.constraint_value({search.state: search for search in states}, "case") == 45 * PS
+    assert constraint_tables.written({search.state: search for search in states}, "case") == 45 * PS
 
 
 def test_value_without_a_bisected_state_refused():
     row = {"d": Search(KEY, "d", A, P, 45 * PS, 2, 0, 1, 1e-10, 1e-10), "e": Search(KEY, "e", A, P, 0.0, 3, 0, 2, 1e-10, 1e-10)}
     with pytest.raises(SlateError, match="no state of the point was bisected"):
-        Worker.constraint_value(row, "case")
+        constraint_tables.written(row, "case")
 
 
 # Liberty

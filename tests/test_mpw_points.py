@@ -158,7 +158,7 @@ def test_select_points_refuses_one_index_value_twice():
 
 def test_worker_plans_the_chosen_points_only(tmp_path):
     committed(tmp_path)
-    grids = worker(tmp_path, INNER).grids()
+    grids = worker(tmp_path, INNER).pulses.planned()
     assert list(grids) == ["GATE_high"]
     index, seeds = grids["GATE_high"]
     assert index == pytest.approx(INNER, rel=1e-12)
@@ -167,14 +167,14 @@ def test_worker_plans_the_chosen_points_only(tmp_path):
 
 def test_worker_wide_search_on_the_chosen_points(tmp_path):
     committed(tmp_path)
-    index, seeds = worker(tmp_path, INNER, search="wide").grids()["GATE_high"]
+    index, seeds = worker(tmp_path, INNER, search="wide").pulses.planned()["GATE_high"]
     assert index == pytest.approx(INNER, rel=1e-12)
     assert seeds == [None, None, None]
 
 
 def test_worker_without_points_plans_the_whole_table(tmp_path):
     committed(tmp_path)
-    index, seeds = worker(tmp_path).grids()["GATE_high"]
+    index, seeds = worker(tmp_path).pulses.planned()["GATE_high"]
     assert index == pytest.approx(INDEX, rel=1e-12)
     assert seeds == pytest.approx(VALUES, rel=1e-12)
 
@@ -190,7 +190,7 @@ def test_worker_counts_the_chosen_points(tmp_path):
 def test_worker_refuses_a_point_off_the_committed_index(tmp_path):
     library = committed(tmp_path)
     with pytest.raises(SlateError) as error:
-        worker(tmp_path, [0.0186 * NS, 0.3294 * NS]).grids()
+        worker(tmp_path, [0.0186 * NS, 0.3294 * NS]).pulses.planned()
     assert f"{library} GATE_high: 0.3294 ns is not an index value" in str(error.value)
 
 
@@ -202,7 +202,7 @@ def test_worker_refuses_a_damaged_library(tmp_path, damage):
     else:
         library.write_text(library.read_text()[:120])
     with pytest.raises(SlateError, match=f"{damage} library|committed library {damage}"):
-        worker(tmp_path, INNER).grids()
+        worker(tmp_path, INNER).pulses.planned()
 
 
 # the written library
@@ -354,7 +354,7 @@ def test_config_refuses_constraint_points(tmp_path, new, message):
 
 
 def test_setup_hold_cut_refuses_one_index_value_twice():
-    from slate import constraint_tables
+    from slate.measure import constraint_tables
 
     index = [0.0186 * NS, 0.174 * NS, 2.5074 * NS]
     values = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]

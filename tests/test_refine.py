@@ -1,7 +1,10 @@
 import pytest
 
 from slate import cells
-from slate.characterize import MAX_ADDITIONS, Worker, bound, same_slew
+from slate.characterize import Worker
+from slate.measure.mpw import bound
+from slate.session import same_slew
+from slate.table import MAX_ADDITIONS
 from slate.config import Config
 from slate.measure.mpw import Search
 from slate.table import Table1

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from slate import searches
-from slate.characterize import by_slew
+from slate.measure.mpw import by_slew
 from slate.measure.mpw import Search
 
 PS = 1e-12

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from slate import cells, kit
-from slate.characterize import committed_tables
+from slate.measure.mpw import committed_tables
 from slate.errors import SlateError
 
 from direct import run_deck

@@ -3,8 +3,9 @@
 import math
 from dataclasses import dataclass
 
-from slate.errors import MeasureError
-from slate.session import FAST_RAMP, LAST_FRACTION, MAX_STEP, number, pwl, render, short, spice_number, template
+from slate.errors import MeasureError, SlateError
+from slate.session import FAST_RAMP, LAST_FRACTION, MAX_STEP, number, pwl, render, same_slew, short, spice_number, template
+from slate.table import MAX_ADDITIONS, Table1, read_library, refine_candidates, select_points
 
 BAND = 0.1  # share of VDD around the expected level
 STEPS = 12
@@ -375,3 +376,175 @@ def collect(lines, vdd, label):
                 )
             )
     return searches
+
+
+# the pulse-width part of a session
+
+def by_slew(searches, pin, pulse):
+    """{slew: {variant: search}} of one table, with slews matched as ngspice echoes them."""
+    table = {}
+    for search in searches:
+        if (search.pin, search.pulse) == (pin, pulse):
+            slot = next((key for key in table if same_slew(key, search.slew)), search.slew)
+            table.setdefault(slot, {})[search.variant] = search
+    return table
+
+
+def committed_tables(library, cell):
+    """Index and values of every pulse-width table of a committed library file (s)."""
+    parsed, scale = read_library(library)
+    tables = {}
+    for group in parsed.get_groups("cell"):
+        if group.args[0] != cell.name:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if str(timing["timing_type"]) != "min_pulse_width":
+                    continue
+                for table in timing.groups:
+                    pulse = {"rise_constraint": "high", "fall_constraint": "low"}.get(table.group_name)
+                    if pulse:
+                        index = [float(v) * scale for v in table.get_array("index_1")[0]]
+                        values = [float(v) * scale for v in table.get_array("values")[0]]
+                        if len(values) != len(index):
+                            raise SlateError(f"{library}: {cell.name} {pin.args[0]} {pulse} has {len(values)} values for {len(index)} index points")
+                        tables[f"{pin.args[0]}_{pulse}"] = (index, values)
+    for bench in cell.mpw:
+        if bench.key not in tables:
+            raise SlateError(f"{library} has no {bench.pin} {bench.pulse} pulse-width table for {cell.name}")
+    return tables
+
+
+def find(table, slew):
+    for key in table:
+        if same_slew(key, slew):
+            return key
+    raise SlateError(f"no result at slew {slew:.6e} s")
+
+
+def width(row):
+    """The written width of a point: the widest of its variants."""
+    return max(search.width for search in row.values())
+
+
+class Rounds:
+    """Pulse widths of one session: the grid's points, the refinement rounds and the written tables."""
+
+    def __init__(self, worker):
+        self.worker = worker
+        self.benches = {bench.key: bench for bench in worker.cell.mpw}
+        self.grids = {}
+        self.measured = {}
+        self.tried = {}
+        self.misses = {}
+
+    def planned(self):
+        """Index of every table, with the seed of each point (None for a wide search)."""
+        config, worker = self.worker.config, self.worker
+        if config.grid_from:
+            library = worker.root / config.grid_from / worker.corner.name / f"{worker.cell.name}.lib"
+            committed = {
+                key: select_points(index, values, config.mpw_points, f"{library} {key}")
+                for key, (index, values) in committed_tables(library, worker.cell).items()
+            }
+            if config.search == "wide":
+                return {key: (index, [None] * len(index)) for key, (index, _) in committed.items()}
+            return {key: (index, list(values)) for key, (index, values) in committed.items()}
+        grid = list(config.mpw_grid)
+        later = "chain" if config.search == "seeded" else None
+        return {bench.key: (list(grid), [None] + [later] * (len(grid) - 1)) for bench in worker.cell.mpw}
+
+    def points(self, planned):
+        return [(self.benches[key], slew, seed) for key, (grid, seeds) in planned.items() for slew, seed in zip(grid, seeds)]
+
+    def take(self, planned, searches):
+        """The grid round's widths; every planned point must have one."""
+        self.grids = {key: list(grid) for key, (grid, _) in planned.items()}
+        self.measured = {key: {} for key in self.grids}
+        self.tried = {key: [] for key in self.grids}
+        self._store(self.measured, searches)
+        for key, grid in self.grids.items():
+            missing = [s for s in grid if not any(same_slew(s, m) for m in self.measured[key])]
+            if missing:
+                raise SlateError(f"{self.worker.label}: {key} has no result at slew(s) {missing}")
+
+    @staticmethod
+    def _store(measured, searches):
+        for key, table in measured.items():
+            table.update(by_slew(searches, *key.rsplit("_", 1)))
+
+    def _values(self, key):
+        grid, measured = self.grids[key], self.measured[key]
+        return [width(measured[find(measured, s)]) for s in grid]
+
+    def refine(self):
+        """Add interval midpoints where interpolation misses them by more than half the bound; returns transients."""
+        transients = 0
+        done = {key: set() for key in self.grids}
+        additions = {key: 0 for key in self.grids}
+        round_number = 0
+        while True:
+            candidates = []
+            for key, grid in self.grids.items():
+                for low, high, middle in zip(grid, grid[1:], refine_candidates(grid)):
+                    if (low, high) not in done[key]:
+                        candidates.append((key, low, high, float(middle)))
+            if not candidates:
+                return transients
+            round_number += 1
+            points = []
+            for key, _, _, middle in candidates:
+                seed = None
+                if self.worker.config.search == "seeded":
+                    seed = Table1(self.grids[key], self._values(key))(middle)
+                points.append((self.benches[key], middle, seed))
+            # A midpoint joins the grid only when interpolation misses it by
+            # more than half the bound, twice the seeded bracket, so every
+            # addition falls back to the wide search; the cap allows all of them.
+            searches, _, _, count = self.worker.run_round(f"refine{round_number}", points, share=1.0)
+            transients += count
+            fresh = {key: {} for key in self.grids}
+            self._store(fresh, searches)
+            for key, low, high, middle in candidates:
+                row = fresh[key][find(fresh[key], middle)]
+                simulated = width(row)
+                grid = self.grids[key]
+                predicted = Table1(grid, self._values(key))(middle)
+                error = abs(predicted - simulated)
+                if error > 0.5 * bound(simulated):
+                    if additions[key] < MAX_ADDITIONS:
+                        additions[key] += 1
+                        grid.append(middle)
+                        grid.sort()
+                        self.measured[key][middle] = row
+                        continue
+                    self.misses.setdefault(key, []).append({"slew": middle, "error": error, "bound": bound(simulated), "simulated": simulated})
+                self.tried[key].append(middle)
+                done[key].add((low, high))
+
+    def results(self):
+        tables = []
+        for bench in self.worker.cell.mpw:
+            grid = sorted(self.grids[bench.key])
+            measured = self.measured[bench.key]
+            rows = [measured[find(measured, slew)] for slew in grid]
+            tables.append(
+                {
+                    "pin": bench.pin,
+                    "pulse": bench.pulse,
+                    "index": grid,
+                    "values": [width(row) for row in rows],
+                    "edge_limited": [all(row[v.name].edge_limited for v in bench.variants) for row in rows],
+                    "variants": {v.name: [row[v.name].width for row in rows] for v in bench.variants},
+                    "below": {v.name: [row[v.name].below for row in rows] for v in bench.variants},
+                    # the relaxed delay where a point was searched wide, else that at the passing bracket end
+                    "delays": {v.name: [row[v.name].delay for row in rows] for v in bench.variants},
+                    "seeds": [row[bench.variants[0].name].seed or None for row in rows],
+                    "fallbacks": [row[bench.variants[0].name].fallback for row in rows],
+                    "tried_midpoints": sorted(self.tried[bench.key]),
+                    "refinement_misses": self.misses.get(bench.key, []),
+                    "transients": sum(row[v.name].transients for row in rows for v in bench.variants),
+                    "point_transients": [sum(row[v.name].transients for v in bench.variants) for row in rows],
+                }
+            )
+        return tables

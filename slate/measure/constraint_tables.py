@@ -1,13 +1,9 @@
-"""Setup and hold tables of one session: seeds of the grid, committed tables and refinement."""
+"""Setup and hold tables of one session: seeds of the grid, committed tables, refinement and the session's setup and hold rounds."""
 
-from pathlib import Path
-
-from liberty.parser import parse_liberty
-
-from slate import kit
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND, Q_LEAST, Seed
-from slate.table import Table2, index_positions
+from slate.session import same_slew
+from slate.table import MAX_ADDITIONS, Table2, index_positions, read_library
 
 # a point seeded from the neighbours' slope gets a bracket of this at least
 Q_FIRST_STEP = 10e-12
@@ -94,19 +90,6 @@ def parabola_miss(index, values, interval):
             value += term
         misses.append(abs(value - line))
     return max(misses)
-
-
-def read_library(library):
-    """A committed library file, parsed, and its time unit in seconds."""
-    library = Path(library)
-    if not library.is_file():
-        raise SlateError(f"committed library missing: {library}")
-    try:
-        parsed = parse_liberty(library.read_text())
-    except Exception as error:
-        raise SlateError(f"garbled library {library}: {str(error).splitlines()[0]}") from None
-    scale = kit.time_scale({"time_unit": str(parsed["time_unit"]).strip('"')})
-    return parsed, scale
 
 
 def committed(library, cell, keys):
@@ -295,3 +278,160 @@ def unseen_seed(value, check):
     A search steps by the margins under a push-out rule; a check only brackets.
     """
     return Seed(value, BOUND, check=check, fallback=True, interpolate=not check)
+
+
+# the setup and hold part of a session
+
+def find(rows, x1, x2, label=""):
+    for key, row in rows.items():
+        if same_slew(key[0], x1) and same_slew(key[1], x2):
+            return row
+    raise SlateError(f"{label}: no result at slews {x1:.6e} s, {x2:.6e} s")
+
+
+def keep(tables, searches):
+    """File each search under its table and point, with slews matched as ngspice echoes them."""
+    for search in searches:
+        if search.key not in tables:
+            raise SlateError(f"result for {search.key}, which this round did not ask for")
+        rows = tables[search.key]["rows"]
+        slot = next((key for key in rows if same_slew(key[0], search.slew1) and same_slew(key[1], search.slew2)), (search.slew1, search.slew2))
+        rows.setdefault(slot, {})[search.state] = search
+
+
+def written(row, label):
+    """The written value of one point: the largest offset over its states, of which one at least was found inside its bracket."""
+    if not any(search.inside for search in row.values()):
+        raise SlateError(f"{label}: no state of the point was bisected to its value")
+    return max(search.offset for search in row.values())
+
+
+class Rounds:
+    """Setup and hold tables of one session: the grid's points, the refinement rounds and the written tables."""
+
+    def __init__(self, worker):
+        self.worker = worker
+        self.label = worker.label
+        self.benches = {bench.key: bench for bench in worker.cell.constraints}
+        self.tables = {}
+        self.refiners = {}
+
+    def planned(self):
+        """index_1, index_2 and committed values (None where there are none to seed from) of every setup and hold table."""
+        config, worker = self.worker.config, self.worker
+        keys = config.constraint_keys(worker.corner.name, worker.cell.name)
+        if not keys:
+            return {}
+        if config.grid_from:
+            library = worker.root / config.grid_from / worker.corner.name / f"{worker.cell.name}.lib"
+            found = committed(library, worker.cell, keys)
+            grids = {}
+            for key, table in found.items():
+                i1, i2, values = select(*table, config.constraint_points, f"{library} {key}")
+                grids[key] = (i1, i2, None if config.search == "wide" else values)
+            return grids
+        grid = list(config.constraint_grid)
+        if not grid:
+            raise SlateError(f"{self.label}: {config.path} gives no grid.constraint_ns")
+        return {key: (grid, grid, None) for key in keys}
+
+    def points(self, planned):
+        """(bench, slew1, slew2, seed, store) of every grid point, row by row."""
+        search = self.worker.config.search
+        points = []
+        for key, (index_1, index_2, values) in planned.items():
+            bench = self.benches[key]
+            for i, x1 in enumerate(index_1):
+                for j, x2 in enumerate(index_2):
+                    if values is not None:
+                        seed = new_search(Seed(values[i][j]), bench)
+                    elif search == "seeded":
+                        seed = new_search(chain_seed(key, index_1, index_2, i, j), bench)
+                    else:
+                        seed = Seed()
+                    points.append((bench, x1, x2, seed, store(key, i, j)))
+        return points
+
+    def take(self, planned, searches):
+        """The grid round's values; every planned point must have one."""
+        self.tables = {key: {"index_1": list(index_1), "index_2": list(index_2), "rows": {}} for key, (index_1, index_2, _) in planned.items()}
+        keep(self.tables, searches)
+        for key, table in self.tables.items():
+            for x1 in table["index_1"]:
+                for x2 in table["index_2"]:
+                    find(table["rows"], x1, x2, f"{key} grid")
+
+    def lookup(self, table):
+        index_1, index_2 = sorted(table["index_1"]), sorted(table["index_2"])
+        values = [[written(find(table["rows"], x1, x2), self.label) for x2 in index_2] for x1 in index_1]
+        return Table2(index_1, index_2, values)
+
+    def refine(self):
+        """Add a row or column where interpolation misses a midpoint by more than half the bound; returns transients."""
+        tables, refiners, benches = self.tables, self.refiners, self.benches
+        for key, table in tables.items():
+            refiners[key] = Refinement(table["index_1"], table["index_2"], MAX_ADDITIONS)
+        transients, round_number = 0, 0
+        while True:
+            plan = []
+            for key, refiner in refiners.items():
+                lookup = self.lookup(tables[key])
+                plan += [(key, check, lookup(check[4], check[5])) for check in refiner.checks(lookup)]
+            if not plan and not any(refiner.pending[1] or refiner.pending[2] for refiner in refiners.values()):
+                return transients
+            round_number += 1
+            found = {key: {"rows": {}} for key in refiners}
+            if plan:
+                cpoints = [(benches[key], check[4], check[5], check_seed(value), f"c_check_{number}") for number, (key, check, value) in enumerate(plan)]
+                transients += self.worker.run_round(f"crefine{round_number}", [], cpoints=cpoints)[3]
+                keep(found, self.worker.csearches)
+            outcomes = {key: {} for key in refiners}
+            for key, check, _ in plan:
+                row = find(found[key]["rows"], check[4], check[5], f"{self.label} {key} refinement")
+                inside = not any(search.kind == 3 for search in row.values()) and any(search.kind == 1 for search in row.values())
+                outcomes[key][tuple(check[:4])] = inside
+
+            added = []
+            for key, refiner in refiners.items():
+                lookup = self.lookup(tables[key])
+                grown = refiner.judge(outcomes[key])
+                for x1 in refiner.index[1]:
+                    for x2 in refiner.index[2]:
+                        if x1 in grown[1] or x2 in grown[2]:
+                            added.append((key, x1, x2, lookup(x1, x2)))
+            if added:
+                # an added point lies where interpolation missed by more than half the bound, so any may fall back
+                transients += self.worker.run_round(f"crefine{round_number}add", [], cpoints=added_points(added, benches, refiners), share=1.0)[3]
+                keep(tables, self.worker.csearches)
+            for key, refiner in refiners.items():
+                tables[key]["index_1"], tables[key]["index_2"] = list(refiner.index[1]), list(refiner.index[2])
+
+    def result(self, key):
+        bench, table, refiner = self.benches[key], self.tables[key], self.refiners.get(key)
+        index_1, index_2 = sorted(table["index_1"]), sorted(table["index_2"])
+        rows = [[find(table["rows"], x1, x2, f"{self.label} {key}") for x2 in index_2] for x1 in index_1]
+        first = bench.states[0].name
+        return {
+            "pin": bench.pin,
+            "related": bench.related,
+            "timing_type": bench.timing_type,
+            "kind": bench.kind,
+            "edge": bench.edge,
+            "key": key,
+            "index_1": index_1,
+            "index_2": index_2,
+            "values": [[written(row, f"{self.label} {key}") for row in line] for line in rows],
+            "states": {state.name: [[row[state.name].offset for row in line] for line in rows] for state in bench.states},
+            # the judged delay at the written offset (setup) and the relaxed delay it is held to
+            "delays": [[max(search.delay for search in row.values()) for row in line] for line in rows],
+            "relaxed": [[row[first].relaxed for row in line] for line in rows],
+            "fallbacks": [[any(search.fallback for search in row.values()) for row in line] for line in rows],
+            "tried_1": sorted(refiner.tried[1]) if refiner else [],
+            "tried_2": sorted(refiner.tried[2]) if refiner else [],
+            "refinement_misses": refiner.misses if refiner else [],
+            "transients": sum(search.transients for line in rows for row in line for search in row.values()),
+            "point_transients": [[sum(search.transients for search in row.values()) for row in line] for line in rows],
+        }
+
+    def results(self):
+        return [self.result(key) for key in self.tables]
