@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.slate-installed
 
-.PHONY: setup lib test sample unseen searches budget signoff clean
+.PHONY: setup lib test sample unseen searches constraint-searches budget signoff clean
 
 setup: $(STAMP)
 	$(PY) -m slate.tools
@@ -47,6 +47,10 @@ unseen: $(STAMP)
 # the wide and the seeded search on the committed tables, not run in CI
 searches: setup
 	$(PY) -m slate searches --config configs/lib.toml
+
+# the old and the new setup and hold search on the same grid, not run in CI
+constraint-searches: setup
+	$(PY) -m slate constraint-searches --config configs/lib.toml --corners tt
 
 budget: $(STAMP)
 	$(PY) -m slate budget --config configs/sample.toml

@@ -1,7 +1,7 @@
 Setup and hold method
 =====================
 
-Setup and hold of D are found by bisection on the offset between two edges,
+Setup and hold of D are found by a bracketing search on the offset between two edges,
 in the same ngspice session as the pulse widths of the cell. For a setup the
 offset is the time from the 50% crossing of D to the 50% crossing of the
 related edge, and for a hold it is the time from the related edge to D, so a
@@ -97,15 +97,36 @@ that one point.
 Search
 ------
 
+Every transient gives a verdict and a margin. The margin is a number that is
+continuous in the offset and changes sign with the verdict. A flip-flop setup,
+a flip-flop hold and a latch setup pass by a push-out rule, and their margin is
+Q at 1.1 times the relaxed delay against the 50% level (``qlim`` less VDD/2 for
+a rising Q). A latch hold passes by a band rule, and its margin is the 10% line
+less the largest excursion of Q. The margin only chooses where the next
+transient goes. The verdict alone decides what is written, and the written
+value is always an offset that passed in a transient of the point's own search.
+
 The wide search runs the offset at 0.2 ns plus both half ramps, which must
 pass (doubled up to twice while it fails), then at minus that first offset,
-which must fail, and bisects until the bracket is within 0.5 ps. A lower end
-that passes means that the bench changes nothing, and the session fails.
+which must fail. A lower end that passes means that the bench changes nothing,
+and the session fails.
 
-A seeded search brackets the seed by plus and minus a span and follows the
-pulse-width rules: the lower end runs first, a state that passes there lies
-below the bracket, a state that fails at both ends or a point where every state
-lies below is searched again wide, and a state inside is bisected to 0.5 ps.
+A seeded search brackets the seed by plus and minus a span, lower end first.
+When the lower end passes, the bracket grows downward: the next offset lies
+twice the span below it, and the distance doubles at each further pass. An
+upper end that fails grows the bracket upward in the same way. After four
+growths a state is searched again wide.
+
+Inside a bracket, a band rule bisects. A push-out rule takes the offset where
+the line through the margins at both ends crosses zero. That offset is kept
+0.45 ps inside each end, so that a good estimate closes the bracket to under
+0.5 ps with the next transient. After two such steps in a row that did not
+halve the bracket, one bisection step follows. Near the answer the margin of a
+push-out rule is nearly linear over several picoseconds, but a band rule's
+margin runs from a full flip of about -1.1 V to at most +0.12 V, so an
+interpolated step would always land next to the passing end (design review
+row DR-20). Every search stops when the bracket is within 0.5 ps.
+
 The seed and the span depend on what is known.
 
 .. list-table::
@@ -119,40 +140,69 @@ The seed and the span depend on what is known.
      -
    * - second point of the first row or column
      - the point before
-     - 10 ps
+     - 10 ps, capped as below
    * - rest of the first row or column
      - the line through the two points before, extended
-     - half the step that the extension adds
+     - half the step that the extension adds, capped
    * - inner point
      - left + up - diagonal
-     - a quarter of the sum of both steps from the diagonal
+     - a quarter of the sum of both steps from the diagonal, capped
+   * - first point of an added row or column
+     - the interpolated value
+     - 10 ps, capped
+   * - later point of an added row or column
+     - the interpolated value, moved by the interpolation error just measured
+       at the point before it along the row or column
+     - 1.25 ps
    * - CI sample
      - the committed value
      - 1.25 ps, a quarter of the 5 ps bound
    * - unseen point in ``make lib``
      - the interpolated value
-     - 1.25 ps
+     - 5 ps
+
+A span is never less than 1.25 ps. In ``make lib`` a chained span is capped at
+2.5 ps under a band rule, where bisection pays one transient for every
+doubling of the bracket, and at 10 ps under a push-out rule, where
+interpolation hardly pays for it. A seeded point is priced at the bisection
+count of its bracket, 2 + ceil(log2(2q / 0.5 ps)) transients a state, or 5 for
+the CI sample's 1.25 ps span, and a round's cap adds a quarter of its points
+run again wide.
 
 A transient that ends more than 1 ps short of its stop time was aborted by
 ngspice, which still happens about once in 3000 transients at the breakpoint
 3.3 ps before the stop time. It runs again, up to twice, with the stop time
-1.37 ps later, and only the run that ends is judged. A span is never less than 1.25 ps. A seeded search that confirms its bracket of
-2.5 ps takes 5 transients a state. The counting test prices a sample point at
-that, and a round's cap adds a quarter of its points run again wide.
+1.37 ps later, and only the run that ends is judged.
 
 Refinement and the unseen check
 -------------------------------
 
-After the grid, ``make lib`` checks the midpoint of every interval of each axis
-at every index value of the other axis. A check runs two transients at the
-interpolated value minus and plus 2.5 ps, half the bound, and does not bisect:
-the point is within half the bound when it fails at the lower end and passes at
-the upper. An interval whose midpoint misses at any index value of the other
-axis gets that midpoint as a whole new row or column, at most eight per axis,
-and the new points are searched with the interpolated value as seed and a span
-of 10 ps. The new halves are then checked, and so are the intervals of the other
-axis along the new row or column. A table that still misses after its eighth
-addition on an axis fails its session.
+After the grid, ``make lib`` looks at the midpoint of every interval of each
+axis at every index value of the other axis. The parabola through the three
+nearest index values of the same line predicts how far interpolation misses
+the midpoint, and the larger of the two parabolas is taken where both sides
+have one. A midpoint is checked only where that prediction reaches 1.25 ps, a
+quarter of the bound, and always on the first interval of an axis, where the
+curvature grows towards the small slews faster than the parabola of the next
+intervals shows. An interval whose prediction reaches the 5 ps bound at some
+index value of the other axis gets its midpoint as a new row or column
+without checks.
+
+A check runs two transients at the interpolated value minus and plus 2.5 ps,
+half the bound, and does not bisect: the point is within half the bound when it
+fails at the lower end and passes at the upper. An interval whose midpoint
+misses at any index value of the other axis gets that midpoint as a whole new
+row or column, at most eight per axis. The new halves are then looked at, and
+so are the intervals of the other axis along the new row or column. A table
+that still misses after its eighth addition on an axis fails its session.
+
+The two thresholds were chosen on the twelve D tables of run lib/tt
+2026-12-20T21:14:31Z, the run before this rule. Of the 300 midpoints of its
+added rows and columns that interpolation of the 7 x 7 grid missed by more
+than 2.5 ps, 24 lay on a first interval and the other 276 had a prediction of
+3.6 ps or more. Every interval whose prediction reached 5 ps was split by its
+checks in that run. The rule would have left out 422 of its 1008 first-round
+checks. The unseen check below is the measure of the rule on every table.
 
 The unseen check samples every interval of both axes twice, at points off the
 grid in both axes (``table.unseen_points_2d``), and holds every setup and hold

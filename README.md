@@ -46,7 +46,7 @@ Each corner's fragments are in `lib/CORNER/`. Units, thresholds and slew derate 
 
 Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, how a setup or hold is found in `doc/constraints.rst`, and the review of the plan in `doc/design_review.rst`.
 
-`python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 in the CI run at 2d0aea6 against 1134 in the unseen check of run lib/tt 2026-12-19T23:41:45Z). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen` and `searches` to some sessions, and `write --corners` and `install --corners` to some corners. These three run one session per core that the process may use (so `taskset -c 0,1` gives two), or `--jobs N`.
+`python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 in the CI run at 2d0aea6 against 1134 in the unseen check of run lib/tt 2026-12-19T23:41:45Z). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen`, `searches` and `constraint-searches` to some sessions, and `write --corners` and `install --corners` to some corners. These run one session per core that the process may use (so `taskset -c 0,1` gives two), or `--jobs N`.
 
 The other targets are mostly for CI:
 
@@ -56,6 +56,7 @@ The other targets are mostly for CI:
 | `make unseen` | the unseen-slew accuracy check on the sample and on the whole committed setup and hold tables that it names, written to `build/reports/unseen_sample_CORNER.md` with plots of every table and its unseen points |
 | `make budget` | the sample's and the unseen check's transients, priced at the slowest machine seen, against their budget lines |
 | `make searches` | the wide and the seeded search on the same committed tables, written to `reports/search_lib_CORNER.md` (not run in CI) |
+| `make constraint-searches` | the old and the new setup and hold search over the same grid at tt, both chained as `make lib` chains them, written to `reports/constraint_searches_lib_tt.md` (not run in CI) |
 | `make signoff` | `signoff run signoff/sample.toml`, then `signoff run signoff/slate.toml` |
 | `make clean` | removes `build/` |
 
