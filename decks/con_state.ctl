@@ -10,8 +10,11 @@ let rdelay = 0
 let st = 10
 let lo = lower
 let hi = upper
-let mlo = 0
-let mhi = 0
+let known = 0
+let xa = 0
+let ma = 0
+let xb = 0
+let mb = 0
 let reach = 2 * span
 if phase gt 0.5
   let st = 0
@@ -40,13 +43,15 @@ while st ne 9
   if cur eq 2 or cur eq 12
     let width = hi - lo
     let offset = (lo + hi) / 2
-* Under a push-out rule the next offset is where the line through the two
-* margins crosses zero, kept a guard inside each end so that a good estimate
-* closes the bracket with its next transient; after two such steps in a row
-* that did not halve the bracket, one bisection step is taken.
-    let interp = {{interpolate}} * (mlo lt 0) * (mhi gt 0) * (slow lt 1.5)
+* Under a push-out rule the next offset is where the line through the last
+* two margins off the rails crosses zero, kept a guard inside each end so that
+* a good estimate closes the bracket with its next transient. A margin near a
+* rail says only which side the answer lies on, so until two lie off the rails
+* the search bisects, and after two interpolated steps in a row that did not
+* halve the bracket it bisects once.
+    let interp = {{interpolate}} * (known gt 1.5) * (slow lt 1.5) * (abs(mb - ma) gt 0)
     if interp gt 0.5
-      let xs = lo + width * mlo / (mlo - mhi)
+      let xs = xb - mb * (xb - xa) / (mb - ma)
       if xs gt hi - {{guard}}
         let xs = hi - {{guard}}
       end
@@ -114,9 +119,15 @@ while st ne 9
     set verdict = pass
   end
   echo "slate step con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset verdict=$verdict stage=$&cur margin=$&margin tend=$&tend tstop=$&tstop points=$&n before={{before_volts}} qstart=$&qstart qend=$&qend{{fields}}"
+  if abs(margin) le {{usable}}
+    let xa = xb
+    let ma = mb
+    let xb = offset
+    let mb = margin
+    let known = known + 1
+  end
   if cur eq 0
     if pass gt 0.5
-      let mhi = margin
       let st = 1
     else
       let doublings = doublings + 1
@@ -132,7 +143,6 @@ while st ne 9
       let kind = 6
       let st = 9
     else
-      let mlo = margin
       let st = 2
     end
   end
@@ -140,10 +150,8 @@ while st ne 9
     let steps = steps + 1
     if pass gt 0.5
       let hi = offset
-      let mhi = margin
     else
       let lo = offset
-      let mlo = margin
     end
     if interp gt 0.5
       if hi - lo gt width / 2
@@ -170,20 +178,17 @@ while st ne 9
       let st = 9
       if {{expand}} gt 0.5
         let hi = lower
-        let mhi = margin
         let kind = 0
         let st = 13
       end
     else
       let lo = lower
-      let mlo = margin
       let st = 11
     end
   end
   if cur eq 11
     if pass gt 0.5
       let hi = upper
-      let mhi = margin
       let st = 12
       if {{bisect}} lt 0.5
         let result = upper
@@ -195,7 +200,6 @@ while st ne 9
       let st = 9
       if {{expand}} gt 0.5
         let lo = upper
-        let mlo = margin
         let kind = 0
         let st = 14
       end
@@ -206,7 +210,6 @@ while st ne 9
   if cur eq 13
     if pass gt 0.5
       let hi = offset
-      let mhi = margin
       let grown = grown + 1
       let reach = reach * 2
       if grown ge {{growths}}
@@ -216,7 +219,6 @@ while st ne 9
       end
     else
       let lo = offset
-      let mlo = margin
       let grown = grown + 1
       let st = 12
     end
@@ -224,12 +226,10 @@ while st ne 9
   if cur eq 14
     if pass gt 0.5
       let hi = offset
-      let mhi = margin
       let grown = grown + 1
       let st = 12
     else
       let lo = offset
-      let mlo = margin
       let grown = grown + 1
       let reach = reach * 2
       if grown ge {{growths}}

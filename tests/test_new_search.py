@@ -211,7 +211,7 @@ def block(name, bench, seed):
 def test_point_block_caps_the_bracket():
     text = block(FLOP, FLOP_SETUP, Seed(9e-11, 2e-11, q_most=Q_MOST_PUSH_OUT))
     floor = text.index("if span lt 1.250000e-12\n  let span = 1.250000e-12\nend")
-    assert text.index("if span gt 1.000000e-11\n  let span = 1.000000e-11\nend") > floor
+    assert text.index(f"if span gt {Q_MOST_PUSH_OUT:.6e}\n  let span = {Q_MOST_PUSH_OUT:.6e}\nend") > floor
     assert "if span gt" not in block(FLOP, FLOP_SETUP, Seed(9e-11, 2e-11))
 
 
@@ -231,7 +231,7 @@ def test_point_block_cap_limits(q_most, refused):
 
 def rendered(text):
     """The interpolate and expand values that a state block was rendered with."""
-    interpolate = re.findall(r"let interp = (\d) \* \(mlo lt 0\)", text)
+    interpolate = re.findall(r"let interp = (\d) \* \(known gt 1\.5\)", text)
     expand = re.findall(r"if (\d) gt 0\.5\s+let (?:hi = lower|lo = upper)", text)
     assert len(interpolate) == 1 and len(expand) == 2, text
     return int(interpolate[0]), {int(value) for value in expand}

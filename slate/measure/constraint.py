@@ -21,6 +21,9 @@ GROWTHS = 4  # a seeded bracket that missed doubles this many times before the w
 # An interpolated offset stays this far inside each end of the bracket, so
 # that a good estimate closes the bracket with its next transient.
 GUARD = 0.9 * RESOLUTION
+# A push-out margin within this share of VDD of zero is off the rails, where
+# Q is still crossing at the time limit and the margin moves with the offset.
+USABLE = 0.35
 
 # An aborted transient runs again this many times at most, its stop time
 # moved by this much each time (tests/test_last_step.py).
@@ -33,7 +36,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
 STATE_NAMES = (
     "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside "
     "steps result kind doublings rdelay st lo hi cur offset lead back tr tc ca cb ra rb tedge tstop tlast "
-    "pass tlim tref grown slow mlo mhi reach interp width xs margin"
+    "pass tlim tref grown slow known xa ma xb mb reach interp width xs margin"
 ).split()
 
 
@@ -211,6 +214,7 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
             "interpolate": 1 if interpolate and push_out(bench) else 0,
             "expand": 1 if expand and bisect else 0,
             "guard": spice_number(GUARD),
+            "usable": spice_number(USABLE * corner.vdd),
             "growths": GROWTHS,
         },
     )

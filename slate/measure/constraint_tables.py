@@ -12,11 +12,13 @@ Q_FIRST_STEP = 10e-12
 # or column is measured
 Q_ADDED = 10e-12
 
-# The new search caps the bracket half-width of a chained seed at these, and
-# grows a bracket that missed instead: bisection pays for every doubling of
-# the bracket, interpolation under a push-out rule hardly does.
-Q_MOST_BAND = 2.5e-12
-Q_MOST_PUSH_OUT = 10e-12
+# The new search caps the bracket half-width of a chained seed at these and
+# grows a bracket that missed. Bisection pays a transient for each doubling of
+# a bracket, and 2 ps gives a bracket of exactly eight resolutions. A push-out
+# margin is off the rails only within a few ps of the answer, and a bracket
+# whose ends are both on the rails bisects like a band rule.
+Q_MOST_BAND = 2e-12
+Q_MOST_PUSH_OUT = 2.5e-12
 
 # A midpoint is checked where the parabola through the nearest three index
 # values of its axis misses the line by this much or more, and always on the
