@@ -29,9 +29,8 @@ rise_constraint is D rising and the fall_constraint D falling.
      - GATE_N rising, the closing edge
      - setup_rising, hold_rising
 
-The benches of sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 are built, but their tables
-are not run yet: one session of each at tt would have ended past the time of
-the slice that built the method (``signoff/pending``).
+The tables of sg13g2_sdfbbp_1 are not run yet. They come with its scan arcs
+(``signoff/pending``).
 
 Benches
 -------
@@ -228,11 +227,14 @@ committed tables to 5 ps.
 Results at tt
 -------------
 
-Run lib/tt 2026-12-20T09:39:45Z measured the tables of sg13g2_dfrbp_1,
-sg13g2_dlhq_1 and sg13g2_dllrq_1. A search took 8.5 to 8.8 transients on
-average, and each table fell back to the wide search at 2 to 7 of its points.
-Refinement added one to four index values per axis and ended with no midpoint
-missed.
+Run lib/tt 2026-12-21T03:05:59Z measured the D tables of sg13g2_dfrbp_1,
+sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the search and the
+refinement rule above, on six cores (``taskset -c 2-7``). The ``make lib``
+steps at tt took 75 min 36 s up to the end of the unseen check, 63 min 48 s of
+it to characterise. Write, install, sample-lib and corners took 5 s more and
+were run by hand two minutes later. Refinement ended with no midpoint
+missed, and the worst unseen point of every table is within 2.16 ps of its
+interpolated value, against the bound of 5 ps (``reports/unseen_lib_tt.md``).
 
 .. list-table::
    :header-rows: 1
@@ -240,22 +242,42 @@ missed.
    * - cell
      - session transients
      - core-seconds
+     - transients per seeded search
      - table sizes (index_1 x index_2)
    * - sg13g2_dfrbp_1
-     - 5700
-     - 9183.5
-     - 10 x 11, 11 x 10, 10 x 10, 10 x 8
-   * - sg13g2_dlhq_1
-     - 4643
-     - 3516.6
-     - 10 x 8, 9 x 10, 9 x 8, 10 x 10
+     - 3168 (5698 before)
+     - 3636.3 (7132.7 before)
+     - 4.53 (8.65 before)
+     - 10 x 11, 11 x 10, 11 x 10, 10 x 8
+   * - sg13g2_dfrbp_2
+     - 3123
+     - 3818.7
+     - 4.54
+     - 10 x 10, 11 x 10, 10 x 11, 10 x 8
    * - sg13g2_dllrq_1
-     - 4507
-     - 3736.3
-     - 9 x 10, 10 x 8, 9 x 9, 9 x 8
+     - 2758 (4376 before)
+     - 1975.6 (3812.3 before)
+     - 5.23 (8.66 before)
+     - 9 x 10, 9 x 8, 9 x 9, 9 x 8
+   * - sg13g2_dlhq_1
+     - 2687 (4362 before)
+     - 1788.7 (3506.4 before)
+     - 5.27 (8.58 before)
+     - 9 x 8, 9 x 10, 9 x 8, 9 x 10
 
-At (0.0186, 0.0186) ns the setups lie within 8 ps of the kit's tables and the
-latch holds within 6.2 ps. The flip-flop holds are 11 and 14 ps less negative
-than the kit's (``reports/characterize_lib_tt.md``). The worst unseen point of
-every table is within 3.44 ps of its interpolated value, against the bound of
-5 ps (``reports/unseen_lib_tt.md``).
+The figures before are those of run lib/tt 2026-12-20T21:14:31Z, with the old
+search and every midpoint checked. A seeded search under a push-out rule took
+4.53 to 4.78 transients, and one under a band rule 5.76 to 5.81
+(``reports/characterize_lib_tt.md``). The sg13g2_dfrbp_1 session stays above
+the plan's first step of 2000 core-seconds (``signoff/pending``,
+``method:session_cost``).
+
+In one run over the 7 x 7 grid of sg13g2_dfrbp_1 and sg13g2_dlhq_1
+(``reports/constraint_searches_lib_tt.md``), the old search took 9.30
+transients per search under a push-out rule and 8.97 under a band rule, and
+the new one 5.09 and 6.14, the first point's wide search included. The two
+written values of every point agree within 0.44 ps.
+
+At (0.0186, 0.0186) ns the setups lie within 8.4 ps of the kit's tables and the
+latch holds within 7 ps. The flip-flop holds are 9 to 15 ps less negative
+than the kit's (``reports/characterize_lib_tt.md``).

@@ -815,3 +815,113 @@ corners with the study's setting and the 3 ns latch benches (run lib of
        expected failures, listed in ``signoff/pending``
        (``arc:written_margin``).
      - ``tests/test_constraint_direct.py``
+
+Review of the interpolating search and the refinement rule
+----------------------------------------------------------
+
+This slice cut the cost of a setup and hold point: the search of the plan's
+constraint section, a refinement that checks a midpoint only where the
+neighbours' curvature could miss half the bound, the session loop split by
+measurement kind, and the D tables of sg13g2_dfrbp_2 at tt. The tt library was
+then built again (run lib/tt 2026-12-21T03:05:59Z). IS-1 came from a first run
+of the slice, stopped at about a third and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-20
+     - Under a band rule the margin runs from a full flip to a small positive
+       excursion, so an interpolated step lands next to the passing end.
+     - medium
+     - Band rules bisect and are priced at the bisection count. In this
+       project a flip-flop hold passes by the capture rule (SH-1), so it is a
+       push-out rule and interpolates. Only the latch holds bisect, and later
+       the clock gate's disabling setup and its holds.
+     - ``reports/constraint_searches_lib_tt.md`` (old and new search in one
+       run on the same grid: 9.30 against 5.09 transients per search under
+       push-out rules, 8.97 against 6.14 under band rules, values within
+       0.44 ps); ``tests/test_search_count.py`` (a latch hold seeded at its
+       committed value takes exactly the bisection count of 5 in ngspice, and
+       pricing just past each power of two)
+   * - DR-21
+     - One session bounds ``make lib``, and sg13g2_dfrbp_1 at tt must come
+       under 2000 core-seconds as a first step toward 1300.
+     - serious
+     - Not met. The session took 3636.3 core-seconds (7132.7 before), see
+       IS-4.
+     - ``reports/characterize_lib_tt.md`` (every session's core-seconds and
+       core-seconds per transient); ``signoff/pending``
+       (``method:session_cost``)
+   * - IS-1
+     - The first interpolating search took the regula falsi through the
+       bracket's ends, and a push-out point whose seed lay within 1.25 ps of
+       its value still took 5.5 transients. A push-out margin lies on its
+       rails a few ps from the answer, at -0.6 V when Q has not moved by the
+       time limit and near +0.55 V when Q crossed long before it, so the
+       line through two such ends misses.
+     - medium
+     - Fixed. The next offset is taken from the last two margins within
+       0.35 VDD of zero, and the search bisects until it has two. Chained
+       brackets are capped at 2.5 ps under a push-out rule and 2 ps under a
+       band rule, and grow when they miss. A seeded push-out search takes
+       4.53 to 4.78 transients in the rebuilt library.
+     - ``tests/test_new_search.py``; ``reports/characterize_lib_tt.md``
+   * - IS-2
+     - The refinement rule's two thresholds (a midpoint is checked from a
+       parabola miss of 1.25 ps, an interval split without checks from
+       5 ps) were chosen on the D tables of the run before it, and so cannot
+       be judged on them.
+     - medium
+     - The unseen check measures the rule on every table it refines. In the
+       rebuilt library every table passes with a worst error of 2.16 ps
+       against 5 ps. The first interval of each axis is always checked,
+       because 24 of the 300 misses of the run before lay there with a low
+       parabola.
+     - ``reports/unseen_lib_tt.md``; ``tests/test_new_search.py`` (each
+       threshold just either side)
+   * - IS-3
+     - With the new search two values of the rebuilt library moved within
+       the resolution. The sg13g2_dlhq_1 hold_falling rise_constraint at
+       (0.0966, 0.0186) ns is now written -119.93 ps, which the plain 2 ps
+       testbench fails, where -119.67 ps passed. The sg13g2_dfrbp_1
+       hold_rising fall_constraint is written -54.31 ps and now passes.
+     - medium
+     - Not fixed, as TS-4. The search writes its passing end under the 5 ps
+       step, which the study lets differ from its reference by 0.5 ps. The
+       latch case is a strict expected failure in place of the flip-flop
+       hold.
+     - ``tests/test_constraint_direct.py``; ``signoff/pending``
+       (``arc:written_margin``)
+   * - IS-4
+     - The four tables of sg13g2_dfrbp_1 hold 410 points after refinement.
+       Their searches alone take about 1850 transients at 4.5 a search, more
+       than 2000 core-seconds at 1.15 core-seconds a transient, before any
+       check or pulse width.
+     - serious
+     - Not fixed. The target needs cheaper transients as well as fewer. A
+       failing transient could stop once its verdict is decided. In a
+       scratch deck ngspice's ``stop when time > t when v(q) < 0.6`` did stop
+       there and the next ``tran`` ran whole, but ``delete all``, which
+       clears the stop, also clears the session's ``save`` list, and the
+       time condition sets a breakpoint at t unless the previous transient
+       ended after t. A transient's steps would then depend on the one before
+       it. Not built.
+     - ``reports/characterize_lib_tt.md``; ``signoff/pending``
+       (``method:session_cost``)
+   * - IS-5
+     - ``characterize.Worker`` held the pulse-width and the setup and hold
+       rounds, about 390 lines.
+     - minor
+     - Fixed. ``mpw.Rounds`` and ``constraint_tables.Rounds`` (now under
+       ``slate/measure/``) each plan, refine and write their own tables, and
+       ``characterize.py`` orders the kinds and the rounds. The grid round's
+       control script of every cell at tt was rendered before and after the
+       split and is byte for byte the same.
+     - ``tests/test_constraint.py``; ``tests/test_refine.py``;
+       ``tests/test_mpw_points.py``

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z; lib/tt 2026-12-20T21:25:20Z; lib/tt 2026-12-20T21:27:58Z; lib/tt 2026-12-20T21:54:02Z; lib/tt 2026-12-20T22:15:58Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,63 +85,64 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120463, 0.103669, 0.0925, 0.0786261, 0.0616518, 0.0490219, 0.038267, 0.0204604, 0.00577883, -0.0177877, -0.0363542", \
-                  "0.150312, 0.133744, 0.122801, 0.108582, 0.0912413, 0.0784044, 0.0674426, 0.0493952, 0.0344727, 0.0107679, -0.00793699", \
-                  "0.179932, 0.162829, 0.151975, 0.137417, 0.119354, 0.105799, 0.0947447, 0.0764618, 0.0613039, 0.0373285, 0.0183532", \
-                  "0.231968, 0.215489, 0.203386, 0.187539, 0.167346, 0.152486, 0.140751, 0.121225, 0.105448, 0.0804799, 0.0611368", \
-                  "0.274399, 0.257502, 0.244979, 0.227733, 0.205685, 0.189871, 0.17687, 0.156443, 0.139765, 0.11427, 0.0947119", \
-                  "0.31058, 0.293577, 0.280323, 0.262302, 0.238399, 0.221632, 0.20799, 0.186036, 0.169082, 0.142435, 0.122662", \
-                  "0.3705, 0.352952, 0.339153, 0.319354, 0.293138, 0.274344, 0.259613, 0.235913, 0.217527, 0.189378, 0.168418", \
-                  "0.419795, 0.401702, 0.387358, 0.366406, 0.338503, 0.31862, 0.302486, 0.277354, 0.257846, 0.228509, 0.206673", \
-                  "0.499706, 0.480923, 0.465889, 0.443197, 0.412706, 0.390703, 0.373075, 0.345546, 0.324268, 0.292878, 0.269925", \
-                  "0.563992, 0.544518, 0.528795, 0.504988, 0.472533, 0.449035, 0.430538, 0.401239, 0.378815, 0.345684, 0.321927");
+          values ("0.120638, 0.103546, 0.0924508, 0.0787191, 0.0614675, 0.0490945, 0.0382587, 0.0206498, 0.00559347, -0.0179758, -0.036545", \
+                  "0.150294, 0.133541, 0.122594, 0.108628, 0.0911906, 0.0781722, 0.0676268, 0.0494037, 0.0346644, 0.0108737, -0.00804394", \
+                  "0.179664, 0.162856, 0.15184, 0.13748, 0.119314, 0.105821, 0.0949536, 0.0764013, 0.0614492, 0.0373582, 0.018192", \
+                  "0.231879, 0.21522, 0.203504, 0.187556, 0.16734, 0.152534, 0.14093, 0.121059, 0.105375, 0.0806398, 0.061318", \
+                  "0.274323, 0.257524, 0.244986, 0.227707, 0.205558, 0.190083, 0.177108, 0.156247, 0.139848, 0.114415, 0.094711", \
+                  "0.310618, 0.293369, 0.280378, 0.26238, 0.238342, 0.221357, 0.207851, 0.186014, 0.168836, 0.142567, 0.122278", \
+                  "0.370427, 0.352723, 0.339006, 0.319142, 0.292979, 0.274276, 0.259375, 0.235775, 0.217329, 0.189613, 0.168343", \
+                  "0.419809, 0.401633, 0.387518, 0.366399, 0.33847, 0.318405, 0.302554, 0.277323, 0.257965, 0.228459, 0.206858", \
+                  "0.499777, 0.480641, 0.465652, 0.443055, 0.412552, 0.390501, 0.373034, 0.345677, 0.324305, 0.293038, 0.270162", \
+                  "0.563845, 0.544389, 0.529054, 0.504906, 0.472599, 0.449146, 0.430506, 0.401324, 0.378867, 0.345913, 0.321667");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119109, 0.0841172, 0.05916, 0.023928, -0.00256505, -0.0240581, -0.0584563, -0.0866045, -0.131605, -0.167231", \
-                  "0.152336, 0.11761, 0.0926531, 0.057421, 0.030928, 0.00943498, -0.0254633, -0.0534866, -0.0986193, -0.135002", \
-                  "0.184792, 0.150066, 0.125109, 0.0898768, 0.063382, 0.0412623, 0.0059939, -0.0223995, -0.0680643, -0.104354", \
-                  "0.24181, 0.207801, 0.182843, 0.147611, 0.120596, 0.0985815, 0.0626042, 0.0335019, -0.0127015, -0.0495299", \
-                  "0.288986, 0.255214, 0.23079, 0.195799, 0.168851, 0.146591, 0.110539, 0.0813615, 0.0348222, -0.00265445", \
-                  "0.329287, 0.295752, 0.271236, 0.236487, 0.209919, 0.187726, 0.151599, 0.122346, 0.075471, 0.037971", \
-                  "0.395877, 0.362189, 0.338298, 0.30401, 0.277861, 0.256088, 0.220332, 0.191138, 0.144264, 0.106451", \
-                  "0.451841, 0.418002, 0.393486, 0.359657, 0.334241, 0.312575, 0.277503, 0.248681, 0.202119, 0.164306", \
-                  "0.501057, 0.466716, 0.441786, 0.408229, 0.382814, 0.361931, 0.327314, 0.298791, 0.252386, 0.214732", \
-                  "0.545273, 0.51043, 0.485087, 0.451177, 0.426388, 0.405661, 0.3715, 0.343276, 0.297654, 0.260157", \
-                  "0.623705, 0.587857, 0.561063, 0.526447, 0.501972, 0.481872, 0.448622, 0.421621, 0.376628, 0.339759");
+          values ("0.119222, 0.0842273, 0.0591694, 0.0238379, -0.00256455, -0.023967, -0.0586899, -0.0865347, -0.131562, -0.167509", \
+                  "0.152487, 0.117664, 0.0927279, 0.0574864, 0.0309266, 0.00950023, -0.0255346, -0.05357, -0.0987946, -0.134795", \
+                  "0.184827, 0.150084, 0.125261, 0.0899748, 0.0631416, 0.0413621, 0.00585629, -0.0224646, -0.0680671, -0.104355", \
+                  "0.241751, 0.207687, 0.18304, 0.147702, 0.120615, 0.098568, 0.0624505, 0.0336291, -0.012672, -0.0495804", \
+                  "0.289101, 0.255247, 0.230774, 0.195644, 0.168838, 0.146623, 0.110767, 0.0813053, 0.0347026, -0.00263078", \
+                  "0.3293, 0.295624, 0.27129, 0.236401, 0.209982, 0.187644, 0.151917, 0.122356, 0.0754348, 0.0378215", \
+                  "0.396068, 0.362243, 0.338053, 0.303764, 0.277631, 0.25583, 0.220199, 0.191002, 0.144102, 0.106328", \
+                  "0.452179, 0.418064, 0.393725, 0.359738, 0.334073, 0.312553, 0.277398, 0.248518, 0.201891, 0.164125", \
+                  "0.501326, 0.46649, 0.441744, 0.408015, 0.38276, 0.361713, 0.32704, 0.298538, 0.252289, 0.214692", \
+                  "0.545473, 0.51023, 0.484948, 0.451111, 0.426173, 0.405491, 0.371356, 0.343207, 0.29787, 0.260161", \
+                  "0.623766, 0.587602, 0.561212, 0.526598, 0.501928, 0.481914, 0.448582, 0.42126, 0.376679, 0.339817");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0415078, -0.0320078, -0.0268828, -0.0200669, -0.0144088, -0.00937574, -0.0010294, 0.00669194, 0.0310211, 0.0659942", \
-                  "-0.0719766, -0.0620845, -0.0559424, -0.0485659, -0.0430609, -0.0381809, -0.0296593, -0.0217627, 0.00256644, 0.0380351", \
-                  "-0.096542, -0.0874382, -0.0814594, -0.0745969, -0.0690919, -0.0642119, -0.0553778, -0.0477936, -0.0230711, 0.0123976", \
-                  "-0.128909, -0.121346, -0.117533, -0.112684, -0.107747, -0.103435, -0.0950354, -0.0878858, -0.0639228, -0.0287523", \
-                  "-0.151804, -0.144431, -0.142683, -0.141151, -0.137236, -0.133321, -0.125262, -0.11814, -0.0943329, -0.0596524", \
-                  "-0.169699, -0.162516, -0.161584, -0.163993, -0.161413, -0.157583, -0.150489, -0.143395, -0.119743, -0.0849275", \
-                  "-0.197015, -0.190065, -0.18999, -0.197534, -0.199023, -0.197074, -0.191051, -0.184717, -0.161327, -0.126943", \
-                  "-0.217455, -0.211051, -0.211522, -0.221701, -0.227257, -0.227814, -0.223489, -0.217913, -0.195411, -0.161459", \
-                  "-0.247199, -0.241681, -0.24335, -0.256108, -0.266923, -0.273051, -0.273694, -0.270275, -0.250373, -0.217085", \
-                  "-0.268194, -0.263249, -0.265804, -0.280515, -0.293776, -0.303912, -0.311087, -0.310136, -0.293459, -0.262086");
+          values ("-0.0418944, -0.0322552, -0.026574, -0.020036, -0.0142973, -0.00940928, -0.000805281, 0.00672129, 0.0308465, 0.0656965", \
+                  "-0.0719857, -0.0621822, -0.0558903, -0.0486019, -0.0431715, -0.0381068, -0.029625, -0.0219012, 0.00259188, 0.0377711", \
+                  "-0.0965262, -0.0873752, -0.0815726, -0.0746479, -0.0690504, -0.0641087, -0.0555975, -0.0478545, -0.0232036, 0.0123303", \
+                  "-0.128999, -0.121356, -0.117642, -0.112767, -0.107966, -0.10336, -0.0952377, -0.0878387, -0.0638093, -0.0285558", \
+                  "-0.1517, -0.144614, -0.142962, -0.141396, -0.137441, -0.133401, -0.125501, -0.118299, -0.0944727, -0.0596702", \
+                  "-0.169401, -0.162584, -0.161754, -0.163929, -0.161427, -0.157922, -0.15059, -0.143492, -0.11978, -0.0850085", \
+                  "-0.196964, -0.189903, -0.189891, -0.197291, -0.199026, -0.19724, -0.191201, -0.184778, -0.161546, -0.127054", \
+                  "-0.217251, -0.210693, -0.211653, -0.221778, -0.227238, -0.227923, -0.223568, -0.217957, -0.195603, -0.16138", \
+                  "-0.23356, -0.227458, -0.229078, -0.240611, -0.249459, -0.252791, -0.250828, -0.24608, -0.224898, -0.191142", \
+                  "-0.246997, -0.241397, -0.243298, -0.256099, -0.266734, -0.272819, -0.273921, -0.270278, -0.2505, -0.217329", \
+                  "-0.267931, -0.263305, -0.26613, -0.280682, -0.293882, -0.303876, -0.311074, -0.310001, -0.293729, -0.262006");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0207539, 0.00549219, 0.0246184, 0.0528189, 0.091228, 0.142491, 0.180659, 0.212576", \
-                  "-0.0543438, -0.0271627, -0.00803651, 0.020164, 0.0582955, 0.109887, 0.148256, 0.180374", \
-                  "-0.0835088, -0.056768, -0.0376417, -0.00989284, 0.028505, 0.0804144, 0.119173, 0.151682", \
-                  "-0.124681, -0.101654, -0.0840283, -0.0571482, -0.0200887, 0.0310356, 0.0697943, 0.102303", \
-                  "-0.153266, -0.134884, -0.119058, -0.0941256, -0.0583907, -0.0084588, 0.0296344, 0.0621026", \
-                  "-0.175601, -0.16124, -0.147837, -0.124853, -0.0910677, -0.0423282, -0.00458805, 0.0275271", \
-                  "-0.209641, -0.202729, -0.193913, -0.175061, -0.144932, -0.0993531, -0.0627777, -0.0308899", \
-                  "-0.236806, -0.234842, -0.230615, -0.215894, -0.189422, -0.147003, -0.111905, -0.0805569", \
-                  "-0.278956, -0.284752, -0.288218, -0.280919, -0.261622, -0.225625, -0.193304, -0.163797", \
-                  "-0.312355, -0.323411, -0.33332, -0.332819, -0.320071, -0.290497, -0.260642, -0.232661");
+          values ("-0.0206691, 0.00539817, 0.02471, 0.0530819, 0.0911636, 0.142598, 0.180745, 0.2124", \
+                  "-0.0543117, -0.0272372, -0.00787826, 0.0201425, 0.0584111, 0.109993, 0.1483, 0.180245", \
+                  "-0.0835101, -0.0569785, -0.0378298, -0.00976555, 0.0286411, 0.0804618, 0.119065, 0.151434", \
+                  "-0.124633, -0.10165, -0.0840184, -0.0572848, -0.019999, 0.0311123, 0.0696506, 0.102449", \
+                  "-0.153495, -0.134872, -0.119289, -0.0943474, -0.0585603, -0.00864933, 0.0296657, 0.0621305", \
+                  "-0.175316, -0.161279, -0.148033, -0.125106, -0.0910738, -0.0424625, -0.00472122, 0.0278088", \
+                  "-0.209887, -0.202794, -0.194123, -0.174858, -0.145012, -0.0994259, -0.062848, -0.0311101", \
+                  "-0.236542, -0.234793, -0.230658, -0.21592, -0.189388, -0.147032, -0.111911, -0.0806741", \
+                  "-0.279233, -0.284622, -0.288324, -0.28105, -0.261677, -0.225824, -0.193195, -0.163517", \
+                  "-0.31238, -0.323307, -0.33345, -0.333118, -0.320085, -0.290085, -0.260759, -0.232728");
         }
       }
     }
@@ -220,6 +221,71 @@ library (slate_sg13g2_tt) {
       rise_capacitance : 0.00172085;
       fall_capacitance : 0.00171286;
       max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          values ("0.116945, 0.10065, 0.09036, 0.0770358, 0.0604594, 0.0381069, 0.0207603, 0.00639487, -0.0169671, -0.0353291", \
+                  "0.146817, 0.13064, 0.120314, 0.107052, 0.0901753, 0.0672866, 0.0495204, 0.0350501, 0.0116456, -0.00714108", \
+                  "0.176175, 0.159956, 0.149518, 0.135854, 0.11824, 0.094573, 0.0764815, 0.0618074, 0.0381651, 0.0190947", \
+                  "0.228217, 0.212175, 0.200937, 0.185688, 0.166024, 0.140308, 0.121074, 0.105709, 0.0814562, 0.0621962", \
+                  "0.270496, 0.254213, 0.242154, 0.225601, 0.204105, 0.17628, 0.1562, 0.140222, 0.115246, 0.0954768", \
+                  "0.306343, 0.289787, 0.277293, 0.259995, 0.236706, 0.207142, 0.185919, 0.169194, 0.143394, 0.123632", \
+                  "0.365734, 0.348666, 0.335435, 0.316394, 0.291026, 0.258511, 0.235597, 0.217637, 0.190418, 0.16945", \
+                  "0.414591, 0.397077, 0.383491, 0.363243, 0.336243, 0.301532, 0.27706, 0.258291, 0.229395, 0.208179", \
+                  "0.493495, 0.475137, 0.460795, 0.439319, 0.409852, 0.371761, 0.345142, 0.324553, 0.294062, 0.271286", \
+                  "0.556498, 0.537974, 0.523349, 0.5006, 0.469529, 0.429044, 0.40083, 0.37901, 0.34696, 0.32302");
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          values ("0.11927, 0.0844793, 0.0594598, 0.0241442, -0.0022645, -0.0236732, -0.0584445, -0.0862659, -0.131308, -0.167189", \
+                  "0.152503, 0.11793, 0.0930312, 0.0578055, 0.0312105, 0.00973045, -0.025309, -0.0533719, -0.098537, -0.1345", \
+                  "0.18484, 0.150354, 0.125562, 0.0903193, 0.0634472, 0.0416424, 0.00608851, -0.0222816, -0.0677995, -0.104032", \
+                  "0.24177, 0.207976, 0.183384, 0.148107, 0.121014, 0.0989001, 0.0627577, 0.0338801, -0.0123547, -0.0492015", \
+                  "0.289106, 0.255542, 0.231164, 0.196124, 0.169293, 0.147037, 0.111133, 0.0816478, 0.0350856, -0.00218569", \
+                  "0.329313, 0.295939, 0.271687, 0.236911, 0.210502, 0.188135, 0.152356, 0.122738, 0.0758821, 0.0383268", \
+                  "0.396077, 0.362629, 0.338514, 0.304333, 0.278218, 0.256424, 0.220762, 0.191538, 0.144689, 0.106987", \
+                  "0.452234, 0.418521, 0.394234, 0.360353, 0.334703, 0.313204, 0.278049, 0.24915, 0.202552, 0.164888", \
+                  "0.501407, 0.46706, 0.442335, 0.408667, 0.383429, 0.362414, 0.327738, 0.299248, 0.253042, 0.21554", \
+                  "0.545579, 0.510896, 0.485621, 0.451807, 0.426872, 0.406224, 0.372102, 0.343973, 0.298685, 0.261041", \
+                  "0.623923, 0.588503, 0.562166, 0.527387, 0.502714, 0.482738, 0.449446, 0.422096, 0.377595, 0.340784");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
+          values ("-0.041594, -0.0315, -0.0255059, -0.0188154, -0.0129687, -0.00788243, 0.000491147, 0.00791069, 0.0208972, 0.0319665, 0.0669072", \
+                  "-0.0716618, -0.061347, -0.0547612, -0.0472828, -0.0418142, -0.0367276, -0.0283232, -0.0206763, -0.00774766, 0.00372228, 0.0389917", \
+                  "-0.0961279, -0.0863345, -0.0801781, -0.07317, -0.0675909, -0.0626468, -0.0542425, -0.0465586, -0.033592, -0.0220564, 0.0136015", \
+                  "-0.128524, -0.11976, -0.115773, -0.110814, -0.106236, -0.101677, -0.0937159, -0.0864288, -0.0738462, -0.0625941, -0.027246", \
+                  "-0.151339, -0.142488, -0.139808, -0.139137, -0.135414, -0.131428, -0.123808, -0.116749, -0.10418, -0.0931568, -0.058281", \
+                  "-0.169155, -0.16029, -0.157987, -0.161007, -0.159107, -0.155716, -0.148758, -0.14183, -0.129458, -0.11837, -0.0835828", \
+                  "-0.195958, -0.187694, -0.186373, -0.193193, -0.195965, -0.194591, -0.189092, -0.182887, -0.170862, -0.160013, -0.12548", \
+                  "-0.216685, -0.208222, -0.207567, -0.216587, -0.223358, -0.224709, -0.221094, -0.215846, -0.204507, -0.193937, -0.159686", \
+                  "-0.246673, -0.238688, -0.239141, -0.250277, -0.261139, -0.268351, -0.270406, -0.26772, -0.258333, -0.248564, -0.215436", \
+                  "-0.266939, -0.260006, -0.260917, -0.274451, -0.287118, -0.297561, -0.307172, -0.306914, -0.300221, -0.291643, -0.259892");
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
+          values ("-0.0228294, 0.00385619, 0.0233834, 0.0518673, 0.0905565, 0.142261, 0.180229, 0.212071", \
+                  "-0.0562855, -0.0289043, -0.00923561, 0.0190829, 0.057803, 0.109643, 0.147935, 0.179902", \
+                  "-0.0863339, -0.0590089, -0.0393794, -0.0109318, 0.0279743, 0.0800958, 0.118711, 0.15107", \
+                  "-0.129164, -0.104339, -0.0861606, -0.058807, -0.0207972, 0.030698, 0.0693012, 0.102122", \
+                  "-0.159844, -0.13875, -0.121968, -0.0962156, -0.0595089, -0.00911172, 0.0293133, 0.0618376", \
+                  "-0.183352, -0.166027, -0.151249, -0.127243, -0.0917332, -0.0427379, -0.00499432, 0.0275312", \
+                  "-0.220494, -0.20938, -0.198272, -0.177901, -0.146175, -0.0997952, -0.0629688, -0.0311496", \
+                  "-0.249226, -0.243062, -0.235784, -0.218828, -0.190368, -0.147263, -0.111728, -0.0806362", \
+                  "-0.294846, -0.295671, -0.295119, -0.284872, -0.263117, -0.225786, -0.192817, -0.162874", \
+                  "-0.330648, -0.336862, -0.341796, -0.337586, -0.321601, -0.289768, -0.25976, -0.231624");
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -279,28 +345,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0942949, 0.0843467, 0.0806484, 0.0802676, 0.0870898, 0.107169, 0.154497, 0.25581", \
-                  "0.125164, 0.115042, 0.11117, 0.109823, 0.114372, 0.130751, 0.16977, 0.255143", \
-                  "0.147181, 0.13709, 0.132624, 0.130565, 0.133533, 0.14658, 0.180456, 0.255698", \
-                  "0.178607, 0.168649, 0.16369, 0.160079, 0.161017, 0.170581, 0.197675, 0.260276", \
-                  "0.223377, 0.213186, 0.207994, 0.202511, 0.20006, 0.205067, 0.223983, 0.271997", \
-                  "0.257288, 0.247031, 0.241149, 0.234577, 0.23013, 0.231739, 0.245167, 0.284292", \
-                  "0.285575, 0.275252, 0.268678, 0.261643, 0.255825, 0.25466, 0.264477, 0.296587", \
-                  "0.332643, 0.321504, 0.31474, 0.306504, 0.29831, 0.293423, 0.297828, 0.320444", \
-                  "0.371585, 0.359943, 0.352677, 0.343865, 0.333919, 0.326562, 0.326803, 0.343051");
+          values ("0.0942937, 0.084079, 0.0806268, 0.0805829, 0.0869738, 0.10728, 0.154934, 0.25557", \
+                  "0.125011, 0.114958, 0.111167, 0.109864, 0.114359, 0.130511, 0.169797, 0.255532", \
+                  "0.146812, 0.136838, 0.132651, 0.130422, 0.133333, 0.146985, 0.18051, 0.255754", \
+                  "0.178533, 0.168475, 0.16375, 0.160163, 0.161023, 0.170358, 0.197492, 0.260199", \
+                  "0.223193, 0.213072, 0.207659, 0.202308, 0.200424, 0.204761, 0.22369, 0.271897", \
+                  "0.257344, 0.246874, 0.240889, 0.234438, 0.23007, 0.231585, 0.245108, 0.284065", \
+                  "0.285596, 0.275038, 0.268685, 0.261533, 0.255904, 0.254561, 0.264279, 0.296486", \
+                  "0.332449, 0.321443, 0.314544, 0.306313, 0.298049, 0.293814, 0.297708, 0.320535", \
+                  "0.371219, 0.360044, 0.352467, 0.343554, 0.33423, 0.326435, 0.327005, 0.342952");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0410566, 0.0106953, -0.0133128, -0.0464518, -0.0699631, -0.0884744, -0.118018, -0.141936, -0.17983, -0.209598", \
-                  "0.0713984, 0.0405629, 0.0165548, -0.0165843, -0.0399235, -0.0588877, -0.0887554, -0.112998, -0.151647, -0.18217", \
-                  "0.0925684, 0.0613265, 0.0369687, 0.00382963, -0.020067, -0.0389637, -0.0692652, -0.0939417, -0.132967, -0.164492", \
-                  "0.122122, 0.0904052, 0.0656298, 0.032008, 0.00755685, -0.0118943, -0.0426765, -0.0678338, -0.107803, -0.140272", \
-                  "0.161449, 0.128899, 0.10363, 0.0686089, 0.043686, 0.0237632, -0.00804715, -0.0336075, -0.0749307, -0.108129", \
-                  "0.18943, 0.156233, 0.130383, 0.0948769, 0.0691039, 0.0486434, 0.0162346, -0.00992414, -0.0519322, -0.0858153", \
-                  "0.211787, 0.177943, 0.151512, 0.11552, 0.0895218, 0.0685236, 0.0352039, 0.00875921, -0.0339337, -0.0685017", \
-                  "0.245935, 0.211356, 0.184427, 0.147207, 0.120293, 0.0990048, 0.0649112, 0.0373801, -0.00649782, -0.0419382", \
-                  "0.271958, 0.236644, 0.209216, 0.171394, 0.143878, 0.121986, 0.0871185, 0.059126, 0.0143756, -0.0216248");
+          values ("0.0410864, 0.0107717, -0.0136059, -0.046569, -0.069947, -0.0883251, -0.118267, -0.142027, -0.179683, -0.209691", \
+                  "0.0713407, 0.040645, 0.0164032, -0.016517, -0.0401272, -0.0587067, -0.0888921, -0.112843, -0.151625, -0.182441", \
+                  "0.0925857, 0.0615072, 0.0370668, 0.00382475, -0.0200896, -0.0388991, -0.0694357, -0.0936951, -0.133142, -0.164536", \
+                  "0.122067, 0.0904139, 0.0656248, 0.032025, 0.00737002, -0.0120136, -0.0429184, -0.0676371, -0.107914, -0.140152", \
+                  "0.161409, 0.129155, 0.103793, 0.0685196, 0.0439489, 0.023929, -0.00831288, -0.0337446, -0.0750503, -0.10831", \
+                  "0.189667, 0.156504, 0.13024, 0.0950803, 0.0690823, 0.0490367, 0.0163874, -0.00971517, -0.0516663, -0.085824", \
+                  "0.212025, 0.177721, 0.151869, 0.115714, 0.0896777, 0.068623, 0.035643, 0.00889942, -0.0341148, -0.0681659", \
+                  "0.246205, 0.211065, 0.184544, 0.147028, 0.120677, 0.0991935, 0.0648597, 0.0376306, -0.00625632, -0.0420138", \
+                  "0.272185, 0.236964, 0.209062, 0.171556, 0.144223, 0.121966, 0.0870593, 0.0593546, 0.0142464, -0.0216101");
         }
       }
       timing () {
@@ -309,28 +375,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0884297, -0.0782578, -0.0737109, -0.069002, -0.062502, -0.0519192, -0.0353995, -0.0121686", \
-                  "-0.119672, -0.109812, -0.104953, -0.100244, -0.0937442, -0.0834881, -0.0665927, -0.0433619", \
-                  "-0.141954, -0.13195, -0.126947, -0.12182, -0.11532, -0.105064, -0.0887701, -0.0651846", \
-                  "-0.17411, -0.163922, -0.158734, -0.152742, -0.145658, -0.135719, -0.119791, -0.0966321", \
-                  "-0.219164, -0.209128, -0.202843, -0.196069, -0.187803, -0.177864, -0.16239, -0.139745", \
-                  "-0.253449, -0.243104, -0.236509, -0.228932, -0.219999, -0.209389, -0.194057, -0.171569", \
-                  "-0.282109, -0.271455, -0.26455, -0.25617, -0.246569, -0.235288, -0.220099, -0.197768", \
-                  "-0.328954, -0.317897, -0.31059, -0.301356, -0.290671, -0.278313, -0.262757, -0.240739", \
-                  "-0.367674, -0.356527, -0.348504, -0.339042, -0.327273, -0.313837, -0.297915, -0.275584");
+          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690412, -0.0622264, -0.0515705, -0.0352791, -0.0121964", \
+                  "-0.11993, -0.109742, -0.10493, -0.100041, -0.0937264, -0.0830705, -0.0667791, -0.0431964", \
+                  "-0.141687, -0.132124, -0.126687, -0.121799, -0.114984, -0.104828, -0.0885368, -0.0649541", \
+                  "-0.173871, -0.164058, -0.158371, -0.152483, -0.145668, -0.135512, -0.119721, -0.0966381", \
+                  "-0.219364, -0.209051, -0.202864, -0.195975, -0.188161, -0.178005, -0.162713, -0.13963", \
+                  "-0.253563, -0.243187, -0.236563, -0.228924, -0.220047, -0.209391, -0.194099, -0.171579", \
+                  "-0.281761, -0.271323, -0.264261, -0.255872, -0.246558, -0.235402, -0.22011, -0.197528", \
+                  "-0.328908, -0.317783, -0.310721, -0.301582, -0.290643, -0.278237, -0.262695, -0.240675", \
+                  "-0.368055, -0.356367, -0.348555, -0.338667, -0.327352, -0.313696, -0.297904, -0.275822");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0338379, -0.00346875, 0.0205455, 0.0533164, 0.076923, 0.0961547, 0.12722, 0.15266, 0.194154, 0.228148", \
-                  "-0.0650391, -0.0341889, -0.0101747, 0.0225963, 0.0462029, 0.0654346, 0.0964998, 0.12194, 0.163642, 0.197843", \
-                  "-0.0868086, -0.0555474, -0.0311787, 0.00201237, 0.0258668, 0.0453462, 0.0764116, 0.101852, 0.143553, 0.177754", \
-                  "-0.116516, -0.0847788, -0.06041, -0.0267313, -0.0021421, 0.0174471, 0.048842, 0.074612, 0.116515, 0.150918", \
-                  "-0.156048, -0.123754, -0.0983952, -0.0638767, -0.0388109, -0.0187452, 0.0135092, 0.0395137, 0.0818519, 0.11669", \
-                  "-0.184161, -0.15122, -0.125736, -0.0902568, -0.0647405, -0.0442241, -0.0114639, 0.0153589, 0.05805, 0.093241", \
-                  "-0.206649, -0.17306, -0.146826, -0.111012, -0.085045, -0.0640781, -0.030812, -0.00379586, 0.0395606, 0.074792", \
-                  "-0.240756, -0.206306, -0.179885, -0.142842, -0.116372, -0.0949016, -0.0605407, -0.0330548, 0.0113736, 0.0473644", \
-                  "-0.266738, -0.232051, -0.204819, -0.167172, -0.139886, -0.118225, -0.0830818, -0.0548137, -0.00993845, 0.0268118");
+          values ("-0.0338379, -0.00333789, 0.0204275, 0.0531425, 0.0771707, 0.0961988, 0.127463, 0.152728, 0.194008, 0.228288", \
+                  "-0.0648379, -0.0343379, -0.0100725, 0.0226425, 0.0463581, 0.0656988, 0.0966509, 0.122228, 0.163508, 0.197788", \
+                  "-0.0865994, -0.0555994, -0.031334, 0.00188095, 0.0255966, 0.0449373, 0.0764521, 0.101967, 0.143497, 0.178026", \
+                  "-0.116291, -0.0847912, -0.0600258, -0.0263108, -0.00234515, 0.0172455, 0.0490103, 0.0747751, 0.116617, 0.150834", \
+                  "-0.156289, -0.123789, -0.098524, -0.063809, -0.0387809, -0.0187527, 0.0135122, 0.039777, 0.0818065, 0.116836", \
+                  "-0.184249, -0.151249, -0.125733, -0.0902685, -0.0647092, -0.0441499, -0.01126, 0.0153798, 0.0580344, 0.093189", \
+                  "-0.206209, -0.172709, -0.146943, -0.110728, -0.08495, -0.064172, -0.0306572, -0.00364234, 0.0395123, 0.074917", \
+                  "-0.240878, -0.206566, -0.179737, -0.143085, -0.116213, -0.0949665, -0.0606391, -0.0328741, 0.011343, 0.0474352", \
+                  "-0.266547, -0.232047, -0.204782, -0.167067, -0.140039, -0.118011, -0.0831834, -0.0549809, -0.00970125, 0.0270784");
         }
       }
     }
@@ -388,28 +454,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0785039, 0.0445156, 0.0218554, -0.00906772, -0.0305183, -0.0463439, -0.0692528, -0.0859117, -0.108748, -0.124085", \
-                  "0.108398, 0.0749092, 0.052249, 0.0213259, 0.00031995, -0.015686, -0.038732, -0.0555281, -0.0786326, -0.0942371", \
-                  "0.12972, 0.0958024, 0.0731422, 0.0426239, 0.021618, 0.00561204, -0.0179853, -0.0347077, -0.0582773, -0.0743468", \
-                  "0.159819, 0.126152, 0.103906, 0.0733876, 0.0521169, 0.0358462, 0.0118354, -0.00530039, -0.0297218, -0.0460183", \
-                  "0.203171, 0.169503, 0.147001, 0.116483, 0.0948972, 0.0783115, 0.0536474, 0.0358584, 0.0104775, -0.00677848", \
-                  "0.236123, 0.202456, 0.17994, 0.149067, 0.127291, 0.110514, 0.085257, 0.0665622, 0.0405042, 0.0225712", \
-                  "0.264075, 0.230408, 0.207254, 0.176026, 0.154059, 0.137092, 0.111241, 0.0922659, 0.0652183, 0.0469208", \
-                  "0.309935, 0.276037, 0.252987, 0.221088, 0.198336, 0.180897, 0.154436, 0.134538, 0.106529, 0.0872704", \
-                  "0.348294, 0.314166, 0.290595, 0.258025, 0.235113, 0.217201, 0.190131, 0.169935, 0.140965, 0.120745");
+          values ("0.0785756, 0.0444848, 0.0216838, -0.00912824, -0.0302057, -0.0462832, -0.0694965, -0.0857784, -0.10876, -0.124144", \
+                  "0.108299, 0.0746178, 0.0520408, 0.0214413, 0.000158395, -0.0156089, -0.0389683, -0.0554356, -0.0787797, -0.0942249", \
+                  "0.129521, 0.0957439, 0.0732337, 0.0427419, 0.0214473, 0.00558135, -0.0180705, -0.034787, -0.0585325, -0.0742759", \
+                  "0.159812, 0.126295, 0.103849, 0.0733847, 0.0520022, 0.0359674, 0.0118518, -0.00529965, -0.0297028, -0.0459518", \
+                  "0.203012, 0.169569, 0.147047, 0.116452, 0.0948106, 0.0784417, 0.0535865, 0.0355745, 0.010255, -0.00682317", \
+                  "0.236431, 0.202433, 0.179725, 0.148849, 0.127096, 0.110257, 0.0850477, 0.0664046, 0.0405782, 0.0225044", \
+                  "0.26395, 0.230235, 0.207363, 0.176181, 0.153977, 0.136866, 0.111131, 0.0920959, 0.0652102, 0.0471982", \
+                  "0.310027, 0.275953, 0.252712, 0.220843, 0.198319, 0.180762, 0.154452, 0.134518, 0.106397, 0.0870668", \
+                  "0.348327, 0.31417, 0.290681, 0.258055, 0.23511, 0.217154, 0.190221, 0.169884, 0.140884, 0.120558");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0902344, 0.0805351, 0.0783359, 0.0781553, 0.0846973, 0.107594, 0.162994, 0.283317", \
-                  "0.12025, 0.110699, 0.108024, 0.107377, 0.111963, 0.130549, 0.178297, 0.283256", \
-                  "0.141192, 0.131383, 0.128448, 0.127142, 0.130587, 0.146557, 0.188826, 0.284762", \
-                  "0.169771, 0.160113, 0.156704, 0.154013, 0.156036, 0.16877, 0.204994, 0.289545", \
-                  "0.208248, 0.198298, 0.193973, 0.190345, 0.189972, 0.199059, 0.228009, 0.299954", \
-                  "0.235686, 0.225488, 0.220603, 0.216273, 0.214314, 0.220821, 0.245421, 0.309234", \
-                  "0.2575, 0.247054, 0.242232, 0.236577, 0.233655, 0.238208, 0.259709, 0.317888", \
-                  "0.291574, 0.28054, 0.274818, 0.268421, 0.263801, 0.265551, 0.282739, 0.333271", \
-                  "0.317524, 0.305902, 0.299904, 0.292765, 0.287072, 0.286643, 0.300768, 0.346155");
+          values ("0.0902572, 0.0805273, 0.0782072, 0.0783232, 0.08474, 0.10753, 0.162905, 0.282998", \
+                  "0.120135, 0.110593, 0.107957, 0.107211, 0.111981, 0.130562, 0.178437, 0.283202", \
+                  "0.140854, 0.131348, 0.128346, 0.12694, 0.130498, 0.146579, 0.188849, 0.284505", \
+                  "0.169952, 0.15997, 0.156482, 0.154068, 0.155994, 0.168608, 0.204946, 0.289332", \
+                  "0.208094, 0.198583, 0.193898, 0.190214, 0.19009, 0.198778, 0.228066, 0.299772", \
+                  "0.235725, 0.225844, 0.221037, 0.216002, 0.214674, 0.220986, 0.245724, 0.309361", \
+                  "0.257455, 0.247003, 0.242256, 0.23655, 0.233925, 0.238061, 0.259849, 0.317916", \
+                  "0.291774, 0.280835, 0.275081, 0.268406, 0.264133, 0.265852, 0.283001, 0.333279", \
+                  "0.317646, 0.306261, 0.299947, 0.293181, 0.287185, 0.28694, 0.301049, 0.346038");
         }
       }
       timing () {
@@ -418,28 +484,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0685781, -0.0358438, -0.0137658, 0.0163629, 0.0526813, 0.0756489, 0.0923664, 0.116887, 0.134532", \
-                  "-0.0997266, -0.0669922, -0.0449142, -0.0152643, 0.0213196, 0.0444259, 0.0612821, 0.0861146, 0.103447", \
-                  "-0.121459, -0.088725, -0.066647, -0.0369971, -0.000413213, 0.023175, 0.0405133, 0.0650335, 0.0826787", \
-                  "-0.152821, -0.120087, -0.0980089, -0.0678824, -0.031035, -0.00730695, 0.0101711, 0.035287, 0.0529029", \
-                  "-0.197009, -0.164275, -0.141938, -0.111811, -0.0740174, -0.0494672, -0.031167, -0.005246, 0.01255", \
-                  "-0.230689, -0.19777, -0.17527, -0.144787, -0.106418, -0.0810573, -0.0625713, -0.0360592, -0.0173594", \
-                  "-0.258744, -0.22564, -0.202976, -0.172138, -0.133194, -0.107647, -0.0883507, -0.0612473, -0.0422689", \
-                  "-0.305561, -0.271914, -0.248833, -0.217324, -0.177357, -0.150884, -0.131286, -0.10302, -0.083191", \
-                  "-0.343629, -0.310064, -0.286564, -0.254384, -0.21402, -0.186934, -0.166722, -0.137605, -0.117238");
+          values ("-0.0685781, -0.0355781, -0.013832, 0.0163289, 0.0527671, 0.0756703, 0.0925734, 0.11713, 0.134686", \
+                  "-0.0995781, -0.0670781, -0.044832, -0.0151711, 0.0212671, 0.0444203, 0.0615734, 0.0858172, 0.103686", \
+                  "-0.12134, -0.0888397, -0.0665935, -0.0369326, 5.59473e-06, 0.0231587, 0.0403118, 0.0651805, 0.0824243", \
+                  "-0.152531, -0.120031, -0.0977853, -0.0681244, -0.0311862, -0.0072831, 0.01062, 0.0354262, 0.0532325", \
+                  "-0.197035, -0.164035, -0.141789, -0.111628, -0.0741902, -0.0494745, -0.0313839, -0.0055152, 0.0127285", \
+                  "-0.230497, -0.197559, -0.175375, -0.144652, -0.106464, -0.0811231, -0.0626575, -0.0360388, -0.0175451", \
+                  "-0.258958, -0.225458, -0.202711, -0.172051, -0.133112, -0.107584, -0.0883061, -0.0611874, -0.0421937", \
+                  "-0.30538, -0.271942, -0.248946, -0.217223, -0.177222, -0.151069, -0.131166, -0.10286, -0.0833033", \
+                  "-0.343802, -0.309802, -0.286556, -0.254395, -0.213957, -0.186804, -0.166651, -0.137407, -0.117038");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.083918, -0.0748457, -0.0713984, -0.0675937, -0.0632969, -0.0596526, -0.0591279, -0.0686548", \
-                  "-0.114469, -0.105396, -0.101949, -0.0981445, -0.0941199, -0.0904756, -0.089951, -0.0991626", \
-                  "-0.135311, -0.126551, -0.122791, -0.118602, -0.114577, -0.110933, -0.110408, -0.11962", \
-                  "-0.164734, -0.155482, -0.151231, -0.146786, -0.14251, -0.138866, -0.138341, -0.147263", \
-                  "-0.203426, -0.193767, -0.189108, -0.184002, -0.178753, -0.174797, -0.174557, -0.183126", \
-                  "-0.231152, -0.221118, -0.216082, -0.210351, -0.204489, -0.200144, -0.199549, -0.208326", \
-                  "-0.253254, -0.242843, -0.237432, -0.231074, -0.224599, -0.219865, -0.218917, -0.2279", \
-                  "-0.287097, -0.276244, -0.270079, -0.263095, -0.255635, -0.249974, -0.248607, -0.257352", \
-                  "-0.312814, -0.30152, -0.295226, -0.287615, -0.279171, -0.272583, -0.270797, -0.279304");
+          values ("-0.083918, -0.074668, -0.071418, -0.0675141, -0.0631762, -0.0594835, -0.0591053, -0.0686614", \
+                  "-0.114418, -0.10548, -0.101918, -0.0980141, -0.0936762, -0.0904835, -0.0896053, -0.0991614", \
+                  "-0.135683, -0.126495, -0.122683, -0.11878, -0.114442, -0.110749, -0.110371, -0.119427", \
+                  "-0.164879, -0.155441, -0.151379, -0.146475, -0.142137, -0.138945, -0.138066, -0.147122", \
+                  "-0.203383, -0.193758, -0.188883, -0.183979, -0.178641, -0.174948, -0.17457, -0.183126", \
+                  "-0.23135, -0.221225, -0.2161, -0.210134, -0.204295, -0.200102, -0.199475, -0.208343", \
+                  "-0.253317, -0.242692, -0.237317, -0.230913, -0.224575, -0.219882, -0.219004, -0.22756", \
+                  "-0.287, -0.276125, -0.27025, -0.263096, -0.255696, -0.250004, -0.248625, -0.257181", \
+                  "-0.312684, -0.301684, -0.295184, -0.28728, -0.279442, -0.27275, -0.270871, -0.279428");
         }
       }
     }

@@ -340,7 +340,7 @@ def test_summarise_refuses_a_point_lacking_a_method(method):
 
 @pytest.mark.parametrize("factor, verdict", [(1 - 1e-5, "pass"), (1.0, "pass"), (1 + 1e-5, "MISS")], ids=["just under", "at", "just over"])
 def test_report_verdict_at_the_agreement(tmp_path, factor, verdict):
-    outcome = {"cell": "sg13g2_dlhq_1", "tables": [table([0.1 * PS, -AGREEMENT * factor])], "rounds": [{"transients": 30}], "core_seconds": 2.0}
+    outcome = {"cell": "sg13g2_dlhq_1", "tables": [table([0.1 * PS, -AGREEMENT * factor])], "run": "case/tt 2026-12-21T03:05:57Z", "rounds": [{"transients": 30}], "core_seconds": 2.0}
     path = tmp_path / "searches.md"
     misses = report(SimpleNamespace(name="case"), "tt", [outcome], path)
     assert misses == ([] if verdict == "pass" else ["sg13g2_dlhq_1 D_setup_fall"])

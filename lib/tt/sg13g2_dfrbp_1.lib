@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,63 +85,64 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120463, 0.103669, 0.0925, 0.0786261, 0.0616518, 0.0490219, 0.038267, 0.0204604, 0.00577883, -0.0177877, -0.0363542", \
-                  "0.150312, 0.133744, 0.122801, 0.108582, 0.0912413, 0.0784044, 0.0674426, 0.0493952, 0.0344727, 0.0107679, -0.00793699", \
-                  "0.179932, 0.162829, 0.151975, 0.137417, 0.119354, 0.105799, 0.0947447, 0.0764618, 0.0613039, 0.0373285, 0.0183532", \
-                  "0.231968, 0.215489, 0.203386, 0.187539, 0.167346, 0.152486, 0.140751, 0.121225, 0.105448, 0.0804799, 0.0611368", \
-                  "0.274399, 0.257502, 0.244979, 0.227733, 0.205685, 0.189871, 0.17687, 0.156443, 0.139765, 0.11427, 0.0947119", \
-                  "0.31058, 0.293577, 0.280323, 0.262302, 0.238399, 0.221632, 0.20799, 0.186036, 0.169082, 0.142435, 0.122662", \
-                  "0.3705, 0.352952, 0.339153, 0.319354, 0.293138, 0.274344, 0.259613, 0.235913, 0.217527, 0.189378, 0.168418", \
-                  "0.419795, 0.401702, 0.387358, 0.366406, 0.338503, 0.31862, 0.302486, 0.277354, 0.257846, 0.228509, 0.206673", \
-                  "0.499706, 0.480923, 0.465889, 0.443197, 0.412706, 0.390703, 0.373075, 0.345546, 0.324268, 0.292878, 0.269925", \
-                  "0.563992, 0.544518, 0.528795, 0.504988, 0.472533, 0.449035, 0.430538, 0.401239, 0.378815, 0.345684, 0.321927");
+          values ("0.120638, 0.103546, 0.0924508, 0.0787191, 0.0614675, 0.0490945, 0.0382587, 0.0206498, 0.00559347, -0.0179758, -0.036545", \
+                  "0.150294, 0.133541, 0.122594, 0.108628, 0.0911906, 0.0781722, 0.0676268, 0.0494037, 0.0346644, 0.0108737, -0.00804394", \
+                  "0.179664, 0.162856, 0.15184, 0.13748, 0.119314, 0.105821, 0.0949536, 0.0764013, 0.0614492, 0.0373582, 0.018192", \
+                  "0.231879, 0.21522, 0.203504, 0.187556, 0.16734, 0.152534, 0.14093, 0.121059, 0.105375, 0.0806398, 0.061318", \
+                  "0.274323, 0.257524, 0.244986, 0.227707, 0.205558, 0.190083, 0.177108, 0.156247, 0.139848, 0.114415, 0.094711", \
+                  "0.310618, 0.293369, 0.280378, 0.26238, 0.238342, 0.221357, 0.207851, 0.186014, 0.168836, 0.142567, 0.122278", \
+                  "0.370427, 0.352723, 0.339006, 0.319142, 0.292979, 0.274276, 0.259375, 0.235775, 0.217329, 0.189613, 0.168343", \
+                  "0.419809, 0.401633, 0.387518, 0.366399, 0.33847, 0.318405, 0.302554, 0.277323, 0.257965, 0.228459, 0.206858", \
+                  "0.499777, 0.480641, 0.465652, 0.443055, 0.412552, 0.390501, 0.373034, 0.345677, 0.324305, 0.293038, 0.270162", \
+                  "0.563845, 0.544389, 0.529054, 0.504906, 0.472599, 0.449146, 0.430506, 0.401324, 0.378867, 0.345913, 0.321667");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119109, 0.0841172, 0.05916, 0.023928, -0.00256505, -0.0240581, -0.0584563, -0.0866045, -0.131605, -0.167231", \
-                  "0.152336, 0.11761, 0.0926531, 0.057421, 0.030928, 0.00943498, -0.0254633, -0.0534866, -0.0986193, -0.135002", \
-                  "0.184792, 0.150066, 0.125109, 0.0898768, 0.063382, 0.0412623, 0.0059939, -0.0223995, -0.0680643, -0.104354", \
-                  "0.24181, 0.207801, 0.182843, 0.147611, 0.120596, 0.0985815, 0.0626042, 0.0335019, -0.0127015, -0.0495299", \
-                  "0.288986, 0.255214, 0.23079, 0.195799, 0.168851, 0.146591, 0.110539, 0.0813615, 0.0348222, -0.00265445", \
-                  "0.329287, 0.295752, 0.271236, 0.236487, 0.209919, 0.187726, 0.151599, 0.122346, 0.075471, 0.037971", \
-                  "0.395877, 0.362189, 0.338298, 0.30401, 0.277861, 0.256088, 0.220332, 0.191138, 0.144264, 0.106451", \
-                  "0.451841, 0.418002, 0.393486, 0.359657, 0.334241, 0.312575, 0.277503, 0.248681, 0.202119, 0.164306", \
-                  "0.501057, 0.466716, 0.441786, 0.408229, 0.382814, 0.361931, 0.327314, 0.298791, 0.252386, 0.214732", \
-                  "0.545273, 0.51043, 0.485087, 0.451177, 0.426388, 0.405661, 0.3715, 0.343276, 0.297654, 0.260157", \
-                  "0.623705, 0.587857, 0.561063, 0.526447, 0.501972, 0.481872, 0.448622, 0.421621, 0.376628, 0.339759");
+          values ("0.119222, 0.0842273, 0.0591694, 0.0238379, -0.00256455, -0.023967, -0.0586899, -0.0865347, -0.131562, -0.167509", \
+                  "0.152487, 0.117664, 0.0927279, 0.0574864, 0.0309266, 0.00950023, -0.0255346, -0.05357, -0.0987946, -0.134795", \
+                  "0.184827, 0.150084, 0.125261, 0.0899748, 0.0631416, 0.0413621, 0.00585629, -0.0224646, -0.0680671, -0.104355", \
+                  "0.241751, 0.207687, 0.18304, 0.147702, 0.120615, 0.098568, 0.0624505, 0.0336291, -0.012672, -0.0495804", \
+                  "0.289101, 0.255247, 0.230774, 0.195644, 0.168838, 0.146623, 0.110767, 0.0813053, 0.0347026, -0.00263078", \
+                  "0.3293, 0.295624, 0.27129, 0.236401, 0.209982, 0.187644, 0.151917, 0.122356, 0.0754348, 0.0378215", \
+                  "0.396068, 0.362243, 0.338053, 0.303764, 0.277631, 0.25583, 0.220199, 0.191002, 0.144102, 0.106328", \
+                  "0.452179, 0.418064, 0.393725, 0.359738, 0.334073, 0.312553, 0.277398, 0.248518, 0.201891, 0.164125", \
+                  "0.501326, 0.46649, 0.441744, 0.408015, 0.38276, 0.361713, 0.32704, 0.298538, 0.252289, 0.214692", \
+                  "0.545473, 0.51023, 0.484948, 0.451111, 0.426173, 0.405491, 0.371356, 0.343207, 0.29787, 0.260161", \
+                  "0.623766, 0.587602, 0.561212, 0.526598, 0.501928, 0.481914, 0.448582, 0.42126, 0.376679, 0.339817");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0415078, -0.0320078, -0.0268828, -0.0200669, -0.0144088, -0.00937574, -0.0010294, 0.00669194, 0.0310211, 0.0659942", \
-                  "-0.0719766, -0.0620845, -0.0559424, -0.0485659, -0.0430609, -0.0381809, -0.0296593, -0.0217627, 0.00256644, 0.0380351", \
-                  "-0.096542, -0.0874382, -0.0814594, -0.0745969, -0.0690919, -0.0642119, -0.0553778, -0.0477936, -0.0230711, 0.0123976", \
-                  "-0.128909, -0.121346, -0.117533, -0.112684, -0.107747, -0.103435, -0.0950354, -0.0878858, -0.0639228, -0.0287523", \
-                  "-0.151804, -0.144431, -0.142683, -0.141151, -0.137236, -0.133321, -0.125262, -0.11814, -0.0943329, -0.0596524", \
-                  "-0.169699, -0.162516, -0.161584, -0.163993, -0.161413, -0.157583, -0.150489, -0.143395, -0.119743, -0.0849275", \
-                  "-0.197015, -0.190065, -0.18999, -0.197534, -0.199023, -0.197074, -0.191051, -0.184717, -0.161327, -0.126943", \
-                  "-0.217455, -0.211051, -0.211522, -0.221701, -0.227257, -0.227814, -0.223489, -0.217913, -0.195411, -0.161459", \
-                  "-0.247199, -0.241681, -0.24335, -0.256108, -0.266923, -0.273051, -0.273694, -0.270275, -0.250373, -0.217085", \
-                  "-0.268194, -0.263249, -0.265804, -0.280515, -0.293776, -0.303912, -0.311087, -0.310136, -0.293459, -0.262086");
+          values ("-0.0418944, -0.0322552, -0.026574, -0.020036, -0.0142973, -0.00940928, -0.000805281, 0.00672129, 0.0308465, 0.0656965", \
+                  "-0.0719857, -0.0621822, -0.0558903, -0.0486019, -0.0431715, -0.0381068, -0.029625, -0.0219012, 0.00259188, 0.0377711", \
+                  "-0.0965262, -0.0873752, -0.0815726, -0.0746479, -0.0690504, -0.0641087, -0.0555975, -0.0478545, -0.0232036, 0.0123303", \
+                  "-0.128999, -0.121356, -0.117642, -0.112767, -0.107966, -0.10336, -0.0952377, -0.0878387, -0.0638093, -0.0285558", \
+                  "-0.1517, -0.144614, -0.142962, -0.141396, -0.137441, -0.133401, -0.125501, -0.118299, -0.0944727, -0.0596702", \
+                  "-0.169401, -0.162584, -0.161754, -0.163929, -0.161427, -0.157922, -0.15059, -0.143492, -0.11978, -0.0850085", \
+                  "-0.196964, -0.189903, -0.189891, -0.197291, -0.199026, -0.19724, -0.191201, -0.184778, -0.161546, -0.127054", \
+                  "-0.217251, -0.210693, -0.211653, -0.221778, -0.227238, -0.227923, -0.223568, -0.217957, -0.195603, -0.16138", \
+                  "-0.23356, -0.227458, -0.229078, -0.240611, -0.249459, -0.252791, -0.250828, -0.24608, -0.224898, -0.191142", \
+                  "-0.246997, -0.241397, -0.243298, -0.256099, -0.266734, -0.272819, -0.273921, -0.270278, -0.2505, -0.217329", \
+                  "-0.267931, -0.263305, -0.26613, -0.280682, -0.293882, -0.303876, -0.311074, -0.310001, -0.293729, -0.262006");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0207539, 0.00549219, 0.0246184, 0.0528189, 0.091228, 0.142491, 0.180659, 0.212576", \
-                  "-0.0543438, -0.0271627, -0.00803651, 0.020164, 0.0582955, 0.109887, 0.148256, 0.180374", \
-                  "-0.0835088, -0.056768, -0.0376417, -0.00989284, 0.028505, 0.0804144, 0.119173, 0.151682", \
-                  "-0.124681, -0.101654, -0.0840283, -0.0571482, -0.0200887, 0.0310356, 0.0697943, 0.102303", \
-                  "-0.153266, -0.134884, -0.119058, -0.0941256, -0.0583907, -0.0084588, 0.0296344, 0.0621026", \
-                  "-0.175601, -0.16124, -0.147837, -0.124853, -0.0910677, -0.0423282, -0.00458805, 0.0275271", \
-                  "-0.209641, -0.202729, -0.193913, -0.175061, -0.144932, -0.0993531, -0.0627777, -0.0308899", \
-                  "-0.236806, -0.234842, -0.230615, -0.215894, -0.189422, -0.147003, -0.111905, -0.0805569", \
-                  "-0.278956, -0.284752, -0.288218, -0.280919, -0.261622, -0.225625, -0.193304, -0.163797", \
-                  "-0.312355, -0.323411, -0.33332, -0.332819, -0.320071, -0.290497, -0.260642, -0.232661");
+          values ("-0.0206691, 0.00539817, 0.02471, 0.0530819, 0.0911636, 0.142598, 0.180745, 0.2124", \
+                  "-0.0543117, -0.0272372, -0.00787826, 0.0201425, 0.0584111, 0.109993, 0.1483, 0.180245", \
+                  "-0.0835101, -0.0569785, -0.0378298, -0.00976555, 0.0286411, 0.0804618, 0.119065, 0.151434", \
+                  "-0.124633, -0.10165, -0.0840184, -0.0572848, -0.019999, 0.0311123, 0.0696506, 0.102449", \
+                  "-0.153495, -0.134872, -0.119289, -0.0943474, -0.0585603, -0.00864933, 0.0296657, 0.0621305", \
+                  "-0.175316, -0.161279, -0.148033, -0.125106, -0.0910738, -0.0424625, -0.00472122, 0.0278088", \
+                  "-0.209887, -0.202794, -0.194123, -0.174858, -0.145012, -0.0994259, -0.062848, -0.0311101", \
+                  "-0.236542, -0.234793, -0.230658, -0.21592, -0.189388, -0.147032, -0.111911, -0.0806741", \
+                  "-0.279233, -0.284622, -0.288324, -0.28105, -0.261677, -0.225824, -0.193195, -0.163517", \
+                  "-0.31238, -0.323307, -0.33345, -0.333118, -0.320085, -0.290085, -0.260759, -0.232728");
         }
       }
     }

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:25:20Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -62,28 +62,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0942949, 0.0843467, 0.0806484, 0.0802676, 0.0870898, 0.107169, 0.154497, 0.25581", \
-                  "0.125164, 0.115042, 0.11117, 0.109823, 0.114372, 0.130751, 0.16977, 0.255143", \
-                  "0.147181, 0.13709, 0.132624, 0.130565, 0.133533, 0.14658, 0.180456, 0.255698", \
-                  "0.178607, 0.168649, 0.16369, 0.160079, 0.161017, 0.170581, 0.197675, 0.260276", \
-                  "0.223377, 0.213186, 0.207994, 0.202511, 0.20006, 0.205067, 0.223983, 0.271997", \
-                  "0.257288, 0.247031, 0.241149, 0.234577, 0.23013, 0.231739, 0.245167, 0.284292", \
-                  "0.285575, 0.275252, 0.268678, 0.261643, 0.255825, 0.25466, 0.264477, 0.296587", \
-                  "0.332643, 0.321504, 0.31474, 0.306504, 0.29831, 0.293423, 0.297828, 0.320444", \
-                  "0.371585, 0.359943, 0.352677, 0.343865, 0.333919, 0.326562, 0.326803, 0.343051");
+          values ("0.0942937, 0.084079, 0.0806268, 0.0805829, 0.0869738, 0.10728, 0.154934, 0.25557", \
+                  "0.125011, 0.114958, 0.111167, 0.109864, 0.114359, 0.130511, 0.169797, 0.255532", \
+                  "0.146812, 0.136838, 0.132651, 0.130422, 0.133333, 0.146985, 0.18051, 0.255754", \
+                  "0.178533, 0.168475, 0.16375, 0.160163, 0.161023, 0.170358, 0.197492, 0.260199", \
+                  "0.223193, 0.213072, 0.207659, 0.202308, 0.200424, 0.204761, 0.22369, 0.271897", \
+                  "0.257344, 0.246874, 0.240889, 0.234438, 0.23007, 0.231585, 0.245108, 0.284065", \
+                  "0.285596, 0.275038, 0.268685, 0.261533, 0.255904, 0.254561, 0.264279, 0.296486", \
+                  "0.332449, 0.321443, 0.314544, 0.306313, 0.298049, 0.293814, 0.297708, 0.320535", \
+                  "0.371219, 0.360044, 0.352467, 0.343554, 0.33423, 0.326435, 0.327005, 0.342952");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0410566, 0.0106953, -0.0133128, -0.0464518, -0.0699631, -0.0884744, -0.118018, -0.141936, -0.17983, -0.209598", \
-                  "0.0713984, 0.0405629, 0.0165548, -0.0165843, -0.0399235, -0.0588877, -0.0887554, -0.112998, -0.151647, -0.18217", \
-                  "0.0925684, 0.0613265, 0.0369687, 0.00382963, -0.020067, -0.0389637, -0.0692652, -0.0939417, -0.132967, -0.164492", \
-                  "0.122122, 0.0904052, 0.0656298, 0.032008, 0.00755685, -0.0118943, -0.0426765, -0.0678338, -0.107803, -0.140272", \
-                  "0.161449, 0.128899, 0.10363, 0.0686089, 0.043686, 0.0237632, -0.00804715, -0.0336075, -0.0749307, -0.108129", \
-                  "0.18943, 0.156233, 0.130383, 0.0948769, 0.0691039, 0.0486434, 0.0162346, -0.00992414, -0.0519322, -0.0858153", \
-                  "0.211787, 0.177943, 0.151512, 0.11552, 0.0895218, 0.0685236, 0.0352039, 0.00875921, -0.0339337, -0.0685017", \
-                  "0.245935, 0.211356, 0.184427, 0.147207, 0.120293, 0.0990048, 0.0649112, 0.0373801, -0.00649782, -0.0419382", \
-                  "0.271958, 0.236644, 0.209216, 0.171394, 0.143878, 0.121986, 0.0871185, 0.059126, 0.0143756, -0.0216248");
+          values ("0.0410864, 0.0107717, -0.0136059, -0.046569, -0.069947, -0.0883251, -0.118267, -0.142027, -0.179683, -0.209691", \
+                  "0.0713407, 0.040645, 0.0164032, -0.016517, -0.0401272, -0.0587067, -0.0888921, -0.112843, -0.151625, -0.182441", \
+                  "0.0925857, 0.0615072, 0.0370668, 0.00382475, -0.0200896, -0.0388991, -0.0694357, -0.0936951, -0.133142, -0.164536", \
+                  "0.122067, 0.0904139, 0.0656248, 0.032025, 0.00737002, -0.0120136, -0.0429184, -0.0676371, -0.107914, -0.140152", \
+                  "0.161409, 0.129155, 0.103793, 0.0685196, 0.0439489, 0.023929, -0.00831288, -0.0337446, -0.0750503, -0.10831", \
+                  "0.189667, 0.156504, 0.13024, 0.0950803, 0.0690823, 0.0490367, 0.0163874, -0.00971517, -0.0516663, -0.085824", \
+                  "0.212025, 0.177721, 0.151869, 0.115714, 0.0896777, 0.068623, 0.035643, 0.00889942, -0.0341148, -0.0681659", \
+                  "0.246205, 0.211065, 0.184544, 0.147028, 0.120677, 0.0991935, 0.0648597, 0.0376306, -0.00625632, -0.0420138", \
+                  "0.272185, 0.236964, 0.209062, 0.171556, 0.144223, 0.121966, 0.0870593, 0.0593546, 0.0142464, -0.0216101");
         }
       }
       timing () {
@@ -92,28 +92,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0884297, -0.0782578, -0.0737109, -0.069002, -0.062502, -0.0519192, -0.0353995, -0.0121686", \
-                  "-0.119672, -0.109812, -0.104953, -0.100244, -0.0937442, -0.0834881, -0.0665927, -0.0433619", \
-                  "-0.141954, -0.13195, -0.126947, -0.12182, -0.11532, -0.105064, -0.0887701, -0.0651846", \
-                  "-0.17411, -0.163922, -0.158734, -0.152742, -0.145658, -0.135719, -0.119791, -0.0966321", \
-                  "-0.219164, -0.209128, -0.202843, -0.196069, -0.187803, -0.177864, -0.16239, -0.139745", \
-                  "-0.253449, -0.243104, -0.236509, -0.228932, -0.219999, -0.209389, -0.194057, -0.171569", \
-                  "-0.282109, -0.271455, -0.26455, -0.25617, -0.246569, -0.235288, -0.220099, -0.197768", \
-                  "-0.328954, -0.317897, -0.31059, -0.301356, -0.290671, -0.278313, -0.262757, -0.240739", \
-                  "-0.367674, -0.356527, -0.348504, -0.339042, -0.327273, -0.313837, -0.297915, -0.275584");
+          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690412, -0.0622264, -0.0515705, -0.0352791, -0.0121964", \
+                  "-0.11993, -0.109742, -0.10493, -0.100041, -0.0937264, -0.0830705, -0.0667791, -0.0431964", \
+                  "-0.141687, -0.132124, -0.126687, -0.121799, -0.114984, -0.104828, -0.0885368, -0.0649541", \
+                  "-0.173871, -0.164058, -0.158371, -0.152483, -0.145668, -0.135512, -0.119721, -0.0966381", \
+                  "-0.219364, -0.209051, -0.202864, -0.195975, -0.188161, -0.178005, -0.162713, -0.13963", \
+                  "-0.253563, -0.243187, -0.236563, -0.228924, -0.220047, -0.209391, -0.194099, -0.171579", \
+                  "-0.281761, -0.271323, -0.264261, -0.255872, -0.246558, -0.235402, -0.22011, -0.197528", \
+                  "-0.328908, -0.317783, -0.310721, -0.301582, -0.290643, -0.278237, -0.262695, -0.240675", \
+                  "-0.368055, -0.356367, -0.348555, -0.338667, -0.327352, -0.313696, -0.297904, -0.275822");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0338379, -0.00346875, 0.0205455, 0.0533164, 0.076923, 0.0961547, 0.12722, 0.15266, 0.194154, 0.228148", \
-                  "-0.0650391, -0.0341889, -0.0101747, 0.0225963, 0.0462029, 0.0654346, 0.0964998, 0.12194, 0.163642, 0.197843", \
-                  "-0.0868086, -0.0555474, -0.0311787, 0.00201237, 0.0258668, 0.0453462, 0.0764116, 0.101852, 0.143553, 0.177754", \
-                  "-0.116516, -0.0847788, -0.06041, -0.0267313, -0.0021421, 0.0174471, 0.048842, 0.074612, 0.116515, 0.150918", \
-                  "-0.156048, -0.123754, -0.0983952, -0.0638767, -0.0388109, -0.0187452, 0.0135092, 0.0395137, 0.0818519, 0.11669", \
-                  "-0.184161, -0.15122, -0.125736, -0.0902568, -0.0647405, -0.0442241, -0.0114639, 0.0153589, 0.05805, 0.093241", \
-                  "-0.206649, -0.17306, -0.146826, -0.111012, -0.085045, -0.0640781, -0.030812, -0.00379586, 0.0395606, 0.074792", \
-                  "-0.240756, -0.206306, -0.179885, -0.142842, -0.116372, -0.0949016, -0.0605407, -0.0330548, 0.0113736, 0.0473644", \
-                  "-0.266738, -0.232051, -0.204819, -0.167172, -0.139886, -0.118225, -0.0830818, -0.0548137, -0.00993845, 0.0268118");
+          values ("-0.0338379, -0.00333789, 0.0204275, 0.0531425, 0.0771707, 0.0961988, 0.127463, 0.152728, 0.194008, 0.228288", \
+                  "-0.0648379, -0.0343379, -0.0100725, 0.0226425, 0.0463581, 0.0656988, 0.0966509, 0.122228, 0.163508, 0.197788", \
+                  "-0.0865994, -0.0555994, -0.031334, 0.00188095, 0.0255966, 0.0449373, 0.0764521, 0.101967, 0.143497, 0.178026", \
+                  "-0.116291, -0.0847912, -0.0600258, -0.0263108, -0.00234515, 0.0172455, 0.0490103, 0.0747751, 0.116617, 0.150834", \
+                  "-0.156289, -0.123789, -0.098524, -0.063809, -0.0387809, -0.0187527, 0.0135122, 0.039777, 0.0818065, 0.116836", \
+                  "-0.184249, -0.151249, -0.125733, -0.0902685, -0.0647092, -0.0441499, -0.01126, 0.0153798, 0.0580344, 0.093189", \
+                  "-0.206209, -0.172709, -0.146943, -0.110728, -0.08495, -0.064172, -0.0306572, -0.00364234, 0.0395123, 0.074917", \
+                  "-0.240878, -0.206566, -0.179737, -0.143085, -0.116213, -0.0949665, -0.0606391, -0.0328741, 0.011343, 0.0474352", \
+                  "-0.266547, -0.232047, -0.204782, -0.167067, -0.140039, -0.118011, -0.0831834, -0.0549809, -0.00970125, 0.0270784");
         }
       }
     }

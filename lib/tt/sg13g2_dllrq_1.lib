@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -63,28 +63,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0785039, 0.0445156, 0.0218554, -0.00906772, -0.0305183, -0.0463439, -0.0692528, -0.0859117, -0.108748, -0.124085", \
-                  "0.108398, 0.0749092, 0.052249, 0.0213259, 0.00031995, -0.015686, -0.038732, -0.0555281, -0.0786326, -0.0942371", \
-                  "0.12972, 0.0958024, 0.0731422, 0.0426239, 0.021618, 0.00561204, -0.0179853, -0.0347077, -0.0582773, -0.0743468", \
-                  "0.159819, 0.126152, 0.103906, 0.0733876, 0.0521169, 0.0358462, 0.0118354, -0.00530039, -0.0297218, -0.0460183", \
-                  "0.203171, 0.169503, 0.147001, 0.116483, 0.0948972, 0.0783115, 0.0536474, 0.0358584, 0.0104775, -0.00677848", \
-                  "0.236123, 0.202456, 0.17994, 0.149067, 0.127291, 0.110514, 0.085257, 0.0665622, 0.0405042, 0.0225712", \
-                  "0.264075, 0.230408, 0.207254, 0.176026, 0.154059, 0.137092, 0.111241, 0.0922659, 0.0652183, 0.0469208", \
-                  "0.309935, 0.276037, 0.252987, 0.221088, 0.198336, 0.180897, 0.154436, 0.134538, 0.106529, 0.0872704", \
-                  "0.348294, 0.314166, 0.290595, 0.258025, 0.235113, 0.217201, 0.190131, 0.169935, 0.140965, 0.120745");
+          values ("0.0785756, 0.0444848, 0.0216838, -0.00912824, -0.0302057, -0.0462832, -0.0694965, -0.0857784, -0.10876, -0.124144", \
+                  "0.108299, 0.0746178, 0.0520408, 0.0214413, 0.000158395, -0.0156089, -0.0389683, -0.0554356, -0.0787797, -0.0942249", \
+                  "0.129521, 0.0957439, 0.0732337, 0.0427419, 0.0214473, 0.00558135, -0.0180705, -0.034787, -0.0585325, -0.0742759", \
+                  "0.159812, 0.126295, 0.103849, 0.0733847, 0.0520022, 0.0359674, 0.0118518, -0.00529965, -0.0297028, -0.0459518", \
+                  "0.203012, 0.169569, 0.147047, 0.116452, 0.0948106, 0.0784417, 0.0535865, 0.0355745, 0.010255, -0.00682317", \
+                  "0.236431, 0.202433, 0.179725, 0.148849, 0.127096, 0.110257, 0.0850477, 0.0664046, 0.0405782, 0.0225044", \
+                  "0.26395, 0.230235, 0.207363, 0.176181, 0.153977, 0.136866, 0.111131, 0.0920959, 0.0652102, 0.0471982", \
+                  "0.310027, 0.275953, 0.252712, 0.220843, 0.198319, 0.180762, 0.154452, 0.134518, 0.106397, 0.0870668", \
+                  "0.348327, 0.31417, 0.290681, 0.258055, 0.23511, 0.217154, 0.190221, 0.169884, 0.140884, 0.120558");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0902344, 0.0805351, 0.0783359, 0.0781553, 0.0846973, 0.107594, 0.162994, 0.283317", \
-                  "0.12025, 0.110699, 0.108024, 0.107377, 0.111963, 0.130549, 0.178297, 0.283256", \
-                  "0.141192, 0.131383, 0.128448, 0.127142, 0.130587, 0.146557, 0.188826, 0.284762", \
-                  "0.169771, 0.160113, 0.156704, 0.154013, 0.156036, 0.16877, 0.204994, 0.289545", \
-                  "0.208248, 0.198298, 0.193973, 0.190345, 0.189972, 0.199059, 0.228009, 0.299954", \
-                  "0.235686, 0.225488, 0.220603, 0.216273, 0.214314, 0.220821, 0.245421, 0.309234", \
-                  "0.2575, 0.247054, 0.242232, 0.236577, 0.233655, 0.238208, 0.259709, 0.317888", \
-                  "0.291574, 0.28054, 0.274818, 0.268421, 0.263801, 0.265551, 0.282739, 0.333271", \
-                  "0.317524, 0.305902, 0.299904, 0.292765, 0.287072, 0.286643, 0.300768, 0.346155");
+          values ("0.0902572, 0.0805273, 0.0782072, 0.0783232, 0.08474, 0.10753, 0.162905, 0.282998", \
+                  "0.120135, 0.110593, 0.107957, 0.107211, 0.111981, 0.130562, 0.178437, 0.283202", \
+                  "0.140854, 0.131348, 0.128346, 0.12694, 0.130498, 0.146579, 0.188849, 0.284505", \
+                  "0.169952, 0.15997, 0.156482, 0.154068, 0.155994, 0.168608, 0.204946, 0.289332", \
+                  "0.208094, 0.198583, 0.193898, 0.190214, 0.19009, 0.198778, 0.228066, 0.299772", \
+                  "0.235725, 0.225844, 0.221037, 0.216002, 0.214674, 0.220986, 0.245724, 0.309361", \
+                  "0.257455, 0.247003, 0.242256, 0.23655, 0.233925, 0.238061, 0.259849, 0.317916", \
+                  "0.291774, 0.280835, 0.275081, 0.268406, 0.264133, 0.265852, 0.283001, 0.333279", \
+                  "0.317646, 0.306261, 0.299947, 0.293181, 0.287185, 0.28694, 0.301049, 0.346038");
         }
       }
       timing () {
@@ -93,28 +93,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0685781, -0.0358438, -0.0137658, 0.0163629, 0.0526813, 0.0756489, 0.0923664, 0.116887, 0.134532", \
-                  "-0.0997266, -0.0669922, -0.0449142, -0.0152643, 0.0213196, 0.0444259, 0.0612821, 0.0861146, 0.103447", \
-                  "-0.121459, -0.088725, -0.066647, -0.0369971, -0.000413213, 0.023175, 0.0405133, 0.0650335, 0.0826787", \
-                  "-0.152821, -0.120087, -0.0980089, -0.0678824, -0.031035, -0.00730695, 0.0101711, 0.035287, 0.0529029", \
-                  "-0.197009, -0.164275, -0.141938, -0.111811, -0.0740174, -0.0494672, -0.031167, -0.005246, 0.01255", \
-                  "-0.230689, -0.19777, -0.17527, -0.144787, -0.106418, -0.0810573, -0.0625713, -0.0360592, -0.0173594", \
-                  "-0.258744, -0.22564, -0.202976, -0.172138, -0.133194, -0.107647, -0.0883507, -0.0612473, -0.0422689", \
-                  "-0.305561, -0.271914, -0.248833, -0.217324, -0.177357, -0.150884, -0.131286, -0.10302, -0.083191", \
-                  "-0.343629, -0.310064, -0.286564, -0.254384, -0.21402, -0.186934, -0.166722, -0.137605, -0.117238");
+          values ("-0.0685781, -0.0355781, -0.013832, 0.0163289, 0.0527671, 0.0756703, 0.0925734, 0.11713, 0.134686", \
+                  "-0.0995781, -0.0670781, -0.044832, -0.0151711, 0.0212671, 0.0444203, 0.0615734, 0.0858172, 0.103686", \
+                  "-0.12134, -0.0888397, -0.0665935, -0.0369326, 5.59473e-06, 0.0231587, 0.0403118, 0.0651805, 0.0824243", \
+                  "-0.152531, -0.120031, -0.0977853, -0.0681244, -0.0311862, -0.0072831, 0.01062, 0.0354262, 0.0532325", \
+                  "-0.197035, -0.164035, -0.141789, -0.111628, -0.0741902, -0.0494745, -0.0313839, -0.0055152, 0.0127285", \
+                  "-0.230497, -0.197559, -0.175375, -0.144652, -0.106464, -0.0811231, -0.0626575, -0.0360388, -0.0175451", \
+                  "-0.258958, -0.225458, -0.202711, -0.172051, -0.133112, -0.107584, -0.0883061, -0.0611874, -0.0421937", \
+                  "-0.30538, -0.271942, -0.248946, -0.217223, -0.177222, -0.151069, -0.131166, -0.10286, -0.0833033", \
+                  "-0.343802, -0.309802, -0.286556, -0.254395, -0.213957, -0.186804, -0.166651, -0.137407, -0.117038");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.083918, -0.0748457, -0.0713984, -0.0675937, -0.0632969, -0.0596526, -0.0591279, -0.0686548", \
-                  "-0.114469, -0.105396, -0.101949, -0.0981445, -0.0941199, -0.0904756, -0.089951, -0.0991626", \
-                  "-0.135311, -0.126551, -0.122791, -0.118602, -0.114577, -0.110933, -0.110408, -0.11962", \
-                  "-0.164734, -0.155482, -0.151231, -0.146786, -0.14251, -0.138866, -0.138341, -0.147263", \
-                  "-0.203426, -0.193767, -0.189108, -0.184002, -0.178753, -0.174797, -0.174557, -0.183126", \
-                  "-0.231152, -0.221118, -0.216082, -0.210351, -0.204489, -0.200144, -0.199549, -0.208326", \
-                  "-0.253254, -0.242843, -0.237432, -0.231074, -0.224599, -0.219865, -0.218917, -0.2279", \
-                  "-0.287097, -0.276244, -0.270079, -0.263095, -0.255635, -0.249974, -0.248607, -0.257352", \
-                  "-0.312814, -0.30152, -0.295226, -0.287615, -0.279171, -0.272583, -0.270797, -0.279304");
+          values ("-0.083918, -0.074668, -0.071418, -0.0675141, -0.0631762, -0.0594835, -0.0591053, -0.0686614", \
+                  "-0.114418, -0.10548, -0.101918, -0.0980141, -0.0936762, -0.0904835, -0.0896053, -0.0991614", \
+                  "-0.135683, -0.126495, -0.122683, -0.11878, -0.114442, -0.110749, -0.110371, -0.119427", \
+                  "-0.164879, -0.155441, -0.151379, -0.146475, -0.142137, -0.138945, -0.138066, -0.147122", \
+                  "-0.203383, -0.193758, -0.188883, -0.183979, -0.178641, -0.174948, -0.17457, -0.183126", \
+                  "-0.23135, -0.221225, -0.2161, -0.210134, -0.204295, -0.200102, -0.199475, -0.208343", \
+                  "-0.253317, -0.242692, -0.237317, -0.230913, -0.224575, -0.219882, -0.219004, -0.22756", \
+                  "-0.287, -0.276125, -0.27025, -0.263096, -0.255696, -0.250004, -0.248625, -0.257181", \
+                  "-0.312684, -0.301684, -0.295184, -0.28728, -0.279442, -0.27275, -0.270871, -0.279428");
         }
       }
     }

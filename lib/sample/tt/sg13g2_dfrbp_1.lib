@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-20T21:14:31Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,10 +85,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.120463, 0.0786261, 0.038267, -0.0363542", \
-                  "0.179932, 0.137417, 0.0947447, 0.0183532", \
-                  "0.31058, 0.262302, 0.20799, 0.122662", \
-                  "0.563992, 0.504988, 0.430538, 0.321927");
+          values ("0.120638, 0.0787191, 0.0382587, -0.036545", \
+                  "0.179664, 0.13748, 0.0949536, 0.018192", \
+                  "0.310618, 0.26238, 0.207851, 0.122278", \
+                  "0.563845, 0.504906, 0.430506, 0.321667");
         }
       }
       timing () {
@@ -97,10 +97,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0415078, -0.0200669, 0.00669194, 0.0659942", \
-                  "-0.096542, -0.0745969, -0.0477936, 0.0123976", \
-                  "-0.169699, -0.163993, -0.143395, -0.0849275", \
-                  "-0.268194, -0.280515, -0.310136, -0.262086");
+          values ("-0.0418944, -0.020036, 0.00672129, 0.0656965", \
+                  "-0.0965262, -0.0746479, -0.0478545, 0.0123303", \
+                  "-0.169401, -0.163929, -0.143492, -0.0850085", \
+                  "-0.267931, -0.280682, -0.310001, -0.262006");
         }
       }
     }

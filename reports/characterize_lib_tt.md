@@ -14,6 +14,9 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 107.9 | 108.4 | 111.8 | -3.0% | 4.0 | 0.55 |
 | sg13g2_dfrbp_1 | CLK low | 10 | 0.0966 | 127.8 | 127.4 | 131.1 | -2.8% | 4.8 | 0.55 |
 | sg13g2_dfrbp_1 | RESET_B low | 8 | 0.0966 | 89.6 | 98.4 | 111.8 | -12.0% | 4.8 | 0.67 |
+| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 126.0 | 126.6 | 137.5 | -7.9% | 4.0 | 0.67 |
+| sg13g2_dfrbp_2 | CLK low | 10 | 0.0966 | 129.7 | 129.1 | 131.1 | -1.5% | 4.8 | 0.67 |
+| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 97.3 | 99.7 | 115.1 | -13.3% | 5.0 | 0.80 |
 | sg13g2_dllrq_1 | GATE_N low | 11 | 0.0966 | 95.6 | 94.7 | 108.6 | -12.8% | 6.2 | 0.59 |
 | sg13g2_dllrq_1 | RESET_B low | 9 | 0.0966 | 71.8 | 77.0 | 179.1 | -57.0% | 5.7 | 0.22 |
 | sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 70.7 | 72.6 | 79.8 | -9.0% | 5.1 | 0.46 |
@@ -21,37 +24,56 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_sdfbbp_1 | CLK low | 10 | 0.0771 | 126.6 | 126.0 | 127.9 | -1.4% | 4.2 | 0.82 |
 | sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0966 | 87.7 | 93.9 | 92.6 | +1.3% | 6.0 | 0.39 |
 | sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.174 | 147.0 | 147.5 | 140.7 | +4.8% | 5.2 | 0.60 |
-| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 126.0 | 126.6 | 137.5 | -7.9% | 4.0 | 0.67 |
-| sg13g2_dfrbp_2 | CLK low | 10 | 0.0966 | 129.7 | 129.1 | 131.1 | -1.5% | 4.8 | 0.67 |
-| sg13g2_dfrbp_2 | RESET_B low | 8 | 0.174 | 97.3 | 99.7 | 115.1 | -13.3% | 5.0 | 0.80 |
 | sg13g2_slgcp_1 | CLK high | 12 | 0.052725 | 61.9 | 67.3 | 230.4 | -70.8% | 6.0 | 0.24 |
 | sg13g2_slgcp_1 | CLK low | 11 | 0.0771 | 103.1 | 102.6 | 102.2 | +0.3% | 4.6 | 0.25 |
 
 Setup and hold tables, index_1 the transition of the constrained pin and index_2 that of the related pin.
 The kit column is the shipped table read at (0.0186, 0.0186) ns. Transients per search count the grid
-and every added row or column, not the refinement checks; the delay column is the largest relaxed
-delay over the guess that set the window of its relaxed run.
+and every added row or column, not the refinement checks. A seeded search is every point but the
+first, which is searched wide, and counts the wide search of a point that fell back. A push-out rule
+steps by its margin, a band rule bisects. The delay column is the largest relaxed delay over the guess
+that set the window of its relaxed run.
 
-| cell | table | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | points that fell back | delay over guess |
-|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D setup_rising rise to CLK | 10 x 11 | 120.5 | 112.5 | +8.0 ps (+7%) | 8.6 | 2 | 0.66 |
-| sg13g2_dfrbp_1 | D setup_rising fall to CLK | 11 x 10 | 119.1 | 114.9 | +4.2 ps (+4%) | 8.8 | 2 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising rise to CLK | 10 x 10 | -41.5 | -56.2 | +14.7 ps (+26%) | 8.5 | 4 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising fall to CLK | 10 x 8 | -20.8 | -31.8 | +11.0 ps (+35%) | 8.8 | 2 | 0.66 |
-| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | 9 x 10 | 78.5 | 80.7 | -2.2 ps (-3%) | 8.7 | 3 | 0.61 |
-| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | 9 x 8 | 90.2 | 92.9 | -2.7 ps (-3%) | 8.8 | 5 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 8.7 | 2 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | 9 x 8 | -83.9 | -83.1 | -0.8 ps (-1%) | 8.6 | 6 | 0.61 |
-| sg13g2_dlhq_1 | D setup_falling rise to GATE | 9 x 8 | 94.3 | 102.7 | -8.4 ps (-8%) | 8.7 | 4 | 0.58 |
-| sg13g2_dlhq_1 | D setup_falling fall to GATE | 9 x 10 | 41.1 | 46.5 | -5.4 ps (-12%) | 8.6 | 2 | 0.52 |
-| sg13g2_dlhq_1 | D hold_falling rise to GATE | 9 x 8 | -88.4 | -95.4 | +6.9 ps (+7%) | 8.5 | 3 | 0.52 |
-| sg13g2_dlhq_1 | D hold_falling fall to GATE | 9 x 10 | -33.8 | -36.7 | +2.8 ps (+8%) | 8.6 | 2 | 0.58 |
+| cell | table | rule | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | per seeded search | points that fell back | delay over guess |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | D setup_rising rise to CLK | push-out | 10 x 11 | 120.6 | 112.5 | +8.2 ps (+7%) | 4.7 | 4.6 | 0 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.2 | 114.9 | +4.3 ps (+4%) | 4.6 | 4.5 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.9 | -56.2 | +14.3 ps (+26%) | 4.4 | 4.3 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising fall to CLK | push-out | 10 x 8 | -20.7 | -31.8 | +11.1 ps (+35%) | 4.8 | 4.7 | 0 | 0.66 |
+| sg13g2_dfrbp_2 | D setup_rising rise to CLK | push-out | 10 x 10 | 116.9 | 110.0 | +6.9 ps (+6%) | 4.7 | 4.6 | 0 | 0.74 |
+| sg13g2_dfrbp_2 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.3 | 114.9 | +4.3 ps (+4%) | 4.6 | 4.5 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising rise to CLK | push-out | 10 x 11 | -41.6 | -56.2 | +14.6 ps (+26%) | 4.4 | 4.4 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising fall to CLK | push-out | 10 x 8 | -22.8 | -31.8 | +9.0 ps (+28%) | 4.8 | 4.7 | 0 | 0.74 |
+| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | push-out | 9 x 10 | 78.6 | 80.7 | -2.1 ps (-3%) | 4.8 | 4.7 | 0 | 0.61 |
+| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | push-out | 9 x 8 | 90.3 | 92.9 | -2.7 ps (-3%) | 4.7 | 4.6 | 0 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | band | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 6.0 | 6.0 | 0 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | band | 9 x 8 | -83.9 | -83.1 | -0.8 ps (-1%) | 5.7 | 5.6 | 0 | 0.61 |
+| sg13g2_dlhq_1 | D setup_falling rise to GATE | push-out | 9 x 8 | 94.3 | 102.7 | -8.4 ps (-8%) | 4.7 | 4.6 | 0 | 0.58 |
+| sg13g2_dlhq_1 | D setup_falling fall to GATE | push-out | 9 x 10 | 41.1 | 46.5 | -5.4 ps (-12%) | 5.0 | 4.9 | 0 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling rise to GATE | band | 9 x 8 | -88.4 | -95.4 | +6.9 ps (+7%) | 5.7 | 5.6 | 0 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling fall to GATE | band | 9 x 10 | -33.8 | -36.7 | +2.8 ps (+8%) | 5.9 | 5.9 | 0 | 0.58 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-20T21:14:31Z | 10 | 5698 | 17 | 7132.7 | 126 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-20T21:14:31Z | 8 | 4376 | 24 | 3812.3 | 119 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-20T21:25:20Z | 8 | 4362 | 16 | 3506.4 | 119 |
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-20T21:27:58Z | 5 | 737 | 13 | 1073.3 | 104 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-20T21:54:02Z | 5 | 384 | 7 | 504.3 | 118 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-20T22:15:58Z | 6 | 272 | 9 | 162.1 | 119 |
+| cell | rule | seeded searches | transients per seeded search |
+|---|---|---|---|
+| sg13g2_dfrbp_1 | push-out | 406 | 4.53 |
+| sg13g2_dfrbp_2 | push-out | 396 | 4.54 |
+| sg13g2_dllrq_1 | push-out | 160 | 4.67 |
+| sg13g2_dllrq_1 | band | 151 | 5.81 |
+| sg13g2_dlhq_1 | push-out | 160 | 4.78 |
+| sg13g2_dlhq_1 | band | 160 | 5.76 |
+| sg13g2_dfrbp_1 | both | 406 | 4.53 |
+| sg13g2_dfrbp_2 | both | 396 | 4.54 |
+| sg13g2_dllrq_1 | both | 311 | 5.23 |
+| sg13g2_dlhq_1 | both | 320 | 5.27 |
+
+The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
+(design review row DR-21); core-seconds are the session's own CPU time.
+
+| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/tt 2026-12-21T03:05:59Z | 10 | 3168 | 7 | 3636.3 | 1.15 | 110 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-21T03:05:59Z | 10 | 3123 | 7 | 3818.7 | 1.22 | 110 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-21T03:05:59Z | 8 | 2758 | 8 | 1975.6 | 0.72 | 110 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-21T03:05:59Z | 10 | 2687 | 5 | 1788.7 | 0.67 | 110 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T03:05:59Z | 5 | 737 | 13 | 959.2 | 1.30 | 94 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-21T03:05:59Z | 6 | 272 | 9 | 165.1 | 0.61 | 89 |
