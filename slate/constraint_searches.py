@@ -7,15 +7,15 @@ bracket misses; the new one steps by the margins under a push-out rule, caps
 the bracket and grows it when it misses. Design review row DR-20.
 """
 
-import json
 import sys
 import time
 
-from slate.characterize import ROOT, Worker, by_corner
-from slate.session import same_slew
-from slate.measure.constraint_tables import chain_seed, new_search, store
+from slate.characterize import ROOT, Worker
 from slate.errors import SlateError
 from slate.measure import constraint
+from slate.measure.constraint_tables import chain_seed, new_search, store
+from slate.searches import run_and_report
+from slate.session import same_slew
 
 # Each search writes a passing offset within its resolution of the boundary,
 # so the two written values of a point differ by less than the resolution.
@@ -151,18 +151,9 @@ def main(config, jobs=1, root=ROOT, sessions=None):
     sessions = [(corner, cell) for corner, cell in sessions if config.constraint_keys(corner, cell)]
     if not sessions:
         raise SlateError("no cell with setup and hold tables to compare")
-    started = time.time()
-    done = by_corner(sessions, lambda corner, cell: run_cell(config, corner, cell, root), jobs)
-    print(f"constraint-searches {config.name}: {time.time() - started:.0f} s", file=sys.stderr)
     status = 0
-    for corner, outcomes in done.items():
-        data = root / "build" / "reports" / f"constraint_searches_{config.name}_{corner}.json"
-        data.parent.mkdir(parents=True, exist_ok=True)
-        data.write_text(json.dumps(outcomes, indent=1) + "\n")
-        path = config.reports(root) / f"constraint_searches_{config.name}_{corner}.md"
-        misses = report(config, corner, outcomes, path)
-        print(path.read_text())
-        if misses:
-            print(f"old and new values differ by more than {AGREEMENT * 1e12:.1f} ps: {', '.join(misses)}", file=sys.stderr)
+    for missed in run_and_report(config, sessions, jobs, root, "constraint_searches", lambda corner, cell: run_cell(config, corner, cell, root), report).values():
+        if missed:
+            print(f"old and new values differ by more than {AGREEMENT * 1e12:.1f} ps: {', '.join(missed)}", file=sys.stderr)
             status = 1
     return status

@@ -146,22 +146,29 @@ def report(config, corner, outcomes, path):
     return misses
 
 
+def run_and_report(config, sessions, jobs, root, name, work, report):
+    """work(corner, cell) over the sessions in one pool, then each corner's JSON and report; misses by corner."""
+    started = time.time()
+    done = by_corner(sessions, work, jobs)
+    print(f"{name.replace('_', '-')} {config.name}: {time.time() - started:.0f} s", file=sys.stderr)
+    misses = {}
+    for corner, outcomes in done.items():
+        data = root / "build" / "reports" / f"{name}_{config.name}_{corner}.json"
+        data.parent.mkdir(parents=True, exist_ok=True)
+        data.write_text(json.dumps(outcomes, indent=1) + "\n")
+        path = config.reports(root) / f"{name}_{config.name}_{corner}.md"
+        misses[corner] = report(config, corner, outcomes, path)
+        print(path.read_text())
+    return misses
+
+
 def main(config, jobs=1, root=ROOT, sessions=None):
-    status = 0
     sessions = config.sessions if sessions is None else sessions
     if not sessions:
         raise SlateError("no cell to compare")
-    started = time.time()
-    done = by_corner(sessions, lambda corner, cell: run_cell(config, corner, cell, root), jobs)
-    print(f"searches {config.name}: {time.time() - started:.0f} s", file=sys.stderr)
-    for corner, outcomes in done.items():
-        data = root / "build" / "reports" / f"search_{config.name}_{corner}.json"
-        data.parent.mkdir(parents=True, exist_ok=True)
-        data.write_text(json.dumps(outcomes, indent=1) + "\n")
-        path = config.reports(root) / f"search_{config.name}_{corner}.md"
-        misses = report(config, corner, outcomes, path)
-        print(path.read_text())
-        if misses:
-            print(f"seeded and wide widths differ by more than {AGREEMENT * 1e12:.2f} ps: {', '.join(misses)}", file=sys.stderr)
+    status = 0
+    for missed in run_and_report(config, sessions, jobs, root, "search", lambda corner, cell: run_cell(config, corner, cell, root), report).values():
+        if missed:
+            print(f"seeded and wide widths differ by more than {AGREEMENT * 1e12:.2f} ps: {', '.join(missed)}", file=sys.stderr)
             status = 1
     return status
