@@ -23,10 +23,6 @@ AGREEMENT = constraint.RESOLUTION
 METHODS = ("old", "new")
 
 
-def rule(bench):
-    return "push-out" if constraint.push_out(bench) else "band"
-
-
 def plan(config, corner, cell):
     """(method, bench, x1, x2, seed, store) of every grid point, the old search's points first."""
     benches = {bench.key: bench for bench in cell.constraints}
@@ -72,7 +68,7 @@ def run_cell(config, corner, cell_name, root=ROOT, quiet=False):
     tables = {}
     for method in METHODS:
         for bench, search in found[method]:
-            entry = tables.setdefault(bench.key, {"cell": cell_name, "key": bench.key, "rule": rule(bench), "points": {}})
+            entry = tables.setdefault(bench.key, {"cell": cell_name, "key": bench.key, "rule": constraint.rule(bench), "points": {}})
             point = entry["points"].setdefault(f"{search.slew1:.6e} {search.slew2:.6e}", {})
             point[method] = {
                 "offset": search.offset,

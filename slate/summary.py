@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from slate import cells, kit
 from slate.characterize import ROOT, results_path
 from slate.errors import SlateError
-from slate.measure import mpw
+from slate.measure import constraint, mpw
 from slate.table import Table1, Table2
 
 CONSTRAINT = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -127,7 +127,7 @@ def seeded_transients(table, path):
 def rule_of(cell, key, path):
     for bench in cells.get(cell).constraints:
         if bench.key == key:
-            return "push-out" if bench.judge == "capture" else "band"
+            return constraint.rule(bench)
     raise SlateError(f"{path}: {cell} has no setup or hold table {key}")
 
 

@@ -107,7 +107,7 @@ def test_split_from_limit_just_over():
     split_at = middle(UNEVEN[2], UNEVEN[3])
     assert refiner.judge({check[:4]: True for check in found}) == {1: [split_at], 2: []}
     assert refiner.additions == {1: 1, 2: 0}
-    assert refiner.splits == {1: [split_at], 2: []}
+    assert split_at in refiner.tried[1]
     assert split_at in refiner.index[1] and refiner.pending == {1: [], 2: []}
 
 
@@ -367,3 +367,18 @@ def test_collect_reads_growth_and_interpolation(change, grown, interpolate):
 def test_collect_refuses_a_garbled_growth():
     with pytest.raises(SessionError, match="garbled value"):
         collect(*result_lines(" grown=two interpolate=1"))
+
+
+@pytest.mark.parametrize(
+    "change, match",
+    [
+        (" grown=1.5 interpolate=1", "not a count"),
+        (" grown=-1 interpolate=1", "not a count"),
+        (" grown=2", "without the other search field"),
+        (" interpolate=1", "without the other search field"),
+    ],
+    ids=["half a growth", "negative", "growth alone", "interpolation alone"],
+)
+def test_collect_refuses_a_partial_or_fractional_growth(change, match):
+    with pytest.raises(MeasureError, match=match):
+        collect(*result_lines(change))

@@ -179,8 +179,12 @@ def _judge(bench, vdd):
 
 
 def push_out(bench):
-    """Whether the bench's pass rule is a push-out rule, whose margin is smooth on both sides of the answer."""
+    """Whether the bench passes by a push-out rule, whose margin moves with the offset on both sides near the answer."""
     return bench.judge == "capture"
+
+
+def rule(bench):
+    return "push-out" if push_out(bench) else "band"
 
 
 def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION, interpolate=False, expand=False):
@@ -402,6 +406,19 @@ def _check_start(line, vdd, label):
         raise MeasureError(f"{label}: {line.text[6:]}: the output is not at its prepared level when the judged edges begin")
 
 
+def _search_fields(line, label):
+    """grown and interpolate of a result line; decks before the interpolating search printed neither."""
+    given = [key for key in ("grown", "interpolate") if key in line.fields]
+    if not given:
+        return {}
+    if len(given) == 1:
+        raise MeasureError(f"{label}: result line {line.number} gives {given[0]} without the other search field: {line.text}")
+    grown = number(line, "grown")
+    if grown != int(grown) or grown < 0:
+        raise MeasureError(f"{label}: result line {line.number} has grown={line.fields['grown']}, not a count: {line.text}")
+    return {"grown": int(grown), "interpolate": number(line, "interpolate") > 0.5}
+
+
 def collect(lines, vdd, label):
     """Searches and relaxed delays from a checked session's lines."""
     searches, relaxed, steps = [], [], {}
@@ -455,9 +472,7 @@ def collect(lines, vdd, label):
                     check=number(line, "check") > 0.5,
                     lower=number(line, "lower"),
                     upper=number(line, "upper"),
-                    # decks before the interpolating search printed neither field
-                    grown=int(number(line, "grown")) if "grown" in line.fields else 0,
-                    interpolate=number(line, "interpolate") > 0.5 if "interpolate" in line.fields else False,
+                    **_search_fields(line, label),
                 )
             )
     if steps:

@@ -1,7 +1,7 @@
 """Setup and hold tables of one session: seeds of the grid, committed tables, refinement and the session's setup and hold rounds."""
 
 from slate.errors import SlateError
-from slate.measure.constraint import BOUND, Q_LEAST, Seed
+from slate.measure.constraint import BOUND, Q_LEAST, Seed, push_out
 from slate.session import same_slew
 from slate.table import MAX_ADDITIONS, Table2, index_positions, read_library
 
@@ -65,7 +65,7 @@ def new_search(seed, bench):
     """The chained seed of the new search: margins under a push-out rule, and a capped bracket that grows."""
     if seed.wide:
         return Seed(interpolate=True)
-    cap = Q_MOST_PUSH_OUT if bench.judge == "capture" else Q_MOST_BAND
+    cap = Q_MOST_PUSH_OUT if push_out(bench) else Q_MOST_BAND
     return Seed(seed.value, seed.q, interpolate=True, expand=True, q_most=cap)
 
 
@@ -143,7 +143,7 @@ class Refinement:
     A midpoint that interpolation misses by more than half the bound is added to
     its axis as a whole row or column, at most max_additions per axis.
 
-    With the table's values (predict), a midpoint is checked only where the
+    Given the table's values, a midpoint is checked only where the
     parabola of its neighbours could miss half the bound (CHECK_FROM, and always
     on an axis's first interval), and an interval whose parabola misses by the
     bound is split without checks (SPLIT_FROM).
@@ -157,7 +157,6 @@ class Refinement:
         self.tried = {1: set(), 2: set()}
         self.misses = []
         self.skipped = 0  # midpoint checks left out by the parabola
-        self.splits = {1: [], 2: []}  # midpoints added without checks
         self.pending = {1: [], 2: []}
         self.grown_last = {1: [], 2: []}  # index values that the last judge() added
 
@@ -205,7 +204,6 @@ class Refinement:
             for low, high in self.pending[axis]:
                 self.additions[axis] += 1
                 added[axis].append((low + high) / 2)
-            self.splits[axis] += added[axis]
             self.tried[axis].update(added[axis])
         self.pending = {1: [], 2: []}
         for (axis, low, high, value), inside in outcomes.items():
@@ -257,7 +255,7 @@ def added_points(added, benches, refiners):
     for number, (key, x1, x2, value) in enumerate(added):
         stores[key, x1, x2] = (f"c_add_{number}", value)
         refiner = refiners[key]
-        if x1 in refiner.index[1] and x1 in refiner.grown_last[1]:
+        if x1 in refiner.grown_last[1]:
             before = [x for x in refiner.index[2] if x < x2]
             previous = (key, x1, before[-1]) if before else None
         else:
@@ -375,9 +373,9 @@ class Rounds:
             refiners[key] = Refinement(table["index_1"], table["index_2"], MAX_ADDITIONS)
         transients, round_number = 0, 0
         while True:
-            plan = []
+            plan, lookups = [], {key: self.lookup(tables[key]) for key in refiners}
             for key, refiner in refiners.items():
-                lookup = self.lookup(tables[key])
+                lookup = lookups[key]
                 plan += [(key, check, lookup(check[4], check[5])) for check in refiner.checks(lookup)]
             if not plan and not any(refiner.pending[1] or refiner.pending[2] for refiner in refiners.values()):
                 return transients
@@ -395,7 +393,7 @@ class Rounds:
 
             added = []
             for key, refiner in refiners.items():
-                lookup = self.lookup(tables[key])
+                lookup = lookups[key]
                 grown = refiner.judge(outcomes[key])
                 for x1 in refiner.index[1]:
                     for x2 in refiner.index[2]:
