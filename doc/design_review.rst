@@ -853,15 +853,17 @@ of the slice, stopped at about a third and not kept.
      - One session bounds ``make lib``, and sg13g2_dfrbp_1 at tt must come
        under 2000 core-seconds as a first step toward 1300.
      - serious
-     - Not met. The session took 3636.3 core-seconds (7132.7 before), see
-       IS-4.
+     - Not met. The session took 3636.3 core-seconds in run lib/tt
+       2026-12-21T03:05:59Z, and 7132.7 in run lib/tt 2026-12-20T21:14:31Z,
+       see IS-4.
      - ``reports/characterize_lib_tt.md`` (every session's core-seconds and
        core-seconds per transient); ``signoff/pending``
        (``method:session_cost``)
    * - IS-1
      - The first interpolating search took the regula falsi through the
        bracket's ends, and a push-out point whose seed lay within 1.25 ps of
-       its value still took 5.5 transients. A push-out margin lies on its
+       its value still took 5.5 transients in the grid rounds of that first
+       run. A push-out margin lies on its
        rails a few ps from the answer, at -0.6 V when Q has not moved by the
        time limit and near +0.55 V when Q crossed long before it, so the
        line through two such ends misses.
@@ -870,7 +872,7 @@ of the slice, stopped at about a third and not kept.
        0.35 VDD of zero, and the search bisects until it has two. Chained
        brackets are capped at 2.5 ps under a push-out rule and 2 ps under a
        band rule, and grow when they miss. A seeded push-out search takes
-       4.53 to 4.78 transients in the rebuilt library.
+       4.53 to 4.78 transients in run lib/tt 2026-12-21T03:05:59Z.
      - ``tests/test_new_search.py``; ``reports/characterize_lib_tt.md``
    * - IS-2
      - The refinement rule's two thresholds (a midpoint is checked from a
@@ -878,15 +880,15 @@ of the slice, stopped at about a third and not kept.
        5 ps) were chosen on the D tables of the run before it, and so cannot
        be judged on them.
      - medium
-     - The unseen check measures the rule on every table it refines. In the
-       rebuilt library every table passes with a worst error of 2.16 ps
+     - The unseen check measures the rule on every table it refines. In
+       run lib/tt 2026-12-21T03:05:59Z every table passes with a worst error of 2.16 ps
        against 5 ps. The first interval of each axis is always checked,
        because 24 of the 300 misses of the run before lay there with a low
        parabola.
      - ``reports/unseen_lib_tt.md``; ``tests/test_new_search.py`` (each
        threshold just either side)
    * - IS-3
-     - With the new search two values of the rebuilt library moved within
+     - With the new search two values of run lib/tt 2026-12-21T03:05:59Z moved within
        the resolution. The sg13g2_dlhq_1 hold_falling rise_constraint at
        (0.0966, 0.0186) ns is now written -119.93 ps, which the plain 2 ps
        testbench fails, where -119.67 ps passed. The sg13g2_dfrbp_1

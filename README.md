@@ -32,7 +32,7 @@ The library holds the six cells of the specification at five corners, with every
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
 | sg13g2_slgcp_1 | integrated clock gate | CLK high and low | none yet |
 
-Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, a latch hold by bisection. In run lib/tt 2026-12-21T03:05:59Z a seeded search took 4.5 to 5.3 transients on average per cell, against 8.6 to 8.7 before (`reports/characterize_lib_tt.md`).
+Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, a latch hold by bisection. In run lib/tt 2026-12-21T03:05:59Z a seeded search took 4.5 to 5.3 transients on average per cell, against 8.6 to 8.7 in run lib/tt 2026-12-20T21:14:31Z (`reports/characterize_lib_tt.md`).
 
 | corner | models (cornerMOSlv.lib) | VDD (V) | temperature (C) | library | shipped library compared |
 |---|---|---|---|---|---|
