@@ -12,7 +12,7 @@ let cb = tc + ramp1 / 2
 let ra = tr - ramp2 / 2
 let rb = tr + ramp2 / 2
 let tedge = {{last_edge}}
-let window = 20 * {{delay_guess}}
+let window = {{settle}} * {{delay_guess}}
 let tries = 0
 let settled = 0
 while settled lt 0.5

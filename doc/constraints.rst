@@ -65,8 +65,30 @@ benches. Prepare edges end by 1 ns, and every judged edge starts after that, or
 The relaxed delay of a flip-flop is CLK to Q with D changed in 18.6 ps, 0.2 ns
 plus both half ramps ahead of the edge, and that of a latch is D to Q with the
 latch held open. Each is one transient per slew and direction in each round, run before
-the points that use it, and the window of every later transient is 20 times
-that delay after the last edge. The judge works on the simulated vector: the
+the points that use it, and the window of every later transient is five times
+that delay after the last edge (``constraint.SETTLE``). The relaxed run itself
+stops five delay guesses after its last edge.
+
+Under the 5 ps step a transient costs in proportion to its length, and the
+window was three quarters of it at the first slews when it was 20 relaxed
+delays long. A pass whose output still lies more than 2% of VDD off its
+target anywhere in the last half of the short window runs again with a window
+of 20 relaxed delays, and only that run is judged (``slate retry ...
+reason=unsettled``). A fail needs no such run, because a longer window can
+only add excursions under the keep rule, and under the capture rule it can
+only let a late output reach its band, which would move the written value to
+the safe side. On the CI sample of sg13g2_dfrbp_1 at tt (D_setup_rise and
+D_hold_rise at 4 x 4 points, 128 transients) the short window gave the same
+offsets, verdicts and margins to the last digit as the long one, with 127,476
+time points against 244,550, and the largest late excursion of a pass was
+1.1 uV. The whole sg13g2_dfrbp_1 session at tt was then run once more with
+the short window and the search and refinement of run lib/tt
+2026-12-21T03:05:59Z (run w5/tt 2026-12-21T09:11:26Z, the comparison run).
+It wrote all 410 values of the four D tables equal to that run's, with the
+same 3168 transients, in 2506.8 core-seconds against 3636.3. These were
+scratch runs in a copy of the project, and their results are not kept.
+``tests/test_settle_window.py`` repeats the comparison at one point of each
+rule in every test run. The judge works on the simulated vector: the
 band rule counts exits, and the delay limit reads Q at the relaxed delay times
 1.1 after the reference edge with ``meas ... find ... at``. A ``meas ... when``
 runs only inside a passing run, to print the delay at the written offset.
@@ -126,6 +148,20 @@ margin runs from a full flip of about -1.1 V to at most +0.12 V, so an
 interpolated step would always land next to the passing end (design review
 row DR-20). Every search stops when the bracket is within 0.5 ps.
 
+A seeded point under a push-out rule aims once its table has a margin slope.
+Each search leaves the slope of its last two margins off the rails in the
+script (``constraint.slope_name``), and the next seeded point of the same
+table starts at its seed instead of at the lower end. From that margin and the
+slope the zero of the margin is estimated, and the next transient goes 0.24 ps
+past it on the side that the search still lacks, at least 0.48 ps and at most
+twice the reach from the known end. Once a pass and a fail are known the
+interpolating steps above take over. With two margins of its own the search
+estimates from those. A margin on a rail gives no estimate, and the step is
+the reach, which doubles with each miss, as does the least step that rests on
+the table's slope. After four misses the point falls back to the wide search.
+A seed within 0.24 ps of the answer then costs two transients, and one a few
+picoseconds off three.
+
 The seed and the span depend on what is known.
 
 .. list-table::
@@ -141,7 +177,8 @@ The seed and the span depend on what is known.
      - the point before
      - 10 ps, capped as below
    * - rest of the first row or column
-     - the line through the two points before, extended
+     - the line through the two points before over the square root of the
+       slew, extended
      - half the step that the extension adds, capped
    * - inner point
      - left + up - diagonal
@@ -159,6 +196,14 @@ The seed and the span depend on what is known.
    * - unseen point in ``make lib``
      - the interpolated value
      - 5 ps
+
+The tables bend over the slew, so the first row and column are extended over
+its square root. On the 7 x 7 grid of the four sg13g2_dfrbp_1 D tables of
+run lib/tt 2026-12-21T09:57:23Z, an extension over the slew missed the third
+to seventh points of the first column by at most 45 to 74 ps a table and
+those of the first row by at most 15 to 45 ps. One over the square root
+missed them by at most 11 to 18 ps and 2 to 8 ps. The error only costs
+transients, because a seed is never written.
 
 A span is never less than 1.25 ps. In ``make lib`` a chained span is capped at
 2.5 ps under a band rule, where bisection pays one transient for every
@@ -180,12 +225,11 @@ After the grid, ``make lib`` looks at the midpoint of every interval of each
 axis at every index value of the other axis. The parabola through the three
 nearest index values of the same line predicts how far interpolation misses
 the midpoint, and the larger of the two parabolas is taken where both sides
-have one. A midpoint is checked only where that prediction reaches 1.25 ps, a
-quarter of the bound, and always on the first interval of an axis, where the
-curvature grows towards the small slews faster than the parabola of the next
-intervals shows. An interval whose prediction reaches the 5 ps bound at some
-index value of the other axis gets its midpoint as a new row or column
-without checks.
+have one. A midpoint is checked only where that prediction reaches 2 ps, or
+0.6 ps on the first interval of an axis, where the curvature grows towards
+the small slews faster than the parabola of the next intervals shows. An
+interval whose prediction reaches the 5 ps bound at some index value of the
+other axis gets its midpoint as a new row or column without checks.
 
 A check runs two transients at the interpolated value minus and plus 2.5 ps,
 half the bound, and does not bisect: the point is within half the bound when it
@@ -195,13 +239,16 @@ row or column, at most eight per axis. The new halves are then looked at, and
 so are the intervals of the other axis along the new row or column. A table
 that still misses after its eighth addition on an axis fails its session.
 
-The two thresholds were chosen on the twelve D tables of run lib/tt
-2026-12-20T21:14:31Z, the run before this rule. Of the 300 midpoints of its
-added rows and columns that interpolation of the 7 x 7 grid missed by more
-than 2.5 ps, 24 lay on a first interval and the other 276 had a prediction of
-3.6 ps or more. Every interval whose prediction reached 5 ps was split by its
-checks in that run. The rule would have left out 422 of its 1008 first-round
-checks. The unseen check below is the measure of the rule on every table.
+The split threshold and the first rule (every first interval, 1.25 ps
+elsewhere) were chosen on the twelve D tables of run lib/tt
+2026-12-20T21:14:31Z. Of the 300 midpoints of its added rows and columns that
+interpolation of the 7 x 7 grid missed by more than 2.5 ps, 24 lay on a first
+interval and the other 276 had a prediction of 3.6 ps or more. Every interval
+whose prediction reached 5 ps was split by its checks in that run. The check
+thresholds of 2 ps and 0.6 ps came later, from the 166 first-round checks of
+sg13g2_dfrbp_1 in the comparison run above (design review row RT-1). No check under 2 ps failed there, and every failed check of a first
+interval had a prediction of 1.23 ps or more. The unseen check below is the
+measure of the rule on every table.
 
 The unseen check samples every interval of both axes twice, at points off the
 grid in both axes (``table.unseen_points_2d``), and holds every setup and hold
@@ -227,14 +274,20 @@ committed tables to 5 ps.
 Results at tt
 -------------
 
-Run lib/tt 2026-12-21T03:05:59Z measured the D tables of sg13g2_dfrbp_1,
-sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the search and the
-refinement rule above, on six cores (``taskset -c 2-7``). The ``make lib``
-steps at tt took 75 min 36 s up to the end of the unseen check, 63 min 48 s of
-it to characterise. Write, install, sample-lib and corners took 5 s more and
-were run by hand two minutes later. Refinement ended with no midpoint
-missed, and the worst unseen point of every table is within 2.16 ps of its
-interpolated value, against the bound of 5 ps (``reports/unseen_lib_tt.md``).
+Run lib/tt 2026-12-21T10:40:13Z measured the D tables of sg13g2_dfrbp_1,
+sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the short window, the
+aimed search, the square-root extension of the first row and column and the
+check thresholds above, on six cores (``taskset -c 2-7``). Characterising at
+tt took 36 min 3 s of wall time (10:40:11 to 11:16:14 UTC), the summary and
+the unseen check 12 min 54 s more, and write, install and ``sample-lib
+--corners tt`` 34 s, 49 min 31 s in all. Every table came out the same size as
+in the run before, and all but one (sg13g2_dfrbp_2 D_hold_rise, refined at
+another index value) on the same index values, where every value moved by at
+most 0.47 ps. The worst unseen point of a setup or hold table is within
+2.95 ps of its interpolated value (sg13g2_dfrbp_2 hold_rising
+rise_constraint), against the bound of 5 ps (``reports/unseen_lib_tt.md``).
+The pulse-width tables and pin capacitances came out equal to those of the
+run before.
 
 .. list-table::
    :header-rows: 1
@@ -245,38 +298,43 @@ interpolated value, against the bound of 5 ps (``reports/unseen_lib_tt.md``).
      - transients per seeded search
      - table sizes (index_1 x index_2)
    * - sg13g2_dfrbp_1
-     - 3168 (5698 before)
-     - 3636.3 (7132.7 before)
-     - 4.53 (8.65 before)
+     - 2300 (3168 before)
+     - 2109.0 (3636.3 before)
+     - 3.51 (4.53 before)
      - 10 x 11, 11 x 10, 11 x 10, 10 x 8
    * - sg13g2_dfrbp_2
-     - 3123
-     - 3818.7
-     - 4.54
+     - 2269 (3123 before)
+     - 2155.1 (3818.7 before)
+     - 3.52 (4.54 before)
      - 10 x 10, 11 x 10, 10 x 11, 10 x 8
    * - sg13g2_dllrq_1
-     - 2758 (4376 before)
-     - 1975.6 (3812.3 before)
-     - 5.23 (8.66 before)
+     - 2184 (2758 before)
+     - 1390.0 (1975.6 before)
+     - 4.54 (5.23 before)
      - 9 x 10, 9 x 8, 9 x 9, 9 x 8
    * - sg13g2_dlhq_1
-     - 2687 (4362 before)
-     - 1788.7 (3506.4 before)
-     - 5.27 (8.58 before)
+     - 2126 (2687 before)
+     - 1229.5 (1788.7 before)
+     - 4.59 (5.27 before)
      - 9 x 8, 9 x 10, 9 x 8, 9 x 10
 
-The figures before are those of run lib/tt 2026-12-20T21:14:31Z, with the old
-search and every midpoint checked. A seeded search under a push-out rule took
-4.53 to 4.78 transients, and one under a band rule 5.76 to 5.81
-(``reports/characterize_lib_tt.md``). The sg13g2_dfrbp_1 session stays above
-the plan's first step of 2000 core-seconds (``signoff/pending``,
-``method:session_cost``).
+The figures before are those of run lib/tt 2026-12-21T03:05:59Z. A seeded
+search under a push-out rule took 3.51 to 3.80 transients, against 4.53 to
+4.78, and one under a band rule 5.38 and 5.47, against 5.76 and 5.81
+(``reports/characterize_lib_tt.md``). No pass of the run needed the long
+window. The machine ran slower per transient than in the run before, because
+the sg13g2_sdfbbp_1 session, which measures the same 737 pulse-width
+transients in both runs, took 1256.6 core-seconds against 959.2. The
+sg13g2_dfrbp_1 session stays above the plan's first step of 2000
+core-seconds (``signoff/pending``, ``method:session_cost``).
 
 In one run over the 7 x 7 grid of sg13g2_dfrbp_1 and sg13g2_dlhq_1
-(``reports/constraint_searches_lib_tt.md``), the old search took 9.30
-transients per search under a push-out rule and 8.97 under a band rule, and
-the new one 5.09 and 6.14, the first point's wide search included. The two
-written values of every point agree within 0.44 ps.
+(``reports/constraint_searches_lib_tt.md``, run lib/tt 2026-12-21T03:05:57Z,
+before the aimed start), the old search took 9.30 transients per search under
+a push-out rule and 8.97 under a band rule, and the interpolating one 5.09 and
+6.14, the first point's wide search included. The two written values of every
+point agree within 0.44 ps. That comparison was not run again with the aimed
+start.
 
 At (0.0186, 0.0186) ns the setups lie within 8.4 ps of the kit's tables and the
 latch holds within 7 ps. The flip-flop holds are 9 to 15 ps less negative

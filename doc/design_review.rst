@@ -855,7 +855,7 @@ of the slice, stopped at about a third and not kept.
      - serious
      - Not met. The session took 3636.3 core-seconds in run lib/tt
        2026-12-21T03:05:59Z, and 7132.7 in run lib/tt 2026-12-20T21:14:31Z,
-       see IS-4.
+       see IS-4. The next slice brought it to 2109.0 (CS-1).
      - ``reports/characterize_lib_tt.md`` (every session's core-seconds and
        core-seconds per transient); ``signoff/pending``
        (``method:session_cost``)
@@ -927,3 +927,116 @@ of the slice, stopped at about a third and not kept.
        split and is byte for byte the same.
      - ``tests/test_constraint.py``; ``tests/test_refine.py``;
        ``tests/test_mpw_points.py``
+
+Review of the short window, the aimed search and the check thresholds
+---------------------------------------------------------------------
+
+This slice cut the cost of a transient and the transients of a point further,
+so that the sg13g2_dfrbp_1 session at tt comes under its first step of 2000
+core-seconds. The window after the last edge of a setup or hold transient went
+from 20 to 5 relaxed delays, with a pass whose output still moves in the last
+half of it judged again under 20. A seeded point under a push-out rule starts
+at its seed and aims at the answer by the margin slope of its neighbour. The
+refinement checks a midpoint from a parabola miss of 2 ps, and one on a first
+interval from 0.6 ps, where it checked every one. The change was reviewed
+once, by one reviewer with the specification, the plan and the project's code
+in its working tree. It ran 627 offsets of its own under both windows and 22
+push-out margin curves, and modelled the aimed search offline on those curves.
+It reported two faults in the aimed search and one in the plan. The rows WS-1
+and RT-1 record what this slice measured itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - AS-1
+     - The first draft carried one margin slope per table from its last
+       search to its next point. Grid points run row by row, so the first
+       point of a row took the slope of the last point of the row before,
+       at a related slew of 2.5074 ns, where the sg13g2_dfrbp_1 D_setup_rise
+       slope is 0.33 to 0.38 V/ps against 0.029 to 0.033 V/ps at 0.0186 ns.
+       At (0.3294, 0.0186) ns a seed 6.9 ps high then took 14 transients in
+       the reviewer's model, against 4 for the search without aim.
+     - medium
+     - Fixed. Every point keeps its own slope, and a point is aimed by the
+       point above it in the same column, which has the same related slew
+       (the first row by the point to its left), a point of an added row or
+       column by the one before it on that line, and a CI sample point like
+       a grid point. The first point of a round has no neighbour and starts
+       at the lower end as before.
+     - ``tests/test_aimed_search.py`` (a slope ten times too large or too
+       small, with seeds 3 and 20 ps off on either side, costs at most two
+       transients more than the search without aim from the same seed, and
+       writes within 0.5 ps of it)
+   * - AS-2
+     - The plan did not say what an aimed step that lands on the same side as
+       the one before does, nor whether it counts toward the four growths
+       after which a point falls back to the wide search.
+     - minor
+     - Fixed. After two margins off the rails the search aims by its own
+       secant. A step that stays on the same side doubles the least step that
+       rests on a neighbour's slope, and it counts as a growth only when its
+       margin is on a rail. Every aimed step counts toward the 18 steps of a
+       search, after which the point falls back.
+     - ``tests/test_aimed_search.py``
+   * - AS-3
+     - The plan's section on stimulus and thresholds still gives a window of
+       20 relaxed delays for every search transient.
+     - minor
+     - Not fixed here, because the plan is kept outside the project.
+       ``doc/constraints.rst`` gives the window of setup and hold benches, and
+       the pulse-width benches keep 20 relaxed delays.
+     -
+   * - WS-1
+     - A shorter window could let a pass that recovers slowly, or a latch
+       whose storage node lingers near its metastable point, be written as a
+       pass.
+     - serious if it happened
+     - None happened. The reviewer's 627 offsets (sg13g2_dllrq_1 and
+       sg13g2_dlhq_1 holds at tt and ss, sg13g2_dfrbp_1 holds at the four
+       corner points of each table) gave the same verdict under 5 and 20
+       relaxed delays. A latch that lingers swings 0.17 to 0.71 V from its
+       rail near the limit, so it fails the 10% band inside the short
+       window. The largest late excursion of a pass in its runs was 15.1 mV
+       at sg13g2_dlhq_1 D_hold_fall (0.0186, 0.0186) ns at ss, 70% of the
+       2% quiet level. Over the whole sg13g2_dfrbp_1 session at tt the short
+       window with the search and refinement of run lib/tt
+       2026-12-21T03:05:59Z (run w5/tt 2026-12-21T09:11:26Z, a scratch run
+       not kept) gave all 410 written values of the four D tables equal to
+       that run's, with the same 3168 transients, in 2506.8 core-seconds.
+     - ``tests/test_settle_window.py`` (one point of each rule under both
+       windows, and the quiet level just under and just over the largest
+       late excursion); the comparison run named in ``doc/constraints.rst``
+   * - RT-1
+     - Every midpoint on a first interval was checked, and every other one
+       from a parabola miss of 1.25 ps.
+     - medium
+     - The thresholds are now 0.6 ps on a first interval and 2 ps elsewhere.
+       They were chosen on the 166 first-round checks of run w5/tt
+       2026-12-21T09:11:26Z, on its own 7 x 7 tables, so that run cannot
+       judge them:
+       all 7 failed checks of a first interval had a parabola miss of 1.23 ps
+       or more, and no check under 2 ps elsewhere failed (39 checks), while
+       1 of 23 failed between 2 and 2.5 ps and 25 of 48 from 2.5 ps up. The
+       unseen check measures the rule on every table.
+     - ``reports/unseen_lib_tt.md``; ``tests/test_new_search.py`` (each
+       threshold just either side)
+   * - CS-1
+     - With all of the above the sg13g2_dfrbp_1 session at tt took 2300
+       transients and 2109.0 core-seconds in run lib/tt 2026-12-21T10:40:13Z,
+       against 3168 and 3636.3 in run lib/tt 2026-12-21T03:05:59Z, still
+       above the first step of 2000.
+     - serious
+     - Not met. The machine ran slower per transient than in the run before:
+       the sg13g2_sdfbbp_1 session, which measures pulse widths only and did
+       the same 737 transients in both runs, took 1256.6 core-seconds against
+       959.2. About 530 core-seconds of the sg13g2_dfrbp_1 session are its
+       pulse widths, whose benches keep a window of 20 relaxed delays and are
+       the next place to cut.
+     - ``reports/characterize_lib_tt.md``; ``signoff/pending``
+       (``method:session_cost``)

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,31 +85,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120638, 0.103546, 0.0924508, 0.0787191, 0.0614675, 0.0490945, 0.0382587, 0.0206498, 0.00559347, -0.0179758, -0.036545", \
-                  "0.150294, 0.133541, 0.122594, 0.108628, 0.0911906, 0.0781722, 0.0676268, 0.0494037, 0.0346644, 0.0108737, -0.00804394", \
-                  "0.179664, 0.162856, 0.15184, 0.13748, 0.119314, 0.105821, 0.0949536, 0.0764013, 0.0614492, 0.0373582, 0.018192", \
-                  "0.231879, 0.21522, 0.203504, 0.187556, 0.16734, 0.152534, 0.14093, 0.121059, 0.105375, 0.0806398, 0.061318", \
-                  "0.274323, 0.257524, 0.244986, 0.227707, 0.205558, 0.190083, 0.177108, 0.156247, 0.139848, 0.114415, 0.094711", \
-                  "0.310618, 0.293369, 0.280378, 0.26238, 0.238342, 0.221357, 0.207851, 0.186014, 0.168836, 0.142567, 0.122278", \
-                  "0.370427, 0.352723, 0.339006, 0.319142, 0.292979, 0.274276, 0.259375, 0.235775, 0.217329, 0.189613, 0.168343", \
-                  "0.419809, 0.401633, 0.387518, 0.366399, 0.33847, 0.318405, 0.302554, 0.277323, 0.257965, 0.228459, 0.206858", \
-                  "0.499777, 0.480641, 0.465652, 0.443055, 0.412552, 0.390501, 0.373034, 0.345677, 0.324305, 0.293038, 0.270162", \
-                  "0.563845, 0.544389, 0.529054, 0.504906, 0.472599, 0.449146, 0.430506, 0.401324, 0.378867, 0.345913, 0.321667");
+          values ("0.120638, 0.103561, 0.0927712, 0.0786335, 0.0616559, 0.0490814, 0.0382544, 0.020652, 0.00560201, -0.0179669, -0.0365359", \
+                  "0.150334, 0.133739, 0.122467, 0.108809, 0.0912219, 0.0783368, 0.0675696, 0.0495581, 0.034669, 0.0109298, -0.0078094", \
+                  "0.179911, 0.163028, 0.15185, 0.137522, 0.119364, 0.105992, 0.0949721, 0.0765299, 0.0615042, 0.0373932, 0.0184944", \
+                  "0.231955, 0.215416, 0.203622, 0.187591, 0.167328, 0.152732, 0.140671, 0.121225, 0.105368, 0.0806496, 0.0611434", \
+                  "0.274323, 0.257528, 0.244974, 0.227785, 0.205679, 0.189722, 0.176855, 0.156242, 0.139869, 0.114519, 0.094798", \
+                  "0.310724, 0.293543, 0.280524, 0.262176, 0.238344, 0.221509, 0.207784, 0.186099, 0.168807, 0.142517, 0.122346", \
+                  "0.370429, 0.352768, 0.339421, 0.31923, 0.29308, 0.274267, 0.259374, 0.235789, 0.217374, 0.189648, 0.168468", \
+                  "0.419885, 0.401715, 0.387527, 0.366548, 0.338493, 0.318454, 0.30244, 0.277292, 0.257855, 0.228619, 0.206845", \
+                  "0.499811, 0.480646, 0.466067, 0.443157, 0.412655, 0.390499, 0.373036, 0.345578, 0.324373, 0.292797, 0.269886", \
+                  "0.563837, 0.544384, 0.528918, 0.505069, 0.472669, 0.449042, 0.430445, 0.401209, 0.378838, 0.345826, 0.321746");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119222, 0.0842273, 0.0591694, 0.0238379, -0.00256455, -0.023967, -0.0586899, -0.0865347, -0.131562, -0.167509", \
-                  "0.152487, 0.117664, 0.0927279, 0.0574864, 0.0309266, 0.00950023, -0.0255346, -0.05357, -0.0987946, -0.134795", \
-                  "0.184827, 0.150084, 0.125261, 0.0899748, 0.0631416, 0.0413621, 0.00585629, -0.0224646, -0.0680671, -0.104355", \
-                  "0.241751, 0.207687, 0.18304, 0.147702, 0.120615, 0.098568, 0.0624505, 0.0336291, -0.012672, -0.0495804", \
-                  "0.289101, 0.255247, 0.230774, 0.195644, 0.168838, 0.146623, 0.110767, 0.0813053, 0.0347026, -0.00263078", \
-                  "0.3293, 0.295624, 0.27129, 0.236401, 0.209982, 0.187644, 0.151917, 0.122356, 0.0754348, 0.0378215", \
-                  "0.396068, 0.362243, 0.338053, 0.303764, 0.277631, 0.25583, 0.220199, 0.191002, 0.144102, 0.106328", \
-                  "0.452179, 0.418064, 0.393725, 0.359738, 0.334073, 0.312553, 0.277398, 0.248518, 0.201891, 0.164125", \
-                  "0.501326, 0.46649, 0.441744, 0.408015, 0.38276, 0.361713, 0.32704, 0.298538, 0.252289, 0.214692", \
-                  "0.545473, 0.51023, 0.484948, 0.451111, 0.426173, 0.405491, 0.371356, 0.343207, 0.29787, 0.260161", \
-                  "0.623766, 0.587602, 0.561212, 0.526598, 0.501928, 0.481914, 0.448582, 0.42126, 0.376679, 0.339817");
+          values ("0.119222, 0.0842222, 0.0590471, 0.0239946, -0.002516, -0.0240266, -0.0586986, -0.0866724, -0.131566, -0.167579", \
+                  "0.152557, 0.117557, 0.0928617, 0.0574771, 0.0309666, 0.009456, -0.0253906, -0.053539, -0.0985958, -0.134772", \
+                  "0.184835, 0.150315, 0.125243, 0.089858, 0.0631216, 0.0413853, 0.00602313, -0.0224231, -0.0678995, -0.104319", \
+                  "0.241606, 0.207536, 0.182913, 0.147529, 0.121021, 0.0985529, 0.0626217, 0.0337205, -0.0124874, -0.0494182", \
+                  "0.289139, 0.255344, 0.230961, 0.195817, 0.16921, 0.146889, 0.110609, 0.0815659, 0.0347357, -0.00260114", \
+                  "0.328963, 0.295578, 0.271435, 0.236531, 0.209734, 0.187555, 0.151642, 0.122429, 0.0755543, 0.0380701", \
+                  "0.396057, 0.362282, 0.33814, 0.303742, 0.277972, 0.256091, 0.220293, 0.191185, 0.144169, 0.106399", \
+                  "0.451992, 0.417828, 0.393686, 0.359794, 0.334127, 0.312749, 0.277458, 0.24869, 0.201909, 0.164279", \
+                  "0.501147, 0.466551, 0.441801, 0.408408, 0.38289, 0.361887, 0.327046, 0.298634, 0.252361, 0.214901", \
+                  "0.545302, 0.510274, 0.484915, 0.451061, 0.426263, 0.405799, 0.371408, 0.343353, 0.297587, 0.26056", \
+                  "0.623612, 0.58772, 0.561144, 0.526376, 0.501802, 0.481825, 0.448583, 0.421319, 0.376458, 0.339693");
         }
       }
       timing () {
@@ -118,31 +118,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0418944, -0.0322552, -0.026574, -0.020036, -0.0142973, -0.00940928, -0.000805281, 0.00672129, 0.0308465, 0.0656965", \
-                  "-0.0719857, -0.0621822, -0.0558903, -0.0486019, -0.0431715, -0.0381068, -0.029625, -0.0219012, 0.00259188, 0.0377711", \
-                  "-0.0965262, -0.0873752, -0.0815726, -0.0746479, -0.0690504, -0.0641087, -0.0555975, -0.0478545, -0.0232036, 0.0123303", \
-                  "-0.128999, -0.121356, -0.117642, -0.112767, -0.107966, -0.10336, -0.0952377, -0.0878387, -0.0638093, -0.0285558", \
-                  "-0.1517, -0.144614, -0.142962, -0.141396, -0.137441, -0.133401, -0.125501, -0.118299, -0.0944727, -0.0596702", \
-                  "-0.169401, -0.162584, -0.161754, -0.163929, -0.161427, -0.157922, -0.15059, -0.143492, -0.11978, -0.0850085", \
-                  "-0.196964, -0.189903, -0.189891, -0.197291, -0.199026, -0.19724, -0.191201, -0.184778, -0.161546, -0.127054", \
-                  "-0.217251, -0.210693, -0.211653, -0.221778, -0.227238, -0.227923, -0.223568, -0.217957, -0.195603, -0.16138", \
-                  "-0.23356, -0.227458, -0.229078, -0.240611, -0.249459, -0.252791, -0.250828, -0.24608, -0.224898, -0.191142", \
-                  "-0.246997, -0.241397, -0.243298, -0.256099, -0.266734, -0.272819, -0.273921, -0.270278, -0.2505, -0.217329", \
-                  "-0.267931, -0.263305, -0.26613, -0.280682, -0.293882, -0.303876, -0.311074, -0.310001, -0.293729, -0.262006");
+          values ("-0.0418944, -0.0318944, -0.0268944, -0.0198314, -0.0142884, -0.0094797, -0.000813981, 0.00653057, 0.0308457, 0.0658617", \
+                  "-0.0720295, -0.0619424, -0.0560285, -0.0484855, -0.0430049, -0.0381338, -0.0294459, -0.0216435, 0.00260379, 0.0376198", \
+                  "-0.0966276, -0.0870979, -0.0812756, -0.074456, -0.0689754, -0.0641043, -0.0555209, -0.047823, -0.0230957, 0.0124003", \
+                  "-0.129109, -0.121073, -0.117705, -0.112786, -0.10773, -0.103083, -0.0950318, -0.0876092, -0.0636713, -0.02853", \
+                  "-0.15182, -0.144459, -0.142941, -0.141171, -0.137376, -0.132966, -0.125411, -0.118166, -0.0944056, -0.0596049", \
+                  "-0.169531, -0.162143, -0.161651, -0.163929, -0.161459, -0.157912, -0.150199, -0.143167, -0.119585, -0.0849023", \
+                  "-0.196967, -0.189851, -0.190042, -0.197684, -0.199022, -0.197231, -0.191037, -0.184363, -0.16153, -0.12701", \
+                  "-0.217463, -0.210656, -0.211487, -0.221724, -0.227475, -0.227648, -0.223326, -0.217616, -0.195532, -0.161175", \
+                  "-0.233934, -0.227913, -0.228673, -0.240406, -0.249543, -0.252674, -0.250645, -0.245981, -0.224845, -0.190793", \
+                  "-0.246997, -0.241763, -0.243412, -0.255941, -0.266619, -0.272708, -0.273871, -0.270254, -0.250066, -0.217279", \
+                  "-0.267918, -0.2631, -0.265935, -0.280592, -0.293805, -0.30395, -0.310955, -0.30994, -0.293801, -0.262157");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0206691, 0.00539817, 0.02471, 0.0530819, 0.0911636, 0.142598, 0.180745, 0.2124", \
-                  "-0.0543117, -0.0272372, -0.00787826, 0.0201425, 0.0584111, 0.109993, 0.1483, 0.180245", \
-                  "-0.0835101, -0.0569785, -0.0378298, -0.00976555, 0.0286411, 0.0804618, 0.119065, 0.151434", \
-                  "-0.124633, -0.10165, -0.0840184, -0.0572848, -0.019999, 0.0311123, 0.0696506, 0.102449", \
-                  "-0.153495, -0.134872, -0.119289, -0.0943474, -0.0585603, -0.00864933, 0.0296657, 0.0621305", \
-                  "-0.175316, -0.161279, -0.148033, -0.125106, -0.0910738, -0.0424625, -0.00472122, 0.0278088", \
-                  "-0.209887, -0.202794, -0.194123, -0.174858, -0.145012, -0.0994259, -0.062848, -0.0311101", \
-                  "-0.236542, -0.234793, -0.230658, -0.21592, -0.189388, -0.147032, -0.111911, -0.0806741", \
-                  "-0.279233, -0.284622, -0.288324, -0.28105, -0.261677, -0.225824, -0.193195, -0.163517", \
-                  "-0.31238, -0.323307, -0.33345, -0.333118, -0.320085, -0.290085, -0.260759, -0.232728");
+          values ("-0.0206691, 0.00568127, 0.0246416, 0.0530822, 0.0911202, 0.14245, 0.180738, 0.212639", \
+                  "-0.0541579, -0.0271081, -0.00766783, 0.0202327, 0.0582708, 0.110081, 0.148368, 0.180269", \
+                  "-0.0835529, -0.0567968, -0.0377005, -0.00979989, 0.0287181, 0.0804508, 0.11919, 0.151542", \
+                  "-0.124519, -0.101584, -0.0838592, -0.0572412, -0.0200301, 0.0312653, 0.0698564, 0.102356", \
+                  "-0.153485, -0.134647, -0.119086, -0.0942992, -0.0581745, -0.00824008, 0.0297539, 0.0621539", \
+                  "-0.175237, -0.161397, -0.148, -0.125044, -0.0909658, -0.0423923, -0.0045735, 0.0275428", \
+                  "-0.209893, -0.202833, -0.194008, -0.175118, -0.1449, -0.0994514, -0.0627808, -0.0311044", \
+                  "-0.236791, -0.23502, -0.230768, -0.215944, -0.18945, -0.147127, -0.11161, -0.0808526", \
+                  "-0.278812, -0.28476, -0.28837, -0.281017, -0.261294, -0.225397, -0.193369, -0.163765", \
+                  "-0.312589, -0.323414, -0.333559, -0.333205, -0.320253, -0.290386, -0.260798, -0.232394");
         }
       }
     }
@@ -227,63 +227,64 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.116945, 0.10065, 0.09036, 0.0770358, 0.0604594, 0.0381069, 0.0207603, 0.00639487, -0.0169671, -0.0353291", \
-                  "0.146817, 0.13064, 0.120314, 0.107052, 0.0901753, 0.0672866, 0.0495204, 0.0350501, 0.0116456, -0.00714108", \
-                  "0.176175, 0.159956, 0.149518, 0.135854, 0.11824, 0.094573, 0.0764815, 0.0618074, 0.0381651, 0.0190947", \
-                  "0.228217, 0.212175, 0.200937, 0.185688, 0.166024, 0.140308, 0.121074, 0.105709, 0.0814562, 0.0621962", \
-                  "0.270496, 0.254213, 0.242154, 0.225601, 0.204105, 0.17628, 0.1562, 0.140222, 0.115246, 0.0954768", \
-                  "0.306343, 0.289787, 0.277293, 0.259995, 0.236706, 0.207142, 0.185919, 0.169194, 0.143394, 0.123632", \
-                  "0.365734, 0.348666, 0.335435, 0.316394, 0.291026, 0.258511, 0.235597, 0.217637, 0.190418, 0.16945", \
-                  "0.414591, 0.397077, 0.383491, 0.363243, 0.336243, 0.301532, 0.27706, 0.258291, 0.229395, 0.208179", \
-                  "0.493495, 0.475137, 0.460795, 0.439319, 0.409852, 0.371761, 0.345142, 0.324553, 0.294062, 0.271286", \
-                  "0.556498, 0.537974, 0.523349, 0.5006, 0.469529, 0.429044, 0.40083, 0.37901, 0.34696, 0.32302");
+          values ("0.116945, 0.100604, 0.090164, 0.0770812, 0.0605391, 0.037908, 0.0207453, 0.0060611, -0.0168379, -0.0356369", \
+                  "0.146858, 0.130758, 0.120557, 0.107052, 0.0901661, 0.0672029, 0.0496525, 0.0350942, 0.0115889, -0.00688703", \
+                  "0.176392, 0.160018, 0.149543, 0.135856, 0.118284, 0.0945675, 0.0766048, 0.0619267, 0.0381564, 0.0194155", \
+                  "0.228401, 0.212239, 0.201077, 0.185656, 0.166052, 0.140214, 0.121234, 0.105765, 0.0814143, 0.062093", \
+                  "0.270488, 0.254231, 0.242157, 0.225619, 0.204264, 0.176338, 0.156201, 0.140257, 0.115409, 0.0955601", \
+                  "0.306675, 0.289959, 0.277465, 0.25981, 0.236704, 0.207049, 0.186001, 0.169164, 0.143353, 0.123442", \
+                  "0.365729, 0.348732, 0.335863, 0.316488, 0.291126, 0.25855, 0.235619, 0.217689, 0.190309, 0.169401", \
+                  "0.414633, 0.397147, 0.383524, 0.363432, 0.336262, 0.301417, 0.277001, 0.258162, 0.229432, 0.20789", \
+                  "0.493506, 0.475138, 0.461192, 0.439421, 0.409952, 0.371773, 0.345191, 0.324623, 0.294076, 0.271131", \
+                  "0.556479, 0.537943, 0.523322, 0.50078, 0.469597, 0.428965, 0.400712, 0.379058, 0.346936, 0.323011");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.11927, 0.0844793, 0.0594598, 0.0241442, -0.0022645, -0.0236732, -0.0584445, -0.0862659, -0.131308, -0.167189", \
-                  "0.152503, 0.11793, 0.0930312, 0.0578055, 0.0312105, 0.00973045, -0.025309, -0.0533719, -0.098537, -0.1345", \
-                  "0.18484, 0.150354, 0.125562, 0.0903193, 0.0634472, 0.0416424, 0.00608851, -0.0222816, -0.0677995, -0.104032", \
-                  "0.24177, 0.207976, 0.183384, 0.148107, 0.121014, 0.0989001, 0.0627577, 0.0338801, -0.0123547, -0.0492015", \
-                  "0.289106, 0.255542, 0.231164, 0.196124, 0.169293, 0.147037, 0.111133, 0.0816478, 0.0350856, -0.00218569", \
-                  "0.329313, 0.295939, 0.271687, 0.236911, 0.210502, 0.188135, 0.152356, 0.122738, 0.0758821, 0.0383268", \
-                  "0.396077, 0.362629, 0.338514, 0.304333, 0.278218, 0.256424, 0.220762, 0.191538, 0.144689, 0.106987", \
-                  "0.452234, 0.418521, 0.394234, 0.360353, 0.334703, 0.313204, 0.278049, 0.24915, 0.202552, 0.164888", \
-                  "0.501407, 0.46706, 0.442335, 0.408667, 0.383429, 0.362414, 0.327738, 0.299248, 0.253042, 0.21554", \
-                  "0.545579, 0.510896, 0.485621, 0.451807, 0.426872, 0.406224, 0.372102, 0.343973, 0.298685, 0.261041", \
-                  "0.623923, 0.588503, 0.562166, 0.527387, 0.502714, 0.482738, 0.449446, 0.422096, 0.377595, 0.340784");
+          values ("0.11927, 0.0847201, 0.0594126, 0.0243012, -0.00223875, -0.0237787, -0.0584816, -0.0864801, -0.131319, -0.167259", \
+                  "0.152573, 0.117853, 0.0929953, 0.0578238, 0.0312839, 0.00974394, -0.0251445, -0.0533285, -0.0983299, -0.134433", \
+                  "0.184849, 0.150609, 0.125593, 0.0903352, 0.0634945, 0.0416539, 0.00626439, -0.0222048, -0.0676239, -0.103965", \
+                  "0.241635, 0.207845, 0.183279, 0.148021, 0.121452, 0.0989235, 0.0629214, 0.0339826, -0.0121656, -0.0490266", \
+                  "0.289136, 0.255634, 0.231308, 0.19629, 0.169269, 0.147291, 0.111034, 0.0819284, 0.0351171, -0.0019911", \
+                  "0.328985, 0.295875, 0.271789, 0.237011, 0.210318, 0.188394, 0.152088, 0.122893, 0.0759962, 0.0386444", \
+                  "0.396068, 0.362676, 0.338929, 0.304454, 0.278556, 0.256682, 0.220854, 0.19173, 0.14483, 0.107073", \
+                  "0.452021, 0.418687, 0.39432, 0.36041, 0.334747, 0.313433, 0.277973, 0.249327, 0.20259, 0.165078", \
+                  "0.501209, 0.467095, 0.442424, 0.409003, 0.38361, 0.362593, 0.328182, 0.299455, 0.253197, 0.215745", \
+                  "0.545397, 0.510954, 0.485978, 0.452086, 0.426964, 0.406541, 0.372218, 0.344159, 0.29838, 0.261137", \
+                  "0.623773, 0.5886, 0.562056, 0.527222, 0.50256, 0.482606, 0.449392, 0.422172, 0.377394, 0.340856");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
-          values ("-0.041594, -0.0315, -0.0255059, -0.0188154, -0.0129687, -0.00788243, 0.000491147, 0.00791069, 0.0208972, 0.0319665, 0.0669072", \
-                  "-0.0716618, -0.061347, -0.0547612, -0.0472828, -0.0418142, -0.0367276, -0.0283232, -0.0206763, -0.00774766, 0.00372228, 0.0389917", \
-                  "-0.0961279, -0.0863345, -0.0801781, -0.07317, -0.0675909, -0.0626468, -0.0542425, -0.0465586, -0.033592, -0.0220564, 0.0136015", \
-                  "-0.128524, -0.11976, -0.115773, -0.110814, -0.106236, -0.101677, -0.0937159, -0.0864288, -0.0738462, -0.0625941, -0.027246", \
-                  "-0.151339, -0.142488, -0.139808, -0.139137, -0.135414, -0.131428, -0.123808, -0.116749, -0.10418, -0.0931568, -0.058281", \
-                  "-0.169155, -0.16029, -0.157987, -0.161007, -0.159107, -0.155716, -0.148758, -0.14183, -0.129458, -0.11837, -0.0835828", \
-                  "-0.195958, -0.187694, -0.186373, -0.193193, -0.195965, -0.194591, -0.189092, -0.182887, -0.170862, -0.160013, -0.12548", \
-                  "-0.216685, -0.208222, -0.207567, -0.216587, -0.223358, -0.224709, -0.221094, -0.215846, -0.204507, -0.193937, -0.159686", \
-                  "-0.246673, -0.238688, -0.239141, -0.250277, -0.261139, -0.268351, -0.270406, -0.26772, -0.258333, -0.248564, -0.215436", \
-                  "-0.266939, -0.260006, -0.260917, -0.274451, -0.287118, -0.297561, -0.307172, -0.306914, -0.300221, -0.291643, -0.259892");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
+          values ("-0.041594, -0.031144, -0.025694, -0.0187994, -0.00818199, 0.000478014, 0.00775034, 0.0208961, 0.031959, 0.0672209", \
+                  "-0.0716243, -0.061091, -0.0547525, -0.0474079, -0.0367905, -0.0281305, -0.0208582, -0.00757312, 0.00383051, 0.0390187", \
+                  "-0.096225, -0.0861184, -0.0799384, -0.0730538, -0.0625884, -0.0540695, -0.0466561, -0.033404, -0.0220334, 0.0136434", \
+                  "-0.128459, -0.119655, -0.115738, -0.11097, -0.101699, -0.0935059, -0.0862467, -0.0736296, -0.0624007, -0.027186", \
+                  "-0.151214, -0.142428, -0.140043, -0.139097, -0.131342, -0.123522, -0.116675, -0.103853, -0.0930823, -0.0581718", \
+                  "-0.168969, -0.160294, -0.158196, -0.161071, -0.155732, -0.148704, -0.141824, -0.129305, -0.118223, -0.0834126", \
+                  "-0.19641, -0.187414, -0.186393, -0.193439, -0.194196, -0.189092, -0.182534, -0.170666, -0.159886, -0.125373", \
+                  "-0.216817, -0.208281, -0.207694, -0.216494, -0.224306, -0.220958, -0.215939, -0.204222, -0.19387, -0.159477", \
+                  "-0.233314, -0.224981, -0.224574, -0.234839, -0.248833, -0.247965, -0.2434, -0.233276, -0.222711, -0.189289", \
+                  "-0.246672, -0.238349, -0.239082, -0.250094, -0.268295, -0.270807, -0.267655, -0.258286, -0.248467, -0.21546", \
+                  "-0.266866, -0.259702, -0.261169, -0.27427, -0.297586, -0.307047, -0.307071, -0.300056, -0.291664, -0.260042");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0228294, 0.00385619, 0.0233834, 0.0518673, 0.0905565, 0.142261, 0.180229, 0.212071", \
-                  "-0.0562855, -0.0289043, -0.00923561, 0.0190829, 0.057803, 0.109643, 0.147935, 0.179902", \
-                  "-0.0863339, -0.0590089, -0.0393794, -0.0109318, 0.0279743, 0.0800958, 0.118711, 0.15107", \
-                  "-0.129164, -0.104339, -0.0861606, -0.058807, -0.0207972, 0.030698, 0.0693012, 0.102122", \
-                  "-0.159844, -0.13875, -0.121968, -0.0962156, -0.0595089, -0.00911172, 0.0293133, 0.0618376", \
-                  "-0.183352, -0.166027, -0.151249, -0.127243, -0.0917332, -0.0427379, -0.00499432, 0.0275312", \
-                  "-0.220494, -0.20938, -0.198272, -0.177901, -0.146175, -0.0997952, -0.0629688, -0.0311496", \
-                  "-0.249226, -0.243062, -0.235784, -0.218828, -0.190368, -0.147263, -0.111728, -0.0806362", \
-                  "-0.294846, -0.295671, -0.295119, -0.284872, -0.263117, -0.225786, -0.192817, -0.162874", \
-                  "-0.330648, -0.336862, -0.341796, -0.337586, -0.321601, -0.289768, -0.25976, -0.231624");
+          values ("-0.0228294, 0.00380815, 0.0233519, 0.0519135, 0.0905168, 0.142103, 0.180246, 0.212047", \
+                  "-0.0562855, -0.0288268, -0.00928309, 0.0191343, 0.0577375, 0.109804, 0.148047, 0.180228", \
+                  "-0.0862693, -0.0588876, -0.0393438, -0.0109264, 0.0281568, 0.0800581, 0.118653, 0.151187", \
+                  "-0.128965, -0.104458, -0.086122, -0.0588711, -0.0209235, 0.0307594, 0.0693546, 0.101888", \
+                  "-0.159836, -0.138373, -0.121854, -0.0962145, -0.0591979, -0.00912709, 0.0295132, 0.0617684", \
+                  "-0.183657, -0.166198, -0.15117, -0.127142, -0.0920164, -0.0428649, -0.00485582, 0.0272812", \
+                  "-0.220493, -0.209379, -0.198163, -0.177729, -0.146043, -0.0997746, -0.0628597, -0.0311112", \
+                  "-0.248999, -0.243236, -0.235833, -0.218992, -0.190747, -0.147361, -0.111608, -0.0806796", \
+                  "-0.294455, -0.295923, -0.294944, -0.284854, -0.263083, -0.225421, -0.19281, -0.163087", \
+                  "-0.33081, -0.336586, -0.341886, -0.337753, -0.321856, -0.289918, -0.259822, -0.231394");
         }
       }
     }
@@ -345,28 +346,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0942937, 0.084079, 0.0806268, 0.0805829, 0.0869738, 0.10728, 0.154934, 0.25557", \
-                  "0.125011, 0.114958, 0.111167, 0.109864, 0.114359, 0.130511, 0.169797, 0.255532", \
-                  "0.146812, 0.136838, 0.132651, 0.130422, 0.133333, 0.146985, 0.18051, 0.255754", \
-                  "0.178533, 0.168475, 0.16375, 0.160163, 0.161023, 0.170358, 0.197492, 0.260199", \
-                  "0.223193, 0.213072, 0.207659, 0.202308, 0.200424, 0.204761, 0.22369, 0.271897", \
-                  "0.257344, 0.246874, 0.240889, 0.234438, 0.23007, 0.231585, 0.245108, 0.284065", \
-                  "0.285596, 0.275038, 0.268685, 0.261533, 0.255904, 0.254561, 0.264279, 0.296486", \
-                  "0.332449, 0.321443, 0.314544, 0.306313, 0.298049, 0.293814, 0.297708, 0.320535", \
-                  "0.371219, 0.360044, 0.352467, 0.343554, 0.33423, 0.326435, 0.327005, 0.342952");
+          values ("0.0942937, 0.0840815, 0.0807648, 0.0803953, 0.086864, 0.107416, 0.154676, 0.255613", \
+                  "0.125032, 0.115123, 0.111209, 0.109785, 0.11431, 0.13051, 0.169763, 0.255564", \
+                  "0.146771, 0.13723, 0.132725, 0.130444, 0.13332, 0.146578, 0.180468, 0.255936", \
+                  "0.178636, 0.168645, 0.163792, 0.160152, 0.160838, 0.170331, 0.197647, 0.260198", \
+                  "0.223271, 0.213393, 0.207693, 0.202291, 0.200003, 0.204767, 0.223813, 0.271819", \
+                  "0.257417, 0.247086, 0.240935, 0.234593, 0.230383, 0.231624, 0.245269, 0.284238", \
+                  "0.285664, 0.275416, 0.268778, 0.261495, 0.255509, 0.254611, 0.264338, 0.296484", \
+                  "0.332456, 0.321852, 0.314641, 0.30652, 0.298418, 0.293442, 0.297651, 0.320459", \
+                  "0.371203, 0.359801, 0.352555, 0.343595, 0.333829, 0.326504, 0.326681, 0.342913");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0410864, 0.0107717, -0.0136059, -0.046569, -0.069947, -0.0883251, -0.118267, -0.142027, -0.179683, -0.209691", \
-                  "0.0713407, 0.040645, 0.0164032, -0.016517, -0.0401272, -0.0587067, -0.0888921, -0.112843, -0.151625, -0.182441", \
-                  "0.0925857, 0.0615072, 0.0370668, 0.00382475, -0.0200896, -0.0388991, -0.0694357, -0.0936951, -0.133142, -0.164536", \
-                  "0.122067, 0.0904139, 0.0656248, 0.032025, 0.00737002, -0.0120136, -0.0429184, -0.0676371, -0.107914, -0.140152", \
-                  "0.161409, 0.129155, 0.103793, 0.0685196, 0.0439489, 0.023929, -0.00831288, -0.0337446, -0.0750503, -0.10831", \
-                  "0.189667, 0.156504, 0.13024, 0.0950803, 0.0690823, 0.0490367, 0.0163874, -0.00971517, -0.0516663, -0.085824", \
-                  "0.212025, 0.177721, 0.151869, 0.115714, 0.0896777, 0.068623, 0.035643, 0.00889942, -0.0341148, -0.0681659", \
-                  "0.246205, 0.211065, 0.184544, 0.147028, 0.120677, 0.0991935, 0.0648597, 0.0376306, -0.00625632, -0.0420138", \
-                  "0.272185, 0.236964, 0.209062, 0.171556, 0.144223, 0.121966, 0.0870593, 0.0593546, 0.0142464, -0.0216101");
+          values ("0.0410864, 0.0106915, -0.013693, -0.0462309, -0.0697384, -0.0882459, -0.11827, -0.141858, -0.179672, -0.209695", \
+                  "0.0715364, 0.0405425, 0.0166381, -0.0165809, -0.0396967, -0.0587724, -0.0886646, -0.113082, -0.151685, -0.182497", \
+                  "0.0925619, 0.0615033, 0.0370813, 0.00386237, -0.0199564, -0.0389501, -0.0692885, -0.0938218, -0.133154, -0.164695", \
+                  "0.122252, 0.0903973, 0.0656472, 0.0317383, 0.0075078, -0.0118976, -0.0427361, -0.0677696, -0.107921, -0.14028", \
+                  "0.161414, 0.128871, 0.103524, 0.0686688, 0.0437384, 0.0236332, -0.00814276, -0.033838, -0.0750012, -0.108373", \
+                  "0.189671, 0.156227, 0.13043, 0.0948505, 0.069369, 0.0488474, 0.0164269, -0.00982494, -0.0520767, -0.0856515", \
+                  "0.212027, 0.177871, 0.151623, 0.11544, 0.0896516, 0.0685495, 0.0356028, 0.00874114, -0.0338138, -0.0686077", \
+                  "0.246205, 0.211244, 0.18433, 0.14721, 0.12064, 0.0990074, 0.065051, 0.0374052, -0.00666854, -0.0416159", \
+                  "0.272125, 0.236776, 0.209197, 0.171316, 0.144233, 0.121925, 0.0873731, 0.0593499, 0.0145379, -0.0216238");
         }
       }
       timing () {
@@ -375,28 +376,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690412, -0.0622264, -0.0515705, -0.0352791, -0.0121964", \
-                  "-0.11993, -0.109742, -0.10493, -0.100041, -0.0937264, -0.0830705, -0.0667791, -0.0431964", \
-                  "-0.141687, -0.132124, -0.126687, -0.121799, -0.114984, -0.104828, -0.0885368, -0.0649541", \
-                  "-0.173871, -0.164058, -0.158371, -0.152483, -0.145668, -0.135512, -0.119721, -0.0966381", \
-                  "-0.219364, -0.209051, -0.202864, -0.195975, -0.188161, -0.178005, -0.162713, -0.13963", \
-                  "-0.253563, -0.243187, -0.236563, -0.228924, -0.220047, -0.209391, -0.194099, -0.171579", \
-                  "-0.281761, -0.271323, -0.264261, -0.255872, -0.246558, -0.235402, -0.22011, -0.197528", \
-                  "-0.328908, -0.317783, -0.310721, -0.301582, -0.290643, -0.278237, -0.262695, -0.240675", \
-                  "-0.368055, -0.356367, -0.348555, -0.338667, -0.327352, -0.313696, -0.297904, -0.275822");
+          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690906, -0.0624543, -0.0518655, -0.0352541, -0.0121396", \
+                  "-0.11993, -0.109742, -0.10493, -0.100091, -0.0934543, -0.0833655, -0.0667541, -0.0431396", \
+                  "-0.141632, -0.132007, -0.127132, -0.121793, -0.115157, -0.105068, -0.0884563, -0.0653418", \
+                  "-0.174136, -0.164011, -0.158636, -0.152297, -0.145661, -0.135572, -0.11996, -0.0963459", \
+                  "-0.219102, -0.209039, -0.203102, -0.195763, -0.188127, -0.177538, -0.162427, -0.139812", \
+                  "-0.253438, -0.243188, -0.236688, -0.228849, -0.2199, -0.209373, -0.194262, -0.171648", \
+                  "-0.281774, -0.271336, -0.264274, -0.255935, -0.246298, -0.235209, -0.220098, -0.197484", \
+                  "-0.32882, -0.318008, -0.310633, -0.301481, -0.290532, -0.278193, -0.262894, -0.24053", \
+                  "-0.367866, -0.356491, -0.348366, -0.339027, -0.327391, -0.313802, -0.297691, -0.275576");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0338379, -0.00333789, 0.0204275, 0.0531425, 0.0771707, 0.0961988, 0.127463, 0.152728, 0.194008, 0.228288", \
-                  "-0.0648379, -0.0343379, -0.0100725, 0.0226425, 0.0463581, 0.0656988, 0.0966509, 0.122228, 0.163508, 0.197788", \
-                  "-0.0865994, -0.0555994, -0.031334, 0.00188095, 0.0255966, 0.0449373, 0.0764521, 0.101967, 0.143497, 0.178026", \
-                  "-0.116291, -0.0847912, -0.0600258, -0.0263108, -0.00234515, 0.0172455, 0.0490103, 0.0747751, 0.116617, 0.150834", \
-                  "-0.156289, -0.123789, -0.098524, -0.063809, -0.0387809, -0.0187527, 0.0135122, 0.039777, 0.0818065, 0.116836", \
-                  "-0.184249, -0.151249, -0.125733, -0.0902685, -0.0647092, -0.0441499, -0.01126, 0.0153798, 0.0580344, 0.093189", \
-                  "-0.206209, -0.172709, -0.146943, -0.110728, -0.08495, -0.064172, -0.0306572, -0.00364234, 0.0395123, 0.074917", \
-                  "-0.240878, -0.206566, -0.179737, -0.143085, -0.116213, -0.0949665, -0.0606391, -0.0328741, 0.011343, 0.0474352", \
-                  "-0.266547, -0.232047, -0.204782, -0.167067, -0.140039, -0.118011, -0.0831834, -0.0549809, -0.00970125, 0.0270784");
+          values ("-0.0338379, -0.00333789, 0.0207547, 0.053284, 0.0767852, 0.0962865, 0.127471, 0.152655, 0.193972, 0.228289", \
+                  "-0.0648379, -0.0343379, -0.0102453, 0.022784, 0.0462852, 0.0657865, 0.0966582, 0.122155, 0.163472, 0.197789", \
+                  "-0.0867353, -0.0552353, -0.0311427, 0.00188657, 0.0256378, 0.0453891, 0.076261, 0.101758, 0.143637, 0.177891", \
+                  "-0.116527, -0.0845273, -0.0604347, -0.0264054, -0.00240415, 0.0175971, 0.048969, 0.074966, 0.116533, 0.151099", \
+                  "-0.156075, -0.123575, -0.0984821, -0.0639528, -0.0388266, -0.0189503, 0.0134842, 0.0399187, 0.0820479, 0.116552", \
+                  "-0.184294, -0.151294, -0.125701, -0.0904219, -0.0646394, -0.0441069, -0.0114849, 0.0151996, 0.0580787, 0.0931453", \
+                  "-0.206513, -0.173013, -0.14692, -0.110891, -0.0850772, -0.0638884, -0.0307664, -0.00351946, 0.0396721, 0.0751137", \
+                  "-0.240614, -0.206364, -0.179771, -0.142992, -0.116366, -0.0949892, -0.0606173, -0.0331204, 0.0113211, 0.0473252", \
+                  "-0.266715, -0.231715, -0.204622, -0.167093, -0.139967, -0.11809, -0.0832182, -0.0547214, -0.00977985, 0.0269117");
         }
       }
     }
@@ -454,28 +455,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0785756, 0.0444848, 0.0216838, -0.00912824, -0.0302057, -0.0462832, -0.0694965, -0.0857784, -0.10876, -0.124144", \
-                  "0.108299, 0.0746178, 0.0520408, 0.0214413, 0.000158395, -0.0156089, -0.0389683, -0.0554356, -0.0787797, -0.0942249", \
-                  "0.129521, 0.0957439, 0.0732337, 0.0427419, 0.0214473, 0.00558135, -0.0180705, -0.034787, -0.0585325, -0.0742759", \
-                  "0.159812, 0.126295, 0.103849, 0.0733847, 0.0520022, 0.0359674, 0.0118518, -0.00529965, -0.0297028, -0.0459518", \
-                  "0.203012, 0.169569, 0.147047, 0.116452, 0.0948106, 0.0784417, 0.0535865, 0.0355745, 0.010255, -0.00682317", \
-                  "0.236431, 0.202433, 0.179725, 0.148849, 0.127096, 0.110257, 0.0850477, 0.0664046, 0.0405782, 0.0225044", \
-                  "0.26395, 0.230235, 0.207363, 0.176181, 0.153977, 0.136866, 0.111131, 0.0920959, 0.0652102, 0.0471982", \
-                  "0.310027, 0.275953, 0.252712, 0.220843, 0.198319, 0.180762, 0.154452, 0.134518, 0.106397, 0.0870668", \
-                  "0.348327, 0.31417, 0.290681, 0.258055, 0.23511, 0.217154, 0.190221, 0.169884, 0.140884, 0.120558");
+          values ("0.0785756, 0.0445904, 0.0217805, -0.00928747, -0.0303924, -0.0464974, -0.0695261, -0.0859215, -0.108765, -0.124137", \
+                  "0.108327, 0.0748221, 0.0520123, 0.0213943, 0.00028935, -0.0158156, -0.0389746, -0.0555003, -0.0786441, -0.0943156", \
+                  "0.129359, 0.0957448, 0.073415, 0.042719, 0.021614, 0.00550903, -0.017983, -0.0348417, -0.0583864, -0.074335", \
+                  "0.159901, 0.126287, 0.103832, 0.0736165, 0.0521405, 0.0359095, 0.0119542, -0.00536775, -0.0295591, -0.0460437", \
+                  "0.20304, 0.169425, 0.146971, 0.116396, 0.0952431, 0.0783752, 0.0537146, 0.0356874, 0.0104089, -0.00689918", \
+                  "0.2364, 0.202442, 0.179736, 0.148848, 0.127428, 0.110593, 0.0849893, 0.0664299, 0.0402668, 0.0225356", \
+                  "0.26386, 0.230246, 0.207289, 0.176087, 0.153988, 0.136953, 0.111534, 0.0922309, 0.0656006, 0.046909", \
+                  "0.310031, 0.276105, 0.252869, 0.221034, 0.198711, 0.181097, 0.15424, 0.13454, 0.106413, 0.0872182", \
+                  "0.348119, 0.314116, 0.2906, 0.258132, 0.235079, 0.217253, 0.189986, 0.169988, 0.140719, 0.120557");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0902572, 0.0805273, 0.0782072, 0.0783232, 0.08474, 0.10753, 0.162905, 0.282998", \
-                  "0.120135, 0.110593, 0.107957, 0.107211, 0.111981, 0.130562, 0.178437, 0.283202", \
-                  "0.140854, 0.131348, 0.128346, 0.12694, 0.130498, 0.146579, 0.188849, 0.284505", \
-                  "0.169952, 0.15997, 0.156482, 0.154068, 0.155994, 0.168608, 0.204946, 0.289332", \
-                  "0.208094, 0.198583, 0.193898, 0.190214, 0.19009, 0.198778, 0.228066, 0.299772", \
-                  "0.235725, 0.225844, 0.221037, 0.216002, 0.214674, 0.220986, 0.245724, 0.309361", \
-                  "0.257455, 0.247003, 0.242256, 0.23655, 0.233925, 0.238061, 0.259849, 0.317916", \
-                  "0.291774, 0.280835, 0.275081, 0.268406, 0.264133, 0.265852, 0.283001, 0.333279", \
-                  "0.317646, 0.306261, 0.299947, 0.293181, 0.287185, 0.28694, 0.301049, 0.346038");
+          values ("0.0902572, 0.0805249, 0.0782023, 0.0782136, 0.0846209, 0.107488, 0.162863, 0.283239", \
+                  "0.120257, 0.110918, 0.108028, 0.107165, 0.111923, 0.130559, 0.178169, 0.283148", \
+                  "0.141212, 0.131537, 0.128441, 0.126992, 0.130415, 0.146333, 0.188846, 0.284392", \
+                  "0.169721, 0.160326, 0.15655, 0.15409, 0.155944, 0.168593, 0.205006, 0.289376", \
+                  "0.208176, 0.198269, 0.19398, 0.190216, 0.189927, 0.198779, 0.228148, 0.299637", \
+                  "0.235983, 0.225531, 0.221041, 0.216295, 0.21462, 0.220959, 0.245499, 0.309312", \
+                  "0.25789, 0.247298, 0.241953, 0.236633, 0.234034, 0.238081, 0.259779, 0.317791", \
+                  "0.291774, 0.280656, 0.275103, 0.268697, 0.26369, 0.265834, 0.282841, 0.333337", \
+                  "0.317643, 0.306175, 0.299817, 0.292846, 0.287241, 0.286522, 0.300688, 0.346394");
         }
       }
       timing () {
@@ -484,28 +485,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0685781, -0.0355781, -0.013832, 0.0163289, 0.0527671, 0.0756703, 0.0925734, 0.11713, 0.134686", \
-                  "-0.0995781, -0.0670781, -0.044832, -0.0151711, 0.0212671, 0.0444203, 0.0615734, 0.0858172, 0.103686", \
-                  "-0.12134, -0.0888397, -0.0665935, -0.0369326, 5.59473e-06, 0.0231587, 0.0403118, 0.0651805, 0.0824243", \
-                  "-0.152531, -0.120031, -0.0977853, -0.0681244, -0.0311862, -0.0072831, 0.01062, 0.0354262, 0.0532325", \
-                  "-0.197035, -0.164035, -0.141789, -0.111628, -0.0741902, -0.0494745, -0.0313839, -0.0055152, 0.0127285", \
-                  "-0.230497, -0.197559, -0.175375, -0.144652, -0.106464, -0.0811231, -0.0626575, -0.0360388, -0.0175451", \
-                  "-0.258958, -0.225458, -0.202711, -0.172051, -0.133112, -0.107584, -0.0883061, -0.0611874, -0.0421937", \
-                  "-0.30538, -0.271942, -0.248946, -0.217223, -0.177222, -0.151069, -0.131166, -0.10286, -0.0833033", \
-                  "-0.343802, -0.309802, -0.286556, -0.254395, -0.213957, -0.186804, -0.166651, -0.137407, -0.117038");
+          values ("-0.0685781, -0.0355781, -0.0134615, 0.0161537, 0.0524457, 0.0755919, 0.092738, 0.117128, 0.134517", \
+                  "-0.0995781, -0.0670781, -0.0449615, -0.0148463, 0.0214457, 0.0443419, 0.061238, 0.0858775, 0.103517", \
+                  "-0.121476, -0.0884756, -0.0668589, -0.0367437, -0.000451736, 0.0232569, 0.0403406, 0.0649801, 0.0826195", \
+                  "-0.152768, -0.119768, -0.0981509, -0.0680357, -0.0312437, -0.00734755, 0.0105486, 0.0354381, 0.0533275", \
+                  "-0.196982, -0.163982, -0.141866, -0.11175, -0.0739585, -0.0495623, -0.0311662, -0.00546425, 0.0126127", \
+                  "-0.230782, -0.197469, -0.175103, -0.144799, -0.106195, -0.0811742, -0.0624032, -0.0358262, -0.0173743", \
+                  "-0.258581, -0.225581, -0.202965, -0.171849, -0.133057, -0.107411, -0.0882652, -0.0612508, -0.0419863", \
+                  "-0.305115, -0.271865, -0.248749, -0.217133, -0.177341, -0.150883, -0.131299, -0.103035, -0.0832076", \
+                  "-0.343649, -0.310149, -0.286533, -0.254417, -0.213626, -0.186792, -0.166333, -0.137568, -0.117054");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.083918, -0.074668, -0.071418, -0.0675141, -0.0631762, -0.0594835, -0.0591053, -0.0686614", \
-                  "-0.114418, -0.10548, -0.101918, -0.0980141, -0.0936762, -0.0904835, -0.0896053, -0.0991614", \
-                  "-0.135683, -0.126495, -0.122683, -0.11878, -0.114442, -0.110749, -0.110371, -0.119427", \
-                  "-0.164879, -0.155441, -0.151379, -0.146475, -0.142137, -0.138945, -0.138066, -0.147122", \
-                  "-0.203383, -0.193758, -0.188883, -0.183979, -0.178641, -0.174948, -0.17457, -0.183126", \
-                  "-0.23135, -0.221225, -0.2161, -0.210134, -0.204295, -0.200102, -0.199475, -0.208343", \
-                  "-0.253317, -0.242692, -0.237317, -0.230913, -0.224575, -0.219882, -0.219004, -0.22756", \
-                  "-0.287, -0.276125, -0.27025, -0.263096, -0.255696, -0.250004, -0.248625, -0.257181", \
-                  "-0.312684, -0.301684, -0.295184, -0.28728, -0.279442, -0.27275, -0.270871, -0.279428");
+          values ("-0.083918, -0.074668, -0.071418, -0.067298, -0.0632224, -0.0598334, -0.0589969, -0.0687453", \
+                  "-0.114418, -0.10548, -0.101918, -0.097798, -0.0937224, -0.0903334, -0.0894969, -0.0987453", \
+                  "-0.135511, -0.126636, -0.122511, -0.118391, -0.114315, -0.110926, -0.11059, -0.119338", \
+                  "-0.164616, -0.155491, -0.151116, -0.146496, -0.14242, -0.138531, -0.138195, -0.146943", \
+                  "-0.203671, -0.193733, -0.189171, -0.183551, -0.178475, -0.174586, -0.17425, -0.182998", \
+                  "-0.231288, -0.221289, -0.215976, -0.210169, -0.204281, -0.200204, -0.199305, -0.208366", \
+                  "-0.252906, -0.242843, -0.237406, -0.230786, -0.224711, -0.219822, -0.218985, -0.227733", \
+                  "-0.286902, -0.276339, -0.270152, -0.263032, -0.255644, -0.250005, -0.248668, -0.257167", \
+                  "-0.312898, -0.301648, -0.294898, -0.287278, -0.279203, -0.272814, -0.270977, -0.279226");
         }
       }
     }

@@ -136,6 +136,7 @@ class Worker:
         self.session.cap = session_cap(points, check, share, cpoints, len(relaxed))
         extra = constraint.state_names(self.cell) if cpoints else []
         extra += [f"relaxed_{tag}" for tag in tags.values()] + [stored for *_, stored in cpoints]
+        extra += [name for bench, *_, stored in cpoints for name in constraint.slope_names(bench, stored)]
         blocks, expected = [mpw.init_block(self.cell, self.session.cap, extra, self.config.setting.max_step)], 0
         if with_capacitance:
             for pin in self.cell.inputs:
@@ -190,6 +191,8 @@ class Worker:
                 "cap": self.session.cap,
                 "transients": transients,
                 "fallbacks": sum(1 for line in lines if line.kind == "fallback"),
+                # passes whose output still moved late in the short window, judged again under the long one
+                "unsettled": sum(1 for line in lines if line.kind == "retry" and line.fields.get("reason") == "unsettled"),
                 "core_seconds": round(self.session.core_seconds, 2),
                 "resident_mb": round(self.session.resident_mb, 1),
             }

@@ -152,11 +152,19 @@ def install(args):
     return status
 
 
+def corner_of(path):
+    """The corner of a file of a library folder: its subfolder, or the corner in slate_sg13g2_CORNER.lib."""
+    if len(path.parts) > 1:
+        return path.parts[0]
+    return path.stem.removeprefix("slate_sg13g2_")
+
+
 def sample_lib(args):
     """Write a sample's cells, corners and tables from another configuration's results, and copy them to lib/NAME.
 
     Nothing is copied unless every file was written, and lib/NAME then holds
-    exactly the files just written.
+    exactly the files just written. With --corners only those corners are
+    written and replaced, and the files of the others stay as they are.
     """
     from slate import liberty
 
@@ -164,9 +172,13 @@ def sample_lib(args):
     source = args.results
     if config.name in (liberty.FULL, source):
         raise SlateError(f"sample-lib writes a sample from the results of another configuration, not {config.name} from {source}")
+    corners = args.corners or list(config.corners)
+    unknown = [corner for corner in corners if corner not in config.corners]
+    if unknown:
+        raise SlateError(f"{config.path} samples no corner {', '.join(unknown)}; its corners are {', '.join(config.corners)}")
     built = liberty.subset_folder(config.name, source)
     target = liberty.library_folder(config.name, ROOT / "lib")
-    needed = [results_path(source, corner, cell, ROOT) for corner, cell in config.sessions]
+    needed = [results_path(source, corner, cell, ROOT) for corner, cell in config.sessions if corner in corners]
     missing = [str(path.relative_to(ROOT)) for path in needed if not path.is_file()]
     if missing:
         raise SlateError(f"{target.relative_to(ROOT)} left untouched, no results file {', '.join(missing)}")
@@ -174,7 +186,7 @@ def sample_lib(args):
     # build
     if built.exists():
         shutil.rmtree(built)
-    for corner in config.corners:
+    for corner in [corner for corner in config.corners if corner in corners]:
         here = config.cells_of(corner)
         tables = {cell: config.constraint_keys(corner, cell) for cell in here}
         try:
@@ -182,11 +194,12 @@ def sample_lib(args):
         except SlateError as error:
             raise SlateError(f"{target.relative_to(ROOT)} left untouched: {error}") from None
 
-    # install, dropping what the sample no longer names
+    # install, dropping what the sample no longer names at the corners written
     written = {path.relative_to(built) for path in built.rglob("*.lib")}
     if target.exists():
         for old in target.rglob("*.lib"):
-            if old.relative_to(target) not in written:
+            name = old.relative_to(target)
+            if name not in written and (args.corners is None or corner_of(name) in corners):
                 old.unlink()
         for folder in sorted(target.iterdir()):
             if folder.is_dir() and not any(folder.iterdir()):
@@ -277,6 +290,7 @@ def main(argv=None):
     command = commands.add_parser("sample-lib")
     command.add_argument("--config", required=True)
     command.add_argument("--results", required=True)
+    command.add_argument("--corners", nargs="*", help="write and replace only these corners of the sample")
     command.set_defaults(function=sample_lib)
     command = commands.add_parser("pending")
     command.set_defaults(function=show_pending)

@@ -238,14 +238,19 @@ def main(config, root=ROOT, corners=None):
             f"The plan's target for the sg13g2_dfrbp_1 session at tt is {TARGET_PLAN} core-seconds, with {TARGET_FIRST} as the first step",
             "(design review row DR-21); core-seconds are the session's own CPU time.",
             "",
-            "| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | core-seconds per transient | largest resident size (MB) |",
-            "|---|---|---|---|---|---|---|---|",
+            "A setup or hold pass whose output still moved in the last half of its window of five relaxed delays",
+            "is judged again under a window of 20; the unsettled column counts those.",
+            "",
+            "| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |",
+            "|---|---|---|---|---|---|---|---|---|",
         ]
         for cell, run, session in sessions:
-            fell = sum(detail["fallbacks"] for detail in session.get("round_detail", []))
+            details = session.get("round_detail", [])
+            fell = sum(detail["fallbacks"] for detail in details)
+            unsettled = sum(detail["unsettled"] for detail in details) if details and all("unsettled" in detail for detail in details) else "not recorded"
             resident = f"{session['resident_mb']:.0f}" if "resident_mb" in session else "not recorded"
             lines.append(
-                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {session['core_seconds']:.1f} | "
+                f"| {cell} | {run} | {session['rounds']} | {session['transients']} | {fell} | {unsettled} | {session['core_seconds']:.1f} | "
                 f"{session['core_seconds'] / session['transients']:.2f} | {resident} |"
             )
         path = config.reports(root) / f"characterize_{config.name}_{corner}.md"

@@ -219,6 +219,34 @@ def test_sample_lib_drops_what_the_sample_no_longer_names(tmp_path, monkeypatch)
     assert (tmp_path / "lib" / "sample" / "tt" / "sg13g2_dfrbp_1.lib").read_text() != "old\n"
 
 
+# a tt-only run of make lib refreshes the sample's tt files and leaves ss as committed
+def test_sample_lib_corners_keeps_the_other_corners(tmp_path, monkeypatch):
+    config, paths = project(tmp_path, monkeypatch)
+    kept = {"ss/sg13g2_dfrbp_1.lib": "ss committed\n", "slate_sg13g2_ss.lib": "ss library committed\n", "tt/sg13g2_dllrq_1.lib": "stale\n"}
+    for name, text in kept.items():
+        (tmp_path / "lib" / "sample" / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / "lib" / "sample" / name).write_text(text)
+    paths[("ss", "sg13g2_dfrbp_1")].unlink()
+    assert cli.main(["sample-lib", "--config", str(config), "--results", "lib", "--corners", "tt"]) == 0
+    assert files(tmp_path / "lib" / "sample") == SAMPLED
+    assert (tmp_path / "lib" / "sample" / "ss" / "sg13g2_dfrbp_1.lib").read_text() == "ss committed\n"
+    assert (tmp_path / "lib" / "sample" / "slate_sg13g2_ss.lib").read_text() == "ss library committed\n"
+    assert files(tmp_path / "build" / "subset" / "sample-of-lib") == ["slate_sg13g2_tt.lib", "tt/sg13g2_dfrbp_1.lib", "tt/sg13g2_dlhq_1.lib"]
+
+
+def test_sample_lib_refuses_a_corner_the_sample_lacks(tmp_path, monkeypatch, capsys):
+    config, _ = project(tmp_path, monkeypatch)
+    before = old_sample(tmp_path)
+    assert cli.main(["sample-lib", "--config", str(config), "--results", "lib", "--corners", "ff"]) == 1
+    assert "samples no corner ff; its corners are tt, ss" in capsys.readouterr().err
+    assert files(tmp_path / "lib" / "sample") == before
+
+
+@pytest.mark.parametrize("name, corner", [("tt/sg13g2_dfrbp_1.lib", "tt"), ("slate_sg13g2_ss.lib", "ss"), ("ff/x.lib", "ff")])
+def test_corner_of(name, corner):
+    assert cli.corner_of(Path(name)) == corner
+
+
 def old_sample(tmp_path):
     folder = tmp_path / "lib" / "sample" / "tt"
     folder.mkdir(parents=True)

@@ -149,7 +149,7 @@ def test_relaxed_runs_shared_by_slew():
 
 SLEW1, SLEW2 = 1.86e-11, 9.66e-11
 RELAXED = 1.66584e-10
-WINDOW = 20 * RELAXED
+WINDOW = constraint.SETTLE * RELAXED
 TSTOP = "4.59368E-09"
 
 ARCS = {
@@ -229,6 +229,7 @@ class Captured:
             "tlim": "1.19874E-09",
             "qworst": "0.0134" if passed else "1.19",
             "margin": "0.5" if passed else "-0.5",
+            "late": "1.1E-06" if passed else "1.19",
         }
         return fill(self.bodies["step con"], values)
 
@@ -662,7 +663,7 @@ def test_seed_just_inside_a_microsecond_taken(value):
 
 # Every scalar that a point keeps from one transient to the next must be
 # declared before the first transient.
-PER_TRANSIENT = {"vq", "n", "k", "tend", "qend", "after", "inband", "exits", "qworst"}
+PER_TRANSIENT = {"vq", "n", "k", "tend", "qend", "after", "inband", "exits", "qworst", "tail"}
 
 
 @pytest.mark.parametrize("name", RELATED)
@@ -670,6 +671,7 @@ def test_kept_scalars_declared(name):
     cell = cells.get(name)
     stores = [store(bench.key, 1, 1) for bench in cell.constraints]
     extra = constraint.state_names(cell) + ["relaxed_r1"] + stores
+    extra += [name for bench, stored in zip(cell.constraints, stores) for name in constraint.slope_names(bench, stored)]
     declared = set(re.findall(r"^let (\w+) = ", mpw.init_block(cell, 100, extra), re.MULTILINE))
     for bench, stored in zip(cell.constraints, stores):
         seed = chain_seed(bench.key, [1e-11, 2e-11], [1e-11, 2e-11], 1, 1)
@@ -822,19 +824,29 @@ def test_chain_seed_next_to_the_first(i, j):
 
 
 def test_chain_seed_along_the_first_row():
-    # index_2 steps 0.078 ns then 0.0774 ns, ratio 0.992308; the step is
-    # (80 - 90) * 0.992308 = -9.92308 ps, so 70.0769 ps with q = 4.96154 ps
+    # the square roots of index_2 (in sqrt ns) are 0.136382, 0.310805 and
+    # 0.417133, ratio 0.609595; the step is (80 - 90) * 0.609595 = -6.09595 ps,
+    # so 73.9041 ps with q = 3.04797 ps
     seed = chain_seed(KEY, INDEX_1, INDEX_2, 0, 2)
-    assert evaluate(seed.value) == pytest.approx(70.0769 * PS, abs=1e-4 * PS)
-    assert evaluate(seed.q) == pytest.approx(4.96154 * PS, abs=1e-5 * PS)
+    assert evaluate(seed.value) == pytest.approx(73.9041 * PS, abs=1e-4 * PS)
+    assert evaluate(seed.q) == pytest.approx(3.04797 * PS, abs=1e-5 * PS)
 
 
 def test_chain_seed_down_the_first_column():
-    # index_1 steps 0.078 ns then 0.2328 ns, ratio 2.984615; the step is
-    # (100 - 90) * 2.984615 = 29.84615 ps, so 129.846 ps with q = 14.9231 ps
+    # the square roots of index_1 are 0.136382, 0.310805 and 0.573934, ratio
+    # 1.508560; the step is (100 - 90) * 1.508560 = 15.0856 ps, so 115.0856 ps
+    # with q = 7.5428 ps
     seed = chain_seed(KEY, INDEX_1, INDEX_2, 2, 0)
-    assert evaluate(seed.value) == pytest.approx(129.84615 * PS, abs=1e-4 * PS)
-    assert evaluate(seed.q) == pytest.approx(14.92308 * PS, abs=1e-4 * PS)
+    assert evaluate(seed.value) == pytest.approx(115.0856 * PS, abs=1e-4 * PS)
+    assert evaluate(seed.q) == pytest.approx(7.5428 * PS, abs=1e-4 * PS)
+
+
+def test_chain_seed_names_the_neighbour_for_its_slope():
+    # the point above in the same column, or in the first row the one to its left
+    assert chain_seed(KEY, INDEX_1, INDEX_2, 0, 2).slope_from == store(KEY, 0, 1)
+    assert chain_seed(KEY, INDEX_1, INDEX_2, 2, 0).slope_from == store(KEY, 1, 0)
+    assert chain_seed(KEY, INDEX_1, INDEX_2, 2, 1).slope_from == store(KEY, 1, 1)
+    assert chain_seed(KEY, INDEX_1, INDEX_2, 1, 2).slope_from == store(KEY, 0, 2)
 
 
 def test_chain_seed_inner_point():
@@ -1086,15 +1098,14 @@ def test_plane_gains_nothing(tmp_path):
     asked = fake_rounds(subject, truth)
     subject.setups.tables = measured_table(truth, [A, B, C], [P, B, Q])
     tables, refiners = subject.setups.tables, subject.setups.refiners
-    # the first interval of each axis is checked at its three values; the
-    # parabola of a plane is its line, so the second intervals are left out
-    assert subject.setups.refine() == 6 * 6
-    assert {name for name, *_ in asked} == {"crefine1"}
-    assert refiners[KEY].skipped == 6
+    # the parabola of a plane is its line, so every midpoint is left out and no round runs
+    assert subject.setups.refine() == 0
+    assert asked == []
+    assert refiners[KEY].skipped == 12
     assert tables[KEY]["index_1"] == [A, B, C] and tables[KEY]["index_2"] == [P, B, Q]
     result = subject.setups.result(KEY)
     assert result["refinement_misses"] == []
-    assert result["tried_1"] == [middle(A, B)]
+    assert result["tried_1"] == []
 
 
 def test_kink_refined_until_every_midpoint_meets_half_the_bound(tmp_path):

@@ -67,8 +67,11 @@ def test_init_declares_the_steps(max_step):
 # operating point, whose check transient at its upper end aborts at the
 # breakpoint 3.3 ps before its stop time under the 10 ps step, so the script
 # runs it again with the stop time moved.
-def test_aborted_setup_hold_transient_runs_again(tmp_path):
+def test_aborted_setup_hold_transient_runs_again(tmp_path, monkeypatch):
     from slate.measure import constraint
+
+    # the abort was captured under the window of 20 relaxed delays, and its stop time depends on it
+    monkeypatch.setattr(constraint, "SETTLE", 20)
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")

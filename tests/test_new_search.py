@@ -7,7 +7,7 @@ import pytest
 from slate import cells
 from slate.config import Config
 from slate.constraint_searches import AGREEMENT, plan, report, split, summarise
-from slate.measure.constraint_tables import CHECK_FROM, Q_ADDED, Q_MOST_BAND, Q_MOST_PUSH_OUT, SPLIT_FROM, Refinement, added_points, new_search, parabola_miss
+from slate.measure.constraint_tables import CHECK_FIRST, CHECK_FROM, Q_ADDED, Q_MOST_BAND, Q_MOST_PUSH_OUT, SPLIT_FROM, Refinement, added_points, new_search, parabola_miss
 from slate.errors import MeasureError, SessionError, SlateError
 from slate.measure import constraint
 from slate.measure.constraint import BOUND, Q_LEAST, Search, Seed
@@ -71,14 +71,30 @@ def axis_checks(found, axis=1):
     return [check[:4] for check in found if check[0] == axis]
 
 
-def test_plane_skips_every_inner_interval():
+def test_plane_skips_every_interval():
     index_1, index_2 = [A, 0.0966e-9, B, C], [P, 0.174e-9, Q]
     refiner = Refinement(index_1, index_2, 8)
     found = refiner.checks(lambda x1, x2: 40 * PS + 0.05 * x1 - 0.02 * x2)
-    assert axis_checks(found, 1) == [(1, A, 0.0966e-9, v) for v in index_2]
-    assert axis_checks(found, 2) == [(2, P, 0.174e-9, v) for v in index_1]
-    assert refiner.skipped == 2 * 3 + 1 * 4
+    assert found == []
+    assert refiner.skipped == 3 * 3 + 2 * 4
     assert refiner.pending == {1: [], 2: []}
+
+
+# On the first interval only the parabola through the first three index
+# values is known, and it is held to the lower CHECK_FIRST.
+@pytest.mark.parametrize("factor, checked", [(1 - 1e-3, []), (1 + 1e-3, [0])], ids=["just under", "just over"])
+def test_check_first_limit(factor, checked):
+    index = [0.1 * NS, 0.2 * NS, 0.3 * NS, 0.5 * NS, 0.9 * NS]
+    # curved only below the second index value, so that the later parabolas stay lines
+    scale = 4 * CHECK_FIRST * factor / (index[1] - index[0]) ** 2 * 2
+
+    def value(x1, x2):
+        return scale * max(0.0, index[1] - x1) ** 2
+
+    assert parabola_miss(index, [value(x, P) for x in index], 0) == pytest.approx(CHECK_FIRST * factor, rel=1e-9)
+    refiner = Refinement(index, [P, Q], 8)
+    found = [check for check in refiner.checks(value) if check[0] == 1 and check[1] == index[0]]
+    assert [check[:4] for check in found] == [(1, index[0], index[1], v) for n in checked for v in (P, Q)]
 
 
 EVEN = [0.1 * NS, 0.2 * NS, 0.3 * NS, 0.4 * NS]
@@ -98,12 +114,14 @@ def test_check_from_limit(factor, checked):
 UNEVEN = [0.1 * NS, 0.2 * NS, 0.3 * NS, 0.6 * NS]
 
 
+# The first interval of UNEVEN is a third as wide as the last, so its parabola
+# misses a ninth as much, 0.56 ps at the split, under CHECK_FIRST.
 def test_split_from_limit_just_over():
     refiner = Refinement(UNEVEN, [P, Q], 8)
     found = refiner.checks(quadratic(UNEVEN, 2, SPLIT_FROM * (1 + 1e-3), only=Q))
-    assert axis_checks(found) == [(1, UNEVEN[0], UNEVEN[1], P), (1, UNEVEN[0], UNEVEN[1], Q)]
+    assert axis_checks(found) == []
     assert refiner.pending == {1: [(UNEVEN[2], UNEVEN[3])], 2: []}
-    assert refiner.skipped == 2
+    assert refiner.skipped == 4
     split_at = middle(UNEVEN[2], UNEVEN[3])
     assert refiner.judge({check[:4]: True for check in found}) == {1: [split_at], 2: []}
     assert refiner.additions == {1: 1, 2: 0}
@@ -115,9 +133,9 @@ def test_split_from_limit_just_under():
     refiner = Refinement(UNEVEN, [P, Q], 8)
     found = refiner.checks(quadratic(UNEVEN, 2, SPLIT_FROM * (1 - 1e-3), only=Q))
     # checked only at Q, where the parabola misses; flat at P
-    assert axis_checks(found)[2:] == [(1, UNEVEN[2], UNEVEN[3], Q)]
+    assert axis_checks(found) == [(1, UNEVEN[2], UNEVEN[3], Q)]
     assert refiner.pending == {1: [], 2: []}
-    assert refiner.skipped == 3
+    assert refiner.skipped == 5
 
 
 # widths 0.1, 0.3 and 0.3 ns: both wide intervals reach the bound
@@ -130,12 +148,14 @@ def test_split_refused_when_additions_are_used_up(limit, pending):
     found = refiner.checks(quadratic(TWO_WIDE, 2, SPLIT_FROM * (1 + 1e-3), only=Q))
     assert refiner.pending[1] == [(TWO_WIDE[n], TWO_WIDE[n + 1]) for n in pending]
     checked = [n for n in (1, 2) if n not in pending]
-    assert axis_checks(found)[2:] == [(1, TWO_WIDE[n], TWO_WIDE[n + 1], Q) for n in checked]
+    assert axis_checks(found) == [(1, TWO_WIDE[n], TWO_WIDE[n + 1], Q) for n in checked]
 
 
 def test_pending_split_counts_against_the_additions():
     refiner = Refinement(UNEVEN, [P, Q], 1)
-    found = refiner.checks(quadratic(UNEVEN, 2, SPLIT_FROM * (1 + 1e-3), only=Q))
+    # 1.2 times the split puts the first interval's parabola over CHECK_FIRST
+    found = refiner.checks(quadratic(UNEVEN, 2, SPLIT_FROM * 1.2, only=Q))
+    assert axis_checks(found) == [(1, UNEVEN[0], UNEVEN[1], Q)]
     outcomes = {check[:4]: check[:4] != (1, UNEVEN[0], UNEVEN[1], Q) for check in found}
     assert refiner.judge(outcomes)[1] == [middle(UNEVEN[2], UNEVEN[3])]
     assert refiner.misses == [{"axis": 1, "slew": middle(UNEVEN[0], UNEVEN[1]), "at": [Q], "bound": BOUND / 2}]

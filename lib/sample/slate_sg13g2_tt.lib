@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,10 +85,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.120638, 0.0787191, 0.0382587, -0.036545", \
-                  "0.179664, 0.13748, 0.0949536, 0.018192", \
-                  "0.310618, 0.26238, 0.207851, 0.122278", \
-                  "0.563845, 0.504906, 0.430506, 0.321667");
+          values ("0.120638, 0.0786335, 0.0382544, -0.0365359", \
+                  "0.179911, 0.137522, 0.0949721, 0.0184944", \
+                  "0.310724, 0.262176, 0.207784, 0.122346", \
+                  "0.563837, 0.505069, 0.430445, 0.321746");
         }
       }
       timing () {
@@ -97,10 +97,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0418944, -0.020036, 0.00672129, 0.0656965", \
-                  "-0.0965262, -0.0746479, -0.0478545, 0.0123303", \
-                  "-0.169401, -0.163929, -0.143492, -0.0850085", \
-                  "-0.267931, -0.280682, -0.310001, -0.262006");
+          values ("-0.0418944, -0.0198314, 0.00653057, 0.0658617", \
+                  "-0.0966276, -0.074456, -0.047823, 0.0124003", \
+                  "-0.169531, -0.163929, -0.143167, -0.0849023", \
+                  "-0.267918, -0.280592, -0.30994, -0.262157");
         }
       }
     }
@@ -238,10 +238,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.0410864, -0.0136059, -0.0883251, -0.209691", \
-                  "0.0925857, 0.0370668, -0.0388991, -0.164536", \
-                  "0.161409, 0.103793, 0.023929, -0.10831", \
-                  "0.272185, 0.209062, 0.121966, -0.0216101");
+          values ("0.0410864, -0.013693, -0.0882459, -0.209695", \
+                  "0.0925619, 0.0370813, -0.0389501, -0.164695", \
+                  "0.161414, 0.103524, 0.0236332, -0.108373", \
+                  "0.272125, 0.209197, 0.121925, -0.0216238");
         }
       }
       timing () {
@@ -250,10 +250,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0338379, 0.0204275, 0.0961988, 0.228288", \
-                  "-0.0865994, -0.031334, 0.0449373, 0.178026", \
-                  "-0.156289, -0.098524, -0.0187527, 0.116836", \
-                  "-0.266547, -0.204782, -0.118011, 0.0270784");
+          values ("-0.0338379, 0.0207547, 0.0962865, 0.228289", \
+                  "-0.0867353, -0.0311427, 0.0453891, 0.177891", \
+                  "-0.156075, -0.0984821, -0.0189503, 0.116552", \
+                  "-0.266715, -0.204622, -0.11809, 0.0269117");
         }
       }
     }

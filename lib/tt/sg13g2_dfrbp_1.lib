@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,31 +85,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120638, 0.103546, 0.0924508, 0.0787191, 0.0614675, 0.0490945, 0.0382587, 0.0206498, 0.00559347, -0.0179758, -0.036545", \
-                  "0.150294, 0.133541, 0.122594, 0.108628, 0.0911906, 0.0781722, 0.0676268, 0.0494037, 0.0346644, 0.0108737, -0.00804394", \
-                  "0.179664, 0.162856, 0.15184, 0.13748, 0.119314, 0.105821, 0.0949536, 0.0764013, 0.0614492, 0.0373582, 0.018192", \
-                  "0.231879, 0.21522, 0.203504, 0.187556, 0.16734, 0.152534, 0.14093, 0.121059, 0.105375, 0.0806398, 0.061318", \
-                  "0.274323, 0.257524, 0.244986, 0.227707, 0.205558, 0.190083, 0.177108, 0.156247, 0.139848, 0.114415, 0.094711", \
-                  "0.310618, 0.293369, 0.280378, 0.26238, 0.238342, 0.221357, 0.207851, 0.186014, 0.168836, 0.142567, 0.122278", \
-                  "0.370427, 0.352723, 0.339006, 0.319142, 0.292979, 0.274276, 0.259375, 0.235775, 0.217329, 0.189613, 0.168343", \
-                  "0.419809, 0.401633, 0.387518, 0.366399, 0.33847, 0.318405, 0.302554, 0.277323, 0.257965, 0.228459, 0.206858", \
-                  "0.499777, 0.480641, 0.465652, 0.443055, 0.412552, 0.390501, 0.373034, 0.345677, 0.324305, 0.293038, 0.270162", \
-                  "0.563845, 0.544389, 0.529054, 0.504906, 0.472599, 0.449146, 0.430506, 0.401324, 0.378867, 0.345913, 0.321667");
+          values ("0.120638, 0.103561, 0.0927712, 0.0786335, 0.0616559, 0.0490814, 0.0382544, 0.020652, 0.00560201, -0.0179669, -0.0365359", \
+                  "0.150334, 0.133739, 0.122467, 0.108809, 0.0912219, 0.0783368, 0.0675696, 0.0495581, 0.034669, 0.0109298, -0.0078094", \
+                  "0.179911, 0.163028, 0.15185, 0.137522, 0.119364, 0.105992, 0.0949721, 0.0765299, 0.0615042, 0.0373932, 0.0184944", \
+                  "0.231955, 0.215416, 0.203622, 0.187591, 0.167328, 0.152732, 0.140671, 0.121225, 0.105368, 0.0806496, 0.0611434", \
+                  "0.274323, 0.257528, 0.244974, 0.227785, 0.205679, 0.189722, 0.176855, 0.156242, 0.139869, 0.114519, 0.094798", \
+                  "0.310724, 0.293543, 0.280524, 0.262176, 0.238344, 0.221509, 0.207784, 0.186099, 0.168807, 0.142517, 0.122346", \
+                  "0.370429, 0.352768, 0.339421, 0.31923, 0.29308, 0.274267, 0.259374, 0.235789, 0.217374, 0.189648, 0.168468", \
+                  "0.419885, 0.401715, 0.387527, 0.366548, 0.338493, 0.318454, 0.30244, 0.277292, 0.257855, 0.228619, 0.206845", \
+                  "0.499811, 0.480646, 0.466067, 0.443157, 0.412655, 0.390499, 0.373036, 0.345578, 0.324373, 0.292797, 0.269886", \
+                  "0.563837, 0.544384, 0.528918, 0.505069, 0.472669, 0.449042, 0.430445, 0.401209, 0.378838, 0.345826, 0.321746");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119222, 0.0842273, 0.0591694, 0.0238379, -0.00256455, -0.023967, -0.0586899, -0.0865347, -0.131562, -0.167509", \
-                  "0.152487, 0.117664, 0.0927279, 0.0574864, 0.0309266, 0.00950023, -0.0255346, -0.05357, -0.0987946, -0.134795", \
-                  "0.184827, 0.150084, 0.125261, 0.0899748, 0.0631416, 0.0413621, 0.00585629, -0.0224646, -0.0680671, -0.104355", \
-                  "0.241751, 0.207687, 0.18304, 0.147702, 0.120615, 0.098568, 0.0624505, 0.0336291, -0.012672, -0.0495804", \
-                  "0.289101, 0.255247, 0.230774, 0.195644, 0.168838, 0.146623, 0.110767, 0.0813053, 0.0347026, -0.00263078", \
-                  "0.3293, 0.295624, 0.27129, 0.236401, 0.209982, 0.187644, 0.151917, 0.122356, 0.0754348, 0.0378215", \
-                  "0.396068, 0.362243, 0.338053, 0.303764, 0.277631, 0.25583, 0.220199, 0.191002, 0.144102, 0.106328", \
-                  "0.452179, 0.418064, 0.393725, 0.359738, 0.334073, 0.312553, 0.277398, 0.248518, 0.201891, 0.164125", \
-                  "0.501326, 0.46649, 0.441744, 0.408015, 0.38276, 0.361713, 0.32704, 0.298538, 0.252289, 0.214692", \
-                  "0.545473, 0.51023, 0.484948, 0.451111, 0.426173, 0.405491, 0.371356, 0.343207, 0.29787, 0.260161", \
-                  "0.623766, 0.587602, 0.561212, 0.526598, 0.501928, 0.481914, 0.448582, 0.42126, 0.376679, 0.339817");
+          values ("0.119222, 0.0842222, 0.0590471, 0.0239946, -0.002516, -0.0240266, -0.0586986, -0.0866724, -0.131566, -0.167579", \
+                  "0.152557, 0.117557, 0.0928617, 0.0574771, 0.0309666, 0.009456, -0.0253906, -0.053539, -0.0985958, -0.134772", \
+                  "0.184835, 0.150315, 0.125243, 0.089858, 0.0631216, 0.0413853, 0.00602313, -0.0224231, -0.0678995, -0.104319", \
+                  "0.241606, 0.207536, 0.182913, 0.147529, 0.121021, 0.0985529, 0.0626217, 0.0337205, -0.0124874, -0.0494182", \
+                  "0.289139, 0.255344, 0.230961, 0.195817, 0.16921, 0.146889, 0.110609, 0.0815659, 0.0347357, -0.00260114", \
+                  "0.328963, 0.295578, 0.271435, 0.236531, 0.209734, 0.187555, 0.151642, 0.122429, 0.0755543, 0.0380701", \
+                  "0.396057, 0.362282, 0.33814, 0.303742, 0.277972, 0.256091, 0.220293, 0.191185, 0.144169, 0.106399", \
+                  "0.451992, 0.417828, 0.393686, 0.359794, 0.334127, 0.312749, 0.277458, 0.24869, 0.201909, 0.164279", \
+                  "0.501147, 0.466551, 0.441801, 0.408408, 0.38289, 0.361887, 0.327046, 0.298634, 0.252361, 0.214901", \
+                  "0.545302, 0.510274, 0.484915, 0.451061, 0.426263, 0.405799, 0.371408, 0.343353, 0.297587, 0.26056", \
+                  "0.623612, 0.58772, 0.561144, 0.526376, 0.501802, 0.481825, 0.448583, 0.421319, 0.376458, 0.339693");
         }
       }
       timing () {
@@ -118,31 +118,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0418944, -0.0322552, -0.026574, -0.020036, -0.0142973, -0.00940928, -0.000805281, 0.00672129, 0.0308465, 0.0656965", \
-                  "-0.0719857, -0.0621822, -0.0558903, -0.0486019, -0.0431715, -0.0381068, -0.029625, -0.0219012, 0.00259188, 0.0377711", \
-                  "-0.0965262, -0.0873752, -0.0815726, -0.0746479, -0.0690504, -0.0641087, -0.0555975, -0.0478545, -0.0232036, 0.0123303", \
-                  "-0.128999, -0.121356, -0.117642, -0.112767, -0.107966, -0.10336, -0.0952377, -0.0878387, -0.0638093, -0.0285558", \
-                  "-0.1517, -0.144614, -0.142962, -0.141396, -0.137441, -0.133401, -0.125501, -0.118299, -0.0944727, -0.0596702", \
-                  "-0.169401, -0.162584, -0.161754, -0.163929, -0.161427, -0.157922, -0.15059, -0.143492, -0.11978, -0.0850085", \
-                  "-0.196964, -0.189903, -0.189891, -0.197291, -0.199026, -0.19724, -0.191201, -0.184778, -0.161546, -0.127054", \
-                  "-0.217251, -0.210693, -0.211653, -0.221778, -0.227238, -0.227923, -0.223568, -0.217957, -0.195603, -0.16138", \
-                  "-0.23356, -0.227458, -0.229078, -0.240611, -0.249459, -0.252791, -0.250828, -0.24608, -0.224898, -0.191142", \
-                  "-0.246997, -0.241397, -0.243298, -0.256099, -0.266734, -0.272819, -0.273921, -0.270278, -0.2505, -0.217329", \
-                  "-0.267931, -0.263305, -0.26613, -0.280682, -0.293882, -0.303876, -0.311074, -0.310001, -0.293729, -0.262006");
+          values ("-0.0418944, -0.0318944, -0.0268944, -0.0198314, -0.0142884, -0.0094797, -0.000813981, 0.00653057, 0.0308457, 0.0658617", \
+                  "-0.0720295, -0.0619424, -0.0560285, -0.0484855, -0.0430049, -0.0381338, -0.0294459, -0.0216435, 0.00260379, 0.0376198", \
+                  "-0.0966276, -0.0870979, -0.0812756, -0.074456, -0.0689754, -0.0641043, -0.0555209, -0.047823, -0.0230957, 0.0124003", \
+                  "-0.129109, -0.121073, -0.117705, -0.112786, -0.10773, -0.103083, -0.0950318, -0.0876092, -0.0636713, -0.02853", \
+                  "-0.15182, -0.144459, -0.142941, -0.141171, -0.137376, -0.132966, -0.125411, -0.118166, -0.0944056, -0.0596049", \
+                  "-0.169531, -0.162143, -0.161651, -0.163929, -0.161459, -0.157912, -0.150199, -0.143167, -0.119585, -0.0849023", \
+                  "-0.196967, -0.189851, -0.190042, -0.197684, -0.199022, -0.197231, -0.191037, -0.184363, -0.16153, -0.12701", \
+                  "-0.217463, -0.210656, -0.211487, -0.221724, -0.227475, -0.227648, -0.223326, -0.217616, -0.195532, -0.161175", \
+                  "-0.233934, -0.227913, -0.228673, -0.240406, -0.249543, -0.252674, -0.250645, -0.245981, -0.224845, -0.190793", \
+                  "-0.246997, -0.241763, -0.243412, -0.255941, -0.266619, -0.272708, -0.273871, -0.270254, -0.250066, -0.217279", \
+                  "-0.267918, -0.2631, -0.265935, -0.280592, -0.293805, -0.30395, -0.310955, -0.30994, -0.293801, -0.262157");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0206691, 0.00539817, 0.02471, 0.0530819, 0.0911636, 0.142598, 0.180745, 0.2124", \
-                  "-0.0543117, -0.0272372, -0.00787826, 0.0201425, 0.0584111, 0.109993, 0.1483, 0.180245", \
-                  "-0.0835101, -0.0569785, -0.0378298, -0.00976555, 0.0286411, 0.0804618, 0.119065, 0.151434", \
-                  "-0.124633, -0.10165, -0.0840184, -0.0572848, -0.019999, 0.0311123, 0.0696506, 0.102449", \
-                  "-0.153495, -0.134872, -0.119289, -0.0943474, -0.0585603, -0.00864933, 0.0296657, 0.0621305", \
-                  "-0.175316, -0.161279, -0.148033, -0.125106, -0.0910738, -0.0424625, -0.00472122, 0.0278088", \
-                  "-0.209887, -0.202794, -0.194123, -0.174858, -0.145012, -0.0994259, -0.062848, -0.0311101", \
-                  "-0.236542, -0.234793, -0.230658, -0.21592, -0.189388, -0.147032, -0.111911, -0.0806741", \
-                  "-0.279233, -0.284622, -0.288324, -0.28105, -0.261677, -0.225824, -0.193195, -0.163517", \
-                  "-0.31238, -0.323307, -0.33345, -0.333118, -0.320085, -0.290085, -0.260759, -0.232728");
+          values ("-0.0206691, 0.00568127, 0.0246416, 0.0530822, 0.0911202, 0.14245, 0.180738, 0.212639", \
+                  "-0.0541579, -0.0271081, -0.00766783, 0.0202327, 0.0582708, 0.110081, 0.148368, 0.180269", \
+                  "-0.0835529, -0.0567968, -0.0377005, -0.00979989, 0.0287181, 0.0804508, 0.11919, 0.151542", \
+                  "-0.124519, -0.101584, -0.0838592, -0.0572412, -0.0200301, 0.0312653, 0.0698564, 0.102356", \
+                  "-0.153485, -0.134647, -0.119086, -0.0942992, -0.0581745, -0.00824008, 0.0297539, 0.0621539", \
+                  "-0.175237, -0.161397, -0.148, -0.125044, -0.0909658, -0.0423923, -0.0045735, 0.0275428", \
+                  "-0.209893, -0.202833, -0.194008, -0.175118, -0.1449, -0.0994514, -0.0627808, -0.0311044", \
+                  "-0.236791, -0.23502, -0.230768, -0.215944, -0.18945, -0.147127, -0.11161, -0.0808526", \
+                  "-0.278812, -0.28476, -0.28837, -0.281017, -0.261294, -0.225397, -0.193369, -0.163765", \
+                  "-0.312589, -0.323414, -0.333559, -0.333205, -0.320253, -0.290386, -0.260798, -0.232394");
         }
       }
     }

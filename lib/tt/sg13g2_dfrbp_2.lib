@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,63 +85,64 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.116945, 0.10065, 0.09036, 0.0770358, 0.0604594, 0.0381069, 0.0207603, 0.00639487, -0.0169671, -0.0353291", \
-                  "0.146817, 0.13064, 0.120314, 0.107052, 0.0901753, 0.0672866, 0.0495204, 0.0350501, 0.0116456, -0.00714108", \
-                  "0.176175, 0.159956, 0.149518, 0.135854, 0.11824, 0.094573, 0.0764815, 0.0618074, 0.0381651, 0.0190947", \
-                  "0.228217, 0.212175, 0.200937, 0.185688, 0.166024, 0.140308, 0.121074, 0.105709, 0.0814562, 0.0621962", \
-                  "0.270496, 0.254213, 0.242154, 0.225601, 0.204105, 0.17628, 0.1562, 0.140222, 0.115246, 0.0954768", \
-                  "0.306343, 0.289787, 0.277293, 0.259995, 0.236706, 0.207142, 0.185919, 0.169194, 0.143394, 0.123632", \
-                  "0.365734, 0.348666, 0.335435, 0.316394, 0.291026, 0.258511, 0.235597, 0.217637, 0.190418, 0.16945", \
-                  "0.414591, 0.397077, 0.383491, 0.363243, 0.336243, 0.301532, 0.27706, 0.258291, 0.229395, 0.208179", \
-                  "0.493495, 0.475137, 0.460795, 0.439319, 0.409852, 0.371761, 0.345142, 0.324553, 0.294062, 0.271286", \
-                  "0.556498, 0.537974, 0.523349, 0.5006, 0.469529, 0.429044, 0.40083, 0.37901, 0.34696, 0.32302");
+          values ("0.116945, 0.100604, 0.090164, 0.0770812, 0.0605391, 0.037908, 0.0207453, 0.0060611, -0.0168379, -0.0356369", \
+                  "0.146858, 0.130758, 0.120557, 0.107052, 0.0901661, 0.0672029, 0.0496525, 0.0350942, 0.0115889, -0.00688703", \
+                  "0.176392, 0.160018, 0.149543, 0.135856, 0.118284, 0.0945675, 0.0766048, 0.0619267, 0.0381564, 0.0194155", \
+                  "0.228401, 0.212239, 0.201077, 0.185656, 0.166052, 0.140214, 0.121234, 0.105765, 0.0814143, 0.062093", \
+                  "0.270488, 0.254231, 0.242157, 0.225619, 0.204264, 0.176338, 0.156201, 0.140257, 0.115409, 0.0955601", \
+                  "0.306675, 0.289959, 0.277465, 0.25981, 0.236704, 0.207049, 0.186001, 0.169164, 0.143353, 0.123442", \
+                  "0.365729, 0.348732, 0.335863, 0.316488, 0.291126, 0.25855, 0.235619, 0.217689, 0.190309, 0.169401", \
+                  "0.414633, 0.397147, 0.383524, 0.363432, 0.336262, 0.301417, 0.277001, 0.258162, 0.229432, 0.20789", \
+                  "0.493506, 0.475138, 0.461192, 0.439421, 0.409952, 0.371773, 0.345191, 0.324623, 0.294076, 0.271131", \
+                  "0.556479, 0.537943, 0.523322, 0.50078, 0.469597, 0.428965, 0.400712, 0.379058, 0.346936, 0.323011");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.11927, 0.0844793, 0.0594598, 0.0241442, -0.0022645, -0.0236732, -0.0584445, -0.0862659, -0.131308, -0.167189", \
-                  "0.152503, 0.11793, 0.0930312, 0.0578055, 0.0312105, 0.00973045, -0.025309, -0.0533719, -0.098537, -0.1345", \
-                  "0.18484, 0.150354, 0.125562, 0.0903193, 0.0634472, 0.0416424, 0.00608851, -0.0222816, -0.0677995, -0.104032", \
-                  "0.24177, 0.207976, 0.183384, 0.148107, 0.121014, 0.0989001, 0.0627577, 0.0338801, -0.0123547, -0.0492015", \
-                  "0.289106, 0.255542, 0.231164, 0.196124, 0.169293, 0.147037, 0.111133, 0.0816478, 0.0350856, -0.00218569", \
-                  "0.329313, 0.295939, 0.271687, 0.236911, 0.210502, 0.188135, 0.152356, 0.122738, 0.0758821, 0.0383268", \
-                  "0.396077, 0.362629, 0.338514, 0.304333, 0.278218, 0.256424, 0.220762, 0.191538, 0.144689, 0.106987", \
-                  "0.452234, 0.418521, 0.394234, 0.360353, 0.334703, 0.313204, 0.278049, 0.24915, 0.202552, 0.164888", \
-                  "0.501407, 0.46706, 0.442335, 0.408667, 0.383429, 0.362414, 0.327738, 0.299248, 0.253042, 0.21554", \
-                  "0.545579, 0.510896, 0.485621, 0.451807, 0.426872, 0.406224, 0.372102, 0.343973, 0.298685, 0.261041", \
-                  "0.623923, 0.588503, 0.562166, 0.527387, 0.502714, 0.482738, 0.449446, 0.422096, 0.377595, 0.340784");
+          values ("0.11927, 0.0847201, 0.0594126, 0.0243012, -0.00223875, -0.0237787, -0.0584816, -0.0864801, -0.131319, -0.167259", \
+                  "0.152573, 0.117853, 0.0929953, 0.0578238, 0.0312839, 0.00974394, -0.0251445, -0.0533285, -0.0983299, -0.134433", \
+                  "0.184849, 0.150609, 0.125593, 0.0903352, 0.0634945, 0.0416539, 0.00626439, -0.0222048, -0.0676239, -0.103965", \
+                  "0.241635, 0.207845, 0.183279, 0.148021, 0.121452, 0.0989235, 0.0629214, 0.0339826, -0.0121656, -0.0490266", \
+                  "0.289136, 0.255634, 0.231308, 0.19629, 0.169269, 0.147291, 0.111034, 0.0819284, 0.0351171, -0.0019911", \
+                  "0.328985, 0.295875, 0.271789, 0.237011, 0.210318, 0.188394, 0.152088, 0.122893, 0.0759962, 0.0386444", \
+                  "0.396068, 0.362676, 0.338929, 0.304454, 0.278556, 0.256682, 0.220854, 0.19173, 0.14483, 0.107073", \
+                  "0.452021, 0.418687, 0.39432, 0.36041, 0.334747, 0.313433, 0.277973, 0.249327, 0.20259, 0.165078", \
+                  "0.501209, 0.467095, 0.442424, 0.409003, 0.38361, 0.362593, 0.328182, 0.299455, 0.253197, 0.215745", \
+                  "0.545397, 0.510954, 0.485978, 0.452086, 0.426964, 0.406541, 0.372218, 0.344159, 0.29838, 0.261137", \
+                  "0.623773, 0.5886, 0.562056, 0.527222, 0.50256, 0.482606, 0.449392, 0.422172, 0.377394, 0.340856");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
-          values ("-0.041594, -0.0315, -0.0255059, -0.0188154, -0.0129687, -0.00788243, 0.000491147, 0.00791069, 0.0208972, 0.0319665, 0.0669072", \
-                  "-0.0716618, -0.061347, -0.0547612, -0.0472828, -0.0418142, -0.0367276, -0.0283232, -0.0206763, -0.00774766, 0.00372228, 0.0389917", \
-                  "-0.0961279, -0.0863345, -0.0801781, -0.07317, -0.0675909, -0.0626468, -0.0542425, -0.0465586, -0.033592, -0.0220564, 0.0136015", \
-                  "-0.128524, -0.11976, -0.115773, -0.110814, -0.106236, -0.101677, -0.0937159, -0.0864288, -0.0738462, -0.0625941, -0.027246", \
-                  "-0.151339, -0.142488, -0.139808, -0.139137, -0.135414, -0.131428, -0.123808, -0.116749, -0.10418, -0.0931568, -0.058281", \
-                  "-0.169155, -0.16029, -0.157987, -0.161007, -0.159107, -0.155716, -0.148758, -0.14183, -0.129458, -0.11837, -0.0835828", \
-                  "-0.195958, -0.187694, -0.186373, -0.193193, -0.195965, -0.194591, -0.189092, -0.182887, -0.170862, -0.160013, -0.12548", \
-                  "-0.216685, -0.208222, -0.207567, -0.216587, -0.223358, -0.224709, -0.221094, -0.215846, -0.204507, -0.193937, -0.159686", \
-                  "-0.246673, -0.238688, -0.239141, -0.250277, -0.261139, -0.268351, -0.270406, -0.26772, -0.258333, -0.248564, -0.215436", \
-                  "-0.266939, -0.260006, -0.260917, -0.274451, -0.287118, -0.297561, -0.307172, -0.306914, -0.300221, -0.291643, -0.259892");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
+          values ("-0.041594, -0.031144, -0.025694, -0.0187994, -0.00818199, 0.000478014, 0.00775034, 0.0208961, 0.031959, 0.0672209", \
+                  "-0.0716243, -0.061091, -0.0547525, -0.0474079, -0.0367905, -0.0281305, -0.0208582, -0.00757312, 0.00383051, 0.0390187", \
+                  "-0.096225, -0.0861184, -0.0799384, -0.0730538, -0.0625884, -0.0540695, -0.0466561, -0.033404, -0.0220334, 0.0136434", \
+                  "-0.128459, -0.119655, -0.115738, -0.11097, -0.101699, -0.0935059, -0.0862467, -0.0736296, -0.0624007, -0.027186", \
+                  "-0.151214, -0.142428, -0.140043, -0.139097, -0.131342, -0.123522, -0.116675, -0.103853, -0.0930823, -0.0581718", \
+                  "-0.168969, -0.160294, -0.158196, -0.161071, -0.155732, -0.148704, -0.141824, -0.129305, -0.118223, -0.0834126", \
+                  "-0.19641, -0.187414, -0.186393, -0.193439, -0.194196, -0.189092, -0.182534, -0.170666, -0.159886, -0.125373", \
+                  "-0.216817, -0.208281, -0.207694, -0.216494, -0.224306, -0.220958, -0.215939, -0.204222, -0.19387, -0.159477", \
+                  "-0.233314, -0.224981, -0.224574, -0.234839, -0.248833, -0.247965, -0.2434, -0.233276, -0.222711, -0.189289", \
+                  "-0.246672, -0.238349, -0.239082, -0.250094, -0.268295, -0.270807, -0.267655, -0.258286, -0.248467, -0.21546", \
+                  "-0.266866, -0.259702, -0.261169, -0.27427, -0.297586, -0.307047, -0.307071, -0.300056, -0.291664, -0.260042");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0228294, 0.00385619, 0.0233834, 0.0518673, 0.0905565, 0.142261, 0.180229, 0.212071", \
-                  "-0.0562855, -0.0289043, -0.00923561, 0.0190829, 0.057803, 0.109643, 0.147935, 0.179902", \
-                  "-0.0863339, -0.0590089, -0.0393794, -0.0109318, 0.0279743, 0.0800958, 0.118711, 0.15107", \
-                  "-0.129164, -0.104339, -0.0861606, -0.058807, -0.0207972, 0.030698, 0.0693012, 0.102122", \
-                  "-0.159844, -0.13875, -0.121968, -0.0962156, -0.0595089, -0.00911172, 0.0293133, 0.0618376", \
-                  "-0.183352, -0.166027, -0.151249, -0.127243, -0.0917332, -0.0427379, -0.00499432, 0.0275312", \
-                  "-0.220494, -0.20938, -0.198272, -0.177901, -0.146175, -0.0997952, -0.0629688, -0.0311496", \
-                  "-0.249226, -0.243062, -0.235784, -0.218828, -0.190368, -0.147263, -0.111728, -0.0806362", \
-                  "-0.294846, -0.295671, -0.295119, -0.284872, -0.263117, -0.225786, -0.192817, -0.162874", \
-                  "-0.330648, -0.336862, -0.341796, -0.337586, -0.321601, -0.289768, -0.25976, -0.231624");
+          values ("-0.0228294, 0.00380815, 0.0233519, 0.0519135, 0.0905168, 0.142103, 0.180246, 0.212047", \
+                  "-0.0562855, -0.0288268, -0.00928309, 0.0191343, 0.0577375, 0.109804, 0.148047, 0.180228", \
+                  "-0.0862693, -0.0588876, -0.0393438, -0.0109264, 0.0281568, 0.0800581, 0.118653, 0.151187", \
+                  "-0.128965, -0.104458, -0.086122, -0.0588711, -0.0209235, 0.0307594, 0.0693546, 0.101888", \
+                  "-0.159836, -0.138373, -0.121854, -0.0962145, -0.0591979, -0.00912709, 0.0295132, 0.0617684", \
+                  "-0.183657, -0.166198, -0.15117, -0.127142, -0.0920164, -0.0428649, -0.00485582, 0.0272812", \
+                  "-0.220493, -0.209379, -0.198163, -0.177729, -0.146043, -0.0997746, -0.0628597, -0.0311112", \
+                  "-0.248999, -0.243236, -0.235833, -0.218992, -0.190747, -0.147361, -0.111608, -0.0806796", \
+                  "-0.294455, -0.295923, -0.294944, -0.284854, -0.263083, -0.225421, -0.19281, -0.163087", \
+                  "-0.33081, -0.336586, -0.341886, -0.337753, -0.321856, -0.289918, -0.259822, -0.231394");
         }
       }
     }

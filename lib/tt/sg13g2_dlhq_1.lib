@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -62,28 +62,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0942937, 0.084079, 0.0806268, 0.0805829, 0.0869738, 0.10728, 0.154934, 0.25557", \
-                  "0.125011, 0.114958, 0.111167, 0.109864, 0.114359, 0.130511, 0.169797, 0.255532", \
-                  "0.146812, 0.136838, 0.132651, 0.130422, 0.133333, 0.146985, 0.18051, 0.255754", \
-                  "0.178533, 0.168475, 0.16375, 0.160163, 0.161023, 0.170358, 0.197492, 0.260199", \
-                  "0.223193, 0.213072, 0.207659, 0.202308, 0.200424, 0.204761, 0.22369, 0.271897", \
-                  "0.257344, 0.246874, 0.240889, 0.234438, 0.23007, 0.231585, 0.245108, 0.284065", \
-                  "0.285596, 0.275038, 0.268685, 0.261533, 0.255904, 0.254561, 0.264279, 0.296486", \
-                  "0.332449, 0.321443, 0.314544, 0.306313, 0.298049, 0.293814, 0.297708, 0.320535", \
-                  "0.371219, 0.360044, 0.352467, 0.343554, 0.33423, 0.326435, 0.327005, 0.342952");
+          values ("0.0942937, 0.0840815, 0.0807648, 0.0803953, 0.086864, 0.107416, 0.154676, 0.255613", \
+                  "0.125032, 0.115123, 0.111209, 0.109785, 0.11431, 0.13051, 0.169763, 0.255564", \
+                  "0.146771, 0.13723, 0.132725, 0.130444, 0.13332, 0.146578, 0.180468, 0.255936", \
+                  "0.178636, 0.168645, 0.163792, 0.160152, 0.160838, 0.170331, 0.197647, 0.260198", \
+                  "0.223271, 0.213393, 0.207693, 0.202291, 0.200003, 0.204767, 0.223813, 0.271819", \
+                  "0.257417, 0.247086, 0.240935, 0.234593, 0.230383, 0.231624, 0.245269, 0.284238", \
+                  "0.285664, 0.275416, 0.268778, 0.261495, 0.255509, 0.254611, 0.264338, 0.296484", \
+                  "0.332456, 0.321852, 0.314641, 0.30652, 0.298418, 0.293442, 0.297651, 0.320459", \
+                  "0.371203, 0.359801, 0.352555, 0.343595, 0.333829, 0.326504, 0.326681, 0.342913");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0410864, 0.0107717, -0.0136059, -0.046569, -0.069947, -0.0883251, -0.118267, -0.142027, -0.179683, -0.209691", \
-                  "0.0713407, 0.040645, 0.0164032, -0.016517, -0.0401272, -0.0587067, -0.0888921, -0.112843, -0.151625, -0.182441", \
-                  "0.0925857, 0.0615072, 0.0370668, 0.00382475, -0.0200896, -0.0388991, -0.0694357, -0.0936951, -0.133142, -0.164536", \
-                  "0.122067, 0.0904139, 0.0656248, 0.032025, 0.00737002, -0.0120136, -0.0429184, -0.0676371, -0.107914, -0.140152", \
-                  "0.161409, 0.129155, 0.103793, 0.0685196, 0.0439489, 0.023929, -0.00831288, -0.0337446, -0.0750503, -0.10831", \
-                  "0.189667, 0.156504, 0.13024, 0.0950803, 0.0690823, 0.0490367, 0.0163874, -0.00971517, -0.0516663, -0.085824", \
-                  "0.212025, 0.177721, 0.151869, 0.115714, 0.0896777, 0.068623, 0.035643, 0.00889942, -0.0341148, -0.0681659", \
-                  "0.246205, 0.211065, 0.184544, 0.147028, 0.120677, 0.0991935, 0.0648597, 0.0376306, -0.00625632, -0.0420138", \
-                  "0.272185, 0.236964, 0.209062, 0.171556, 0.144223, 0.121966, 0.0870593, 0.0593546, 0.0142464, -0.0216101");
+          values ("0.0410864, 0.0106915, -0.013693, -0.0462309, -0.0697384, -0.0882459, -0.11827, -0.141858, -0.179672, -0.209695", \
+                  "0.0715364, 0.0405425, 0.0166381, -0.0165809, -0.0396967, -0.0587724, -0.0886646, -0.113082, -0.151685, -0.182497", \
+                  "0.0925619, 0.0615033, 0.0370813, 0.00386237, -0.0199564, -0.0389501, -0.0692885, -0.0938218, -0.133154, -0.164695", \
+                  "0.122252, 0.0903973, 0.0656472, 0.0317383, 0.0075078, -0.0118976, -0.0427361, -0.0677696, -0.107921, -0.14028", \
+                  "0.161414, 0.128871, 0.103524, 0.0686688, 0.0437384, 0.0236332, -0.00814276, -0.033838, -0.0750012, -0.108373", \
+                  "0.189671, 0.156227, 0.13043, 0.0948505, 0.069369, 0.0488474, 0.0164269, -0.00982494, -0.0520767, -0.0856515", \
+                  "0.212027, 0.177871, 0.151623, 0.11544, 0.0896516, 0.0685495, 0.0356028, 0.00874114, -0.0338138, -0.0686077", \
+                  "0.246205, 0.211244, 0.18433, 0.14721, 0.12064, 0.0990074, 0.065051, 0.0374052, -0.00666854, -0.0416159", \
+                  "0.272125, 0.236776, 0.209197, 0.171316, 0.144233, 0.121925, 0.0873731, 0.0593499, 0.0145379, -0.0216238");
         }
       }
       timing () {
@@ -92,28 +92,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690412, -0.0622264, -0.0515705, -0.0352791, -0.0121964", \
-                  "-0.11993, -0.109742, -0.10493, -0.100041, -0.0937264, -0.0830705, -0.0667791, -0.0431964", \
-                  "-0.141687, -0.132124, -0.126687, -0.121799, -0.114984, -0.104828, -0.0885368, -0.0649541", \
-                  "-0.173871, -0.164058, -0.158371, -0.152483, -0.145668, -0.135512, -0.119721, -0.0966381", \
-                  "-0.219364, -0.209051, -0.202864, -0.195975, -0.188161, -0.178005, -0.162713, -0.13963", \
-                  "-0.253563, -0.243187, -0.236563, -0.228924, -0.220047, -0.209391, -0.194099, -0.171579", \
-                  "-0.281761, -0.271323, -0.264261, -0.255872, -0.246558, -0.235402, -0.22011, -0.197528", \
-                  "-0.328908, -0.317783, -0.310721, -0.301582, -0.290643, -0.278237, -0.262695, -0.240675", \
-                  "-0.368055, -0.356367, -0.348555, -0.338667, -0.327352, -0.313696, -0.297904, -0.275822");
+          values ("-0.0884297, -0.0781797, -0.0739297, -0.0690906, -0.0624543, -0.0518655, -0.0352541, -0.0121396", \
+                  "-0.11993, -0.109742, -0.10493, -0.100091, -0.0934543, -0.0833655, -0.0667541, -0.0431396", \
+                  "-0.141632, -0.132007, -0.127132, -0.121793, -0.115157, -0.105068, -0.0884563, -0.0653418", \
+                  "-0.174136, -0.164011, -0.158636, -0.152297, -0.145661, -0.135572, -0.11996, -0.0963459", \
+                  "-0.219102, -0.209039, -0.203102, -0.195763, -0.188127, -0.177538, -0.162427, -0.139812", \
+                  "-0.253438, -0.243188, -0.236688, -0.228849, -0.2199, -0.209373, -0.194262, -0.171648", \
+                  "-0.281774, -0.271336, -0.264274, -0.255935, -0.246298, -0.235209, -0.220098, -0.197484", \
+                  "-0.32882, -0.318008, -0.310633, -0.301481, -0.290532, -0.278193, -0.262894, -0.24053", \
+                  "-0.367866, -0.356491, -0.348366, -0.339027, -0.327391, -0.313802, -0.297691, -0.275576");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0338379, -0.00333789, 0.0204275, 0.0531425, 0.0771707, 0.0961988, 0.127463, 0.152728, 0.194008, 0.228288", \
-                  "-0.0648379, -0.0343379, -0.0100725, 0.0226425, 0.0463581, 0.0656988, 0.0966509, 0.122228, 0.163508, 0.197788", \
-                  "-0.0865994, -0.0555994, -0.031334, 0.00188095, 0.0255966, 0.0449373, 0.0764521, 0.101967, 0.143497, 0.178026", \
-                  "-0.116291, -0.0847912, -0.0600258, -0.0263108, -0.00234515, 0.0172455, 0.0490103, 0.0747751, 0.116617, 0.150834", \
-                  "-0.156289, -0.123789, -0.098524, -0.063809, -0.0387809, -0.0187527, 0.0135122, 0.039777, 0.0818065, 0.116836", \
-                  "-0.184249, -0.151249, -0.125733, -0.0902685, -0.0647092, -0.0441499, -0.01126, 0.0153798, 0.0580344, 0.093189", \
-                  "-0.206209, -0.172709, -0.146943, -0.110728, -0.08495, -0.064172, -0.0306572, -0.00364234, 0.0395123, 0.074917", \
-                  "-0.240878, -0.206566, -0.179737, -0.143085, -0.116213, -0.0949665, -0.0606391, -0.0328741, 0.011343, 0.0474352", \
-                  "-0.266547, -0.232047, -0.204782, -0.167067, -0.140039, -0.118011, -0.0831834, -0.0549809, -0.00970125, 0.0270784");
+          values ("-0.0338379, -0.00333789, 0.0207547, 0.053284, 0.0767852, 0.0962865, 0.127471, 0.152655, 0.193972, 0.228289", \
+                  "-0.0648379, -0.0343379, -0.0102453, 0.022784, 0.0462852, 0.0657865, 0.0966582, 0.122155, 0.163472, 0.197789", \
+                  "-0.0867353, -0.0552353, -0.0311427, 0.00188657, 0.0256378, 0.0453891, 0.076261, 0.101758, 0.143637, 0.177891", \
+                  "-0.116527, -0.0845273, -0.0604347, -0.0264054, -0.00240415, 0.0175971, 0.048969, 0.074966, 0.116533, 0.151099", \
+                  "-0.156075, -0.123575, -0.0984821, -0.0639528, -0.0388266, -0.0189503, 0.0134842, 0.0399187, 0.0820479, 0.116552", \
+                  "-0.184294, -0.151294, -0.125701, -0.0904219, -0.0646394, -0.0441069, -0.0114849, 0.0151996, 0.0580787, 0.0931453", \
+                  "-0.206513, -0.173013, -0.14692, -0.110891, -0.0850772, -0.0638884, -0.0307664, -0.00351946, 0.0396721, 0.0751137", \
+                  "-0.240614, -0.206364, -0.179771, -0.142992, -0.116366, -0.0949892, -0.0606173, -0.0331204, 0.0113211, 0.0473252", \
+                  "-0.266715, -0.231715, -0.204622, -0.167093, -0.139967, -0.11809, -0.0832182, -0.0547214, -0.00977985, 0.0269117");
         }
       }
     }

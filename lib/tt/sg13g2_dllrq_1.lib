@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -63,28 +63,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.0785756, 0.0444848, 0.0216838, -0.00912824, -0.0302057, -0.0462832, -0.0694965, -0.0857784, -0.10876, -0.124144", \
-                  "0.108299, 0.0746178, 0.0520408, 0.0214413, 0.000158395, -0.0156089, -0.0389683, -0.0554356, -0.0787797, -0.0942249", \
-                  "0.129521, 0.0957439, 0.0732337, 0.0427419, 0.0214473, 0.00558135, -0.0180705, -0.034787, -0.0585325, -0.0742759", \
-                  "0.159812, 0.126295, 0.103849, 0.0733847, 0.0520022, 0.0359674, 0.0118518, -0.00529965, -0.0297028, -0.0459518", \
-                  "0.203012, 0.169569, 0.147047, 0.116452, 0.0948106, 0.0784417, 0.0535865, 0.0355745, 0.010255, -0.00682317", \
-                  "0.236431, 0.202433, 0.179725, 0.148849, 0.127096, 0.110257, 0.0850477, 0.0664046, 0.0405782, 0.0225044", \
-                  "0.26395, 0.230235, 0.207363, 0.176181, 0.153977, 0.136866, 0.111131, 0.0920959, 0.0652102, 0.0471982", \
-                  "0.310027, 0.275953, 0.252712, 0.220843, 0.198319, 0.180762, 0.154452, 0.134518, 0.106397, 0.0870668", \
-                  "0.348327, 0.31417, 0.290681, 0.258055, 0.23511, 0.217154, 0.190221, 0.169884, 0.140884, 0.120558");
+          values ("0.0785756, 0.0445904, 0.0217805, -0.00928747, -0.0303924, -0.0464974, -0.0695261, -0.0859215, -0.108765, -0.124137", \
+                  "0.108327, 0.0748221, 0.0520123, 0.0213943, 0.00028935, -0.0158156, -0.0389746, -0.0555003, -0.0786441, -0.0943156", \
+                  "0.129359, 0.0957448, 0.073415, 0.042719, 0.021614, 0.00550903, -0.017983, -0.0348417, -0.0583864, -0.074335", \
+                  "0.159901, 0.126287, 0.103832, 0.0736165, 0.0521405, 0.0359095, 0.0119542, -0.00536775, -0.0295591, -0.0460437", \
+                  "0.20304, 0.169425, 0.146971, 0.116396, 0.0952431, 0.0783752, 0.0537146, 0.0356874, 0.0104089, -0.00689918", \
+                  "0.2364, 0.202442, 0.179736, 0.148848, 0.127428, 0.110593, 0.0849893, 0.0664299, 0.0402668, 0.0225356", \
+                  "0.26386, 0.230246, 0.207289, 0.176087, 0.153988, 0.136953, 0.111534, 0.0922309, 0.0656006, 0.046909", \
+                  "0.310031, 0.276105, 0.252869, 0.221034, 0.198711, 0.181097, 0.15424, 0.13454, 0.106413, 0.0872182", \
+                  "0.348119, 0.314116, 0.2906, 0.258132, 0.235079, 0.217253, 0.189986, 0.169988, 0.140719, 0.120557");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0902572, 0.0805273, 0.0782072, 0.0783232, 0.08474, 0.10753, 0.162905, 0.282998", \
-                  "0.120135, 0.110593, 0.107957, 0.107211, 0.111981, 0.130562, 0.178437, 0.283202", \
-                  "0.140854, 0.131348, 0.128346, 0.12694, 0.130498, 0.146579, 0.188849, 0.284505", \
-                  "0.169952, 0.15997, 0.156482, 0.154068, 0.155994, 0.168608, 0.204946, 0.289332", \
-                  "0.208094, 0.198583, 0.193898, 0.190214, 0.19009, 0.198778, 0.228066, 0.299772", \
-                  "0.235725, 0.225844, 0.221037, 0.216002, 0.214674, 0.220986, 0.245724, 0.309361", \
-                  "0.257455, 0.247003, 0.242256, 0.23655, 0.233925, 0.238061, 0.259849, 0.317916", \
-                  "0.291774, 0.280835, 0.275081, 0.268406, 0.264133, 0.265852, 0.283001, 0.333279", \
-                  "0.317646, 0.306261, 0.299947, 0.293181, 0.287185, 0.28694, 0.301049, 0.346038");
+          values ("0.0902572, 0.0805249, 0.0782023, 0.0782136, 0.0846209, 0.107488, 0.162863, 0.283239", \
+                  "0.120257, 0.110918, 0.108028, 0.107165, 0.111923, 0.130559, 0.178169, 0.283148", \
+                  "0.141212, 0.131537, 0.128441, 0.126992, 0.130415, 0.146333, 0.188846, 0.284392", \
+                  "0.169721, 0.160326, 0.15655, 0.15409, 0.155944, 0.168593, 0.205006, 0.289376", \
+                  "0.208176, 0.198269, 0.19398, 0.190216, 0.189927, 0.198779, 0.228148, 0.299637", \
+                  "0.235983, 0.225531, 0.221041, 0.216295, 0.21462, 0.220959, 0.245499, 0.309312", \
+                  "0.25789, 0.247298, 0.241953, 0.236633, 0.234034, 0.238081, 0.259779, 0.317791", \
+                  "0.291774, 0.280656, 0.275103, 0.268697, 0.26369, 0.265834, 0.282841, 0.333337", \
+                  "0.317643, 0.306175, 0.299817, 0.292846, 0.287241, 0.286522, 0.300688, 0.346394");
         }
       }
       timing () {
@@ -93,28 +93,28 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("-0.0685781, -0.0355781, -0.013832, 0.0163289, 0.0527671, 0.0756703, 0.0925734, 0.11713, 0.134686", \
-                  "-0.0995781, -0.0670781, -0.044832, -0.0151711, 0.0212671, 0.0444203, 0.0615734, 0.0858172, 0.103686", \
-                  "-0.12134, -0.0888397, -0.0665935, -0.0369326, 5.59473e-06, 0.0231587, 0.0403118, 0.0651805, 0.0824243", \
-                  "-0.152531, -0.120031, -0.0977853, -0.0681244, -0.0311862, -0.0072831, 0.01062, 0.0354262, 0.0532325", \
-                  "-0.197035, -0.164035, -0.141789, -0.111628, -0.0741902, -0.0494745, -0.0313839, -0.0055152, 0.0127285", \
-                  "-0.230497, -0.197559, -0.175375, -0.144652, -0.106464, -0.0811231, -0.0626575, -0.0360388, -0.0175451", \
-                  "-0.258958, -0.225458, -0.202711, -0.172051, -0.133112, -0.107584, -0.0883061, -0.0611874, -0.0421937", \
-                  "-0.30538, -0.271942, -0.248946, -0.217223, -0.177222, -0.151069, -0.131166, -0.10286, -0.0833033", \
-                  "-0.343802, -0.309802, -0.286556, -0.254395, -0.213957, -0.186804, -0.166651, -0.137407, -0.117038");
+          values ("-0.0685781, -0.0355781, -0.0134615, 0.0161537, 0.0524457, 0.0755919, 0.092738, 0.117128, 0.134517", \
+                  "-0.0995781, -0.0670781, -0.0449615, -0.0148463, 0.0214457, 0.0443419, 0.061238, 0.0858775, 0.103517", \
+                  "-0.121476, -0.0884756, -0.0668589, -0.0367437, -0.000451736, 0.0232569, 0.0403406, 0.0649801, 0.0826195", \
+                  "-0.152768, -0.119768, -0.0981509, -0.0680357, -0.0312437, -0.00734755, 0.0105486, 0.0354381, 0.0533275", \
+                  "-0.196982, -0.163982, -0.141866, -0.11175, -0.0739585, -0.0495623, -0.0311662, -0.00546425, 0.0126127", \
+                  "-0.230782, -0.197469, -0.175103, -0.144799, -0.106195, -0.0811742, -0.0624032, -0.0358262, -0.0173743", \
+                  "-0.258581, -0.225581, -0.202965, -0.171849, -0.133057, -0.107411, -0.0882652, -0.0612508, -0.0419863", \
+                  "-0.305115, -0.271865, -0.248749, -0.217133, -0.177341, -0.150883, -0.131299, -0.103035, -0.0832076", \
+                  "-0.343649, -0.310149, -0.286533, -0.254417, -0.213626, -0.186792, -0.166333, -0.137568, -0.117054");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("-0.083918, -0.074668, -0.071418, -0.0675141, -0.0631762, -0.0594835, -0.0591053, -0.0686614", \
-                  "-0.114418, -0.10548, -0.101918, -0.0980141, -0.0936762, -0.0904835, -0.0896053, -0.0991614", \
-                  "-0.135683, -0.126495, -0.122683, -0.11878, -0.114442, -0.110749, -0.110371, -0.119427", \
-                  "-0.164879, -0.155441, -0.151379, -0.146475, -0.142137, -0.138945, -0.138066, -0.147122", \
-                  "-0.203383, -0.193758, -0.188883, -0.183979, -0.178641, -0.174948, -0.17457, -0.183126", \
-                  "-0.23135, -0.221225, -0.2161, -0.210134, -0.204295, -0.200102, -0.199475, -0.208343", \
-                  "-0.253317, -0.242692, -0.237317, -0.230913, -0.224575, -0.219882, -0.219004, -0.22756", \
-                  "-0.287, -0.276125, -0.27025, -0.263096, -0.255696, -0.250004, -0.248625, -0.257181", \
-                  "-0.312684, -0.301684, -0.295184, -0.28728, -0.279442, -0.27275, -0.270871, -0.279428");
+          values ("-0.083918, -0.074668, -0.071418, -0.067298, -0.0632224, -0.0598334, -0.0589969, -0.0687453", \
+                  "-0.114418, -0.10548, -0.101918, -0.097798, -0.0937224, -0.0903334, -0.0894969, -0.0987453", \
+                  "-0.135511, -0.126636, -0.122511, -0.118391, -0.114315, -0.110926, -0.11059, -0.119338", \
+                  "-0.164616, -0.155491, -0.151116, -0.146496, -0.14242, -0.138531, -0.138195, -0.146943", \
+                  "-0.203671, -0.193733, -0.189171, -0.183551, -0.178475, -0.174586, -0.17425, -0.182998", \
+                  "-0.231288, -0.221289, -0.215976, -0.210169, -0.204281, -0.200204, -0.199305, -0.208366", \
+                  "-0.252906, -0.242843, -0.237406, -0.230786, -0.224711, -0.219822, -0.218985, -0.227733", \
+                  "-0.286902, -0.276339, -0.270152, -0.263032, -0.255644, -0.250005, -0.248668, -0.257167", \
+                  "-0.312898, -0.301648, -0.294898, -0.287278, -0.279203, -0.272814, -0.270977, -0.279226");
         }
       }
     }

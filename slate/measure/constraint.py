@@ -21,9 +21,21 @@ GROWTHS = 4  # a seeded bracket that missed doubles this many times before the w
 # An interpolated offset stays this far inside each end of the bracket, so
 # that a good estimate closes the bracket with its next transient.
 GUARD = 0.9 * RESOLUTION
+# An aimed step lands this share of the resolution past the estimated zero of
+# the margin, so that a pair of aimed steps around a good estimate closes the
+# bracket.
+AIM = 0.48
 # A push-out margin within this share of VDD of zero is off the rails, where
 # Q is still crossing at the time limit and the margin moves with the offset.
 USABLE = 0.35
+
+# The window after the last edge, in relaxed delays. A pass whose output is
+# still more than QUIET of VDD off its target in the last half of that window
+# runs again with the window STRETCH times longer, which is the 20 relaxed
+# delays of the pulse-width benches.
+SETTLE = 5
+STRETCH = 4
+QUIET = 0.02
 
 # An aborted transient runs again this many times at most, its stop time
 # moved by this much each time (tests/test_last_step.py).
@@ -36,7 +48,7 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
 STATE_NAMES = (
     "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside "
     "steps result kind doublings rdelay st lo hi cur offset lead back tr tc ca cb ra rb tedge tstop tlast "
-    "pass tlim tref grown slow known xa ma xb mb reach interp width xs margin"
+    "pass tlim tref grown slow known xa ma xb mb reach interp width xs margin stretch decided late side rs aimed ks stride shortest bottom railed"
 ).split()
 
 
@@ -187,11 +199,19 @@ def rule(bench):
     return "push-out" if push_out(bench) else "band"
 
 
-def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION, interpolate=False, expand=False):
+def slope_name(stored, index):
+    """Script scalar that keeps the margin slope of one state of the point whose value goes to stored."""
+    return f"k_{stored}_{_tag(index)}"
+
+
+def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOLUTION, interpolate=False, expand=False, stored="c_point", slope_from=None):
     """Control-script text of one stored state at one point.
 
     interpolate steps by the margins under a push-out rule (band rules always
-    bisect); expand grows a seeded bracket that missed instead of ending there.
+    bisect); expand grows a seeded bracket that missed instead of ending there,
+    and with both a seeded push-out search starts at its seed and aims at the
+    answer when slope_from names a point measured before it in the same script
+    whose margin slope is known.
     """
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
@@ -217,9 +237,16 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
             "bisect": 1 if bisect else 0,
             "interpolate": 1 if interpolate and push_out(bench) else 0,
             "expand": 1 if expand and bisect else 0,
+            "aim": 1 if interpolate and expand and bisect and push_out(bench) else 0,
+            "slope": slope_name(slope_from, index) if slope_from else "0",
+            "slope_out": slope_name(stored, index),
+            "aim_gap": spice_number(AIM * resolution),
             "guard": spice_number(GUARD),
             "usable": spice_number(USABLE * corner.vdd),
             "growths": GROWTHS,
+            "target_volts": spice_number(bench.target * vdd),
+            "quiet": spice_number(QUIET * vdd),
+            "stretch": STRETCH,
         },
     )
 
@@ -245,6 +272,7 @@ def relaxed_block(cell, corner, bench, slew1, slew2, tag):
             "margin": spice_number(MARGIN),
             "last_edge": "cb" if bench.latch else "rb",
             "delay_guess": spice_number(mpw.delay_guess(relaxed_slew(bench, slew1, slew2), corner.delay_scale)),
+            "settle": SETTLE,
             "rrelaxed": related,
             "new_volts": spice_number(bench.new * vdd),
             "band": spice_number(BAND * vdd),
@@ -279,6 +307,7 @@ class Seed:
     interpolate: bool = False
     expand: bool = False
     q_most: float = None
+    slope_from: str = None  # the point before it on the same line, whose margin slope aims the search
 
     @property
     def wide(self):
@@ -329,7 +358,10 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
     for tag in tags[1:]:
         results += [f"if result_{tag} gt {store}", f"  let {store} = result_{tag}", "end"]
     states = [
-        state_block(cell, corner, bench, state, index, bisect=not seed.check, resolution=seed.resolution, interpolate=seed.interpolate, expand=seed.expand and not seed.wide)
+        state_block(
+            cell, corner, bench, state, index, bisect=not seed.check, resolution=seed.resolution, interpolate=seed.interpolate,
+            expand=seed.expand and not seed.wide, stored=store, slope_from=seed.slope_from,
+        )
         for index, state in enumerate(bench.states)
     ]
     return render(
@@ -341,6 +373,7 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
             "tready": spice_number(ready(bench)),
             "margin": spice_number(MARGIN),
             "relaxed": f"relaxed_{relaxed_tag}",
+            "settle": SETTLE,
             "phase": phase,
             "seed": seed_lines,
             "counts": "\n".join(f"let count_{tag} = 0" for tag in tags),
@@ -360,6 +393,11 @@ def state_names(cell):
         tag = _tag(index)
         names += [f"{kind}_{tag}" for kind in ("count", "result", "kind", "steps", "delay", "grown")]
     return names
+
+
+def slope_names(bench, stored):
+    """The slope scalars of a point, to be declared with its stored value."""
+    return [slope_name(stored, index) for index in range(len(bench.states))]
 
 
 # reading the lines

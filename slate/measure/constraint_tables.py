@@ -1,5 +1,7 @@
 """Setup and hold tables of one session: seeds of the grid, committed tables, refinement and the session's setup and hold rounds."""
 
+import math
+
 from slate.errors import SlateError
 from slate.measure.constraint import BOUND, Q_LEAST, Seed, push_out
 from slate.session import same_slew
@@ -21,10 +23,12 @@ Q_MOST_BAND = 2e-12
 Q_MOST_PUSH_OUT = 2.5e-12
 
 # A midpoint is checked where the parabola through the nearest three index
-# values of its axis misses the line by this much or more, and always on the
-# first interval of an axis, where curvature grows towards the small slews
-# faster than the parabola of the next two intervals shows.
-CHECK_FROM = BOUND / 4
+# values of its axis misses the line by this much or more. On the first
+# interval of an axis curvature grows towards the small slews faster than the
+# parabola of the next two intervals shows, so there the lower CHECK_FIRST
+# holds (doc/constraints.rst gives the checks that chose both).
+CHECK_FROM = 0.4 * BOUND
+CHECK_FIRST = 0.12 * BOUND
 # An interval whose parabola misses by the bound at some value of the other
 # axis gets its midpoint row or column without checks.
 SPLIT_FROM = BOUND
@@ -37,28 +41,43 @@ def store(key, i, j, prefix="c"):
     return f"{prefix}_{key.lower()}_{i}_{j}"
 
 
+def slope_source(key, i, j, prefix="c"):
+    """The point whose margin slope aims grid point (i, j): the one above it, which has the same related slew, or in the first row the one to its left."""
+    if i > 0:
+        return store(key, i - 1, j, prefix)
+    if j > 0:
+        return store(key, i, j - 1, prefix)
+    return None
+
+
 def chain_seed(key, index_1, index_2, i, j, prefix="c"):
     """Seed of grid point (i, j) from the points measured before it in the same script, row by row.
 
     The first point is searched wide. A point next to one neighbour only is seeded
-    at that neighbour's value, one further along a line at the line's extension,
-    and an inner point at left + up - diagonal. q is half the step that the seed
-    assumes, at least the bracket of a seed at the same point.
+    at that neighbour's value, one further along a line at the line's extension
+    over the square root of the slew, and an inner point at left + up -
+    diagonal. q is half the step that the seed assumes, at least the bracket of
+    a seed at the same point.
     """
     if i == 0 and j == 0:
         return Seed()
+    source = slope_source(key, i, j, prefix)
     if i == 0 or j == 0:
         index = index_2 if i == 0 else index_1
         n = j if i == 0 else i
         previous = store(key, i, j - 1, prefix) if i == 0 else store(key, i - 1, j, prefix)
         if n == 1:
-            return Seed(previous, Q_FIRST_STEP)
+            return Seed(previous, Q_FIRST_STEP, slope_from=source)
         before = store(key, i, j - 2, prefix) if i == 0 else store(key, i - 2, j, prefix)
-        ratio = (index[n] - index[n - 1]) / (index[n - 1] - index[n - 2])
+        # The constraint tables bend over the slew, and a line through the
+        # square roots of the slews extends them three to four times closer
+        # than one through the slews (doc/constraints.rst).
+        roots = [math.sqrt(x) for x in index[n - 2 : n + 1]]
+        ratio = (roots[2] - roots[1]) / (roots[1] - roots[0])
         step = f"({previous} - {before}) * {ratio:.6e}"
-        return Seed(f"{previous} + {step}", f"0.5 * abs({step})")
+        return Seed(f"{previous} + {step}", f"0.5 * abs({step})", slope_from=source)
     left, up, diagonal = store(key, i, j - 1, prefix), store(key, i - 1, j, prefix), store(key, i - 1, j - 1, prefix)
-    return Seed(f"{left} + {up} - {diagonal}", f"0.25 * (abs({up} - {diagonal}) + abs({left} - {diagonal}))")
+    return Seed(f"{left} + {up} - {diagonal}", f"0.25 * (abs({up} - {diagonal}) + abs({left} - {diagonal}))", slope_from=source)
 
 
 def new_search(seed, bench):
@@ -66,7 +85,7 @@ def new_search(seed, bench):
     if seed.wide:
         return Seed(interpolate=True)
     cap = Q_MOST_PUSH_OUT if push_out(bench) else Q_MOST_BAND
-    return Seed(seed.value, seed.q, interpolate=True, expand=True, q_most=cap)
+    return Seed(seed.value, seed.q, interpolate=True, expand=True, q_most=cap, slope_from=seed.slope_from)
 
 
 def parabola_miss(index, values, interval):
@@ -144,9 +163,9 @@ class Refinement:
     its axis as a whole row or column, at most max_additions per axis.
 
     Given the table's values, a midpoint is checked only where the
-    parabola of its neighbours could miss half the bound (CHECK_FROM, and always
-    on an axis's first interval), and an interval whose parabola misses by the
-    bound is split without checks (SPLIT_FROM).
+    parabola of its neighbours could miss half the bound (CHECK_FROM, and
+    CHECK_FIRST on an axis's first interval), and an interval whose parabola
+    misses by the bound is split without checks (SPLIT_FROM).
     """
 
     def __init__(self, index_1, index_2, max_additions):
@@ -187,7 +206,7 @@ class Refinement:
                         continue
                 for v in open_values:
                     miss = predicted.get(v)
-                    if miss is not None and number > 0 and miss < CHECK_FROM:
+                    if miss is not None and miss < (CHECK_FROM if number > 0 else CHECK_FIRST):
                         self.done.add((axis, low, high, v))
                         self.skipped += 1
                         continue
@@ -263,7 +282,7 @@ def added_points(added, benches, refiners):
             previous = (key, before[-1], x2) if before else None
         if previous in stores:
             name, guess = stores[previous]
-            seed = Seed(f"({value:.6e}) + {name} - ({guess:.6e})", Q_LEAST)
+            seed = Seed(f"({value:.6e}) + {name} - ({guess:.6e})", Q_LEAST, slope_from=name)
         else:
             seed = added_seed(value)
         points.append((benches[key], x1, x2, new_search(seed, benches[key]), f"c_add_{number}"))
@@ -344,7 +363,7 @@ class Rounds:
             for i, x1 in enumerate(index_1):
                 for j, x2 in enumerate(index_2):
                     if values is not None:
-                        seed = new_search(Seed(values[i][j]), bench)
+                        seed = new_search(Seed(values[i][j], slope_from=slope_source(key, i, j)), bench)
                     elif search == "seeded":
                         seed = new_search(chain_seed(key, index_1, index_2, i, j), bench)
                     else:

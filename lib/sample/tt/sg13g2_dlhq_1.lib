@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T03:05:59Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T10:40:13Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -62,10 +62,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.0410864, -0.0136059, -0.0883251, -0.209691", \
-                  "0.0925857, 0.0370668, -0.0388991, -0.164536", \
-                  "0.161409, 0.103793, 0.023929, -0.10831", \
-                  "0.272185, 0.209062, 0.121966, -0.0216101");
+          values ("0.0410864, -0.013693, -0.0882459, -0.209695", \
+                  "0.0925619, 0.0370813, -0.0389501, -0.164695", \
+                  "0.161414, 0.103524, 0.0236332, -0.108373", \
+                  "0.272125, 0.209197, 0.121925, -0.0216238");
         }
       }
       timing () {
@@ -74,10 +74,10 @@ library (slate_sg13g2_tt) {
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0338379, 0.0204275, 0.0961988, 0.228288", \
-                  "-0.0865994, -0.031334, 0.0449373, 0.178026", \
-                  "-0.156289, -0.098524, -0.0187527, 0.116836", \
-                  "-0.266547, -0.204782, -0.118011, 0.0270784");
+          values ("-0.0338379, 0.0207547, 0.0962865, 0.228289", \
+                  "-0.0867353, -0.0311427, 0.0453891, 0.177891", \
+                  "-0.156075, -0.0984821, -0.0189503, 0.116552", \
+                  "-0.266715, -0.204622, -0.11809, 0.0269117");
         }
       }
     }

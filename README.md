@@ -32,7 +32,7 @@ The library holds the six cells of the specification at five corners, with every
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
 | sg13g2_slgcp_1 | integrated clock gate | CLK high and low | none yet |
 
-Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, a latch hold by bisection. In run lib/tt 2026-12-21T03:05:59Z a seeded search took 4.5 to 5.3 transients on average per cell, against 8.6 to 8.7 in run lib/tt 2026-12-20T21:14:31Z (`reports/characterize_lib_tt.md`).
+Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, aimed from the seed by the margin slope of the neighbouring point, and a latch hold by bisection. Each transient stops five relaxed delays after its last edge, and a pass whose output still moves late in that window is judged again under 20. In run lib/tt 2026-12-21T10:40:13Z a seeded search took 3.5 to 4.6 transients on average per cell, against 4.5 to 5.3 in run lib/tt 2026-12-21T03:05:59Z (`reports/characterize_lib_tt.md`, `doc/constraints.rst`).
 
 | corner | models (cornerMOSlv.lib) | VDD (V) | temperature (C) | library | shipped library compared |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Each corner's fragments are in `lib/CORNER/`. Units, thresholds and slew derate 
 
 Everything else the specification asks for stands in `signoff/pending`. How a width is found is in `doc/method.rst`, how a setup or hold is found in `doc/constraints.rst`, and the review of the plan in `doc/design_review.rst`.
 
-`python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 in the CI run at 2d0aea6 against 1134 in the unseen check of run lib/tt 2026-12-19T23:41:45Z). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen`, `searches` and `constraint-searches` to some sessions, and `write --corners` and `install --corners` to some corners. These run one session per core that the process may use (so `taskset -c 0,1` gives two), or `--jobs N`.
+`python -m slate summary --config configs/lib.toml` writes `reports/characterize_lib_CORNER.md`, with the cost of every session, each table beside the shipped one, the slew from which a table is edge-limited, and the largest relaxed delay over the seeded window's delay guess. `python -m slate unseen --config configs/lib.toml` searches every unseen point of the full library and writes its worst error per table to `reports/unseen_lib_CORNER.md`; the check that CI runs on the sample only brackets each point at its bound, which took 47% fewer transients on the same tables at tt (596 in the CI run at 2d0aea6 against 1134 in the unseen check of run lib/tt 2026-12-19T23:41:45Z). `python -m slate corners --config configs/lib.toml` writes `reports/corners.md` and `reports/corners.csv`, every table at 0.005 and 0.0186 ns at each corner with its ratio to tt. `python -m slate jobs --config configs/lib.toml` prints one command line per session, for a batch system that runs them on several machines; each session writes only its own results file, and `write` merges them. `--cells` and `--corners` narrow `characterize`, `unseen`, `searches` and `constraint-searches` to some sessions, and `write --corners`, `install --corners` and `sample-lib --corners` to some corners (`sample-lib --corners tt` replaces only the tt files of `lib/sample/`, so a run of one corner leaves the others' sample files as they were). These run one session per core that the process may use (so `taskset -c 0,1` gives two), or `--jobs N`.
 
 The other targets are mostly for CI:
 

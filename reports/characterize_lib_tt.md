@@ -36,44 +36,47 @@ that set the window of its relaxed run.
 
 | cell | table | rule | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | per seeded search | points that fell back | delay over guess |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D setup_rising rise to CLK | push-out | 10 x 11 | 120.6 | 112.5 | +8.2 ps (+7%) | 4.7 | 4.6 | 0 | 0.66 |
-| sg13g2_dfrbp_1 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.2 | 114.9 | +4.3 ps (+4%) | 4.6 | 4.5 | 0 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.9 | -56.2 | +14.3 ps (+26%) | 4.4 | 4.3 | 0 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising fall to CLK | push-out | 10 x 8 | -20.7 | -31.8 | +11.1 ps (+35%) | 4.8 | 4.7 | 0 | 0.66 |
-| sg13g2_dfrbp_2 | D setup_rising rise to CLK | push-out | 10 x 10 | 116.9 | 110.0 | +6.9 ps (+6%) | 4.7 | 4.6 | 0 | 0.74 |
-| sg13g2_dfrbp_2 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.3 | 114.9 | +4.3 ps (+4%) | 4.6 | 4.5 | 0 | 0.67 |
-| sg13g2_dfrbp_2 | D hold_rising rise to CLK | push-out | 10 x 11 | -41.6 | -56.2 | +14.6 ps (+26%) | 4.4 | 4.4 | 0 | 0.67 |
-| sg13g2_dfrbp_2 | D hold_rising fall to CLK | push-out | 10 x 8 | -22.8 | -31.8 | +9.0 ps (+28%) | 4.8 | 4.7 | 0 | 0.74 |
-| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | push-out | 9 x 10 | 78.6 | 80.7 | -2.1 ps (-3%) | 4.8 | 4.7 | 0 | 0.61 |
-| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | push-out | 9 x 8 | 90.3 | 92.9 | -2.7 ps (-3%) | 4.7 | 4.6 | 0 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | band | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 6.0 | 6.0 | 0 | 0.55 |
-| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | band | 9 x 8 | -83.9 | -83.1 | -0.8 ps (-1%) | 5.7 | 5.6 | 0 | 0.61 |
-| sg13g2_dlhq_1 | D setup_falling rise to GATE | push-out | 9 x 8 | 94.3 | 102.7 | -8.4 ps (-8%) | 4.7 | 4.6 | 0 | 0.58 |
-| sg13g2_dlhq_1 | D setup_falling fall to GATE | push-out | 9 x 10 | 41.1 | 46.5 | -5.4 ps (-12%) | 5.0 | 4.9 | 0 | 0.52 |
-| sg13g2_dlhq_1 | D hold_falling rise to GATE | band | 9 x 8 | -88.4 | -95.4 | +6.9 ps (+7%) | 5.7 | 5.6 | 0 | 0.52 |
-| sg13g2_dlhq_1 | D hold_falling fall to GATE | band | 9 x 10 | -33.8 | -36.7 | +2.8 ps (+8%) | 5.9 | 5.9 | 0 | 0.58 |
+| sg13g2_dfrbp_1 | D setup_rising rise to CLK | push-out | 10 x 11 | 120.6 | 112.5 | +8.2 ps (+7%) | 3.9 | 3.9 | 0 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.2 | 114.9 | +4.3 ps (+4%) | 3.4 | 3.3 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.9 | -56.2 | +14.3 ps (+26%) | 3.3 | 3.3 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising fall to CLK | push-out | 10 x 8 | -20.7 | -31.8 | +11.1 ps (+35%) | 3.7 | 3.6 | 0 | 0.66 |
+| sg13g2_dfrbp_2 | D setup_rising rise to CLK | push-out | 10 x 10 | 116.9 | 110.0 | +6.9 ps (+6%) | 4.0 | 3.9 | 0 | 0.74 |
+| sg13g2_dfrbp_2 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.3 | 114.9 | +4.3 ps (+4%) | 3.4 | 3.3 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.6 | -56.2 | +14.6 ps (+26%) | 3.4 | 3.3 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising fall to CLK | push-out | 10 x 8 | -22.8 | -31.8 | +9.0 ps (+28%) | 3.7 | 3.6 | 0 | 0.74 |
+| sg13g2_dllrq_1 | D setup_rising rise to GATE_N | push-out | 9 x 10 | 78.6 | 80.7 | -2.1 ps (-3%) | 3.6 | 3.5 | 0 | 0.61 |
+| sg13g2_dllrq_1 | D setup_rising fall to GATE_N | push-out | 9 x 8 | 90.3 | 92.9 | -2.7 ps (-3%) | 3.9 | 3.9 | 0 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising rise to GATE_N | band | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 5.6 | 5.5 | 0 | 0.55 |
+| sg13g2_dllrq_1 | D hold_rising fall to GATE_N | band | 9 x 8 | -83.9 | -83.1 | -0.8 ps (-1%) | 5.5 | 5.4 | 0 | 0.61 |
+| sg13g2_dlhq_1 | D setup_falling rise to GATE | push-out | 9 x 8 | 94.3 | 102.7 | -8.4 ps (-8%) | 3.8 | 3.8 | 0 | 0.58 |
+| sg13g2_dlhq_1 | D setup_falling fall to GATE | push-out | 9 x 10 | 41.1 | 46.5 | -5.4 ps (-12%) | 3.9 | 3.8 | 0 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling rise to GATE | band | 9 x 8 | -88.4 | -95.4 | +6.9 ps (+7%) | 5.4 | 5.3 | 0 | 0.52 |
+| sg13g2_dlhq_1 | D hold_falling fall to GATE | band | 9 x 10 | -33.8 | -36.7 | +2.8 ps (+8%) | 5.5 | 5.4 | 0 | 0.58 |
 
 | cell | rule | seeded searches | transients per seeded search |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | push-out | 406 | 4.53 |
-| sg13g2_dfrbp_2 | push-out | 396 | 4.54 |
-| sg13g2_dllrq_1 | push-out | 160 | 4.67 |
-| sg13g2_dllrq_1 | band | 151 | 5.81 |
-| sg13g2_dlhq_1 | push-out | 160 | 4.78 |
-| sg13g2_dlhq_1 | band | 160 | 5.76 |
-| sg13g2_dfrbp_1 | both | 406 | 4.53 |
-| sg13g2_dfrbp_2 | both | 396 | 4.54 |
-| sg13g2_dllrq_1 | both | 311 | 5.23 |
-| sg13g2_dlhq_1 | both | 320 | 5.27 |
+| sg13g2_dfrbp_1 | push-out | 406 | 3.51 |
+| sg13g2_dfrbp_2 | push-out | 396 | 3.52 |
+| sg13g2_dllrq_1 | push-out | 160 | 3.66 |
+| sg13g2_dllrq_1 | band | 151 | 5.47 |
+| sg13g2_dlhq_1 | push-out | 160 | 3.80 |
+| sg13g2_dlhq_1 | band | 160 | 5.38 |
+| sg13g2_dfrbp_1 | both | 406 | 3.51 |
+| sg13g2_dfrbp_2 | both | 396 | 3.52 |
+| sg13g2_dllrq_1 | both | 311 | 4.54 |
+| sg13g2_dlhq_1 | both | 320 | 4.59 |
 
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | core-seconds per transient | largest resident size (MB) |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-21T03:05:59Z | 10 | 3168 | 7 | 3636.3 | 1.15 | 110 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-21T03:05:59Z | 10 | 3123 | 7 | 3818.7 | 1.22 | 110 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-21T03:05:59Z | 8 | 2758 | 8 | 1975.6 | 0.72 | 110 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-21T03:05:59Z | 10 | 2687 | 5 | 1788.7 | 0.67 | 110 |
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T03:05:59Z | 5 | 737 | 13 | 959.2 | 1.30 | 94 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-21T03:05:59Z | 6 | 272 | 9 | 165.1 | 0.61 | 89 |
+A setup or hold pass whose output still moved in the last half of its window of five relaxed delays
+is judged again under a window of 20; the unsettled column counts those.
+
+| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/tt 2026-12-21T10:40:13Z | 10 | 2300 | 7 | 0 | 2109.0 | 0.92 | 120 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-21T10:40:13Z | 10 | 2269 | 7 | 0 | 2155.1 | 0.95 | 120 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-21T10:40:13Z | 8 | 2184 | 8 | 0 | 1390.0 | 0.64 | 120 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-21T10:40:13Z | 10 | 2126 | 5 | 0 | 1229.5 | 0.58 | 113 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T10:40:13Z | 5 | 737 | 13 | 0 | 1256.6 | 1.71 | 113 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-21T10:40:13Z | 6 | 272 | 9 | 0 | 167.9 | 0.62 | 97 |
