@@ -131,20 +131,32 @@ while st ne 9
   if rb gt tedge
     let tedge = rb
   end
+* The window runs from the later of the two 50% crossings, where the output
+* starts to answer, and ends at least one relaxed delay after both ramps have
+* reached the rail.
+  let tmid = tc
+  if tr gt tmid
+    let tmid = tr
+  end
 * The breakpoint before tstop keeps ngspice 45 from a last step of a few ulps,
 * but the same abort still comes at that breakpoint about once in 3000
 * transients, so an aborted transient runs again with tstop moved and its
 * trace is never judged.
 * A pass whose output still moves in the last half of its window is run again
-* with the window stretched, and only that run is judged, so a slow recovery
-* after the short window is never written as a pass.
+* with the window stretched, and only that run is judged. A fail needs no
+* rerun, because a push-out fail is decided by the delay and a keep-rule fail
+* by a band exit, both inside the short window.
   let stretch = 1
   let decided = 0
   while decided lt 0.5
     let tries = 0
     let settled = 0
     while settled lt 0.5
-      let tstop = tedge + stretch * window + tries * {{retry_shift}}
+      let tstop = tmid + stretch * window
+      if tstop lt tedge + delay
+        let tstop = tedge + delay
+      end
+      let tstop = tstop + tries * {{retry_shift}}
       let tlast = tstop - {{last_step}}
       alter @{{csource}}[pwl] = [ {{cprefix}} $&ca {{cold}} $&cb {{cnew}} $&tlast {{cnew}} ]
       alter @{{rsource}}[pwl] = [ {{rprefix}} $&ra {{ridle}} $&rb {{ractive}} $&tlast {{ractive}} ]
@@ -170,7 +182,7 @@ while st ne 9
     let after = time ge tready
     meas tran qstart find v({{judged}}) at=$&tready
 {{judge}}
-    let tail = time ge (tedge + stretch * window / 2)
+    let tail = time ge (tstop - stretch * window / 2)
     let late = vecmax(abs(vq - {{target_volts}}) * tail)
     let decided = 1
     if pass gt 0.5

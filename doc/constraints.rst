@@ -65,9 +65,27 @@ benches. Prepare edges end by 1 ns, and every judged edge starts after that, or
 The relaxed delay of a flip-flop is CLK to Q with D changed in 18.6 ps, 0.2 ns
 plus both half ramps ahead of the edge, and that of a latch is D to Q with the
 latch held open. Each is one transient per slew and direction in each round, run before
-the points that use it, and the window of every later transient is five times
-that delay after the last edge (``constraint.SETTLE``). The relaxed run itself
-stops five delay guesses after its last edge.
+the points that use it. Every later transient stops five times that delay
+after the later of its two 50% crossings (``constraint.SETTLE``), where the
+output starts to answer, and at least one relaxed delay after both ramps
+have reached their rails. The relaxed run itself stops five delay guesses
+after the end of its later ramp.
+
+The window was first counted from the end of the later ramp. At the slowest
+transition (2.5074 ns, a full ramp of 4.18 ns) that added 2.09 ns of quiet
+simulation to every transient after the output had already answered, and
+under the 5 ps step a transient costs in proportion to its length. From the
+crossing, a transient at (0.0186, 0.0186) ns is as long as before and one
+with a 2.5074 ns ramp is up to 2.09 ns shorter. Over the setup and hold
+transients of run lib/tt 2026-12-21T13:27:57Z that made the simulated time
+17% shorter for the flip-flops and 11% for the latches, whose benches open
+the latch 3 ns ahead. Both anchors were run side by side on one core each,
+on the sg13g2_dfrbp_1 D_setup_rise and D_hold_fall tables at every other
+index value (50 points, 208 transients, seeded with the written values). They
+found the same 50 offsets, with 165,080 time points against 196,521 and
+190.5 core-seconds against 210.5, 9.5% less (scratch runs, not kept). The
+four D tables of every cell in that run equal those of the run before,
+which counted the window from the ramp end, value for value.
 
 Under the 5 ps step a transient costs in proportion to its length, and the
 window was three quarters of it at the first slews when it was 20 relaxed
@@ -274,59 +292,74 @@ committed tables to 5 ps.
 Results at tt
 -------------
 
-Run lib/tt 2026-12-21T10:40:13Z measured the D tables of sg13g2_dfrbp_1,
-sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the short window, the
-aimed search, the square-root extension of the first row and column and the
-check thresholds above, on six cores (``taskset -c 2-7``). Characterising at
-tt took 36 min 3 s of wall time (10:40:11 to 11:16:14 UTC), the summary and
-the unseen check 12 min 54 s more, and write, install and ``sample-lib
---corners tt`` 34 s, 49 min 31 s in all. Every table came out the same size as
-in the run before, and all but one (sg13g2_dfrbp_2 D_hold_rise, refined at
-another index value) on the same index values, where every value moved by at
-most 0.47 ps. The worst unseen point of a setup or hold table is within
-2.95 ps of its interpolated value (sg13g2_dfrbp_2 hold_rising
-rise_constraint), against the bound of 5 ps (``reports/unseen_lib_tt.md``).
-The pulse-width tables and pin capacitances came out equal to those of the
-run before.
+Run lib/tt 2026-12-21T13:27:57Z measured the D tables of sg13g2_dfrbp_1,
+sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the aimed search, the
+square-root extension of the first row and column, the check thresholds
+above, and the window counted from the later crossing. Its six sessions ran
+on eight cores (``characterize --corners tt``) and took 37 min 49 s of wall
+time (13:27:55 to 14:05:44 UTC). The summary of all five corners and the
+unseen check at tt followed until 14:18:08, the unseen check on six cores,
+and write, install, ``sample-lib --corners tt`` and ``corners`` took 29 s
+more, about 50 minutes in all. Every D table came out the
+same, index for index and value for value, as in the ``make lib`` run that
+started at 2026-12-21T12:24:53Z and in run lib/tt 2026-12-21T10:40:13Z, both
+of which counted the window from the ramp end. The worst unseen point of a
+setup or hold table is within 2.95 ps of its interpolated value
+(sg13g2_dfrbp_2 hold_rising rise_constraint), against the bound of 5 ps
+(``reports/unseen_lib_tt.md``), as in the runs before.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - session transients
-     - core-seconds
+     - core-seconds, this run
+     - core-seconds, ``make lib`` run
+     - core-seconds, run 10:40:13Z
      - transients per seeded search
      - table sizes (index_1 x index_2)
    * - sg13g2_dfrbp_1
-     - 2300 (3168 before)
-     - 2109.0 (3636.3 before)
-     - 3.51 (4.53 before)
+     - 2310 (2300 before)
+     - 2118.6
+     - 2068.9
+     - 2109.0
+     - 3.51
      - 10 x 11, 11 x 10, 11 x 10, 10 x 8
    * - sg13g2_dfrbp_2
-     - 2269 (3123 before)
-     - 2155.1 (3818.7 before)
-     - 3.52 (4.54 before)
+     - 2280 (2269 before)
+     - 2119.9
+     - 2105.4
+     - 2155.1
+     - 3.52
      - 10 x 10, 11 x 10, 10 x 11, 10 x 8
    * - sg13g2_dllrq_1
-     - 2184 (2758 before)
-     - 1390.0 (1975.6 before)
-     - 4.54 (5.23 before)
+     - 2191 (2184 before)
+     - 1459.7
+     - 1455.7
+     - 1390.0
+     - 4.54
      - 9 x 10, 9 x 8, 9 x 9, 9 x 8
    * - sg13g2_dlhq_1
-     - 2126 (2687 before)
-     - 1229.5 (1788.7 before)
-     - 4.59 (5.27 before)
+     - 2129 (2126 before)
+     - 1296.4
+     - 1269.1
+     - 1229.5
+     - 4.59
      - 9 x 8, 9 x 10, 9 x 8, 9 x 10
 
-The figures before are those of run lib/tt 2026-12-21T03:05:59Z. A seeded
-search under a push-out rule took 3.51 to 3.80 transients, against 4.53 to
-4.78, and one under a band rule 5.38 and 5.47, against 5.76 and 5.81
-(``reports/characterize_lib_tt.md``). No pass of the run needed the long
-window. The machine ran slower per transient than in the run before, because
-the sg13g2_sdfbbp_1 session, which measures the same 737 pulse-width
-transients in both runs, took 1256.6 core-seconds against 959.2. The
+The searches are those of run lib/tt 2026-12-21T10:40:13Z, point for point.
+A seeded search under a push-out rule took 3.51 to 3.80 transients, and one
+under a band rule 5.38 and 5.47 (``reports/characterize_lib_tt.md``). The
+few more transients of each session are pulse-width verdicts judged again
+under the long window. The core-seconds did not fall with the shorter
+transients, because the machine ran slower per transient from run to run.
+The sg13g2_sdfbbp_1 session, which measures pulse widths only and ran the
+same 750 transients in the last two runs, took 937.4 core-seconds in this
+run against 855.5 in the ``make lib`` run. The side-by-side comparison
+above, on one machine at one time, puts the saving of the window from the
+crossing at 9.5% of a flip-flop's setup and hold core-seconds. The
 sg13g2_dfrbp_1 session stays above the plan's first step of 2000
-core-seconds (``signoff/pending``, ``method:session_cost``).
+core-seconds in both runs (``signoff/pending``, ``method:session_cost``).
 
 In one run over the 7 x 7 grid of sg13g2_dfrbp_1 and sg13g2_dlhq_1
 (``reports/constraint_searches_lib_tt.md``, run lib/tt 2026-12-21T03:05:57Z,

@@ -1037,6 +1037,135 @@ and RT-1 record what this slice measured itself.
        the same 737 transients in both runs, took 1256.6 core-seconds against
        959.2. About 530 core-seconds of the sg13g2_dfrbp_1 session are its
        pulse widths, whose benches keep a window of 20 relaxed delays and are
-       the next place to cut.
+       the next place to cut. The next slice shortened that window (PW-1 to
+       PW-6) and counted the setup and hold window from the crossing (PW-7).
+       The session then took 2068.9 core-seconds in the ``make lib`` run of
+       2026-12-21T12:24:53Z and 2118.6 in run lib/tt 2026-12-21T13:27:57Z,
+       still over 2000 in both. From run to run the same work cost up to 10%
+       more or less (the sg13g2_sdfbbp_1 control took 855.5 and 937.4
+       core-seconds), which is as large as each cut.
      - ``reports/characterize_lib_tt.md``; ``signoff/pending``
        (``method:session_cost``)
+
+Review of the short pulse-width window
+--------------------------------------
+
+The pulse-width benches now stop five relaxed delays after the pulse, as the
+setup and hold benches do, to bring the sg13g2_dfrbp_1 session at tt under
+2000 core-seconds (CS-1). A verdict whose output still moves late is judged
+again under 20 delays. That holds for a pass more than 2% of VDD off its
+level in the last half of the window, and for a fail that no band exit has
+decided while its output moves by more than 2% of VDD there. The change was
+reviewed once, by one reviewer with the project's code in its working tree.
+It ran about 230 transients of its own at widths within 0.3 ps of the
+committed widths of every cell at tt and ss, and two grid rounds in a copy of
+the tree. It reviewed the version that did not yet judge a moving fail again.
+It did not run the test suite, the ff, sf and fs corners, or slews above
+0.0186 ns. The same slice then counted the setup and hold window from the
+later of the two 50% crossings instead of the end of the later ramp (row
+PW-7). No reviewer has read that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - PW-1
+     - A fail under five delays passed under 20. The sg13g2_dfrbp_1 CLK low
+       fall at 0.005 ns failed at 127.84 ps with Q still 38 mV below its
+       start at the end of the short window, so the written width came out
+       0.12 ps wider and the next point, seeded from it, 0.08 ps narrower
+       (scratch run mpwx/tt 2026-12-21T11:52:48Z, against the same session
+       under 20 delays in a copy of the tree, neither kept).
+     - serious
+     - A fail with no band exit whose output moves by more than 2% of VDD
+       in the last half of the window runs again under 20. With it the 29
+       written widths of sg13g2_dfrbp_1 and the 40 of sg13g2_sdfbbp_1 at tt
+       equal those under 20 delays (scratch run mpwy/tt
+       2026-12-21T12:04:23Z, not kept).
+     - ``tests/test_mpw.py`` (a moving fail just past and just within 2%,
+       one decided by a band exit, one already stretched);
+       ``tests/test_mpw_window.py``
+   * - PW-2
+     - A fail whose output is still flat at its old level when the short
+       window ends can switch before 20 delays. The reviewer found it at
+       sg13g2_dfrbp_2 CLK high rise at ss and 0.0186 ns, 0.10 and 0.11 ps
+       under the written width (Q rose 1.81 and 2.39 ns after the pulse,
+       the window was 1.708 ns), and at sg13g2_dfrbp_1 CLK low fall there,
+       0.095 ps under it (Q moved 2.5 mV before the window ended).
+     - minor
+     - Not fixed. Such a fail looks settled unless the latch's internal node
+       is judged. It can only make the written width wider, by one
+       bisection step at most (0.25 ps), and the reviewer saw at most
+       0.05 ps. The first transient of a seeded state runs under five
+       guessed delays, which are longer than the relaxed delay, and every
+       case above passed under that window. In the ``make lib`` run that
+       started at 2026-12-21T12:24:53Z, with the short window, every written
+       pulse width of the 30 sessions at the five corners came out equal to
+       the one committed before, which the 20-delay window had measured.
+     - that run against the committed library (``git diff lib/`` showed
+       only the run names in the file headers)
+   * - PW-3
+     - A pass under five delays failed under 20: sg13g2_sdfbbp_1 RESET_B
+       low, state clk_high, at tt and 0.005 ns, 129.577 ps. Its late
+       excursion was 16.5 mV, under the 24 mV quiet level, and Q left the
+       band 0.97 ns after the pulse, past the 0.934 ns window.
+     - minor
+     - Not fixed. The widths where this happens lie within 1 fs (129.5765 ps
+       fails under both windows, 129.5775 ps passes under both), and this
+       state does not set the table there (clk_low's 147.0 ps is written).
+       A confirmation of each written width under the long window would cost
+       two long transients per state.
+     - reviewer's own testbenches, not kept
+   * - PW-4
+     - A stretch of 1 would run an unsettled verdict again under the same
+       window until the session's cap stopped it, in both scripts.
+     - minor
+     - Rendering refuses a stretch that is not above 1, a window that is
+       not a positive number, and a quiet level that is negative or not a
+       number (0 reruns every pass).
+     - ``tests/test_mpw.py`` (stretch 1 and just above it, a window of 0, a
+       quiet level of 0 and just under it, a garbled one)
+   * - PW-5
+     - An aborted transient followed by the retry line of an unsettled
+       verdict passed the session's log check, as if that line were the
+       abort's own retry.
+     - minor
+     - Only a retry line without the unsettled reason excuses an abort. The
+       verdict was judged on a whole run in any case.
+     - ``tests/test_last_step.py`` (an abort before an unsettled retry of
+       each kind is fatal)
+   * - PW-6
+     - The rerun is not priced in a point's count or in the round's cap.
+     - minor
+     - None. The fallback share of the cap holds it. The reviewer found at
+       most 26 of 100 used in any round of the scratch runs, and a round of
+       one sg13g2_dllrq_1 RESET_B point at ss that fell back would use 19 of
+       25, which runs out only with 9 unsettled passes in one wide search
+       (at most 4 were seen). In the ``make lib`` run above the reruns
+       were 285 of 19,328 transients, from 0.14% of a session
+       (sg13g2_dlhq_1 at tt) to 7.7% (sg13g2_dllrq_1 at ss, 21 of 272), and
+       no round reached its cap.
+     - ``reports/characterize_lib_tt.md`` (unsettled column)
+   * - PW-7
+     - A setup or hold window counted from the end of the later ramp spent
+       up to 2.09 ns of quiet simulation per transient at a 2.5074 ns ramp,
+       after the output had answered at the crossing.
+     - minor
+     - The window runs five relaxed delays from the later 50% crossing and
+       ends at least one relaxed delay after both ramps reach their rails.
+       The late check looks at the last half of that window. Run lib/tt
+       2026-12-21T13:27:57Z wrote every value of the 16 D tables equal to
+       the run before, with 17% less simulated time in the flip-flops'
+       setup and hold transients and 11% in the latches'. Side by side on
+       one machine, 50 points of sg13g2_dfrbp_1 took 9.5% fewer
+       core-seconds for the same offsets. The captured abort of
+       ``tests/test_last_step.py`` needs its old stop time, so that test
+       puts the old stop back into its own copy of the script.
+     - ``tests/test_settle_window.py`` (the stop of each step at the first
+       slews and with the slowest D, where the ramp end sets it, and the
+       same point under 20 delays); ``doc/constraints.rst``

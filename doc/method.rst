@@ -94,8 +94,8 @@ Search
 The wide search needs no prior knowledge. Its lower bracket is T/0.6, the
 narrowest pulse whose edges reach the rail, and its upper bracket is 0.5 ns
 above that, doubled up to four times while it fails. The upper bracket runs
-first, with a settling window of 20 times a guessed delay. The delay from the
-active edge to the output crossing in that run then sets the window to 20
+first, with a settling window of five times a guessed delay. The delay from the
+active edge to the output crossing in that run then sets the window to five
 times that delay, shorter or longer than the guess, and the relaxed run is
 repeated once when the window grew. Every later transient stops at the end of
 its second ramp plus that window. When the lower bracket passes, the entry is T/0.6 and it is
@@ -113,9 +113,34 @@ T/0.6 to the larger of seed and T/0.6, plus q. Each stored state first runs the
 lower end. A state that passes there lies below the bracket and stops, and when
 the lower end is T/0.6 and every state passes, the point is edge-limited after
 one transient per state. A state that fails runs the upper end, and a pass
-there is bisected until the bracket is within 0.25 ps. The window is 20 times
-the guessed delay until a run passes, and 20 times the delay of that run from
+there is bisected until the bracket is within 0.25 ps. The window is five times
+the guessed delay until a run passes, and five times the delay of that run from
 then on.
+
+A verdict is judged again when its output has not settled. If a pass leaves
+its output more than 2% of VDD off the expected level anywhere in the last
+half of the window, or a fail that no band exit has decided yet leaves it
+moving by more than 2% of VDD there, the same width runs once more under a
+window four times longer (20 delays, the window of every pulse width up to
+the ``make lib`` run of 2026-12-21T12:24:53Z), and only that run's verdict
+counts. This happens near the limit, where the latch resolves slowly. At the
+committed width of the sg13g2_dfrbp_1 CLK high rise at 0.0186 ns, seeded at
+that width, Q was still more than 0.6 V off its level in the last half of the
+short window and passed under the long one (``tests/test_mpw_window.py``). At 0.005 ns the CLK low fall at 127.84 ps
+failed under five delays with Q still at 1.164 V, 38 mV below its start,
+and passed under 20, so without the rerun of a moving fail that point came
+out 0.12 ps wider (scratch run mpwx/tt 2026-12-21T11:52:48Z, not kept). A
+rerun is a transient of the session and is counted in the unsettled column of
+the summary, but it is not a step of the search. It is not priced either. The
+fallback share of the round's cap holds it.
+
+In that ``make lib`` run every written width of the 30 sessions at the five
+corners came out equal to the committed one of the 20-delay window, and the
+reruns were 285 of its 19,328 transients. Run side by side at tt with a copy
+of the project under 20 delays (scratch runs mpwx and mpwy of 2026-12-21,
+not kept), the pulse widths and capacitances of sg13g2_sdfbbp_1 took 879.7
+core-seconds against 1347.2, and those of sg13g2_dfrbp_1 335.4 against
+531.1, for 1 to 3% more transients (design review rows PW-1 to PW-6).
 
 The guessed delay is 350 ps plus 0.25 T at tt, times a factor of the corner
 (1.5 at ss, 1.25 at sf and fs, 1.0 at ff). It must lie above every relaxed
@@ -377,8 +402,9 @@ lib/tt 2026-12-19T21:51:16Z. The full ramp is 31 ps, so the brackets start at
      - pass
      - relaxed run, CLK to Q 178.5 ps; 20 times that is shorter than the
        window of 20 guessed delays that the run used (5.22 ns, from the guess
-       of 250 ps plus 0.6 T at that time). The window then stayed, where the
-       present script shortens it to 3.57 ns for transients 2 to 14
+       of 250 ps plus 0.6 T at that time). The window then stayed. The
+       present script runs this transient under five guessed delays
+       (1.77 ns) and transients 2 to 14 under five times 178.5 ps (0.89 ns)
    * - 2
      - 31.0
      - fail

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-20T21:14:31Z; lib/fs 2026-12-20T21:24:04Z; lib/fs 2026-12-20T21:27:44Z; lib/fs 2026-12-20T21:46:26Z; lib/fs 2026-12-20T22:13:27Z; lib/fs 2026-12-20T22:21:02Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-21T12:24:57Z; lib/fs 2026-12-21T12:30:00Z; lib/fs 2026-12-21T12:33:24Z; lib/fs 2026-12-21T12:35:57Z; lib/fs 2026-12-21T12:50:17Z; lib/fs 2026-12-21T12:54:00Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";

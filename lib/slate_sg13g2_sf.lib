@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-20T21:14:31Z; lib/sf 2026-12-20T21:23:56Z; lib/sf 2026-12-20T21:27:03Z; lib/sf 2026-12-20T21:45:56Z; lib/sf 2026-12-20T22:06:43Z; lib/sf 2026-12-20T22:18:41Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-21T12:24:57Z; lib/sf 2026-12-21T12:29:50Z; lib/sf 2026-12-21T12:32:38Z; lib/sf 2026-12-21T12:35:32Z; lib/sf 2026-12-21T12:37:04Z; lib/sf 2026-12-21T12:53:35Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";

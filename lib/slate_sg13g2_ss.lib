@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-20T21:14:31Z; lib/ss 2026-12-20T21:21:11Z; lib/ss 2026-12-20T21:25:49Z; lib/ss 2026-12-20T21:28:56Z; lib/ss 2026-12-20T22:02:30Z; lib/ss 2026-12-20T22:18:24Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-21T12:24:57Z; lib/ss 2026-12-21T12:31:07Z; lib/ss 2026-12-21T12:34:09Z; lib/ss 2026-12-21T12:36:41Z; lib/ss 2026-12-21T12:51:06Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -131,7 +131,8 @@ def scan_fatal(log):
         for pattern, what in FATAL:
             if pattern.search(text):
                 following = next((line for line in lines[number_:] if line.startswith("slate ")), "")
-                if what in RETRIED and following.startswith("slate retry "):
+                # a rerun of an unsettled verdict runs the same width again, but only an abort's own retry excuses it
+                if what in RETRIED and following.startswith("slate retry ") and "reason=unsettled" not in following:
                     continue
                 return f"{what} at log line {number_}: {text.strip()}"
     return None

@@ -356,7 +356,8 @@ def test_sample_within_budget(index):
     assert wall <= limit, f"{step} needs {wall:.0f} s on two cores at worst, budget {limit:.0f} s ({detail})"
 
 
-# DR-6: every transient stops after its pulse, both ramps and a window of 20 relaxed delays
+# DR-6: every transient stops after its pulse, both ramps and a window of five relaxed delays,
+# or 20 where a pass that had not settled runs again
 
 # The wide case runs an edge-limited point, where the relaxed run sets the
 # window of the lower bracket after it, because a cell-limited one costs 28
@@ -385,6 +386,7 @@ def test_settling_window_of_each_transient(tmp_path, corner, seed, slew):
     steps = [line for line in lines if line.kind == "step"]
     assert len(searches) == 2 and steps
     assert sum(search.transients for search in searches) == len(steps)
+    stretched = [line.number for before, line in zip(lines, lines[1:]) if before.kind == "retry" and line.kind == "step"]
 
     t0 = bench.variants[0].pulse_start * 1e-9
     ramp = slew / 0.6
@@ -392,11 +394,13 @@ def test_settling_window_of_each_transient(tmp_path, corner, seed, slew):
     for search in searches:
         own = [line for line in steps if line.words[3] == search.variant]
         assert search.delay > 0
-        # 20 guessed delays until a pass has measured one, then 20 measured delays, shorter or longer
+        # five guessed delays until a pass has measured one, then five measured delays, shorter or longer
         measured = False
         for line in own:
             width, tstop, tend = number(line, "width"), number(line, "tstop"), number(line, "tend")
-            window = 20 * search.delay if measured else 20 * guess
+            window = mpw.SETTLE * (search.delay if measured else guess)
+            if line.number in stretched:
+                window *= mpw.STRETCH
             needed = t0 + ramp + max(width - ramp, 1e-14) + ramp + window
             assert tstop == pytest.approx(needed, rel=2e-3), f"line {line.number}: tstop {tstop:.4e} s, expected {needed:.4e} s"
             assert tend == pytest.approx(tstop, rel=1e-5)

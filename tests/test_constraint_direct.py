@@ -282,7 +282,8 @@ def simulate(folder, arc, written):
 
 # second simulation of the written library
 
-# Two values of run lib/tt 2026-12-21T10:40:13Z (5 ps step) lie a little on
+# Two values of run lib/tt 2026-12-21T13:27:57Z (5 ps step, the same as in run
+# lib/tt 2026-12-21T10:40:13Z) lie a little on
 # the unsafe side of this bench, which steps at 2 ps. The sg13g2_dfrbp_1
 # setup_rising rise_constraint at (0.0966, 0.0186) ns is written 150.33 ps, and
 # this bench passes from 150.60 ps and fails at 150.55 ps. The sg13g2_dlhq_1 hold_falling

@@ -70,8 +70,11 @@ def test_init_declares_the_steps(max_step):
 def test_aborted_setup_hold_transient_runs_again(tmp_path, monkeypatch):
     from slate.measure import constraint
 
-    # the abort was captured under the window of 20 relaxed delays, and its stop time depends on it
+    # the abort was captured under a window of 20 relaxed delays from the end of
+    # the later ramp, and it depends on that exact stop time, so the script here
+    # computes its stop as it did then
     monkeypatch.setattr(constraint, "SETTLE", 20)
+    then = "      let tstop = tedge + stretch * window\n"
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")
@@ -84,6 +87,9 @@ def test_aborted_setup_hold_transient_runs_again(tmp_path, monkeypatch):
         constraint.relaxed_block(cell, corner, bench, 8.739e-10, 9.63e-11, "r1"),
         constraint.point_block(cell, corner, bench, 8.739e-10, 9.63e-11, seed, "r1", "c_x"),
     ]
+    now = "      let tstop = tmid + stretch * window\n"
+    assert session.blocks[2].count(now) == 1
+    session.blocks[2] = session.blocks[2].replace(now, then)
     session.expected = 2
     session.prepare()
     log = session.run()
@@ -113,8 +119,10 @@ ABORT = 'doAnalyses: TRAN:  Timestep too small; time = 8.2918e-09, timestep = 1.
         ("slate retry state SET_B tend=8.2918e-09 tstop=8.2951e-09", None),
         ("slate step state SET_B tend=8.2918e-09 tstop=8.2951e-09", "timestep too small"),
         ("slate state SET_B Q=1.2 Q_N=0", "timestep too small"),
+        ("slate retry mpw CLK high rise slew=1e-10 width=1e-10 tend=8.2918e-09 tstop=8.2951e-09 late=0.6 moving=0.6 reason=unsettled", "timestep too small"),
+        ("slate retry con D_hold_rise d slew1=1e-10 tend=8.2918e-09 tstop=8.2951e-09 late=0.6 reason=unsettled", "timestep too small"),
     ],
-    ids=["retried", "judged", "last line", "cap retried", "cap judged", "cap result", "state retried", "state judged", "state result"],
+    ids=["retried", "judged", "last line", "cap retried", "cap judged", "cap result", "state retried", "state judged", "state result", "pulse width unsettled", "setup hold unsettled"],
 )
 def test_abort_passes_only_before_a_retry(after, fatal):
     found = scan_fatal("\n".join([ABORT, "", "tran simulation(s) aborted", after]))

@@ -368,9 +368,13 @@ def test_pulsed_pin_not_at_idle_refused():
 
 T0 = 2e-9
 TSTOP = 6e-9
+# the pulse ends at TC and its window runs to TSTOP, so the last half of the
+# window, where the output must be quiet, starts at 4.1 ns
+TC = 2.2e-9
 
 # The judging lines are cut from a rendered state block, so this deck follows
-# decks/mpw_state.ctl. The judged output is a PWL source here.
+# decks/mpw_state.ctl; the 'end' after them closes the block that a settled
+# verdict runs in. The judged output is a PWL source here.
 BAND_DECK = """* SLATE band rule of the pulse-width verdict
 vjudged {judged} 0 pwl({judged_points})
 
@@ -380,9 +384,15 @@ let t0 = {t0}
 let slew = 9.66e-11
 let width = 1.61e-10
 let cur = 2
+let tc = {tc}
+let window = {window}
+let stretch = {stretch}
+let count_s1 = 0
+let count_s2 = 0
 let tstop = {tstop}
 tran 1e-11 {tstop} 0 1e-11
 {judging}
+end
 echo "slate end"
 quit
 .endc
@@ -403,21 +413,26 @@ def pwl_text(points):
     return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points)
 
 
-def band_step(tmp_path, cell, variant_name, points):
+def judged_lines(tmp_path, cell, variant_name, points, stretch=1):
+    """The step and retry lines that the judging lines print for one output trace."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH, so this check cannot run")
     judging, judged = judging_lines(cell, variant_name)
     deck = BAND_DECK.format(
-        judged=judged, judged_points=pwl_text(points), t0=T0, tstop=TSTOP, judging=judging
+        judged=judged, judged_points=pwl_text(points), t0=T0, tc=TC, window=TSTOP - TC, stretch=stretch, tstop=TSTOP, judging=judging
     )
     (tmp_path / "band.cir").write_text(deck)
     done = subprocess.run([ngspice, "-n", "-b", "band.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert not re.search(r"error|warning", log, re.IGNORECASE), log
-    found = [line for line in parse_lines(log) if line.kind == "step"]
-    assert len(found) == 1, log
+    return [line for line in parse_lines(log) if line.kind in ("step", "retry")], log
+
+
+def band_step(tmp_path, cell, variant_name, points):
+    found, log = judged_lines(tmp_path, cell, variant_name, points)
+    assert [line.kind for line in found] == ["step"], log
     return found[0]
 
 
@@ -457,6 +472,71 @@ def test_band_rule_in_ngspice(tmp_path, variant, points, verdict, exits):
     found = band_step(tmp_path, LATCH, variant, points)
     assert found.fields["verdict"] == verdict
     assert round(float(found.fields["exits"])) == exits
+
+
+# The late rule: a pass whose output is more than 2% of VDD (24 mV at tt) off
+# its expected level anywhere in the last half of the window is judged again
+# under a window four times longer, and so is a fail with no band exit whose
+# output moves by more than that there. An offset before that half, a fail
+# that left the band, or a run already stretched is judged as it stands.
+def rise_settling(level, at=4.5):
+    return [(0, 0), (2.2, 0), (2.3, 1.2), (at - 0.05, 1.2), (at, level), (at + 0.05, 1.2), (6, 1.2)]
+
+
+@pytest.mark.parametrize(
+    "variant, points, stretch, kinds",
+    [
+        ("rise", rise_settling(1.2 - 0.0245), 1, ["retry"]),
+        ("rise", rise_settling(1.2 - 0.0235), 1, ["step"]),
+        ("rise", rise_settling(1.2 - 0.05, at=3.5), 1, ["step"]),
+        ("rise", rise_settling(1.2 - 0.05), 4, ["step"]),
+        ("rise", [(0, 0), (2.2, 0), (2.3, 1.2), (4.4, 1.2), (4.5, 0), (6, 0)], 1, ["step"]),
+        ("rise", [(0, 0), (5.0, 0), (6, 0.0245)], 1, ["retry"]),
+        ("rise", [(0, 0), (5.0, 0), (6, 0.0235)], 1, ["step"]),
+        ("rise", [(0, 0), (5.0, 0), (6, 0.6)], 4, ["step"]),
+        ("rise", [(0, 0), (6, 0)], 1, ["step"]),
+        ("fall", [(0, 1.2), (2.2, 1.2), (2.3, 0), (4.45, 0), (4.5, 0.0245), (4.55, 0), (6, 0)], 1, ["retry"]),
+        ("fall", [(0, 1.2), (2.2, 1.2), (2.3, 0), (4.45, 0), (4.5, 0.0235), (4.55, 0), (6, 0)], 1, ["step"]),
+    ],
+    ids=[
+        "late just past 2%",
+        "late just within 2%",
+        "off before the last half",
+        "already stretched",
+        "a fail decided by a band exit",
+        "fail moving just past 2%",
+        "fail moving just within 2%",
+        "fail moving, already stretched",
+        "fail at its old level",
+        "fall late just past 2%",
+        "fall late just within 2%",
+    ],
+)
+def test_late_rule_in_ngspice(tmp_path, variant, points, stretch, kinds):
+    found, log = judged_lines(tmp_path, LATCH, variant, points, stretch=stretch)
+    assert [line.kind for line in found] == kinds, log
+    (line,) = found
+    if line.kind == "retry":
+        assert line.fields["reason"] == "unsettled"
+        field = "late" if float(line.fields["late"]) < 1 else "moving"
+        assert float(line.fields[field]) == pytest.approx(0.0245, abs=2e-4)
+    else:
+        assert "late" in line.fields and "moving" in line.fields
+
+
+# A GCLK pulse that is still falling at the end has left the band once, which
+# the pulse verdict needs, so it is undecided; a second exit decides it.
+@pytest.mark.parametrize(
+    "points, kinds",
+    [
+        ([(0, 0), (2.2, 0), (2.3, 1.2), (5.0, 1.2), (6, 0.6)], ["retry"]),
+        ([(0, 0), (2.2, 0), (2.3, 1.2), (2.5, 1.2), (2.6, 0), (3.5, 0), (3.55, 0.3), (3.6, 0), (5.0, 0), (6, 0.6)], ["step"]),
+    ],
+    ids=["one exit, still falling", "two exits, moving"],
+)
+def test_pulse_late_rule_in_ngspice(tmp_path, points, kinds):
+    found, log = judged_lines(tmp_path, GATE, "enable", points)
+    assert [line.kind for line in found] == kinds, log
 
 
 # GCLK of the clock gate must make one whole pulse: out of the band around 0,
@@ -502,3 +582,35 @@ def test_pulse_verdict_at_level_one_needs_the_far_rail(tmp_path):
         return
     found = band_step(tmp_path, cell, "enable", [(0, 1.2), (2.2, 1.2), (2.3, 0.6), (2.5, 0.6), (2.6, 1.2), (6, 1.2)])
     assert found.fields["verdict"] == "fail"
+
+
+# A stretch of 1 would rerun an unsettled verdict under the same window until the cap
+@pytest.mark.parametrize(
+    "name, value, message",
+    [
+        ("STRETCH", 1, "must be above 1"),
+        ("STRETCH", 1.0001, None),
+        ("SETTLE", 0, "not a positive"),
+        ("QUIET", 0.0, None),
+        ("QUIET", -1e-6, "not a non-negative"),
+        ("QUIET", "0.02", "not a non-negative"),
+    ],
+    ids=["stretch 1", "stretch just above 1", "settle 0", "quiet 0", "quiet just under 0", "quiet garbled"],
+)
+def test_window_settings_refused(monkeypatch, name, value, message):
+    from slate.measure import constraint
+
+    monkeypatch.setattr(mpw, name, value)
+    monkeypatch.setattr(constraint, name, value)
+    bench = LATCH.mpw[0]
+    cbench = next(bench for bench in cells.latch_benches(LATCH.name, 0.0) if bench.key == "D_hold_rise")
+    renders = [
+        lambda: mpw.state_block(LATCH, TT, bench, bench.variants[0], 0, 9.66e-11),
+        lambda: constraint.state_block(LATCH, TT, cbench, cbench.states[0], 0),
+    ]
+    for render in renders:
+        if message is None:
+            render()
+        else:
+            with pytest.raises(MeasureError, match=message):
+                render()

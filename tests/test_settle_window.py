@@ -14,24 +14,30 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEW = 0.0186e-9
 VDD = 1.2
 
-# a flip-flop setup (capture rule) and a latch hold (keep rule)
-POINTS = {"flop setup": ("sg13g2_dfrbp_1", "D_setup_rise"), "latch hold": ("sg13g2_dlhq_1", "D_hold_fall")}
+# a flip-flop setup (capture rule) and a latch hold (keep rule) at the first
+# slews, and the flip-flop setup with the slowest D, whose ramp ends long after
+# the crossings, so that its window ends one relaxed delay after the ramp
+POINTS = {
+    "flop setup": ("sg13g2_dfrbp_1", "D_setup_rise", 0),
+    "latch hold": ("sg13g2_dlhq_1", "D_hold_fall", 0),
+    "flop setup slow D": ("sg13g2_dfrbp_1", "D_setup_rise", -1),
+}
 
 
-def run(tmp_path, name, cell_name, key):
-    """The table's first point at the first slews, seeded at its committed value; the round's lines and its search."""
+def run(tmp_path, name, cell_name, key, row):
+    """A point of the table's first column, seeded at its committed value; the round's lines and its search."""
     cell = cells.get(cell_name)
     bench = next(bench for bench in cell.constraints if bench.key == key)
     index_1, index_2, values = committed(ROOT / "lib" / "tt" / f"{cell_name}.lib", cell, [key])[key]
     assert (index_1[0], index_2[0]) == pytest.approx((SLEW, SLEW))
     worker = Worker(load(ROOT / "configs" / "lib.toml"), "tt", cell_name, quiet=True, folder=tmp_path / name)
     worker.session.prepare()
-    worker.run_round(name, [], cpoints=[(bench, SLEW, SLEW, new_search(Seed(values[0][0]), bench), "c_point")])
+    worker.run_round(name, [], cpoints=[(bench, index_1[row], index_2[0], new_search(Seed(values[row][0]), bench), "c_point")])
     (found,) = worker.csearches
     return worker.lines, found
 
 
-CELL_OF = {key: name for name, key in POINTS.values()}
+CELL_OF = {key: name for name, key, _ in POINTS.values()}
 
 
 def bench_of(search):
@@ -47,17 +53,20 @@ def relaxed_delay(lines):
     return number(line, "delay")
 
 
-def last_edge(bench, line):
-    """The end of the later ramp of a step line, from its offset as the script places the edges."""
+def edges(bench, line):
+    """The later 50% crossing and the later ramp end of a step line, placed from its offset as the script places them."""
     offset = number(line, "offset")
-    ramp1, ramp2 = SLEW / 0.6, SLEW / 0.6
+    ramp1, ramp2 = number(line, "slew1") / 0.6, number(line, "slew2") / 0.6
     sign = -1 if bench.kind == "setup" else 1
     related = constraint.ready(bench) + max(ramp2 / 2, ramp1 / 2 - sign * offset)
-    return max(related + sign * offset + ramp1 / 2, related + ramp2 / 2)
+    constrained = related + sign * offset
+    return max(constrained, related), max(constrained + ramp1 / 2, related + ramp2 / 2)
 
 
-def window(bench, line):
-    return number(line, "tstop") - last_edge(bench, line)
+def stop(bench, line, window, delay):
+    """Where a transient must stop: the window after the later crossing, but one delay past the later ramp end at least."""
+    crossing, ramp_end = edges(bench, line)
+    return max(crossing + window, ramp_end + delay)
 
 
 @pytest.fixture(scope="module", params=POINTS, ids=POINTS)
@@ -66,10 +75,15 @@ def short(request, tmp_path_factory):
 
 
 def test_short_window_is_five_relaxed_delays(short):
-    _, (lines, found) = short
+    name, (lines, found) = short
     delay = relaxed_delay(lines)
+    floor = []
     for line in steps(lines):
-        assert window(bench_of(found), line) == pytest.approx(5 * delay, rel=1e-4)
+        assert number(line, "tstop") == pytest.approx(stop(bench_of(found), line, 5 * delay, delay), rel=1e-4)
+        crossing, ramp_end = edges(bench_of(found), line)
+        floor.append(ramp_end + delay > crossing + 5 * delay)
+    # the slow D's ramp sets every stop, the first slews' never
+    assert all(floor) if name.endswith("slow D") else not any(floor)
 
 
 # Second simulation of the short window: the same point under the window of
@@ -83,8 +97,8 @@ def test_long_window_agrees(short, tmp_path, monkeypatch):
     assert [[line.fields[key] for key in fields] for line in steps(long_lines)] == [[line.fields[key] for key in fields] for line in steps(lines)]
     assert long_found.offset == found.offset
     delay = relaxed_delay(long_lines)
-    for short_line, long_line in zip(steps(lines), steps(long_lines)):
-        assert number(long_line, "tstop") - number(short_line, "tstop") == pytest.approx(15 * delay, rel=1e-3)
+    for line in steps(long_lines):
+        assert number(line, "tstop") == pytest.approx(stop(bench_of(found), line, 20 * delay, delay), rel=1e-4)
 
 
 def test_every_pass_settles_early(short):
@@ -95,23 +109,26 @@ def test_every_pass_settles_early(short):
 
 
 # The quiet level just under the largest late excursion of the passes sends
-# exactly that pass again under the long window, and just over it none.
-@pytest.mark.parametrize("factor, reruns", [(1.001, 0), (0.999, 1)], ids=["just over", "just under"])
+# that pass again under the long window (with any other pass whose excursion
+# ties with it), and just over it none.
+@pytest.mark.parametrize("factor, reruns", [(1.001, False), (0.999, True)], ids=["just over", "just under"])
 def test_quiet_level_limit(short, tmp_path, monkeypatch, factor, reruns):
     name, (lines, found) = short
-    late = max(number(line, "late") for line in steps(lines) if line.fields["verdict"] == "pass")
-    monkeypatch.setattr(constraint, "QUIET", late / VDD * factor)
+    lates = [number(line, "late") for line in steps(lines) if line.fields["verdict"] == "pass"]
+    quiet = max(lates) * factor
+    monkeypatch.setattr(constraint, "QUIET", quiet / VDD)
     again, found_again = run(tmp_path, "quiet", *POINTS[name])
     retried = [line for line in again if line.kind == "retry"]
-    assert len(retried) == reruns
-    assert all(line.fields["reason"] == "unsettled" and number(line, "late") == pytest.approx(late, rel=1e-5) for line in retried)
+    assert len(retried) == sum(1 for late in lates if late > quiet)
+    assert bool(retried) == reruns
+    assert all(line.fields["reason"] == "unsettled" and number(line, "late") > quiet for line in retried)
     assert found_again.offset == found.offset
     delay = relaxed_delay(again)
-    stretched = [line for line in steps(again) if window(bench_of(found), line) > 6 * delay]
-    assert len(stretched) == reruns
-    for line in stretched:
+    stretched = [line for line in steps(again) if number(line, "tstop") > stop(bench_of(found), line, 5 * delay, delay) * (1 + 1e-4)]
+    assert len(stretched) == len(retried)
+    for line, retry in zip(stretched, retried):
         # judged under the long window at the offset whose short run did not settle
-        assert line.fields["offset"] == retried[0].fields["offset"]
+        assert line.fields["offset"] == retry.fields["offset"]
         assert line.fields["verdict"] == "pass"
 
 

@@ -29,13 +29,11 @@ AIM = 0.48
 # Q is still crossing at the time limit and the margin moves with the offset.
 USABLE = 0.35
 
-# The window after the last edge, in relaxed delays. A pass whose output is
-# still more than QUIET of VDD off its target in the last half of that window
-# runs again with the window STRETCH times longer, which is the 20 relaxed
-# delays of the pulse-width benches.
-SETTLE = 5
-STRETCH = 4
-QUIET = 0.02
+# The window after the last edge, in relaxed delays, and its rerun under a
+# longer one: the same as for pulse widths (slate/measure/mpw.py).
+SETTLE = mpw.SETTLE
+STRETCH = mpw.STRETCH
+QUIET = mpw.QUIET
 
 # An aborted transient runs again this many times at most, its stop time
 # moved by this much each time (tests/test_last_step.py).
@@ -46,7 +44,7 @@ RETRY_SHIFT = 1.37e-12
 WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + MAX_STEPS
 
 STATE_NAMES = (
-    "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside "
+    "slew1 slew2 ramp1 ramp2 tready far delay window tlimit phase seed span lower upper fell wrong inside tmid "
     "steps result kind doublings rdelay st lo hi cur offset lead back tr tc ca cb ra rb tedge tstop tlast "
     "pass tlim tref grown slow known xa ma xb mb reach interp width xs margin stretch decided late side rs aimed ks stride shortest bottom railed"
 ).split()
@@ -215,6 +213,7 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
     """
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
+    mpw.check_window(SETTLE, STRETCH, QUIET)
     vdd = corner.vdd
     common, prefix, idle = _common(cell, corner, bench, state)
     judge, fields = _judge(bench, vdd)

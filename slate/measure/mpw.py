@@ -14,6 +14,16 @@ RESOLUTION = 0.25e-12  # bracket width at which a seeded bisection stops (s)
 
 LAST_STEP = LAST_FRACTION * MAX_STEP
 
+# The window after the pulse, in relaxed delays, for pulse widths and for
+# setup and hold alike. A pass whose output is still more than QUIET of VDD
+# off its expected level in the last half of that window runs again with the
+# window STRETCH times longer, 20 relaxed delays, and only that run is judged.
+# So does a pulse-width fail whose output moves by more than QUIET there
+# before a band exit has decided it.
+SETTLE = 5
+STRETCH = 4
+QUIET = 0.02
+
 # worst case of one wide search: relaxed upper bracket, one re-run when the
 # settling window grows, the doublings, the lower bracket and the bisection
 WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
@@ -22,7 +32,8 @@ WIDE_TRANSIENTS = 1 + 1 + DOUBLINGS + 1 + STEPS
 # first tran, so that it lives in the const plot and not in a tran plot.
 STATE_NAMES = (
     "slew ramp t0 seed phase bound span lower upper fell wrong inside window widened measured excess doublings "
-    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge tries settled"
+    "steps result edge kind delay st cur lo hi width flat ta tb tc tstop tlast pass rerun tedge tries settled "
+    "stretch late moving again"
 ).split()
 
 
@@ -147,13 +158,28 @@ def _judge(variant, vdd):
     return "\n".join(lines), fields
 
 
+def _undecided(variant):
+    """Script test that a failing output can still pass under a longer window: no band exit has failed it yet."""
+    return "exits lt 1.5" if variant.judge == "pulse" else "exits lt 0.5"
+
+
 def _tag(index):
     return f"s{index + 1}"
+
+
+def check_window(settle, stretch, quiet):
+    """The script reruns an unsettled verdict until its window has been stretched, so the stretch must lengthen it."""
+    for name, value, least in (("settle", settle, 0), ("stretch", stretch, 0), ("quiet", quiet, None)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (value >= 0 if least is None else value > least):
+            raise MeasureError(f"window {name} {value!r} is not a {'positive' if least is not None else 'non-negative'} number")
+    if not stretch > 1:
+        raise MeasureError(f"window stretch {stretch!r} must be above 1, or an unsettled verdict would run again without end")
 
 
 def state_block(cell, corner, bench, variant, index, slew, bisect=True, resolution=RESOLUTION):
     """Control-script text of one stored state at one point."""
     refuse_do_nothing(cell, bench, variant)
+    check_window(SETTLE, STRETCH, QUIET)
     vdd = corner.vdd
     t0 = variant.pulse_start * 1e-9
     idle = 0.0 if bench.pulse == "high" else vdd
@@ -199,6 +225,10 @@ def state_block(cell, corner, bench, variant, index, slew, bisect=True, resoluti
             "steps": STEPS,
             "resolution": spice_number(resolution * (1 + 1e-6)),
             "bisect": 1 if bisect else 0,
+            "settle": SETTLE,
+            "stretch": STRETCH,
+            "quiet": spice_number(QUIET * vdd),
+            "undecided": _undecided(variant),
         },
     )
 

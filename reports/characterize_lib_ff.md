@@ -14,6 +14,9 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dfrbp_1 | CLK high | 11 | 0.04785 | 71.2 | 72.1 | 76.6 | -5.8% | 4.6 | 0.37 |
 | sg13g2_dfrbp_1 | CLK low | 11 | 0.0576 | 80.6 | 80.0 | 86.2 | -7.2% | 4.6 | 0.37 |
 | sg13g2_dfrbp_1 | RESET_B low | 9 | 0.0966 | 59.1 | 67.5 | 76.6 | -11.9% | 5.0 | 0.48 |
+| sg13g2_dfrbp_2 | CLK high | 12 | 0.0576 | 82.4 | 83.3 | 89.4 | -6.8% | 4.5 | 0.44 |
+| sg13g2_dfrbp_2 | CLK low | 11 | 0.0576 | 81.1 | 80.5 | 86.2 | -6.7% | 4.6 | 0.44 |
+| sg13g2_dfrbp_2 | RESET_B low | 9 | 0.0966 | 65.7 | 68.4 | 76.6 | -10.8% | 5.0 | 0.57 |
 | sg13g2_dllrq_1 | GATE_N low | 11 | 0.0576 | 61.6 | 60.7 | 70.2 | -13.6% | 5.6 | 0.40 |
 | sg13g2_dllrq_1 | RESET_B low | 10 | 0.0576 | 46.4 | 52.1 | 118.3 | -55.9% | 5.4 | 0.16 |
 | sg13g2_dlhq_1 | GATE high | 12 | 0.033225 | 46.8 | 49.3 | 54.2 | -9.0% | 4.5 | 0.32 |
@@ -21,17 +24,22 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_sdfbbp_1 | CLK low | 11 | 0.0576 | 81.3 | 80.8 | 83.0 | -2.6% | 4.6 | 0.55 |
 | sg13g2_sdfbbp_1 | SET_B low | 11 | 0.0576 | 55.9 | 62.5 | 60.6 | +3.2% | 5.1 | 0.26 |
 | sg13g2_sdfbbp_1 | RESET_B low | 11 | 0.06735 | 96.8 | 97.6 | 95.8 | +1.8% | 4.0 | 0.41 |
-| sg13g2_dfrbp_2 | CLK high | 12 | 0.0576 | 82.4 | 83.3 | 89.4 | -6.8% | 4.5 | 0.44 |
-| sg13g2_dfrbp_2 | CLK low | 11 | 0.0576 | 81.1 | 80.5 | 86.2 | -6.7% | 4.6 | 0.44 |
-| sg13g2_dfrbp_2 | RESET_B low | 9 | 0.0966 | 65.7 | 68.4 | 76.6 | -10.8% | 5.0 | 0.57 |
 | sg13g2_slgcp_1 | CLK high | 12 | 0.0381 | 42.5 | 47.8 | 150.3 | -68.2% | 6.0 | 0.17 |
 | sg13g2_slgcp_1 | CLK low | 12 | 0.04785 | 64.9 | 65.7 | 67.0 | -2.0% | 3.9 | 0.17 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/ff 2026-12-20T21:14:31Z | 5 | 396 | 9 | 394.2 | 86 |
-| sg13g2_dllrq_1 | lib/ff 2026-12-20T21:23:03Z | 5 | 263 | 8 | 137.4 | 92 |
-| sg13g2_dlhq_1 | lib/ff 2026-12-20T21:26:47Z | 6 | 145 | 5 | 71.1 | 94 |
-| sg13g2_sdfbbp_1 | lib/ff 2026-12-20T21:29:16Z | 6 | 774 | 17 | 1025.0 | 104 |
-| sg13g2_dfrbp_2 | lib/ff 2026-12-20T22:04:49Z | 6 | 412 | 9 | 515.1 | 119 |
-| sg13g2_slgcp_1 | lib/ff 2026-12-20T22:18:32Z | 6 | 235 | 9 | 157.9 | 119 |
+The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
+(design review row DR-21); core-seconds are the session's own CPU time.
+
+A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
+that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+counts those reruns, which are transients of the session.
+
+| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/ff 2026-12-21T12:24:57Z | 5 | 400 | 9 | 4 | 291.4 | 0.73 | 101 |
+| sg13g2_dfrbp_2 | lib/ff 2026-12-21T12:24:57Z | 6 | 420 | 9 | 8 | 299.7 | 0.71 | 101 |
+| sg13g2_dllrq_1 | lib/ff 2026-12-21T12:32:22Z | 5 | 264 | 8 | 1 | 104.1 | 0.39 | 110 |
+| sg13g2_dlhq_1 | lib/ff 2026-12-21T12:35:25Z | 6 | 148 | 5 | 3 | 58.2 | 0.39 | 113 |
+| sg13g2_sdfbbp_1 | lib/ff 2026-12-21T12:36:49Z | 6 | 780 | 17 | 6 | 801.2 | 1.03 | 122 |
+| sg13g2_slgcp_1 | lib/ff 2026-12-21T12:53:05Z | 6 | 239 | 9 | 4 | 97.4 | 0.41 | 122 |

@@ -14,6 +14,9 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dfrbp_1 | CLK high | 11 | 0.0771 | 108.6 | 108.9 | none |  | 4.0 | 0.45 |
 | sg13g2_dfrbp_1 | CLK low | 11 | 0.08685 | 134.9 | 134.5 | none |  | 5.1 | 0.45 |
 | sg13g2_dfrbp_1 | RESET_B low | 8 | 0.174 | 96.6 | 105.8 | none |  | 5.5 | 0.58 |
+| sg13g2_dfrbp_2 | CLK high | 10 | 0.0966 | 126.0 | 126.4 | none |  | 4.2 | 0.54 |
+| sg13g2_dfrbp_2 | CLK low | 11 | 0.08685 | 136.8 | 136.3 | none |  | 5.1 | 0.54 |
+| sg13g2_dfrbp_2 | RESET_B low | 10 | 0.11595 | 101.4 | 107.2 | none |  | 5.0 | 0.69 |
 | sg13g2_dllrq_1 | GATE_N low | 11 | 0.0771 | 103.9 | 103.3 | none |  | 4.6 | 0.50 |
 | sg13g2_dllrq_1 | RESET_B low | 10 | 0.0771 | 75.2 | 80.9 | none |  | 5.4 | 0.20 |
 | sg13g2_dlhq_1 | GATE high | 11 | 0.0576 | 72.5 | 74.0 | none |  | 5.1 | 0.36 |
@@ -21,17 +24,22 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_sdfbbp_1 | CLK low | 11 | 0.08685 | 133.1 | 132.7 | none |  | 4.6 | 0.67 |
 | sg13g2_sdfbbp_1 | SET_B low | 9 | 0.0966 | 92.3 | 99.0 | none |  | 5.6 | 0.31 |
 | sg13g2_sdfbbp_1 | RESET_B low | 11 | 0.11595 | 150.5 | 151.3 | none |  | 5.5 | 0.51 |
-| sg13g2_dfrbp_2 | CLK high | 10 | 0.0966 | 126.0 | 126.4 | none |  | 4.2 | 0.54 |
-| sg13g2_dfrbp_2 | CLK low | 11 | 0.08685 | 136.8 | 136.3 | none |  | 5.1 | 0.54 |
-| sg13g2_dfrbp_2 | RESET_B low | 10 | 0.11595 | 101.4 | 107.2 | none |  | 5.0 | 0.69 |
 | sg13g2_slgcp_1 | CLK high | 11 | 0.0576 | 60.1 | 65.2 | none |  | 6.3 | 0.18 |
 | sg13g2_slgcp_1 | CLK low | 10 | 0.0771 | 108.3 | 108.0 | none |  | 4.2 | 0.19 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/fs 2026-12-20T21:14:31Z | 5 | 409 | 10 | 506.6 | 87 |
-| sg13g2_dllrq_1 | lib/fs 2026-12-20T21:24:04Z | 5 | 266 | 9 | 178.7 | 94 |
-| sg13g2_dlhq_1 | lib/fs 2026-12-20T21:27:44Z | 5 | 149 | 4 | 91.8 | 94 |
-| sg13g2_sdfbbp_1 | lib/fs 2026-12-20T21:46:26Z | 5 | 781 | 15 | 1209.9 | 118 |
-| sg13g2_dfrbp_2 | lib/fs 2026-12-20T22:13:27Z | 5 | 443 | 11 | 617.0 | 119 |
-| sg13g2_slgcp_1 | lib/fs 2026-12-20T22:21:02Z | 5 | 242 | 7 | 165.1 | 119 |
+The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
+(design review row DR-21); core-seconds are the session's own CPU time.
+
+A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
+that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+counts those reruns, which are transients of the session.
+
+| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/fs 2026-12-21T12:24:57Z | 5 | 424 | 10 | 15 | 339.6 | 0.80 | 102 |
+| sg13g2_dfrbp_2 | lib/fs 2026-12-21T12:30:00Z | 5 | 455 | 11 | 12 | 354.5 | 0.78 | 113 |
+| sg13g2_dllrq_1 | lib/fs 2026-12-21T12:33:24Z | 5 | 271 | 9 | 5 | 120.3 | 0.44 | 113 |
+| sg13g2_dlhq_1 | lib/fs 2026-12-21T12:35:57Z | 5 | 153 | 4 | 4 | 64.9 | 0.42 | 113 |
+| sg13g2_sdfbbp_1 | lib/fs 2026-12-21T12:50:17Z | 5 | 793 | 15 | 12 | 873.9 | 1.10 | 127 |
+| sg13g2_slgcp_1 | lib/fs 2026-12-21T12:54:00Z | 5 | 249 | 7 | 7 | 88.9 | 0.36 | 122 |

@@ -14,6 +14,9 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dfrbp_1 | CLK high | 10 | 0.0771 | 106.8 | 107.5 | none |  | 3.5 | 0.44 |
 | sg13g2_dfrbp_1 | CLK low | 11 | 0.0771 | 118.7 | 118.1 | none |  | 5.1 | 0.44 |
 | sg13g2_dfrbp_1 | RESET_B low | 10 | 0.0966 | 84.1 | 90.2 | none |  | 6.0 | 0.57 |
+| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 124.1 | 124.6 | none |  | 4.0 | 0.53 |
+| sg13g2_dfrbp_2 | CLK low | 12 | 0.072225 | 120.5 | 120.0 | none |  | 5.0 | 0.52 |
+| sg13g2_dfrbp_2 | RESET_B low | 11 | 0.0966 | 94.9 | 95.6 | none |  | 5.7 | 0.68 |
 | sg13g2_dllrq_1 | GATE_N low | 10 | 0.0576 | 85.6 | 84.8 | none |  | 4.2 | 0.45 |
 | sg13g2_dllrq_1 | RESET_B low | 9 | 0.0576 | 67.9 | 72.6 | none |  | 4.3 | 0.17 |
 | sg13g2_dlhq_1 | GATE high | 12 | 0.052725 | 69.6 | 71.9 | none |  | 5.5 | 0.37 |
@@ -21,17 +24,22 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_sdfbbp_1 | CLK low | 11 | 0.0771 | 117.3 | 116.8 | none |  | 4.6 | 0.65 |
 | sg13g2_sdfbbp_1 | SET_B low | 10 | 0.0771 | 80.6 | 86.4 | none |  | 4.8 | 0.29 |
 | sg13g2_sdfbbp_1 | RESET_B low | 9 | 0.0966 | 142.2 | 142.5 | none |  | 4.3 | 0.45 |
-| sg13g2_dfrbp_2 | CLK high | 11 | 0.08685 | 124.1 | 124.6 | none |  | 4.0 | 0.53 |
-| sg13g2_dfrbp_2 | CLK low | 12 | 0.072225 | 120.5 | 120.0 | none |  | 5.0 | 0.52 |
-| sg13g2_dfrbp_2 | RESET_B low | 11 | 0.0966 | 94.9 | 95.6 | none |  | 5.7 | 0.68 |
 | sg13g2_slgcp_1 | CLK high | 9 | 0.0576 | 64.5 | 69.8 | none |  | 4.3 | 0.19 |
 | sg13g2_slgcp_1 | CLK low | 9 | 0.0966 | 95.7 | 95.1 | none |  | 3.6 | 0.19 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/sf 2026-12-20T21:14:31Z | 5 | 482 | 13 | 567.2 | 90 |
-| sg13g2_dllrq_1 | lib/sf 2026-12-20T21:23:56Z | 4 | 193 | 5 | 112.3 | 94 |
-| sg13g2_dlhq_1 | lib/sf 2026-12-20T21:27:03Z | 6 | 175 | 5 | 112.4 | 94 |
-| sg13g2_sdfbbp_1 | lib/sf 2026-12-20T21:45:56Z | 5 | 739 | 14 | 1126.5 | 118 |
-| sg13g2_dfrbp_2 | lib/sf 2026-12-20T22:06:43Z | 6 | 494 | 12 | 707.5 | 119 |
-| sg13g2_slgcp_1 | lib/sf 2026-12-20T22:18:41Z | 3 | 195 | 6 | 140.1 | 119 |
+The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
+(design review row DR-21); core-seconds are the session's own CPU time.
+
+A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
+that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+counts those reruns, which are transients of the session.
+
+| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/sf 2026-12-21T12:24:57Z | 5 | 497 | 13 | 15 | 368.0 | 0.74 | 110 |
+| sg13g2_dfrbp_2 | lib/sf 2026-12-21T12:29:50Z | 6 | 507 | 12 | 13 | 407.3 | 0.80 | 113 |
+| sg13g2_dllrq_1 | lib/sf 2026-12-21T12:32:38Z | 4 | 201 | 5 | 8 | 90.5 | 0.45 | 110 |
+| sg13g2_dlhq_1 | lib/sf 2026-12-21T12:35:32Z | 6 | 177 | 5 | 2 | 75.8 | 0.43 | 113 |
+| sg13g2_sdfbbp_1 | lib/sf 2026-12-21T12:37:04Z | 5 | 745 | 14 | 6 | 824.4 | 1.11 | 122 |
+| sg13g2_slgcp_1 | lib/sf 2026-12-21T12:53:35Z | 3 | 200 | 6 | 5 | 72.9 | 0.36 | 122 |

@@ -14,6 +14,9 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_dfrbp_1 | CLK high | 10 | 0.1353 | 171.4 | 171.4 | 175.9 | -2.6% | 4.5 | 0.58 |
 | sg13g2_dfrbp_1 | CLK low | 10 | 0.1353 | 200.7 | 200.4 | 214.4 | -6.5% | 4.5 | 0.58 |
 | sg13g2_dfrbp_1 | RESET_B low | 9 | 0.174 | 138.6 | 147.0 | 169.5 | -13.3% | 6.9 | 0.75 |
+| sg13g2_dfrbp_2 | CLK high | 9 | 0.1353 | 198.8 | 198.6 | 214.4 | -7.4% | 3.9 | 0.68 |
+| sg13g2_dfrbp_2 | CLK low | 11 | 0.12562 | 203.5 | 203.2 | 214.4 | -5.2% | 4.4 | 0.69 |
+| sg13g2_dfrbp_2 | RESET_B low | 9 | 0.174 | 154.2 | 154.9 | 172.7 | -10.3% | 5.9 | 0.87 |
 | sg13g2_dllrq_1 | GATE_N low | 9 | 0.174 | 146.8 | 145.8 | 166.3 | -12.3% | 5.2 | 0.61 |
 | sg13g2_dllrq_1 | RESET_B low | 9 | 0.174 | 113.8 | 118.3 | 291.3 | -59.4% | 7.3 | 0.23 |
 | sg13g2_dlhq_1 | GATE high | 10 | 0.0966 | 113.4 | 114.7 | 121.5 | -5.6% | 4.8 | 0.47 |
@@ -21,17 +24,22 @@ The first point of every table must be limited by the cell, not by T/0.6.
 | sg13g2_sdfbbp_1 | CLK low | 10 | 0.1353 | 195.5 | 195.2 | 208.0 | -6.2% | 3.9 | 0.86 |
 | sg13g2_sdfbbp_1 | SET_B low | 9 | 0.174 | 136.0 | 142.1 | 137.5 | +3.3% | 5.9 | 0.40 |
 | sg13g2_sdfbbp_1 | RESET_B low | 10 | 0.174 | 231.7 | 232.1 | 224.0 | +3.6% | 6.2 | 0.62 |
-| sg13g2_dfrbp_2 | CLK high | 9 | 0.1353 | 198.8 | 198.6 | 214.4 | -7.4% | 3.9 | 0.68 |
-| sg13g2_dfrbp_2 | CLK low | 11 | 0.12562 | 203.5 | 203.2 | 214.4 | -5.2% | 4.4 | 0.69 |
-| sg13g2_dfrbp_2 | RESET_B low | 9 | 0.174 | 154.2 | 154.9 | 172.7 | -10.3% | 5.9 | 0.87 |
 | sg13g2_slgcp_1 | CLK high | 10 | 0.0966 | 100.9 | 105.3 | 361.8 | -70.9% | 6.6 | 0.25 |
 | sg13g2_slgcp_1 | CLK low | 11 | 0.11595 | 159.6 | 158.8 | 159.9 | -0.7% | 4.8 | 0.27 |
 
-| cell | run | rounds | transients | points that fell back to the wide search | core-seconds | largest resident size (MB) |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/ss 2026-12-20T21:14:31Z | 4 | 462 | 11 | 731.2 | 94 |
-| sg13g2_dllrq_1 | lib/ss 2026-12-20T21:21:11Z | 3 | 251 | 7 | 164.5 | 90 |
-| sg13g2_dlhq_1 | lib/ss 2026-12-20T21:25:49Z | 4 | 159 | 4 | 115.3 | 94 |
-| sg13g2_sdfbbp_1 | lib/ss 2026-12-20T21:28:56Z | 4 | 770 | 13 | 1501.1 | 108 |
-| sg13g2_dfrbp_2 | lib/ss 2026-12-20T22:02:30Z | 5 | 445 | 10 | 804.1 | 119 |
-| sg13g2_slgcp_1 | lib/ss 2026-12-20T22:18:24Z | 4 | 275 | 9 | 222.4 | 119 |
+The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
+(design review row DR-21); core-seconds are the session's own CPU time.
+
+A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
+that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+counts those reruns, which are transients of the session.
+
+| cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | lib/ss 2026-12-21T12:24:57Z | 4 | 489 | 11 | 27 | 442.9 | 0.91 | 110 |
+| sg13g2_dfrbp_2 | lib/ss 2026-12-21T12:24:57Z | 5 | 464 | 10 | 19 | 459.1 | 0.99 | 110 |
+| sg13g2_dllrq_1 | lib/ss 2026-12-21T12:31:07Z | 3 | 272 | 7 | 21 | 136.6 | 0.50 | 110 |
+| sg13g2_dlhq_1 | lib/ss 2026-12-21T12:34:09Z | 4 | 172 | 4 | 13 | 82.4 | 0.48 | 113 |
+| sg13g2_sdfbbp_1 | lib/ss 2026-12-21T12:36:41Z | 4 | 785 | 13 | 15 | 1021.6 | 1.30 | 122 |
+| sg13g2_slgcp_1 | lib/ss 2026-12-21T12:51:06Z | 4 | 283 | 9 | 8 | 144.7 | 0.51 | 122 |

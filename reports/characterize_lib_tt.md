@@ -69,14 +69,16 @@ that set the window of its relaxed run.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A setup or hold pass whose output still moved in the last half of its window of five relaxed delays
-is judged again under a window of 20; the unsettled column counts those.
+A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
+that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-21T10:40:13Z | 10 | 2300 | 7 | 0 | 2109.0 | 0.92 | 120 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-21T10:40:13Z | 10 | 2269 | 7 | 0 | 2155.1 | 0.95 | 120 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-21T10:40:13Z | 8 | 2184 | 8 | 0 | 1390.0 | 0.64 | 120 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-21T10:40:13Z | 10 | 2126 | 5 | 0 | 1229.5 | 0.58 | 113 |
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T10:40:13Z | 5 | 737 | 13 | 0 | 1256.6 | 1.71 | 113 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-21T10:40:13Z | 6 | 272 | 9 | 0 | 167.9 | 0.62 | 97 |
+| sg13g2_dfrbp_1 | lib/tt 2026-12-21T13:27:57Z | 10 | 2310 | 7 | 10 | 2118.6 | 0.92 | 119 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-21T13:27:57Z | 10 | 2280 | 7 | 11 | 2119.9 | 0.93 | 119 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-21T13:27:57Z | 8 | 2191 | 8 | 7 | 1459.7 | 0.67 | 119 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-21T13:27:57Z | 10 | 2129 | 5 | 3 | 1296.4 | 0.61 | 119 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T13:27:57Z | 5 | 750 | 13 | 13 | 937.4 | 1.25 | 108 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-21T13:27:57Z | 6 | 280 | 9 | 8 | 134.8 | 0.48 | 104 |
