@@ -74,18 +74,17 @@ after the end of its later ramp.
 The window was first counted from the end of the later ramp. At the slowest
 transition (2.5074 ns, a full ramp of 4.18 ns) that added 2.09 ns of quiet
 simulation to every transient after the output had already answered, and
-under the 5 ps step a transient costs in proportion to its length. From the
-crossing, a transient at (0.0186, 0.0186) ns is as long as before and one
-with a 2.5074 ns ramp is up to 2.09 ns shorter. Over the setup and hold
+under the 5 ps step a transient's time points grow with its length. From the
+crossing, a transient at (0.0186, 0.0186) ns is 15.5 ps shorter than before
+and one with a 2.5074 ns ramp up to 2.09 ns shorter. Over the setup and hold
 transients of run lib/tt 2026-12-21T13:27:57Z that made the simulated time
 17% shorter for the flip-flops and 11% for the latches, whose benches open
 the latch 3 ns ahead. Both anchors were run side by side on one core each,
 on the sg13g2_dfrbp_1 D_setup_rise and D_hold_fall tables at every other
 index value (50 points, 208 transients, seeded with the written values). They
 found the same 50 offsets, with 165,080 time points against 196,521 and
-190.5 core-seconds against 210.5, 9.5% less (scratch runs, not kept). The
-four D tables of every cell in that run equal those of the run before,
-which counted the window from the ramp end, value for value.
+190.5 core-seconds against 210.5, 9.5% less (scratch runs, not kept), so
+the time points are not the whole cost of a transient.
 
 Under the 5 ps step a transient costs in proportion to its length, and the
 window was three quarters of it at the first slews when it was 20 relaxed
