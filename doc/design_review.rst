@@ -1055,11 +1055,12 @@ setup and hold benches do, to bring the sg13g2_dfrbp_1 session at tt under
 2000 core-seconds (CS-1). A verdict whose output still moves late is judged
 again under 20 delays. That holds for a pass more than 2% of VDD off its
 level in the last half of the window, and for a fail that no band exit has
-decided while its output moves by more than 2% of VDD there. The change was
-reviewed once, by one reviewer with the project's code in its working tree.
-It ran about 230 transients of its own at widths within 0.3 ps of the
-committed widths of every cell at tt and ss, and two grid rounds in a copy of
-the tree. It reviewed the version that did not yet judge a moving fail again.
+decided while its output moves by more than 2% of VDD there. One review
+pass, by an automated helper with the project's code in its working tree,
+read the script change and ran about 230 transients of its own at widths
+within 0.3 ps of the committed widths of every cell at tt and ss, and two
+grid rounds in a copy of the tree. It read the version that did not yet
+judge a moving fail again.
 It did not run the test suite, the ff, sf and fs corners, or slews above
 0.0186 ns. The same slice then counted the setup and hold window from the
 later of the two 50% crossings instead of the end of the later ramp (row

@@ -593,7 +593,7 @@ def test_pulse_verdict_at_level_one_needs_the_far_rail(tmp_path):
         ("SETTLE", 0, "not a positive"),
         ("QUIET", 0.0, None),
         ("QUIET", -1e-6, "not a non-negative"),
-        ("QUIET", "0.02", "not a non-negative"),
+        ("QUIET", "0.02", "not a number"),
     ],
     ids=["stretch 1", "stretch just above 1", "settle 0", "quiet 0", "quiet just under 0", "quiet garbled"],
 )

@@ -169,9 +169,13 @@ def _tag(index):
 
 def check_window(settle, stretch, quiet):
     """The script reruns an unsettled verdict until its window has been stretched, so the stretch must lengthen it."""
-    for name, value, least in (("settle", settle, 0), ("stretch", stretch, 0), ("quiet", quiet, None)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (value >= 0 if least is None else value > least):
-            raise MeasureError(f"window {name} {value!r} is not a {'positive' if least is not None else 'non-negative'} number")
+    for name, value in (("settle", settle), ("stretch", stretch), ("quiet", quiet)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"window {name} {value!r} is not a number")
+    if not settle > 0:
+        raise MeasureError(f"window settle {settle!r} is not a positive number")
+    if not quiet >= 0:
+        raise MeasureError(f"window quiet {quiet!r} is not a non-negative number")
     if not stretch > 1:
         raise MeasureError(f"window stretch {stretch!r} must be above 1, or an unsettled verdict would run again without end")
 

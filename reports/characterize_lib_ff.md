@@ -30,7 +30,7 @@ The first point of every table must be limited by the cell, not by T/0.6.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of five relaxed delays is judged
+A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
 again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
 that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
