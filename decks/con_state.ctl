@@ -186,7 +186,7 @@ while st ne 9
     let late = vecmax(abs(vq - {{target_volts}}) * tail)
     let decided = 1
     if pass gt 0.5
-      if stretch lt 1.5
+      if stretch eq 1
         if late gt {{quiet}}
           echo "slate retry con {{label}} {{state}} slew1=$&slew1 slew2=$&slew2 offset=$&offset tend=$&tend tstop=$&tstop late=$&late reason=unsettled"
           destroy

@@ -72,7 +72,7 @@ while st ne 9
   let late = vecmax(abs(vq - {{expect_volts}}) * tail)
   let moving = vecmax(abs(vq - qend) * tail)
   let again = 0
-  if stretch lt 1.5
+  if stretch eq 1
     if pass gt 0.5
       if late gt {{quiet}}
         let again = 1

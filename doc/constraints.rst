@@ -36,8 +36,9 @@ Benches
 -------
 
 Inputs are straight ramps and Q carries the 1 fF load of the pulse-width
-benches. Prepare edges end by 1 ns, and every judged edge starts after that, or
-3.1 ns for a latch.
+benches. A flip-flop's loading clock pulse runs from 0.05 to 0.35 ns, a
+hold's D returns to the old value at 0.45 ns, and the judged edges start at
+0.75 ns. A latch's judged edges start at 3.1 ns.
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +63,29 @@ benches. Prepare edges end by 1 ns, and every judged edge starts after that, or
      - latch opened 3 ns ahead with D at the old value
      - Q stays within 10% of the old rail for the whole window
 
+The flip-flop's loading pulse ran from 0.1 to 0.6 ns and its judged edges
+started at 1 ns until the ``make lib`` run of 2026-12-21T16:49:56Z. The
+shorter preparation keeps the clock low for 0.4 ns before the judged edges
+and a hold's D back 0.3 ns before them, and saves 0.25 ns of 5 ps steps in
+every transient. A floating node of the master keeps the level that the loading
+pulse left on it, so the length of that pulse still shows in a setup. The
+setup_rising fall_constraint of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns came out
+0.19 ps lower than with the old pulse, and a pulse of 1.3 ns would put it
+0.43 ps higher than now. A hold also moves when D returns earlier than 0.3 ns
+ahead. With D back 2.55 ns ahead the hold_rising rise_constraint there lies
+1.6 ps lower, so the written hold is on the safe side. ``tests/test_preparation.py``
+compares both preparations where the margin crosses zero and keeps the other
+two cases as expected failures (``signoff/pending``, ``method:state_age``).
+
 The relaxed delay of a flip-flop is CLK to Q with D changed in 18.6 ps, 0.2 ns
 plus both half ramps ahead of the edge, and that of a latch is D to Q with the
 latch held open. Each is one transient per slew and direction in each round, run before
-the points that use it. Every later transient stops five times that delay
-after the later of its two 50% crossings (``constraint.SETTLE``), where the
-output starts to answer, and at least one relaxed delay after both ramps
-have reached their rails. The relaxed run itself stops five delay guesses
-after the end of its later ramp.
+the points that use it. Every later transient stops a number of those delays
+after the later of its two 50% crossings, where the output starts to answer:
+three under a push-out rule (``constraint.SETTLE``) and five under a band
+rule (``constraint.SETTLE_BAND``). It also stops at least one relaxed delay
+after both ramps have reached their rails. The relaxed run itself stops three
+delay guesses after the end of its later ramp.
 
 The window was first counted from the end of the later ramp. At the slowest
 transition (2.5074 ns, a full ramp of 4.18 ns) that added 2.09 ns of quiet
@@ -109,6 +125,16 @@ rule in every test run. The judge works on the simulated vector: the
 band rule counts exits, and the delay limit reads Q at the relaxed delay times
 1.1 after the reference edge with ``meas ... find ... at``. A ``meas ... when``
 runs only inside a passing run, to print the delay at the written offset.
+
+Under a push-out rule the verdict is taken 1.1 relaxed delays after the
+related crossing, so three delays after the later crossing leave Q almost
+two more to settle. A band verdict watches the whole excursion of Q and keeps
+five. Under three, a pass of the sg13g2_dlhq_1 hold_falling fall_constraint
+at (0.0186, 0.0186) ns was still 26.8 mV off its level late in the window and
+ran again. With three delays the latch setups wrote every value of the run
+before, and a review pass found every verdict and margin at six flip-flop
+points up to 2.5074 ns equal under three and under 20 delays
+(``doc/design_review.rst``, SP-5).
 
 A flip-flop hold starts from Q at the new value, so that the judged edge must
 move Q to the old one. A hold judged on a Q that already holds the old value
@@ -291,21 +317,20 @@ committed tables to 5 ps.
 Results at tt
 -------------
 
-Run lib/tt 2026-12-21T13:27:57Z measured the D tables of sg13g2_dfrbp_1,
-sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 with the aimed search, the
-square-root extension of the first row and column, the check thresholds
-above, and the window counted from the later crossing. Its six sessions ran
-on eight cores (``characterize --corners tt``) and took 37 min 49 s of wall
-time (13:27:55 to 14:05:44 UTC). The summary of all five corners and the
-unseen check at tt followed until 14:18:08, the unseen check on six cores,
-and write, install, ``sample-lib --corners tt`` and ``corners`` took 29 s
-more, about 50 minutes in all. Every D table came out the
-same, index for index and value for value, as in the ``make lib`` run that
-started at 2026-12-21T12:24:53Z and in run lib/tt 2026-12-21T10:40:13Z, both
-of which counted the window from the ramp end. The worst unseen point of a
-setup or hold table is within 2.95 ps of its interpolated value
+The ``make lib`` run that started at 2026-12-21T16:49:56Z measured the D
+tables of sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1
+with the aimed search, the square-root extension of the first row and
+column, the check thresholds above, the window from the later crossing, the
+three-delay window of the push-out rule and the shorter flip-flop
+preparation. Its 30 sessions ran on six cores (``taskset -c 0-5``) while
+test runs and a review used the other two. Characterising took 45 min 57 s
+(16:49:56 to 17:35:53 UTC), and the sg13g2_dfrbp_1 session at tt, the
+longest, ran from 16:50:01 to 17:18:13. The summary and the unseen check of
+all five corners followed until 17:54:55, and the whole run ended at
+17:55:12 after 1 h 05 min 16 s, with exit status 0. The worst unseen point
+of a setup or hold table is within 2.91 ps of its interpolated value
 (sg13g2_dfrbp_2 hold_rising rise_constraint), against the bound of 5 ps
-(``reports/unseen_lib_tt.md``), as in the runs before.
+(``reports/unseen_lib_tt.md``).
 
 .. list-table::
    :header-rows: 1
@@ -313,52 +338,53 @@ setup or hold table is within 2.95 ps of its interpolated value
    * - cell
      - session transients
      - core-seconds, this run
-     - core-seconds, ``make lib`` run
-     - core-seconds, run 10:40:13Z
+     - core-seconds, run 13:27:57Z
      - transients per seeded search
      - table sizes (index_1 x index_2)
    * - sg13g2_dfrbp_1
-     - 2310 (2300 before)
+     - 2278 (2310 before)
+     - 1678.8
      - 2118.6
-     - 2068.9
-     - 2109.0
-     - 3.51
-     - 10 x 11, 11 x 10, 11 x 10, 10 x 8
-   * - sg13g2_dfrbp_2
-     - 2280 (2269 before)
-     - 2119.9
-     - 2105.4
-     - 2155.1
      - 3.52
-     - 10 x 10, 11 x 10, 10 x 11, 10 x 8
+     - 10 x 11, 11 x 10, 10 x 10, 10 x 8
+   * - sg13g2_dfrbp_2
+     - 2268 (2280 before)
+     - 1725.6
+     - 2119.9
+     - 3.49
+     - 10 x 10, 11 x 10, 11 x 10, 10 x 8
    * - sg13g2_dllrq_1
-     - 2191 (2184 before)
+     - 2191
+     - 1269.9
      - 1459.7
-     - 1455.7
-     - 1390.0
      - 4.54
      - 9 x 10, 9 x 8, 9 x 9, 9 x 8
    * - sg13g2_dlhq_1
-     - 2129 (2126 before)
+     - 2129
+     - 1122.1
      - 1296.4
-     - 1269.1
-     - 1229.5
      - 4.59
      - 9 x 8, 9 x 10, 9 x 8, 9 x 10
 
-The searches are those of run lib/tt 2026-12-21T10:40:13Z, point for point.
-A seeded search under a push-out rule took 3.51 to 3.80 transients, and one
-under a band rule 5.38 and 5.47 (``reports/characterize_lib_tt.md``). The
-few more transients of each session are pulse-width verdicts judged again
-under the long window. The core-seconds did not fall with the shorter
-transients, because the machine ran slower per transient from run to run.
-The sg13g2_sdfbbp_1 session, which measures pulse widths only and ran the
-same 750 transients in the last two runs, took 937.4 core-seconds in this
-run against 855.5 in the ``make lib`` run. The side-by-side comparison
-above, on one machine at one time, puts the saving of the window from the
-crossing at 9.5% of a flip-flop's setup and hold core-seconds. The
-sg13g2_dfrbp_1 session stays above the plan's first step of 2000
-core-seconds in both runs (``signoff/pending``, ``method:session_cost``).
+Every latch value came out equal to that of run lib/tt 2026-12-21T13:27:57Z,
+because a latch keeps its preparation and the latch setups gave the same
+verdicts under three delays as under five. The flip-flop values moved by up
+to 0.67 ps. The setup_rising fall_constraint of both flip-flops came out 0.1
+to 0.3 ps lower at nearly every point, which is the floating node of row
+SP-3 of the design review, and the other tables moved within the resolution
+either way. The refinement of the sg13g2_dfrbp_1 hold_rising rise_constraint
+added one row fewer than before (1.5741 ns), so that table is 10 x 10.
+
+The sg13g2_dfrbp_1 session took 1678.8 core-seconds, under the plan's first
+step of 2000 but not yet at its target of 1300 (``signoff/pending``,
+``method:session_cost``). The machine ran faster per transient in this run
+than in the two before. The sg13g2_sdfbbp_1 session, which measures pulse
+widths only and ran the same 750 transients, took 778.6 core-seconds
+against 855.5 and 937.4, and the latch sessions fell by about as much with
+their transients unchanged in number. Side by side, the change cut the CI
+sample of sg13g2_dfrbp_1 at tt by 13.7% (``doc/design_review.rst``, SP-1).
+A seeded search under a push-out rule took 3.49 to 3.80 transients, and
+one under a band rule 5.38 and 5.47 (``reports/characterize_lib_tt.md``).
 
 In one run over the 7 x 7 grid of sg13g2_dfrbp_1 and sg13g2_dlhq_1
 (``reports/constraint_searches_lib_tt.md``, run lib/tt 2026-12-21T03:05:57Z,

@@ -853,9 +853,11 @@ of the slice, stopped at about a third and not kept.
      - One session bounds ``make lib``, and sg13g2_dfrbp_1 at tt must come
        under 2000 core-seconds as a first step toward 1300.
      - serious
-     - Not met. The session took 3636.3 core-seconds in run lib/tt
-       2026-12-21T03:05:59Z, and 7132.7 in run lib/tt 2026-12-20T21:14:31Z,
-       see IS-4. The next slice brought it to 2109.0 (CS-1).
+     - The first step is met, the target is not. The session took 3636.3
+       core-seconds in run lib/tt 2026-12-21T03:05:59Z, and 7132.7 in run
+       lib/tt 2026-12-20T21:14:31Z, see IS-4. The next slices brought it to
+       2109.0 (CS-1) and then to 1678.8 in the ``make lib`` run of
+       2026-12-21T16:49:56Z (SP-1).
      - ``reports/characterize_lib_tt.md`` (every session's core-seconds and
        core-seconds per transient); ``signoff/pending``
        (``method:session_cost``)
@@ -1043,7 +1045,9 @@ and RT-1 record what this slice measured itself.
        2026-12-21T12:24:53Z and 2118.6 in run lib/tt 2026-12-21T13:27:57Z,
        still over 2000 in both. From run to run the same work cost up to 10%
        more or less (the sg13g2_sdfbbp_1 control took 855.5 and 937.4
-       core-seconds), which is as large as each cut.
+       core-seconds), which is as large as each cut. The shorter
+       flip-flop preparation and the push-out window then brought it to
+       1678.8 (SP-1).
      - ``reports/characterize_lib_tt.md``; ``signoff/pending``
        (``method:session_cost``)
 
@@ -1170,3 +1174,123 @@ PW-7). No reviewer has read that change.
      - ``tests/test_settle_window.py`` (the stop of each step at the first
        slews and with the slowest D, where the ramp end sets it, and the
        same point under 20 delays); ``doc/constraints.rst``
+
+Review of the shorter flip-flop preparation and the push-out window
+-------------------------------------------------------------------
+
+A flip-flop setup or hold bench now loads Q with a clock pulse from 0.05 to
+0.35 ns instead of 0.1 to 0.6 ns, returns a hold's D at 0.45 ns instead of
+0.7 ns and starts the judged edges at 0.75 ns instead of 1 ns. A setup or
+hold under a push-out rule stops three relaxed delays after the later
+crossing instead of five, and a rerun still gets 20. A latch hold, under the
+band rule, keeps five. Both cuts aim at the cost of CS-1. One review pass, by
+an automated helper with the project's code in its working tree, read the
+change and ran about 285 transients of its own on sg13g2_dfrbp_1 at tt,
+mostly at (0.0186, 0.0186) ns, and read the logs of the ``make lib`` run
+below while it ran. It did not run sg13g2_dfrbp_2, any other corner, or the
+test suite.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - SP-1
+     - The sg13g2_dfrbp_1 session at tt stayed over 2000 core-seconds
+       (CS-1). A setup or hold transient of run lib/tt 2026-12-21T13:27:57Z
+       spent 1 ns on its preparation and five relaxed delays after the later
+       crossing, on average 793 time points in 3.77 ns, 219 of them before
+       the judged edges.
+     - serious
+     - The shorter preparation and the three-delay window. In the ``make
+       lib`` run of 2026-12-21T16:49:56Z (run lib/tt 2026-12-21T16:50:01Z
+       for this session) its 1788 setup and hold transients took 3.20 ns
+       and 678 time points on average, and the session took 1678.8
+       core-seconds for 2278 transients. Part of that drop is the machine.
+       The sg13g2_sdfbbp_1 session, which measures pulse widths only and
+       ran the same 750 transients, took 778.6 core-seconds against 855.5
+       and 937.4 in the two runs before. Side by side on two idle cores,
+       the CI sample of sg13g2_dfrbp_1 at tt (139 transients, for four
+       points of each pulse-width table and the 32 points of two setup and
+       hold sub-tables) took 103.7 core-seconds against 120.1 with the code
+       before this change, 13.7% less (scratch runs, not kept). Cut by that
+       share, the session of run lib/tt 2026-12-21T13:27:57Z would have
+       taken about 1830.
+     - ``reports/characterize_lib_tt.md``; ``tests/test_preparation.py``;
+       ``tests/test_settle_window.py``
+   * - SP-2
+     - Pulse-width benches prepared the same way, with the pulse at 1 ns
+       instead of 2 ns, moved a width. The sg13g2_dfrbp_1 RESET_B low width
+       at 0.0186 ns came out 98.08 ps against 98.38 ps, and the relaxed delay
+       of its clk_high state 346 ps against 357 ps (a first test run, not
+       kept).
+     - serious
+     - Not applied. The pulse-width benches keep their preparation, and the
+       width was found to move with a later pulse too (SP-3).
+     - ``tests/test_preparation.py`` (SP-3's case)
+   * - SP-3
+     - A prepared state drifts for nanoseconds. With the pulse at 4 ns the
+       same width came out 98.69 ps and at 8 ns 98.84 ps, with relaxed
+       delays of 368.7 and 382.8 ps. The reviewer found a floating node of
+       the master (net7) that keeps the level the loading pulse left on it,
+       0.8523 V after a 0.3 ns pulse and 0.8189 V after 0.5 ns, unchanged at
+       12 ns. The D setup_rising fall_constraint at (0.0186, 0.0186) ns,
+       placed where its margin crosses zero, lies at 118.795 ps after the
+       new loading pulse, 118.989 ps after the old one and 119.222 ps after
+       one of 1.3 ns, so this change moved it 0.19 ps to the optimistic side
+       and a longer clock would move it 0.43 ps.
+     - minor
+     - Not fixed. Every preparation here is shorter than the half clock of
+       3 ns that the specification's clock allows, and a preparation that
+       long would cost more than the whole cut. The shifts are within the
+       0.5 ps resolution and the 0.5 ps of the convergence study. The
+       comparison with the old preparation now places both answers where the
+       margin crosses zero and holds them within 0.25 ps, half the
+       resolution.
+     - ``tests/test_preparation.py`` (strict expected failures for the
+       RESET_B low width with the pulse at 4 ns and for the setup after a
+       1.3 ns loading pulse); ``signoff/pending``
+       (``method:state_age``)
+   * - SP-4
+     - A hold whose D returns 0.3 ns before the judged edges, as in both
+       preparations, sees an input stage still settling (Db 11.7 mV under
+       its level, net6 21 mV). With D back 2.55 ns ahead the
+       D hold_rising rise_constraint at (0.0186, 0.0186) ns lies at
+       -43.31 ps against -41.71 ps.
+     - minor
+     - Not fixed, and not new with this change. The written hold is about
+       1.6 ps longer than a settled D would give, on the safe side.
+     - ``tests/test_preparation.py`` (strict expected failure);
+       ``signoff/pending`` (``method:state_age``)
+   * - SP-5
+     - Under three relaxed delays a latch hold near its answer still moved.
+       At sg13g2_dlhq_1 D_hold_fall, (0.0186, 0.0186) ns, a pass was
+       26.8 mV off its level in the last half of the window, over the
+       24 mV quiet level, and ran again, and a fail's margin differed from
+       the one under 20 delays (-1.08 V against -1.07677 V).
+     - minor
+     - A band rule keeps five delays. Under a push-out rule the reviewer
+       found every step at six points up to 2.5074 ns equal in verdict and
+       margin under three and under 20 delays, and Q of the sg13g2_dllrq_1
+       setup with the most late movement in the run's logs 3.9 to 9.9 mV
+       off its level, under the quiet level.
+     - ``tests/test_settle_window.py`` (each rule's window, the same point
+       under 20 delays)
+   * - SP-6
+     - The window's stretch is now the long window over the bench's own, so
+       a setting can make it fall between 1 and 1.5. The scripts took a
+       stretch under 1.5 for a window not yet stretched, so an unsettled
+       pass would have run again without end. A window of 0 divided by zero
+       before the setting was refused.
+     - minor
+     - The scripts mark the first window by a stretch of exactly 1, and a
+       window that is not a positive number is refused with its own
+       message. No shipped setting reached either case (the stretches are
+       6.67 and 4).
+     - ``tests/test_mpw.py`` (a stretch just above 1, a window of 0);
+       ``tests/test_settle_window.py`` (a stretch of 1.2 reruns each
+       unsettled pass once)

@@ -17,6 +17,17 @@ transition T (20% to 80%), so a full ramp lasts T/0.6. Before the pulse, fast
 edges (20 ps ramps) put the cell in a state that the pulse must change, and the
 pulse starts at 2 ns.
 
+That is not always long enough for the state to settle. The sg13g2_dfrbp_1
+RESET_B low state clk_high, whose CLK has been high since 0.1 ns, sets the
+written width at 0.0186 ns, and with the pulse at 4 ns instead of 2 its width
+came out 0.31 ps wider and its relaxed delay 12 ps longer, and at 8 ns
+0.46 ps wider and 26 ps longer (scratch runs of 2026-12-21, not kept). A node
+of the cell is still drifting several nanoseconds after the clock edge, and
+the written width lies up to about 0.5% on the short side of a clock held
+high for longer (``signoff/pending``, ``method:state_age``). The same probe
+moved every other preparation edge earlier as well and was not kept
+(``doc/design_review.rst``, SP-2).
+
 .. list-table::
    :header-rows: 1
 

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-21T12:24:57Z; lib/ff 2026-12-21T12:32:22Z; lib/ff 2026-12-21T12:35:25Z; lib/ff 2026-12-21T12:36:49Z; lib/ff 2026-12-21T12:53:05Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-21T16:50:01Z; lib/ff 2026-12-21T16:55:43Z; lib/ff 2026-12-21T17:03:39Z; lib/ff 2026-12-21T17:06:52Z; lib/ff 2026-12-21T17:18:13Z; lib/ff 2026-12-21T17:24:25Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-21T12:24:57Z; lib/fs 2026-12-21T12:30:00Z; lib/fs 2026-12-21T12:33:24Z; lib/fs 2026-12-21T12:35:57Z; lib/fs 2026-12-21T12:50:17Z; lib/fs 2026-12-21T12:54:00Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-21T16:50:01Z; lib/fs 2026-12-21T16:57:29Z; lib/fs 2026-12-21T17:04:48Z; lib/fs 2026-12-21T17:08:02Z; lib/fs 2026-12-21T17:21:31Z; lib/fs 2026-12-21T17:25:56Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";

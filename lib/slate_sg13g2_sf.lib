@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-21T12:24:57Z; lib/sf 2026-12-21T12:29:50Z; lib/sf 2026-12-21T12:32:38Z; lib/sf 2026-12-21T12:35:32Z; lib/sf 2026-12-21T12:37:04Z; lib/sf 2026-12-21T12:53:35Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-21T16:50:01Z; lib/sf 2026-12-21T16:56:27Z; lib/sf 2026-12-21T17:04:00Z; lib/sf 2026-12-21T17:07:01Z; lib/sf 2026-12-21T17:18:59Z; lib/sf 2026-12-21T17:24:39Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T13:27:57Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T16:50:01Z; lib/tt 2026-12-21T17:00:54Z; lib/tt 2026-12-21T17:05:31Z; lib/tt 2026-12-21T17:08:29Z; lib/tt 2026-12-21T17:22:16Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,64 +85,63 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120638, 0.103561, 0.0927712, 0.0786335, 0.0616559, 0.0490814, 0.0382544, 0.020652, 0.00560201, -0.0179669, -0.0365359", \
-                  "0.150334, 0.133739, 0.122467, 0.108809, 0.0912219, 0.0783368, 0.0675696, 0.0495581, 0.034669, 0.0109298, -0.0078094", \
-                  "0.179911, 0.163028, 0.15185, 0.137522, 0.119364, 0.105992, 0.0949721, 0.0765299, 0.0615042, 0.0373932, 0.0184944", \
-                  "0.231955, 0.215416, 0.203622, 0.187591, 0.167328, 0.152732, 0.140671, 0.121225, 0.105368, 0.0806496, 0.0611434", \
-                  "0.274323, 0.257528, 0.244974, 0.227785, 0.205679, 0.189722, 0.176855, 0.156242, 0.139869, 0.114519, 0.094798", \
-                  "0.310724, 0.293543, 0.280524, 0.262176, 0.238344, 0.221509, 0.207784, 0.186099, 0.168807, 0.142517, 0.122346", \
-                  "0.370429, 0.352768, 0.339421, 0.31923, 0.29308, 0.274267, 0.259374, 0.235789, 0.217374, 0.189648, 0.168468", \
-                  "0.419885, 0.401715, 0.387527, 0.366548, 0.338493, 0.318454, 0.30244, 0.277292, 0.257855, 0.228619, 0.206845", \
-                  "0.499811, 0.480646, 0.466067, 0.443157, 0.412655, 0.390499, 0.373036, 0.345578, 0.324373, 0.292797, 0.269886", \
-                  "0.563837, 0.544384, 0.528918, 0.505069, 0.472669, 0.449042, 0.430445, 0.401209, 0.378838, 0.345826, 0.321746");
+          values ("0.120598, 0.103535, 0.0927389, 0.0786153, 0.0616444, 0.0490733, 0.0382369, 0.0206392, 0.00558581, -0.0179881, -0.036562", \
+                  "0.150297, 0.133717, 0.122437, 0.108794, 0.091209, 0.0783242, 0.067555, 0.0495337, 0.0346728, 0.0109306, -0.00781156", \
+                  "0.179876, 0.163017, 0.15183, 0.137502, 0.119344, 0.10598, 0.0949545, 0.0765161, 0.061488, 0.0373722, 0.0184717", \
+                  "0.231925, 0.215404, 0.203595, 0.187505, 0.167298, 0.152713, 0.140659, 0.121204, 0.105362, 0.0806349, 0.061123", \
+                  "0.274288, 0.257502, 0.244952, 0.227728, 0.205701, 0.189709, 0.176838, 0.15622, 0.139854, 0.114497, 0.0947707", \
+                  "0.310697, 0.29348, 0.280519, 0.262161, 0.238315, 0.221492, 0.207762, 0.186079, 0.168792, 0.142496, 0.122325", \
+                  "0.370401, 0.353006, 0.339398, 0.319216, 0.29306, 0.27425, 0.259355, 0.235769, 0.217349, 0.189632, 0.168443", \
+                  "0.419866, 0.401669, 0.387519, 0.36652, 0.338483, 0.318437, 0.302425, 0.277265, 0.257835, 0.228593, 0.206818", \
+                  "0.499792, 0.480627, 0.466042, 0.443144, 0.412631, 0.390481, 0.373015, 0.345554, 0.324352, 0.292773, 0.269864", \
+                  "0.563817, 0.544365, 0.528907, 0.505051, 0.472651, 0.449025, 0.430421, 0.401186, 0.378813, 0.345806, 0.321715");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119222, 0.0842222, 0.0590471, 0.0239946, -0.002516, -0.0240266, -0.0586986, -0.0866724, -0.131566, -0.167579", \
-                  "0.152557, 0.117557, 0.0928617, 0.0574771, 0.0309666, 0.009456, -0.0253906, -0.053539, -0.0985958, -0.134772", \
-                  "0.184835, 0.150315, 0.125243, 0.089858, 0.0631216, 0.0413853, 0.00602313, -0.0224231, -0.0678995, -0.104319", \
-                  "0.241606, 0.207536, 0.182913, 0.147529, 0.121021, 0.0985529, 0.0626217, 0.0337205, -0.0124874, -0.0494182", \
-                  "0.289139, 0.255344, 0.230961, 0.195817, 0.16921, 0.146889, 0.110609, 0.0815659, 0.0347357, -0.00260114", \
-                  "0.328963, 0.295578, 0.271435, 0.236531, 0.209734, 0.187555, 0.151642, 0.122429, 0.0755543, 0.0380701", \
-                  "0.396057, 0.362282, 0.33814, 0.303742, 0.277972, 0.256091, 0.220293, 0.191185, 0.144169, 0.106399", \
-                  "0.451992, 0.417828, 0.393686, 0.359794, 0.334127, 0.312749, 0.277458, 0.24869, 0.201909, 0.164279", \
-                  "0.501147, 0.466551, 0.441801, 0.408408, 0.38289, 0.361887, 0.327046, 0.298634, 0.252361, 0.214901", \
-                  "0.545302, 0.510274, 0.484915, 0.451061, 0.426263, 0.405799, 0.371408, 0.343353, 0.297587, 0.26056", \
-                  "0.623612, 0.58772, 0.561144, 0.526376, 0.501802, 0.481825, 0.448583, 0.421319, 0.376458, 0.339693");
+          values ("0.11902, 0.0840196, 0.0588603, 0.0238132, -0.002689, -0.0241912, -0.058853, -0.0868172, -0.131707, -0.167704", \
+                  "0.152371, 0.117371, 0.0926919, 0.0573128, 0.0308106, 0.00930842, -0.0255392, -0.0536892, -0.0987416, -0.134902", \
+                  "0.184645, 0.150125, 0.125052, 0.0896727, 0.0629452, 0.0412177, 0.00586093, -0.0225695, -0.0680331, -0.104458", \
+                  "0.241422, 0.207352, 0.182729, 0.14735, 0.120848, 0.0983857, 0.0625113, 0.0335633, -0.0126341, -0.04955", \
+                  "0.288927, 0.255097, 0.230954, 0.195587, 0.169052, 0.1467, 0.110449, 0.0813948, 0.0345799, -0.00275653", \
+                  "0.329229, 0.295639, 0.271015, 0.236086, 0.209549, 0.187602, 0.151462, 0.122266, 0.0753618, 0.0379093", \
+                  "0.395911, 0.362103, 0.337929, 0.303553, 0.277789, 0.255888, 0.220151, 0.190995, 0.143982, 0.106209", \
+                  "0.451782, 0.418023, 0.393399, 0.359576, 0.333905, 0.312538, 0.277247, 0.248474, 0.201678, 0.164117", \
+                  "0.500983, 0.466388, 0.441517, 0.408164, 0.382669, 0.361656, 0.326811, 0.298398, 0.252112, 0.214639", \
+                  "0.545183, 0.510161, 0.485043, 0.451199, 0.42605, 0.405558, 0.371159, 0.343107, 0.297331, 0.259945", \
+                  "0.623584, 0.587593, 0.561022, 0.526196, 0.501527, 0.481552, 0.448307, 0.421048, 0.376195, 0.339458");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0418944, -0.0318944, -0.0268944, -0.0198314, -0.0142884, -0.0094797, -0.000813981, 0.00653057, 0.0308457, 0.0658617", \
-                  "-0.0720295, -0.0619424, -0.0560285, -0.0484855, -0.0430049, -0.0381338, -0.0294459, -0.0216435, 0.00260379, 0.0376198", \
-                  "-0.0966276, -0.0870979, -0.0812756, -0.074456, -0.0689754, -0.0641043, -0.0555209, -0.047823, -0.0230957, 0.0124003", \
-                  "-0.129109, -0.121073, -0.117705, -0.112786, -0.10773, -0.103083, -0.0950318, -0.0876092, -0.0636713, -0.02853", \
-                  "-0.15182, -0.144459, -0.142941, -0.141171, -0.137376, -0.132966, -0.125411, -0.118166, -0.0944056, -0.0596049", \
-                  "-0.169531, -0.162143, -0.161651, -0.163929, -0.161459, -0.157912, -0.150199, -0.143167, -0.119585, -0.0849023", \
-                  "-0.196967, -0.189851, -0.190042, -0.197684, -0.199022, -0.197231, -0.191037, -0.184363, -0.16153, -0.12701", \
-                  "-0.217463, -0.210656, -0.211487, -0.221724, -0.227475, -0.227648, -0.223326, -0.217616, -0.195532, -0.161175", \
-                  "-0.233934, -0.227913, -0.228673, -0.240406, -0.249543, -0.252674, -0.250645, -0.245981, -0.224845, -0.190793", \
-                  "-0.246997, -0.241763, -0.243412, -0.255941, -0.266619, -0.272708, -0.273871, -0.270254, -0.250066, -0.217279", \
-                  "-0.267918, -0.2631, -0.265935, -0.280592, -0.293805, -0.30395, -0.310955, -0.30994, -0.293801, -0.262157");
+          values ("-0.0418871, -0.0318871, -0.0268871, -0.0198303, -0.0142923, -0.00948553, -0.000808159, 0.00652858, 0.0308497, 0.0658743", \
+                  "-0.0720114, -0.0619317, -0.0560256, -0.0484888, -0.0430022, -0.0381441, -0.0294441, -0.0216499, 0.00260368, 0.0376282", \
+                  "-0.0966262, -0.0871021, -0.081282, -0.0744449, -0.0689582, -0.0641001, -0.0555043, -0.0478144, -0.0230808, 0.0124237", \
+                  "-0.12907, -0.121103, -0.1178, -0.112775, -0.107727, -0.103078, -0.0950265, -0.0876075, -0.0636731, -0.0285327", \
+                  "-0.151833, -0.144414, -0.142941, -0.141088, -0.137401, -0.132983, -0.125439, -0.11819, -0.0944334, -0.059589", \
+                  "-0.169596, -0.162138, -0.161635, -0.163927, -0.161462, -0.157872, -0.150567, -0.143168, -0.119589, -0.0848982", \
+                  "-0.196966, -0.189851, -0.190044, -0.197669, -0.19901, -0.197226, -0.191155, -0.184635, -0.16117, -0.127092", \
+                  "-0.217457, -0.210653, -0.211533, -0.221325, -0.227457, -0.227616, -0.223339, -0.218039, -0.195647, -0.161199", \
+                  "-0.246995, -0.241315, -0.243431, -0.256007, -0.267016, -0.27315, -0.273906, -0.270248, -0.250043, -0.217296", \
+                  "-0.267824, -0.263054, -0.265843, -0.280599, -0.293775, -0.303987, -0.310951, -0.309855, -0.293814, -0.262152");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0206691, 0.00568127, 0.0246416, 0.0530822, 0.0911202, 0.14245, 0.180738, 0.212639", \
-                  "-0.0541579, -0.0271081, -0.00766783, 0.0202327, 0.0582708, 0.110081, 0.148368, 0.180269", \
-                  "-0.0835529, -0.0567968, -0.0377005, -0.00979989, 0.0287181, 0.0804508, 0.11919, 0.151542", \
-                  "-0.124519, -0.101584, -0.0838592, -0.0572412, -0.0200301, 0.0312653, 0.0698564, 0.102356", \
-                  "-0.153485, -0.134647, -0.119086, -0.0942992, -0.0581745, -0.00824008, 0.0297539, 0.0621539", \
-                  "-0.175237, -0.161397, -0.148, -0.125044, -0.0909658, -0.0423923, -0.0045735, 0.0275428", \
-                  "-0.209893, -0.202833, -0.194008, -0.175118, -0.1449, -0.0994514, -0.0627808, -0.0311044", \
-                  "-0.236791, -0.23502, -0.230768, -0.215944, -0.18945, -0.147127, -0.11161, -0.0808526", \
-                  "-0.278812, -0.28476, -0.28837, -0.281017, -0.261294, -0.225397, -0.193369, -0.163765", \
-                  "-0.312589, -0.323414, -0.333559, -0.333205, -0.320253, -0.290386, -0.260798, -0.232394");
+          values ("-0.0206674, 0.00567939, 0.0246384, 0.0530771, 0.0911217, 0.142453, 0.180738, 0.212636", \
+                  "-0.0541633, -0.0271066, -0.00766757, 0.0202309, 0.0582755, 0.110087, 0.148371, 0.180269", \
+                  "-0.0835532, -0.0567718, -0.0377017, -0.00980315, 0.0287214, 0.0804553, 0.119192, 0.151541", \
+                  "-0.124516, -0.101582, -0.0838692, -0.057253, -0.0200284, 0.0312575, 0.069854, 0.102343", \
+                  "-0.153498, -0.134883, -0.118849, -0.0942543, -0.058124, -0.00867848, 0.0298029, 0.0621464", \
+                  "-0.17569, -0.161394, -0.147998, -0.125045, -0.0909689, -0.0423985, -0.00456082, 0.0275401", \
+                  "-0.209893, -0.202834, -0.194015, -0.175137, -0.144904, -0.0994512, -0.0627813, -0.0311057", \
+                  "-0.236418, -0.235009, -0.230768, -0.215965, -0.189456, -0.14712, -0.111606, -0.0808529", \
+                  "-0.279228, -0.284742, -0.288372, -0.28097, -0.261685, -0.225849, -0.193355, -0.163766", \
+                  "-0.312554, -0.323346, -0.333558, -0.333231, -0.320274, -0.290286, -0.260806, -0.232406");
         }
       }
     }
@@ -227,31 +226,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.116945, 0.100604, 0.090164, 0.0770812, 0.0605391, 0.037908, 0.0207453, 0.0060611, -0.0168379, -0.0356369", \
-                  "0.146858, 0.130758, 0.120557, 0.107052, 0.0901661, 0.0672029, 0.0496525, 0.0350942, 0.0115889, -0.00688703", \
-                  "0.176392, 0.160018, 0.149543, 0.135856, 0.118284, 0.0945675, 0.0766048, 0.0619267, 0.0381564, 0.0194155", \
-                  "0.228401, 0.212239, 0.201077, 0.185656, 0.166052, 0.140214, 0.121234, 0.105765, 0.0814143, 0.062093", \
-                  "0.270488, 0.254231, 0.242157, 0.225619, 0.204264, 0.176338, 0.156201, 0.140257, 0.115409, 0.0955601", \
-                  "0.306675, 0.289959, 0.277465, 0.25981, 0.236704, 0.207049, 0.186001, 0.169164, 0.143353, 0.123442", \
-                  "0.365729, 0.348732, 0.335863, 0.316488, 0.291126, 0.25855, 0.235619, 0.217689, 0.190309, 0.169401", \
-                  "0.414633, 0.397147, 0.383524, 0.363432, 0.336262, 0.301417, 0.277001, 0.258162, 0.229432, 0.20789", \
-                  "0.493506, 0.475138, 0.461192, 0.439421, 0.409952, 0.371773, 0.345191, 0.324623, 0.294076, 0.271131", \
-                  "0.556479, 0.537943, 0.523322, 0.50078, 0.469597, 0.428965, 0.400712, 0.379058, 0.346936, 0.323011");
+          values ("0.116924, 0.100586, 0.0901482, 0.0770674, 0.0605314, 0.0378994, 0.0207471, 0.00605112, -0.0168488, -0.0356488", \
+                  "0.14683, 0.130732, 0.120534, 0.107038, 0.0901566, 0.0671998, 0.0496435, 0.0350827, 0.01157, -0.00689889", \
+                  "0.176376, 0.16, 0.149525, 0.135844, 0.118275, 0.0945536, 0.0765934, 0.0619089, 0.0381312, 0.0193974", \
+                  "0.228371, 0.212211, 0.201051, 0.18564, 0.166041, 0.140205, 0.121228, 0.105759, 0.0813975, 0.0620798", \
+                  "0.270457, 0.254197, 0.242139, 0.225607, 0.204253, 0.176324, 0.156189, 0.140234, 0.115383, 0.0955308", \
+                  "0.306643, 0.28998, 0.277448, 0.259795, 0.236686, 0.207035, 0.185977, 0.169145, 0.143341, 0.123417", \
+                  "0.365702, 0.34871, 0.335839, 0.316471, 0.291106, 0.258535, 0.235603, 0.217674, 0.190292, 0.169382", \
+                  "0.414594, 0.397128, 0.383494, 0.363404, 0.33626, 0.301398, 0.276984, 0.258158, 0.229413, 0.207879", \
+                  "0.493478, 0.47512, 0.461186, 0.439406, 0.409938, 0.37175, 0.345175, 0.324601, 0.29405, 0.271112", \
+                  "0.556462, 0.537928, 0.523302, 0.50075, 0.469574, 0.428955, 0.400693, 0.379044, 0.346916, 0.322988");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.11927, 0.0847201, 0.0594126, 0.0243012, -0.00223875, -0.0237787, -0.0584816, -0.0864801, -0.131319, -0.167259", \
-                  "0.152573, 0.117853, 0.0929953, 0.0578238, 0.0312839, 0.00974394, -0.0251445, -0.0533285, -0.0983299, -0.134433", \
-                  "0.184849, 0.150609, 0.125593, 0.0903352, 0.0634945, 0.0416539, 0.00626439, -0.0222048, -0.0676239, -0.103965", \
-                  "0.241635, 0.207845, 0.183279, 0.148021, 0.121452, 0.0989235, 0.0629214, 0.0339826, -0.0121656, -0.0490266", \
-                  "0.289136, 0.255634, 0.231308, 0.19629, 0.169269, 0.147291, 0.111034, 0.0819284, 0.0351171, -0.0019911", \
-                  "0.328985, 0.295875, 0.271789, 0.237011, 0.210318, 0.188394, 0.152088, 0.122893, 0.0759962, 0.0386444", \
-                  "0.396068, 0.362676, 0.338929, 0.304454, 0.278556, 0.256682, 0.220854, 0.19173, 0.14483, 0.107073", \
-                  "0.452021, 0.418687, 0.39432, 0.36041, 0.334747, 0.313433, 0.277973, 0.249327, 0.20259, 0.165078", \
-                  "0.501209, 0.467095, 0.442424, 0.409003, 0.38361, 0.362593, 0.328182, 0.299455, 0.253197, 0.215745", \
-                  "0.545397, 0.510954, 0.485978, 0.452086, 0.426964, 0.406541, 0.372218, 0.344159, 0.29838, 0.261137", \
-                  "0.623773, 0.5886, 0.562056, 0.527222, 0.50256, 0.482606, 0.449392, 0.422172, 0.377394, 0.340856");
+          values ("0.119042, 0.0844924, 0.0591995, 0.0240992, -0.00223715, -0.0235735, -0.058613, -0.0866073, -0.13147, -0.16745", \
+                  "0.15236, 0.117627, 0.0927844, 0.0576278, 0.0310981, 0.00956846, -0.025471, -0.0534653, -0.0985244, -0.13458", \
+                  "0.184638, 0.150386, 0.125372, 0.0901319, 0.0633019, 0.0414718, 0.0060209, -0.0223848, -0.0677522, -0.104116", \
+                  "0.241433, 0.207631, 0.183066, 0.147827, 0.120779, 0.0987304, 0.0627428, 0.0338003, -0.0123273, -0.0491829", \
+                  "0.288933, 0.255356, 0.231031, 0.196017, 0.16905, 0.147088, 0.11083, 0.0817302, 0.03495, -0.00216477", \
+                  "0.328933, 0.295581, 0.271496, 0.236707, 0.210106, 0.18809, 0.151894, 0.122686, 0.0758125, 0.0384581", \
+                  "0.395909, 0.362513, 0.338296, 0.304435, 0.278325, 0.256454, 0.220626, 0.191508, 0.144607, 0.106918", \
+                  "0.451883, 0.418443, 0.394095, 0.360202, 0.334502, 0.313182, 0.277732, 0.249089, 0.20237, 0.164861", \
+                  "0.501093, 0.466964, 0.4422, 0.408778, 0.383304, 0.362332, 0.327923, 0.2992, 0.252959, 0.215493", \
+                  "0.545303, 0.510848, 0.48583, 0.451918, 0.42667, 0.406275, 0.371948, 0.343887, 0.298125, 0.261156", \
+                  "0.623723, 0.58853, 0.561883, 0.526992, 0.502267, 0.482298, 0.449089, 0.421879, 0.37709, 0.340537");
         }
       }
       timing () {
@@ -260,31 +259,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
-          values ("-0.041594, -0.031144, -0.025694, -0.0187994, -0.00818199, 0.000478014, 0.00775034, 0.0208961, 0.031959, 0.0672209", \
-                  "-0.0716243, -0.061091, -0.0547525, -0.0474079, -0.0367905, -0.0281305, -0.0208582, -0.00757312, 0.00383051, 0.0390187", \
-                  "-0.096225, -0.0861184, -0.0799384, -0.0730538, -0.0625884, -0.0540695, -0.0466561, -0.033404, -0.0220334, 0.0136434", \
-                  "-0.128459, -0.119655, -0.115738, -0.11097, -0.101699, -0.0935059, -0.0862467, -0.0736296, -0.0624007, -0.027186", \
-                  "-0.151214, -0.142428, -0.140043, -0.139097, -0.131342, -0.123522, -0.116675, -0.103853, -0.0930823, -0.0581718", \
-                  "-0.168969, -0.160294, -0.158196, -0.161071, -0.155732, -0.148704, -0.141824, -0.129305, -0.118223, -0.0834126", \
-                  "-0.19641, -0.187414, -0.186393, -0.193439, -0.194196, -0.189092, -0.182534, -0.170666, -0.159886, -0.125373", \
-                  "-0.216817, -0.208281, -0.207694, -0.216494, -0.224306, -0.220958, -0.215939, -0.204222, -0.19387, -0.159477", \
-                  "-0.233314, -0.224981, -0.224574, -0.234839, -0.248833, -0.247965, -0.2434, -0.233276, -0.222711, -0.189289", \
-                  "-0.246672, -0.238349, -0.239082, -0.250094, -0.268295, -0.270807, -0.267655, -0.258286, -0.248467, -0.21546", \
-                  "-0.266866, -0.259702, -0.261169, -0.27427, -0.297586, -0.307047, -0.307071, -0.300056, -0.291664, -0.260042");
+          values ("-0.0416115, -0.0311615, -0.0257115, -0.0187985, -0.00815396, 0.000492058, 0.00816343, 0.0209127, 0.0323289, 0.0671621", \
+                  "-0.0716258, -0.061101, -0.0547484, -0.0473854, -0.0367409, -0.0282068, -0.0206473, -0.00741804, 0.00351816, 0.0388014", \
+                  "-0.0962115, -0.0861045, -0.0799342, -0.0730521, -0.0625875, -0.0540832, -0.0465536, -0.0334064, -0.0219081, 0.0138551", \
+                  "-0.128426, -0.119615, -0.1157, -0.11095, -0.101681, -0.0934691, -0.0862318, -0.0736412, -0.062397, -0.0271901", \
+                  "-0.151166, -0.14246, -0.139992, -0.139051, -0.131312, -0.123492, -0.116679, -0.103846, -0.0930786, -0.058171", \
+                  "-0.168907, -0.160295, -0.158179, -0.161047, -0.155737, -0.148698, -0.141827, -0.129304, -0.118228, -0.0834166", \
+                  "-0.19596, -0.187393, -0.186241, -0.19344, -0.194211, -0.189098, -0.182516, -0.170649, -0.159927, -0.125324", \
+                  "-0.216823, -0.208018, -0.207654, -0.216489, -0.224301, -0.220941, -0.215938, -0.204566, -0.19387, -0.159476", \
+                  "-0.233311, -0.224977, -0.224596, -0.234837, -0.248832, -0.247942, -0.243388, -0.233231, -0.222973, -0.189271", \
+                  "-0.246603, -0.238509, -0.239072, -0.25007, -0.268314, -0.270794, -0.267649, -0.258277, -0.248456, -0.215446", \
+                  "-0.266874, -0.259774, -0.261183, -0.274343, -0.297585, -0.306932, -0.307082, -0.300057, -0.291663, -0.260038");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0228294, 0.00380815, 0.0233519, 0.0519135, 0.0905168, 0.142103, 0.180246, 0.212047", \
-                  "-0.0562855, -0.0288268, -0.00928309, 0.0191343, 0.0577375, 0.109804, 0.148047, 0.180228", \
-                  "-0.0862693, -0.0588876, -0.0393438, -0.0109264, 0.0281568, 0.0800581, 0.118653, 0.151187", \
-                  "-0.128965, -0.104458, -0.086122, -0.0588711, -0.0209235, 0.0307594, 0.0693546, 0.101888", \
-                  "-0.159836, -0.138373, -0.121854, -0.0962145, -0.0591979, -0.00912709, 0.0295132, 0.0617684", \
-                  "-0.183657, -0.166198, -0.15117, -0.127142, -0.0920164, -0.0428649, -0.00485582, 0.0272812", \
-                  "-0.220493, -0.209379, -0.198163, -0.177729, -0.146043, -0.0997746, -0.0628597, -0.0311112", \
-                  "-0.248999, -0.243236, -0.235833, -0.218992, -0.190747, -0.147361, -0.111608, -0.0806796", \
-                  "-0.294455, -0.295923, -0.294944, -0.284854, -0.263083, -0.225421, -0.19281, -0.163087", \
-                  "-0.33081, -0.336586, -0.341886, -0.337753, -0.321856, -0.289918, -0.259822, -0.231394");
+          values ("-0.0228396, 0.00380961, 0.0233519, 0.0519114, 0.0905116, 0.142163, 0.180243, 0.212064", \
+                  "-0.0562834, -0.028832, -0.00928972, 0.0191356, 0.0577359, 0.109387, 0.147865, 0.180085", \
+                  "-0.0862782, -0.058892, -0.0393498, -0.0109244, 0.0281558, 0.0802873, 0.118765, 0.150985", \
+                  "-0.128987, -0.10445, -0.0861092, -0.0588672, -0.0209232, 0.0307947, 0.069513, 0.101973", \
+                  "-0.159831, -0.138335, -0.121863, -0.0962372, -0.0592242, -0.00911188, 0.0295177, 0.0617693", \
+                  "-0.183687, -0.166193, -0.151144, -0.127135, -0.0920129, -0.0428753, -0.00484928, 0.0272825", \
+                  "-0.220496, -0.209377, -0.198157, -0.177464, -0.14616, -0.0994182, -0.0628981, -0.0311191", \
+                  "-0.248996, -0.243235, -0.235407, -0.218991, -0.19075, -0.147364, -0.111622, -0.0806745", \
+                  "-0.294901, -0.295921, -0.294676, -0.284878, -0.263049, -0.225389, -0.192812, -0.163083", \
+                  "-0.330725, -0.336984, -0.341902, -0.337783, -0.321838, -0.289905, -0.259821, -0.231397");
         }
       }
     }

@@ -297,11 +297,22 @@ def _data_benches(related, related_edge, latch, start):
     return tuple(benches)
 
 
+# Flip-flop preparation (ns). The clock is low for 0.4 ns and a hold's D is
+# back for 0.3 ns before the judged edges, as when they started at 1 ns. A
+# floating node of the master keeps the level that the loading pulse left,
+# so a setup still depends on the pulse's length (signoff/pending,
+# method:state_age).
+OPEN = 0.05
+CLOSE = 0.35
+DATA = 0.45
+FLOP_READY = 0.75
+
+
 def _flop_start(quiet):
     def start(old, kind):
         if kind == "hold":
-            return {"CLK": 0, "D": 1 - old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0), (0.7, "D", old)), 1.0
-        return {"CLK": 0, "D": old, **quiet(old)}, ((0.1, "CLK", 1), (0.6, "CLK", 0)), 1.0
+            return {"CLK": 0, "D": 1 - old, **quiet(old)}, ((OPEN, "CLK", 1), (CLOSE, "CLK", 0), (DATA, "D", old)), FLOP_READY
+        return {"CLK": 0, "D": old, **quiet(old)}, ((OPEN, "CLK", 1), (CLOSE, "CLK", 0)), FLOP_READY
 
     return start
 

@@ -282,17 +282,17 @@ def simulate(folder, arc, written):
 
 # second simulation of the written library
 
-# Two values of run lib/tt 2026-12-21T13:27:57Z (5 ps step, the same as in run
-# lib/tt 2026-12-21T10:40:13Z) lie a little on
-# the unsafe side of this bench, which steps at 2 ps. The sg13g2_dfrbp_1
-# setup_rising rise_constraint at (0.0966, 0.0186) ns is written 150.33 ps, and
-# this bench passes from 150.60 ps and fails at 150.55 ps. The sg13g2_dlhq_1 hold_falling
+# Two values of the make lib run of 2026-12-21T16:49:56Z (5 ps step) lie a
+# little on the unsafe side of this bench, which steps at 2 ps. The
+# sg13g2_dfrbp_1 setup_rising rise_constraint at (0.0966, 0.0186) ns is written
+# 150.30 ps (150.33 ps in run lib/tt 2026-12-21T13:27:57Z), and this bench
+# passes from 150.60 ps and fails at 150.55 ps. The sg13g2_dlhq_1 hold_falling
 # rise_constraint is written -119.93 ps and fails here; -119.67 ps, its
 # value in run lib of 2026-12-20, passes. Both gaps lie within the 0.5 ps by which
 # the convergence study lets the 5 ps step differ from its reference. The
 # flip-flop hold, written -54.16 ps, passes.
 STEP_GAP = {
-    "dfrbp_setup": pytest.mark.xfail(strict=True, reason="written 0.22 to 0.27 ps on the unsafe side of this 2 ps bench; signoff/pending arc:written_margin"),
+    "dfrbp_setup": pytest.mark.xfail(strict=True, reason="written 0.25 to 0.30 ps on the unsafe side of this 2 ps bench; signoff/pending arc:written_margin"),
     "dlhq_hold": pytest.mark.xfail(strict=True, reason="written up to 0.26 ps on the unsafe side of this 2 ps bench; signoff/pending arc:written_margin"),
 }
 

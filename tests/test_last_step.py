@@ -74,6 +74,8 @@ def test_aborted_setup_hold_transient_runs_again(tmp_path, monkeypatch):
     # the later ramp, and it depends on that exact stop time, so the script here
     # computes its stop as it did then
     monkeypatch.setattr(constraint, "SETTLE", 20)
+    monkeypatch.setattr(constraint, "SETTLE_BAND", 20)
+    monkeypatch.setattr(constraint, "LONG", 80)
     then = "      let tstop = tedge + stretch * window\n"
 
     if shutil.which("ngspice") is None:

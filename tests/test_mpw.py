@@ -601,7 +601,14 @@ def test_window_settings_refused(monkeypatch, name, value, message):
     from slate.measure import constraint
 
     monkeypatch.setattr(mpw, name, value)
-    monkeypatch.setattr(constraint, name, value)
+    # a setup or hold sets its window by its rule, and its stretch by the long window over it
+    if name == "STRETCH":
+        monkeypatch.setattr(constraint, "LONG", value * constraint.SETTLE_BAND)
+    elif name == "SETTLE":
+        monkeypatch.setattr(constraint, "SETTLE", value)
+        monkeypatch.setattr(constraint, "SETTLE_BAND", value)
+    else:
+        monkeypatch.setattr(constraint, name, value)
     bench = LATCH.mpw[0]
     cbench = next(bench for bench in cells.latch_benches(LATCH.name, 0.0) if bench.key == "D_hold_rise")
     renders = [

@@ -152,3 +152,19 @@ def test_unsettled_runs_count_in_the_round(short, tmp_path, monkeypatch):
     assert {search.variant: search.transients for search in searches} == {key: search.transients for key, search in found.items()}
     assert transients == sum(search.transients for search in searches) + len(retried)
     assert worker.rounds[-1]["unsettled"] == len(retried)
+
+
+# A stretch just above 1 still judges every verdict after one rerun at most,
+# because the script marks its first window by a stretch of exactly 1.
+def test_small_stretch_reruns_once(short, tmp_path, monkeypatch):
+    name, (lines, found, bench) = short
+    monkeypatch.setattr(mpw, "QUIET", 0.0)
+    monkeypatch.setattr(mpw, "STRETCH", 1.2)
+    again, _, _ = run(tmp_path, "small", *POINTS[name])
+    retried = [line for line in again if line.kind == "retry"]
+    passes = [line for line in steps(again) if line.fields["verdict"] == "pass"]
+    assert retried and all(line in stretched(again) for line in passes)
+    assert len(retried) == len(stretched(again))
+    for before, line in zip(again, again[1:]):
+        if before.kind == "retry":
+            assert line.kind == "step" and line.fields["width"] == before.fields["width"]

@@ -74,14 +74,20 @@ def short(request, tmp_path_factory):
     return request.param, run(tmp_path_factory.mktemp("short"), "short", *POINTS[request.param])
 
 
-def test_short_window_is_five_relaxed_delays(short):
+# three relaxed delays under a push-out rule, five under a band rule
+def own(search):
+    return 3 if constraint.push_out(bench_of(search)) else 5
+
+
+def test_short_window_is_three_or_five_relaxed_delays(short):
     name, (lines, found) = short
+    assert constraint.settle(bench_of(found)) == own(found)
     delay = relaxed_delay(lines)
     floor = []
     for line in steps(lines):
-        assert number(line, "tstop") == pytest.approx(stop(bench_of(found), line, 5 * delay, delay), rel=1e-4)
+        assert number(line, "tstop") == pytest.approx(stop(bench_of(found), line, own(found) * delay, delay), rel=1e-4)
         crossing, ramp_end = edges(bench_of(found), line)
-        floor.append(ramp_end + delay > crossing + 5 * delay)
+        floor.append(ramp_end + delay > crossing + own(found) * delay)
     # the slow D's ramp sets every stop, the first slews' never
     assert all(floor) if name.endswith("slow D") else not any(floor)
 
@@ -92,6 +98,8 @@ def test_short_window_is_five_relaxed_delays(short):
 def test_long_window_agrees(short, tmp_path, monkeypatch):
     name, (lines, found) = short
     monkeypatch.setattr(constraint, "SETTLE", 20)
+    monkeypatch.setattr(constraint, "SETTLE_BAND", 20)
+    monkeypatch.setattr(constraint, "LONG", 80)
     long_lines, long_found = run(tmp_path, "long", *POINTS[name])
     fields = ("offset", "verdict", "margin")
     assert [[line.fields[key] for key in fields] for line in steps(long_lines)] == [[line.fields[key] for key in fields] for line in steps(lines)]
@@ -124,9 +132,11 @@ def test_quiet_level_limit(short, tmp_path, monkeypatch, factor, reruns):
     assert all(line.fields["reason"] == "unsettled" and number(line, "late") > quiet for line in retried)
     assert found_again.offset == found.offset
     delay = relaxed_delay(again)
-    stretched = [line for line in steps(again) if number(line, "tstop") > stop(bench_of(found), line, 5 * delay, delay) * (1 + 1e-4)]
+    stretched = [line for line in steps(again) if number(line, "tstop") > stop(bench_of(found), line, own(found) * delay, delay) * (1 + 1e-4)]
     assert len(stretched) == len(retried)
     for line, retry in zip(stretched, retried):
+        # the rerun's window is the 20 relaxed delays of a pulse width's
+        assert number(line, "tstop") == pytest.approx(stop(bench_of(found), line, 20 * delay, delay), rel=1e-4)
         # judged under the long window at the offset whose short run did not settle
         assert line.fields["offset"] == retry.fields["offset"]
         assert line.fields["verdict"] == "pass"
@@ -141,3 +151,20 @@ def test_unsettled_pass_counts_as_a_transient(short, tmp_path, monkeypatch):
     assert len(retried) == len(passes) > 0
     assert found_again.offset == found.offset
     assert found_again.transients == found.transients
+
+
+# A stretch just above 1 still reruns each unsettled pass once, because the
+# script marks its first window by a stretch of exactly 1, and a retry is
+# always followed by the judged step of the same offset.
+def test_small_stretch_reruns_once(short, tmp_path, monkeypatch):
+    name, (lines, found) = short
+    monkeypatch.setattr(constraint, "QUIET", 0.0)
+    monkeypatch.setattr(constraint, "LONG", 1.2 * constraint.settle(bench_of(found)))
+    assert constraint.stretch(bench_of(found)) == pytest.approx(1.2)
+    again, _ = run(tmp_path, "small", *POINTS[name])
+    retried = [line for line in again if line.kind == "retry"]
+    passes = [line for line in steps(again) if line.fields["verdict"] == "pass"]
+    assert len(retried) == len(passes) > 0
+    for before, line in zip(again, again[1:]):
+        if before.kind == "retry":
+            assert line.kind == "step" and line.fields["offset"] == before.fields["offset"]

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-21T12:35:25Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ff, run lib/ff 2026-12-21T17:06:52Z */
 library (slate_sg13g2_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";

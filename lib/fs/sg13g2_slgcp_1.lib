@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-21T12:54:00Z */
+/* Written by slate write 0.1.0 from results of config lib, corner fs, run lib/fs 2026-12-21T17:25:56Z */
 library (slate_sg13g2_fs) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-21T12:35:32Z */
+/* Written by slate write 0.1.0 from results of config lib, corner sf, run lib/sf 2026-12-21T17:07:01Z */
 library (slate_sg13g2_sf) {
   delay_model : table_lookup;
   time_unit : "1ns";

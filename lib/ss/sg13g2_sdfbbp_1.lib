@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-21T12:36:41Z */
+/* Written by slate write 0.1.0 from results of config lib, corner ss, run lib/ss 2026-12-21T17:09:14Z */
 library (slate_sg13g2_ss) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T13:27:57Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T16:50:01Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,64 +85,63 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.120638, 0.103561, 0.0927712, 0.0786335, 0.0616559, 0.0490814, 0.0382544, 0.020652, 0.00560201, -0.0179669, -0.0365359", \
-                  "0.150334, 0.133739, 0.122467, 0.108809, 0.0912219, 0.0783368, 0.0675696, 0.0495581, 0.034669, 0.0109298, -0.0078094", \
-                  "0.179911, 0.163028, 0.15185, 0.137522, 0.119364, 0.105992, 0.0949721, 0.0765299, 0.0615042, 0.0373932, 0.0184944", \
-                  "0.231955, 0.215416, 0.203622, 0.187591, 0.167328, 0.152732, 0.140671, 0.121225, 0.105368, 0.0806496, 0.0611434", \
-                  "0.274323, 0.257528, 0.244974, 0.227785, 0.205679, 0.189722, 0.176855, 0.156242, 0.139869, 0.114519, 0.094798", \
-                  "0.310724, 0.293543, 0.280524, 0.262176, 0.238344, 0.221509, 0.207784, 0.186099, 0.168807, 0.142517, 0.122346", \
-                  "0.370429, 0.352768, 0.339421, 0.31923, 0.29308, 0.274267, 0.259374, 0.235789, 0.217374, 0.189648, 0.168468", \
-                  "0.419885, 0.401715, 0.387527, 0.366548, 0.338493, 0.318454, 0.30244, 0.277292, 0.257855, 0.228619, 0.206845", \
-                  "0.499811, 0.480646, 0.466067, 0.443157, 0.412655, 0.390499, 0.373036, 0.345578, 0.324373, 0.292797, 0.269886", \
-                  "0.563837, 0.544384, 0.528918, 0.505069, 0.472669, 0.449042, 0.430445, 0.401209, 0.378838, 0.345826, 0.321746");
+          values ("0.120598, 0.103535, 0.0927389, 0.0786153, 0.0616444, 0.0490733, 0.0382369, 0.0206392, 0.00558581, -0.0179881, -0.036562", \
+                  "0.150297, 0.133717, 0.122437, 0.108794, 0.091209, 0.0783242, 0.067555, 0.0495337, 0.0346728, 0.0109306, -0.00781156", \
+                  "0.179876, 0.163017, 0.15183, 0.137502, 0.119344, 0.10598, 0.0949545, 0.0765161, 0.061488, 0.0373722, 0.0184717", \
+                  "0.231925, 0.215404, 0.203595, 0.187505, 0.167298, 0.152713, 0.140659, 0.121204, 0.105362, 0.0806349, 0.061123", \
+                  "0.274288, 0.257502, 0.244952, 0.227728, 0.205701, 0.189709, 0.176838, 0.15622, 0.139854, 0.114497, 0.0947707", \
+                  "0.310697, 0.29348, 0.280519, 0.262161, 0.238315, 0.221492, 0.207762, 0.186079, 0.168792, 0.142496, 0.122325", \
+                  "0.370401, 0.353006, 0.339398, 0.319216, 0.29306, 0.27425, 0.259355, 0.235769, 0.217349, 0.189632, 0.168443", \
+                  "0.419866, 0.401669, 0.387519, 0.36652, 0.338483, 0.318437, 0.302425, 0.277265, 0.257835, 0.228593, 0.206818", \
+                  "0.499792, 0.480627, 0.466042, 0.443144, 0.412631, 0.390481, 0.373015, 0.345554, 0.324352, 0.292773, 0.269864", \
+                  "0.563817, 0.544365, 0.528907, 0.505051, 0.472651, 0.449025, 0.430421, 0.401186, 0.378813, 0.345806, 0.321715");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.119222, 0.0842222, 0.0590471, 0.0239946, -0.002516, -0.0240266, -0.0586986, -0.0866724, -0.131566, -0.167579", \
-                  "0.152557, 0.117557, 0.0928617, 0.0574771, 0.0309666, 0.009456, -0.0253906, -0.053539, -0.0985958, -0.134772", \
-                  "0.184835, 0.150315, 0.125243, 0.089858, 0.0631216, 0.0413853, 0.00602313, -0.0224231, -0.0678995, -0.104319", \
-                  "0.241606, 0.207536, 0.182913, 0.147529, 0.121021, 0.0985529, 0.0626217, 0.0337205, -0.0124874, -0.0494182", \
-                  "0.289139, 0.255344, 0.230961, 0.195817, 0.16921, 0.146889, 0.110609, 0.0815659, 0.0347357, -0.00260114", \
-                  "0.328963, 0.295578, 0.271435, 0.236531, 0.209734, 0.187555, 0.151642, 0.122429, 0.0755543, 0.0380701", \
-                  "0.396057, 0.362282, 0.33814, 0.303742, 0.277972, 0.256091, 0.220293, 0.191185, 0.144169, 0.106399", \
-                  "0.451992, 0.417828, 0.393686, 0.359794, 0.334127, 0.312749, 0.277458, 0.24869, 0.201909, 0.164279", \
-                  "0.501147, 0.466551, 0.441801, 0.408408, 0.38289, 0.361887, 0.327046, 0.298634, 0.252361, 0.214901", \
-                  "0.545302, 0.510274, 0.484915, 0.451061, 0.426263, 0.405799, 0.371408, 0.343353, 0.297587, 0.26056", \
-                  "0.623612, 0.58772, 0.561144, 0.526376, 0.501802, 0.481825, 0.448583, 0.421319, 0.376458, 0.339693");
+          values ("0.11902, 0.0840196, 0.0588603, 0.0238132, -0.002689, -0.0241912, -0.058853, -0.0868172, -0.131707, -0.167704", \
+                  "0.152371, 0.117371, 0.0926919, 0.0573128, 0.0308106, 0.00930842, -0.0255392, -0.0536892, -0.0987416, -0.134902", \
+                  "0.184645, 0.150125, 0.125052, 0.0896727, 0.0629452, 0.0412177, 0.00586093, -0.0225695, -0.0680331, -0.104458", \
+                  "0.241422, 0.207352, 0.182729, 0.14735, 0.120848, 0.0983857, 0.0625113, 0.0335633, -0.0126341, -0.04955", \
+                  "0.288927, 0.255097, 0.230954, 0.195587, 0.169052, 0.1467, 0.110449, 0.0813948, 0.0345799, -0.00275653", \
+                  "0.329229, 0.295639, 0.271015, 0.236086, 0.209549, 0.187602, 0.151462, 0.122266, 0.0753618, 0.0379093", \
+                  "0.395911, 0.362103, 0.337929, 0.303553, 0.277789, 0.255888, 0.220151, 0.190995, 0.143982, 0.106209", \
+                  "0.451782, 0.418023, 0.393399, 0.359576, 0.333905, 0.312538, 0.277247, 0.248474, 0.201678, 0.164117", \
+                  "0.500983, 0.466388, 0.441517, 0.408164, 0.382669, 0.361656, 0.326811, 0.298398, 0.252112, 0.214639", \
+                  "0.545183, 0.510161, 0.485043, 0.451199, 0.42605, 0.405558, 0.371159, 0.343107, 0.297331, 0.259945", \
+                  "0.623584, 0.587593, 0.561022, 0.526196, 0.501527, 0.481552, 0.448307, 0.421048, 0.376195, 0.339458");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 1.263, 2.5074");
-          values ("-0.0418944, -0.0318944, -0.0268944, -0.0198314, -0.0142884, -0.0094797, -0.000813981, 0.00653057, 0.0308457, 0.0658617", \
-                  "-0.0720295, -0.0619424, -0.0560285, -0.0484855, -0.0430049, -0.0381338, -0.0294459, -0.0216435, 0.00260379, 0.0376198", \
-                  "-0.0966276, -0.0870979, -0.0812756, -0.074456, -0.0689754, -0.0641043, -0.0555209, -0.047823, -0.0230957, 0.0124003", \
-                  "-0.129109, -0.121073, -0.117705, -0.112786, -0.10773, -0.103083, -0.0950318, -0.0876092, -0.0636713, -0.02853", \
-                  "-0.15182, -0.144459, -0.142941, -0.141171, -0.137376, -0.132966, -0.125411, -0.118166, -0.0944056, -0.0596049", \
-                  "-0.169531, -0.162143, -0.161651, -0.163929, -0.161459, -0.157912, -0.150199, -0.143167, -0.119585, -0.0849023", \
-                  "-0.196967, -0.189851, -0.190042, -0.197684, -0.199022, -0.197231, -0.191037, -0.184363, -0.16153, -0.12701", \
-                  "-0.217463, -0.210656, -0.211487, -0.221724, -0.227475, -0.227648, -0.223326, -0.217616, -0.195532, -0.161175", \
-                  "-0.233934, -0.227913, -0.228673, -0.240406, -0.249543, -0.252674, -0.250645, -0.245981, -0.224845, -0.190793", \
-                  "-0.246997, -0.241763, -0.243412, -0.255941, -0.266619, -0.272708, -0.273871, -0.270254, -0.250066, -0.217279", \
-                  "-0.267918, -0.2631, -0.265935, -0.280592, -0.293805, -0.30395, -0.310955, -0.30994, -0.293801, -0.262157");
+          values ("-0.0418871, -0.0318871, -0.0268871, -0.0198303, -0.0142923, -0.00948553, -0.000808159, 0.00652858, 0.0308497, 0.0658743", \
+                  "-0.0720114, -0.0619317, -0.0560256, -0.0484888, -0.0430022, -0.0381441, -0.0294441, -0.0216499, 0.00260368, 0.0376282", \
+                  "-0.0966262, -0.0871021, -0.081282, -0.0744449, -0.0689582, -0.0641001, -0.0555043, -0.0478144, -0.0230808, 0.0124237", \
+                  "-0.12907, -0.121103, -0.1178, -0.112775, -0.107727, -0.103078, -0.0950265, -0.0876075, -0.0636731, -0.0285327", \
+                  "-0.151833, -0.144414, -0.142941, -0.141088, -0.137401, -0.132983, -0.125439, -0.11819, -0.0944334, -0.059589", \
+                  "-0.169596, -0.162138, -0.161635, -0.163927, -0.161462, -0.157872, -0.150567, -0.143168, -0.119589, -0.0848982", \
+                  "-0.196966, -0.189851, -0.190044, -0.197669, -0.19901, -0.197226, -0.191155, -0.184635, -0.16117, -0.127092", \
+                  "-0.217457, -0.210653, -0.211533, -0.221325, -0.227457, -0.227616, -0.223339, -0.218039, -0.195647, -0.161199", \
+                  "-0.246995, -0.241315, -0.243431, -0.256007, -0.267016, -0.27315, -0.273906, -0.270248, -0.250043, -0.217296", \
+                  "-0.267824, -0.263054, -0.265843, -0.280599, -0.293775, -0.303987, -0.310951, -0.309855, -0.293814, -0.262152");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0206691, 0.00568127, 0.0246416, 0.0530822, 0.0911202, 0.14245, 0.180738, 0.212639", \
-                  "-0.0541579, -0.0271081, -0.00766783, 0.0202327, 0.0582708, 0.110081, 0.148368, 0.180269", \
-                  "-0.0835529, -0.0567968, -0.0377005, -0.00979989, 0.0287181, 0.0804508, 0.11919, 0.151542", \
-                  "-0.124519, -0.101584, -0.0838592, -0.0572412, -0.0200301, 0.0312653, 0.0698564, 0.102356", \
-                  "-0.153485, -0.134647, -0.119086, -0.0942992, -0.0581745, -0.00824008, 0.0297539, 0.0621539", \
-                  "-0.175237, -0.161397, -0.148, -0.125044, -0.0909658, -0.0423923, -0.0045735, 0.0275428", \
-                  "-0.209893, -0.202833, -0.194008, -0.175118, -0.1449, -0.0994514, -0.0627808, -0.0311044", \
-                  "-0.236791, -0.23502, -0.230768, -0.215944, -0.18945, -0.147127, -0.11161, -0.0808526", \
-                  "-0.278812, -0.28476, -0.28837, -0.281017, -0.261294, -0.225397, -0.193369, -0.163765", \
-                  "-0.312589, -0.323414, -0.333559, -0.333205, -0.320253, -0.290386, -0.260798, -0.232394");
+          values ("-0.0206674, 0.00567939, 0.0246384, 0.0530771, 0.0911217, 0.142453, 0.180738, 0.212636", \
+                  "-0.0541633, -0.0271066, -0.00766757, 0.0202309, 0.0582755, 0.110087, 0.148371, 0.180269", \
+                  "-0.0835532, -0.0567718, -0.0377017, -0.00980315, 0.0287214, 0.0804553, 0.119192, 0.151541", \
+                  "-0.124516, -0.101582, -0.0838692, -0.057253, -0.0200284, 0.0312575, 0.069854, 0.102343", \
+                  "-0.153498, -0.134883, -0.118849, -0.0942543, -0.058124, -0.00867848, 0.0298029, 0.0621464", \
+                  "-0.17569, -0.161394, -0.147998, -0.125045, -0.0909689, -0.0423985, -0.00456082, 0.0275401", \
+                  "-0.209893, -0.202834, -0.194015, -0.175137, -0.144904, -0.0994512, -0.0627813, -0.0311057", \
+                  "-0.236418, -0.235009, -0.230768, -0.215965, -0.189456, -0.14712, -0.111606, -0.0808529", \
+                  "-0.279228, -0.284742, -0.288372, -0.28097, -0.261685, -0.225849, -0.193355, -0.163766", \
+                  "-0.312554, -0.323346, -0.333558, -0.333231, -0.320274, -0.290286, -0.260806, -0.232406");
         }
       }
     }

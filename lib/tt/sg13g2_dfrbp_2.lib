@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T13:27:57Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T16:50:01Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,31 +85,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.116945, 0.100604, 0.090164, 0.0770812, 0.0605391, 0.037908, 0.0207453, 0.0060611, -0.0168379, -0.0356369", \
-                  "0.146858, 0.130758, 0.120557, 0.107052, 0.0901661, 0.0672029, 0.0496525, 0.0350942, 0.0115889, -0.00688703", \
-                  "0.176392, 0.160018, 0.149543, 0.135856, 0.118284, 0.0945675, 0.0766048, 0.0619267, 0.0381564, 0.0194155", \
-                  "0.228401, 0.212239, 0.201077, 0.185656, 0.166052, 0.140214, 0.121234, 0.105765, 0.0814143, 0.062093", \
-                  "0.270488, 0.254231, 0.242157, 0.225619, 0.204264, 0.176338, 0.156201, 0.140257, 0.115409, 0.0955601", \
-                  "0.306675, 0.289959, 0.277465, 0.25981, 0.236704, 0.207049, 0.186001, 0.169164, 0.143353, 0.123442", \
-                  "0.365729, 0.348732, 0.335863, 0.316488, 0.291126, 0.25855, 0.235619, 0.217689, 0.190309, 0.169401", \
-                  "0.414633, 0.397147, 0.383524, 0.363432, 0.336262, 0.301417, 0.277001, 0.258162, 0.229432, 0.20789", \
-                  "0.493506, 0.475138, 0.461192, 0.439421, 0.409952, 0.371773, 0.345191, 0.324623, 0.294076, 0.271131", \
-                  "0.556479, 0.537943, 0.523322, 0.50078, 0.469597, 0.428965, 0.400712, 0.379058, 0.346936, 0.323011");
+          values ("0.116924, 0.100586, 0.0901482, 0.0770674, 0.0605314, 0.0378994, 0.0207471, 0.00605112, -0.0168488, -0.0356488", \
+                  "0.14683, 0.130732, 0.120534, 0.107038, 0.0901566, 0.0671998, 0.0496435, 0.0350827, 0.01157, -0.00689889", \
+                  "0.176376, 0.16, 0.149525, 0.135844, 0.118275, 0.0945536, 0.0765934, 0.0619089, 0.0381312, 0.0193974", \
+                  "0.228371, 0.212211, 0.201051, 0.18564, 0.166041, 0.140205, 0.121228, 0.105759, 0.0813975, 0.0620798", \
+                  "0.270457, 0.254197, 0.242139, 0.225607, 0.204253, 0.176324, 0.156189, 0.140234, 0.115383, 0.0955308", \
+                  "0.306643, 0.28998, 0.277448, 0.259795, 0.236686, 0.207035, 0.185977, 0.169145, 0.143341, 0.123417", \
+                  "0.365702, 0.34871, 0.335839, 0.316471, 0.291106, 0.258535, 0.235603, 0.217674, 0.190292, 0.169382", \
+                  "0.414594, 0.397128, 0.383494, 0.363404, 0.33626, 0.301398, 0.276984, 0.258158, 0.229413, 0.207879", \
+                  "0.493478, 0.47512, 0.461186, 0.439406, 0.409938, 0.37175, 0.345175, 0.324601, 0.29405, 0.271112", \
+                  "0.556462, 0.537928, 0.523302, 0.50075, 0.469574, 0.428955, 0.400693, 0.379044, 0.346916, 0.322988");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          values ("0.11927, 0.0847201, 0.0594126, 0.0243012, -0.00223875, -0.0237787, -0.0584816, -0.0864801, -0.131319, -0.167259", \
-                  "0.152573, 0.117853, 0.0929953, 0.0578238, 0.0312839, 0.00974394, -0.0251445, -0.0533285, -0.0983299, -0.134433", \
-                  "0.184849, 0.150609, 0.125593, 0.0903352, 0.0634945, 0.0416539, 0.00626439, -0.0222048, -0.0676239, -0.103965", \
-                  "0.241635, 0.207845, 0.183279, 0.148021, 0.121452, 0.0989235, 0.0629214, 0.0339826, -0.0121656, -0.0490266", \
-                  "0.289136, 0.255634, 0.231308, 0.19629, 0.169269, 0.147291, 0.111034, 0.0819284, 0.0351171, -0.0019911", \
-                  "0.328985, 0.295875, 0.271789, 0.237011, 0.210318, 0.188394, 0.152088, 0.122893, 0.0759962, 0.0386444", \
-                  "0.396068, 0.362676, 0.338929, 0.304454, 0.278556, 0.256682, 0.220854, 0.19173, 0.14483, 0.107073", \
-                  "0.452021, 0.418687, 0.39432, 0.36041, 0.334747, 0.313433, 0.277973, 0.249327, 0.20259, 0.165078", \
-                  "0.501209, 0.467095, 0.442424, 0.409003, 0.38361, 0.362593, 0.328182, 0.299455, 0.253197, 0.215745", \
-                  "0.545397, 0.510954, 0.485978, 0.452086, 0.426964, 0.406541, 0.372218, 0.344159, 0.29838, 0.261137", \
-                  "0.623773, 0.5886, 0.562056, 0.527222, 0.50256, 0.482606, 0.449392, 0.422172, 0.377394, 0.340856");
+          values ("0.119042, 0.0844924, 0.0591995, 0.0240992, -0.00223715, -0.0235735, -0.058613, -0.0866073, -0.13147, -0.16745", \
+                  "0.15236, 0.117627, 0.0927844, 0.0576278, 0.0310981, 0.00956846, -0.025471, -0.0534653, -0.0985244, -0.13458", \
+                  "0.184638, 0.150386, 0.125372, 0.0901319, 0.0633019, 0.0414718, 0.0060209, -0.0223848, -0.0677522, -0.104116", \
+                  "0.241433, 0.207631, 0.183066, 0.147827, 0.120779, 0.0987304, 0.0627428, 0.0338003, -0.0123273, -0.0491829", \
+                  "0.288933, 0.255356, 0.231031, 0.196017, 0.16905, 0.147088, 0.11083, 0.0817302, 0.03495, -0.00216477", \
+                  "0.328933, 0.295581, 0.271496, 0.236707, 0.210106, 0.18809, 0.151894, 0.122686, 0.0758125, 0.0384581", \
+                  "0.395909, 0.362513, 0.338296, 0.304435, 0.278325, 0.256454, 0.220626, 0.191508, 0.144607, 0.106918", \
+                  "0.451883, 0.418443, 0.394095, 0.360202, 0.334502, 0.313182, 0.277732, 0.249089, 0.20237, 0.164861", \
+                  "0.501093, 0.466964, 0.4422, 0.408778, 0.383304, 0.362332, 0.327923, 0.2992, 0.252959, 0.215493", \
+                  "0.545303, 0.510848, 0.48583, 0.451918, 0.42667, 0.406275, 0.371948, 0.343887, 0.298125, 0.261156", \
+                  "0.623723, 0.58853, 0.561883, 0.526992, 0.502267, 0.482298, 0.449089, 0.421879, 0.37709, 0.340537");
         }
       }
       timing () {
@@ -118,31 +118,31 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 2.5074");
-          values ("-0.041594, -0.031144, -0.025694, -0.0187994, -0.00818199, 0.000478014, 0.00775034, 0.0208961, 0.031959, 0.0672209", \
-                  "-0.0716243, -0.061091, -0.0547525, -0.0474079, -0.0367905, -0.0281305, -0.0208582, -0.00757312, 0.00383051, 0.0390187", \
-                  "-0.096225, -0.0861184, -0.0799384, -0.0730538, -0.0625884, -0.0540695, -0.0466561, -0.033404, -0.0220334, 0.0136434", \
-                  "-0.128459, -0.119655, -0.115738, -0.11097, -0.101699, -0.0935059, -0.0862467, -0.0736296, -0.0624007, -0.027186", \
-                  "-0.151214, -0.142428, -0.140043, -0.139097, -0.131342, -0.123522, -0.116675, -0.103853, -0.0930823, -0.0581718", \
-                  "-0.168969, -0.160294, -0.158196, -0.161071, -0.155732, -0.148704, -0.141824, -0.129305, -0.118223, -0.0834126", \
-                  "-0.19641, -0.187414, -0.186393, -0.193439, -0.194196, -0.189092, -0.182534, -0.170666, -0.159886, -0.125373", \
-                  "-0.216817, -0.208281, -0.207694, -0.216494, -0.224306, -0.220958, -0.215939, -0.204222, -0.19387, -0.159477", \
-                  "-0.233314, -0.224981, -0.224574, -0.234839, -0.248833, -0.247965, -0.2434, -0.233276, -0.222711, -0.189289", \
-                  "-0.246672, -0.238349, -0.239082, -0.250094, -0.268295, -0.270807, -0.267655, -0.258286, -0.248467, -0.21546", \
-                  "-0.266866, -0.259702, -0.261169, -0.27427, -0.297586, -0.307047, -0.307071, -0.300056, -0.291664, -0.260042");
+          values ("-0.0416115, -0.0311615, -0.0257115, -0.0187985, -0.00815396, 0.000492058, 0.00816343, 0.0209127, 0.0323289, 0.0671621", \
+                  "-0.0716258, -0.061101, -0.0547484, -0.0473854, -0.0367409, -0.0282068, -0.0206473, -0.00741804, 0.00351816, 0.0388014", \
+                  "-0.0962115, -0.0861045, -0.0799342, -0.0730521, -0.0625875, -0.0540832, -0.0465536, -0.0334064, -0.0219081, 0.0138551", \
+                  "-0.128426, -0.119615, -0.1157, -0.11095, -0.101681, -0.0934691, -0.0862318, -0.0736412, -0.062397, -0.0271901", \
+                  "-0.151166, -0.14246, -0.139992, -0.139051, -0.131312, -0.123492, -0.116679, -0.103846, -0.0930786, -0.058171", \
+                  "-0.168907, -0.160295, -0.158179, -0.161047, -0.155737, -0.148698, -0.141827, -0.129304, -0.118228, -0.0834166", \
+                  "-0.19596, -0.187393, -0.186241, -0.19344, -0.194211, -0.189098, -0.182516, -0.170649, -0.159927, -0.125324", \
+                  "-0.216823, -0.208018, -0.207654, -0.216489, -0.224301, -0.220941, -0.215938, -0.204566, -0.19387, -0.159476", \
+                  "-0.233311, -0.224977, -0.224596, -0.234837, -0.248832, -0.247942, -0.243388, -0.233231, -0.222973, -0.189271", \
+                  "-0.246603, -0.238509, -0.239072, -0.25007, -0.268314, -0.270794, -0.267649, -0.258277, -0.248456, -0.215446", \
+                  "-0.266874, -0.259774, -0.261183, -0.274343, -0.297585, -0.306932, -0.307082, -0.300057, -0.291663, -0.260038");
         }
         fall_constraint (constraint_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
-          values ("-0.0228294, 0.00380815, 0.0233519, 0.0519135, 0.0905168, 0.142103, 0.180246, 0.212047", \
-                  "-0.0562855, -0.0288268, -0.00928309, 0.0191343, 0.0577375, 0.109804, 0.148047, 0.180228", \
-                  "-0.0862693, -0.0588876, -0.0393438, -0.0109264, 0.0281568, 0.0800581, 0.118653, 0.151187", \
-                  "-0.128965, -0.104458, -0.086122, -0.0588711, -0.0209235, 0.0307594, 0.0693546, 0.101888", \
-                  "-0.159836, -0.138373, -0.121854, -0.0962145, -0.0591979, -0.00912709, 0.0295132, 0.0617684", \
-                  "-0.183657, -0.166198, -0.15117, -0.127142, -0.0920164, -0.0428649, -0.00485582, 0.0272812", \
-                  "-0.220493, -0.209379, -0.198163, -0.177729, -0.146043, -0.0997746, -0.0628597, -0.0311112", \
-                  "-0.248999, -0.243236, -0.235833, -0.218992, -0.190747, -0.147361, -0.111608, -0.0806796", \
-                  "-0.294455, -0.295923, -0.294944, -0.284854, -0.263083, -0.225421, -0.19281, -0.163087", \
-                  "-0.33081, -0.336586, -0.341886, -0.337753, -0.321856, -0.289918, -0.259822, -0.231394");
+          values ("-0.0228396, 0.00380961, 0.0233519, 0.0519114, 0.0905116, 0.142163, 0.180243, 0.212064", \
+                  "-0.0562834, -0.028832, -0.00928972, 0.0191356, 0.0577359, 0.109387, 0.147865, 0.180085", \
+                  "-0.0862782, -0.058892, -0.0393498, -0.0109244, 0.0281558, 0.0802873, 0.118765, 0.150985", \
+                  "-0.128987, -0.10445, -0.0861092, -0.0588672, -0.0209232, 0.0307947, 0.069513, 0.101973", \
+                  "-0.159831, -0.138335, -0.121863, -0.0962372, -0.0592242, -0.00911188, 0.0295177, 0.0617693", \
+                  "-0.183687, -0.166193, -0.151144, -0.127135, -0.0920129, -0.0428753, -0.00484928, 0.0272825", \
+                  "-0.220496, -0.209377, -0.198157, -0.177464, -0.14616, -0.0994182, -0.0628981, -0.0311191", \
+                  "-0.248996, -0.243235, -0.235407, -0.218991, -0.19075, -0.147364, -0.111622, -0.0806745", \
+                  "-0.294901, -0.295921, -0.294676, -0.284878, -0.263049, -0.225389, -0.192812, -0.163083", \
+                  "-0.330725, -0.336984, -0.341902, -0.337783, -0.321838, -0.289905, -0.259821, -0.231397");
         }
       }
     }

@@ -29,10 +29,18 @@ AIM = 0.48
 # Q is still crossing at the time limit and the margin moves with the offset.
 USABLE = 0.35
 
-# The window after the last edge, in relaxed delays, and its rerun under a
-# longer one: the same as for pulse widths (slate/measure/mpw.py).
-SETTLE = mpw.SETTLE
-STRETCH = mpw.STRETCH
+# The window after the later 50% crossing, in relaxed delays. A push-out
+# verdict is taken PUSH_OUT delays after the related crossing, so three leave
+# almost two more for Q to settle. A band verdict watches the whole
+# excursion of Q, which at a latch hold near its answer was still more than
+# QUIET of VDD off its level three delays after the crossing
+# (tests/test_settle_window.py), so it keeps the five of a pulse width. A
+# pass still more than QUIET of VDD off its level in the last half of its
+# window runs again under LONG delays, as a pulse width does
+# (slate/measure/mpw.py).
+SETTLE = 3
+SETTLE_BAND = mpw.SETTLE
+LONG = mpw.SETTLE * mpw.STRETCH
 QUIET = mpw.QUIET
 
 # An aborted transient runs again this many times at most, its stop time
@@ -197,6 +205,19 @@ def rule(bench):
     return "push-out" if push_out(bench) else "band"
 
 
+def settle(bench):
+    """The bench's window after the later crossing, in relaxed delays."""
+    return SETTLE if push_out(bench) else SETTLE_BAND
+
+
+def stretch(bench):
+    """How many times longer the window of a rerun is than the bench's own."""
+    own = settle(bench)
+    if isinstance(own, bool) or not isinstance(own, (int, float)) or not own > 0:
+        raise MeasureError(f"window settle {own!r} is not a positive number")
+    return LONG / own
+
+
 def slope_name(stored, index):
     """Script scalar that keeps the margin slope of one state of the point whose value goes to stored."""
     return f"k_{stored}_{_tag(index)}"
@@ -213,7 +234,7 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
     """
     if bench.kind not in ("setup", "hold"):
         raise MeasureError(f"{cell.name} {bench.key}: unknown constraint kind {bench.kind!r}")
-    mpw.check_window(SETTLE, STRETCH, QUIET)
+    mpw.check_window(settle(bench), stretch(bench), QUIET)
     vdd = corner.vdd
     common, prefix, idle = _common(cell, corner, bench, state)
     judge, fields = _judge(bench, vdd)
@@ -245,7 +266,7 @@ def state_block(cell, corner, bench, state, index, bisect=True, resolution=RESOL
             "growths": GROWTHS,
             "target_volts": spice_number(bench.target * vdd),
             "quiet": spice_number(QUIET * vdd),
-            "stretch": STRETCH,
+            "stretch": spice_number(stretch(bench)),
         },
     )
 
@@ -271,7 +292,7 @@ def relaxed_block(cell, corner, bench, slew1, slew2, tag):
             "margin": spice_number(MARGIN),
             "last_edge": "cb" if bench.latch else "rb",
             "delay_guess": spice_number(mpw.delay_guess(relaxed_slew(bench, slew1, slew2), corner.delay_scale)),
-            "settle": SETTLE,
+            "settle": settle(bench),
             "rrelaxed": related,
             "new_volts": spice_number(bench.new * vdd),
             "band": spice_number(BAND * vdd),
@@ -372,7 +393,7 @@ def point_block(cell, corner, bench, slew1, slew2, seed, relaxed_tag, store):
             "tready": spice_number(ready(bench)),
             "margin": spice_number(MARGIN),
             "relaxed": f"relaxed_{relaxed_tag}",
-            "settle": SETTLE,
+            "settle": settle(bench),
             "phase": phase,
             "seed": seed_lines,
             "counts": "\n".join(f"let count_{tag} = 0" for tag in tags),

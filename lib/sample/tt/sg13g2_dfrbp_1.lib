@@ -1,4 +1,4 @@
-/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T13:27:57Z */
+/* Written by slate write 0.1.0 from results of config lib, corner tt, run lib/tt 2026-12-21T16:50:01Z */
 library (slate_sg13g2_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -85,10 +85,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("0.120638, 0.0786335, 0.0382544, -0.0365359", \
-                  "0.179911, 0.137522, 0.0949721, 0.0184944", \
-                  "0.310724, 0.262176, 0.207784, 0.122346", \
-                  "0.563837, 0.505069, 0.430445, 0.321746");
+          values ("0.120598, 0.0786153, 0.0382369, -0.036562", \
+                  "0.179876, 0.137502, 0.0949545, 0.0184717", \
+                  "0.310697, 0.262161, 0.207762, 0.122325", \
+                  "0.563817, 0.505051, 0.430421, 0.321715");
         }
       }
       timing () {
@@ -97,10 +97,10 @@ library (slate_sg13g2_tt) {
         rise_constraint (constraint_template) {
           index_1 ("0.0186, 0.174, 0.6408, 2.5074");
           index_2 ("0.0186, 0.174, 0.6408, 2.5074");
-          values ("-0.0418944, -0.0198314, 0.00653057, 0.0658617", \
-                  "-0.0966276, -0.074456, -0.047823, 0.0124003", \
-                  "-0.169531, -0.163929, -0.143167, -0.0849023", \
-                  "-0.267918, -0.280592, -0.30994, -0.262157");
+          values ("-0.0418871, -0.0198303, 0.00652858, 0.0658743", \
+                  "-0.0966262, -0.0744449, -0.0478144, 0.0124237", \
+                  "-0.169596, -0.163927, -0.143168, -0.0848982", \
+                  "-0.267824, -0.280599, -0.309855, -0.262152");
         }
       }
     }

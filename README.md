@@ -32,7 +32,7 @@ The library holds the six cells of the specification at five corners, with every
 | sg13g2_dllrq_1 | latch with reset, enable low | GATE_N low, RESET_B low | setup_rising, hold_rising to GATE_N |
 | sg13g2_slgcp_1 | integrated clock gate | CLK high and low | none yet |
 
-Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, aimed from the seed by the margin slope of the neighbouring point, and a latch hold by bisection. A setup or hold transient stops five relaxed delays after the later of its two 50% crossings, and a pulse-width transient five relaxed delays after its pulse. A verdict whose output still moves late in that window is judged again under 20. In run lib/tt 2026-12-21T13:27:57Z a seeded search took 3.5 to 4.6 transients on average per cell, against 4.5 to 5.3 in run lib/tt 2026-12-21T03:05:59Z (`reports/characterize_lib_tt.md`, `doc/constraints.rst`).
+Each setup and hold table is 2-D, over the transitions of D and of the related pin, and holds a rise_constraint (D rising) and a fall_constraint (D falling). A flip-flop setup or hold and a latch setup are searched by interpolating a margin, aimed from the seed by the margin slope of the neighbouring point, and a latch hold by bisection. A flip-flop setup or hold loads its Q with a clock pulse from 0.05 to 0.35 ns and starts its judged edges at 0.75 ns. A setup or hold transient stops three relaxed delays after the later of its two 50% crossings under a push-out rule and five under a band rule, and a pulse-width transient five relaxed delays after its pulse. A verdict whose output still moves late in that window is judged again under 20. In run lib/tt 2026-12-21T16:50:01Z a seeded search took 3.5 to 4.6 transients on average per cell, against 4.5 to 5.3 in run lib/tt 2026-12-21T03:05:59Z (`reports/characterize_lib_tt.md`, `doc/constraints.rst`).
 
 | corner | models (cornerMOSlv.lib) | VDD (V) | temperature (C) | library | shipped library compared |
 |---|---|---|---|---|---|

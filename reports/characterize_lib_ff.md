@@ -30,16 +30,17 @@ The first point of every table must be limited by the cell, not by T/0.6.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
-again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
-that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+A verdict whose output still moved in the last half of its window is judged again under a window of 20 relaxed delays.
+The window is 5 relaxed delays after a pulse, and after the later crossing of a setup or hold 3 under a push-out
+rule and 5 under a band rule. Any pass more than 2% of VDD off its level there runs again, and so does a
+pulse-width fail that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/ff 2026-12-21T12:24:57Z | 5 | 400 | 9 | 4 | 291.4 | 0.73 | 101 |
-| sg13g2_dfrbp_2 | lib/ff 2026-12-21T12:24:57Z | 6 | 420 | 9 | 8 | 299.7 | 0.71 | 101 |
-| sg13g2_dllrq_1 | lib/ff 2026-12-21T12:32:22Z | 5 | 264 | 8 | 1 | 104.1 | 0.39 | 110 |
-| sg13g2_dlhq_1 | lib/ff 2026-12-21T12:35:25Z | 6 | 148 | 5 | 3 | 58.2 | 0.39 | 113 |
-| sg13g2_sdfbbp_1 | lib/ff 2026-12-21T12:36:49Z | 6 | 780 | 17 | 6 | 801.2 | 1.03 | 122 |
-| sg13g2_slgcp_1 | lib/ff 2026-12-21T12:53:05Z | 6 | 239 | 9 | 4 | 97.4 | 0.41 | 122 |
+| sg13g2_dfrbp_1 | lib/ff 2026-12-21T16:50:01Z | 5 | 400 | 9 | 4 | 302.1 | 0.76 | 95 |
+| sg13g2_dfrbp_2 | lib/ff 2026-12-21T16:55:43Z | 6 | 420 | 9 | 8 | 310.1 | 0.74 | 97 |
+| sg13g2_dllrq_1 | lib/ff 2026-12-21T17:03:39Z | 5 | 264 | 8 | 1 | 111.0 | 0.42 | 110 |
+| sg13g2_dlhq_1 | lib/ff 2026-12-21T17:06:52Z | 6 | 148 | 5 | 3 | 67.8 | 0.46 | 117 |
+| sg13g2_sdfbbp_1 | lib/ff 2026-12-21T17:18:13Z | 6 | 780 | 17 | 6 | 777.3 | 1.00 | 122 |
+| sg13g2_slgcp_1 | lib/ff 2026-12-21T17:24:25Z | 6 | 239 | 9 | 4 | 89.2 | 0.37 | 122 |

@@ -30,16 +30,17 @@ The first point of every table must be limited by the cell, not by T/0.6.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
-again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
-that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+A verdict whose output still moved in the last half of its window is judged again under a window of 20 relaxed delays.
+The window is 5 relaxed delays after a pulse, and after the later crossing of a setup or hold 3 under a push-out
+rule and 5 under a band rule. Any pass more than 2% of VDD off its level there runs again, and so does a
+pulse-width fail that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/fs 2026-12-21T12:24:57Z | 5 | 424 | 10 | 15 | 339.6 | 0.80 | 102 |
-| sg13g2_dfrbp_2 | lib/fs 2026-12-21T12:30:00Z | 5 | 455 | 11 | 12 | 354.5 | 0.78 | 113 |
-| sg13g2_dllrq_1 | lib/fs 2026-12-21T12:33:24Z | 5 | 271 | 9 | 5 | 120.3 | 0.44 | 113 |
-| sg13g2_dlhq_1 | lib/fs 2026-12-21T12:35:57Z | 5 | 153 | 4 | 4 | 64.9 | 0.42 | 113 |
-| sg13g2_sdfbbp_1 | lib/fs 2026-12-21T12:50:17Z | 5 | 793 | 15 | 12 | 873.9 | 1.10 | 127 |
-| sg13g2_slgcp_1 | lib/fs 2026-12-21T12:54:00Z | 5 | 249 | 7 | 7 | 88.9 | 0.36 | 122 |
+| sg13g2_dfrbp_1 | lib/fs 2026-12-21T16:50:01Z | 5 | 424 | 10 | 15 | 341.0 | 0.80 | 95 |
+| sg13g2_dfrbp_2 | lib/fs 2026-12-21T16:57:29Z | 5 | 455 | 11 | 12 | 389.4 | 0.86 | 109 |
+| sg13g2_dllrq_1 | lib/fs 2026-12-21T17:04:48Z | 5 | 271 | 9 | 5 | 123.6 | 0.46 | 117 |
+| sg13g2_dlhq_1 | lib/fs 2026-12-21T17:08:02Z | 5 | 153 | 4 | 4 | 70.3 | 0.46 | 117 |
+| sg13g2_sdfbbp_1 | lib/fs 2026-12-21T17:21:31Z | 5 | 793 | 15 | 12 | 856.2 | 1.08 | 122 |
+| sg13g2_slgcp_1 | lib/fs 2026-12-21T17:25:56Z | 5 | 249 | 7 | 7 | 109.5 | 0.44 | 122 |

@@ -30,16 +30,17 @@ The first point of every table must be limited by the cell, not by T/0.6.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
-again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
-that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+A verdict whose output still moved in the last half of its window is judged again under a window of 20 relaxed delays.
+The window is 5 relaxed delays after a pulse, and after the later crossing of a setup or hold 3 under a push-out
+rule and 5 under a band rule. Any pass more than 2% of VDD off its level there runs again, and so does a
+pulse-width fail that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/sf 2026-12-21T12:24:57Z | 5 | 497 | 13 | 15 | 368.0 | 0.74 | 110 |
-| sg13g2_dfrbp_2 | lib/sf 2026-12-21T12:29:50Z | 6 | 507 | 12 | 13 | 407.3 | 0.80 | 113 |
-| sg13g2_dllrq_1 | lib/sf 2026-12-21T12:32:38Z | 4 | 201 | 5 | 8 | 90.5 | 0.45 | 110 |
-| sg13g2_dlhq_1 | lib/sf 2026-12-21T12:35:32Z | 6 | 177 | 5 | 2 | 75.8 | 0.43 | 113 |
-| sg13g2_sdfbbp_1 | lib/sf 2026-12-21T12:37:04Z | 5 | 745 | 14 | 6 | 824.4 | 1.11 | 122 |
-| sg13g2_slgcp_1 | lib/sf 2026-12-21T12:53:35Z | 3 | 200 | 6 | 5 | 72.9 | 0.36 | 122 |
+| sg13g2_dfrbp_1 | lib/sf 2026-12-21T16:50:01Z | 5 | 497 | 13 | 15 | 384.9 | 0.77 | 95 |
+| sg13g2_dfrbp_2 | lib/sf 2026-12-21T16:56:27Z | 6 | 507 | 12 | 13 | 429.1 | 0.85 | 109 |
+| sg13g2_dllrq_1 | lib/sf 2026-12-21T17:04:00Z | 4 | 201 | 5 | 8 | 96.4 | 0.48 | 117 |
+| sg13g2_dlhq_1 | lib/sf 2026-12-21T17:07:01Z | 6 | 177 | 5 | 2 | 84.1 | 0.48 | 117 |
+| sg13g2_sdfbbp_1 | lib/sf 2026-12-21T17:18:59Z | 5 | 745 | 14 | 6 | 835.9 | 1.12 | 122 |
+| sg13g2_slgcp_1 | lib/sf 2026-12-21T17:24:39Z | 3 | 200 | 6 | 5 | 93.1 | 0.47 | 122 |

@@ -30,16 +30,17 @@ The first point of every table must be limited by the cell, not by T/0.6.
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
-again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
-that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+A verdict whose output still moved in the last half of its window is judged again under a window of 20 relaxed delays.
+The window is 5 relaxed delays after a pulse, and after the later crossing of a setup or hold 3 under a push-out
+rule and 5 under a band rule. Any pass more than 2% of VDD off its level there runs again, and so does a
+pulse-width fail that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/ss 2026-12-21T12:24:57Z | 4 | 489 | 11 | 27 | 442.9 | 0.91 | 110 |
-| sg13g2_dfrbp_2 | lib/ss 2026-12-21T12:24:57Z | 5 | 464 | 10 | 19 | 459.1 | 0.99 | 110 |
-| sg13g2_dllrq_1 | lib/ss 2026-12-21T12:31:07Z | 3 | 272 | 7 | 21 | 136.6 | 0.50 | 110 |
-| sg13g2_dlhq_1 | lib/ss 2026-12-21T12:34:09Z | 4 | 172 | 4 | 13 | 82.4 | 0.48 | 113 |
-| sg13g2_sdfbbp_1 | lib/ss 2026-12-21T12:36:41Z | 4 | 785 | 13 | 15 | 1021.6 | 1.30 | 122 |
-| sg13g2_slgcp_1 | lib/ss 2026-12-21T12:51:06Z | 4 | 283 | 9 | 8 | 144.7 | 0.51 | 122 |
+| sg13g2_dfrbp_1 | lib/ss 2026-12-21T16:50:01Z | 4 | 489 | 11 | 27 | 447.3 | 0.91 | 95 |
+| sg13g2_dfrbp_2 | lib/ss 2026-12-21T16:55:04Z | 5 | 464 | 10 | 19 | 435.9 | 0.94 | 109 |
+| sg13g2_dllrq_1 | lib/ss 2026-12-21T17:02:22Z | 3 | 272 | 7 | 21 | 144.3 | 0.53 | 109 |
+| sg13g2_dlhq_1 | lib/ss 2026-12-21T17:05:38Z | 4 | 172 | 4 | 13 | 82.0 | 0.48 | 117 |
+| sg13g2_sdfbbp_1 | lib/ss 2026-12-21T17:09:14Z | 4 | 785 | 13 | 15 | 920.6 | 1.17 | 121 |
+| sg13g2_slgcp_1 | lib/ss 2026-12-21T17:23:58Z | 4 | 283 | 9 | 8 | 129.3 | 0.46 | 122 |

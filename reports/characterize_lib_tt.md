@@ -36,14 +36,14 @@ that set the window of its relaxed run.
 
 | cell | table | rule | points | ours at (0.0186, 0.0186) ns (ps) | kit (ps) | difference | transients per search | per seeded search | points that fell back | delay over guess |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D setup_rising rise to CLK | push-out | 10 x 11 | 120.6 | 112.5 | +8.2 ps (+7%) | 3.9 | 3.9 | 0 | 0.66 |
-| sg13g2_dfrbp_1 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.2 | 114.9 | +4.3 ps (+4%) | 3.4 | 3.3 | 0 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.9 | -56.2 | +14.3 ps (+26%) | 3.3 | 3.3 | 0 | 0.61 |
-| sg13g2_dfrbp_1 | D hold_rising fall to CLK | push-out | 10 x 8 | -20.7 | -31.8 | +11.1 ps (+35%) | 3.7 | 3.6 | 0 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising rise to CLK | push-out | 10 x 11 | 120.6 | 112.5 | +8.1 ps (+7%) | 3.9 | 3.9 | 0 | 0.66 |
+| sg13g2_dfrbp_1 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.0 | 114.9 | +4.1 ps (+4%) | 3.4 | 3.3 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising rise to CLK | push-out | 10 x 10 | -41.9 | -56.2 | +14.4 ps (+26%) | 3.4 | 3.3 | 0 | 0.61 |
+| sg13g2_dfrbp_1 | D hold_rising fall to CLK | push-out | 10 x 8 | -20.7 | -31.8 | +11.1 ps (+35%) | 3.6 | 3.6 | 0 | 0.66 |
 | sg13g2_dfrbp_2 | D setup_rising rise to CLK | push-out | 10 x 10 | 116.9 | 110.0 | +6.9 ps (+6%) | 4.0 | 3.9 | 0 | 0.74 |
-| sg13g2_dfrbp_2 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.3 | 114.9 | +4.3 ps (+4%) | 3.4 | 3.3 | 0 | 0.67 |
-| sg13g2_dfrbp_2 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.6 | -56.2 | +14.6 ps (+26%) | 3.4 | 3.3 | 0 | 0.67 |
-| sg13g2_dfrbp_2 | D hold_rising fall to CLK | push-out | 10 x 8 | -22.8 | -31.8 | +9.0 ps (+28%) | 3.7 | 3.6 | 0 | 0.74 |
+| sg13g2_dfrbp_2 | D setup_rising fall to CLK | push-out | 11 x 10 | 119.0 | 114.9 | +4.1 ps (+4%) | 3.3 | 3.2 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising rise to CLK | push-out | 11 x 10 | -41.6 | -56.2 | +14.6 ps (+26%) | 3.3 | 3.2 | 0 | 0.67 |
+| sg13g2_dfrbp_2 | D hold_rising fall to CLK | push-out | 10 x 8 | -22.8 | -31.8 | +8.9 ps (+28%) | 3.7 | 3.6 | 0 | 0.74 |
 | sg13g2_dllrq_1 | D setup_rising rise to GATE_N | push-out | 9 x 10 | 78.6 | 80.7 | -2.1 ps (-3%) | 3.6 | 3.5 | 0 | 0.61 |
 | sg13g2_dllrq_1 | D setup_rising fall to GATE_N | push-out | 9 x 8 | 90.3 | 92.9 | -2.7 ps (-3%) | 3.9 | 3.9 | 0 | 0.55 |
 | sg13g2_dllrq_1 | D hold_rising rise to GATE_N | band | 9 x 9 | -68.6 | -66.0 | -2.6 ps (-4%) | 5.6 | 5.5 | 0 | 0.55 |
@@ -55,30 +55,31 @@ that set the window of its relaxed run.
 
 | cell | rule | seeded searches | transients per seeded search |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | push-out | 406 | 3.51 |
-| sg13g2_dfrbp_2 | push-out | 396 | 3.52 |
+| sg13g2_dfrbp_1 | push-out | 396 | 3.52 |
+| sg13g2_dfrbp_2 | push-out | 396 | 3.49 |
 | sg13g2_dllrq_1 | push-out | 160 | 3.66 |
 | sg13g2_dllrq_1 | band | 151 | 5.47 |
 | sg13g2_dlhq_1 | push-out | 160 | 3.80 |
 | sg13g2_dlhq_1 | band | 160 | 5.38 |
-| sg13g2_dfrbp_1 | both | 406 | 3.51 |
-| sg13g2_dfrbp_2 | both | 396 | 3.52 |
+| sg13g2_dfrbp_1 | both | 396 | 3.52 |
+| sg13g2_dfrbp_2 | both | 396 | 3.49 |
 | sg13g2_dllrq_1 | both | 311 | 4.54 |
 | sg13g2_dlhq_1 | both | 320 | 4.59 |
 
 The plan's target for the sg13g2_dfrbp_1 session at tt is 1300 core-seconds, with 2000 as the first step
 (design review row DR-21); core-seconds are the session's own CPU time.
 
-A verdict whose output still moved in the last half of its window of 5 relaxed delays is judged
-again under a window of 20: any pass more than 2% of VDD off its level there, and a pulse-width fail
-that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
+A verdict whose output still moved in the last half of its window is judged again under a window of 20 relaxed delays.
+The window is 5 relaxed delays after a pulse, and after the later crossing of a setup or hold 3 under a push-out
+rule and 5 under a band rule. Any pass more than 2% of VDD off its level there runs again, and so does a
+pulse-width fail that no band exit has decided while its output moves by more than 2% of VDD. The unsettled column
 counts those reruns, which are transients of the session.
 
 | cell | run | rounds | transients | points that fell back to the wide search | unsettled | core-seconds | core-seconds per transient | largest resident size (MB) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-21T13:27:57Z | 10 | 2310 | 7 | 10 | 2118.6 | 0.92 | 119 |
-| sg13g2_dfrbp_2 | lib/tt 2026-12-21T13:27:57Z | 10 | 2280 | 7 | 11 | 2119.9 | 0.93 | 119 |
-| sg13g2_dllrq_1 | lib/tt 2026-12-21T13:27:57Z | 8 | 2191 | 8 | 7 | 1459.7 | 0.67 | 119 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-21T13:27:57Z | 10 | 2129 | 5 | 3 | 1296.4 | 0.61 | 119 |
-| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T13:27:57Z | 5 | 750 | 13 | 13 | 937.4 | 1.25 | 108 |
-| sg13g2_slgcp_1 | lib/tt 2026-12-21T13:27:57Z | 6 | 280 | 9 | 8 | 134.8 | 0.48 | 104 |
+| sg13g2_dfrbp_1 | lib/tt 2026-12-21T16:50:01Z | 10 | 2278 | 7 | 10 | 1678.8 | 0.74 | 120 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-21T16:50:01Z | 10 | 2268 | 7 | 11 | 1725.6 | 0.76 | 121 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-21T17:00:54Z | 8 | 2191 | 8 | 7 | 1269.9 | 0.58 | 121 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-21T17:05:31Z | 10 | 2129 | 5 | 3 | 1122.1 | 0.53 | 121 |
+| sg13g2_sdfbbp_1 | lib/tt 2026-12-21T17:08:29Z | 5 | 750 | 13 | 13 | 778.6 | 1.04 | 121 |
+| sg13g2_slgcp_1 | lib/tt 2026-12-21T17:22:16Z | 6 | 280 | 9 | 8 | 101.6 | 0.36 | 121 |

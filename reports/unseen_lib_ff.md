@@ -9,27 +9,27 @@ axes, every interval of each axis twice, and held to 5 ps. Its slews are those o
 
 | cell | pin | table | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/ff 2026-12-21T12:24:57Z | 20 | +0.49 | 0.044925 | 3.91 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/ff 2026-12-21T12:24:57Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/ff 2026-12-21T12:24:57Z | 16 | +0.39 | 0.00908 | 3.06 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/ff 2026-12-21T12:24:57Z | 22 | +1.45 | 0.054187 | 4.52 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/ff 2026-12-21T12:24:57Z | 20 | +1.45 | 0.050775 | 4.23 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/ff 2026-12-21T12:24:57Z | 16 | +0.88 | 0.01452 | 3.33 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/ff 2026-12-21T12:32:22Z | 20 | +0.90 | 0.031275 | 3.06 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/ff 2026-12-21T12:32:22Z | 18 | +0.60 | 0.04395 | 3.66 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/ff 2026-12-21T12:35:25Z | 22 | +0.30 | 0.01452 | 2.41 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/ff 2026-12-21T12:36:49Z | 22 | +0.44 | 0.041513 | 3.52 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/ff 2026-12-21T12:36:49Z | 20 | +1.11 | 0.050775 | 4.23 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/ff 2026-12-21T12:36:49Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/ff 2026-12-21T12:36:49Z | 20 | +2.04 | 0.064425 | 5.41 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/ff 2026-12-21T12:53:05Z | 22 | +0.28 | 0.00908 | 2.19 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/ff 2026-12-21T12:53:05Z | 22 | +0.85 | 0.044438 | 3.70 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/ff 2026-12-21T16:50:01Z | 20 | +0.49 | 0.044925 | 3.91 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/ff 2026-12-21T16:50:01Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/ff 2026-12-21T16:50:01Z | 16 | +0.39 | 0.00908 | 3.06 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/ff 2026-12-21T16:55:43Z | 22 | +1.45 | 0.054187 | 4.52 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/ff 2026-12-21T16:55:43Z | 20 | +1.45 | 0.050775 | 4.23 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/ff 2026-12-21T16:55:43Z | 16 | +0.88 | 0.01452 | 3.33 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/ff 2026-12-21T17:03:39Z | 20 | +0.90 | 0.031275 | 3.06 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/ff 2026-12-21T17:03:39Z | 18 | +0.60 | 0.04395 | 3.66 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/ff 2026-12-21T17:06:52Z | 22 | +0.30 | 0.01452 | 2.41 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/ff 2026-12-21T17:18:13Z | 22 | +0.44 | 0.041513 | 3.52 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/ff 2026-12-21T17:18:13Z | 20 | +1.11 | 0.050775 | 4.23 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/ff 2026-12-21T17:18:13Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/ff 2026-12-21T17:18:13Z | 20 | +2.04 | 0.064425 | 5.41 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/ff 2026-12-21T17:24:25Z | 22 | +0.28 | 0.00908 | 2.19 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/ff 2026-12-21T17:24:25Z | 22 | +0.85 | 0.044438 | 3.70 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 187 | 2420 | 1 | 178.9 |
-| sg13g2_dfrbp_2 | 236 | 2550 | 3 | 223.0 |
-| sg13g2_dllrq_1 | 126 | 1590 | 2 | 62.9 |
-| sg13g2_dlhq_1 | 68 | 928 | 0 | 33.1 |
-| sg13g2_sdfbbp_1 | 291 | 3532 | 3 | 387.6 |
-| sg13g2_slgcp_1 | 114 | 1832 | 0 | 62.5 |
+| sg13g2_dfrbp_1 | 187 | 2420 | 1 | 159.5 |
+| sg13g2_dfrbp_2 | 236 | 2550 | 3 | 208.5 |
+| sg13g2_dllrq_1 | 126 | 1590 | 2 | 54.2 |
+| sg13g2_dlhq_1 | 68 | 928 | 0 | 29.8 |
+| sg13g2_sdfbbp_1 | 291 | 3532 | 3 | 313.7 |
+| sg13g2_slgcp_1 | 114 | 1832 | 0 | 46.5 |

@@ -9,27 +9,27 @@ axes, every interval of each axis twice, and held to 5 ps. Its slews are those o
 
 | cell | pin | table | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/fs 2026-12-21T12:24:57Z | 20 | +2.70 | 0.070275 | 5.86 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/fs 2026-12-21T12:24:57Z | 20 | +1.81 | 0.083925 | 7.06 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/fs 2026-12-21T12:24:57Z | 14 | +7.09 | 0.11982 | 9.98 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/fs 2026-12-21T12:30:00Z | 18 | +3.59 | 0.08295 | 6.91 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/fs 2026-12-21T12:30:00Z | 20 | +0.90 | 0.083925 | 7.13 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/fs 2026-12-21T12:30:00Z | 18 | +1.54 | 0.00908 | 5.08 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/fs 2026-12-21T12:33:24Z | 20 | +1.60 | 0.0459 | 5.19 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/fs 2026-12-21T12:33:24Z | 18 | +3.44 | 0.07125 | 5.94 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/fs 2026-12-21T12:35:57Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/fs 2026-12-21T12:50:17Z | 16 | +4.10 | 0.0693 | 5.78 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/fs 2026-12-21T12:50:17Z | 20 | +2.34 | 0.083925 | 6.99 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/fs 2026-12-21T12:50:17Z | 16 | +2.66 | 0.0849 | 7.39 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/fs 2026-12-21T12:50:17Z | 20 | +3.77 | 0.11014 | 9.18 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/fs 2026-12-21T12:54:00Z | 20 | +0.40 | 0.01452 | 3.16 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/fs 2026-12-21T12:54:00Z | 18 | +1.58 | 0.0303 | 5.47 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/fs 2026-12-21T16:50:01Z | 20 | +2.70 | 0.070275 | 5.86 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/fs 2026-12-21T16:50:01Z | 20 | +1.81 | 0.083925 | 7.06 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/fs 2026-12-21T16:50:01Z | 14 | +7.09 | 0.11982 | 9.98 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/fs 2026-12-21T16:57:29Z | 18 | +3.59 | 0.08295 | 6.91 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/fs 2026-12-21T16:57:29Z | 20 | +0.90 | 0.083925 | 7.13 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/fs 2026-12-21T16:57:29Z | 18 | +1.54 | 0.00908 | 5.08 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/fs 2026-12-21T17:04:48Z | 20 | +1.60 | 0.0459 | 5.19 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/fs 2026-12-21T17:04:48Z | 18 | +3.44 | 0.07125 | 5.94 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/fs 2026-12-21T17:08:02Z | 20 | +1.28 | 0.050775 | 4.23 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/fs 2026-12-21T17:21:31Z | 16 | +4.10 | 0.0693 | 5.78 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/fs 2026-12-21T17:21:31Z | 20 | +2.34 | 0.083925 | 6.99 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/fs 2026-12-21T17:21:31Z | 16 | +2.66 | 0.0849 | 7.39 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/fs 2026-12-21T17:21:31Z | 20 | +3.77 | 0.11014 | 9.18 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/fs 2026-12-21T17:25:56Z | 20 | +0.40 | 0.01452 | 3.16 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/fs 2026-12-21T17:25:56Z | 18 | +1.58 | 0.0303 | 5.47 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 235 | 2384 | 3 | 239.0 |
-| sg13g2_dfrbp_2 | 251 | 2464 | 3 | 254.6 |
-| sg13g2_dllrq_1 | 161 | 1608 | 4 | 79.2 |
-| sg13g2_dlhq_1 | 69 | 868 | 1 | 35.4 |
-| sg13g2_sdfbbp_1 | 335 | 3168 | 7 | 486.3 |
-| sg13g2_slgcp_1 | 160 | 1592 | 2 | 83.7 |
+| sg13g2_dfrbp_1 | 235 | 2384 | 3 | 210.8 |
+| sg13g2_dfrbp_2 | 251 | 2464 | 3 | 237.5 |
+| sg13g2_dllrq_1 | 161 | 1608 | 4 | 75.1 |
+| sg13g2_dlhq_1 | 69 | 868 | 1 | 35.9 |
+| sg13g2_sdfbbp_1 | 335 | 3168 | 7 | 363.0 |
+| sg13g2_slgcp_1 | 160 | 1592 | 2 | 72.4 |

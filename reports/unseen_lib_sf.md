@@ -9,27 +9,27 @@ axes, every interval of each axis twice, and held to 5 ps. Its slews are those o
 
 | cell | pin | table | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/sf 2026-12-21T12:24:57Z | 18 | +1.97 | 0.07125 | 6.15 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/sf 2026-12-21T12:24:57Z | 20 | +2.89 | 0.070275 | 5.89 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/sf 2026-12-21T12:24:57Z | 18 | +3.12 | 0.08295 | 6.96 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/sf 2026-12-21T12:29:50Z | 20 | +1.56 | 0.083925 | 7.06 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/sf 2026-12-21T12:29:50Z | 22 | +0.75 | 0.070763 | 5.96 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/sf 2026-12-21T12:29:50Z | 20 | +2.18 | 0.02445 | 4.81 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/sf 2026-12-21T12:32:38Z | 18 | +0.87 | 0.05175 | 4.59 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/sf 2026-12-21T12:32:38Z | 16 | +1.55 | 0.0303 | 3.90 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/sf 2026-12-21T12:35:32Z | 22 | +0.46 | 0.02445 | 3.68 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/sf 2026-12-21T12:37:04Z | 20 | +1.95 | 0.0459 | 5.01 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/sf 2026-12-21T12:37:04Z | 20 | +2.22 | 0.070275 | 5.86 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/sf 2026-12-21T12:37:04Z | 18 | +2.73 | 0.07125 | 6.02 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/sf 2026-12-21T12:37:04Z | 16 | +2.94 | 0.0849 | 7.69 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/sf 2026-12-21T12:53:35Z | 16 | +1.05 | 0.0303 | 3.83 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/sf 2026-12-21T12:53:35Z | 16 | +4.44 | 0.0693 | 5.78 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/sf 2026-12-21T16:50:01Z | 18 | +1.97 | 0.07125 | 6.15 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/sf 2026-12-21T16:50:01Z | 20 | +2.89 | 0.070275 | 5.89 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/sf 2026-12-21T16:50:01Z | 18 | +3.12 | 0.08295 | 6.96 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/sf 2026-12-21T16:56:27Z | 20 | +1.56 | 0.083925 | 7.06 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/sf 2026-12-21T16:56:27Z | 22 | +0.75 | 0.070763 | 5.96 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/sf 2026-12-21T16:56:27Z | 20 | +2.18 | 0.02445 | 4.81 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/sf 2026-12-21T17:04:00Z | 18 | +0.87 | 0.05175 | 4.59 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/sf 2026-12-21T17:04:00Z | 16 | +1.55 | 0.0303 | 3.90 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/sf 2026-12-21T17:07:01Z | 22 | +0.46 | 0.02445 | 3.68 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/sf 2026-12-21T17:18:59Z | 20 | +1.95 | 0.0459 | 5.01 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/sf 2026-12-21T17:18:59Z | 20 | +2.22 | 0.070275 | 5.86 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/sf 2026-12-21T17:18:59Z | 18 | +2.73 | 0.07125 | 6.02 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/sf 2026-12-21T17:18:59Z | 16 | +2.94 | 0.0849 | 7.69 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/sf 2026-12-21T17:24:39Z | 16 | +1.05 | 0.0303 | 3.83 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/sf 2026-12-21T17:24:39Z | 16 | +4.44 | 0.0693 | 5.78 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 271 | 2460 | 4 | 265.6 |
-| sg13g2_dfrbp_2 | 310 | 2740 | 4 | 307.0 |
-| sg13g2_dllrq_1 | 124 | 1421 | 2 | 64.2 |
-| sg13g2_dlhq_1 | 80 | 952 | 0 | 39.9 |
-| sg13g2_sdfbbp_1 | 341 | 3220 | 5 | 487.5 |
-| sg13g2_slgcp_1 | 160 | 1341 | 6 | 81.1 |
+| sg13g2_dfrbp_1 | 271 | 2460 | 4 | 242.9 |
+| sg13g2_dfrbp_2 | 310 | 2740 | 4 | 286.8 |
+| sg13g2_dllrq_1 | 124 | 1421 | 2 | 57.4 |
+| sg13g2_dlhq_1 | 80 | 952 | 0 | 40.0 |
+| sg13g2_sdfbbp_1 | 341 | 3220 | 5 | 402.7 |
+| sg13g2_slgcp_1 | 160 | 1341 | 6 | 65.6 |

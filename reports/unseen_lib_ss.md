@@ -9,27 +9,27 @@ axes, every interval of each axis twice, and held to 5 ps. Its slews are those o
 
 | cell | pin | table | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/ss 2026-12-21T12:24:57Z | 18 | +3.15 | 0.0732 | 8.91 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/ss 2026-12-21T12:24:57Z | 18 | +5.16 | 0.12175 | 10.23 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/ss 2026-12-21T12:24:57Z | 16 | +5.31 | 0.16239 | 13.53 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/ss 2026-12-21T12:24:57Z | 16 | +3.45 | 0.12369 | 10.85 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/ss 2026-12-21T12:24:57Z | 20 | +1.30 | 0.12272 | 10.34 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/ss 2026-12-21T12:24:57Z | 16 | +7.57 | 0.15078 | 12.94 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/ss 2026-12-21T12:31:07Z | 16 | +3.89 | 0.0693 | 7.38 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/ss 2026-12-21T12:31:07Z | 16 | +4.96 | 0.11982 | 9.98 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/ss 2026-12-21T12:34:09Z | 18 | +4.27 | 0.08295 | 6.91 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/ss 2026-12-21T12:36:41Z | 16 | +5.04 | 0.11982 | 9.98 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/ss 2026-12-21T12:36:41Z | 18 | +2.91 | 0.12175 | 10.15 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/ss 2026-12-21T12:36:41Z | 16 | +2.64 | 0.042 | 7.75 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/ss 2026-12-21T12:36:41Z | 18 | +4.41 | 0.16045 | 13.42 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/ss 2026-12-21T12:51:06Z | 18 | +3.44 | 0.09075 | 7.56 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/ss 2026-12-21T12:51:06Z | 20 | +4.39 | 0.11014 | 9.18 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/ss 2026-12-21T16:50:01Z | 18 | +3.15 | 0.0732 | 8.91 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/ss 2026-12-21T16:50:01Z | 18 | +5.16 | 0.12175 | 10.23 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/ss 2026-12-21T16:50:01Z | 16 | +5.31 | 0.16239 | 13.53 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/ss 2026-12-21T16:55:04Z | 16 | +3.45 | 0.12369 | 10.85 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/ss 2026-12-21T16:55:04Z | 20 | +1.30 | 0.12272 | 10.34 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/ss 2026-12-21T16:55:04Z | 16 | +7.57 | 0.15078 | 12.94 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/ss 2026-12-21T17:02:22Z | 16 | +3.89 | 0.0693 | 7.38 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/ss 2026-12-21T17:02:22Z | 16 | +4.96 | 0.11982 | 9.98 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/ss 2026-12-21T17:05:38Z | 18 | +4.27 | 0.08295 | 6.91 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/ss 2026-12-21T17:09:14Z | 16 | +5.04 | 0.11982 | 9.98 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/ss 2026-12-21T17:09:14Z | 18 | +2.91 | 0.12175 | 10.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/ss 2026-12-21T17:09:14Z | 16 | +2.64 | 0.042 | 7.75 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/ss 2026-12-21T17:09:14Z | 18 | +4.41 | 0.16045 | 13.42 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/ss 2026-12-21T17:23:58Z | 18 | +3.44 | 0.09075 | 7.56 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/ss 2026-12-21T17:23:58Z | 20 | +4.39 | 0.11014 | 9.18 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 306 | 2360 | 6 | 338.0 |
-| sg13g2_dfrbp_2 | 314 | 2340 | 5 | 371.2 |
-| sg13g2_dllrq_1 | 170 | 1390 | 4 | 96.5 |
-| sg13g2_dlhq_1 | 71 | 800 | 1 | 41.6 |
-| sg13g2_sdfbbp_1 | 335 | 3106 | 4 | 552.1 |
-| sg13g2_slgcp_1 | 157 | 1632 | 4 | 92.6 |
+| sg13g2_dfrbp_1 | 306 | 2360 | 6 | 321.6 |
+| sg13g2_dfrbp_2 | 314 | 2340 | 5 | 353.4 |
+| sg13g2_dllrq_1 | 170 | 1390 | 4 | 86.9 |
+| sg13g2_dlhq_1 | 71 | 800 | 1 | 38.4 |
+| sg13g2_sdfbbp_1 | 335 | 3106 | 4 | 462.3 |
+| sg13g2_slgcp_1 | 157 | 1632 | 4 | 74.7 |

@@ -9,43 +9,43 @@ axes, every interval of each axis twice, and held to 5 ps. Its slews are those o
 
 | cell | pin | table | results run | points | worst error (ps) | at slew (ns) | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | CLK | high | lib/tt 2026-12-21T13:27:57Z | 20 | +1.94 | 0.074175 | 6.18 | pass |
-| sg13g2_dfrbp_1 | CLK | low | lib/tt 2026-12-21T13:27:57Z | 18 | +0.68 | 0.08295 | 6.91 | pass |
-| sg13g2_dfrbp_1 | RESET_B | low | lib/tt 2026-12-21T13:27:57Z | 14 | +1.51 | 0.042 | 5.78 | pass |
-| sg13g2_dfrbp_1 | D to CLK | setup_rising rise | lib/tt 2026-12-21T13:27:57Z | 20 | -1.30 | 1.4497, 1.1697 | 5.00 | pass |
-| sg13g2_dfrbp_1 | D to CLK | setup_rising fall | lib/tt 2026-12-21T13:27:57Z | 20 | +1.10 | 0.042, 0.0732 | 5.00 | pass |
-| sg13g2_dfrbp_1 | D to CLK | hold_rising rise | lib/tt 2026-12-21T13:27:57Z | 20 | +1.41 | 0.22062, 0.15078 | 5.00 | pass |
-| sg13g2_dfrbp_1 | D to CLK | hold_rising fall | lib/tt 2026-12-21T13:27:57Z | 18 | +2.07 | 1.6985, 0.11982 | 5.00 | pass |
-| sg13g2_dfrbp_2 | CLK | high | lib/tt 2026-12-21T13:27:57Z | 20 | +2.53 | 0.083925 | 6.99 | pass |
-| sg13g2_dfrbp_2 | CLK | low | lib/tt 2026-12-21T13:27:57Z | 18 | +1.54 | 0.08295 | 6.91 | pass |
-| sg13g2_dfrbp_2 | RESET_B | low | lib/tt 2026-12-21T13:27:57Z | 14 | +1.08 | 0.01452 | 4.90 | pass |
-| sg13g2_dfrbp_2 | D to CLK | setup_rising rise | lib/tt 2026-12-21T13:27:57Z | 18 | -1.72 | 1.6985, 0.0693 | 5.00 | pass |
-| sg13g2_dfrbp_2 | D to CLK | setup_rising fall | lib/tt 2026-12-21T13:27:57Z | 20 | +1.17 | 0.042, 0.0732 | 5.00 | pass |
-| sg13g2_dfrbp_2 | D to CLK | hold_rising rise | lib/tt 2026-12-21T13:27:57Z | 20 | +2.95 | 1.1697, 0.22062 | 5.00 | pass |
-| sg13g2_dfrbp_2 | D to CLK | hold_rising fall | lib/tt 2026-12-21T13:27:57Z | 18 | +1.95 | 1.6985, 0.11982 | 5.00 | pass |
-| sg13g2_dllrq_1 | GATE_N | low | lib/tt 2026-12-21T13:27:57Z | 20 | +3.42 | 0.0693 | 5.78 | pass |
-| sg13g2_dllrq_1 | RESET_B | low | lib/tt 2026-12-21T13:27:57Z | 16 | +3.93 | 0.0693 | 5.78 | pass |
-| sg13g2_dllrq_1 | D to GATE_N | setup_rising rise | lib/tt 2026-12-21T13:27:57Z | 18 | -0.97 | 0.42282, 0.43839 | 5.00 | pass |
-| sg13g2_dllrq_1 | D to GATE_N | setup_rising fall | lib/tt 2026-12-21T13:27:57Z | 16 | -1.15 | 0.42282, 0.28278 | 5.00 | pass |
-| sg13g2_dllrq_1 | D to GATE_N | hold_rising rise | lib/tt 2026-12-21T13:27:57Z | 16 | -1.56 | 0.85857, 0.42282 | 5.00 | pass |
-| sg13g2_dllrq_1 | D to GATE_N | hold_rising fall | lib/tt 2026-12-21T13:27:57Z | 16 | +1.56 | 0.42282, 0.28278 | 5.00 | pass |
-| sg13g2_dlhq_1 | GATE | high | lib/tt 2026-12-21T13:27:57Z | 20 | +2.14 | 0.050775 | 4.23 | pass |
-| sg13g2_dlhq_1 | D to GATE | setup_falling rise | lib/tt 2026-12-21T13:27:57Z | 16 | -1.13 | 0.42282, 0.28278 | 5.00 | pass |
-| sg13g2_dlhq_1 | D to GATE | setup_falling fall | lib/tt 2026-12-21T13:27:57Z | 18 | -0.95 | 0.42282, 0.43839 | 5.00 | pass |
-| sg13g2_dlhq_1 | D to GATE | hold_falling rise | lib/tt 2026-12-21T13:27:57Z | 16 | +1.56 | 0.42282, 0.28278 | 5.00 | pass |
-| sg13g2_dlhq_1 | D to GATE | hold_falling fall | lib/tt 2026-12-21T13:27:57Z | 18 | +1.25 | 0.42282, 0.43839 | 5.00 | pass |
-| sg13g2_sdfbbp_1 | CLK | high | lib/tt 2026-12-21T13:27:57Z | 20 | +2.20 | 0.064425 | 5.37 | pass |
-| sg13g2_sdfbbp_1 | CLK | low | lib/tt 2026-12-21T13:27:57Z | 18 | +1.20 | 0.07125 | 6.32 | pass |
-| sg13g2_sdfbbp_1 | SET_B | low | lib/tt 2026-12-21T13:27:57Z | 18 | +3.67 | 0.08295 | 6.91 | pass |
-| sg13g2_sdfbbp_1 | RESET_B | low | lib/tt 2026-12-21T13:27:57Z | 16 | +3.59 | 0.11982 | 9.98 | pass |
-| sg13g2_slgcp_1 | CLK | high | lib/tt 2026-12-21T13:27:57Z | 22 | +0.41 | 0.051263 | 4.32 | pass |
-| sg13g2_slgcp_1 | CLK | low | lib/tt 2026-12-21T13:27:57Z | 20 | +1.97 | 0.070275 | 5.86 | pass |
+| sg13g2_dfrbp_1 | CLK | high | lib/tt 2026-12-21T16:50:01Z | 20 | +1.94 | 0.074175 | 6.18 | pass |
+| sg13g2_dfrbp_1 | CLK | low | lib/tt 2026-12-21T16:50:01Z | 18 | +0.68 | 0.08295 | 6.91 | pass |
+| sg13g2_dfrbp_1 | RESET_B | low | lib/tt 2026-12-21T16:50:01Z | 14 | +1.51 | 0.042 | 5.78 | pass |
+| sg13g2_dfrbp_1 | D to CLK | setup_rising rise | lib/tt 2026-12-21T16:50:01Z | 20 | -1.30 | 1.4497, 1.1697 | 5.00 | pass |
+| sg13g2_dfrbp_1 | D to CLK | setup_rising fall | lib/tt 2026-12-21T16:50:01Z | 20 | +1.11 | 0.042, 0.0732 | 5.00 | pass |
+| sg13g2_dfrbp_1 | D to CLK | hold_rising rise | lib/tt 2026-12-21T16:50:01Z | 18 | +1.44 | 0.28278, 0.53181 | 5.00 | pass |
+| sg13g2_dfrbp_1 | D to CLK | hold_rising fall | lib/tt 2026-12-21T16:50:01Z | 18 | +2.08 | 1.6985, 0.11982 | 5.00 | pass |
+| sg13g2_dfrbp_2 | CLK | high | lib/tt 2026-12-21T16:50:01Z | 20 | +2.53 | 0.083925 | 6.99 | pass |
+| sg13g2_dfrbp_2 | CLK | low | lib/tt 2026-12-21T16:50:01Z | 18 | +1.54 | 0.08295 | 6.91 | pass |
+| sg13g2_dfrbp_2 | RESET_B | low | lib/tt 2026-12-21T16:50:01Z | 14 | +1.08 | 0.01452 | 4.90 | pass |
+| sg13g2_dfrbp_2 | D to CLK | setup_rising rise | lib/tt 2026-12-21T16:50:01Z | 18 | -1.71 | 1.6985, 0.0693 | 5.00 | pass |
+| sg13g2_dfrbp_2 | D to CLK | setup_rising fall | lib/tt 2026-12-21T16:50:01Z | 20 | +1.18 | 0.042, 0.0732 | 5.00 | pass |
+| sg13g2_dfrbp_2 | D to CLK | hold_rising rise | lib/tt 2026-12-21T16:50:01Z | 20 | +2.91 | 1.1697, 0.22062 | 5.00 | pass |
+| sg13g2_dfrbp_2 | D to CLK | hold_rising fall | lib/tt 2026-12-21T16:50:01Z | 18 | +2.01 | 1.6985, 0.11982 | 5.00 | pass |
+| sg13g2_dllrq_1 | GATE_N | low | lib/tt 2026-12-21T17:00:54Z | 20 | +3.42 | 0.0693 | 5.78 | pass |
+| sg13g2_dllrq_1 | RESET_B | low | lib/tt 2026-12-21T17:00:54Z | 16 | +3.93 | 0.0693 | 5.78 | pass |
+| sg13g2_dllrq_1 | D to GATE_N | setup_rising rise | lib/tt 2026-12-21T17:00:54Z | 18 | -0.97 | 0.42282, 0.43839 | 5.00 | pass |
+| sg13g2_dllrq_1 | D to GATE_N | setup_rising fall | lib/tt 2026-12-21T17:00:54Z | 16 | -1.15 | 0.42282, 0.28278 | 5.00 | pass |
+| sg13g2_dllrq_1 | D to GATE_N | hold_rising rise | lib/tt 2026-12-21T17:00:54Z | 16 | -1.56 | 0.85857, 0.42282 | 5.00 | pass |
+| sg13g2_dllrq_1 | D to GATE_N | hold_rising fall | lib/tt 2026-12-21T17:00:54Z | 16 | +1.56 | 0.42282, 0.28278 | 5.00 | pass |
+| sg13g2_dlhq_1 | GATE | high | lib/tt 2026-12-21T17:05:31Z | 20 | +2.14 | 0.050775 | 4.23 | pass |
+| sg13g2_dlhq_1 | D to GATE | setup_falling rise | lib/tt 2026-12-21T17:05:31Z | 16 | -1.13 | 0.42282, 0.28278 | 5.00 | pass |
+| sg13g2_dlhq_1 | D to GATE | setup_falling fall | lib/tt 2026-12-21T17:05:31Z | 18 | -0.95 | 0.42282, 0.43839 | 5.00 | pass |
+| sg13g2_dlhq_1 | D to GATE | hold_falling rise | lib/tt 2026-12-21T17:05:31Z | 16 | +1.56 | 0.42282, 0.28278 | 5.00 | pass |
+| sg13g2_dlhq_1 | D to GATE | hold_falling fall | lib/tt 2026-12-21T17:05:31Z | 18 | +1.25 | 0.42282, 0.43839 | 5.00 | pass |
+| sg13g2_sdfbbp_1 | CLK | high | lib/tt 2026-12-21T17:08:29Z | 20 | +2.20 | 0.064425 | 5.37 | pass |
+| sg13g2_sdfbbp_1 | CLK | low | lib/tt 2026-12-21T17:08:29Z | 18 | +1.20 | 0.07125 | 6.32 | pass |
+| sg13g2_sdfbbp_1 | SET_B | low | lib/tt 2026-12-21T17:08:29Z | 18 | +3.67 | 0.08295 | 6.91 | pass |
+| sg13g2_sdfbbp_1 | RESET_B | low | lib/tt 2026-12-21T17:08:29Z | 16 | +3.59 | 0.11982 | 9.98 | pass |
+| sg13g2_slgcp_1 | CLK | high | lib/tt 2026-12-21T17:22:16Z | 22 | +0.41 | 0.051263 | 4.32 | pass |
+| sg13g2_slgcp_1 | CLK | low | lib/tt 2026-12-21T17:22:16Z | 20 | +1.97 | 0.070275 | 5.86 | pass |
 
 | cell | transients | cap | points that fell back | core-seconds |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | 662 | 5846 | 3 | 608.6 |
-| sg13g2_dfrbp_2 | 597 | 5766 | 1 | 573.0 |
-| sg13g2_dllrq_1 | 561 | 4554 | 3 | 363.3 |
-| sg13g2_dlhq_1 | 504 | 3962 | 1 | 301.1 |
-| sg13g2_sdfbbp_1 | 331 | 3166 | 6 | 447.2 |
-| sg13g2_slgcp_1 | 182 | 1773 | 3 | 85.9 |
+| sg13g2_dfrbp_1 | 654 | 5756 | 3 | 485.4 |
+| sg13g2_dfrbp_2 | 597 | 5766 | 1 | 464.6 |
+| sg13g2_dllrq_1 | 561 | 4554 | 3 | 311.7 |
+| sg13g2_dlhq_1 | 504 | 3962 | 1 | 261.2 |
+| sg13g2_sdfbbp_1 | 331 | 3166 | 6 | 369.5 |
+| sg13g2_slgcp_1 | 182 | 1773 | 3 | 73.7 |
