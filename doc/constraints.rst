@@ -386,13 +386,15 @@ sample of sg13g2_dfrbp_1 at tt by 13.7% (``doc/design_review.rst``, SP-1).
 A seeded search under a push-out rule took 3.49 to 3.80 transients, and
 one under a band rule 5.38 and 5.47 (``reports/characterize_lib_tt.md``).
 
-In one run over the 7 x 7 grid of sg13g2_dfrbp_1 and sg13g2_dlhq_1
-(``reports/constraint_searches_lib_tt.md``, run lib/tt 2026-12-21T03:05:57Z,
-before the aimed start), the old search took 9.30 transients per search under
-a push-out rule and 8.97 under a band rule, and the interpolating one 5.09 and
-6.14, the first point's wide search included. The two written values of every
-point agree within 0.44 ps. That comparison was not run again with the aimed
-start.
+In one run over the 7 x 7 grid of all four cells
+(``reports/constraint_searches_lib_tt.md``, run lib/tt 2026-12-21T18:06:52Z,
+with the aimed start, the three-delay window and the shorter flip-flop
+preparation), the old search took 9.30 transients per search under a push-out
+rule and 8.84 under a band rule, and the new one 3.89 and 5.56, the first
+point's wide search and every fallback included. The two written values of
+every point agree within 0.47 ps. The run before the aimed start
+(2026-12-21T03:05:57Z, sg13g2_dfrbp_1 and sg13g2_dlhq_1 only) gave the new
+search 5.09 and 6.14.
 
 At (0.0186, 0.0186) ns the setups lie within 8.4 ps of the kit's tables and the
 latch holds within 7 ps. The flip-flop holds are 9 to 15 ps less negative

@@ -844,9 +844,10 @@ of the slice, stopped at about a third and not kept.
        push-out rule and interpolates. Only the latch holds bisect, and later
        the clock gate's disabling setup and its holds.
      - ``reports/constraint_searches_lib_tt.md`` (old and new search in one
-       run on the same grid: 9.30 against 5.09 transients per search under
-       push-out rules, 8.97 against 6.14 under band rules, values within
-       0.44 ps); ``tests/test_search_count.py`` (a latch hold seeded at its
+       run on the same grid of four cells, run lib/tt 2026-12-21T18:06:52Z:
+       9.30 against 3.89 transients per search under push-out rules, 8.84
+       against 5.56 under band rules, values within 0.47 ps);
+       ``tests/test_search_count.py`` (a latch hold seeded at its
        committed value takes exactly the bisection count of 5 in ngspice, and
        pricing just past each power of two)
    * - DR-21

@@ -98,12 +98,12 @@ CI runs `.ci/run`, which checks the tools, runs `make test`, characterises the s
 
 | step | budget (min) | last CI run (s) |
 |---|---:|---:|
-| set-up (venv, install, tool check) | 1 | 84 (venv 9, tools 75) |
-| tests, the reference setting's included | 8 | 470 |
-| sample characterisation | 15 | 482 |
-| unseen slews on the sample | 25 | 726 |
+| set-up (venv, install, tool check) | 1 | 81 (venv 7, tools 74) |
+| tests, the reference setting's included | 9 | 483 |
+| sample characterisation | 15 | 438 |
+| unseen slews on the sample | 25 | 572 |
 | regression sample and ring oscillator | 1 | not built |
-| signoff runs: the sample with both faults, then the library at five corners | 10 | 515 (243 + 272) |
-| total | 60 | 2279 |
+| signoff runs: the sample with both faults, then the library at five corners | 9 | 442 (207 + 235) |
+| total | 60 | 2018 |
 
-The lines moved six times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting (DR-23). Under the 5 ps step the sample re-measures four points of each pulse-width table, and its line went from 21 to 15 minutes, while the unseen check, which still holds every whole committed table to its bound, went from 16 to 25 and took three minutes from the regression line (TS-2). The tests took one more minute from it after they ran 325 s in the CI run at fa728fe, and two more, one from it and one from signoff, after they ran 470 s in the run below, once they gained the window tests of `tests/test_mpw_window.py` and `tests/test_settle_window.py`. The last CI run in the table is `.ci/run` on a fresh clone of main at commit 50edccb on 2026-12-21 (14:19:30 to 14:57:29 UTC), held to two cores with `taskset -c 0,1` and an empty HOME; its total includes 2 s for printing the pending list. With the short windows the sample took 482 s and the unseen check 726 s, against 494 to 733 s and 841 to 1260 s in the four CI runs before them, whose spread was not explained. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. Those costs were measured under the windows of 20 relaxed delays and are not measured again here. At that price the sample needs 872 s on two cores and the unseen check 1476 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.
+The lines moved seven times: the sample and unseen lines were 15 and 8 minutes, and signoff's 25, until the sample gained sg13g2_dfrbp_1 and sg13g2_slgcp_1 at ss and ff (`doc/design_review.rst`, CR-1), the sample went from 20 to 21 minutes and signoff from 15 to 14 when it gained four setup and hold sub-tables (SH-11), and signoff gave one minute to set-up, which had no line, and two to the tests, which now run the reference setting (DR-23). Under the 5 ps step the sample re-measures four points of each pulse-width table, and its line went from 21 to 15 minutes, while the unseen check, which still holds every whole committed table to its bound, went from 16 to 25 and took three minutes from the regression line (TS-2). The tests took one more minute from it after they ran 325 s in the CI run at fa728fe, and two more, one from it and one from signoff, after they ran 470 s in the run below, once they gained the window tests of `tests/test_mpw_window.py` and `tests/test_settle_window.py`. Signoff gave the tests one more after they ran 483 s in the run below, once they gained `tests/test_preparation.py`. The last CI run in the table is `.ci/run` on a fresh clone of main at commit cfea960 on 2026-12-21 (18:06:29 to 18:40:07 UTC), held to two cores with `taskset -c 0,1` and an empty HOME, while `make constraint-searches` ran on the other six cores; its total includes 2 s for printing the pending list. With the short windows and the shorter flip-flop preparation the sample took 438 s and the unseen check 572 s, against 482 s and 726 s in the CI run at 50edccb, and 494 to 733 s and 841 to 1260 s in the four CI runs before that, whose spread was not explained. `configs/sample.toml` gives every line, and `tests/test_budget.py` holds them to the hour and to this table. It also holds the sample and its unseen check to their lines by counting transients, priced at the costs per transient that `configs/sample.toml` gives with their runs, times 1.27 for the slowest machine seen. Those costs were measured under the windows of 20 relaxed delays and are not measured again here. At that price the sample needs 872 s on two cores and the unseen check 1476 s, and the tests that run the reference setting need 59 s of their 75 s share of the tests' line, priced from their own 36 transients.

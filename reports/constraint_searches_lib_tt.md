@@ -10,21 +10,31 @@ and any wide fallback included. The two written values must agree within 0.5 ps.
 
 | cell | table | rule | points | old, per search | new, per search | old fell back | new grew | worst difference (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | D_setup_rise | push-out | 49 | 9.37 | 5.08 | 2 | 26 | 0.38 | pass |
-| sg13g2_dfrbp_1 | D_setup_fall | push-out | 49 | 9.78 | 5.02 | 2 | 13 | 0.36 | pass |
-| sg13g2_dfrbp_1 | D_hold_rise | push-out | 49 | 9.10 | 4.73 | 4 | 25 | 0.39 | pass |
-| sg13g2_dfrbp_1 | D_hold_fall | push-out | 49 | 9.37 | 5.16 | 2 | 30 | 0.41 | pass |
-| sg13g2_dlhq_1 | D_setup_rise | push-out | 49 | 9.04 | 5.06 | 4 | 33 | 0.44 | pass |
-| sg13g2_dlhq_1 | D_setup_fall | push-out | 49 | 9.12 | 5.45 | 2 | 17 | 0.36 | pass |
-| sg13g2_dlhq_1 | D_hold_rise | band | 49 | 8.80 | 5.94 | 3 | 13 | 0.42 | pass |
-| sg13g2_dlhq_1 | D_hold_fall | band | 49 | 9.14 | 6.35 | 2 | 15 | 0.44 | pass |
+| sg13g2_dfrbp_1 | D_setup_rise | push-out | 49 | 9.43 | 4.20 | 3 | 2 | 0.37 | pass |
+| sg13g2_dfrbp_1 | D_setup_fall | push-out | 49 | 9.82 | 3.57 | 3 | 3 | 0.40 | pass |
+| sg13g2_dfrbp_1 | D_hold_rise | push-out | 49 | 8.86 | 3.67 | 3 | 1 | 0.42 | pass |
+| sg13g2_dfrbp_1 | D_hold_fall | push-out | 49 | 9.27 | 3.96 | 2 | 2 | 0.35 | pass |
+| sg13g2_dfrbp_2 | D_setup_rise | push-out | 49 | 9.43 | 4.16 | 3 | 2 | 0.36 | pass |
+| sg13g2_dfrbp_2 | D_setup_fall | push-out | 49 | 9.82 | 3.57 | 3 | 3 | 0.38 | pass |
+| sg13g2_dfrbp_2 | D_hold_rise | push-out | 49 | 8.67 | 3.78 | 2 | 1 | 0.37 | pass |
+| sg13g2_dfrbp_2 | D_hold_fall | push-out | 49 | 9.29 | 4.00 | 2 | 2 | 0.47 | pass |
+| sg13g2_dllrq_1 | D_setup_rise | push-out | 49 | 9.02 | 3.53 | 2 | 4 | 0.32 | pass |
+| sg13g2_dllrq_1 | D_setup_fall | push-out | 49 | 9.43 | 4.24 | 7 | 3 | 0.47 | pass |
+| sg13g2_dllrq_1 | D_hold_rise | band | 49 | 9.02 | 5.65 | 2 | 11 | 0.44 | pass |
+| sg13g2_dllrq_1 | D_hold_fall | band | 49 | 8.69 | 5.57 | 5 | 12 | 0.45 | pass |
+| sg13g2_dlhq_1 | D_setup_rise | push-out | 49 | 9.55 | 4.10 | 7 | 2 | 0.46 | pass |
+| sg13g2_dlhq_1 | D_setup_fall | push-out | 49 | 9.04 | 3.92 | 2 | 3 | 0.42 | pass |
+| sg13g2_dlhq_1 | D_hold_rise | band | 49 | 8.57 | 5.41 | 2 | 6 | 0.41 | pass |
+| sg13g2_dlhq_1 | D_hold_fall | band | 49 | 9.06 | 5.59 | 2 | 14 | 0.44 | pass |
 
 | rule | searches | old, per search | new, per search |
 |---|---|---|---|
-| band | 98 | 8.97 | 6.14 |
-| push-out | 294 | 9.30 | 5.09 |
+| band | 196 | 8.84 | 5.56 |
+| push-out | 588 | 9.30 | 3.89 |
 
 | cell | run | transients | core-seconds |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | lib/tt 2026-12-21T03:05:57Z | 2837 | 3192.1 |
-| sg13g2_dlhq_1 | lib/tt 2026-12-21T03:05:57Z | 2900 | 1851.2 |
+| sg13g2_dfrbp_1 | lib/tt 2026-12-21T18:06:52Z | 2600 | 1827.3 |
+| sg13g2_dfrbp_2 | lib/tt 2026-12-21T18:06:52Z | 2597 | 1850.2 |
+| sg13g2_dllrq_1 | lib/tt 2026-12-21T18:06:52Z | 2717 | 1673.1 |
+| sg13g2_dlhq_1 | lib/tt 2026-12-21T18:06:52Z | 2721 | 1484.5 |
