@@ -71,7 +71,8 @@ every transient. A floating node of the master keeps the level that the loading
 pulse left on it, so the length of that pulse still shows in a setup. The
 setup_rising fall_constraint of sg13g2_dfrbp_1 at (0.0186, 0.0186) ns came out
 0.19 ps lower than with the old pulse, and a pulse of 1.3 ns would put it
-0.43 ps higher than now. A hold also moves when D returns earlier than 0.3 ns
+0.43 ps higher than now (``tests/test_preparation.py``, design review row
+SP-3, which names the runs). A hold also moves when D returns earlier than 0.3 ns
 ahead. With D back 2.55 ns ahead the hold_rising rise_constraint there lies
 1.6 ps lower, so the written hold is on the safe side. ``tests/test_preparation.py``
 compares both preparations where the margin crosses zero and keeps the other

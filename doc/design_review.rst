@@ -1243,7 +1243,11 @@ test suite.
        placed where its margin crosses zero, lies at 118.795 ps after the
        new loading pulse, 118.989 ps after the old one and 119.222 ps after
        one of 1.3 ns, so this change moved it 0.19 ps to the optimistic side
-       and a longer clock would move it 0.43 ps.
+       and a longer clock would move it 0.43 ps. These figures come from
+       ``tests/test_preparation.py`` run before the library was built again,
+       bracketed around the values committed then. Around the values of the
+       ``make lib`` run of 2026-12-21T16:49:56Z the same test gives 118.806
+       and 119.223 ps.
      - minor
      - Not fixed. Every preparation here is shorter than the half clock of
        3 ns that the specification's clock allows, and a preparation that
@@ -1261,7 +1265,8 @@ test suite.
        preparations, sees an input stage still settling (Db 11.7 mV under
        its level, net6 21 mV). With D back 2.55 ns ahead the
        D hold_rising rise_constraint at (0.0186, 0.0186) ns lies at
-       -43.31 ps against -41.71 ps.
+       -43.31 ps against -41.71 ps (the same test run as in SP-3;
+       -43.28 and -41.71 ps around the values committed now).
      - minor
      - Not fixed, and not new with this change. The written hold is about
        1.6 ps longer than a settled D would give, on the safe side.

@@ -31,16 +31,17 @@ SLEW = 0.0186e-9
 OLD = {cells.OPEN: 0.1, cells.CLOSE: 0.6, cells.DATA: 0.7}
 
 
-def old_edges(prepare, times):
-    return tuple((times[time_ns], pin, level) for time_ns, pin, level in prepare)
+def prepared(cell, times, ready):
+    """The flip-flop with every setup and hold bench's preparing edges moved to times[edge] and its judged edges from ready (ns)."""
+    benches = tuple(
+        dataclasses.replace(bench, states=tuple(dataclasses.replace(state, prepare=tuple((times[at], pin, level) for at, pin, level in state.prepare), ready=ready) for state in bench.states))
+        for bench in cell.constraints
+    )
+    return dataclasses.replace(cell, constraints=benches)
 
 
 def old_cell(cell):
-    """The flip-flop with every setup and hold bench prepared as before."""
-    benches = tuple(
-        dataclasses.replace(bench, states=tuple(dataclasses.replace(state, prepare=old_edges(state.prepare, OLD), ready=1.0) for state in bench.states)) for bench in cell.constraints
-    )
-    return dataclasses.replace(cell, constraints=benches)
+    return prepared(cell, OLD, 1.0)
 
 
 def test_old_cell_is_the_old_preparation():
@@ -75,14 +76,14 @@ def zero(tmp_path, name, cell, key, q=constraint.Q_LEAST):
     return x_low - m_low * (x_high - x_low) / (m_high - m_low)
 
 
-def prepared(cell, loading=None, ready=None, data=None):
-    """The flip-flop with its setup and hold benches loaded, released and judged at other times (ns)."""
-    times = {cells.OPEN: cells.OPEN, cells.CLOSE: loading or cells.CLOSE, cells.DATA: data or cells.DATA}
-    benches = tuple(
-        dataclasses.replace(bench, states=tuple(dataclasses.replace(state, prepare=old_edges(state.prepare, times), ready=ready or state.ready) for state in bench.states))
-        for bench in cell.constraints
-    )
-    return dataclasses.replace(cell, constraints=benches)
+NOW = {}
+
+
+def now(tmp_path_factory, key, q=constraint.Q_LEAST):
+    """zero() of the library's own preparation, run once per table and bracket for this module."""
+    if (key, q) not in NOW:
+        NOW[key, q] = zero(tmp_path_factory.mktemp("now"), "now", cells.get("sg13g2_dfrbp_1"), key, q)
+    return NOW[key, q]
 
 
 # Every table of sg13g2_dfrbp_1 at its first point. Within half the search's
@@ -90,8 +91,8 @@ def prepared(cell, loading=None, ready=None, data=None):
 # before, because a floating node of the master keeps the level that the
 # shorter loading pulse left on it.
 @pytest.mark.parametrize("key", ["D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall"])
-def test_setup_and_hold_agree_with_the_old_preparation(tmp_path, monkeypatch, key):
-    new = zero(tmp_path, "new", cells.get("sg13g2_dfrbp_1"), key)
+def test_setup_and_hold_agree_with_the_old_preparation(tmp_path, tmp_path_factory, monkeypatch, key):
+    new = now(tmp_path_factory, key)
     old = old_cell(cells.get("sg13g2_dfrbp_1"))
     monkeypatch.setitem(cells.CELLS, "sg13g2_dfrbp_1", old)
     before = zero(tmp_path, "old", old, key)
@@ -104,20 +105,20 @@ def test_setup_and_hold_agree_with_the_old_preparation(tmp_path, monkeypatch, ke
 # stage is still settling 0.3 ns after D returned. Both stay strict expected
 # failures, listed in signoff/pending (method:state_age).
 @pytest.mark.xfail(strict=True, reason="listed miss method:state_age: a longer loading pulse moves D_setup_fall")
-def test_setup_does_not_move_with_a_longer_loading_pulse(tmp_path, monkeypatch):
+def test_setup_does_not_move_with_a_longer_loading_pulse(tmp_path, tmp_path_factory, monkeypatch):
     cell = cells.get("sg13g2_dfrbp_1")
-    new = zero(tmp_path, "new", cell, "D_setup_fall")
-    longer = prepared(cell, loading=1.35, data=1.45, ready=1.75)
+    new = now(tmp_path_factory, "D_setup_fall")
+    longer = prepared(cell, {cells.OPEN: cells.OPEN, cells.CLOSE: 1.35, cells.DATA: 1.45}, 1.75)
     monkeypatch.setitem(cells.CELLS, cell.name, longer)
     moved = zero(tmp_path, "longer", longer, "D_setup_fall")
     assert abs(moved - new) <= constraint.RESOLUTION / 2, f"{new * 1e12:.3f} ps now, {moved * 1e12:.3f} ps with CLK high 1.3 ns"
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss method:state_age: D returned earlier moves D_hold_rise")
-def test_hold_does_not_move_with_d_back_earlier(tmp_path, monkeypatch):
+def test_hold_does_not_move_with_d_back_earlier(tmp_path, tmp_path_factory, monkeypatch):
     cell = cells.get("sg13g2_dfrbp_1")
-    new = zero(tmp_path, "new", cell, "D_hold_rise", q=2 * constraint.Q_LEAST)
-    earlier = prepared(cell, ready=3.0)
+    new = now(tmp_path_factory, "D_hold_rise", q=2 * constraint.Q_LEAST)
+    earlier = prepared(cell, {cells.OPEN: cells.OPEN, cells.CLOSE: cells.CLOSE, cells.DATA: cells.DATA}, 3.0)
     monkeypatch.setitem(cells.CELLS, cell.name, earlier)
     moved = zero(tmp_path, "earlier", earlier, "D_hold_rise", q=2 * constraint.Q_LEAST)
     assert abs(moved - new) <= constraint.RESOLUTION / 2, f"{new * 1e12:.3f} ps now, {moved * 1e12:.3f} ps with D back 2.55 ns ahead"
